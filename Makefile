@@ -1,0 +1,69 @@
+# =============================================================================
+# Makefile   GRIFO build, tests and sign-off
+# =============================================================================
+
+SHELL   := /bin/bash
+CELLS   := refbuf pfd cp_fine cp_coarse lpf vco div23_tspc div23 bias outbuf
+BUILD   := build
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python
+NETLIST := $(BUILD)/xschem
+SIGNOFF := signoff/grifo.toml
+
+# -----------------------------------------------------------------------------
+# Python environment
+# -----------------------------------------------------------------------------
+
+$(VENV)/ok: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/ok
+
+# -----------------------------------------------------------------------------
+# Netlists and logic
+# -----------------------------------------------------------------------------
+
+$(NETLIST)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $(NETLIST) $*
+
+netlist: $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
+
+$(BUILD)/rtl/grifo_mash.vvp: rtl/grifo_mash.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $<
+
+rtl: $(BUILD)/rtl/grifo_mash.vvp
+
+build: venv netlist rtl
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+# closed loop on transistors at the typical corner
+loop: build
+	signoff sim $(SIGNOFF) loop --corner tt
+
+# every block behavioural, for debugging the loop only
+behavioural: build
+	$(PYTHON) model/run_corner.py behavioural
+
+bench-%: build
+	signoff sim $(SIGNOFF) $* --corner tt
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(SIGNOFF)
+
+clean:
+	rm -rf $(BUILD)/xschem $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/runs
+
+.PHONY: venv netlist rtl build loop behavioural test signoff clean
