@@ -30,11 +30,12 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist.tc
 
 netlist: $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-$(BUILD)/rtl/grifo_mash.vvp: rtl/grifo_mash.sv
+# co-simulation image of the modulator for d_cosim in the loop decks
+$(BUILD)/rtl/grifo_mash_cosim.vvp: rtl/grifo_mash_cosim.sv rtl/grifo_mash.sv
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s grifo_mash_cosim -o $@ $^
 
-rtl: $(BUILD)/rtl/grifo_mash.vvp
+rtl: $(BUILD)/rtl/grifo_mash_cosim.vvp
 
 build: venv netlist rtl
 

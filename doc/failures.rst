@@ -1,0 +1,85 @@
+==========================================
+GRIFO design failures
+==========================================
+
+Each failure met while the blocks and the loop were built is kept here with its
+symptom, cause and fix, grouped by block.
+
+1 Modulator and co-simulation
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The reset test read div_n as unknown after power-up.
+     - An rst_n declared low from time zero has no falling edge, so the
+       asynchronous reset never fired.
+     - The testbench drives rst_n from unknown to low at 0.5 ns, and the
+       co-simulation wrapper asserts its reset at 1 ps.
+   * - Icarus 13 refused ``inside`` and an automatic variable lifetime.
+     - Features missing in Icarus 13.
+     - Plain comparisons and a module-level variable.
+   * - A subcircuit parameter in the d_cosim ``sim_args`` stopped ngspice with
+       an expression error.
+     - Subcircuit parameters do not reach the ``sim_args`` strings.
+     - The settings travel as plusargs on the caller's ``.model`` line.
+   * - A .vvp path with capitals was not found, ngspice still exited 0 and
+       div_n stayed at 0.
+     - ngspice lowercases every ``sim_args`` string and carries on after the
+       Verilog simulation fails.
+     - Lowercase relative paths, and the loop script fails unless the wrapper's
+       note line with the intended settings is in the log.
+   * - ``$fatal`` in the co-simulated logic left ngspice at exit 0.
+     - ngspice runs on after the Verilog simulation stops.
+     - The wrapper drives div_n unknown and prints an error line that the
+       caller checks.
+   * - div_n arrived about 1 ns later than expected.
+     - d_cosim's default output delay is 1 ns.
+     - The delay is set to 700 ps, the clock-to-output delay of the mapped
+       logic at the typical corner.
+
+2 Reference buffer, bias and output buffer
+==========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The bias gave 19.3 uA with its pMOS gate at 0.31 V.
+     - pMOS mirrors at W/L of 2 needed about 1.5 V of gate drive, which pushed
+       the source-degenerated nMOS into triode.
+     - pMOS 8/1, nMOS 4/1 and a longer resistor give 10.5 uA with the pMOS
+       gate at 0.6 V.
+   * - The bias bench stopped at ss with a BSIM4 fatal error (negative Pclm).
+     - A 0.42/20 pFET falls in a kit bin whose ss parameters are invalid.
+     - Two 0.42/4 devices in series.
+   * - The bias start-up time read 2 us at tt, and ff never settled.
+     - Trapezoidal ringing in the zero-volt sense sources.
+     - ``xmu=0.45`` with trap in the support benches.
+   * - A failed transient still exited 0 with no figures.
+     - A test on a missing vector is false, so the failure branch never ran.
+     - Only a full pass prints the figures and exits 0.
+   * - Lines printed by ``meas`` were taken as figures.
+     - ngspice's ``meas`` prints ``name = value`` lines.
+     - Figures come from vector arithmetic after ``linearize``.
+   * - The reference buffer's duty was 54 to 58 %.
+     - A feedback resistor from the stage's own output holds the mean of the
+       output at the input's DC level, and the trip point sat at 0.73 V.
+     - The input is biased from a trip-point replica inverter instead.
+   * - The reference buffer's duty was 46.5 % at 0.2 V.
+     - A pMOS header made rise and fall unequal, and the second stage's trip
+       point differed from the first.
+     - Header removed, and the second stage has the first stage's ratio.
+   * - With en low the input node swung about ±0.9 V around a rail.
+     - The node was held only through the bias resistor.
+     - A clamp nMOS holds it within 0.13 V of vss.
+   * - The duty measurement counted 11 edges in 10 periods.
+     - Gating the signal by the window made an edge at the window start.
+     - Transitions of the ungated signal inside the window are counted.
