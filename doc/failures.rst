@@ -83,3 +83,49 @@ symptom, cause and fix, grouped by block.
    * - The duty measurement counted 11 edges in 10 periods.
      - Gating the signal by the window made an edge at the window start.
      - Transitions of the ungated signal inside the window are counted.
+
+3 Ring oscillator
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The ring never started and sat near 0.9 V.
+     - With every stage node forced high while disabled, the release was
+       symmetric.
+     - The stop state forces the nodes high, low and high, so the ring starts
+       lopsided.
+   * - The coarse input tuned only 5 %.
+     - The standard pMOS threshold near -1.0 V pulled the mirror node to
+       0.27 V, and the tuning devices left saturation.
+     - Low-threshold pMOS at L = 0.7 um for the mirror diode and the starving
+       devices keep the node near 0.95 V.
+   * - vcoarse from 0.4 to 0.65 V did nothing, and kc reached 1.0 /V at
+       mid-range.
+     - The standard nMOS threshold near 0.75 V at L = 0.3 um.
+     - Low-threshold nMOS, plus a low-threshold pMOS feeding the mirror node
+       for the lower half of the range. kc is now near 0.45 /V.
+   * - The frequency rose only as the square root of the current.
+     - The inverters, not the starving devices, limited the edges.
+     - Inverters of twice the strength.
+   * - clk did not swing fully near 2 GHz.
+     - A size-1 kit inverter as first buffer.
+     - A size-2 inverter.
+   * - The bench found no period at band 0 at ss.
+     - The mirror node takes about 4 ns at ss to settle after en rises, and
+       the measuring window started too early.
+     - The window starts 5 ns plus one period after en rises.
+   * - Private runs read about 4 % fast against the sign-off runs.
+     - The sign-off runs set ``ngbehavior=hsa`` in their .spiceinit.
+     - Private runs copy the sign-off .spiceinit.
+   * - The lowest frequency at ff reached 476 MHz, close to 500 MHz.
+     - Too small a unit band capacitor.
+     - Unit capacitor raised from 14 to 16 fF, giving 428 MHz.
+   * - A fixed 12 fF stage capacitor, tried to lower the top band at ff,
+       pushed the highest frequency at ss to 977 MHz.
+     - The fixed load slows every corner alike.
+     - Removed.
