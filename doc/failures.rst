@@ -129,3 +129,43 @@ symptom, cause and fix, grouped by block.
        pushed the highest frequency at ss to 977 MHz.
      - The fixed load slows every corner alike.
      - Removed.
+
+4 Phase-frequency detector
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - A core of kit gates alone overlapped up and dn by 383 ps with no delay
+       at all.
+     - Each hd cell stage takes 100 to 240 ps.
+     - The outputs are gated by the reset, so the delay cell alone sets the
+       overlap.
+   * - The up pulse was swallowed before it reached vdd/2.
+     - The kit NOR2's series high-threshold pMOS took 420 ps to raise up into
+       40 fF.
+     - Own standard-threshold NOR2 output gates and a 300 ps delay cell.
+   * - The window lasted 11.86 ns at ss.
+     - The RC spreads 1.8 times over corners.
+     - Shorter window resistor (42 to 35.4 um).
+   * - The lock window grew wider than the reference period at ss, so late
+       never asserted for a steady offset.
+     - RC timers for late and early spread about two times over corners.
+     - A chain of kit delay cells, whose delay moves far less over corners.
+   * - The late threshold sat 2 ns above the early one.
+     - A weak NOR3 pull-up driving the late RC added about 24 % to its time
+       constant.
+     - A driver inverter, later replaced by the delay chain.
+   * - Early hits within about 0.5 ns of the reference edge were lost at ff.
+     - Flags cleared by a pulse after each reference edge met setup time or the
+       clear.
+     - Flip-flops that register a verdict at every edge and are never cleared.
+   * - Late and early flagged glitches.
+     - up sets before window rises, and a late div edge ends in a short dn
+       pulse.
+     - A mask after each reference edge and an early pulse defined from the
+       latch states.
