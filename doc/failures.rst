@@ -169,3 +169,42 @@ symptom, cause and fix, grouped by block.
        pulse.
      - A mask after each reference edge and an early pulse defined from the
        latch states.
+
+5 Charge pumps and loop filter
+==============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The netlist would not load (no valid model name).
+     - pfet_01v8_lvt has no model at L = 0.15 um.
+     - The low-threshold pass gates use L = 0.35 um.
+   * - The coarse UP current fell 11 % at the top of the range at ss.
+     - A 2/0.5 pMOS switch dropped 0.19 V and pushed the cascode into triode.
+     - An 8/0.35 switch and an 18 kohm cascode bias resistor.
+   * - The vc_low threshold sat 30 mV low at ss.
+     - The comparator's high level was close to the inverter threshold.
+     - A second stage matched to its load.
+   * - The cp bench read -110 uA in every cycle.
+     - The PFD started with the divider edge leading.
+     - The PFD's enable rises 1 ns before the second reference edge.
+   * - The UP on-level rose 11 mV and weakened UP.
+     - A dummy gate on the UP on-level.
+     - The dummy moved to the offset gate.
+   * - The DN on-level sagged 33 mV at tt and 59 mV at ss.
+     - DN gate charge drawn from the on-level node.
+     - A dummy driver and gate return that charge.
+   * - β read 0.0104 at ss during the phase sweep.
+     - The on-level nodes settle over 12 cycles or more.
+     - Twelve settling cycles at each phase.
+   * - ``!=`` in the control language was silently false, and ``>`` in a
+       ``let`` expression wrote a file.
+     - ngspice control-language syntax.
+     - ``ne`` and ``gt``.
+   * - The local pump gain showed ±5 % bumps near a 10 ns divider delay.
+     - Simulator tolerance and step, not the circuit.
+     - ``reltol=2e-4`` and a 20 ps maximum step.
