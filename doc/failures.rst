@@ -208,3 +208,34 @@ symptom, cause and fix, grouped by block.
    * - The local pump gain showed ±5 % bumps near a 10 ns divider delay.
      - Simulator tolerance and step, not the circuit.
      - ``reltol=2e-4`` and a 20 ps maximum step.
+
+6 Multi-modulus divider
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - 30 to 60 % of random ratio sequences crossing 8 or 16 gave wrong
+       cycles in a behavioural model of the divider.
+     - The unused upper cells ran free, so their phase was arbitrary when the
+       chain grew.
+     - Unused cells are held in the state of a running cell one edge after its
+       decision, and released on the lower cell's mod_out.
+   * - The divider stalled in one variant.
+     - Parking cells as soon as the length register changed starved the first
+       cell of mod_in.
+     - The hold starts only after the switch.
+   * - A pull-up in the TSPC swallow flip-flop had its gate on the wrong net.
+     - Drawing slip, found by reading the netlist.
+     - Gate moved to swallow_en before simulation.
+   * - Modulus 4 had no setup margin.
+     - div_n settles up to 3 ns after fdiv, and a cycle at 1200 MHz is
+       3.33 ns.
+     - The first register stage samples on a delayed fdiv.
+   * - 300 ns of the divider bench took 14 minutes.
+     - XSPICE sources drove the truncation tolerance down.
+     - ``xtrtol=7``.
