@@ -239,3 +239,45 @@ symptom, cause and fix, grouped by block.
    * - 300 ns of the divider bench took 14 minutes.
      - XSPICE sources drove the truncation tolerance down.
      - ``xtrtol=7``.
+
+7 Closed loop
+=============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The ring tuning deck crashed with exit code -11.
+     - The co-simulated modulator allows one Icarus instance for each ngspice
+       run.
+     - The behavioural divider is built from XSPICE gates, so the modulator is
+       the only co-simulated instance in a run.
+   * - The behavioural ``limit()`` function returned 0.
+     - ngspice B-source quirk.
+     - ``min(max())`` in its place.
+   * - The quadrature oscillator model had a singular operating point.
+     - Two floating capacitor nodes.
+     - 1 Gohm leaks on both nodes.
+   * - Sixteen rings in one tuning deck took more than 7 minutes.
+     - The edges of unsynchronised rings keep the time step small.
+     - One ring, with the band stepped by ``alter``, takes about 105 s.
+   * - The whole transistor loop needs about 6 hours of CPU for 7 us.
+     - About 1,880 MOSFETs (the divider 1,078 and the PFD 452 of them) at
+       6.5 ms a Newton iteration and 68 points a nanosecond. KLU and bypass
+       gave a factor of 2.1.
+     - The loop bench runs the specification's two-run fallback: a settling
+       run on models fitted at the corner, then 26 reference cycles on
+       transistors started in lock.
+   * - The ring overshot to 1156 MHz at start.
+     - The PFD pumped up on reference edges before the divider ran.
+     - pfd_en comes through a kit buffer 2 ns before the aligned reference
+       edge.
+   * - The transistor run read 120 to 500 ppm over its last ten cycles.
+     - The fine pump's UP and offset currents differ (140 and 148 uA at tt,
+       121 and 104 uA at ss) while the coarse pump's match, so the lock delay
+       creeps toward the coarse null with a 1.7 us time constant, about 3 ps a
+       cycle.
+     - Open. Recorded as attempts in the lock record.
