@@ -81,7 +81,6 @@ let tstep  = 5e-12
 let dstep  = 0.1 * tref / (2 * pi)
 let span   = 1.6
 let nmain  = 33
-let nswing = 5
 let nsettle = 12
 
 * Short run for the window width. The coarse pump nulls its charge near a
@@ -117,94 +116,70 @@ end
 set dsign = "$&dsign"
 alterparam dsign = $dsign
 let vmid  = vsup / 2
-let vlow  = vsup / 2 - 0.35
-let vhigh = vsup / 2 + 0.35
 set dzero = "$&dzero"
 set vmid  = "$&vmid"
-set vlow  = "$&vlow"
-set vhigh = "$&vhigh"
 
-* run 0 sweeps the full range at VDD/2, runs 1 and 2 take a few cycles at the
-* lock point with vpump held at the ends of its range
-foreach run 0 1 2
-  if $run = 0
-    set ncyc = "$&nmain"
-    set dbase = $dzero
-    alterparam dfirst = $dbase
-    alterparam vset = $vmid
-    set table = cp_phase.txt
-  end
-  if $run = 1
-    set ncyc = "$&nswing"
-    set dbase = $dswing
-    alterparam dfirst = $dbase
-    alterparam vset = $vlow
-    set table = cp_swing_low.txt
-  end
-  if $run = 2
-    alterparam vset = $vhigh
-    set table = cp_swing_high.txt
-  end
-  reset
-  let tstop = tstart + ($ncyc + nsettle + 1) * tref + 1e-9
-  let nstop = floor(tstop / tstep) - 1
-  set tstop = "$&tstop"
-  set nstop = "$&nstop"
-  tran $&tstep $tstop 0 20p
-  let qf = integ(i(vhold))
-  let qc = integ(i(vchold))
-  linearize qf qc
-  if length(qf) lt $nstop
-    echo "error: run $run ended early"
-    quit 1
-  end
-
-  * Cycle 0 runs with the PFD disabled, and the next nsettle cycles let the
-  * on-level nodes settle. A cycle runs from 1 ns before its reference edge
-  * to 1 ns before the next.
-  let phase_rad = vector($ncyc)
-  let fine_a    = vector($ncyc)
-  let coarse_a  = vector($ncyc)
-  let k = 0
-  while k lt $ncyc
-    let i1 = floor((tstart + (k + nsettle + 1) * tref - 1e-9) / tstep + 0.5)
-    let i2 = i1 + floor(tref / tstep + 0.5)
-    let phase_rad[k] = 2 * pi * ($dbase + $dsign * (k + nsettle + 1) * dstep) / tref
-    let fine_a[k]    = (qf[i2] - qf[i1]) / tref
-    let coarse_a[k]  = (qc[i2] - qc[i1]) / tref
-    let k = k + 1
-  end
-  setscale phase_rad
-  set wr_singlescale
-  set wr_vecnames
-  wrdata $table fine_a coarse_a
-  echo "note: wrote $table, $ncyc cycles"
-
-  * coarse lock point of the full sweep: the swing runs are centred on it
-  if $run = 0
-    let phic = 0
-    let k = 1
-    while k lt $ncyc
-      let km = k - 1
-      let ca = coarse_a[km]
-      let cb = coarse_a[k]
-      let cross = ca * cb
-      if cross le 0
-        if ca ne cb
-          let phic = phase_rad[km] + (phase_rad[k] - phase_rad[km]) * ca / (ca - cb)
-        end
-      end
-      let k = k + 1
-    end
-    if phic = 0
-      echo "error: the coarse pump charge never changes sign over the sweep"
-      quit 1
-    end
-    let dsw = phic * tref / (2 * pi) - $dsign * (nsettle + 3) * dstep
-    set dswing = "$&dsw"
-    echo "note: coarse lock at $&phic rad"
-  end
+* full sweep with vpump held at VDD/2
+set ncyc = "$&nmain"
+set dbase = $dzero
+alterparam dfirst = $dbase
+alterparam vset = $vmid
+set table = cp_phase.txt
+reset
+let tstop = tstart + ($ncyc + nsettle + 1) * tref + 1e-9
+let nstop = floor(tstop / tstep) - 1
+set tstop = "$&tstop"
+set nstop = "$&nstop"
+tran $&tstep $tstop 0 20p
+let qf = integ(i(vhold))
+let qc = integ(i(vchold))
+linearize qf qc
+if length(qf) lt $nstop
+  echo "error: the sweep ended early"
+  quit 1
 end
+
+* Cycle 0 runs with the PFD disabled, and the next nsettle cycles let the
+* on-level nodes settle. A cycle runs from 1 ns before its reference edge
+* to 1 ns before the next.
+let phase_rad = vector($ncyc)
+let fine_a    = vector($ncyc)
+let coarse_a  = vector($ncyc)
+let k = 0
+while k lt $ncyc
+  let i1 = floor((tstart + (k + nsettle + 1) * tref - 1e-9) / tstep + 0.5)
+  let i2 = i1 + floor(tref / tstep + 0.5)
+  let phase_rad[k] = 2 * pi * ($dbase + $dsign * (k + nsettle + 1) * dstep) / tref
+  let fine_a[k]    = (qf[i2] - qf[i1]) / tref
+  let coarse_a[k]  = (qc[i2] - qc[i1]) / tref
+  let k = k + 1
+end
+setscale phase_rad
+set wr_singlescale
+set wr_vecnames
+wrdata $table fine_a coarse_a
+echo "note: wrote $table, $ncyc cycles"
+
+* the coarse pump's charge must change sign inside the sweep
+let phic = 0
+let k = 1
+while k lt $ncyc
+  let km = k - 1
+  let ca = coarse_a[km]
+  let cb = coarse_a[k]
+  let cross = ca * cb
+  if cross le 0
+    if ca ne cb
+      let phic = phase_rad[km] + (phase_rad[k] - phase_rad[km]) * ca / (ca - cb)
+    end
+  end
+  let k = k + 1
+end
+if phic = 0
+  echo "error: the coarse pump charge never changes sign over the sweep"
+  quit 1
+end
+echo "note: coarse lock at $&phic rad"
 .endc
 
 .end

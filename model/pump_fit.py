@@ -29,7 +29,6 @@ LOCK_WIDTH = 0.35           # rad, half width of the gain fit at the lock point
 MIN_ROWS = 5
 
 MAIN_TABLE = "cp_phase.txt"
-SWING_TABLES = ("cp_swing_low.txt", "cp_swing_high.txt")
 
 
 class FitError(Exception):
@@ -129,23 +128,12 @@ def gain_deviation(phase, fine, centre, gain, span):
     return 100 * float(np.max(np.abs(slopes[inside] / gain - 1)))
 
 
-def swing_deviation(paths, gain):
-    """Gain change at the ends of the vpump range, from the short sweeps."""
-    worst = 0.0
-    for path in paths:
-        phase, fine, _ = read_table(path)
-        slope, _ = np.polyfit(phase, fine, 1)
-        worst = max(worst, abs(slope / gain - 1))
-    return 100 * worst
-
-
 def figures(folder):
     phase, fine, coarse = read_table(os.path.join(folder, MAIN_TABLE))
     centre = lock_phase(phase, coarse)
     a, b, c = parabola(phase, fine, centre)
     beta = 2 * c / b
     gain = lock_gain(phase, fine, centre)
-    swing = [os.path.join(folder, name) for name in SWING_TABLES]
     return {
         "lock_rad": centre,
         "gain_a_per_rad": b,
@@ -154,7 +142,6 @@ def figures(folder):
         "gain_dev_pct": gain_deviation(phase, fine, centre, gain, SPAN),
         "gain_dev_3ns_pct": gain_deviation(phase, fine, centre, gain, SPAN_3NS),
         "fine_shift_mv": abs(a) * RB * 1e3,
-        "gain_dev_swing_pct": swing_deviation(swing, gain),
     }
 
 
@@ -175,8 +162,7 @@ def main(argv):
     print(f"note: lock at {result['lock_rad']:.3f} rad, gain {result['gain_a_per_rad'] * 1e6:.2f} uA/rad "
           f"(Icp {2 * math.pi * result['gain_a_per_rad'] * 1e6:.1f} uA), "
           f"signed beta {result['beta_per_rad']:+.5f} /rad")
-    for name in ("beta_abs_per_rad", "gain_dev_pct", "gain_dev_3ns_pct", "fine_shift_mv",
-                 "gain_dev_swing_pct"):
+    for name in ("beta_abs_per_rad", "gain_dev_pct", "gain_dev_3ns_pct", "fine_shift_mv"):
         print(f"{name} = {result[name]:.6g}")
     return 0
 

@@ -31,14 +31,11 @@ def write_table(path, phase, fine, coarse):
             handle.write(" " + " ".join(f"{value:.8e}" for value in row) + "\n")
 
 
-def write_run(folder, current, offset=0.0, swing_gain=(1.0, 1.0)):
+def write_run(folder, current, offset=0.0):
     phase = LOCK + STEP * np.arange(-17, 18) + 0.013
     x = phase - LOCK
     coarse = 3e-6 * x
     write_table(folder / "cp_phase.txt", phase, current(x) + offset, coarse)
-    near = LOCK + STEP * np.arange(-3, 4)
-    for name, scale in zip(pump_fit.SWING_TABLES, swing_gain):
-        write_table(folder / name, near, scale * GAIN * (near - LOCK), 3e-6 * (near - LOCK))
     return folder
 
 
@@ -78,11 +75,6 @@ def test_fine_shift_from_net_current(tmp_path):
     assert result["fine_shift_mv"] == pytest.approx(5e-6 * 9e3 * 1e3, rel=1e-6)
 
 
-def test_swing_deviation(tmp_path):
-    result = pump_fit.figures(write_run(tmp_path, parabola(0.0), swing_gain=(1.03, 0.94)))
-    assert result["gain_dev_swing_pct"] == pytest.approx(6.0, rel=0.01)
-
-
 # -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------
@@ -98,21 +90,13 @@ def test_script_prints_each_figure_once(tmp_path):
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines() if " = " in line]
     assert sorted(names) == sorted(["beta_abs_per_rad", "gain_dev_pct", "gain_dev_3ns_pct",
-                                    "fine_shift_mv", "gain_dev_swing_pct"])
+                                    "fine_shift_mv"])
 
 
 def test_missing_table_fails(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "missing table" in done.stderr
-
-
-def test_missing_swing_table_fails(tmp_path):
-    write_run(tmp_path, parabola(0.0))
-    os.remove(tmp_path / "cp_swing_high.txt")
-    done = run_script(tmp_path)
-    assert done.returncode != 0
-    assert "cp_swing_high.txt" in done.stderr
 
 
 @pytest.mark.parametrize("damage", ["text", "columns", "nan", "header", "empty", "short"])
