@@ -40,16 +40,21 @@ The table below gives them against the specification's limits.
 | lock_window_late, _early | late/early_threshold_ns (pfd) | 8.43 / 8.44 | 8.01 / 7.25 | 6.26 / 6.31 | at least 5 ns |
 | pump_curvature | beta_abs_per_rad (cp) | 0.00035 | 0.0016 | 0.00028 | at most 0.01 /rad |
 | pump_linearity | gain_dev_pct (cp) | 0.21 | 0.64 | 0.43 | at most 5 % |
-| pump_match | fine_shift_mv (cp) | FINE_SHIFT | 115.6 (not judged) | 68.2 (not judged) | at most 100 mV, tt with 10 mismatch samples |
-| divider_errors | errors (div) | DIV_TT | DIV_SS | DIV_FF | 0 at 1200 MHz |
-| refbuf_duty | duty_pct (refbuf) | REFBUF | | | 40 to 60 % |
-| bias_current | ibias_ua (bias) | BIAS | | | 5 to 20 uA |
-| outbuf_duty | duty_pct (outbuf) | OUTBUF | | | 40 to 60 % |
+| pump_match | fine_shift_mv (cp) | 33.1 (worst of 10 mismatch samples) | 115.6 (not judged) | 68.2 (not judged) | at most 100 mV, tt with 10 mismatch samples |
+| divider_errors | errors (div) | 0 | 0 | 0 | 0 at 1200 MHz |
+| refbuf_duty | duty_pct (refbuf) | 49.7 | 49.8 | 49.3 | 40 to 60 % |
+| bias_current | ibias_ua (bias) | 10.49 | 10.62 | 10.84 | 5 to 20 uA |
+| bias_start | start_ns (bias) | 38.1 | 46.6 | 31.0 | at most 1000 ns |
+| outbuf_duty | duty_pct (outbuf) | 47.0 | 47.3 | 46.1 | 40 to 60 % |
 | lock_ppm | lock_ppm (loop) | 285.1 | 573.0 | 1445.5 | at most 100 ppm |
 | lock_ps | lock_ps (loop) | 57.2 | 87.5 | 241.1 | at most 100 ps |
-| power_analog | analog_mw (loop) | 4.22 | | | at most 14 mW |
+| power_analog | analog_mw (loop) | 4.22 | 3.44 (not judged) | 5.50 (not judged) | at most 14 mW at tt |
 | reference_spur (stretch) | spur_rejection_db (loop) | 35.4 | 35.1 | 29.3 | at least 40 dB |
 | lock_fractional_ppm | lock_ppm (frac) | 1671 | | | at most 100 ppm |
+
+The divider figures come from the div bench's own decks at each corner before
+the CI run (through signoff sim at ss, and the same composed decks run directly
+at tt and ff), because the CI run ended after this table was written.
 
 The loop bench runs the specification's two-run fallback, because the whole
 transistor loop needs about 6 hours of CPU for 7 us. A settling run on models
