@@ -54,6 +54,18 @@ behavioural: build
 bench-%: build
 	signoff sim $(SIGNOFF) $* --corner tt
 
+# every block bench at the crossings of the ranges, outside CI
+CROSSINGS        := ss_cold ff_hot_low ss_low_passives ff_high_passives
+CROSSING_BENCHES := vco pfd cp pump coarse div refbuf bias outbuf
+
+crossings: build
+	mkdir -p $(BUILD)
+	for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim crossings/grifo_crossings.toml $$bench --corner $$corner || true; \
+	    done; \
+	done 2>&1 | tee $(BUILD)/crossings.log
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
@@ -67,4 +79,4 @@ signoff: build
 clean:
 	rm -rf $(BUILD)/xschem $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/runs
 
-.PHONY: venv netlist rtl build loop behavioural test signoff clean
+.PHONY: venv netlist rtl build loop behavioural crossings test signoff clean
