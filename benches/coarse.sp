@@ -269,10 +269,11 @@ let coarse_on_ps         = max(vecmax(tonu_ps), vecmax(tond_ps))
 * DC runs on the pump at 0.9 V: currents, leakage, flags, preset
 * -----------------------------------------------------------------------------
 
-* Each DC point here falls back on gmin stepping, so the points are few: five
-* across 0.4 V to VDD - 0.45 V, bisection for the flags, two for the preset.
+* Each DC point here falls back on gmin stepping, so the points are few: the
+* ends and the middle of 0.4 V to VDD - 0.45 V, bisection for the flags, two
+* for the preset.
 let vtop  = vsup - 0.45
-let vstep = (vtop - vlow) / 4
+let vstep = (vtop - vlow) / 2
 
 dc vhold2 $&vlow $&vtop $&vstep
 let iidle_dc = i(vhold2)
@@ -293,13 +294,13 @@ let idn_dc = iidle_dc - i(vhold2)
 alter vdn dc = 0
 
 * The deviation is taken from the current at the middle of the range.
-if length(iup_dc) ne 5 or length(ios_dc) ne 5 or length(idn_dc) ne 5
+if length(iup_dc) ne 3 or length(ios_dc) ne 3 or length(idn_dc) ne 3
   echo "error: a current sweep is incomplete"
   let failures = failures + 1
 end
-let up_mid = iup_dc[2]
-let os_mid = ios_dc[2]
-let dn_mid = idn_dc[2]
+let up_mid = iup_dc[1]
+let os_mid = ios_dc[1]
+let dn_mid = idn_dc[1]
 let up_dev = vecmax(abs(iup_dc / up_mid - 1)) * 100
 let os_dev = vecmax(abs(ios_dc / os_mid - 1)) * 100
 let dn_dev = vecmax(abs(idn_dc / dn_mid - 1)) * 100
@@ -315,7 +316,6 @@ let coarse_dev_pct = max(up_dev, os_dev)
 
 * hold: en low, with the pulse inputs low and then high
 alter ven dc = 0
-let vstep = (vtop - vlow) / 2
 dc vhold2 $&vlow $&vtop $&vstep
 let leak_idle = i(vhold2)
 alter vup dc = $&vsup

@@ -75,13 +75,13 @@ C {devices/lab_pin.sym} 1220 170 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l36 lab=en}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l37 lab=upn}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l38 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M9 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l39 lab=upn}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l40 lab=up}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l41 lab=upn_m}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l42 lab=vss}
 T {strong pull-down: the switch turns on early in the slow input edge} 1250 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M10 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l43 lab=upn_m}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l44 lab=en}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l45 lab=vss}
@@ -108,23 +108,23 @@ C {devices/lab_pin.sym} 1720 170 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l60 lab=en}
 C {devices/lab_pin.sym} 1720 230 0 0 {name=l61 lab=dnn}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l62 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=M15 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 370 0 0 {name=l63 lab=dnn}
 C {devices/lab_pin.sym} 1680 400 0 0 {name=l64 lab=dn}
 C {devices/lab_pin.sym} 1720 430 0 0 {name=l65 lab=dnn_m}
 C {devices/lab_pin.sym} 1720 400 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=M16 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 570 0 0 {name=l67 lab=dnn_m}
 C {devices/lab_pin.sym} 1680 600 0 0 {name=l68 lab=en}
 C {devices/lab_pin.sym} 1720 630 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 1720 600 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=M17 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 770 0 0 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=l72 lab=dnn}
 C {devices/lab_pin.sym} 1720 830 0 0 {name=l73 lab=dng}
 C {devices/lab_pin.sym} 1720 800 0 0 {name=l74 lab=vdd}
 T {sharp edge into a small switch gate} 1750 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1000 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1000 0 0 {name=M18 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 970 0 0 {name=l75 lab=dng}
 C {devices/lab_pin.sym} 1680 1000 0 0 {name=l76 lab=dnn}
 C {devices/lab_pin.sym} 1720 1030 0 0 {name=l77 lab=vss}
@@ -140,22 +140,22 @@ C {devices/lab_pin.sym} 2220 170 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 2180 200 0 0 {name=l84 lab=en}
 C {devices/lab_pin.sym} 2220 230 0 0 {name=l85 lab=osn}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l86 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M21 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M21 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 370 0 0 {name=l87 lab=osn}
 C {devices/lab_pin.sym} 2180 400 0 0 {name=l88 lab=window}
 C {devices/lab_pin.sym} 2220 430 0 0 {name=l89 lab=osn_m}
 C {devices/lab_pin.sym} 2220 400 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=M22 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=M22 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 570 0 0 {name=l91 lab=osn_m}
 C {devices/lab_pin.sym} 2180 600 0 0 {name=l92 lab=en}
 C {devices/lab_pin.sym} 2220 630 0 0 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 2220 600 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 800 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 800 0 0 {name=M23 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 770 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 2180 800 0 0 {name=l96 lab=osn}
 C {devices/lab_pin.sym} 2220 830 0 0 {name=l97 lab=osg}
 C {devices/lab_pin.sym} 2220 800 0 0 {name=l98 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1000 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1000 0 0 {name=M24 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 970 0 0 {name=l99 lab=osg}
 C {devices/lab_pin.sym} 2180 1000 0 0 {name=l100 lab=osn}
 C {devices/lab_pin.sym} 2220 1030 0 0 {name=l101 lab=vss}
@@ -314,13 +314,13 @@ C {devices/lab_pin.sym} 6180 600 0 0 {name=l202 lab=preset}
 C {devices/lab_pin.sym} 6220 630 0 0 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 6220 600 0 0 {name=l204 lab=vss}
 T {Range flags} 6740 -200 0 0 0.4 0.4 {}
-T {The ladder sets the thresholds as fractions of VDD, 0.237 VDD for vc_low and 0.73 VDD for vc_high.} 6740 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 6800 0 0 0 {name=R5 L=186 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {The ladder sets the thresholds as fractions of VDD, 0.2365 VDD for vc_low and 0.736 VDD for vc_high.} 6740 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 6800 0 0 0 {name=R5 L=182.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 6800 -30 0 0 {name=l205 lab=vdd}
 C {devices/lab_pin.sym} 6800 30 0 0 {name=l206 lab=vth_hi}
 C {devices/lab_pin.sym} 6780 0 0 0 {name=l207 lab=vss}
-T {0.27 of the ladder} 6850 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 6800 200 0 0 {name=R6 L=340 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {0.264 of the ladder} 6850 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 6800 200 0 0 {name=R6 L=343.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 6800 170 0 0 {name=l208 lab=vth_hi}
 C {devices/lab_pin.sym} 6800 230 0 0 {name=l209 lab=vth_lo}
 C {devices/lab_pin.sym} 6780 200 0 0 {name=l210 lab=vss}
