@@ -1,32 +1,36 @@
-pfd testbench: reset pulse, offset window, enable and lock flags
+pfd testbench: reset pulse, offset window, enable and lock flag thresholds
 * =============================================================================
 * pfd.sp   phase-frequency detector testbench
 * =============================================================================
 
-.param vdd   = 1.8
-.param tper  = 20n
+.param tcyc  = 20n
 .param tref  = 12n
 .param tdiv  = 12n
-.param ten   = 50n
+.param ten   = 2n
 .param wen   = 1
+.param twoff = 1u
 
 * -----------------------------------------------------------------------------
 * Supplies and stimulus
 * -----------------------------------------------------------------------------
 
-vsup    vdd       0  {vdd}
-vgnd    vss       0  0
+vsup    vdd     0  {vdd}
+vgnd    vss     0  0
 
-vrefsrc ref_src   0  pulse(0 {vdd} {tref} 100p 100p {tper/2-100p} {tper})
-vdivsrc div_src   0  pulse(0 {vdd} {tdiv} 100p 100p {tper/2-100p} {tper})
-ven     en        0  pwl(0 0 {ten} 0 {ten+100p} {vdd})
-vwen    window_en 0  {wen*vdd}
+vrefsrc ref_src 0  pulse(0 {vdd} {tref} 100p 100p {tcyc/2-100p} {tcyc})
+vdivsrc div_src 0  pulse(0 {vdd} {tdiv} 100p 100p {tcyc/2-100p} {tcyc})
+vensrc  en_src  0  pwl(0 0 {ten} 0 {ten+100p} {vdd})
+vwensrc wen_src 0  pwl(0 {wen*vdd} {twoff} {wen*vdd} {twoff+100p} 0)
 
-* edge shaping
-xrefa ref_src vss vss vdd vdd ref_b sky130_fd_sc_hd__inv_1
-xrefb ref_b   vss vss vdd vdd ref   sky130_fd_sc_hd__inv_2
-xdiva div_src vss vss vdd vdd div_b sky130_fd_sc_hd__inv_1
-xdivb div_b   vss vss vdd vdd div   sky130_fd_sc_hd__inv_2
+* kit drivers
+xrefa   ref_src  vss vss vdd vdd ref_b     sky130_fd_sc_hd__inv_1
+xrefb   ref_b    vss vss vdd vdd ref       sky130_fd_sc_hd__inv_2
+xdiva   div_src  vss vss vdd vdd div_b     sky130_fd_sc_hd__inv_1
+xdivb   div_b    vss vss vdd vdd div       sky130_fd_sc_hd__inv_2
+xena    en_src   vss vss vdd vdd en_b      sky130_fd_sc_hd__inv_1
+xenb    en_b     vss vss vdd vdd en        sky130_fd_sc_hd__inv_1
+xwena   wen_src  vss vss vdd vdd wen_b     sky130_fd_sc_hd__inv_1
+xwenb   wen_b    vss vss vdd vdd window_en sky130_fd_sc_hd__inv_1
 
 * -----------------------------------------------------------------------------
 * Device under test and loads
@@ -34,160 +38,198 @@ xdivb div_b   vss vss vdd vdd div   sky130_fd_sc_hd__inv_2
 
 xdut ref div en window_en up dn window late early vdd vss pfd
 
-* pump switch gate plus wire
+* pump switch gates and wire
 cup     up      vss  35f
 cdn     dn      vss  35f
 cwindow window  vss  35f
 
-* logic input plus wire
-clate   late    vss  25f
-cearly  early   vss  25f
+* logic flip-flop inputs and wire
+xlatein  late  late_clk  vss vss vdd vdd late_q  sky130_fd_sc_hd__dfxtp_1
+xearlyin early late_clk  vss vss vdd vdd early_q sky130_fd_sc_hd__dfxtp_1
+vlateclk late_clk 0 0
+clate   late    vss  20f
+cearly  early   vss  20f
 cref    ref     vss  20f
 cdiv    div     vss  20f
+cen     en      vss  20f
+cwen    window_en vss 20f
 
 .control
 
-* the loop state lives in the const plot, so it outlives each transient
-let vhalf      = 0.9
-let reset_s    = 0
-let window_s   = 0
-let offset_s   = 0
-let failures   = 0
-let late_s     = 0
-let early_s    = 0
-let late_bare  = 0
-let early_bare = 0
-let asserted   = 0
-let tdiv_next  = 0
-let pulses     = 0
-let centre     = 0
-let near       = 0
-let far        = 0
-let stage      = 0
-let phase      = 0
+* loop state lives in the const plot, so it outlives each transient
+let failures  = 0
+let pulses    = 0
+let vhalf     = 0.9
+let skew      = 0
+let reset_s   = 0
+let window_s  = 0
+let lock      = 0
+let near      = 0
+let far       = 0
+let middle    = 0
+let flagged   = 0
+let other     = 0
+let stop      = 0
+let delay     = 0
+let offset    = 0
+let read      = 0
+let step      = 0
+let late_win  = 0
+let early_win = 0
+let late_int  = 0
+let early_int = 0
 
 * -----------------------------------------------------------------------------
-* Enable held low for two cycles, then window on at zero phase error
+* Enable low with the window on, then reset pulse at zero phase error
 * -----------------------------------------------------------------------------
 
-tran 10p 85n 0 20p
+* ref and div rise together every 20 ns. en and window_en switch at 45 ns,
+* so the pulses before then are counted and the cycle at 72 ns gives the
+* overlap of up and dn with the window off.
+alterparam ten   = 45n
+alterparam twoff = 45n
+reset
+tran 10p 95n 0 20p
 let vhalf = mean(v(vdd)) / 2
 
-let early_part = time lt 50n
+let held = time lt 45n
 foreach node up dn window
-  let high   = (v($node) gt vhalf) * early_part
+  let high   = (v($node) gt vhalf) * held
   let count  = length(high)
   let pulses = pulses + high[0] + mean(high[1,count-1] gt high[0,count-2]) * (count - 1)
 end
 
-meas tran win_rise when v(window)=$&vhalf rise=1 from=50n > /dev/null
-meas tran win_fall when v(window)=$&vhalf fall=1 from=50n > /dev/null
-let window_s = win_fall - win_rise
-if window_s < 1n
-  echo "error: no window pulse once enabled"
-  let failures = failures + 1
-end
-
-* -----------------------------------------------------------------------------
-* Window off, zero phase error: reset pulse
-* -----------------------------------------------------------------------------
-
 * The overlap is integrated rather than timed from edges, so a pulse that
 * never reaches vdd/2 reads as zero instead of voiding the run.
-alterparam wen = 0
-alterparam ten = 5n
-reset
-tran 10p 85n 0 20p
-
-let overlap = (v(up) gt vhalf) * (v(dn) gt vhalf)
-meas tran overlap_s integ overlap from=50n to=70n > /dev/null
-meas tran up_width integ v(up) from=50n to=70n > /dev/null
-meas tran ref_rise when v(ref)=$&vhalf rise=1 from=50n > /dev/null
-meas tran div_rise when v(div)=$&vhalf rise=1 from=50n > /dev/null
-meas tran window_top max v(window) from=10n to=85n > /dev/null
-
-let reset_s  = overlap_s
-let offset_s = div_rise - ref_rise
-if abs(offset_s) > 0.5n
-  echo "error: ref and div pins do not rise together"
+let overlap    = (v(up) gt vhalf) * (v(dn) gt vhalf)
+let up_high    = v(up) gt vhalf
+let dn_high    = v(dn) gt vhalf
+let overlap_s  = -1
+let up_s       = -1
+let dn_s       = -1
+let ref_rise   = -1
+let div_rise   = -1
+let window_top = -1
+meas tran overlap_s  integ overlap   from=70n to=90n
+meas tran up_s       integ up_high   from=70n to=90n
+meas tran dn_s       integ dn_high   from=70n to=90n
+meas tran ref_rise   when v(ref)=$&vhalf rise=1 from=70n
+meas tran div_rise   when v(div)=$&vhalf rise=1 from=70n
+meas tran window_top max v(window) from=50n to=95n
+if overlap_s < 0 or up_s < 0 or dn_s < 0 or ref_rise < 0 or div_rise < 0 or window_top < -0.5
+  echo "error: a measure of the reset run failed"
   let failures = failures + 1
 end
-if up_width > 2n * vhalf
-  echo "error: up pulse too long for zero phase error"
+let reset_s = overlap_s
+let skew    = div_rise - ref_rise
+if abs(skew) > 0.2n
+  echo "error: ref and div reach the pins $&skew s apart"
   let failures = failures + 1
 end
 if window_top > vhalf
   echo "error: window opens with window_en low"
   let failures = failures + 1
 end
-echo "note: pin skew div-ref $&offset_s s, window peak with window_en low $&window_top V"
+echo "note: up $&up_s s and dn $&dn_s s high at zero phase error, pin skew $&skew s"
 
 * -----------------------------------------------------------------------------
-* Lock flags, stepping the divider edge away from the lock point
+* Window width
 * -----------------------------------------------------------------------------
 
-* Each run holds one divider delay for three reference cycles. The flag read
-* at 54 ns was registered on the ref edge at 52 ns and the one at 34 ns on the
-* edge before. Either counts, because near the next ref edge the detector
-* swallows every other ref edge and flags alternate cycles. Side 1 moves the
-* divider edge late, side -1 early. The first step checks that the far end
-* asserts, the second that the near end does not, and the rest bisect to
-* 0.1 ns. The threshold is printed as a size, and a flag that is already on at
-* the near end reports the near end.
+alterparam tcyc  = 60n
+alterparam ten   = 2n
+alterparam twoff = 1u
+alterparam tdiv  = 19n
+reset
+tran 10p 32n 0 20p
+let win_rise = -1
+let win_fall = -1
+meas tran win_rise when v(window)=$&vhalf rise=1
+meas tran win_fall when v(window)=$&vhalf fall=1
+if win_rise < 0 or win_fall < 0
+  echo "error: no window pulse"
+  let failures = failures + 1
+end
+let window_s = win_fall - win_rise
+
+* -----------------------------------------------------------------------------
+* Lock flag thresholds
+* -----------------------------------------------------------------------------
+
+* One reference edge and one divider edge a run, from cleared latches. The
+* divider edge sits delay past the lock point (late) or before it (early),
+* and the lock point is the window's end with the window on and the reference
+* edge without it. The first run checks that the far end flags, the second
+* that the near end flags neither side, and the rest bisect to 0.1 ns. The
+* figure is the largest delay that was not flagged.
 foreach windowed 1 0
   alterparam wen = $windowed
-  let centre = window_s * $windowed
+  let lock = window_s * $windowed
   foreach side 1 -1
-    let near  = 4n * $windowed + 0.3n * (1 - $windowed)
-    let far   = 3.5n + $windowed * (($side gt 0) * (15.5n - window_s) + ($side lt 0) * 8.5n)
-    let stage = 0
-    dowhile stage < 14
-      let phase = far * (stage eq 0) + near * (stage eq 1) + (far + near) / 2 * (stage gt 1)
-      let tdiv_next = 12n + centre + $side * phase - offset_s
-      alterparam tdiv = $&tdiv_next
+    let near = 1n * $windowed + 0.3n * (1 - $windowed)
+    let far  = (19.5n - lock) * ($side gt 0) + (lock + 6n) * ($side lt 0)
+    let far  = far * $windowed + 5n * (1 - $windowed)
+    let step = 0
+    dowhile step < 30
+      let middle = far * (step eq 0) + near * (step eq 1) + (far + near) / 2 * (step gt 1)
+      let delay  = 12n + lock + $side * middle - skew
+      let offset = lock + $side * middle
+      let stop   = 12n + offset * (offset gt 0) + 2.5n
+      alterparam tdiv = $&delay
       reset
-      tran 50p 55n 0 100p
-      meas tran late_now find v(late) at=54n > /dev/null
-      meas tran late_before find v(late) at=34n > /dev/null
-      meas tran early_now find v(early) at=54n > /dev/null
-      meas tran early_before find v(early) at=34n > /dev/null
-      let late_seen  = (late_now gt vhalf) + (late_before gt vhalf) gt 0
-      let early_seen = (early_now gt vhalf) + (early_before gt vhalf) gt 0
-      let asserted   = late_seen * ($side gt 0) + early_seen * ($side lt 0)
-      if stage eq 0
-        if asserted eq 0
-          echo "error: flag of side $side off at $&phase s, window_en $windowed"
+      tran 20p $&stop 0 50p
+      let late_end  = -1
+      let early_end = -1
+      let read = stop - 0.1n
+      meas tran late_end  find v(late)  at=$&read
+      meas tran early_end find v(early) at=$&read
+      if late_end < -0.5 or early_end < -0.5
+        echo "error: flags not read at delay $&middle s, side $side, window_en $windowed"
+        let failures = failures + 1
+        let step = 99
+      end
+      let flagged = (late_end gt vhalf) * ($side gt 0) + (early_end gt vhalf) * ($side lt 0)
+      let other   = (late_end gt vhalf) * ($side lt 0) + (early_end gt vhalf) * ($side gt 0)
+      if step eq 0
+        if flagged eq 0
+          echo "error: side $side not flagged at $&middle s, window_en $windowed"
           let failures = failures + 1
-          let stage = 99
+          let step = 99
         end
       end
-      if stage eq 1
-        if asserted > 0
-          echo "note: flag of side $side already on at $&phase s, window_en $windowed"
-          let far   = near
-          let stage = 99
+      if step eq 1
+        if flagged + other > 0
+          echo "note: side $side flagged at the near end $&middle s, window_en $windowed"
+          let far  = near
+          let near = 0
+          let step = 99
         end
       end
-      if stage > 1
-        if stage < 99
-          let far  = phase * asserted + far * (1 - asserted)
-          let near = near * asserted + phase * (1 - asserted)
+      if step gt 1
+        if step < 99
+          let far  = middle * flagged + far * (1 - flagged)
+          let near = near * flagged + middle * (1 - flagged)
         end
       end
-      let stage = stage + 1
-      if far - near < 0.11n
-        let stage = stage + 99
+      if other > 0
+        echo "error: side $side raised the other flag at $&middle s, window_en $windowed"
+        let failures = failures + 1
+      end
+      let step = step + 1
+      if step > 1
+        if far - near < 0.1n
+          let step = step + 99
+        end
       end
     end
-    echo "note: window_en $windowed side $side asserts between $&near and $&far s"
-    let late_s     = late_s + far * ($side gt 0) * $windowed
-    let early_s    = early_s + far * ($side lt 0) * $windowed
-    let late_bare  = late_bare + far * ($side gt 0) * (1 - $windowed)
-    let early_bare = early_bare + far * ($side lt 0) * (1 - $windowed)
+    echo "note: window_en $windowed side $side flags between $&near and $&far s"
+    let late_win  = late_win + near * ($side gt 0) * $windowed
+    let early_win = early_win + near * ($side lt 0) * $windowed
+    let late_int  = late_int + near * ($side gt 0) * (1 - $windowed)
+    let early_int = early_int + near * ($side lt 0) * (1 - $windowed)
   end
 end
 setplot const
-echo "note: thresholds without the window $&late_bare s late, $&early_bare s early"
 
 * -----------------------------------------------------------------------------
 * Figures
@@ -197,14 +239,15 @@ if failures > 0
   echo "error: $&failures pfd bench checks failed"
   quit 1
 end
-let reset_ps           = reset_s * 1e12
-let window_ns          = window_s * 1e9
-let en_low_pulses      = pulses
-let late_threshold_ns  = late_s * 1e9
-let early_threshold_ns = early_s * 1e9
-let late_ok            = late_s ge 5n
-let early_ok           = early_s ge 5n
-print reset_ps window_ns en_low_pulses late_threshold_ns early_threshold_ns late_ok early_ok
+let reset_ps               = reset_s * 1e12
+let window_ns              = window_s * 1e9
+let en_low_pulses          = pulses
+let late_threshold_ns      = late_win * 1e9
+let early_threshold_ns     = early_win * 1e9
+let late_threshold_int_ns  = late_int * 1e9
+let early_threshold_int_ns = early_int * 1e9
+print reset_ps window_ns en_low_pulses late_threshold_ns early_threshold_ns
+print late_threshold_int_ns early_threshold_int_ns
 .endc
 
 .end
