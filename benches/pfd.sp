@@ -110,12 +110,12 @@ let dn_s       = -1
 let ref_rise   = -1
 let div_rise   = -1
 let window_top = -1
-meas tran overlap_s  integ overlap   from=70n to=90n
-meas tran up_s       integ up_high   from=70n to=90n
-meas tran dn_s       integ dn_high   from=70n to=90n
-meas tran ref_rise   when v(ref)=$&vhalf rise=1 from=70n
-meas tran div_rise   when v(div)=$&vhalf rise=1 from=70n
-meas tran window_top max v(window) from=50n to=95n
+meas tran overlap_s  integ overlap   from=70n to=90n > /dev/null
+meas tran up_s       integ up_high   from=70n to=90n > /dev/null
+meas tran dn_s       integ dn_high   from=70n to=90n > /dev/null
+meas tran ref_rise   when v(ref)=$&vhalf rise=1 from=70n > /dev/null
+meas tran div_rise   when v(div)=$&vhalf rise=1 from=70n > /dev/null
+meas tran window_top max v(window) from=50n to=95n > /dev/null
 if overlap_s < 0 or up_s < 0 or dn_s < 0 or ref_rise < 0 or div_rise < 0 or window_top < -0.5
   echo "error: a measure of the reset run failed"
   let failures = failures + 1
@@ -144,8 +144,8 @@ reset
 tran 10p 32n 0 20p
 let win_rise = -1
 let win_fall = -1
-meas tran win_rise when v(window)=$&vhalf rise=1
-meas tran win_fall when v(window)=$&vhalf fall=1
+meas tran win_rise when v(window)=$&vhalf rise=1 > /dev/null
+meas tran win_fall when v(window)=$&vhalf fall=1 > /dev/null
 if win_rise < 0 or win_fall < 0
   echo "error: no window pulse"
   let failures = failures + 1
@@ -181,8 +181,8 @@ foreach windowed 1 0
       let late_end  = -1
       let early_end = -1
       let read = stop - 0.1n
-      meas tran late_end  find v(late)  at=$&read
-      meas tran early_end find v(early) at=$&read
+      meas tran late_end  find v(late)  at=$&read > /dev/null
+      meas tran early_end find v(early) at=$&read > /dev/null
       if late_end < -0.5 or early_end < -0.5
         echo "error: flags not read at delay $&middle s, side $side, window_en $windowed"
         let failures = failures + 1

@@ -127,29 +127,29 @@ C {devices/lab_pin.sym} 1240 -100 0 0 {name=l80 lab=vss}
 C {sky130_stdcells/dlygate4sd1_1.sym} 1500 -200 0 0 {name=xdelay1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1460 -200 0 0 {name=l81 lab=both}
 C {devices/lab_pin.sym} 1540 -200 0 0 {name=l82 lab=rst}
-T {sets the up/dn overlap (reset pulse), about 300 ps at tt} 1260 -140 0 0 0.2 0.2 {}
+T {sets the up/dn overlap (reset pulse), about 340 ps at tt} 1260 -140 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1100 0 0 0 {name=xenb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l83 lab=en}
 C {devices/lab_pin.sym} 1140 0 0 0 {name=l84 lab=en_b}
-C {sky130_stdcells/nor2_2.sym} 1300 0 0 0 {name=xrst VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_1.sym} 1300 0 0 0 {name=xrst VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1240 -20 0 0 {name=l85 lab=rst}
 C {devices/lab_pin.sym} 1240 20 0 0 {name=l86 lab=en_b}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l87 lab=rst_b}
-T {x2 drive for six gate loads} 1240 50 0 0 0.2 0.2 {}
+T {x1 drive: six gate loads, and the slower edge only lengthens the reset} 1240 50 0 0 0.2 0.2 {}
 T {Offset window} 0 1000 0 0 0.4 0.4 {}
-C {sky130_stdcells/dfrtp_1.sym} 150 1100 0 0 {name=xwin VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/dfrtp_2.sym} 150 1100 0 0 {name=xwin VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 60 1080 0 0 {name=l88 lab=ref}
 C {devices/lab_pin.sym} 60 1100 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 60 1120 0 0 {name=l90 lab=win_rst_b}
 C {devices/lab_pin.sym} 240 1080 0 0 {name=l91 lab=window}
 T {D tied high, so every ref rising edge opens the window} 60 1160 0 0 0.2 0.2 {}
-T {Q drives the pump gates directly, no buffer} 60 1190 0 0 0.2 0.2 {}
+T {x2 output drives the offset switch gates directly, with edges near those of up and dn} 60 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 1100 0 0 {name=Mwinpre L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 1070 0 0 {name=l92 lab=vdd}
 C {devices/lab_pin.sym} 430 1100 0 0 {name=l93 lab=window}
 C {devices/lab_pin.sym} 470 1130 0 0 {name=l94 lab=win_rc}
 C {devices/lab_pin.sym} 470 1100 0 0 {name=l95 lab=vdd}
-T {recharges Cwin within 5 ns of the window end, yet keeps the reset pulse above 300 ps} 500 1060 0 0 0.2 0.2 {}
+T {narrow: recharges win_rc within 3 ns, and holds the window reset low for about 1.4 ns} 500 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 1300 0 0 {name=Mwindis L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 1270 0 0 {name=l96 lab=win_tail}
 C {devices/lab_pin.sym} 430 1300 0 0 {name=l97 lab=window}
@@ -160,13 +160,13 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 650 1200 0 0 {name=Rwin L=28 model=res_hig
 C {devices/lab_pin.sym} 650 1170 0 0 {name=l100 lab=win_rc}
 C {devices/lab_pin.sym} 650 1230 0 0 {name=l101 lab=win_tail}
 C {devices/lab_pin.sym} 630 1200 0 0 {name=l102 lab=vss}
-T {T_os about 0.7 Rwin Cwin, 7 ns} 680 1240 0 0 0.2 0.2 {}
+T {sets T_os with Mwincap, 7 ns at tt} 680 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 850 1200 0 0 {name=Mwincap L=6 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 870 1170 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 830 1200 0 0 {name=l104 lab=win_rc}
 C {devices/lab_pin.sym} 870 1230 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 870 1200 0 0 {name=l106 lab=vss}
-T {gate capacitance, about 250 fF, inverted over the whole swing} 900 1130 0 0 0.2 0.2 {}
+T {gate capacitance, about 250 fF, inverted over the whole swing: T_os spreads 1.4 times over corners, against 1.8 with a MIM capacitor} 900 1130 0 0 0.2 0.2 {}
 C {sky130_stdcells/and3_1.sym} 1100 1200 0 0 {name=xwinrst VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1040 1160 0 0 {name=l107 lab=win_rc}
 C {devices/lab_pin.sym} 1040 1200 0 0 {name=l108 lab=en}
@@ -209,7 +209,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 450 1850 0 0 {name=Rlatelong L=200 model=r
 C {devices/lab_pin.sym} 450 1820 0 0 {name=l134 lab=late_mid}
 C {devices/lab_pin.sym} 450 1880 0 0 {name=l135 lab=late_bot}
 C {devices/lab_pin.sym} 430 1850 0 0 {name=l136 lab=vss}
-T {T_lock with the window on, about 14 ns from the ref edge} 380 1900 0 0 0.2 0.2 {}
+T {about 15 ns from the ref edge with the window on} 380 1900 0 0 0.2 0.2 {}
 T {restores up_timer as soon as up clears} 0 1920 0 0 0.2 0.2 {}
 T {shorts Rlatelong with the window off} 560 1920 0 0 0.2 0.2 {}
 T {1.5 ns with the window off} 240 1780 0 0 0.2 0.2 {}
@@ -266,6 +266,7 @@ C {sky130_stdcells/inv_1.sym} 2150 1900 0 0 {name=xlateout VGND=vss VNB=vss VPB=
 C {devices/lab_pin.sym} 2110 1900 0 0 {name=l173 lab=late_z}
 C {devices/lab_pin.sym} 2190 1900 0 0 {name=l174 lab=late}
 T {early: dn has been high longer than 1.5 ns at the ref rising edge} 0 2300 0 0 0.25 0.25 {}
+T {the same timer as late without its long branch, and a little more resistance in place of Mlatebyp} 0 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2450 0 0 {name=Mearlypre L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2420 0 0 {name=l175 lab=vdd}
 C {devices/lab_pin.sym} 80 2450 0 0 {name=l176 lab=dstate}
@@ -336,6 +337,11 @@ C {devices/lab_pin.sym} 1920 2600 0 0 {name=l227 lab=vss}
 C {sky130_stdcells/inv_1.sym} 2150 2500 0 0 {name=xearlyout VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2110 2500 0 0 {name=l228 lab=early_z}
 C {devices/lab_pin.sym} 2190 2500 0 0 {name=l229 lab=early}
+T {stage sizes: y discharges through a stack twice as strong as the output stack, and Mlatey1 is narrow to keep y light} 1380 1750 0 0 0.2 0.2 {}
+T {L=0.3 output stack: limits the droop of late_z while y falls} 1860 2060 0 0 0.2 0.2 {}
+T {kit inverter: static drive of the logic input and wire} 2100 1960 0 0 0.2 0.2 {}
+T {late changes at the div edge, early at the ref edge} 2100 1990 0 0 0.2 0.2 {}
+T {TSPC flip-flop, sized as the late one} 1380 2350 0 0 0.2 0.2 {}
 T {Wire load, 5 fF a net} 3400 -380 0 0 0.4 0.4 {}
 C {devices/capa.sym} 3400 -300 0 0 {name=Cw1 m=1 value=5f}
 C {devices/lab_pin.sym} 3400 -330 0 0 {name=l230 lab=both}
@@ -469,4 +475,7 @@ C {devices/lab_pin.sym} 3400 530 0 0 {name=l315 lab=vss}
 C {devices/capa.sym} 3480 500 0 0 {name=Cw46 m=1 value=5f}
 C {devices/lab_pin.sym} 3480 470 0 0 {name=l316 lab=early_bot}
 C {devices/lab_pin.sym} 3480 530 0 0 {name=l317 lab=vss}
+C {devices/capa.sym} 3560 500 0 0 {name=Cw47 m=1 value=5f}
+C {devices/lab_pin.sym} 3560 470 0 0 {name=l318 lab=window_en_b}
+C {devices/lab_pin.sym} 3560 530 0 0 {name=l319 lab=vss}
 T {pfd.sch   tri-state PFD with offset window and lock flags} -400 -520 0 0 0.5 0.5 {}
