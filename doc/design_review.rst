@@ -1,5 +1,5 @@
 ==========================================
-GRIFO design review of the plan
+GRIFO design reviews
 ==========================================
 
 1 Scope
@@ -8,8 +8,10 @@ GRIFO design review of the plan
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Each fault below was shown with a concrete failing
 case, and the plan was fixed before circuits were drawn. A second reading of the
-plan against the specification added the cases of section 3. Where a covering
-test or run is not built yet, the table says so and signoff/pending lists it.
+plan against the specification added the cases of section 3. The first loop on
+transistors was then reviewed by reading its netlists, benches and loop script
+(section 4), and the revised plan once more (section 5). Where a covering test
+or run is not built yet, the table says so and signoff/pending lists it.
 
 2 Findings of the first review
 ==============================
@@ -133,44 +135,177 @@ table gives the outcome of each.
      - Severity
      - Fix
      - Covered by
-   * - R1
-     - The binding integer-mode spur of -35 dBc gates nothing, because the only
-       spur row is a stretch row from a run with the window forced on. With the
-       window off the coarse pump sees only the reset pulse, which may be
-       shorter than its turn-on time.
+   * - C1
+     - The binding integer-mode spur of -35 dBc gated nothing, because the only
+       spur row was a stretch row from a run with the window forced on. With
+       the window off the coarse pump sees only the reset pulse, which may be
+       shorter than its turn-on time, so small phase errors move no charge.
      - high
-     - A loop run with the window off and a binding row of its own.
-     - Still open and listed in signoff/pending.
-   * - R2
-     - Pump linearity is held to 5 % over ±1.3 rad on a schematic without
-       mismatch, while the specification asks 3 % over ±3 ns with mismatch on
-       the extracted layout.
+     - The loop run is integer mode with the window off at every corner, and
+       the coarse pump is fully on within 150 ps of an edge.
+     - Row reference_spur, with lock_ppm and lock_ps, from the loop bench at
+       every corner. coarse bench figure coarse_on_ps.
+   * - C2
+     - Pump linearity was held to 5 % over ±1.3 rad without mismatch, while
+       the specification asks 3 % over ±3 ns with mismatch on the extracted
+       layout.
      - high
-     - A configuration of kind analog for the drawn PFD and fine pump with a
-       3 % row over ±3 ns and mismatch samples.
-     - The cp bench prints gain_dev_3ns_pct on the schematic. The layout and
-       its configuration are not built yet.
-   * - R3
+     - Row pump_linearity over ±3 ns at code 16 with five mismatch samples at
+       every corner, the old row kept as pump_linearity_wide, and a
+       configuration of kind analog for the drawn PFD and fine pump.
+     - cp bench rows pump_linearity and pump_linearity_wide on the schematic.
+       The layout and its configuration are not built yet.
+   * - C3
      - With the reference stopped, the lock detector on ref_clk freezes with
        LOCK high, and clearing ENABLE leaves the sequencer in a stale state.
      - high
      - REF_OK falling clears LOCK and sets LOST in the PCLK domain, and ENABLE
        low resets the ref_clk and clk_div domains with every analog enable low.
-     - Not built yet (the logic). Listed in signoff/pending.
-   * - R4
-     - The lock window can shrink below the modulator's ±4 ns excursion at the
-       fast corner, so normal modulation raises late and early.
+     - Logic bench cases. Not built yet (the logic).
+   * - C4
+     - The lock window could shrink below the modulator's ±4 ns excursion at
+       the fast corner, so normal modulation would raise late and early.
      - medium
-     - Lock thresholds of at least 5 ns either side of the lock point at every
+     - Lock thresholds at least 5 ns past the window's end at every corner.
+     - Rows lock_window_late and lock_window_early from the pfd bench at every
        corner.
-     - pfd bench figures late_threshold_ns and early_threshold_ns at every
-       corner.
-   * - R5
-     - No run checks that div_n reaches the divider within 3 ns of the fdiv
+   * - C5
+     - No run checked that div_n reaches the divider within 3 ns of the fdiv
        edge, and period-based timing of the logic can pass while the divider
        counts a wrong modulus.
      - medium
-     - The divider samples div_n later than 3 ns after its edge, and the flow
-       constrains div_n to settle within 3 ns of fdiv.
+     - The flow constrains div_n to settle within 3 ns of fdiv at the slow and
+       fast corners with the derate.
      - div bench drives div_n 3 ns after each fdiv edge. The flow constraint
        is not built yet.
+
+4 Review of the first loop
+==========================
+
+The first loop on transistors was reviewed by reading its netlists, benches
+and loop script, with small DC and pulse decks of both pumps, and against a CI
+run of the first complete loop bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The fine pump's UP and offset switches took one fixed on-level from a
+       resistor divider, so their ratio moved from -40 % to +16 % over corners
+       and crossings, and the fine node sat 116 mV off at ss.
+     - high
+     - On-levels from a replica. The offset and DN on-level is servoed by a
+       slow amplifier on a replica stack of one UP and one offset device.
+     - pump bench figure up_offset_pct (row up_offset), rows pump_match and
+       pump_match_corners from the cp bench.
+   * - R2
+     - With a fixed gate drive the UP current at code 16 spread from 44 to
+       253 uA, beyond the trim's reach at slow and cold.
+     - high
+     - The UP on-level is the gate of a replica carrying a multiple of a V/R
+       current on res_high_po, so Icp times Rb holds over the resistor corner.
+     - pump bench figure icp_rb_mv (row icp_rb) at every corner and crossing.
+       Model rows bandwidth_min and bandwidth_max are not built yet.
+   * - R3
+     - Equal UP and offset pulses left 14 to 31 fC a cycle on vcoarse from the
+       coarse pump's own switches, moving the coarse null by 0.85 ns over the
+       range.
+     - medium
+     - The off current is steered into a dummy branch held at vcoarse.
+     - coarse bench figure coarse_charge_fc (row coarse_charge).
+   * - R4
+     - The settling run made every block behavioural, with DC-fitted pumps, so
+       the dual-loop pumps never acted in a locked run.
+     - high
+     - Only the oscillator and the divider are behavioural in the settling
+       run, event-driven and fitted at the corner.
+     - Rows lock_ppm and lock_ps at every corner from the settling run, and a
+       unit test that the loop script refuses any other behavioural block.
+   * - R5
+     - A 26-cycle transistor run could not show 100 ppm against a handoff time
+       constant of 0.9 to 2.4 us, and nothing tested the sign of the
+       correction.
+     - high
+     - Ten reference cycles on transistors, started in lock, with a known
+       phase offset of each sign.
+     - Rows lock_count and lock_correction at every corner.
+   * - R6
+     - The cp bench measured a moving phase ramp at one operating point, with
+       vpump at VDD/2 only and a nominal Rb.
+     - medium
+     - Settled phase points, vpump at the lock shift, Rb of the corner from
+       the lpf cell.
+     - Rows pump_linearity, pump_linearity_wide and pump_curvature, and a unit
+       test of the fit on a table with a known lag.
+   * - R7
+     - The divider had 1,078 MOSFETs, about 57 % of the loop, all evaluated at
+       every time step.
+     - medium
+     - Cells of their own latches, at most 400 MOSFETs in mmd.
+     - div bench figure errors at 1200 MHz and at the fastest band plus 10 %.
+       The loop bench prints its MOSFET count.
+   * - R8
+     - About 340 of the PFD's 465 MOSFETs were delay chains and flip-flops of
+       the lock flags.
+     - medium
+     - Two flip-flops on one delayed reference tap, at most 150 MOSFETs.
+     - Rows lock_window_late and lock_window_early, and the fault
+       pfd_no_reset_delay.
+
+5 Review of the revised plan
+============================
+
+The revised plan was read once more against the specification and the work
+that follows from it, with a small linear loop model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Each UP pulse draws 45 to 60 fC of gate charge from the UP on-level,
+       which only the replica can supply, so the pump current in lock was 23
+       to 30 % below the static current that the trim measures.
+     - high
+     - Each on-level is driven by a buffer that sources ten times the gate
+       charge current.
+     - pump bench figure switching_dev_pct (row switching_dev).
+   * - D2
+     - The cp bench's 23 runs did not fit the CPU budget, which had no line
+       for the build and tests.
+     - high
+     - DC and pulse figures in short pump benches, a cp run held to
+       2.5 CPU minutes, and a budget of 230 CPU minutes.
+     - .ci/run prints the CPU time of each bench and the total.
+   * - D3
+     - Leaving fractional mode while locked moves the lock point by 5 to
+       11 ns, which flags six cycles and raises a false LOST.
+     - medium
+     - A change of FRAC_MODE or WINDOW_FORCE relocks.
+     - Logic bench case. Not built yet (the logic).
+   * - D4
+     - A new modulus every cycle at the fastest band plus 10 % gives output
+       cycles shorter than div_n's 3 ns for the lowest moduli.
+     - medium
+     - Modulus steps across 8 and 16 at 1200 MHz, and static moduli 10 to 20
+       at the fastest band plus 10 %.
+     - div bench figures errors and fmax_mhz at every corner. Model row
+       divider_headroom is not built yet.
+   * - D5
+     - A slip of R4 and R5 is absorbed by the trim, so it would be a weak
+       planted fault for the model.
+     - medium
+     - The model's circuit fault is a slip that the trim cannot absorb, such
+       as C2 drawn as 10 pF.
+     - The fault's entry fails phase_margin. Not built yet (the model).
