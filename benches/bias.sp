@@ -17,15 +17,20 @@ Cen      en      0      20f
 * ----------------------------------------------------------------------------
 * Block and receivers
 * ----------------------------------------------------------------------------
-Xdut     en ibias_cp ibias_vco vdd_dut 0    bias
+Xdut     en ibias_cp ibias_vco ibias_rep vdd_dut 0    bias
 
 * Zero-volt sources only read the currents, so the loads see the pins directly.
 Vsense_cp   ibias_cp   load_cp    0
 Vsense_vco  ibias_vco  load_vco   0
+Vsense_rep  ibias_rep  load_rep   0
 Ccp      ibias_cp    0    20f
 Cvco     ibias_vco   0    20f
+Crep     ibias_rep   0    20f
 Xload_cp   load_cp  load_cp  0 0  sky130_fd_pr__nfet_01v8  W=4 L=0.5 nf=1 m=1
 Xload_vco  load_vco load_vco 0 0  sky130_fd_pr__nfet_01v8  W=4 L=0.5 nf=1 m=1
+
+* the fine pump takes the replica reference into a diode of this size
+Xload_rep  load_rep load_rep 0 0  sky130_fd_pr__nfet_01v8  W=2 L=2 nf=1 m=2
 
 * Damp trapezoidal ringing, which otherwise shows as a slow 5 % drift in the
 * sense-source currents.
@@ -41,7 +46,7 @@ tran 0.1n 3u 0 1n
 
 * Every figure comes from vector arithmetic on a uniform grid, because meas
 * prints its own name = value lines.
-linearize v(vdd) v(en) i(Vsense_cp) i(Vsense_vco) i(Vdut)
+linearize v(vdd) v(en) i(Vsense_cp) i(Vsense_vco) i(Vsense_rep) i(Vdut)
 
 let above = v(en) gt mean(v(vdd)) / 2
 let t_en = vecmin(time + (1 - above))
@@ -50,18 +55,23 @@ let end_window = (time ge 2.8u) * (time le 3u)
 let i_off = mean(i(Vsense_cp) * off_window) / mean(off_window)
 let i_cp = mean(i(Vsense_cp) * end_window) / mean(end_window)
 let i_vco = mean(i(Vsense_vco) * end_window) / mean(end_window)
+let i_rep = mean(i(Vsense_rep) * end_window) / mean(end_window)
+let i_rep_off = mean(i(Vsense_rep) * off_window) / mean(off_window)
 
-* last time the current lies outside 2 % of its final value
+* last time either current lies outside 2 % of its final value
 let error_rel = abs(i(Vsense_cp) - i_cp) / i_cp
-let t_settle = vecmax((error_rel gt 0.02) * time)
+let error_rep = abs(i(Vsense_rep) - i_rep) / i_rep
+let t_settle = vecmax(((error_rel gt 0.02) + (error_rep gt 0.02) gt 0) * time)
 
 let ibias_ua = i_cp * 1e6
 let start_ns = (t_settle - t_en) * 1e9
 let vco_ua = i_vco * 1e6
 let off_na = i_off * 1e9
+let irep_ua = i_rep * 1e6
+let rep_off_na = i_rep_off * 1e9
 let supply_ua = -1e6 * mean(i(Vdut) * end_window) / mean(end_window)
 let supply_off_na = -1e9 * mean(i(Vdut) * off_window) / mean(off_window)
-echo "note: ibias_vco $&vco_ua uA, output current with en low $&off_na nA"
+echo "note: ibias_vco $&vco_ua uA, output currents with en low $&off_na and $&rep_off_na nA"
 echo "note: supply $&supply_ua uA with en high, $&supply_off_na nA with en low"
 
 * ----------------------------------------------------------------------------
@@ -69,12 +79,13 @@ echo "note: supply $&supply_ua uA with en high, $&supply_off_na nA with en low"
 * ----------------------------------------------------------------------------
 
 * A missing vector makes every condition false, so only a full pass exits 0.
-if t_en > 190n and t_en < 300n and i_cp > 1n and t_settle > t_en and t_settle < 2.7u and abs(off_na) < 100
+if t_en > 190n and t_en < 300n and i_cp > 1n and i_rep > 1n and t_settle > t_en and t_settle < 2.7u and abs(off_na) < 100 and abs(rep_off_na) < 100
   print ibias_ua
   print start_ns
+  print irep_ua
   quit 0
 end
-echo "error: en edge, current, settling or off current out of range"
+echo "error: en edge, currents, settling or off currents out of range"
 quit 1
 .endc
 .end
