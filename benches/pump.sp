@@ -98,41 +98,59 @@ tran 20p 3.42u 0 0.5n
 * Measurements
 * -----------------------------------------------------------------------------
 
-meas tran t_en when v(en)=0.9 rise=1
-meas tran i_rep avg i(vsense) from=1.0u to=1.09u
-meas tran i_lpa avg i(vlpa) from=1.0u to=1.09u
-meas tran i_lpb avg i(vlpb) from=1.0u to=1.09u
+* Every figure comes from vector arithmetic on a uniform 20 ps grid, because
+* meas prints its own name = value lines.
+linearize v(vdd) v(en) v(up) v(xfine.vgu) v(xfine.vgn) i(vhold) i(vsense) i(vlpa) i(vlpb)
+let dt = time[1] - time[0]
+let n_pts = length(time)
+let v_half = mean(v(vdd)) / 2
+let above = v(en) gt v_half
+let t_en = vecmin(time + 1 - above)
 
-* on-levels settled when both stay within 2 mV of their value just before
-* the first step, 1.09 us
-meas tran vgu_end find v(xfine.vgu) at=1.09u
-meas tran vgn_end find v(xfine.vgn) at=1.09u
+* Rb of the corner and the replica reference, before the first step
+let w_dc = (time ge 1.0u) * (time le 1.09u)
+let i_rep = mean(i(vsense) * w_dc) / mean(w_dc)
+let i_lpa = mean(i(vlpa) * w_dc) / mean(w_dc)
+let i_lpb = mean(i(vlpb) * w_dc) / mean(w_dc)
+
+* on-levels settled when both stay within 2 mV of their value at 1.09 us,
+* just before the first step
+let w_end = (time ge 1.08u) * (time le 1.09u)
+let vgu_end = mean(v(xfine.vgu) * w_end) / mean(w_end)
+let vgn_end = mean(v(xfine.vgn) * w_end) / mean(w_end)
 let before = time lt 1.09u
 let off_vgu = abs(v(xfine.vgu) - vgu_end) gt 2m
 let off_vgn = abs(v(xfine.vgn) - vgn_end) gt 2m
 let t_off = vecmax((off_vgu + off_vgn gt 0) * before * time)
 
 * static currents at the end of each step
-meas tran i_up      avg i(vhold)  from=1.35u to=1.4u
-meas tran i_up_low  avg i(vhold)  from=1.6u  to=1.65u
-meas tran i_up_high avg i(vhold)  from=1.85u to=1.9u
-meas tran i_os      avg i(vhold)  from=2.3u  to=2.35u
-meas tran i_dn      avg i(vhold)  from=2.5u  to=2.55u
+let w_up   = (time ge 1.35u) * (time le 1.4u)
+let w_low  = (time ge 1.6u)  * (time le 1.65u)
+let w_high = (time ge 1.85u) * (time le 1.9u)
+let w_os   = (time ge 2.3u)  * (time le 2.35u)
+let w_dn   = (time ge 2.5u)  * (time le 2.55u)
+let i_up      = mean(i(vhold) * w_up) / mean(w_up)
+let i_up_low  = mean(i(vhold) * w_low) / mean(w_low)
+let i_up_high = mean(i(vhold) * w_high) / mean(w_high)
+let i_os      = -mean(i(vhold) * w_os) / mean(w_os)
+let i_dn      = -mean(i(vhold) * w_dn) / mean(w_dn)
 
-* charge a cycle over the last eight cycles of each train, against the
-* pulse width at the pump input
-meas tran qa integ i(vhold) from=2.84u to=3.0u
-meas tran qb integ i(vhold) from=3.24u to=3.4u
-meas tran wa_in trig v(up) val=0.9 rise=15 targ v(up) val=0.9 fall=15
-meas tran wb_in trig v(up) val=0.9 rise=35 targ v(up) val=0.9 fall=35
+* charge a cycle over the last eight cycles of each train, against the width
+* of one UP pulse at the pump input in the same span
+let w_qa = (time ge 2.84u) * (time lt 3.0u)
+let w_qb = (time ge 3.24u) * (time lt 3.4u)
+let qa = mean(i(vhold) * w_qa) * n_pts * dt / 8
+let qb = mean(i(vhold) * w_qb) * n_pts * dt / 8
+let w_pa = (time ge 2.98u) * (time lt 3.0u)
+let w_pb = (time ge 3.38u) * (time lt 3.4u)
+let wa_in = mean((v(up) gt v_half) * w_pa) * n_pts * dt
+let wb_in = mean((v(up) gt v_half) * w_pb) * n_pts * dt
 
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
 
 let rb = 0.1 / (i_lpa - i_lpb)
-let i_os = -i_os
-let i_dn = -i_dn
 let icp_rb_mv = i_up * rb * 1e3
 let up_offset_pct = (i_up - i_os) / i_up * 100
 let dn_offset_pct = (i_dn - i_os) / i_dn * 100
@@ -142,7 +160,7 @@ let gain_swing_pct = gain_low
 if gain_high > gain_low
   let gain_swing_pct = gain_high
 end
-let i_switch = (qb - qa) / 8 / (wb_in - wa_in)
+let i_switch = (qb - qa) / (wb_in - wa_in)
 let switching_dev_pct = abs(i_switch / i_up - 1) * 100
 let settle_ns = (t_off - t_en) * 1e9
 let irep_ua = i_rep * 1e6

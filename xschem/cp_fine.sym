@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 220 -60 220 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 240 -60 240 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=up dir=in}
 L 4 -80 0 -60 0 {}
 T {up} -55 -5 0 0 0.15 0.15 {}
@@ -38,6 +38,9 @@ T {trim1} -55 155 0 0 0.15 0.15 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=trim0 dir=in}
 L 4 -80 180 -60 180 {}
 T {trim0} -55 175 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=ibias dir=in}
+L 4 -80 220 -60 220 {}
+T {ibias} -55 215 0 0 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vpump dir=inout}
 L 4 60 0 80 0 {}
 T {vpump} 55 -5 0 1 0.15 0.15 {}
