@@ -156,12 +156,12 @@ let window_s = win_fall - win_rise
 * Lock flag thresholds
 * -----------------------------------------------------------------------------
 
-* One reference edge and one divider edge a run, from cleared latches. The
-* divider edge sits delay past the lock point (late) or before it (early),
-* and the lock point is the window's end with the window on and the reference
-* edge without it. The first run checks that the far end flags, the second
-* that the near end flags neither side, and the rest bisect to 0.1 ns. The
-* figure is the largest delay that was not flagged.
+* Each run has one ref edge and one div edge, from cleared latches. The div
+* edge sits middle past the lock point (side 1, late) or ahead of it (side -1,
+* early). The lock point is the window's end with the window on and the ref
+* edge without it. Run 0 must flag at the far end, run 1 must flag neither
+* side at the near end, and the rest bisect to 0.1 ns. The figure is the
+* largest error left unflagged, so it errs low.
 foreach windowed 1 0
   alterparam wen = $windowed
   let lock = window_s * $windowed
