@@ -110,13 +110,16 @@ let dn_s       = -1
 let ref_rise   = -1
 let div_rise   = -1
 let window_top = -1
+let flags_top  = -1
 meas tran overlap_s  integ overlap   from=70n to=90n > /dev/null
 meas tran up_s       integ up_high   from=70n to=90n > /dev/null
 meas tran dn_s       integ dn_high   from=70n to=90n > /dev/null
 meas tran ref_rise   when v(ref)=$&vhalf rise=1 from=70n > /dev/null
 meas tran div_rise   when v(div)=$&vhalf rise=1 from=70n > /dev/null
 meas tran window_top max v(window) from=50n to=95n > /dev/null
-if overlap_s < 0 or up_s < 0 or dn_s < 0 or ref_rise < 0 or div_rise < 0 or window_top < -0.5
+let flag_sum   = v(late) + v(early)
+meas tran flags_top  max flag_sum from=60n to=95n > /dev/null
+if overlap_s < 0 or up_s < 0 or dn_s < 0 or ref_rise < 0 or div_rise < 0 or window_top < -0.5 or flags_top < -0.5
   echo "error: a measure of the reset run failed"
   let failures = failures + 1
 end
@@ -130,27 +133,41 @@ if window_top > vhalf
   echo "error: window opens with window_en low"
   let failures = failures + 1
 end
+if flags_top > vhalf
+  echo "error: a lock flag rises at zero phase error with the window off"
+  let failures = failures + 1
+end
 echo "note: up $&up_s s and dn $&dn_s s high at zero phase error, pin skew $&skew s"
 
 * -----------------------------------------------------------------------------
-* Window width
+* Window width, and no flag with div 6 ns after ref
 * -----------------------------------------------------------------------------
 
-alterparam tcyc  = 60n
+* 6 ns lies inside both lock thresholds at every corner: late needs the
+* window's end plus 5 ns, early needs div ahead of ref.
 alterparam ten   = 2n
 alterparam twoff = 1u
-alterparam tdiv  = 19n
+alterparam tdiv  = 18n
 reset
-tran 10p 32n 0 20p
-let win_rise = -1
-let win_fall = -1
-meas tran win_rise when v(window)=$&vhalf rise=1 > /dev/null
-meas tran win_fall when v(window)=$&vhalf fall=1 > /dev/null
-if win_rise < 0 or win_fall < 0
-  echo "error: no window pulse"
+tran 10p 72n 0 20p
+let win_rise  = -1
+let win_fall  = -1
+let flags_top = -1
+meas tran win_rise  when v(window)=$&vhalf rise=1 > /dev/null
+meas tran win_fall  when v(window)=$&vhalf fall=1 > /dev/null
+let flag_sum  = v(late) + v(early)
+meas tran flags_top max flag_sum from=35n to=72n > /dev/null
+if win_rise < 0 or win_fall < 0 or flags_top < -0.5
+  echo "error: a measure of the window run failed"
+  let failures = failures + 1
+end
+if flags_top > vhalf
+  echo "error: a lock flag rises with div 6 ns after ref and the window on"
   let failures = failures + 1
 end
 let window_s = win_fall - win_rise
+
+alterparam tcyc = 60n
 
 * -----------------------------------------------------------------------------
 * Lock flag thresholds
