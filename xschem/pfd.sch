@@ -213,8 +213,8 @@ T {about 15 ns from the ref edge with the window on} 380 1900 0 0 0.2 0.2 {}
 T {restores up_timer as soon as up clears} 0 1920 0 0 0.2 0.2 {}
 T {shorts Rlatelong with the window off} 560 1920 0 0 0.2 0.2 {}
 T {1.5 ns with the window off} 240 1780 0 0 0.2 0.2 {}
-T {wide, so the resistors alone set the slope} 740 1920 0 0 0.2 0.2 {}
-T {gate capacitance, about 70 fF, inverted over the whole swing: it tracks the transistors, and the delay spreads far less over corners than with a MIM capacitor} 880 1960 0 0 0.2 0.2 {}
+T {wide, so the resistors alone set the slope} 760 1950 0 0 0.2 0.2 {}
+T {gate capacitance, about 70 fF, inverted over the whole swing: it tracks the transistors, and the delay spreads far less over corners than with a MIM capacitor} 700 2090 0 0 0.2 0.2 {}
 T {trips near vdd/2, so the threshold follows the supply} 1100 1780 0 0 0.2 0.2 {}
 T {TSPC flip-flop: the clock stage outruns the output stage, so the output node droops by far less than the inverter threshold at the clock edge} 1380 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1800 0 0 {name=Mlated1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
