@@ -71,7 +71,7 @@ xda1 dn_s  vss vss vdd vdd dn_b1  sky130_fd_sc_hd__inv_1
 xdb1 dn_b1 vss vss vdd vdd dn1    sky130_fd_sc_hd__inv_2
 xwa1 win_s vss vss vdd vdd win_b1 sky130_fd_sc_hd__inv_1
 xwb1 win_b1 vss vss vdd vdd win1  sky130_fd_sc_hd__inv_2
-xbias1 bias_en ibias1 ivco1 vdd vss bias
+xbias1 bias_en ibias1 ivco1 irep1 vdd vss bias
 xdut1 up1 dn1 win1 en preset ibias1 vc1 low1 high1 vdd vss cp_coarse
 
 xua2 up_s  vss vss vdd vdd up_b2  sky130_fd_sc_hd__inv_1
@@ -80,7 +80,7 @@ xda2 dn_s  vss vss vdd vdd dn_b2  sky130_fd_sc_hd__inv_1
 xdb2 dn_b2 vss vss vdd vdd dn2    sky130_fd_sc_hd__inv_2
 xwa2 win_s vss vss vdd vdd win_b2 sky130_fd_sc_hd__inv_1
 xwb2 win_b2 vss vss vdd vdd win2  sky130_fd_sc_hd__inv_2
-xbias2 bias_en ibias2 ivco2 vdd vss bias
+xbias2 bias_en ibias2 ivco2 irep2 vdd vss bias
 xdut2 up2 dn2 win2 en preset ibias2 vc2 low2 high2 vdd vss cp_coarse
 
 xua3 up_s  vss vss vdd vdd up_b3  sky130_fd_sc_hd__inv_1
@@ -89,17 +89,21 @@ xda3 dn_s  vss vss vdd vdd dn_b3  sky130_fd_sc_hd__inv_1
 xdb3 dn_b3 vss vss vdd vdd dn3    sky130_fd_sc_hd__inv_2
 xwa3 win_s vss vss vdd vdd win_b3 sky130_fd_sc_hd__inv_1
 xwb3 win_b3 vss vss vdd vdd win3  sky130_fd_sc_hd__inv_2
-xbias3 bias_en ibias3 ivco3 vdd vss bias
+xbias3 bias_en ibias3 ivco3 irep3 vdd vss bias
 xdut3 up3 dn3 win3 en preset ibias3 vc3 low3 high3 vdd vss cp_coarse
 
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
 
-* the ring's floor-current input on ibias_vco
+* the ring's floor-current input on ibias_vco, the fine pump's replica
+* reference on ibias_rep
 xvco1 ivco1 ivco1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=1
 xvco2 ivco2 ivco2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=1
 xvco3 ivco3 ivco3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=1
+xrep1 irep1 irep1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2
+xrep2 irep2 irep2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2
+xrep3 irep3 irep3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2
 
 * flags into one logic input each
 xlow1  low1  vss vss vdd vdd low_l1  sky130_fd_sc_hd__inv_1
@@ -133,6 +137,9 @@ cw20 low3   vss 20f
 cw21 high3  vss 20f
 cw22 en     vss 20f
 cw23 preset vss 20f
+cw24 irep1  vss 20f
+cw25 irep2  vss 20f
+cw26 irep3  vss 20f
 
 * The holding currents ring for nanoseconds after each edge under plain
 * trapezoidal integration, so it is damped.
