@@ -204,7 +204,7 @@ let coarse_high_flag_v   = 0
 * Pulse run
 * -----------------------------------------------------------------------------
 
-tran 10p 200n 0 100p
+tran 10p 200n 0 200p
 let vsup  = mean(v(vdd))
 let vhalf = vsup / 2
 
