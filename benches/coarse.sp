@@ -27,7 +27,9 @@ xena    en_s     vss vss vdd vdd en_b     sky130_fd_sc_hd__inv_1
 xenb    en_b     vss vss vdd vdd en       sky130_fd_sc_hd__inv_2
 xpra    preset_s vss vss vdd vdd preset_b sky130_fd_sc_hd__inv_1
 xprb    preset_b vss vss vdd vdd preset   sky130_fd_sc_hd__inv_2
-vbiasen bias_en  0      {vdd}
+vbiasen biasen_s 0      {vdd}
+xbea    biasen_s vss vss vdd vdd bias_enb sky130_fd_sc_hd__inv_1
+xbeb    bias_enb vss vss vdd vdd bias_en  sky130_fd_sc_hd__inv_2
 
 * -----------------------------------------------------------------------------
 * Pump pulses
