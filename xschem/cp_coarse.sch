@@ -15,13 +15,15 @@ C {devices/opin.sym} -400 280 0 0 {name=p8 lab=vc_low}
 C {devices/opin.sym} -400 320 0 0 {name=p9 lab=vc_high}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vss}
-T {cp_coarse.sch   steered cascode coarse pump with range flags} -400 -300 0 0 0.4 0.4 {}
-T {Bias} -60 -200 0 0 0.4 0.4 {}
+T {cp_coarse.sch   steered cascode coarse pump with range flags} -400 -450 0 0 0.4 0.4 {}
+T {Bias} -60 -330 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1 L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=nmir}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {about 9.5 kohm: the cascode gates sit one IR drop above the mirror gates} 50 -40 0 0 0.2 0.2 {}
+T {about 9.5 kohm: the cascode
+gates sit one IR drop above
+the mirror gates} 50 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l4 lab=nmir}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l5 lab=ibias}
@@ -33,13 +35,16 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l8 lab=nx0}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l9 lab=nmir}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l11 lab=vss}
-T {nMOS mirror unit, 10 uA from the bias cell, L 1 for matching} 50 360 0 0 0.2 0.2 {}
+T {nMOS mirror unit, 10 uA from
+the bias cell, L 1 for
+matching} 50 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l13 lab=pmir}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l14 lab=px0}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l15 lab=vdd}
-T {pMOS mirror unit, wide for headroom at 32 uA and 125 C} 650 -40 0 0 0.2 0.2 {}
+T {pMOS mirror unit, wide for
+headroom at 32 uA and 125 C} 650 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M4 L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l16 lab=px0}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l17 lab=pcas}
@@ -56,20 +61,25 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l23 lab=pcas}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l24 lab=ibias}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l25 lab=nxf}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l26 lab=vss}
-T {copy of the input branch feeds the pMOS side} 650 560 0 0 0.2 0.2 {}
+T {copy of the input branch feeds
+the pMOS side} 650 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M6 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l27 lab=nxf}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l28 lab=nmir}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l30 lab=vss}
-T {Switch drivers} 1140 -200 0 0 0.4 0.4 {}
-T {Every switch pair is driven by a NAND with en and the inverter after it, so one member of each pair conducts at every instant.} 1140 -160 0 0 0.2 0.2 {}
+T {Switch drivers} 1140 -330 0 0 0.4 0.4 {}
+T {Every switch pair is driven by a NAND with
+en and the inverter after it, so one member
+of each pair conducts at every instant.} 1140 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l32 lab=up}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l33 lab=upn}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l34 lab=vdd}
-T {weak on purpose: the slow rise lengthens the UP pulse by the DN and offset inverter delay} 1250 -40 0 0 0.2 0.2 {}
+T {weak on purpose: the slow rise
+lengthens the UP pulse by the
+DN and offset inverter delay} 1250 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M8 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l36 lab=en}
@@ -80,7 +90,9 @@ C {devices/lab_pin.sym} 1220 370 0 0 {name=l39 lab=upn}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l40 lab=up}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l41 lab=upn_m}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l42 lab=vss}
-T {strong pull-down: the switch turns on early in the slow input edge} 1250 360 0 0 0.2 0.2 {}
+T {strong pull-down: the switch
+turns on early in the slow
+input edge} 1250 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M10 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l43 lab=upn_m}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l44 lab=en}
@@ -91,7 +103,8 @@ C {devices/lab_pin.sym} 1220 770 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l48 lab=upn}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l49 lab=upa}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l50 lab=vdd}
-T {dummy drive, after the main switch} 1250 760 0 0 0.2 0.2 {}
+T {dummy drive, after the main
+switch} 1250 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l51 lab=upa}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l52 lab=upn}
@@ -102,7 +115,8 @@ C {devices/lab_pin.sym} 1720 -30 0 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l56 lab=dn}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l57 lab=dnn}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l58 lab=vdd}
-T {DN: NAND drives the dummy, the inverter the switch} 1750 -40 0 0 0.2 0.2 {}
+T {DN: NAND drives the dummy, the
+inverter the switch} 1750 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=M14 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 170 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l60 lab=en}
@@ -123,7 +137,8 @@ C {devices/lab_pin.sym} 1720 770 0 0 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=l72 lab=dnn}
 C {devices/lab_pin.sym} 1720 830 0 0 {name=l73 lab=dng}
 C {devices/lab_pin.sym} 1720 800 0 0 {name=l74 lab=vdd}
-T {sharp edge into a small switch gate} 1750 760 0 0 0.2 0.2 {}
+T {sharp edge into a small switch
+gate} 1750 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1000 0 0 {name=M18 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 970 0 0 {name=l75 lab=dng}
 C {devices/lab_pin.sym} 1680 1000 0 0 {name=l76 lab=dnn}
@@ -160,8 +175,11 @@ C {devices/lab_pin.sym} 2220 970 0 0 {name=l99 lab=osg}
 C {devices/lab_pin.sym} 2180 1000 0 0 {name=l100 lab=osn}
 C {devices/lab_pin.sym} 2220 1030 0 0 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 2220 1000 0 0 {name=l102 lab=vss}
-T {Steered sources, 20 uA each} 2740 -200 0 0 0.4 0.4 {}
-T {The current of a switched-off branch goes to vdum, which the follower holds at vcoarse, so the sources never stop and their drains never move.} 2740 -160 0 0 0.2 0.2 {}
+T {Steered sources, 20 uA each} 2740 -330 0 0 0.4 0.4 {}
+T {The current of a switched-off branch goes to
+vdum, which the follower holds at vcoarse,
+so the sources never stop and their drains
+never move.} 2740 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M25 L=1 W=24 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 0 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l104 lab=pmir}
@@ -178,7 +196,8 @@ C {devices/lab_pin.sym} 2820 370 0 0 {name=l111 lab=upd}
 C {devices/lab_pin.sym} 2780 400 0 0 {name=l112 lab=upn}
 C {devices/lab_pin.sym} 2820 430 0 0 {name=l113 lab=vcoarse}
 C {devices/lab_pin.sym} 2820 400 0 0 {name=l114 lab=vdd}
-T {UP switch, W 2 for 80 mV drop at 32 uA} 2850 360 0 0 0.2 0.2 {}
+T {UP switch, W 2 for 80 mV drop
+at 32 uA} 2850 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=M28 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 570 0 0 {name=l115 lab=upd}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l116 lab=upa}
@@ -190,7 +209,9 @@ C {devices/lab_pin.sym} 3320 -30 0 0 {name=l119 lab=vcoarse}
 C {devices/lab_pin.sym} 3280 0 0 0 {name=l120 lab=dng}
 C {devices/lab_pin.sym} 3320 30 0 0 {name=l121 lab=dnd}
 C {devices/lab_pin.sym} 3320 0 0 0 {name=l122 lab=vss}
-T {DN switch, lvt and small so that it turns on early in the gate edge} 3350 -40 0 0 0.2 0.2 {}
+T {DN switch, lvt and small so
+that it turns on early in the
+gate edge} 3350 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 200 0 0 {name=M30 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 170 0 0 {name=l123 lab=vdum}
 C {devices/lab_pin.sym} 3280 200 0 0 {name=l124 lab=dnn}
@@ -231,14 +252,19 @@ C {devices/lab_pin.sym} 3780 600 0 0 {name=l148 lab=nmir}
 C {devices/lab_pin.sym} 3820 630 0 0 {name=l149 lab=vss}
 C {devices/lab_pin.sym} 3820 600 0 0 {name=l150 lab=vss}
 T {offset sink, x2 of the unit} 3850 560 0 0 0.2 0.2 {}
-T {Dummy-node follower} 4340 -200 0 0 0.4 0.4 {}
-T {Native input pair, so the input range reaches 0.4 V, and a pMOS output stage that supplies the 20 to 40 uA that the dummies draw.} 4340 -160 0 0 0.2 0.2 {}
+T {Dummy-node follower} 4340 -330 0 0 0.4 0.4 {}
+T {Native input pair, so the input range
+reaches 0.4 V, and a pMOS output stage that
+supplies the 20 to 40 uA that the dummies
+draw.} 4340 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 0 0 0 {name=M37 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4420 -30 0 0 {name=l151 lab=vdd}
 C {devices/lab_pin.sym} 4380 0 0 0 {name=l152 lab=fd1}
 C {devices/lab_pin.sym} 4420 30 0 0 {name=l153 lab=fd1}
 C {devices/lab_pin.sym} 4420 0 0 0 {name=l154 lab=vdd}
-T {lvt load: keeps the pair out of triode at vcoarse 1.3 V, 1.71 V supply} 4450 -40 0 0 0.2 0.2 {}
+T {lvt load: keeps the pair out
+of triode at vcoarse 1.3 V,
+1.71 V supply} 4450 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 4400 200 0 0 {name=M38 L=0.9 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 4420 170 0 0 {name=l155 lab=fd1}
 C {devices/lab_pin.sym} 4380 200 0 0 {name=l156 lab=vdum}
@@ -266,13 +292,15 @@ C {devices/lab_pin.sym} 5220 -30 0 0 {name=l171 lab=vdd}
 C {devices/lab_pin.sym} 5180 0 0 0 {name=l172 lab=fo1}
 C {devices/lab_pin.sym} 5220 30 0 0 {name=l173 lab=vdum}
 C {devices/lab_pin.sym} 5220 0 0 0 {name=l174 lab=vdd}
-T {output, x5 of the load for 25 uA at balance} 5250 -40 0 0 0.2 0.2 {}
+T {output, x5 of the load for 25
+uA at balance} 5250 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 200 0 0 {name=M43 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5220 170 0 0 {name=l175 lab=vdum}
 C {devices/lab_pin.sym} 5180 200 0 0 {name=l176 lab=nmir}
 C {devices/lab_pin.sym} 5220 230 0 0 {name=l177 lab=vss}
 C {devices/lab_pin.sym} 5220 200 0 0 {name=l178 lab=vss}
-T {5 uA floor, so the output stage never cuts off} 5250 160 0 0 0.2 0.2 {}
+T {5 uA floor, so the output
+stage never cuts off} 5250 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 400 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5200 370 0 0 {name=l179 lab=fo1}
 C {devices/lab_pin.sym} 5200 430 0 0 {name=l180 lab=vdum}
@@ -280,8 +308,10 @@ T {Miller compensation, 0.45 pF} 5250 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 600 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5200 570 0 0 {name=l181 lab=vdum}
 C {devices/lab_pin.sym} 5200 630 0 0 {name=l182 lab=vss}
-T {1 pF reservoir: a lone 20 uA pulse of 1 ns moves vdum by 20 mV} 5250 560 0 0 0.2 0.2 {}
-T {Preset to VDD/2} 5740 -200 0 0 0.4 0.4 {}
+T {1 pF reservoir: a lone 20 uA
+pulse of 1 ns moves vdum by 20
+mV} 5250 560 0 0 0.2 0.2 {}
+T {Preset to VDD/2} 5740 -330 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 0 0 0 {name=M44 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5820 -30 0 0 {name=l183 lab=vdd}
 C {devices/lab_pin.sym} 5780 0 0 0 {name=l184 lab=preset}
@@ -298,12 +328,15 @@ C {devices/lab_pin.sym} 6220 -30 0 0 {name=l191 lab=vdd}
 C {devices/lab_pin.sym} 6180 0 0 0 {name=l192 lab=presetb}
 C {devices/lab_pin.sym} 6220 30 0 0 {name=l193 lab=prt}
 C {devices/lab_pin.sym} 6220 0 0 0 {name=l194 lab=vdd}
-T {W 4 matches the nMOS switch below, L 0.5 for low leakage in hold} 6250 -40 0 0 0.2 0.2 {}
+T {W 4 matches the nMOS switch
+below, L 0.5 for low leakage
+in hold} 6250 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 6200 200 0 0 {name=R3 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 6200 170 0 0 {name=l195 lab=prt}
 C {devices/lab_pin.sym} 6200 230 0 0 {name=l196 lab=vcoarse}
 C {devices/lab_pin.sym} 6180 200 0 0 {name=l197 lab=vss}
-T {about 32 kohm a side: 1 us into 60 pF} 6250 160 0 0 0.2 0.2 {}
+T {about 32 kohm a side: 1 us
+into 60 pF} 6250 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 6200 400 0 0 {name=R4 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 6200 370 0 0 {name=l198 lab=vcoarse}
 C {devices/lab_pin.sym} 6200 430 0 0 {name=l199 lab=prb}
@@ -313,8 +346,10 @@ C {devices/lab_pin.sym} 6220 570 0 0 {name=l201 lab=prb}
 C {devices/lab_pin.sym} 6180 600 0 0 {name=l202 lab=preset}
 C {devices/lab_pin.sym} 6220 630 0 0 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 6220 600 0 0 {name=l204 lab=vss}
-T {Range flags} 6740 -200 0 0 0.4 0.4 {}
-T {The ladder sets the thresholds as fractions of VDD, 0.2365 VDD for vc_low and 0.736 VDD for vc_high.} 6740 -160 0 0 0.2 0.2 {}
+T {Range flags} 6740 -330 0 0 0.4 0.4 {}
+T {The ladder sets the thresholds as fractions
+of VDD, 0.2365 VDD for vc_low and 0.736 VDD
+for vc_high.} 6740 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 6800 0 0 0 {name=R5 L=182.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 6800 -30 0 0 {name=l205 lab=vdd}
 C {devices/lab_pin.sym} 6800 30 0 0 {name=l206 lab=vth_hi}
@@ -335,7 +370,8 @@ C {devices/lab_pin.sym} 7220 -30 0 0 {name=l214 lab=vdd}
 C {devices/lab_pin.sym} 7180 0 0 0 {name=l215 lab=ha}
 C {devices/lab_pin.sym} 7220 30 0 0 {name=l216 lab=ha}
 C {devices/lab_pin.sym} 7220 0 0 0 {name=l217 lab=vdd}
-T {vc_high: lvt loads leave the pair room at ss and -40 C} 7250 -40 0 0 0.2 0.2 {}
+T {vc_high: lvt loads leave the
+pair room at ss and -40 C} 7250 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7200 200 0 0 {name=M49 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 7220 170 0 0 {name=l218 lab=ha}
 C {devices/lab_pin.sym} 7180 200 0 0 {name=l219 lab=vth_hi}
@@ -362,7 +398,8 @@ C {devices/lab_pin.sym} 8020 -30 0 0 {name=l234 lab=vdd}
 C {devices/lab_pin.sym} 7980 0 0 0 {name=l235 lab=hb}
 C {devices/lab_pin.sym} 8020 30 0 0 {name=l236 lab=vc_high}
 C {devices/lab_pin.sym} 8020 0 0 0 {name=l237 lab=vdd}
-T {second stage, x2 of a load against the sink} 8050 -40 0 0 0.2 0.2 {}
+T {second stage, x2 of a load
+against the sink} 8050 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8000 200 0 0 {name=M54 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8020 170 0 0 {name=l238 lab=vc_high}
 C {devices/lab_pin.sym} 7980 200 0 0 {name=l239 lab=nmir}
@@ -373,7 +410,9 @@ C {devices/lab_pin.sym} 7220 770 0 0 {name=l242 lab=vdd}
 C {devices/lab_pin.sym} 7180 800 0 0 {name=l243 lab=pmir}
 C {devices/lab_pin.sym} 7220 830 0 0 {name=l244 lab=lt}
 C {devices/lab_pin.sym} 7220 800 0 0 {name=l245 lab=vdd}
-T {vc_low: pMOS pair for an input near 0.4 V, tail a sixth of the unit} 7250 760 0 0 0.2 0.2 {}
+T {vc_low: pMOS pair for an input
+near 0.4 V, tail a sixth of
+the unit} 7250 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7200 1000 0 0 {name=M56 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 7220 970 0 0 {name=l246 lab=lt}
 C {devices/lab_pin.sym} 7180 1000 0 0 {name=l247 lab=vcoarse}
@@ -399,13 +438,15 @@ C {devices/lab_pin.sym} 8020 770 0 0 {name=l262 lab=vdd}
 C {devices/lab_pin.sym} 7980 800 0 0 {name=l263 lab=pmir}
 C {devices/lab_pin.sym} 8020 830 0 0 {name=l264 lab=vc_low}
 C {devices/lab_pin.sym} 8020 800 0 0 {name=l265 lab=vdd}
-T {second-stage load, pulls vc_low high below the threshold} 8050 760 0 0 0.2 0.2 {}
+T {second-stage load, pulls
+vc_low high below the
+threshold} 8050 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8000 1000 0 0 {name=M61 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8020 970 0 0 {name=l266 lab=vc_low}
 C {devices/lab_pin.sym} 7980 1000 0 0 {name=l267 lab=lb}
 C {devices/lab_pin.sym} 8020 1030 0 0 {name=l268 lab=vss}
 C {devices/lab_pin.sym} 8020 1000 0 0 {name=l269 lab=vss}
-T {Wire load, 5 fF a net} 8540 -200 0 0 0.4 0.4 {}
+T {Wire load, 5 fF a net} 8540 -330 0 0 0.4 0.4 {}
 C {devices/capa.sym} 8600 0 0 0 {name=Cw1 m=1 value=5f}
 C {devices/lab_pin.sym} 8600 -30 0 0 {name=l270 lab=nmir}
 C {devices/lab_pin.sym} 8600 30 0 0 {name=l271 lab=vss}
