@@ -10,9 +10,9 @@ GRIFO coarse bench: net charge, turn-on, current range, hold leakage of cp_coars
 .param ton   = 3n
 
 * window-mode cycles start at ta, integer-mode cycles at tb, lone pulses at tc
-.param ta = 60n
-.param tb = 120n
-.param tc = 180n
+.param ta = 40n
+.param tb = 100n
+.param tc = 160n
 
 * -----------------------------------------------------------------------------
 * Supply and static controls
@@ -206,7 +206,7 @@ let coarse_high_flag_v   = 0
 * Pulse run
 * -----------------------------------------------------------------------------
 
-tran 10p 200n 0 200p
+tran 10p 180n 0 200p
 let vsup  = mean(v(vdd))
 let vhalf = vsup / 2
 
@@ -226,18 +226,18 @@ foreach dut 1 2 3
   let id    = 0
   let tup90 = 0
   let tdn90 = 0
-  meas tran qidle integ i(vhold$dut) from=40n to=60n > /dev/null
-  meas tran qa integ i(vhold$dut) from=80n to=120n > /dev/null
-  meas tran qb integ i(vhold$dut) from=140n to=180n > /dev/null
+  meas tran qidle integ i(vhold$dut) from=20n to=40n > /dev/null
+  meas tran qa integ i(vhold$dut) from=60n to=100n > /dev/null
+  meas tran qb integ i(vhold$dut) from=120n to=160n > /dev/null
   let qwin[k] = (qa - 2 * qidle) / 2
   let qint[k] = (qb - 2 * qidle) / 2
 
   * Turn-on: from the pin's 50 % crossing to the last crossing of 90 % of
   * the settled current within the next nanosecond.
-  meas tran tup when v(up$dut)=$&vhalf rise=1 from=182n > /dev/null
-  meas tran tdn when v(dn$dut)=$&vhalf rise=1 from=192n > /dev/null
-  meas tran iu avg i(vhold$dut) from=183.6n to=184.8n > /dev/null
-  meas tran id avg i(vhold$dut) from=193.6n to=194.8n > /dev/null
+  meas tran tup when v(up$dut)=$&vhalf rise=1 from=162n > /dev/null
+  meas tran tdn when v(dn$dut)=$&vhalf rise=1 from=172n > /dev/null
+  meas tran iu avg i(vhold$dut) from=163.6n to=164.8n > /dev/null
+  meas tran id avg i(vhold$dut) from=173.6n to=174.8n > /dev/null
   let iidle = qidle / 20n
   let fup = (i(vhold$dut) - iidle) / (iu - iidle)
   let fdn = (i(vhold$dut) - iidle) / (id - iidle)
