@@ -1,6 +1,6 @@
 * vco testbench
 * ============================================================================
-* vco.sp   ring tuning range, band overlap, gains and power
+* vco.sp   ring tuning curves, band overlap, gains and power
 * ============================================================================
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -24,39 +24,44 @@ Vfine    vf_src    0    {vdd/2}
 Rfine    vf_src    vfine     1k
 Cfine    vfine     0    20f
 
-* stands for the bias block's pMOS mirror output
-Ibias    vdd       ibias     10u
+* bias cell, with the coarse pump's mirror input on its other output
+Xbias    vdd ibias_cp ibias vdd 0 bias
+Rbias_cp ibias_cp  0    50k
 Cibias   ibias     0    20f
 
-* en rises at 20 ps, so each transient starts from the stop state
-Ven      en_n      0    pulse({vdd} 0 20p 30p 30p 1 2)
+Ven      en_n      0    0
 Xen      en_n 0 0 vdd vdd en       sky130_fd_sc_hd__inv_2
 Cen      en        0    20f
 
-Vband3   band3_n   0    {vdd}
-Vband2   band2_n   0    {vdd}
-Vband1   band1_n   0    {vdd}
-Vband0   band0_n   0    {vdd}
-Xband3   band3_n 0 0 vdd vdd band3 sky130_fd_sc_hd__inv_1
-Xband2   band2_n 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
-Xband1   band1_n 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
-Xband0   band0_n 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+* band bits are static in each run, so they come through 1 kOhm
+Vband3   band3_src 0    0
+Vband2   band2_src 0    0
+Vband1   band1_src 0    0
+Vband0   band0_src 0    0
+Rband3   band3_src band3     1k
+Rband2   band2_src band2     1k
+Rband1   band1_src band1     1k
+Rband0   band0_src band0     1k
 Cband3   band3     0    20f
 Cband2   band2     0    20f
 Cband1   band1     0    20f
 Cband0   band0     0    20f
 
 * ----------------------------------------------------------------------------
-* Block and load
+* Block and loads
 * ----------------------------------------------------------------------------
 Xdut     vcoarse vfine band3 band2 band1 band0 en ibias clk vdd_dut 0 vco
 
-* divider's TSPC first cell and the output buffer
-Xload4   clk 0 0 vdd vdd load4     sky130_fd_sc_hd__inv_4
-Xload2   clk 0 0 vdd vdd load2     sky130_fd_sc_hd__inv_2
+* divider input gate, output buffer into its pad load, wire
+Xgate    clk vdd 0 0 vdd vdd fclk    sky130_fd_sc_hd__and2_4
+Cgate    fclk      0    20f
+Xout     clk vdd clk_out vdd 0 outbuf
+Cout     clk_out   0    0.2p
 Cclk     clk       0    20f
-Cload4   load4     0    5f
-Cload2   load2     0    5f
+
+* Every run starts from the operating point with the stages held apart, so
+* the bias mirrors start settled and the ring starts at once.
+.ic v(xdut.x1)=0 v(xdut.x2)={vdd} v(xdut.x3)=0
 
 .control
 
@@ -67,8 +72,9 @@ let supply   = vdd_level
 let half     = supply/2
 let vc_low   = 0.4
 let vc_high  = supply - 0.45
-let points   = 6
-let coarse   = vector(points)*(vc_high - vc_low)/(points - 1) + vc_low
+let points   = 5
+let span     = vc_high - vc_low
+let coarse   = vector(points)*span/(points - 1) + vc_low
 let freq     = vector(16*points)*0
 let failed   = 0
 
@@ -76,7 +82,7 @@ let failed   = 0
 let band     = 0
 let vc_now   = 0.4
 let vf_now   = half
-let guess    = 10n
+let guess    = 12n
 let tstep    = 0
 let tstop    = 0
 let tstart   = 0
@@ -89,8 +95,9 @@ let pnow     = 0
 
 * Every run is planned from a guess that is not shorter than its period.
 * Bands are swept from slowest to fastest and vcoarse upwards, so the last
-* period measured always bounds the next one from above. The first 5 ns are
-* skipped because pb needs about 4 ns at ss to come down from its stop level.
+* period measured bounds the next one from above. The ring leaves its held
+* start about 6 % fast and settles with a time constant near 1 ns, so
+* 3 ns and two periods are skipped before the four that are measured.
 
 * ----------------------------------------------------------------------------
 * Band and coarse sweep at vfine = VDD/2
@@ -98,10 +105,10 @@ let pnow     = 0
 alter Vfine dc = $&half
 let band = 15
 while band >= 0
-  let level3 = supply*(1 - floor(band/8))
-  let level2 = supply*(1 - (floor(band/4) - 2*floor(band/8)))
-  let level1 = supply*(1 - (floor(band/2) - 2*floor(band/4)))
-  let level0 = supply*(1 - (band - 2*floor(band/2)))
+  let level3 = supply*floor(band/8)
+  let level2 = supply*(floor(band/4) - 2*floor(band/8))
+  let level1 = supply*(floor(band/2) - 2*floor(band/4))
+  let level0 = supply*(band - 2*floor(band/2))
   alter Vband3 dc = $&level3
   alter Vband2 dc = $&level2
   alter Vband1 dc = $&level1
@@ -112,20 +119,20 @@ while band >= 0
     let vc_now = coarse[k]
     alter Vcoarse dc = $&vc_now
 
-    let tstep  = guess/65
-    let settle = 5n + guess
-    let tstop  = settle + 6.5*guess
+    let tstep  = guess/50
+    let settle = 3n + 2*guess
+    let tstop  = settle + 5.5*guess
     let tstart = -1
     let tend   = -1
     let iavg   = 1
     tran $&tstep $&tstop 0 $&tstep
     meas tran tstart when v(clk)=$&half rise=1 td=$&settle > /dev/null
-    meas tran tend when v(clk)=$&half rise=6 td=$&settle > /dev/null
+    meas tran tend when v(clk)=$&half rise=5 td=$&settle > /dev/null
     meas tran iavg avg i(Vring) from=$&tstart to=$&tend > /dev/null
     destroy all
 
     if tstart > 0 and tend > tstart and iavg < 0
-      let period = (tend - tstart)/5
+      let period = (tend - tstart)/4
       let fnow = 1e-6/period
       let pnow = -iavg*supply*1e3
       let freq[band*points + k] = fnow
@@ -139,20 +146,21 @@ while band >= 0
   end
 
   if freq[band*points] > 0
-    let guess = 1.15e-6/freq[band*points]
+    let guess = 1.25e-6/freq[band*points]
   end
   let band = band - 1
 end
 
 * ----------------------------------------------------------------------------
-* Range and overlap
+* Range, overlap and coarse gain of each band
 * ----------------------------------------------------------------------------
-* Bands are compared in code order. The bank adds capacitance with the code,
-* so neighbours in code are neighbours in frequency, and a band that breaks
-* the order shows up as a negative overlap.
+* Bands are compared in code order. The bank adds capacitance and takes
+* current with the code, so neighbours in code are neighbours in frequency,
+* and a band that breaks the order shows up as a negative overlap.
 let fmin = 1e9
 let fmax = 0
 let overlap = 1e9
+let kc_min = 1e9
 let band = 0
 while band < 16
   let low  = freq[band*points]
@@ -163,6 +171,14 @@ while band < 16
   end
   if high > fmax
     let fmax = high
+  end
+  if low > 0 and high > low
+    let kc_band = ln(high/low)/span
+    if kc_band < kc_min
+      let kc_min = kc_band
+    end
+  else
+    let failed = 1
   end
   if band < 15
     let slower = freq[(band + 1)*points + points - 1]
@@ -175,23 +191,46 @@ while band < 16
 end
 
 * ----------------------------------------------------------------------------
-* Gains and power at the band nearest 1000 MHz
+* Band that holds 1000 MHz
 * ----------------------------------------------------------------------------
-let best = 0
+* As the band search does, the band that reaches 1000 MHz with vcoarse
+* nearest VDD/2 is taken, and vcoarse is interpolated on its sweep. With
+* no band reaching it, the band whose range ends nearest is taken.
+let best = -1
+let vc_best = half
 let distance = 1e9
 let band = 0
 while band < 16
-  let centre = sqrt(freq[band*points]*freq[band*points + points - 1])
-  if abs(centre - 1000) < distance
-    let distance = abs(centre - 1000)
-    let best = band
+  let k = 0
+  while k < points - 1
+    let f_a = freq[band*points + k]
+    let f_b = freq[band*points + k + 1]
+    if f_a <= 1000 and f_b >= 1000 and f_b > f_a
+      let vc_try = coarse[k] + (coarse[k + 1] - coarse[k])*(1000 - f_a)/(f_b - f_a)
+      if abs(vc_try - half) < distance
+        let distance = abs(vc_try - half)
+        let best = band
+        let vc_best = vc_try
+      end
+    end
+    let k = k + 1
   end
   let band = band + 1
 end
-let level3 = supply*(1 - floor(best/8))
-let level2 = supply*(1 - (floor(best/4) - 2*floor(best/8)))
-let level1 = supply*(1 - (floor(best/2) - 2*floor(best/4)))
-let level0 = supply*(1 - (best - 2*floor(best/2)))
+if best < 0
+  let best = 0
+  let vc_best = vc_high
+  if fmin > 1000
+    let best = 15
+    let vc_best = vc_low
+  end
+  echo "note: no band holds 1000 MHz, gains taken on band $&best at vcoarse $&vc_best V"
+end
+
+let level3 = supply*floor(best/8)
+let level2 = supply*(floor(best/4) - 2*floor(best/8))
+let level1 = supply*(floor(best/2) - 2*floor(best/4))
+let level0 = supply*(best - 2*floor(best/2))
 alter Vband3 dc = $&level3
 alter Vband2 dc = $&level2
 alter Vband1 dc = $&level1
@@ -205,28 +244,31 @@ let shift_c[2] = 0.1
 let shift_f[3] = -0.1
 let shift_f[4] = 0.1
 let fgain = vector(5)*0
-let guess = 1.3e-6/freq[best*points]
+let guess = 12n
+if freq[best*points] > 0
+  let guess = 1.3e-6/freq[best*points]
+end
 let trial = 0
 while trial < 5
-  let vc_now = half + shift_c[trial]
+  let vc_now = vc_best + shift_c[trial]
   let vf_now = half + shift_f[trial]
   alter Vcoarse dc = $&vc_now
   alter Vfine dc = $&vf_now
 
-  let tstep  = guess/65
-  let settle = 5n + guess
-  let tstop  = settle + 6.5*guess
+  let tstep  = guess/50
+  let settle = 3n + 2*guess
+  let tstop  = settle + 5.5*guess
   let tstart = -1
   let tend   = -1
   let iavg   = 1
   tran $&tstep $&tstop 0 $&tstep
   meas tran tstart when v(clk)=$&half rise=1 td=$&settle > /dev/null
-  meas tran tend when v(clk)=$&half rise=6 td=$&settle > /dev/null
+  meas tran tend when v(clk)=$&half rise=5 td=$&settle > /dev/null
   meas tran iavg avg i(Vring) from=$&tstart to=$&tend > /dev/null
   destroy all
 
   if tstart > 0 and tend > tstart and iavg < 0
-    let fgain[trial] = 5e-6/(tend - tstart)
+    let fgain[trial] = 4e-6/(tend - tstart)
     if trial = 0
       let pnow = -iavg*supply*1e3
     end
@@ -238,26 +280,44 @@ while trial < 5
 end
 
 let fcentre = fgain[0]
-let fc_down  = fgain[1]
-let fc_up    = fgain[2]
-let ff_down  = fgain[3]
-let ff_up    = fgain[4]
-echo "note: band $&best at vcoarse = vfine = VDD/2 runs at $&fcentre MHz"
+let fc_down = fgain[1]
+let fc_up   = fgain[2]
+let ff_down = fgain[3]
+let ff_up   = fgain[4]
+echo "note: band $&best at vcoarse $&vc_best V, vfine VDD/2 runs at $&fcentre MHz"
 echo "note: vcoarse -0.1/+0.1 V gives $&fc_down / $&fc_up MHz"
 echo "note: vfine -0.1/+0.1 V gives $&ff_down / $&ff_up MHz"
-let kc = (fgain[2] - fgain[1])/(0.2*fcentre)
-let kf = (fgain[4] - fgain[3])/(0.2*fcentre)
+let kc = (fc_up - fc_down)/(0.2*fcentre)
+let kf = (ff_up - ff_down)/(0.2*fcentre)
+
+* ----------------------------------------------------------------------------
+* Tuning table for the plot
+* ----------------------------------------------------------------------------
+let band_column     = floor(vector(16*points)/points)
+let vcoarse_v       = vector(16*points)*0
+let frequency_mhz   = freq
+let row = 0
+while row < 16*points
+  let vcoarse_v[row] = coarse[row - points*floor(row/points)]
+  let row = row + 1
+end
+setscale band_column
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata tuning.txt vcoarse_v frequency_mhz
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-if failed > 0 or fmin <= 0 or fcentre <= 0 or pnow <= 0
+if failed > 0 or fmin <= 0 or fcentre <= 0 or pnow <= 0 or kf <= 0 or kc <= 0
   echo "error: a measurement failed, no figures printed"
   quit 1
 end
 echo "fmin_mhz = $&fmin"
 echo "fmax_mhz = $&fmax"
 echo "overlap_min_pct = $&overlap"
+echo "kc_min_per_v = $&kc_min"
 echo "kf_per_v = $&kf"
 echo "kc_per_v = $&kc"
 echo "power_mw = $&pnow"
