@@ -19,8 +19,6 @@ C {devices/opin.sym} -1460 -680 0 0 {name=p9 lab=clk}
 C {devices/iopin.sym} -1460 -640 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -1460 -600 0 0 {name=p11 lab=vss}
 T {Tuning currents into pb} -1220 -1040 0 0 0.3 0.3 {}
-T {The ring runs on a multiple of the current summed into pb,
-so frequency follows vcoarse and vfine as a fraction of itself.} -1220 -1010 0 0 0.2 0.2 {}
 N -1160 -720 -1160 -690 {lab=ibias}
 N -1200 -660 -1200 -720 {lab=ibias}
 N -1200 -720 -1160 -720 {lab=ibias}
@@ -61,8 +59,8 @@ f at vcoarse 0.4 V} -930 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -760 -660 0 0 {name=M2 L=0.5 W=0.88 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -780 -660 0 0 {name=l7 sig_type=std_logic lab=vcoarse}
 C {devices/lab_pin.sym} -740 -660 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {coarse, upper range:
-kc near 0.45 /V} -790 -620 0 0 0.2 0.2 {}
+T {coarse,
+upper range} -735 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -620 -660 0 0 {name=M4 L=1.0 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -640 -660 0 0 {name=l9 sig_type=std_logic lab=vfine}
 C {devices/lab_pin.sym} -600 -660 2 0 {name=l10 sig_type=std_logic lab=vss}
@@ -89,13 +87,17 @@ C {devices/lab_pin.sym} -480 -860 0 0 {name=l19 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -440 -890 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -440 -860 2 0 {name=l21 sig_type=std_logic lab=vdd}
 T {stop: pb high} -470 -930 0 0 0.2 0.2 {}
+T {Notes} -1220 -380 0 0 0.3 0.3 {}
+T {The ring runs on a multiple of the current summed into pb, so its frequency follows vcoarse
+and vfine as a fraction of itself.} -1220 -340 0 0 0.2 0.2 {}
+T {A set band bit takes its share off the copy of pb into nb, and so off both starving currents,
+by 4 % of code 0 for each code step. With the capacitor steps this holds the ratio between
+neighbouring bands near 1.1 over all codes, where capacitors alone give 1.2 at code 0 and
+1.05 at code 15. Each switch is twice as wide as its share, for a small drop.} -1220 -280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -440 -760 2 0 {name=l22 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} -600 -560 2 0 {name=l300 sig_type=std_logic lab=vn}
-T {Band current into nb} -320 -1040 0 0 0.3 0.3 {}
-T {A set band bit takes its share off the copy of pb, so the ring current
-falls by 4 % of code 0 for each code step. With the capacitor steps this
-holds the ratio between neighbouring bands near 1.1 over all codes, where
-capacitors alone give 1.2 at code 0 and 1.05 at code 15.} -320 -1010 0 0 0.2 0.2 {}
+T {Band current into nb} -320 -1070 0 0 0.3 0.3 {}
+T {binary shares, off when the bit is set} -120 -1035 0 0 0.2 0.2 {}
 N -220 -830 -220 -780 {lab=nb}
 N -80 -930 -80 -890 {lab=s0}
 N 60 -930 60 -890 {lab=s1}
@@ -148,8 +150,6 @@ C {devices/lab_pin.sym} 340 -910 2 0 {name=l47 sig_type=std_logic lab=s3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -860 0 0 {name=M43 L=0.7 W=5.44 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 -860 0 0 {name=l48 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 340 -860 2 0 {name=l49 sig_type=std_logic lab=vdd}
-T {binary shares of 16, off when the bit is set;
-switches twice the share wide, for a small drop} -120 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -680 0 0 {name=M10 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -680 2 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -650 0 0 {name=l51 sig_type=std_logic lab=vss}
