@@ -24,10 +24,16 @@ Vfine    vf_src    0    {vdd/2}
 Rfine    vf_src    vfine     1k
 Cfine    vfine     0    20f
 
-* bias cell, with the coarse pump's mirror input on its other output
-Xbias    vdd ibias_cp ibias vdd 0 bias
-Rbias_cp ibias_cp  0    50k
-Cibias   ibias     0    20f
+* bias cell, its other outputs into the coarse pump's and the fine pump's
+* input diodes
+Xbias    vdd ibias_cp ibias ibias_rep vdd 0 bias
+Xload_cp  ibias_cp  ibias_cp  0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_rep ibias_rep ibias_rep 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cibias_cp  ibias_cp  0  20f
+Cibias_rep ibias_rep 0  20f
+Cibias     ibias     0  20f
 
 Ven      en_n      0    0
 Xen      en_n 0 0 vdd vdd en       sky130_fd_sc_hd__inv_2
