@@ -124,6 +124,7 @@ C {devices/lab_pin.sym} -80 -990 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -80 -960 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -80 -910 2 0 {name=l29 sig_type=std_logic lab=s0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -860 0 0 {name=M40 L=0.7 W=0.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {4 %} -75 -825 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -120 -860 0 0 {name=l30 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} -80 -860 2 0 {name=l31 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 40 -960 0 0 {name=M45 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -132,6 +133,7 @@ C {devices/lab_pin.sym} 60 -990 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 -960 2 0 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 -910 2 0 {name=l35 sig_type=std_logic lab=s1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -860 0 0 {name=M41 L=0.7 W=1.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {8 %} 65 -825 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -860 0 0 {name=l36 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 60 -860 2 0 {name=l37 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -960 0 0 {name=M46 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -140,6 +142,7 @@ C {devices/lab_pin.sym} 200 -990 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 -960 2 0 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 -910 2 0 {name=l41 sig_type=std_logic lab=s2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -860 0 0 {name=M42 L=0.7 W=2.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {16 %} 205 -825 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 160 -860 0 0 {name=l42 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 200 -860 2 0 {name=l43 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -960 0 0 {name=M47 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -148,6 +151,7 @@ C {devices/lab_pin.sym} 340 -990 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 340 -960 2 0 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 340 -910 2 0 {name=l47 sig_type=std_logic lab=s3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -860 0 0 {name=M43 L=0.7 W=5.44 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {32 %} 345 -825 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 -860 0 0 {name=l48 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 340 -860 2 0 {name=l49 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -680 0 0 {name=M10 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
