@@ -130,6 +130,21 @@ symptom, cause and fix, grouped by block.
      - The fixed load slows every corner alike.
      - Removed.
 
+   * - Band overlap fell to 7.5 % at ss, -40 C and 1.71 V with high passives
+       (10.5 % with typical passives).
+     - The coarse range of a band shrinks to a ratio of 1.30 at slow and cold,
+       because the frequency follows about the 0.6th power of the current,
+       while a bank of linear capacitors makes its largest step, 1.22, at
+       band 0.
+     - Each band bit also cuts a binary share of the ring current (4, 8, 16
+       and 32 %), with smaller capacitors (9, 16, 31 and 64 fF), so the steps
+       stay near 1.10 to 1.14 at every code.
+   * - The vco bench read about 3 % low.
+     - Each point was measured about 5.6 ns after en, before the bias mirrors
+       had settled (about 2 ns a time constant at ss).
+     - Every point starts from the operating point with the stages held
+       apart by initial conditions.
+
 4 Phase-frequency detector
 ==========================
 
@@ -169,6 +184,35 @@ symptom, cause and fix, grouped by block.
        pulse.
      - A mask after each reference edge and an early pulse defined from the
        latch states.
+
+   * - With res_high_po and MIM timers, ss never flagged late within 19.5 ns
+       of the reference edge while ff flagged at 5.8 ns.
+     - The RC product of res_high_po and MIM spreads 1.94 times from ss to ff,
+       and mixing in res_xhigh_po changed nothing.
+     - Timers of res_high_po on nMOS gate capacitance, which spread 1.39 times
+       on the window and 1.32 times on the late point.
+   * - The late thresholds read 4.51, 6.82 and 3.27 ns at tt, ss and ff.
+     - A rising timer node read directly by a TSPC flip-flop moved the trip
+       point up at ss.
+     - Falling timer nodes, each read by a kit inverter.
+   * - The integer-mode thresholds exceeded 5 ns.
+     - The pMOS that shorts the long late resistor without the window was cut
+       off by body effect as the node fell.
+     - An nMOS bypass near ground driven by the inverted window_en.
+   * - A TSPC flag output drooped to 0.6 V at ff on the first clock edge after
+       power-up.
+     - A weak internal stack against the clock edge from an undefined start.
+     - A stronger internal stack and an output stack at L = 0.3 um.
+   * - The window rose in 450 ps against 208 ps on up.
+     - A dfrtp_1 output into the offset gates and wire.
+     - dfrtp_2, paid for by a nor2_1 reset gate in place of nor2_2.
+   * - One delayed reference tap could not place both flags.
+     - The late point must sit between the window's end plus 5 ns and the
+       next reference edge at both ss and ff, and one tap gives no early point
+       before the lock point in integer mode.
+     - Each flag flip-flop samples an aged copy of the up or dn latch, so late
+       means up has lasted past its threshold at the divider edge and early
+       means dn has lasted past about 1.5 ns at the reference edge.
 
 5 Charge pumps and loop filter
 ==============================
