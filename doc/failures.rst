@@ -253,6 +253,36 @@ symptom, cause and fix, grouped by block.
      - Simulator tolerance and step, not the circuit.
      - ``reltol=2e-4`` and a 20 ps maximum step.
 
+   * - The coarse pump left 14 to 31 fC a cycle for equal UP and offset
+       pulses.
+     - Its output switches added their own charge.
+     - Each branch steers its current between vcoarse and a dummy node held
+       at vcoarse by a two-stage follower, so the sources never turn off.
+   * - The DN turn-on read 977 ps in the coarse bench.
+     - Trapezoidal ringing of the holding sources' current for about 5 ns
+       after each edge.
+     - ``xmu=0.45`` in the coarse bench.
+   * - Offset and DN pulses came out 100 to 170 ps longer than UP.
+     - A slow NAND pull-up, with a break-before-make order on DN, shifted the
+       effective edges.
+     - A weak pull-up on the UP NAND and strong pull-ups on the DN and offset
+       NANDs.
+   * - The coarse charge read -16 fC at 1.3 V with ss transistors and low
+       passives.
+     - The UP source ran out of headroom at 32 uA and 125 C.
+     - A wider UP switch, mirror and cascode, and shorter bias resistors.
+   * - vc_high stayed at mid-rail, and the follower failed above 1.1 V, at
+       ss, -40 C and 1.71 V.
+     - Standard-threshold pMOS loads needed 1.2 V of source-gate voltage.
+     - Low-threshold loads, wider in the follower.
+   * - The coarse turn-on reached 174 ps at ss, -40 C and 1.71 V.
+     - The 5 fF wire loads on the switch driver nets.
+     - Stronger NAND gates and inverters, giving 128 ps.
+   * - The first coarse bench took 244 CPU s a corner.
+     - Under ``ngbehavior=hsa`` every DC point fell back to gmin stepping.
+     - Three-point sweeps, bisection for the flag thresholds and a 200 ps
+       largest step, which moves no figure by more than 0.02 fC.
+
 6 Multi-modulus divider
 =======================
 
