@@ -14,6 +14,9 @@
 vdd     vdd     0       {vdd}
 vss     vss     0       0
 
+* the pump's own supply, read for its bias current
+vfine   vdd_fine 0      {vdd}
+
 ven     en_n    0       pwl(0 {vdd} 50n {vdd} 50.05n 0)
 xen     en_n    vss vss vdd vdd en      sky130_fd_sc_hd__inv_1
 
@@ -61,7 +64,7 @@ xt0     vdd     vss vss vdd vdd trim0   sky130_fd_sc_hd__inv_1
 * Device under test
 * -----------------------------------------------------------------------------
 
-xfine   up dn window cal_up cal_dn trim4 trim3 trim2 trim1 trim0 ibias vpump vdd vss cp_fine
+xfine   up dn window cal_up cal_dn trim4 trim3 trim2 trim1 trim0 ibias vpump vdd_fine vss cp_fine
 
 * vpump held by a source that reads the pump current
 vhold   vpump   0       pwl(0 {vdd/2} 1.4u {vdd/2} 1.4001u {vdd/2 - 0.35}
@@ -100,7 +103,7 @@ tran 20p 3.42u 0 0.5n
 
 * Every figure comes from vector arithmetic on a uniform 20 ps grid, because
 * meas prints its own name = value lines.
-linearize v(vdd) v(en) v(up) v(xfine.vgu) v(xfine.vgn) i(vhold) i(vsense) i(vlpa) i(vlpb)
+linearize v(vdd) v(en) v(up) v(xfine.vgu) v(xfine.vgn) i(vhold) i(vsense) i(vlpa) i(vlpb) i(vfine)
 let dt = time[1] - time[0]
 let n_pts = length(time)
 let v_half = mean(v(vdd)) / 2
@@ -112,6 +115,7 @@ let w_dc = (time ge 1.0u) * (time le 1.09u)
 let i_rep = mean(i(vsense) * w_dc) / mean(w_dc)
 let i_lpa = mean(i(vlpa) * w_dc) / mean(w_dc)
 let i_lpb = mean(i(vlpb) * w_dc) / mean(w_dc)
+let i_supply = -mean(i(vfine) * w_dc) / mean(w_dc)
 
 * on-levels settled when both stay within 2 mV of their value at 1.09 us,
 * just before the first step
@@ -167,7 +171,9 @@ let irep_ua = i_rep * 1e6
 let icp_ua = i_up * 1e6
 let isw_ua = i_switch * 1e6
 let rb_kohm = rb * 1e-3
+let supply_ua = i_supply * 1e6
 echo "note: UP $&icp_ua uA static, $&isw_ua uA switching, Rb $&rb_kohm kohm"
+echo "note: pump bias current from its supply $&supply_ua uA, legs off"
 
 * -----------------------------------------------------------------------------
 * Checks
