@@ -140,7 +140,9 @@ let i_os      = -mean(i(vhold) * w_os) / mean(w_os)
 let i_dn      = -mean(i(vhold) * w_dn) / mean(w_dn)
 
 * charge a cycle over the last eight cycles of each train, against the width
-* of one UP pulse at the pump input in the same span
+* of one UP pulse at the pump input in the same span. The difference of the
+* two trains drops the edge charges and leaves the UP current 4 to 6 ns after
+* turn-on, with the on-level carrying the gate charge of every cycle.
 let w_qa = (time ge 2.84u) * (time lt 3.0u)
 let w_qb = (time ge 3.24u) * (time lt 3.4u)
 let qa = mean(i(vhold) * w_qa) * n_pts * dt / 8
