@@ -230,3 +230,60 @@ The refbuf and outbuf benches gave the duty cycles below, all inside 40 to
      - 49.35
      - 46.1
      - 1.10
+
+6 Fine pump and bias
+====================
+
+The pump bench gave the figures below at code 16. Icp times Rb stays inside
+882 to 1638 mV, both offset figures inside 5 %, the switching figure inside
+2 % and the gain over VDD/2 ± 0.35 V inside 5 %. The bias bench's beta
+multiplier current (ibias) and the V/R current for the pump (irep) are given
+beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 11 11 11 11 11 11
+
+   * - Crossing
+     - Icp Rb (mV)
+     - UP-offset (%)
+     - DN-offset (%)
+     - Switching (%)
+     - Swing (%)
+     - ibias (uA)
+     - irep (uA)
+   * - ss_cold
+     - 1167.1
+     - 0.29
+     - -1.39
+     - 0.73
+     - 3.13
+     - 8.73
+     - 10.17
+   * - ff_hot_low
+     - 1195.1
+     - 0.04
+     - 2.25
+     - 0.61
+     - 3.40
+     - 12.18
+     - 9.04
+   * - ss_low_passives
+     - 1192.1
+     - 0.30
+     - 0.15
+     - 0.65
+     - 3.63
+     - 15.92
+     - 10.95
+   * - ff_high_passives
+     - 1313.3
+     - 0.17
+     - 1.97
+     - 0.57
+     - 3.01
+     - 8.00
+     - 9.59
+
+The beta multiplier spreads from 8.0 to 15.9 uA here, while Icp times Rb
+moves by 12 %, because the pump takes its current from the V/R reference.

@@ -283,6 +283,32 @@ symptom, cause and fix, grouped by block.
      - Three-point sweeps, bisection for the flag thresholds and a 200 ps
        largest step, which moves no figure by more than 0.02 fC.
 
+   * - The fine pump's UP and offset currents moved from -40 % to +16 % of
+       each other over corners and crossings.
+     - The lvt pMOS UP switch and the nMOS offset switch took one fixed
+       on-level from a resistor divider, and nothing set their ratio.
+     - The UP on-level is the gate of a replica carrying 7/4 of a V/R current
+       from the bias cell, and an OTA servo on a replica stack of one UP and
+       one offset device sets the offset on-level.
+   * - The servo's operating point changed with gmin.
+     - Several high-gain loops with no unique DC solution in ``.op``.
+     - The pump bench takes every figure from a transient.
+   * - The servo output saturated at ss and oscillated at ff.
+     - An lvt follower without headroom, whose pole sat inside the loop's
+       compensation capacitor.
+     - The follower was removed and the OTA drives the offset on-level with
+       Miller compensation.
+   * - The UP on-level loop rang and spoiled the gain over the node swing.
+     - A Miller capacitor without a zero resistor.
+     - 10 kohm in series with the Miller capacitor.
+   * - gain_dev read 3.98 % and beta 0.038 /rad at tt.
+     - DN gate charge disturbed the shared offset rail.
+     - The DN drivers sit on a rail that follows the offset on-level through
+       a unity follower.
+   * - dn_offset read -6.6 % at ss, -40 C and 1.71 V.
+     - The DN rail follower lost headroom.
+     - An lvt load at L = 2 um.
+
 6 Multi-modulus divider
 =======================
 
