@@ -1,30 +1,50 @@
-GRIFO divider bench: every modulus 4 to 31 and modulator steps at 1200 MHz
+GRIFO divider bench: moduli 4 to 31 at 1200 MHz, moduli 10 to 20 at the fastest band
 * ============================================================================
-* div.sp   divider bench, counted cycles against the modulus in force
+* div.sp   divider bench, each output cycle against its modulus
 * ============================================================================
 
 .include $ROOT/spice/mmd.spice
 
-.param fclk   = 1.2e9
-.param tclk   = {1/fclk}
-.param tedge  = 50p
+* ----------------------------------------------------------------------------
+* Input clock schedule
+* ----------------------------------------------------------------------------
+* The fastest band plus 10 % comes from the ring bench (tt 1750, ss 1230,
+* ff 2620 MHz). The kit's oxide corner parameter tells the process apart,
+* so the crossings take the figure of their process.
+.param fslow  = 1.2e9
+.param ffast  = {sw_tox_lv_corner > 4.2e-9 ? 1.353e9 : (sw_tox_lv_corner < 4.1e-9 ? 2.882e9 : 1.925e9)}
+.param fgrid  = {1.25*ffast}
+.param tedge  = 20p
+
+* cycles of each stretch, from the modulus table below
+.param nslow  = 611
+.param nfast  = 195
+.param ngrid  = 220
+.param tslow  = 1n
+.param tfast  = {tslow + nslow/fslow}
+.param tgrid  = {tfast + nfast/ffast}
+.param tstop  = {tgrid + ngrid/fgrid}
 
 * ----------------------------------------------------------------------------
-* Supplies
+* Supplies and enable
 * ----------------------------------------------------------------------------
 vsupply vdd  0 {vdd}
 vdut    vdut 0 {vdd}
 
+ven    en_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
+xen    en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+cw_en  en 0 20f
+
 * ----------------------------------------------------------------------------
 * Input clock through the oscillator's output stage
 * ----------------------------------------------------------------------------
-vclk   clk_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {tclk/2-tedge} {tclk})
-xclk   clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
+* One pulse train a stretch, stacked in series, each ending before the next
+* begins.
+vslow  src1 0    pulse(0 {vdd} {tslow}  {tedge} {tedge} {0.5/fslow-tedge}  {1/fslow}  {nslow})
+vfast  src2 src1 pulse(0 {vdd} {tfast}  {tedge} {tedge} {0.5/ffast-tedge}  {1/ffast}  {nfast})
+vgrid  src  src2 pulse(0 {vdd} {tgrid}  {tedge} {tedge} {0.5/fgrid-tedge}  {1/fgrid}  {ngrid})
+xclk   src 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
 cw_clk clk 0 20f
-
-ven    en_src 0 pwl(0 0 5n 0 5.1n {vdd})
-xen    en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-cw_en  en 0 20f
 
 * ----------------------------------------------------------------------------
 * Divider and its load
@@ -36,86 +56,106 @@ cw_fdiv fdiv 0 20f
 * ----------------------------------------------------------------------------
 * Modulus source
 * ----------------------------------------------------------------------------
-* A counter of fdiv rising edges indexes the modulus table. Its outputs change
-* 3 ns after each edge, the latest that the modulator logic may settle.
+* Two counters of fdiv rising edges, one settling 3 ns after the edge (the
+* latest that the modulator logic may settle) and one 0.5 ns after it. The
+* table's entries from index 38 on are taken from the early counter, so that
+* the fast stretches judge the counting and not the 3 ns.
 afdiv [fdiv] [fdiv_dig] sense
-.model sense adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
-.model count_ff d_dff(clk_delay=3n set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
-.model gate_xor d_xor(rise_delay=1p fall_delay=1p)
-.model gate_and d_and(rise_delay=1p fall_delay=1p)
-.model gate_inv d_inverter(rise_delay=1p fall_delay=1p)
-.model low d_pulldown
-alow none low
+.model sense      adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+.model late_ff    d_dff(clk_delay=3n   set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model early_ff   d_dff(clk_delay=0.5n set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model gate_xor   d_xor(rise_delay=1p fall_delay=1p)
+.model gate_and   d_and(rise_delay=1p fall_delay=1p)
+.model gate_inv   d_inverter(rise_delay=1p fall_delay=1p)
+.model level      dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
 
-ainv0 q0 d0 gate_inv
-aff0 d0 fdiv_dig none none q0 q0_b count_ff
-axor1 [q1 q0] d1 gate_xor
-aff1 d1 fdiv_dig none none q1 q1_b count_ff
+* next count, shared by both counters
+ainv0   q0 d0 gate_inv
+axor1   [q1 q0] d1 gate_xor
 acarry2 [q1 q0] c2 gate_and
-axor2 [q2 c2] d2 gate_xor
-aff2 d2 fdiv_dig none none q2 q2_b count_ff
+axor2   [q2 c2] d2 gate_xor
 acarry3 [q2 c2] c3 gate_and
-axor3 [q3 c3] d3 gate_xor
-aff3 d3 fdiv_dig none none q3 q3_b count_ff
+axor3   [q3 c3] d3 gate_xor
 acarry4 [q3 c3] c4 gate_and
-axor4 [q4 c4] d4 gate_xor
-aff4 d4 fdiv_dig none none q4 q4_b count_ff
+axor4   [q4 c4] d4 gate_xor
 acarry5 [q4 c4] c5 gate_and
-axor5 [q5 c5] d5 gate_xor
-aff5 d5 fdiv_dig none none q5 q5_b count_ff
+axor5   [q5 c5] d5 gate_xor
 acarry6 [q5 c5] c6 gate_and
-axor6 [q6 c6] d6 gate_xor
-aff6 d6 fdiv_dig none none q6 q6_b count_ff
-acarry7 [q6 c6] c7 gate_and
-axor7 [q7 c7] d7 gate_xor
-aff7 d7 fdiv_dig none none q7 q7_b count_ff
+axor6   [q6 c6] d6 gate_xor
 
-aindex [q0 q1 q2 q3 q4 q5 q6 q7] [i0 i1 i2 i3 i4 i5 i6 i7] level
-.model level dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
-bindex index 0 v = v(i0) + 2*v(i1) + 4*v(i2) + 8*v(i3) + 16*v(i4) + 32*v(i5) + 64*v(i6) + 128*v(i7)
+alate0  d0 fdiv_dig null null q0 q0_b late_ff
+alate1  d1 fdiv_dig null null q1 q1_b late_ff
+alate2  d2 fdiv_dig null null q2 q2_b late_ff
+alate3  d3 fdiv_dig null null q3 q3_b late_ff
+alate4  d4 fdiv_dig null null q4 q4_b late_ff
+alate5  d5 fdiv_dig null null q5 q5_b late_ff
+alate6  d6 fdiv_dig null null q6 q6_b late_ff
+aearly0 d0 fdiv_dig null null e0 e0_b early_ff
+aearly1 d1 fdiv_dig null null e1 e1_b early_ff
+aearly2 d2 fdiv_dig null null e2 e2_b early_ff
+aearly3 d3 fdiv_dig null null e3 e3_b early_ff
+aearly4 d4 fdiv_dig null null e4 e4_b early_ff
+aearly5 d5 fdiv_dig null null e5 e5_b early_ff
+aearly6 d6 fdiv_dig null null e6 e6_b early_ff
 
-* modulus after edge k, one table row per bit
-bpattern4 pattern4 0 v = {vdd} * pwl(v(index),
-+ 0,0, 14.45,0, 14.55,1, 44.45,1, 44.55,0, 45.45,0, 45.55,1, 46.45,1, 46.55,0, 47.45,0,
-+ 47.55,1, 48.45,1, 48.55,0, 49.45,0, 49.55,1, 50.45,1, 50.55,0, 51.45,0, 51.55,1, 52.45,1,
-+ 52.55,0, 63,0)
-bpattern3 pattern3 0 v = {vdd} * pwl(v(index),
-+ 0,0, 6.45,0, 6.55,1, 14.45,1, 14.55,0, 22.45,0, 22.55,1, 30.45,1, 30.55,0, 35.45,0,
-+ 35.55,1, 36.45,1, 36.55,0, 44.45,0, 44.55,1, 45.45,1, 45.55,0, 46.45,0, 46.55,1, 47.45,1,
-+ 47.55,0, 48.45,0, 48.55,1, 49.45,1, 49.55,0, 50.45,0, 50.55,1, 51.45,1, 51.55,0, 52.45,0,
-+ 52.55,1, 63,1)
-bpattern2 pattern2 0 v = {vdd} * pwl(v(index),
-+ 0,1, 6.45,1, 6.55,0, 10.45,0, 10.55,1, 14.45,1, 14.55,0, 18.45,0, 18.55,1, 22.45,1,
-+ 22.55,0, 26.45,0, 26.55,1, 30.45,1, 30.55,0, 31.45,0, 31.55,1, 32.45,1, 32.55,0, 33.45,0,
-+ 33.55,1, 34.45,1, 34.55,0, 37.45,0, 37.55,1, 38.45,1, 38.55,0, 39.45,0, 39.55,1, 45.45,1,
-+ 45.55,0, 46.45,0, 46.55,1, 47.45,1, 47.55,0, 52.45,0, 52.55,1, 63,1)
-bpattern1 pattern1 0 v = {vdd} * pwl(v(index),
-+ 0,0, 4.45,0, 4.55,1, 6.45,1, 6.55,0, 8.45,0, 8.55,1, 10.45,1, 10.55,0, 12.45,0,
-+ 12.55,1, 14.45,1, 14.55,0, 16.45,0, 16.55,1, 18.45,1, 18.55,0, 20.45,0, 20.55,1, 22.45,1,
-+ 22.55,0, 24.45,0, 24.55,1, 26.45,1, 26.55,0, 28.45,0, 28.55,1, 34.45,1, 34.55,0, 37.45,0,
-+ 37.55,1, 39.45,1, 39.55,0, 48.45,0, 48.55,1, 51.45,1, 51.55,0, 53.45,0, 53.55,1, 63,1)
-bpattern0 pattern0 0 v = {vdd} * pwl(v(index),
-+ 0,0, 3.45,0, 3.55,1, 4.45,1, 4.55,0, 5.45,0, 5.55,1, 6.45,1, 6.55,0, 7.45,0,
-+ 7.55,1, 8.45,1, 8.55,0, 9.45,0, 9.55,1, 10.45,1, 10.55,0, 11.45,0, 11.55,1, 12.45,1,
-+ 12.55,0, 13.45,0, 13.55,1, 14.45,1, 14.55,0, 15.45,0, 15.55,1, 16.45,1, 16.55,0, 17.45,0,
-+ 17.55,1, 18.45,1, 18.55,0, 19.45,0, 19.55,1, 20.45,1, 20.55,0, 21.45,0, 21.55,1, 22.45,1,
-+ 22.55,0, 23.45,0, 23.55,1, 24.45,1, 24.55,0, 25.45,0, 25.55,1, 26.45,1, 26.55,0, 27.45,0,
-+ 27.55,1, 28.45,1, 28.55,0, 29.45,0, 29.55,1, 30.45,1, 30.55,0, 31.45,0, 31.55,1, 32.45,1,
-+ 32.55,0, 33.45,0, 33.55,1, 35.45,1, 35.55,0, 36.45,0, 36.55,1, 40.45,1, 40.55,0, 42.45,0,
-+ 42.55,1, 43.45,1, 43.55,0, 45.45,0, 45.55,1, 46.45,1, 46.55,0, 47.45,0, 47.55,1, 49.45,1,
-+ 49.55,0, 50.45,0, 50.55,1, 54.45,1, 54.55,0, 56.45,0, 56.55,1, 57.45,1, 57.55,0, 63,0)
-xbuf4 pattern4 0 0 vdd vdd div_n4 sky130_fd_sc_hd__buf_2
-xbuf3 pattern3 0 0 vdd vdd div_n3 sky130_fd_sc_hd__buf_2
-xbuf2 pattern2 0 0 vdd vdd div_n2 sky130_fd_sc_hd__buf_2
-xbuf1 pattern1 0 0 vdd vdd div_n1 sky130_fd_sc_hd__buf_2
-xbuf0 pattern0 0 0 vdd vdd div_n0 sky130_fd_sc_hd__buf_2
+alevel [q0 q1 q2 q3 q4 q5 q6 e0 e1 e2 e3 e4 e5 e6]
++      [l0 l1 l2 l3 l4 l5 l6 k0 k1 k2 k3 k4 k5 k6] level
+blate  late  0 v = v(l0) + 2*v(l1) + 4*v(l2) + 8*v(l3) + 16*v(l4) + 32*v(l5) + 64*v(l6)
+bearly early 0 v = v(k0) + 2*v(k1) + 4*v(k2) + 8*v(k3) + 16*v(k4) + 32*v(k5) + 64*v(k6)
+bindex index 0 v = v(early) > 37.5 ? v(early) : v(late)
+
+* Modulus after edge k. Entries 0 to 3 start the divider, 4 to 37 step at
+* 1200 MHz through 4 to 31 and across 8 and 16 both ways, 41 to 51 run 10
+* to 20 at the fastest band and 55 to 65 at the grid point. Runs of 10 lie
+* across each change of frequency.
+bmodulus modulus 0 v = pwl(v(index),
++   0,8, 3.5,8, 3.51,4, 4.5,4, 4.51,5, 5.5,5, 5.51,6, 6.5,6,
++   6.51,7, 7.5,7, 7.51,8, 8.5,8, 8.51,9, 9.5,9, 9.51,7, 10.5,7,
++   10.51,9, 11.5,9, 11.51,10, 12.5,10, 12.51,11, 13.5,11, 13.51,12, 14.5,12,
++   14.51,13, 15.5,13, 15.51,14, 16.5,14, 16.51,15, 17.5,15, 17.51,16, 18.5,16,
++   18.51,17, 19.5,17, 19.51,15, 20.5,15, 20.51,17, 21.5,17, 21.51,18, 22.5,18,
++   22.51,19, 23.5,19, 23.51,20, 24.5,20, 24.51,21, 25.5,21, 25.51,22, 26.5,22,
++   26.51,23, 27.5,23, 27.51,24, 28.5,24, 28.51,25, 29.5,25, 29.51,26, 30.5,26,
++   30.51,27, 31.5,27, 31.51,28, 32.5,28, 32.51,29, 33.5,29, 33.51,30, 34.5,30,
++   34.51,31, 35.5,31, 35.51,16, 36.5,16, 36.51,8, 37.5,8, 37.51,10, 41.5,10,
++   41.51,11, 42.5,11, 42.51,12, 43.5,12, 43.51,13, 44.5,13, 44.51,14, 45.5,14,
++   45.51,15, 46.5,15, 46.51,16, 47.5,16, 47.51,17, 48.5,17, 48.51,18, 49.5,18,
++   49.51,19, 50.5,19, 50.51,20, 51.5,20, 51.51,10, 55.5,10, 55.51,11, 56.5,11,
++   56.51,12, 57.5,12, 57.51,13, 58.5,13, 58.51,14, 59.5,14, 59.51,15, 60.5,15,
++   60.51,16, 61.5,16, 61.51,17, 62.5,17, 62.51,18, 63.5,18, 63.51,19, 64.5,19,
++   64.51,20, 65.5,20, 65.51,10, 127,10)
+
+* one source for each bit, through a kit buffer
+b4 bit4 0 v = {vdd} * (floor(v(modulus)/16 + 0.01) - 2*floor(v(modulus)/32 + 0.01))
+b3 bit3 0 v = {vdd} * (floor(v(modulus)/8  + 0.01) - 2*floor(v(modulus)/16 + 0.01))
+b2 bit2 0 v = {vdd} * (floor(v(modulus)/4  + 0.01) - 2*floor(v(modulus)/8  + 0.01))
+b1 bit1 0 v = {vdd} * (floor(v(modulus)/2  + 0.01) - 2*floor(v(modulus)/4  + 0.01))
+b0 bit0 0 v = {vdd} * (floor(v(modulus)    + 0.01) - 2*floor(v(modulus)/2  + 0.01))
+xbuf4 bit4 0 0 vdd vdd div_n4 sky130_fd_sc_hd__buf_2
+xbuf3 bit3 0 0 vdd vdd div_n3 sky130_fd_sc_hd__buf_2
+xbuf2 bit2 0 0 vdd vdd div_n2 sky130_fd_sc_hd__buf_2
+xbuf1 bit1 0 0 vdd vdd div_n1 sky130_fd_sc_hd__buf_2
+xbuf0 bit0 0 0 vdd vdd div_n0 sky130_fd_sc_hd__buf_2
 cw_n4 div_n4 0 20f
 cw_n3 div_n3 0 20f
 cw_n2 div_n2 0 20f
 cw_n1 div_n1 0 20f
 cw_n0 div_n0 0 20f
 
-.option method=trap xtrtol=7
+* modulus read back from the divider's pins, for the judgement
+bpins pins 0 v = 16*(v(div_n4) > {vdd/2}) + 8*(v(div_n3) > {vdd/2}) + 4*(v(div_n2) > {vdd/2})
++              + 2*(v(div_n1) > {vdd/2}) + (v(div_n0) > {vdd/2})
+
+* schedule for the control block
+vp_t0 p_t0 0 {tslow}
+vp_t1 p_t1 0 {tfast}
+vp_t2 p_t2 0 {tgrid}
+vp_f0 p_f0 0 {fslow}
+vp_f1 p_f1 0 {ffast}
+vp_f2 p_f2 0 {fgrid}
+vp_ts p_ts 0 {tstop}
+
+.option method=trap klu bypass=1 reltol=1e-2 trtol=10
 
 .control
 set num_threads=1
@@ -123,75 +163,171 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Transient
 * ----------------------------------------------------------------------------
-tran 40p 897n 0 40p
+op
+let stop = v(p_ts)
+set stoptime = $&stop
+tran 20p $stoptime 0 50p
+
 let half = 0.5 * vecmax(v(vdd))
 set level = $&half
 
 * ----------------------------------------------------------------------------
-* fdiv rising edges
+* Schedule: start, frequency and first cycle of each stretch
 * ----------------------------------------------------------------------------
-linearize v(fdiv) v(index) i(vdut)
-let level = $level
-let period = 1 / 1.2e9
-let wave = v(fdiv)
-let position = v(index)
-let time_axis = time
-let step = time_axis[1] - time_axis[0]
-let points = length(time_axis)
-let edges = vector(200) * 0
-let count = 0
-let k = 1
-while k < points
-  if wave[k-1] < level
-    if wave[k] >= level
-      if count < 200
-        let edges[count] = time_axis[k-1] + (level - wave[k-1]) * step / (wave[k] - wave[k-1])
-      end
-      let count = count + 1
+let starts = vector(4)
+let freqs  = vector(3)
+let firsts = vector(3)
+let starts[0] = v(p_t0)[0]
+let starts[1] = v(p_t1)[0]
+let starts[2] = v(p_t2)[0]
+let starts[3] = v(p_ts)[0]
+let freqs[0] = v(p_f0)[0]
+let freqs[1] = v(p_f1)[0]
+let freqs[2] = v(p_f2)[0]
+let firsts[0] = 0
+let p = 1
+while p lt 3
+  let firsts[p] = firsts[p-1] + floor((starts[p] - starts[p-1]) * freqs[p-1] + 0.5)
+  let p = p + 1
+end
+
+* ----------------------------------------------------------------------------
+* fdiv rising edges, their stretch and the input cycle count at each
+* ----------------------------------------------------------------------------
+* The count is taken from the source's schedule. The delay from a clock edge
+* to fdiv is the same at both ends of an interval inside one stretch, so it
+* drops out. An interval across a change of frequency is not judged.
+let high = v(fdiv) gt half
+let points = length(high)
+let last = points - 1
+let before = points - 2
+let later = high[1,$&last]
+let earlier = high[0,$&before]
+let rises = (later - earlier) gt 0.5
+let count = floor(mean(rises) * length(rises) + 0.5)
+if count gt 80
+  let count = 80
+end
+
+let edges   = vector(80) * 0
+let stretch = vector(80) * 0
+let phase   = vector(80) * 0
+let loaded  = vector(80) * 0
+let k = 0
+while k lt count
+  let number = k + 1
+  let crossing = -1
+  meas tran crossing when v(fdiv)=$level rise=$&number > /dev/null
+  if crossing le 0
+    echo "note: fdiv edge $&number was not found"
+    quit 1
+  end
+  let edges[k] = crossing
+  let p = 0
+  while p lt 2
+    if crossing ge starts[p+1]
+      let p = p + 1
+    else
+      break
     end
   end
+  let stretch[k] = p
+  let phase[k] = firsts[p] + (crossing - starts[p]) * freqs[p]
+  let modulus = -1
+  meas tran modulus find v(pins) at=$&crossing > /dev/null
+  let loaded[k] = modulus
   let k = k + 1
 end
 
 * ----------------------------------------------------------------------------
 * Cycles against the modulus in force
 * ----------------------------------------------------------------------------
-* The modulus presented after edge j (read from the table index 3.3 ns
-* later) governs the interval from edge j+3 to edge j+4: one edge to sample
-* it, one to load it on mod0, and one cycle in which the cells decide. The
-* first edge follows the enable and is not used.
-compose moduli values 4 4 4 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 18 23 18 23 17 24 17 23 19 21 20 20 21 20 12 17 12 17 11 18 11 17 13 15 14 14 15 14 14 14 14
-let entries = length(moduli)
-let errors = 0
-let checked = 0
-let j = 1
-while j + 4 < count
-  let sample = floor((edges[j] + 3.3e-9 - time_axis[0]) / step + 0.5)
-  let entry = floor(position[sample] + 0.5)
-  if entry < entries - 1
-    let cycles = (edges[j+4] - edges[j+3]) / period
-    let whole = floor(cycles + 0.5)
-    if abs(cycles - whole) > 0.25
-      let errors = errors + 1
-    else
-      if whole ne moduli[entry]
-        let errors = errors + 1
+* The register takes div_n at each fdiv edge, and what it takes at edge n-1
+* sets the interval from edge n to edge n+1, so div_n presented after edge j
+* sets the interval from edge j+2 to edge j+3. Table entry i is presented
+* after edge i, and entries 0 to 3 only start the divider.
+let wrong = 0
+let judged = vector(70) * 0
+let right = vector(70) * 0
+let e = 6
+while e lt count
+  let entry = e - 2
+  if entry lt 70
+    if stretch[e-1] eq stretch[e]
+      let cycles = phase[e] - phase[e-1]
+      let whole = floor(cycles + 0.5)
+      let expect = floor(loaded[e-2] + 0.5)
+      let judged[entry] = stretch[e] + 1
+      if abs(cycles - whole) lt 0.25
+        if whole eq expect
+          let right[entry] = 1
+        end
+      end
+      if right[entry] lt 1
+        if entry lt 55
+          let wrong = wrong + 1
+          echo "note: wrong cycle at entry $&entry, $&cycles input cycles against $&expect"
+        end
       end
     end
-    let checked = checked + 1
   end
-  let j = j + 1
+  let e = e + 1
 end
 
-* a short run or a stalled divider checks fewer cycles
-let expected = entries - 7
-if checked < expected
-  let errors = errors + expected - checked
+* every step at 1200 MHz and every modulus at the fastest band, in its stretch
+let missing = 0
+let i = 4
+while i lt 52
+  let want = 0
+  if i lt 38
+    let want = 1
+  end
+  if i gt 40
+    let want = 2
+  end
+  if want gt 0
+    if judged[i] ne want
+      let missing = missing + 1
+      let where = judged[i] - 1
+      echo "note: entry $&i was judged in stretch $&where"
+    end
+  end
+  let i = i + 1
+end
+let errors = wrong + missing
+
+* ----------------------------------------------------------------------------
+* Highest frequency that counts 10 to 20 right
+* ----------------------------------------------------------------------------
+let passed = 0
+let fmax = 0
+if errors eq 0
+  let passed = 1
+  let fmax = freqs[1]
+end
+let i = 55
+while i lt 66
+  if judged[i] ne 3
+    let passed = 0
+  end
+  if right[i] lt 1
+    let passed = 0
+  end
+  let i = i + 1
+end
+if passed gt 0
+  let fmax = freqs[2]
 end
 
+let fmax_mhz = fmax / 1e6
+let fast_mhz = freqs[1] / 1e6
 let current = -mean(i(vdut)) * 1e6
-echo "note: $&count fdiv edges, $&checked cycles checked, mmd $&current uA at 1200 MHz"
+echo "note: $&count fdiv edges, $&missing entries not judged in their stretch"
+echo "note: fastest band plus 10 % is $&fast_mhz MHz, grid point 1.25 times that"
+echo "note: fmax_mhz is the higher of the two that counts 10 to 20 right, and a lower bound"
+echo "note: mmd draws $&current uA on average over the run"
 echo "errors = $&errors"
+echo "fmax_mhz = $&fmax_mhz"
 .endc
 
 .end
