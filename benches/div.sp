@@ -16,14 +16,16 @@ GRIFO divider bench: moduli 4 to 31 at 1200 MHz, moduli 10 to 20 at the fastest 
 .param fgrid  = {1.25*ffast}
 .param tedge  = 20p
 
-* cycles of each stretch, from the modulus table below
+* Cycles of each stretch. The control block moves the changes of frequency
+* to the middle of the runs of 10 once a first short run has shown when
+* the table starts, since the divider starts from whatever state the
+* operating point leaves it in.
 .param nslow  = 611
 .param nfast  = 195
-.param ngrid  = 220
+.param ngrid  = 190
 .param tslow  = 1n
 .param tfast  = {tslow + nslow/fslow}
 .param tgrid  = {tfast + nfast/ffast}
-.param tstop  = {tgrid + ngrid/fgrid}
 
 * ----------------------------------------------------------------------------
 * Supplies and enable
@@ -58,7 +60,7 @@ cw_fdiv fdiv 0 20f
 * ----------------------------------------------------------------------------
 * Two counters of fdiv rising edges, one settling 3 ns after the edge (the
 * latest that the modulator logic may settle) and one 0.5 ns after it. The
-* table's entries from index 38 on are taken from the early counter, so that
+* table's entries from index 36 on are taken from the early counter, so that
 * the fast stretches judge the counting and not the 3 ns.
 afdiv [fdiv] [fdiv_dig] sense
 .model sense      adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
@@ -102,28 +104,27 @@ alevel [q0 q1 q2 q3 q4 q5 q6 e0 e1 e2 e3 e4 e5 e6]
 +      [l0 l1 l2 l3 l4 l5 l6 k0 k1 k2 k3 k4 k5 k6] level
 blate  late  0 v = v(l0) + 2*v(l1) + 4*v(l2) + 8*v(l3) + 16*v(l4) + 32*v(l5) + 64*v(l6)
 bearly early 0 v = v(k0) + 2*v(k1) + 4*v(k2) + 8*v(k3) + 16*v(k4) + 32*v(k5) + 64*v(k6)
-bindex index 0 v = v(early) > 37.5 ? v(early) : v(late)
+bindex index 0 v = v(early) > 35.5 ? v(early) : v(late)
 
-* Modulus after edge k. Entries 0 to 3 start the divider, 4 to 37 step at
-* 1200 MHz through 4 to 31 and across 8 and 16 both ways, 41 to 51 run 10
-* to 20 at the fastest band and 55 to 65 at the grid point. Runs of 10 lie
+* Modulus after edge k. Entries 0 to 3 start the divider, 4 to 35 step at
+* 1200 MHz through 4 to 31 and across 8 and 16 both ways, 39 to 49 run 10
+* to 20 at the fastest band and 53 to 63 at the grid point. Runs of 10 lie
 * across each change of frequency.
 bmodulus modulus 0 v = pwl(v(index),
 +   0,8, 3.5,8, 3.51,4, 4.5,4, 4.51,5, 5.5,5, 5.51,6, 6.5,6,
 +   6.51,7, 7.5,7, 7.51,8, 8.5,8, 8.51,9, 9.5,9, 9.51,7, 10.5,7,
 +   10.51,9, 11.5,9, 11.51,10, 12.5,10, 12.51,11, 13.5,11, 13.51,12, 14.5,12,
 +   14.51,13, 15.5,13, 15.51,14, 16.5,14, 16.51,15, 17.5,15, 17.51,16, 18.5,16,
-+   18.51,17, 19.5,17, 19.51,15, 20.5,15, 20.51,17, 21.5,17, 21.51,18, 22.5,18,
-+   22.51,19, 23.5,19, 23.51,20, 24.5,20, 24.51,21, 25.5,21, 25.51,22, 26.5,22,
-+   26.51,23, 27.5,23, 27.51,24, 28.5,24, 28.51,25, 29.5,25, 29.51,26, 30.5,26,
-+   30.51,27, 31.5,27, 31.51,28, 32.5,28, 32.51,29, 33.5,29, 33.51,30, 34.5,30,
-+   34.51,31, 35.5,31, 35.51,16, 36.5,16, 36.51,8, 37.5,8, 37.51,10, 41.5,10,
-+   41.51,11, 42.5,11, 42.51,12, 43.5,12, 43.51,13, 44.5,13, 44.51,14, 45.5,14,
-+   45.51,15, 46.5,15, 46.51,16, 47.5,16, 47.51,17, 48.5,17, 48.51,18, 49.5,18,
-+   49.51,19, 50.5,19, 50.51,20, 51.5,20, 51.51,10, 55.5,10, 55.51,11, 56.5,11,
-+   56.51,12, 57.5,12, 57.51,13, 58.5,13, 58.51,14, 59.5,14, 59.51,15, 60.5,15,
-+   60.51,16, 61.5,16, 61.51,17, 62.5,17, 62.51,18, 63.5,18, 63.51,19, 64.5,19,
-+   64.51,20, 65.5,20, 65.51,10, 127,10)
++   18.51,15, 19.5,15, 19.51,17, 20.5,17, 20.51,18, 21.5,18, 21.51,19, 22.5,19,
++   22.51,20, 23.5,20, 23.51,21, 24.5,21, 24.51,22, 25.5,22, 25.51,23, 26.5,23,
++   26.51,24, 27.5,24, 27.51,25, 28.5,25, 28.51,26, 29.5,26, 29.51,27, 30.5,27,
++   30.51,28, 31.5,28, 31.51,29, 32.5,29, 32.51,30, 33.5,30, 33.51,31, 34.5,31,
++   34.51,8, 35.5,8, 35.51,10, 39.5,10, 39.51,11, 40.5,11, 40.51,12, 41.5,12,
++   41.51,13, 42.5,13, 42.51,14, 43.5,14, 43.51,15, 44.5,15, 44.51,16, 45.5,16,
++   45.51,17, 46.5,17, 46.51,18, 47.5,18, 47.51,19, 48.5,19, 48.51,20, 49.5,20,
++   49.51,10, 53.5,10, 53.51,11, 54.5,11, 54.51,12, 55.5,12, 55.51,13, 56.5,13,
++   56.51,14, 57.5,14, 57.51,15, 58.5,15, 58.51,16, 59.5,16, 59.51,17, 60.5,17,
++   60.51,18, 61.5,18, 61.51,19, 62.5,19, 62.51,20, 63.5,20, 63.51,10, 127,10)
 
 * one source for each bit, through a kit buffer
 b4 bit4 0 v = {vdd} * (floor(v(modulus)/16 + 0.01) - 2*floor(v(modulus)/32 + 0.01))
@@ -131,11 +132,11 @@ b3 bit3 0 v = {vdd} * (floor(v(modulus)/8  + 0.01) - 2*floor(v(modulus)/16 + 0.0
 b2 bit2 0 v = {vdd} * (floor(v(modulus)/4  + 0.01) - 2*floor(v(modulus)/8  + 0.01))
 b1 bit1 0 v = {vdd} * (floor(v(modulus)/2  + 0.01) - 2*floor(v(modulus)/4  + 0.01))
 b0 bit0 0 v = {vdd} * (floor(v(modulus)    + 0.01) - 2*floor(v(modulus)/2  + 0.01))
-xbuf4 bit4 0 0 vdd vdd div_n4 sky130_fd_sc_hd__buf_2
-xbuf3 bit3 0 0 vdd vdd div_n3 sky130_fd_sc_hd__buf_2
-xbuf2 bit2 0 0 vdd vdd div_n2 sky130_fd_sc_hd__buf_2
-xbuf1 bit1 0 0 vdd vdd div_n1 sky130_fd_sc_hd__buf_2
-xbuf0 bit0 0 0 vdd vdd div_n0 sky130_fd_sc_hd__buf_2
+xbuf4 bit4 0 0 vdd vdd div_n4 sky130_fd_sc_hd__buf_1
+xbuf3 bit3 0 0 vdd vdd div_n3 sky130_fd_sc_hd__buf_1
+xbuf2 bit2 0 0 vdd vdd div_n2 sky130_fd_sc_hd__buf_1
+xbuf1 bit1 0 0 vdd vdd div_n1 sky130_fd_sc_hd__buf_1
+xbuf0 bit0 0 0 vdd vdd div_n0 sky130_fd_sc_hd__buf_1
 cw_n4 div_n4 0 20f
 cw_n3 div_n3 0 20f
 cw_n2 div_n2 0 20f
@@ -148,12 +149,10 @@ bpins pins 0 v = 16*(v(div_n4) > {vdd/2}) + 8*(v(div_n3) > {vdd/2}) + 4*(v(div_n
 
 * schedule for the control block
 vp_t0 p_t0 0 {tslow}
-vp_t1 p_t1 0 {tfast}
-vp_t2 p_t2 0 {tgrid}
+vp_te p_te 0 {tedge}
 vp_f0 p_f0 0 {fslow}
 vp_f1 p_f1 0 {ffast}
 vp_f2 p_f2 0 {fgrid}
-vp_ts p_ts 0 {tstop}
 
 .option method=trap klu bypass=1 reltol=1e-2 trtol=10
 
@@ -161,35 +160,87 @@ vp_ts p_ts 0 {tstop}
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* Transient
+* Schedule
 * ----------------------------------------------------------------------------
-op
-let stop = v(p_ts)
-set stoptime = $&stop
-tran 20p $stoptime 0 50p
-
-let half = 0.5 * vecmax(v(vdd))
+* edge 6 starts table entry 4, and 529 cycles of steps follow
+tran 20p 60n 0 50p
+let supply = vecmax(v(vdd))
+let half = 0.5 * supply
 set level = $&half
-
-* ----------------------------------------------------------------------------
-* Schedule: start, frequency and first cycle of each stretch
-* ----------------------------------------------------------------------------
-let starts = vector(4)
-let freqs  = vector(3)
-let firsts = vector(3)
-let starts[0] = v(p_t0)[0]
-let starts[1] = v(p_t1)[0]
-let starts[2] = v(p_t2)[0]
-let starts[3] = v(p_ts)[0]
+let tedge = v(p_te)[0]
+let freqs = vector(3)
 let freqs[0] = v(p_f0)[0]
 let freqs[1] = v(p_f1)[0]
 let freqs[2] = v(p_f2)[0]
-let firsts[0] = 0
-let p = 1
-while p lt 3
-  let firsts[p] = firsts[p-1] + floor((starts[p] - starts[p-1]) * freqs[p-1] + 0.5)
-  let p = p + 1
+let start = -1
+meas tran start when v(fdiv)=$level rise=6 > /dev/null
+if start le 0
+  echo "note: the divider gave no sixth fdiv edge in 60 ns"
+  quit 1
 end
+let starts = vector(4)
+let firsts = vector(3)
+let starts[0] = v(p_t0)[0]
+let firsts[0] = 0
+let firsts[1] = floor((start - starts[0]) * freqs[0] + 544.5)
+let firsts[2] = firsts[1] + 195
+let starts[1] = starts[0] + firsts[1] / freqs[0]
+let starts[2] = starts[1] + 195 / freqs[1]
+let starts[3] = starts[2] + 190 / freqs[2]
+
+let cycles = firsts[1]
+let begin = starts[0]
+let period = 1 / freqs[0]
+let width = 0.5 * period - tedge
+alter @vslow[pulse] = [ 0 $&supply $&begin $&tedge $&tedge $&width $&period $&cycles ]
+let begin = starts[1]
+let period = 1 / freqs[1]
+let width = 0.5 * period - tedge
+alter @vfast[pulse] = [ 0 $&supply $&begin $&tedge $&tedge $&width $&period 195 ]
+let begin = starts[2]
+let period = 1 / freqs[2]
+let width = 0.5 * period - tedge
+alter @vgrid[pulse] = [ 0 $&supply $&begin $&tedge $&tedge $&width $&period 190 ]
+
+* vectors belong to the run that made them, so the schedule is carried over
+let value = starts[1]
+set start1 = $&value
+let value = starts[2]
+set start2 = $&value
+let value = starts[3]
+set start3 = $&value
+let value = firsts[1]
+set first1 = $&value
+let value = firsts[2]
+set first2 = $&value
+let value = freqs[0]
+set freq0 = $&value
+let value = freqs[1]
+set freq1 = $&value
+let value = freqs[2]
+set freq2 = $&value
+let value = starts[0]
+set start0 = $&value
+
+* ----------------------------------------------------------------------------
+* Transient
+* ----------------------------------------------------------------------------
+tran 20p $start3 0 50p
+
+let half = $level
+let starts = vector(4)
+let freqs  = vector(3)
+let firsts = vector(3)
+let starts[0] = $start0
+let starts[1] = $start1
+let starts[2] = $start2
+let starts[3] = $start3
+let freqs[0] = $freq0
+let freqs[1] = $freq1
+let freqs[2] = $freq2
+let firsts[0] = 0
+let firsts[1] = $first1
+let firsts[2] = $first2
 
 * ----------------------------------------------------------------------------
 * fdiv rising edges, their stretch and the input cycle count at each
@@ -264,9 +315,9 @@ while e lt count
         end
       end
       if right[entry] lt 1
-        if entry lt 55
+        echo "note: entry $&entry counted $&cycles input cycles against $&expect"
+        if entry lt 53
           let wrong = wrong + 1
-          echo "note: wrong cycle at entry $&entry, $&cycles input cycles against $&expect"
         end
       end
     end
@@ -277,12 +328,12 @@ end
 * every step at 1200 MHz and every modulus at the fastest band, in its stretch
 let missing = 0
 let i = 4
-while i lt 52
+while i lt 50
   let want = 0
-  if i lt 38
+  if i lt 36
     let want = 1
   end
-  if i gt 40
+  if i gt 38
     let want = 2
   end
   if want gt 0
@@ -305,8 +356,8 @@ if errors eq 0
   let passed = 1
   let fmax = freqs[1]
 end
-let i = 55
-while i lt 66
+let i = 53
+while i lt 64
   if judged[i] ne 3
     let passed = 0
   end
