@@ -285,7 +285,8 @@ while k lt count
   let stretch[k] = p
   let phase[k] = firsts[p] + (crossing - starts[p]) * freqs[p]
   let modulus = -1
-  meas tran modulus find v(pins) at=$&crossing > /dev/null
+  let taken = crossing + 0.3n
+  meas tran modulus find v(pins) at=$&taken > /dev/null
   let loaded[k] = modulus
   let k = k + 1
 end
@@ -293,7 +294,8 @@ end
 * ----------------------------------------------------------------------------
 * Cycles against the modulus in force
 * ----------------------------------------------------------------------------
-* The register takes div_n at each fdiv edge, and what it takes at edge n-1
+* The register takes div_n about 0.3 ns after each fdiv edge, where the pins
+* are read here, and what it takes at edge n-1
 * sets the interval from edge n to edge n+1, so div_n presented after edge j
 * sets the interval from edge j+2 to edge j+3. Table entry i is presented
 * after edge i, and entries 0 to 3 only start the divider.
