@@ -29,11 +29,11 @@ xout_buf  fdiv_i           vss vss vdd vdd fdiv    sky130_fd_sc_hd__clkbuf_4
 * ----------------------------------------------------------------------------
 * Modulus register
 * ----------------------------------------------------------------------------
-* One register, loaded a buffer delay after the fdiv rising edge, so div_n
-* must be stable 3 ns after one fdiv edge and hold until 0.4 ns after the
-* next. The last cell to read the old word (cell 1) does so one input
-* period before that edge. A modulus presented after fdiv edge j sets the
-* interval from edge j+2 to edge j+3.
+* One register, loaded a buffer delay (about 0.3 ns) after the fdiv rising
+* edge, so div_n must be stable 3 ns after one fdiv edge and hold until
+* 0.5 ns after the next. The last cell to read the old word (cell 1) does
+* so one input period before that edge. A modulus presented after fdiv edge
+* j sets the interval from edge j+2 to edge j+3.
 *
 * The first new read comes (N-3) input periods after the load for cells 1
 * and 2, N being the modulus in force, and (N-7) periods after it for cell
