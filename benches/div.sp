@@ -153,7 +153,11 @@ vp_te p_te 0 {tedge}
 vp_f0 p_f0 0 {fslow}
 vp_f1 p_f1 0 {ffast}
 vp_f2 p_f2 0 {fgrid}
+vp_nf p_nf 0 {nfast}
+vp_ng p_ng 0 {ngrid}
 
+* The judgement is in whole input cycles, so a loose tolerance serves. At
+* 3e-3 a stretch of the run took about 1.7 times as long.
 .option method=trap klu bypass=1 reltol=1e-2 trtol=10
 
 .control
@@ -162,7 +166,8 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-* edge 6 starts table entry 4, and 529 cycles of steps follow
+* Edge 6 starts table entry 4, and 529 cycles of steps follow. The change
+* to the fastest band goes 15 cycles into the run of 10 after them.
 tran 20p 60n 0 50p
 let supply = vecmax(v(vdd))
 let half = 0.5 * supply
@@ -183,10 +188,12 @@ let firsts = vector(3)
 let starts[0] = v(p_t0)[0]
 let firsts[0] = 0
 let firsts[1] = floor((start - starts[0]) * freqs[0] + 544.5)
-let firsts[2] = firsts[1] + 195
+let fast = v(p_nf)[0]
+let grid = v(p_ng)[0]
+let firsts[2] = firsts[1] + fast
 let starts[1] = starts[0] + firsts[1] / freqs[0]
-let starts[2] = starts[1] + 195 / freqs[1]
-let starts[3] = starts[2] + 190 / freqs[2]
+let starts[2] = starts[1] + fast / freqs[1]
+let starts[3] = starts[2] + grid / freqs[2]
 
 let cycles = firsts[1]
 let begin = starts[0]
@@ -196,11 +203,11 @@ alter @vslow[pulse] = [ 0 $&supply $&begin $&tedge $&tedge $&width $&period $&cy
 let begin = starts[1]
 let period = 1 / freqs[1]
 let width = 0.5 * period - tedge
-alter @vfast[pulse] = [ 0 $&supply $&begin $&tedge $&tedge $&width $&period 195 ]
+alter @vfast[pulse] = [ 0 $&supply $&begin $&tedge $&tedge $&width $&period $&fast ]
 let begin = starts[2]
 let period = 1 / freqs[2]
 let width = 0.5 * period - tedge
-alter @vgrid[pulse] = [ 0 $&supply $&begin $&tedge $&tedge $&width $&period 190 ]
+alter @vgrid[pulse] = [ 0 $&supply $&begin $&tedge $&tedge $&width $&period $&grid ]
 
 * vectors belong to the run that made them, so the schedule is carried over
 let value = starts[1]
