@@ -35,10 +35,12 @@ xout_buf  fdiv_i           vss vss vdd vdd fdiv    sky130_fd_sc_hd__clkbuf_4
 * so one input period before that edge. A modulus presented after fdiv edge
 * j sets the interval from edge j+2 to edge j+3.
 *
-* The first new read comes (N-3) input periods after the load for cells 1
-* and 2, N being the modulus in force, and (N-7) periods after it for cell
-* 3. A modulus of 16 or more must therefore follow one of 8 or more; the
-* modulator's steps of -3 to +4 around 10 to 20 never break this.
+* The first new read comes (N-3) input periods after the fdiv edge for
+* cells 1 and 2, N being the modulus in force, and (N-7) periods after it
+* for cell 3. A modulus of 16 or more must therefore follow one of 9 or
+* more: after 8 the single period is too short at ss and 1200 MHz, after
+* 9 the two periods hold. The modulator's steps of -3 to +4 around 10 to
+* 20 never break this.
 xload_buf fdiv             vss vss vdd vdd load    sky130_fd_sc_hd__buf_1
 xr4 load div_n4            vss vss vdd vdd n4      sky130_fd_sc_hd__dfxtp_1
 xr3 load div_n3            vss vss vdd vdd p3      sky130_fd_sc_hd__dfxtp_1
