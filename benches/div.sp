@@ -114,8 +114,8 @@ bmodulus modulus 0 v = pwl(v(index),
 +   0,8, 3.5,8, 3.51,4, 4.5,4, 4.51,5, 5.5,5, 5.51,6, 6.5,6,
 +   6.51,7, 7.5,7, 7.51,8, 8.5,8, 8.51,9, 9.5,9, 9.51,7, 10.5,7,
 +   10.51,9, 11.5,9, 11.51,10, 12.5,10, 12.51,11, 13.5,11, 13.51,12, 14.5,12,
-+   14.51,13, 15.5,13, 15.51,14, 16.5,14, 16.51,15, 17.5,15, 17.51,16, 18.5,16,
-+   18.51,15, 19.5,15, 19.51,17, 20.5,17, 20.51,18, 21.5,18, 21.51,19, 22.5,19,
++   14.51,13, 15.5,13, 15.51,14, 16.5,14, 16.51,15, 17.5,15, 17.51,9, 18.5,9,
++   18.51,16, 19.5,16, 19.51,17, 20.5,17, 20.51,18, 21.5,18, 21.51,19, 22.5,19,
 +   22.51,20, 23.5,20, 23.51,21, 24.5,21, 24.51,22, 25.5,22, 25.51,23, 26.5,23,
 +   26.51,24, 27.5,24, 27.51,25, 28.5,25, 28.51,26, 29.5,26, 29.51,27, 30.5,27,
 +   30.51,28, 31.5,28, 31.51,29, 32.5,29, 32.51,30, 33.5,30, 33.51,31, 34.5,31,
@@ -166,7 +166,7 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-* Edge 6 starts table entry 4, and 529 cycles of steps follow. The change
+* Edge 6 starts table entry 4, and 523 cycles of steps follow. The change
 * to the fastest band goes 15 cycles into the run of 10 after them.
 tran 20p 60n 0 50p
 let supply = vecmax(v(vdd))
@@ -187,7 +187,7 @@ let starts = vector(4)
 let firsts = vector(3)
 let starts[0] = v(p_t0)[0]
 let firsts[0] = 0
-let firsts[1] = floor((start - starts[0]) * freqs[0] + 544.5)
+let firsts[1] = floor((start - starts[0]) * freqs[0] + 538.5)
 let fast = v(p_nf)[0]
 let grid = v(p_ng)[0]
 let firsts[2] = firsts[1] + fast
