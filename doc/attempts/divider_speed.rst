@@ -61,9 +61,14 @@ and ran with fdiv pulses too short to pass the register's load buffer, so
 the register never loaded (static modulus 10 counted 4). Below the fastest
 band plus 10 % it starts and loads at every corner that was run.
 
-The built divider gave the following div bench figures. No corner or
-crossing had a wrong cycle in the 1200 MHz steps; the errors at ff_hot_low
-are all at 2882 MHz.
+The built divider gave the following div bench figures. At ff_hot_low all
+errors are at 2882 MHz. At ss_cold the one error is the step from 9 to 16
+at 1200 MHz: cell 3 reads its bit two input periods after the clock edge
+that ends mod_out, and the new word reaches it too late, because fdiv
+follows that edge by the delay of the TSPC cell, nor2_2 and clkbuf_4 and
+the register loads after fdiv. A shorter path from the clock edge to fdiv
+would widen this margin; the register's setup to div_n (3 ns after fdiv)
+leaves no room to load earlier.
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +92,8 @@ are all at 2882 MHz.
      - 2882
    * - ss_cold
      - 1353 MHz (ss)
-     - 0
-     - 1353
+     - 1
+     - none
    * - ff_hot_low
      - 2882 MHz (ff)
      - 12
