@@ -68,7 +68,9 @@ that ends mod_out, and the new word reaches it too late, because fdiv
 follows that edge by the delay of the TSPC cell, nor2_2 and clkbuf_4 and
 the register loads after fdiv. A shorter path from the clock edge to fdiv
 would widen this margin; the register's setup to div_n (3 ns after fdiv)
-leaves no room to load earlier.
+leaves no room to load earlier. The same steps at 1000 MHz, the highest
+rate at which the modulator runs in the loop, counted right at ss_cold (a
+copy of the bench with fslow set to 1000 MHz, run once outside CI).
 
 .. list-table::
    :header-rows: 1
