@@ -287,3 +287,44 @@ beside them.
 
 The beta multiplier spreads from 8.0 to 15.9 uA here, while Icp times Rb
 moves by 12 %, because the pump takes its current from the V/R reference.
+
+7 Divider
+=========
+
+The div bench gave the figures below. It counts moduli 4 to 31 and
+modulator-like steps at 1200 MHz, and static moduli 10 to 20 at the fastest
+band of the corner's transistors plus 10 % (1925 MHz for tt, 1353 MHz for ss
+and 2882 MHz for ff transistors, from the ring before its rebuild). fmax_mhz
+is a lower bound from two grid points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Crossing
+     - Wrong cycles
+     - fmax (MHz)
+     - Where
+   * - ss_cold
+     - 1
+     - 0
+     - the step from 9 to 16 at 1200 MHz
+   * - ff_hot_low
+     - 12
+     - 0
+     - static moduli at 2882 MHz
+   * - ss_low_passives
+     - 0
+     - 1691
+     -
+   * - ff_high_passives
+     - 0
+     - 2882
+     -
+
+At ss_cold fdiv lags the clock edge, so the third cell takes its new word
+late on the step from 9 to 16 at 1200 MHz. A copy of the bench at 1000 MHz,
+the modulator's highest rate, had no wrong cycle. At ff_hot_low the first
+static cell needs about 535 ps against a 347 ps input period at 2882 MHz,
+while 2.5 GHz counted right, and the ring reaches only 1965 MHz there. Both
+cases are listed in signoff/pending.

@@ -340,6 +340,43 @@ symptom, cause and fix, grouped by block.
      - XSPICE sources drove the truncation tolerance down.
      - ``xtrtol=7``.
 
+   * - The divider had 1,078 MOSFETs, about 57 % of the loop.
+     - Static cells of kit flip-flops with set and reset, two 5-bit pipelines
+       and hold flip-flops.
+     - Cells of their own transfer-gate latches, one 5-bit register, and the
+       hold folded into ext, for 359 MOSFETs.
+   * - The kit and2_4 clock gate rose to 1.05 V at 2.6 GHz, and at ff and
+       2882 MHz modulus 15 counted 30.
+     - A kit gate too slow for the fastest band.
+     - The first cell has its own two-inverter input buffer.
+   * - Modulus 15 counted 22 at 2.2 GHz.
+     - The first static cell took 700 ps from clock to output through two
+       buffered clock phases.
+     - The cell runs on clk and one inverted phase, with outputs one inverter
+       after the slave node.
+   * - At ff and 2882 MHz modulus 15 counted 16 and 20 counted 22.
+     - Three pMOS in series in the TSPC state flip-flop could not charge its
+       node in the short clock-low phase.
+     - The state is stored in true polarity, with two pMOS in series on the
+       common transition.
+   * - A swallow put the output's rising edge on the fdiv edge, racing the
+       register load.
+     - The output rose after the swallow.
+     - The first cell's output rises on the decision edge and any swallow
+       comes after.
+   * - The chain could not grow by an octave.
+     - p was read at the decision.
+     - p and ext are read one clock later.
+   * - A step from 8 to 16 failed at ss and 1200 MHz.
+     - Cell 3 takes the new word too late after a short cycle.
+     - Steps of 9 or more into 16 hold, and a modulus of 16 or more must
+       follow one of 9 or more, which the modulator keeps.
+   * - The divider bench's start-up moved by 24 input cycles between ngspice
+       settings, so fixed change times missed.
+     - Start-up of the divider depends on the solver's first steps.
+     - A 60 ns first run finds the start, and the frequency changes are moved
+       to fit.
+
 7 Closed loop
 =============
 
