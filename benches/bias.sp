@@ -83,6 +83,8 @@ if t_en > 190n and t_en < 300n and i_cp > 1n and i_rep > 1n and t_settle > t_en 
   print ibias_ua
   print start_ns
   print irep_ua
+  * CPU time of this run, read by the CI report
+  shell sh $ROOT/scripts/cpu_note.sh
   quit 0
 end
 echo "error: en edge, currents, settling or off currents out of range"

@@ -409,6 +409,8 @@ if failures > 0
 end
 print coarse_charge_fc coarse_charge_int_fc coarse_on_ps coarse_up_ua coarse_dev_pct coarse_leak_na
 print coarse_low_flag_v coarse_high_flag_v
+* CPU time of this run, read by the CI report
+shell sh $ROOT/scripts/cpu_note.sh
 quit 0
 .endc
 

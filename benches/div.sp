@@ -8,11 +8,11 @@ GRIFO divider bench: moduli 4 to 31 at 1200 MHz, moduli 10 to 20 at the fastest 
 * ----------------------------------------------------------------------------
 * Input clock schedule
 * ----------------------------------------------------------------------------
-* The fastest band plus 10 % comes from the ring bench (tt 1750, ss 1230,
-* ff 2620 MHz). The kit's oxide corner parameter tells the process apart,
+* The fastest band plus 10 % comes from the ring bench (tt 1864, ss 1315,
+* ff 2791 MHz). The kit's oxide corner parameter tells the process apart,
 * so the crossings take the figure of their process.
 .param fslow  = 1.2e9
-.param ffast  = {sw_tox_lv_corner > 4.2e-9 ? 1.353e9 : (sw_tox_lv_corner < 4.1e-9 ? 2.882e9 : 1.925e9)}
+.param ffast  = {sw_tox_lv_corner > 4.2e-9 ? 1.446e9 : (sw_tox_lv_corner < 4.1e-9 ? 3.070e9 : 2.050e9)}
 .param fgrid  = {1.25*ffast}
 .param tedge  = 20p
 
@@ -307,6 +307,7 @@ end
 * sets the interval from edge j+2 to edge j+3. Table entry i is presented
 * after edge i, and entries 0 to 3 only start the divider.
 let wrong = 0
+let wrong_fast = 0
 let judged = vector(70) * 0
 let right = vector(70) * 0
 let e = 6
@@ -325,8 +326,13 @@ while e lt count
       end
       if right[entry] lt 1
         echo "note: entry $&entry counted $&cycles input cycles against $&expect"
-        if entry lt 53
+        if entry lt 37
           let wrong = wrong + 1
+        end
+        if entry gt 36
+          if entry lt 53
+            let wrong_fast = wrong_fast + 1
+          end
         end
       end
     end
@@ -336,6 +342,7 @@ end
 
 * every step at 1200 MHz and every modulus at the fastest band, in its stretch
 let missing = 0
+let missing_fast = 0
 let i = 4
 while i lt 50
   let want = 0
@@ -347,7 +354,12 @@ while i lt 50
   end
   if want gt 0
     if judged[i] ne want
-      let missing = missing + 1
+      if want eq 1
+        let missing = missing + 1
+      end
+      if want eq 2
+        let missing_fast = missing_fast + 1
+      end
       let where = judged[i] - 1
       echo "note: entry $&i was judged in stretch $&where"
     end
@@ -355,13 +367,14 @@ while i lt 50
   let i = i + 1
 end
 let errors = wrong + missing
+let errors_fast = wrong_fast + missing_fast
 
 * ----------------------------------------------------------------------------
 * Highest frequency that counts 10 to 20 right
 * ----------------------------------------------------------------------------
 let passed = 0
 let fmax = 0
-if errors eq 0
+if errors + errors_fast eq 0
   let passed = 1
   let fmax = freqs[1]
 end
@@ -382,12 +395,16 @@ end
 let fmax_mhz = fmax / 1e6
 let fast_mhz = freqs[1] / 1e6
 let current = -mean(i(vdut)) * 1e6
-echo "note: $&count fdiv edges, $&missing entries not judged in their stretch"
+let missing_all = missing + missing_fast
+echo "note: $&count fdiv edges, $&missing_all entries not judged in their stretch"
 echo "note: fastest band plus 10 % is $&fast_mhz MHz, grid point 1.25 times that"
 echo "note: fmax_mhz is the higher of the two that counts 10 to 20 right, and a lower bound"
 echo "note: mmd draws $&current uA on average over the run"
 echo "errors = $&errors"
+echo "errors_fast = $&errors_fast"
 echo "fmax_mhz = $&fmax_mhz"
+* CPU time of this run, read by the CI report
+shell sh $ROOT/scripts/cpu_note.sh
 .endc
 
 .end

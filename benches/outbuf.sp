@@ -68,6 +68,8 @@ echo "note: $&rises rising edges in the window, swing $&swing_low to $&swing_hig
 if rises > 9.5 and rises < 10.5 and swing_low < 0.1 * half and swing_high > 1.9 * half and out_off < 0.1 * half
   print duty_pct
   print power_mw
+  * CPU time of this run, read by the CI report
+  shell sh $ROOT/scripts/cpu_note.sh
   quit 0
 end
 echo "error: out does not toggle once a period, or is not held low with en low"

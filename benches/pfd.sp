@@ -265,6 +265,8 @@ let late_threshold_int_ns  = late_int * 1e9
 let early_threshold_int_ns = early_int * 1e9
 print reset_ps window_ns en_low_pulses late_threshold_ns early_threshold_ns
 print late_threshold_int_ns early_threshold_int_ns
+* CPU time of this run, read by the CI report
+shell sh $ROOT/scripts/cpu_note.sh
 .endc
 
 .end

@@ -190,6 +190,8 @@ if i_up > 1u and i_os > 1u and i_dn > 1u and rb > 1k and wb_in > wa_in and qb > 
   print gain_swing_pct
   print settle_ns
   print irep_ua
+  * CPU time of this run, read by the CI report
+  shell sh $ROOT/scripts/cpu_note.sh
   quit 0
 end
 echo "error: a current, Rb, a pulse width or the settling time is out of range"

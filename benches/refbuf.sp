@@ -97,6 +97,8 @@ end
 * A missing vector makes the condition false, so only a full pass exits 0.
 if rises_small > 9.5 and rises_small < 10.5 and rises_large > 9.5 and rises_large < 10.5 and off_out < 0.1 * half and off_ua < 1
   print duty_pct
+  * CPU time of this run, read by the CI report
+  shell sh $ROOT/scripts/cpu_note.sh
   quit 0
 end
 echo "error: ref does not toggle once a period, or en low leaves outputs or current on"

@@ -327,6 +327,8 @@ echo "kc_min_per_v = $&kc_min"
 echo "kf_per_v = $&kf"
 echo "kc_per_v = $&kc"
 echo "power_mw = $&pnow"
+* CPU time of this run, read by the CI report
+shell sh $ROOT/scripts/cpu_note.sh
 quit 0
 .endc
 
