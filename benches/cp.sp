@@ -1,135 +1,192 @@
-* GRIFO cp bench: PFD and both pumps over a swept reference-to-divider phase
+* GRIFO cp bench: PFD and both pumps, up and down phase sweeps
 * =============================================================================
 * cp.sp   swept-phase bench of the PFD and both pumps
 * =============================================================================
 
-.param tref   = 20n
-.param dstep  = {0.1 * tref / (2 * 3.14159265358979)}
-.param tstart = 2n
-.param dfirst = 5n
-.param dsign  = 1
-.param vset   = {vdd/2}
+.param tref    = 20n
+.param tstart  = 2n
+.param twidth  = 4n
+.param dstep   = {tref / 24}
+.param nsettle = 3
+.param npoints = 14
+.param dlow    = 4n
+.param dhigh   = {dlow + (npoints - 1) * dstep}
+.param vset    = {vdd/2}
 
 * -----------------------------------------------------------------------------
 * Supply and instruments
 * -----------------------------------------------------------------------------
 
 vdd     vdd     0       {vdd}
+vss     vss     0       0
 vhold   vpump   0       {vset}
 vchold  vcoarse 0       {vdd/2}
-ibias   vdd     ibias   10u
 
 * -----------------------------------------------------------------------------
 * Reference and divider edges
 * -----------------------------------------------------------------------------
 
-* The divider period differs from the reference period by one phase step, so
-* cycle k sees a delay of dfirst + dsign * k * dstep (0.1 rad a cycle).
-vref    ref_src 0       pulse(0 {vdd} {tstart} 50p 50p {tref/2} {tref})
-vdiv    div_src 0       pulse(0 {vdd} {tstart + dfirst} 50p 50p {tref/2} {tref + dsign * dstep})
+* The divider edge of cycle n lies d(n) after its reference edge. It stays at
+* dlow for the settling cycles, steps up by dstep a cycle to dhigh, then steps
+* back down through the same delays. Three pulse trains give the three parts
+* and the selector switches between them 1.5 ns before a reference edge, when
+* every train is low.
+vref    ref_src    0    pulse(0 {vdd} {tstart} 50p 50p {tref/2} {tref})
+vflat   train_flat 0    pulse(0 {vdd} {tstart + dlow} 50p 50p {twidth} {tref})
+vup     train_up   0    pulse(0 {vdd} {tstart + nsettle * tref + dlow} 50p 50p {twidth} {tref + dstep})
+vdown   train_down 0    pulse(0 {vdd} {tstart + (nsettle + npoints) * tref + dhigh} 50p 50p {twidth} {tref - dstep})
+bdiv    div_src    0    v = time < {tstart + nsettle * tref - 1.5n} ? v(train_flat) :
++                           time < {tstart + (nsettle + npoints) * tref - 1.5n} ? v(train_up) : v(train_down)
 
 xrefa   ref_src vss vss vdd vdd ref_b   sky130_fd_sc_hd__inv_2
 xrefb   ref_b   vss vss vdd vdd ref     sky130_fd_sc_hd__inv_2
 xdiva   div_src vss vss vdd vdd div_b   sky130_fd_sc_hd__inv_2
 xdivb   div_b   vss vss vdd vdd div     sky130_fd_sc_hd__inv_2
 
-* The PFD is enabled 1 ns before the second reference edge, so that its first
-* edge is a reference edge and UP leads in every cycle that follows.
-ven     en_src  0       pwl(0 0 {tstart + tref - 1n} 0 {tstart + tref - 0.95n} {vdd})
+* The PFD is enabled 1 ns before the first reference edge, so that UP leads
+* in every cycle.
+ven     en_src  0       pwl(0 0 {tstart - 1n} 0 {tstart - 0.95n} {vdd})
 xena    en_src  vss vss vdd vdd en_b    sky130_fd_sc_hd__inv_1
 xenb    en_b    vss vss vdd vdd en      sky130_fd_sc_hd__inv_1
-vss     vss     0       0
 
 * -----------------------------------------------------------------------------
-* Device under test
+* Device under test, fractional mode, trim code 16
 * -----------------------------------------------------------------------------
 
+xbias   vdd ibias_cp ibias_vco ibias_rep vdd vss bias
 xpfd    ref div en vdd up dn window late early vdd vss pfd
-xfine   up dn window vss vss vdd vss vss vss vss vpump vdd vss cp_fine
-xcoarse up dn window vdd vss ibias vcoarse vc_low vc_high vdd vss cp_coarse
+xfine   up dn window vss vss vdd vss vss vss vss ibias_rep vpump vdd vss cp_fine
+xcoarse up dn window vdd vss ibias_cp vcoarse vc_low vc_high vdd vss cp_coarse
+xlpf    vpump vfine vcoarse vdd vss lpf
 
-* flag loads: one logic input each
+* -----------------------------------------------------------------------------
+* Next stages
+* -----------------------------------------------------------------------------
+
+* ring bias input: the diode of the vco cell
+xvcob   ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+* flag inputs of the logic
 xlate   late    vss vss vdd vdd late_l  sky130_fd_sc_hd__inv_1
 xearly  early   vss vss vdd vdd early_l sky130_fd_sc_hd__inv_1
 xvclow  vc_low  vss vss vdd vdd low_l   sky130_fd_sc_hd__inv_1
 xvchigh vc_high vss vss vdd vdd high_l  sky130_fd_sc_hd__inv_1
 
 * wire loads between cells
-cw1     ref     vss     20f
-cw2     div     vss     20f
-cw3     up      vss     20f
-cw4     dn      vss     20f
-cw5     window  vss     20f
-cw6     vpump   vss     20f
-cw7     vcoarse vss     20f
-cw8     late    vss     20f
-cw9     early   vss     20f
-cw10    vc_low  vss     20f
-cw11    vc_high vss     20f
+cw1     ref       vss   20f
+cw2     div       vss   20f
+cw3     up        vss   20f
+cw4     dn        vss   20f
+cw5     window    vss   20f
+cw6     vpump     vss   20f
+cw7     vcoarse   vss   20f
+cw8     vfine     vss   20f
+cw9     late      vss   20f
+cw10    early     vss   20f
+cw11    vc_low    vss   20f
+cw12    vc_high   vss   20f
+cw13    ibias_cp  vss   20f
+cw14    ibias_vco vss   20f
+cw15    ibias_rep vss   20f
+cw16    en        vss   20f
 
 .option method=trap reltol=2e-4
 
 * -----------------------------------------------------------------------------
-* Sweep, per-cycle charge and tables
+* Runs and tables
 * -----------------------------------------------------------------------------
 
 .control
 set num_threads=1
-let tref   = 20e-9
-let tstart = 2e-9
-let tstep  = 5e-12
-let dstep  = 0.1 * tref / (2 * pi)
-let span   = 1.6
-let nmain  = 33
-let nsettle = 12
+let tref    = 20e-9
+let tstart  = 2e-9
+let tstep   = 10e-12
+let dstep   = tref / 24
+let span    = 1.3
+let margin  = 0.2
+let nsettle = 3
 
-* Short run for the window width. The coarse pump nulls its charge near a
-* divider delay of one window width, so the sweep is placed around it.
-let tpre = tstart + 3 * tref
-tran $&tstep $&tpre 0 50p
-linearize v(window) v(vdd)
-let vsup = mean(v(vdd))
-let lo = floor((tstart + tref + 0.1e-9) / tstep)
-let hi = lo + floor(tref / tstep)
-let wseg = v(window)[lo, hi]
-let twin = mean(wseg gt vsup / 2) * tref
-echo "note: window width $&twin s, supply $&vsup V"
-if twin lt 2e-9
-  echo "error: window width out of range, no sweep"
+* Values cross from one run's plot to the next as strings.
+
+* Rb and the divider voltage of the lpf cell, with the pumps idle
+op
+let vsup = v(vdd)
+let vlow = vsup / 2 - 0.35
+let vhigh = vsup / 2 + 0.35
+set vsup  = "$&vsup"
+set vlow  = "$&vlow"
+set vhigh = "$&vhigh"
+dc vhold $vlow $vhigh 0.7
+let ilow  = i(vhold)[0]
+let ihigh = i(vhold)[1]
+if ilow le ihigh
+  echo "error: the lpf cell draws no current from vpump"
   quit 1
 end
-if twin gt 16e-9
-  echo "error: window width out of range, no sweep"
+let rb = 0.7 / (ilow - ihigh)
+let vdiv = $vlow + ilow * rb
+if rb lt 3e3
+  echo "error: Rb out of range"
   quit 1
 end
-* The lock point lies about 1 ns after the window width (gate delays and
-* the PFD reset). Sweep upwards from below it when the window is long, else
-* downwards from above it, so that the settling cycles fit in the period.
-let dlock = twin + 1e-9
-let lead  = span * tref / (2 * pi) + (nsettle + 1) * dstep
-let dsign = 1
-let dzero = dlock - lead
-if dlock lt 9.5e-9
-  let dsign = -1
-  let dzero = dlock + lead
+if rb gt 30e3
+  echo "error: Rb out of range"
+  quit 1
 end
-set dsign = "$&dsign"
-alterparam dsign = $dsign
-let vmid  = vsup / 2
-set dzero = "$&dzero"
-set vmid  = "$&vmid"
+set rb   = "$&rb"
+set vdiv = "$&vdiv"
+echo "note: Rb $rb ohm, divider voltage $vdiv V"
+echo "rb_ohm $rb" > cp_lpf.txt
+echo "vdiv_v $vdiv" >> cp_lpf.txt
 
-* full sweep with vpump held at VDD/2
-set ncyc = "$&nmain"
-set dbase = $dzero
-alterparam dfirst = $dbase
-alterparam vset = $vmid
-set table = cp_phase.txt
+* Short run for the window width. The coarse pump nulls its charge about
+* 0.4 ns after the window's end, so the sweep is centred there.
+tran $&tstep 18n 0 20p
+linearize v(window)
+let above = v(window) gt $vsup / 2
+if vecmax(above) lt 1
+  echo "error: no window pulse after the first reference edge"
+  quit 1
+end
+if above[length(above) - 1] gt 0
+  echo "error: the window is longer than 16 ns"
+  quit 1
+end
+let wlength = vecmax(above * time) - tstart
+let dlock = wlength + 0.4e-9
+echo "note: window ends $&wlength s after the reference edge"
+
+* Sweep plan. The points run from lock - reach to lock + reach, so that the
+* fit has a point beyond each end of +-1.3 rad wherever the lock lands
+* within the margin.
+let reach   = (span + margin) * tref / (2 * pi) + dstep / 2
+let npoints = 2 * ceil(reach / dstep) + 1
+let dlow    = dlock - (npoints - 1) / 2 * dstep
+if dlow lt 1e-9
+  echo "error: the sweep would start before the reference edge"
+  quit 1
+end
+if dlow + (npoints - 1) * dstep gt tref - 5e-9
+  echo "error: the sweep would end too late in the cycle"
+  quit 1
+end
+let ncycles = nsettle + 2 * npoints
+let tstop   = tstart + ncycles * tref - 1e-9
+let nstop   = floor(tstop / tstep) - 1
+set dlow    = "$&dlow"
+set npoints = "$&npoints"
+set nsettle = "$&nsettle"
+set ncycles = "$&ncycles"
+set tstop   = "$&tstop"
+set nstop   = "$&nstop"
+alterparam dlow = $dlow
+alterparam npoints = $npoints
+alterparam nsettle = $nsettle
+alterparam vset = $vdiv
 reset
-let tstop = tstart + ($ncyc + nsettle + 1) * tref + 1e-9
-let nstop = floor(tstop / tstep) - 1
-set tstop = "$&tstop"
-set nstop = "$&nstop"
+
+* Main run
 tran $&tstep $tstop 0 20p
 let qf = integ(i(vhold))
 let qc = integ(i(vchold))
@@ -139,47 +196,43 @@ if length(qf) lt $nstop
   quit 1
 end
 
-* Cycle 0 runs with the PFD disabled, and the next nsettle cycles let the
-* on-level nodes settle. A cycle runs from 1 ns before its reference edge
-* to 1 ns before the next.
-let phase_rad = vector($ncyc)
-let fine_a    = vector($ncyc)
-let coarse_a  = vector($ncyc)
+* Average currents over whole cycles, each from 1.5 ns before its reference
+* edge to 1.5 ns before the next.
+let fine_all   = vector($ncycles)
+let coarse_all = vector($ncycles)
 let k = 0
-while k lt $ncyc
-  let i1 = floor((tstart + (k + nsettle + 1) * tref - 1e-9) / tstep + 0.5)
+while k lt $ncycles
+  let i1 = floor((tstart + k * tref - 1.5e-9) / tstep + 0.5)
   let i2 = i1 + floor(tref / tstep + 0.5)
-  let phase_rad[k] = 2 * pi * ($dbase + $dsign * (k + nsettle + 1) * dstep) / tref
-  let fine_a[k]    = (qf[i2] - qf[i1]) / tref
-  let coarse_a[k]  = (qc[i2] - qc[i1]) / tref
+  let fine_all[k]   = (qf[i2] - qf[i1]) / tref
+  let coarse_all[k] = (qc[i2] - qc[i1]) / tref
+  let k = k + 1
+end
+let drift = fine_all[$nsettle - 1] - fine_all[$nsettle - 2]
+echo "note: fine current moved $&drift A over the last settling cycle"
+
+let phase_rad = vector(2 * $npoints)
+let fine_a    = vector(2 * $npoints)
+let coarse_a  = vector(2 * $npoints)
+let sweep     = vector(2 * $npoints)
+let k = 0
+while k lt 2 * $npoints
+  let j = k
+  let sweep[k] = 1
+  if k ge $npoints
+    let j = 2 * $npoints - 1 - k
+    let sweep[k] = -1
+  end
+  let phase_rad[k] = 2 * pi * ($dlow + j * dstep) / tref
+  let fine_a[k]    = fine_all[$nsettle + k]
+  let coarse_a[k]  = coarse_all[$nsettle + k]
   let k = k + 1
 end
 setscale phase_rad
 set wr_singlescale
 set wr_vecnames
-wrdata $table fine_a coarse_a
-echo "note: wrote $table, $ncyc cycles"
-
-* the coarse pump's charge must change sign inside the sweep
-let phic = 0
-let k = 1
-while k lt $ncyc
-  let km = k - 1
-  let ca = coarse_a[km]
-  let cb = coarse_a[k]
-  let cross = ca * cb
-  if cross le 0
-    if ca ne cb
-      let phic = phase_rad[km] + (phase_rad[k] - phase_rad[km]) * ca / (ca - cb)
-    end
-  end
-  let k = k + 1
-end
-if phic = 0
-  echo "error: the coarse pump charge never changes sign over the sweep"
-  quit 1
-end
-echo "note: coarse lock at $&phic rad"
+wrdata cp_phase.txt fine_a coarse_a sweep
+echo "note: wrote cp_phase.txt, $npoints phases each way"
 .endc
 
 .end

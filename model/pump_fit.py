@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 # =============================================================================
-# pump_fit.py   curvature and gain figures of the fine pump
+# pump_fit.py   curvature, gain and match figures of the fine pump
 # =============================================================================
-"""Fits the swept-phase tables of the cp bench.
+"""Fits the up and down phase sweeps of the cp bench.
 
 The curvature beta follows "Analytical Phase Noise Modeling and Charge Pump
 Optimization for Fractional-N PLLs", Section IV-G: I = KPD * phi * (1 + beta/2 * phi),
 so a parabola a + b*x + c*x^2 about the lock point gives KPD = b and
-beta = (d2I/dphi2) / KPD = 2c/b.
+beta = 2c/b.
 """
 
 import math
@@ -21,14 +21,14 @@ import numpy as np
 # -----------------------------------------------------------------------------
 
 REF_PERIOD = 20e-9          # s, 50 MHz reference
-RB = 9e3                    # ohm, R4 parallel R5
 SPAN = 1.3                  # rad, modulator phase range about the lock point
 SPAN_3NS = 2 * math.pi * 3e-9 / REF_PERIOD
-SLOPE_POINTS = 5            # points in each local slope fit
-LOCK_WIDTH = 0.35           # rad, half width of the gain fit at the lock point
-MIN_ROWS = 5
+MIN_POINTS = 7
+RB_RANGE = (3e3, 30e3)      # ohm, sanity range of R4 parallel R5
 
-MAIN_TABLE = "cp_phase.txt"
+PHASE_TABLE = "cp_phase.txt"
+LPF_TABLE = "cp_lpf.txt"
+COLUMNS = ["phase_rad", "fine_a", "coarse_a", "sweep"]
 
 
 class FitError(Exception):
@@ -39,34 +39,85 @@ class FitError(Exception):
 # Table input
 # -----------------------------------------------------------------------------
 
-def read_table(path):
-    """Return phase, fine and coarse current columns sorted by phase."""
+def read_phase_table(path):
+    """Return phase, fine, coarse and sweep columns in file order."""
     if not os.path.isfile(path):
         raise FitError(f"missing table {path}")
-    rows = []
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if not lines:
         raise FitError(f"{path} is empty")
-    if lines[0][:3] != ["phase_rad", "fine_a", "coarse_a"]:
-        raise FitError(f"{path}: header is not 'phase_rad fine_a coarse_a'")
+    if lines[0] != COLUMNS:
+        raise FitError(f"{path}: header is not '{' '.join(COLUMNS)}'")
+    rows = []
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 3:
-            raise FitError(f"{path} line {number}: expected 3 columns, found {len(fields)}")
+        if len(fields) != len(COLUMNS):
+            raise FitError(f"{path} line {number}: expected {len(COLUMNS)} columns, "
+                           f"found {len(fields)}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
             raise FitError(f"{path} line {number}: not a number: {' '.join(fields)}") from None
         if not all(math.isfinite(value) for value in values):
             raise FitError(f"{path} line {number}: value is not finite")
+        if values[3] not in (1.0, -1.0):
+            raise FitError(f"{path} line {number}: sweep is neither 1 nor -1")
         rows.append(values)
-    if len(rows) < MIN_ROWS:
-        raise FitError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} needed")
-    data = np.array(rows)
-    data = data[np.argsort(data[:, 0])]
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise FitError(f"{path}: repeated phase values")
-    return data[:, 0], data[:, 1], data[:, 2]
+    data = np.array(rows).reshape(-1, len(COLUMNS))
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def read_rb(path):
+    """R4 parallel R5 of the corner, as measured by the bench."""
+    if not os.path.isfile(path):
+        raise FitError(f"missing table {path}")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 2:
+                try:
+                    values[fields[0]] = float(fields[1])
+                except ValueError:
+                    raise FitError(f"{path}: not a number: {line.strip()}") from None
+    if "rb_ohm" not in values:
+        raise FitError(f"{path}: no rb_ohm line")
+    rb = values["rb_ohm"]
+    if not RB_RANGE[0] <= rb <= RB_RANGE[1]:
+        raise FitError(f"{path}: Rb of {rb:.4g} ohm is out of range")
+    return rb
+
+
+# -----------------------------------------------------------------------------
+# Sweeps
+# -----------------------------------------------------------------------------
+
+def merge_sweeps(phase, fine, coarse, sweep):
+    """Average the up and down sweeps point by point.
+
+    A pump whose bias nodes lag the phase reads high on one sweep and low on
+    the other, so the average cancels the lag to first order. Returns the
+    phases, the averaged currents and the fine current's up-down difference.
+    """
+    up, down = sweep > 0, sweep < 0
+    if not up.any() or not down.any():
+        raise FitError("the table needs an up sweep and a down sweep")
+    if np.count_nonzero(up) != np.count_nonzero(down):
+        raise FitError("the up and down sweeps have different lengths")
+    order_up = np.argsort(phase[up])
+    order_down = np.argsort(phase[down])
+    phase_up = phase[up][order_up]
+    phase_down = phase[down][order_down]
+    if np.any(np.diff(phase_up) <= 0):
+        raise FitError("repeated phase values in a sweep")
+    if not np.allclose(phase_up, phase_down, rtol=0, atol=1e-6):
+        raise FitError("the up and down sweeps are not at the same phases")
+    if len(phase_up) < MIN_POINTS:
+        raise FitError(f"{len(phase_up)} phases, at least {MIN_POINTS} needed")
+    fine_up, fine_down = fine[up][order_up], fine[down][order_down]
+    coarse_up, coarse_down = coarse[up][order_up], coarse[down][order_down]
+    return (phase_up, (fine_up + fine_down) / 2, (coarse_up + coarse_down) / 2,
+            fine_down - fine_up)
 
 
 # -----------------------------------------------------------------------------
@@ -74,7 +125,7 @@ def read_table(path):
 # -----------------------------------------------------------------------------
 
 def lock_phase(phase, coarse):
-    """Phase where the coarse pump's average current changes sign upwards."""
+    """Phase where the coarse pump's average current rises through zero."""
     for i in range(len(phase) - 1):
         low, high = coarse[i], coarse[i + 1]
         if low < 0 <= high:
@@ -82,15 +133,25 @@ def lock_phase(phase, coarse):
     raise FitError("the coarse pump current never rises through zero, no lock point")
 
 
+def check_cover(phase, centre, span):
+    step = np.median(np.diff(phase))
+    if phase[0] > centre - span - step / 2 or phase[-1] < centre + span + step / 2:
+        raise FitError(f"the sweep {phase[0]:.3f} to {phase[-1]:.3f} rad does not cover "
+                       f"{centre:.3f} +- {span:.2f} rad with a point beyond each end")
+
+
+def local_quadratic(phase, current, x):
+    """Value and slope at x of the parabola through the three nearest points."""
+    nearest = np.sort(np.argsort(np.abs(phase - x))[:3])
+    c, b, a = np.polyfit(phase[nearest] - x, current[nearest], 2)
+    return a, b
+
+
 def parabola(phase, fine, centre, span=SPAN):
     """Least-squares a + b*x + c*x^2 over |x| <= span, x = phase - centre."""
-    step = np.median(np.diff(phase))
-    if phase[0] > centre - span + step / 2 or phase[-1] < centre + span - step / 2:
-        raise FitError(f"the sweep {phase[0]:.3f} to {phase[-1]:.3f} rad does not cover "
-                       f"{centre:.3f} +- {span} rad")
     x = phase - centre
     inside = np.abs(x) <= span + 1e-9
-    if np.count_nonzero(inside) < MIN_ROWS:
+    if np.count_nonzero(inside) < MIN_POINTS:
         raise FitError("too few points inside the fit range")
     c, b, a = np.polyfit(x[inside], fine[inside], 2)
     if b <= 0:
@@ -98,50 +159,36 @@ def parabola(phase, fine, centre, span=SPAN):
     return a, b, c
 
 
-def local_slopes(phase, fine, points=SLOPE_POINTS):
-    """Slope of a straight line through each run of consecutive points."""
-    half = points // 2
-    centres, slopes = [], []
-    for i in range(half, len(phase) - half):
-        window = slice(i - half, i + half + 1)
-        slope, _ = np.polyfit(phase[window], fine[window], 1)
-        centres.append(phase[i])
-        slopes.append(slope)
-    return np.array(centres), np.array(slopes)
-
-
-def lock_gain(phase, fine, centre, width=LOCK_WIDTH):
-    """dI/dphi at the lock point, a straight line through centre +- width."""
-    near = np.abs(phase - centre) <= width + 1e-9
-    if np.count_nonzero(near) < SLOPE_POINTS:
-        raise FitError("too few points next to the lock point")
-    slope, _ = np.polyfit(phase[near], fine[near], 1)
-    return float(slope)
-
-
 def gain_deviation(phase, fine, centre, gain, span):
     """Largest |dI/dphi / gain - 1| over centre +- span, in %."""
-    centres, slopes = local_slopes(phase, fine)
-    inside = np.abs(centres - centre) <= span + 1e-9
-    if np.count_nonzero(inside) < 3:
-        raise FitError(f"too few local slopes inside +- {span:.2f} rad")
-    return 100 * float(np.max(np.abs(slopes[inside] / gain - 1)))
+    inside = phase[np.abs(phase - centre) <= span]
+    places = np.concatenate(([centre - span], inside, [centre + span]))
+    slopes = np.array([local_quadratic(phase, fine, x)[1] for x in places])
+    return 100 * float(np.max(np.abs(slopes / gain - 1)))
 
 
 def figures(folder):
-    phase, fine, coarse = read_table(os.path.join(folder, MAIN_TABLE))
+    phase, fine, coarse, sweep = read_phase_table(os.path.join(folder, PHASE_TABLE))
+    rb = read_rb(os.path.join(folder, LPF_TABLE))
+    phase, fine, coarse, split = merge_sweeps(phase, fine, coarse, sweep)
     centre = lock_phase(phase, coarse)
+    check_cover(phase, centre, SPAN)
     a, b, c = parabola(phase, fine, centre)
+    fine_lock, gain = local_quadratic(phase, fine, centre)
+    if gain <= 0:
+        raise FitError(f"the fine pump gain at the lock point is not positive ({gain:.3e} A/rad)")
     beta = 2 * c / b
-    gain = lock_gain(phase, fine, centre)
     return {
-        "lock_rad": centre,
-        "gain_a_per_rad": b,
+        "lock_phase_rad": centre,
+        "gain_a_per_rad": gain,
         "beta_per_rad": beta,
         "beta_abs_per_rad": abs(beta),
         "gain_dev_pct": gain_deviation(phase, fine, centre, gain, SPAN),
         "gain_dev_3ns_pct": gain_deviation(phase, fine, centre, gain, SPAN_3NS),
-        "fine_shift_mv": abs(a) * RB * 1e3,
+        "fine_lock_a": fine_lock,
+        "fine_shift_mv": abs(fine_lock) * rb * 1e3,
+        "rb_ohm": rb,
+        "sweep_lag_rad": float(np.mean(split)) / (2 * gain),
     }
 
 
@@ -159,10 +206,14 @@ def main(argv):
     except FitError as error:
         print(f"pump_fit: error: {error}", file=sys.stderr)
         return 1
-    print(f"note: lock at {result['lock_rad']:.3f} rad, gain {result['gain_a_per_rad'] * 1e6:.2f} uA/rad "
+    print(f"note: gain {result['gain_a_per_rad'] * 1e6:.3f} uA/rad "
           f"(Icp {2 * math.pi * result['gain_a_per_rad'] * 1e6:.1f} uA), "
-          f"signed beta {result['beta_per_rad']:+.5f} /rad")
-    for name in ("beta_abs_per_rad", "gain_dev_pct", "gain_dev_3ns_pct", "fine_shift_mv"):
+          f"signed beta {result['beta_per_rad']:+.5f} /rad, "
+          f"fine current at lock {result['fine_lock_a'] * 1e6:+.3f} uA, "
+          f"Rb {result['rb_ohm']:.0f} ohm, "
+          f"sweep lag {result['sweep_lag_rad']:+.4f} rad")
+    for name in ("lock_phase_rad", "beta_abs_per_rad", "gain_dev_pct", "gain_dev_3ns_pct",
+                 "fine_shift_mv"):
         print(f"{name} = {result[name]:.6g}")
     return 0
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_pump_fit.py   fine pump fit on synthetic tables
+# test_pump_fit.py   fine pump fit on synthetic sweeps
 # =============================================================================
 
 import math
@@ -16,26 +16,33 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import pump_fit  # noqa: E402
 
 GAIN = 140e-6 / (2 * math.pi)   # A/rad
-LOCK = 2.2                      # rad
-STEP = 0.1                      # rad
+COARSE_GAIN = 20e-6 / (2 * math.pi)
+LOCK = 2.47                     # rad
+STEP = 2 * math.pi / 24         # rad, the bench's phase step
+RB = 9e3                        # ohm
 
 
 # -----------------------------------------------------------------------------
-# Synthetic tables
+# Synthetic runs
 # -----------------------------------------------------------------------------
 
-def write_table(path, phase, fine, coarse):
+def write_table(path, phase, fine, coarse, sweep):
     with open(path, "w") as handle:
-        handle.write(" phase_rad       fine_a          coarse_a\n")
-        for row in zip(phase, fine, coarse):
+        handle.write(" phase_rad       fine_a          coarse_a        sweep\n")
+        for row in zip(phase, fine, coarse, sweep):
             handle.write(" " + " ".join(f"{value:.8e}" for value in row) + "\n")
 
 
-def write_run(folder, current, offset=0.0):
-    phase = LOCK + STEP * np.arange(-17, 18) + 0.013
-    x = phase - LOCK
-    coarse = 3e-6 * x
-    write_table(folder / "cp_phase.txt", phase, current(x) + offset, coarse)
+def write_run(folder, current, offset=0.0, lag=0.0, coarse_lag=0.0, rb=RB, points=15):
+    """Up sweep then down sweep; each reads the pump a lag behind its phase."""
+    grid = LOCK + STEP * (np.arange(points) - (points - 1) / 2) + 0.031
+    phase = np.concatenate((grid, grid[::-1]))
+    sweep = np.concatenate((np.ones(points), -np.ones(points)))
+    seen = phase - sweep * lag - LOCK
+    seen_coarse = phase - sweep * coarse_lag - LOCK
+    write_table(folder / "cp_phase.txt", phase, current(seen) + offset,
+                COARSE_GAIN * seen_coarse, sweep)
+    (folder / "cp_lpf.txt").write_text(f"rb_ohm {rb}\nvdiv_v 0.9\n")
     return folder
 
 
@@ -52,27 +59,63 @@ def test_beta_recovered_with_sign(tmp_path, beta):
     result = pump_fit.figures(write_run(tmp_path, parabola(beta)))
     assert result["beta_per_rad"] == pytest.approx(beta, rel=0.02)
     assert result["beta_abs_per_rad"] == pytest.approx(abs(beta), rel=0.02)
-    assert result["lock_rad"] == pytest.approx(LOCK, abs=1e-6)
-    assert result["gain_a_per_rad"] == pytest.approx(GAIN, rel=0.01)
+    assert result["lock_phase_rad"] == pytest.approx(LOCK, abs=1e-6)
+    assert result["gain_a_per_rad"] == pytest.approx(GAIN, rel=1e-6)
+
+
+@pytest.mark.parametrize("beta", [0.008, -0.008])
+def test_known_lag_cancels(tmp_path, beta):
+    lag = 0.27
+    result = pump_fit.figures(write_run(tmp_path, parabola(beta), lag=lag, coarse_lag=0.1))
+    assert result["beta_per_rad"] == pytest.approx(beta, rel=0.02)
+    assert result["gain_a_per_rad"] == pytest.approx(GAIN, rel=0.001)
+    assert result["lock_phase_rad"] == pytest.approx(LOCK, abs=1e-6)
+    assert result["sweep_lag_rad"] == pytest.approx(lag, rel=0.01)
+    # the average keeps only GAIN * beta/2 * lag^2 at the lock point
+    assert result["fine_shift_mv"] == pytest.approx(GAIN * abs(beta) / 2 * lag ** 2 * RB * 1e3,
+                                                    abs=0.01)
+
+
+def test_up_sweep_alone_would_read_the_lag(tmp_path):
+    lag = 0.27
+    write_run(tmp_path, parabola(0.0), lag=lag)
+    phase, fine, coarse, sweep = pump_fit.read_phase_table(str(tmp_path / "cp_phase.txt"))
+    up = sweep > 0
+    lock_up = pump_fit.lock_phase(phase[up], coarse[up])
+    fine_up = pump_fit.local_quadratic(phase[up], fine[up], lock_up)[0]
+    assert abs(fine_up) * RB * 1e3 > 10
+    assert pump_fit.figures(tmp_path)["fine_shift_mv"] < 1e-6
 
 
 def test_linear_pump_has_no_curvature(tmp_path):
     result = pump_fit.figures(write_run(tmp_path, parabola(0.0)))
     assert result["beta_abs_per_rad"] < 1e-6
     assert result["gain_dev_pct"] < 1e-3
+    assert result["gain_dev_3ns_pct"] < 1e-3
     assert result["fine_shift_mv"] < 1e-6
 
 
 def test_gain_deviation_of_cubic(tmp_path):
     gamma = 0.01
     result = pump_fit.figures(write_run(tmp_path, lambda x: GAIN * (x + gamma * x ** 3)))
-    assert result["gain_dev_pct"] == pytest.approx(100 * 3 * gamma * 1.3 ** 2, rel=0.05)
-    assert result["gain_dev_3ns_pct"] == pytest.approx(100 * 3 * gamma * pump_fit.SPAN_3NS ** 2, rel=0.08)
+    assert result["gain_dev_pct"] == pytest.approx(100 * 3 * gamma * 1.3 ** 2, rel=0.03)
+    assert result["gain_dev_3ns_pct"] == pytest.approx(100 * 3 * gamma * pump_fit.SPAN_3NS ** 2,
+                                                       rel=0.03)
 
 
-def test_fine_shift_from_net_current(tmp_path):
-    result = pump_fit.figures(write_run(tmp_path, parabola(0.0), offset=-5e-6))
-    assert result["fine_shift_mv"] == pytest.approx(5e-6 * 9e3 * 1e3, rel=1e-6)
+def test_gain_deviation_sees_a_flat_step(tmp_path):
+    def step(x):
+        return GAIN * (x - 0.05 * np.clip(x - 0.3, 0, 0.6))
+    result = pump_fit.figures(write_run(tmp_path, step))
+    assert result["gain_dev_3ns_pct"] == pytest.approx(5, abs=0.5)
+    assert result["gain_dev_pct"] >= result["gain_dev_3ns_pct"]
+
+
+@pytest.mark.parametrize("offset, rb", [(-5e-6, 9e3), (5e-6, 9e3), (5e-6, 12e3)])
+def test_fine_shift_from_net_current_and_rb(tmp_path, offset, rb):
+    result = pump_fit.figures(write_run(tmp_path, parabola(0.0), offset=offset, rb=rb))
+    assert result["fine_shift_mv"] == pytest.approx(5e-6 * rb * 1e3, rel=1e-6)
+    assert math.copysign(1, result["fine_lock_a"]) == math.copysign(1, offset)
 
 
 # -----------------------------------------------------------------------------
@@ -89,55 +132,87 @@ def test_script_prints_each_figure_once(tmp_path):
     done = run_script(write_run(tmp_path, parabola(0.004)))
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines() if " = " in line]
-    assert sorted(names) == sorted(["beta_abs_per_rad", "gain_dev_pct", "gain_dev_3ns_pct",
-                                    "fine_shift_mv"])
+    assert sorted(names) == sorted(["lock_phase_rad", "beta_abs_per_rad", "gain_dev_pct",
+                                    "gain_dev_3ns_pct", "fine_shift_mv"])
 
 
-def test_missing_table_fails(tmp_path):
+@pytest.mark.parametrize("name", ["cp_phase.txt", "cp_lpf.txt"])
+def test_missing_table_fails(tmp_path, name):
+    write_run(tmp_path, parabola(0.0))
+    (tmp_path / name).unlink()
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "missing table" in done.stderr
 
 
-@pytest.mark.parametrize("damage", ["text", "columns", "nan", "header", "empty", "short"])
-def test_garbled_table_fails(tmp_path, damage):
+@pytest.mark.parametrize("damage", ["text", "columns", "nan", "header", "empty", "sweep",
+                                    "short"])
+def test_garbled_phase_table_fails(tmp_path, damage):
     write_run(tmp_path, parabola(0.0))
     path = tmp_path / "cp_phase.txt"
     lines = path.read_text().splitlines()
     if damage == "text":
-        lines[5] = " 0.5 abc 1e-6"
+        lines[5] = " 0.5 abc 1e-6 1"
     elif damage == "columns":
-        lines[5] = " 0.5 1e-6"
+        lines[5] = " 0.5 1e-6 1e-6"
     elif damage == "nan":
-        lines[5] = " 0.5 nan 1e-6"
+        lines[5] = " 0.5 nan 1e-6 1"
     elif damage == "header":
-        lines[0] = " time v1 v2"
+        lines[0] = " time v1 v2 v3"
     elif damage == "empty":
         lines = []
+    elif damage == "sweep":
+        lines[5] = lines[5].rsplit(" ", 1)[0] + " 0"
     else:
-        lines = lines[:3]
+        lines = lines[:6] + lines[-5:]
     path.write_text("\n".join(lines) + "\n")
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "pump_fit: error" in done.stderr
 
 
+@pytest.mark.parametrize("text", ["", "rb_ohm nine\n", "rb_ohm 900\n", "rb_ohm 9e6\n"])
+def test_garbled_lpf_table_fails(tmp_path, text):
+    write_run(tmp_path, parabola(0.0))
+    (tmp_path / "cp_lpf.txt").write_text(text)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "pump_fit: error" in done.stderr
+
+
+def test_one_sweep_alone_fails(tmp_path):
+    write_run(tmp_path, parabola(0.0))
+    path = tmp_path / "cp_phase.txt"
+    phase, fine, coarse, sweep = pump_fit.read_phase_table(str(path))
+    up = sweep > 0
+    write_table(path, phase[up], fine[up], coarse[up], sweep[up])
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "up sweep and a down sweep" in done.stderr
+
+
+def test_sweeps_at_other_phases_fail(tmp_path):
+    write_run(tmp_path, parabola(0.0))
+    path = tmp_path / "cp_phase.txt"
+    phase, fine, coarse, sweep = pump_fit.read_phase_table(str(path))
+    write_table(path, phase + (sweep < 0) * STEP / 2, fine, coarse, sweep)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "not at the same phases" in done.stderr
+
+
 def test_no_lock_point_fails(tmp_path):
     write_run(tmp_path, parabola(0.0))
     path = tmp_path / "cp_phase.txt"
-    phase, fine, coarse = pump_fit.read_table(str(path))
-    write_table(path, phase, fine, np.abs(coarse) + 1e-6)
+    phase, fine, coarse, sweep = pump_fit.read_phase_table(str(path))
+    write_table(path, phase, fine, np.abs(coarse) + 1e-6, sweep)
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "no lock point" in done.stderr
 
 
-def test_short_sweep_fails(tmp_path):
-    write_run(tmp_path, parabola(0.0))
-    path = tmp_path / "cp_phase.txt"
-    phase, fine, coarse = pump_fit.read_table(str(path))
-    keep = phase < LOCK + 0.8
-    write_table(path, phase[keep], fine[keep], coarse[keep])
+def test_sweep_short_of_the_range_fails(tmp_path):
+    write_run(tmp_path, parabola(0.0), points=11)
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "does not cover" in done.stderr
