@@ -6,12 +6,13 @@
 .param tref    = 20n
 .param tstart  = 2n
 .param twidth  = 4n
-.param dstep   = {tref / 24}
-.param nsettle = 3
-.param npoints = 14
+.param dstep   = {tref / 20}
+.param nsettle = 5
+.param npoints = 13
 .param dlow    = 4n
 .param dhigh   = {dlow + (npoints - 1) * dstep}
 .param vset    = {vdd/2}
+.param swing   = 0
 
 * -----------------------------------------------------------------------------
 * Supply and instruments
@@ -21,6 +22,7 @@ vdd     vdd     0       {vdd}
 vss     vss     0       0
 vhold   vpump   0       {vset}
 vchold  vcoarse 0       {vdd/2}
+vswing  swing_flag 0    {swing}
 
 * -----------------------------------------------------------------------------
 * Reference and divider edges
@@ -91,7 +93,7 @@ cw14    ibias_vco vss   20f
 cw15    ibias_rep vss   20f
 cw16    en        vss   20f
 
-.option method=trap reltol=2e-4
+.option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 * -----------------------------------------------------------------------------
 * Runs and tables
@@ -102,19 +104,24 @@ set num_threads=1
 let tref    = 20e-9
 let tstart  = 2e-9
 let tstep   = 10e-12
-let dstep   = tref / 24
+let dstep   = tref / 20
 let span    = 1.3
-let margin  = 0.2
-let nsettle = 3
+let margin  = 0.55
+let nsettle = 5
 
 * Values cross from one run's plot to the next as strings.
 
+* -----------------------------------------------------------------------------
 * Rb and the divider voltage of the lpf cell, with the pumps idle
+* -----------------------------------------------------------------------------
+
 op
-let vsup = v(vdd)
-let vlow = vsup / 2 - 0.35
+let vsup  = v(vdd)
+let swing = v(swing_flag)
+let vlow  = vsup / 2 - 0.35
 let vhigh = vsup / 2 + 0.35
 set vsup  = "$&vsup"
+set swing = "$&swing"
 set vlow  = "$&vlow"
 set vhigh = "$&vhigh"
 dc vhold $vlow $vhigh 0.7
@@ -124,7 +131,7 @@ if ilow le ihigh
   echo "error: the lpf cell draws no current from vpump"
   quit 1
 end
-let rb = 0.7 / (ilow - ihigh)
+let rb   = 0.7 / (ilow - ihigh)
 let vdiv = $vlow + ilow * rb
 if rb lt 3e3
   echo "error: Rb out of range"
@@ -134,15 +141,24 @@ if rb gt 30e3
   echo "error: Rb out of range"
   quit 1
 end
-set rb   = "$&rb"
-set vdiv = "$&vdiv"
+let vswlow  = vdiv - 0.35
+let vswhigh = vdiv + 0.35
+set rb      = "$&rb"
+set vdiv    = "$&vdiv"
+set vswlow  = "$&vswlow"
+set vswhigh = "$&vswhigh"
 echo "note: Rb $rb ohm, divider voltage $vdiv V"
 echo "rb_ohm $rb" > cp_lpf.txt
 echo "vdiv_v $vdiv" >> cp_lpf.txt
+echo "swing $swing" >> cp_lpf.txt
 
-* Short run for the window width. The coarse pump nulls its charge about
-* 0.4 ns after the window's end, so the sweep is centred there.
-tran $&tstep 18n 0 20p
+* -----------------------------------------------------------------------------
+* Window width and sweep plan
+* -----------------------------------------------------------------------------
+
+* The coarse pump nulls its charge about 0.55 ns before the window's end, so
+* the sweep is centred there.
+tran $&tstep 18n 0 25p
 linearize v(window)
 let above = v(window) gt $vsup / 2
 if vecmax(above) lt 1
@@ -154,13 +170,13 @@ if above[length(above) - 1] gt 0
   quit 1
 end
 let wlength = vecmax(above * time) - tstart
-let dlock = wlength + 0.4e-9
+let dlock   = wlength - 0.55e-9
 echo "note: window ends $&wlength s after the reference edge"
 
-* Sweep plan. The points run from lock - reach to lock + reach, so that the
-* fit has a point beyond each end of +-1.3 rad wherever the lock lands
-* within the margin.
-let reach   = (span + margin) * tref / (2 * pi) + dstep / 2
+* The points run from lock - reach to lock + reach, so that the fit has a
+* point at or beyond each end of +-1.3 rad wherever the lock lands within
+* the margin.
+let reach   = (span + margin) * tref / (2 * pi)
 let npoints = 2 * ceil(reach / dstep) + 1
 let dlow    = dlock - (npoints - 1) / 2 * dstep
 if dlow lt 1e-9
@@ -183,56 +199,70 @@ set nstop   = "$&nstop"
 alterparam dlow = $dlow
 alterparam npoints = $npoints
 alterparam nsettle = $nsettle
-alterparam vset = $vdiv
-reset
 
-* Main run
-tran $&tstep $tstop 0 20p
-let qf = integ(i(vhold))
-let qc = integ(i(vchold))
-linearize qf qc
-if length(qf) lt $nstop
-  echo "error: the sweep ended early"
-  quit 1
+* -----------------------------------------------------------------------------
+* Sweeps, at the divider voltage and, with swing set, 0.35 V either side
+* -----------------------------------------------------------------------------
+
+set holds = ( $vdiv )
+if $swing > 0.5
+  set holds = ( $vdiv $vswlow $vswhigh )
 end
-
-* Average currents over whole cycles, each from 1.5 ns before its reference
-* edge to 1.5 ns before the next.
-let fine_all   = vector($ncycles)
-let coarse_all = vector($ncycles)
-let k = 0
-while k lt $ncycles
-  let i1 = floor((tstart + k * tref - 1.5e-9) / tstep + 0.5)
-  let i2 = i1 + floor(tref / tstep + 0.5)
-  let fine_all[k]   = (qf[i2] - qf[i1]) / tref
-  let coarse_all[k] = (qc[i2] - qc[i1]) / tref
-  let k = k + 1
-end
-let drift = fine_all[$nsettle - 1] - fine_all[$nsettle - 2]
-echo "note: fine current moved $&drift A over the last settling cycle"
-
-let phase_rad = vector(2 * $npoints)
-let fine_a    = vector(2 * $npoints)
-let coarse_a  = vector(2 * $npoints)
-let sweep     = vector(2 * $npoints)
-let k = 0
-while k lt 2 * $npoints
-  let j = k
-  let sweep[k] = 1
-  if k ge $npoints
-    let j = 2 * $npoints - 1 - k
-    let sweep[k] = -1
+set table = cp_phase.txt
+set next  = cp_phase_low.txt
+foreach hold $holds
+  alterparam vset = $hold
+  reset
+  tran $&tstep $tstop 0 25p
+  let qf = integ(i(vhold))
+  let qc = integ(i(vchold))
+  linearize qf qc
+  if length(qf) lt $nstop
+    echo "error: the sweep ended early"
+    quit 1
   end
-  let phase_rad[k] = 2 * pi * ($dlow + j * dstep) / tref
-  let fine_a[k]    = fine_all[$nsettle + k]
-  let coarse_a[k]  = coarse_all[$nsettle + k]
-  let k = k + 1
+
+* average currents over whole cycles, each from 1.5 ns before its reference
+* edge to 1.5 ns before the next, less the current of R4 and R5
+  let rcurrent   = ($hold - $vdiv) / $rb
+  let fine_all   = vector($ncycles)
+  let coarse_all = vector($ncycles)
+  let k = 0
+  while k lt $ncycles
+    let i1 = floor((tstart + k * tref - 1.5e-9) / tstep + 0.5)
+    let i2 = i1 + floor(tref / tstep + 0.5)
+    let fine_all[k]   = (qf[i2] - qf[i1]) / tref + rcurrent
+    let coarse_all[k] = (qc[i2] - qc[i1]) / tref
+    let k = k + 1
+  end
+  let drift = fine_all[$nsettle - 1] - fine_all[$nsettle - 2]
+  echo "note: vpump $hold V, fine current moved $&drift A over the last settling cycle"
+
+  let phase_rad = vector(2 * $npoints)
+  let fine_a    = vector(2 * $npoints)
+  let coarse_a  = vector(2 * $npoints)
+  let sweep     = vector(2 * $npoints)
+  let k = 0
+  while k lt 2 * $npoints
+    let j = k
+    let sweep[k] = 1
+    if k ge $npoints
+      let j = 2 * $npoints - 1 - k
+      let sweep[k] = -1
+    end
+    let phase_rad[k] = 2 * pi * ($dlow + j * dstep) / tref
+    let fine_a[k]    = fine_all[$nsettle + k]
+    let coarse_a[k]  = coarse_all[$nsettle + k]
+    let k = k + 1
+  end
+  setscale phase_rad
+  set wr_singlescale
+  set wr_vecnames
+  wrdata $table fine_a coarse_a sweep
+  echo "note: wrote $table, $npoints phases each way"
+  set table = $next
+  set next  = cp_phase_high.txt
 end
-setscale phase_rad
-set wr_singlescale
-set wr_vecnames
-wrdata cp_phase.txt fine_a coarse_a sweep
-echo "note: wrote cp_phase.txt, $npoints phases each way"
 .endc
 
 .end

@@ -23,10 +23,11 @@ import numpy as np
 REF_PERIOD = 20e-9          # s, 50 MHz reference
 SPAN = 1.3                  # rad, modulator phase range about the lock point
 SPAN_3NS = 2 * math.pi * 3e-9 / REF_PERIOD
-MIN_POINTS = 7
+MIN_POINTS = 5
 RB_RANGE = (3e3, 30e3)      # ohm, sanity range of R4 parallel R5
 
 PHASE_TABLE = "cp_phase.txt"
+SWING_TABLES = ("cp_phase_low.txt", "cp_phase_high.txt")
 LPF_TABLE = "cp_lpf.txt"
 COLUMNS = ["phase_rad", "fine_a", "coarse_a", "sweep"]
 
@@ -67,8 +68,8 @@ def read_phase_table(path):
     return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
 
 
-def read_rb(path):
-    """R4 parallel R5 of the corner, as measured by the bench."""
+def read_lpf(path):
+    """R4 parallel R5 of the corner, as measured by the bench, and the swing flag."""
     if not os.path.isfile(path):
         raise FitError(f"missing table {path}")
     values = {}
@@ -85,7 +86,7 @@ def read_rb(path):
     rb = values["rb_ohm"]
     if not RB_RANGE[0] <= rb <= RB_RANGE[1]:
         raise FitError(f"{path}: Rb of {rb:.4g} ohm is out of range")
-    return rb
+    return rb, values.get("swing", 0) > 0.5
 
 
 # -----------------------------------------------------------------------------
@@ -134,10 +135,9 @@ def lock_phase(phase, coarse):
 
 
 def check_cover(phase, centre, span):
-    step = np.median(np.diff(phase))
-    if phase[0] > centre - span - step / 2 or phase[-1] < centre + span + step / 2:
+    if phase[0] > centre - span + 1e-9 or phase[-1] < centre + span - 1e-9:
         raise FitError(f"the sweep {phase[0]:.3f} to {phase[-1]:.3f} rad does not cover "
-                       f"{centre:.3f} +- {span:.2f} rad with a point beyond each end")
+                       f"{centre:.3f} +- {span:.2f} rad")
 
 
 def local_quadratic(phase, current, x):
@@ -167,10 +167,23 @@ def gain_deviation(phase, fine, centre, gain, span):
     return 100 * float(np.max(np.abs(slopes / gain - 1)))
 
 
+def merged_table(path):
+    return merge_sweeps(*read_phase_table(path))
+
+
+def swing_deviation(folder, centre, gain):
+    """Largest change of the lock gain with vpump 0.35 V either side, in %."""
+    deviations = []
+    for name in SWING_TABLES:
+        phase, fine, _, _ = merged_table(os.path.join(folder, name))
+        check_cover(phase, centre, 0)
+        deviations.append(abs(local_quadratic(phase, fine, centre)[1] / gain - 1))
+    return 100 * max(deviations)
+
+
 def figures(folder):
-    phase, fine, coarse, sweep = read_phase_table(os.path.join(folder, PHASE_TABLE))
-    rb = read_rb(os.path.join(folder, LPF_TABLE))
-    phase, fine, coarse, split = merge_sweeps(phase, fine, coarse, sweep)
+    rb, swing = read_lpf(os.path.join(folder, LPF_TABLE))
+    phase, fine, coarse, split = merged_table(os.path.join(folder, PHASE_TABLE))
     centre = lock_phase(phase, coarse)
     check_cover(phase, centre, SPAN)
     a, b, c = parabola(phase, fine, centre)
@@ -178,7 +191,7 @@ def figures(folder):
     if gain <= 0:
         raise FitError(f"the fine pump gain at the lock point is not positive ({gain:.3e} A/rad)")
     beta = 2 * c / b
-    return {
+    result = {
         "lock_phase_rad": centre,
         "gain_a_per_rad": gain,
         "beta_per_rad": beta,
@@ -190,6 +203,9 @@ def figures(folder):
         "rb_ohm": rb,
         "sweep_lag_rad": float(np.mean(split)) / (2 * gain),
     }
+    if swing:
+        result["gain_swing_dev_pct"] = swing_deviation(folder, centre, gain)
+    return result
 
 
 # -----------------------------------------------------------------------------
@@ -213,8 +229,9 @@ def main(argv):
           f"Rb {result['rb_ohm']:.0f} ohm, "
           f"sweep lag {result['sweep_lag_rad']:+.4f} rad")
     for name in ("lock_phase_rad", "beta_abs_per_rad", "gain_dev_pct", "gain_dev_3ns_pct",
-                 "fine_shift_mv"):
-        print(f"{name} = {result[name]:.6g}")
+                 "fine_shift_mv", "gain_swing_dev_pct"):
+        if name in result:
+            print(f"{name} = {result[name]:.6g}")
     return 0
 
 

@@ -18,7 +18,7 @@ import pump_fit  # noqa: E402
 GAIN = 140e-6 / (2 * math.pi)   # A/rad
 COARSE_GAIN = 20e-6 / (2 * math.pi)
 LOCK = 2.47                     # rad
-STEP = 2 * math.pi / 24         # rad, the bench's phase step
+STEP = 2 * math.pi / 20         # rad, the bench's phase step
 RB = 9e3                        # ohm
 
 
@@ -33,16 +33,16 @@ def write_table(path, phase, fine, coarse, sweep):
             handle.write(" " + " ".join(f"{value:.8e}" for value in row) + "\n")
 
 
-def write_run(folder, current, offset=0.0, lag=0.0, coarse_lag=0.0, rb=RB, points=15):
+def write_run(folder, current, offset=0.0, lag=0.0, coarse_lag=0.0, rb=RB, points=11,
+              name="cp_phase.txt", swing=0):
     """Up sweep then down sweep; each reads the pump a lag behind its phase."""
     grid = LOCK + STEP * (np.arange(points) - (points - 1) / 2) + 0.031
     phase = np.concatenate((grid, grid[::-1]))
     sweep = np.concatenate((np.ones(points), -np.ones(points)))
     seen = phase - sweep * lag - LOCK
     seen_coarse = phase - sweep * coarse_lag - LOCK
-    write_table(folder / "cp_phase.txt", phase, current(seen) + offset,
-                COARSE_GAIN * seen_coarse, sweep)
-    (folder / "cp_lpf.txt").write_text(f"rb_ohm {rb}\nvdiv_v 0.9\n")
+    write_table(folder / name, phase, current(seen) + offset, COARSE_GAIN * seen_coarse, sweep)
+    (folder / "cp_lpf.txt").write_text(f"rb_ohm {rb}\nvdiv_v 0.9\nswing {swing}\n")
     return folder
 
 
@@ -105,10 +105,10 @@ def test_gain_deviation_of_cubic(tmp_path):
 
 def test_gain_deviation_sees_a_flat_step(tmp_path):
     def step(x):
-        return GAIN * (x - 0.05 * np.clip(x - 0.3, 0, 0.6))
+        return GAIN * (x - 0.05 * np.clip(x - 0.45, 0, None))
     result = pump_fit.figures(write_run(tmp_path, step))
     assert result["gain_dev_3ns_pct"] == pytest.approx(5, abs=0.5)
-    assert result["gain_dev_pct"] >= result["gain_dev_3ns_pct"]
+    assert result["gain_dev_pct"] == pytest.approx(5, abs=0.5)
 
 
 @pytest.mark.parametrize("offset, rb", [(-5e-6, 9e3), (5e-6, 9e3), (5e-6, 12e3)])
@@ -116,6 +116,21 @@ def test_fine_shift_from_net_current_and_rb(tmp_path, offset, rb):
     result = pump_fit.figures(write_run(tmp_path, parabola(0.0), offset=offset, rb=rb))
     assert result["fine_shift_mv"] == pytest.approx(5e-6 * rb * 1e3, rel=1e-6)
     assert math.copysign(1, result["fine_lock_a"]) == math.copysign(1, offset)
+
+
+@pytest.mark.parametrize("low, high", [(0.96, 1.03), (1.03, 0.96)])
+def test_swing_deviation_takes_the_worse_side(tmp_path, low, high):
+    write_run(tmp_path, lambda x: GAIN * low * x, name="cp_phase_low.txt")
+    write_run(tmp_path, lambda x: GAIN * high * x, name="cp_phase_high.txt")
+    write_run(tmp_path, parabola(0.0), swing=1)
+    result = pump_fit.figures(tmp_path)
+    assert result["gain_swing_dev_pct"] == pytest.approx(4, rel=1e-3)
+
+
+def test_swing_figure_only_when_run(tmp_path):
+    write_run(tmp_path, lambda x: GAIN * 0.5 * x, name="cp_phase_low.txt")
+    result = pump_fit.figures(write_run(tmp_path, parabola(0.0)))
+    assert "gain_swing_dev_pct" not in result
 
 
 # -----------------------------------------------------------------------------
@@ -164,7 +179,7 @@ def test_garbled_phase_table_fails(tmp_path, damage):
     elif damage == "sweep":
         lines[5] = lines[5].rsplit(" ", 1)[0] + " 0"
     else:
-        lines = lines[:6] + lines[-5:]
+        lines = lines[:4] + lines[-3:]
     path.write_text("\n".join(lines) + "\n")
     done = run_script(tmp_path)
     assert done.returncode != 0
@@ -178,6 +193,14 @@ def test_garbled_lpf_table_fails(tmp_path, text):
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "pump_fit: error" in done.stderr
+
+
+def test_missing_swing_table_fails(tmp_path):
+    write_run(tmp_path, parabola(0.0), name="cp_phase_low.txt")
+    write_run(tmp_path, parabola(0.0), swing=1)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "missing table" in done.stderr
 
 
 def test_one_sweep_alone_fails(tmp_path):
@@ -212,7 +235,7 @@ def test_no_lock_point_fails(tmp_path):
 
 
 def test_sweep_short_of_the_range_fails(tmp_path):
-    write_run(tmp_path, parabola(0.0), points=11)
+    write_run(tmp_path, parabola(0.0), points=9)
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "does not cover" in done.stderr
