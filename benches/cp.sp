@@ -5,7 +5,7 @@
 
 .param tref    = 20n
 .param tstart  = 2n
-.param twidth  = 4n
+.param twidth  = 2n
 .param dstep   = {tref / 20}
 .param nsettle = 5
 .param npoints = 13
@@ -175,16 +175,21 @@ echo "note: window ends $&wlength s after the reference edge"
 
 * The points run from lock - reach to lock + reach, so that the fit has a
 * point at or beyond each end of +-1.3 rad wherever the lock lands within
-* the margin.
+* the margin. Near either end of the cycle the grid is moved inwards, and
+* the fit then fails if it no longer covers the range.
 let reach   = (span + margin) * tref / (2 * pi)
 let npoints = 2 * ceil(reach / dstep) + 1
+let dmin    = 0.3e-9
+let dmax    = tref - 1.5e-9 - 2e-9 - 0.3e-9
 let dlow    = dlock - (npoints - 1) / 2 * dstep
-if dlow lt 1e-9
-  echo "error: the sweep would start before the reference edge"
-  quit 1
+if dlow lt dmin
+  let dlow = dmin
 end
-if dlow + (npoints - 1) * dstep gt tref - 5e-9
-  echo "error: the sweep would end too late in the cycle"
+if dlow + (npoints - 1) * dstep gt dmax
+  let dlow = dmax - (npoints - 1) * dstep
+end
+if dlow lt dmin
+  echo "error: the sweep does not fit in the cycle"
   quit 1
 end
 let ncycles = nsettle + 2 * npoints
