@@ -7,7 +7,7 @@
 .param tstart  = 2n
 .param twidth  = 2n
 .param dstep   = {tref / 20}
-.param nsettle = 5
+.param nsettle = 8
 .param npoints = 13
 .param dlow    = 4n
 .param dhigh   = {dlow + (npoints - 1) * dstep}
@@ -107,7 +107,7 @@ let tstep   = 10e-12
 let dstep   = tref / 20
 let span    = 1.3
 let margin  = 0.55
-let nsettle = 5
+let nsettle = 8
 
 * Values cross from one run's plot to the next as strings.
 
