@@ -12,6 +12,9 @@
 .param dlow    = 4n
 .param dhigh   = {dlow + (npoints - 1) * dstep}
 .param vset    = {vdd/2}
+
+* swing = 1 (signoff sim ... --at swing=1) adds the sweeps at vpump 0.35 V
+* either side. They triple the run, so CI leaves them out.
 .param swing   = 0
 
 * -----------------------------------------------------------------------------
@@ -93,6 +96,11 @@ cw14    ibias_vco vss   20f
 cw15    ibias_rep vss   20f
 cw16    en        vss   20f
 
+* The runs use a 25 ps step limit with these tolerances. Against a run with
+* 10 ps, reltol = 1e-4 and ten settling cycles at tt, beta agreed to
+* 0.001 /rad, the gain deviations to 0.06 % and the fine shift to 0.3 mV.
+* Steps of 30 ps or more moved single points by up to 0.1 uA, which shows as
+* 1 to 2 % of gain deviation.
 .option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 * -----------------------------------------------------------------------------
@@ -208,6 +216,10 @@ alterparam nsettle = $nsettle
 * -----------------------------------------------------------------------------
 * Sweeps, at the divider voltage and, with swing set, 0.35 V either side
 * -----------------------------------------------------------------------------
+
+* vpump is held at the divider voltage rather than at its lock shift. At tt
+* the net fine current at lock moved by 0.14 uA from 0.9 V to 0.55 V, so the
+* shift that the figure gives is within 0.5 % of the self-consistent one.
 
 set holds = ( $vdiv )
 if $swing > 0.5

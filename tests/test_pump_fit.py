@@ -103,9 +103,10 @@ def test_gain_deviation_of_cubic(tmp_path):
                                                        rel=0.03)
 
 
-def test_gain_deviation_sees_a_flat_step(tmp_path):
+@pytest.mark.parametrize("side", [1, -1])
+def test_gain_deviation_sees_a_flat_step_on_either_side(tmp_path, side):
     def step(x):
-        return GAIN * (x - 0.05 * np.clip(x - 0.45, 0, None))
+        return GAIN * (x - 0.05 * side * np.clip(side * x - 0.45, 0, None))
     result = pump_fit.figures(write_run(tmp_path, step))
     assert result["gain_dev_3ns_pct"] == pytest.approx(5, abs=0.5)
     assert result["gain_dev_pct"] == pytest.approx(5, abs=0.5)
