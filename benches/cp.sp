@@ -218,8 +218,9 @@ alterparam nsettle = $nsettle
 * -----------------------------------------------------------------------------
 
 * vpump is held at the divider voltage rather than at its lock shift. At tt
-* the net fine current at lock moved by 0.14 uA from 0.9 V to 0.55 V, so the
-* shift that the figure gives is within 0.5 % of the self-consistent one.
+* the net fine current at lock rose by 0.24 uA from 0.9 V to 0.97 V, near the
+* lock shift, so fine_shift_mv reads about 3 % under the self-consistent
+* shift.
 
 set holds = ( $vdiv )
 if $swing > 0.5
