@@ -283,6 +283,32 @@ symptom, cause and fix, grouped by block.
      - Three-point sweeps, bisection for the flag thresholds and a 200 ps
        largest step, which moves no figure by more than 0.02 fC.
 
+   * - The fine pump's UP and offset currents moved from -40 % to +16 % of
+       each other over corners and crossings.
+     - The lvt pMOS UP switch and the nMOS offset switch took one fixed
+       on-level from a resistor divider, and nothing set their ratio.
+     - The UP on-level is the gate of a replica carrying 7/4 of a V/R current
+       from the bias cell, and an OTA servo on a replica stack of one UP and
+       one offset device sets the offset on-level.
+   * - The servo's operating point changed with gmin.
+     - Several high-gain loops with no unique DC solution in ``.op``.
+     - The pump bench takes every figure from a transient.
+   * - The servo output saturated at ss and oscillated at ff.
+     - An lvt follower without headroom, whose pole sat inside the loop's
+       compensation capacitor.
+     - The follower was removed and the OTA drives the offset on-level with
+       Miller compensation.
+   * - The UP on-level loop rang and spoiled the gain over the node swing.
+     - A Miller capacitor without a zero resistor.
+     - 10 kohm in series with the Miller capacitor.
+   * - gain_dev read 3.98 % and beta 0.038 /rad at tt.
+     - DN gate charge disturbed the shared offset rail.
+     - The DN drivers sit on a rail that follows the offset on-level through
+       a unity follower.
+   * - dn_offset read -6.6 % at ss, -40 C and 1.71 V.
+     - The DN rail follower lost headroom.
+     - An lvt load at L = 2 um.
+
 6 Multi-modulus divider
 =======================
 
@@ -313,6 +339,43 @@ symptom, cause and fix, grouped by block.
    * - 300 ns of the divider bench took 14 minutes.
      - XSPICE sources drove the truncation tolerance down.
      - ``xtrtol=7``.
+
+   * - The divider had 1,078 MOSFETs, about 57 % of the loop.
+     - Static cells of kit flip-flops with set and reset, two 5-bit pipelines
+       and hold flip-flops.
+     - Cells of their own transfer-gate latches, one 5-bit register, and the
+       hold folded into ext, for 359 MOSFETs.
+   * - The kit and2_4 clock gate rose to 1.05 V at 2.6 GHz, and at ff and
+       2882 MHz modulus 15 counted 30.
+     - A kit gate too slow for the fastest band.
+     - The first cell has its own two-inverter input buffer.
+   * - Modulus 15 counted 22 at 2.2 GHz.
+     - The first static cell took 700 ps from clock to output through two
+       buffered clock phases.
+     - The cell runs on clk and one inverted phase, with outputs one inverter
+       after the slave node.
+   * - At ff and 2882 MHz modulus 15 counted 16 and 20 counted 22.
+     - Three pMOS in series in the TSPC state flip-flop could not charge its
+       node in the short clock-low phase.
+     - The state is stored in true polarity, with two pMOS in series on the
+       common transition.
+   * - A swallow put the output's rising edge on the fdiv edge, racing the
+       register load.
+     - The output rose after the swallow.
+     - The first cell's output rises on the decision edge and any swallow
+       comes after.
+   * - The chain could not grow by an octave.
+     - p was read at the decision.
+     - p and ext are read one clock later.
+   * - A step from 8 to 16 failed at ss and 1200 MHz.
+     - Cell 3 takes the new word too late after a short cycle.
+     - Steps of 9 or more into 16 hold, and a modulus of 16 or more must
+       follow one of 9 or more, which the modulator keeps.
+   * - The divider bench's start-up moved by 24 input cycles between ngspice
+       settings, so fixed change times missed.
+     - Start-up of the divider depends on the solver's first steps.
+     - A 60 ns first run finds the start, and the frequency changes are moved
+       to fit.
 
 7 Closed loop
 =============
