@@ -281,6 +281,8 @@ foreach hold $holds
   set table = $next
   set next  = cp_phase_high.txt
 end
+* CPU time of this run, read by the CI report
+shell sh $ROOT/scripts/cpu_note.sh
 .endc
 
 .end

@@ -26,10 +26,24 @@ below, all on the schematic.
      - The same cell in the first CI run of the cp bench, with the PFD cell
      - 6.89 % tt, 8.95 % ss, 6.20 % ff
 
-A third attempt at L = 1.0 um was not run. It would about double the UP gate
-charge and worsen how UP tracks the offset sink over corners.
+A third attempt at L = 1.0 um was not run. The replica fine pump replaced
+that cell, with every switch gate driven to an on-level from a replica bias.
 
-The two short runs that gave this figure cost 44 % of the cp bench, which runs
-thirteen times in CI (three corners and ten mismatch samples). They were taken
-out of the cp bench to keep CI within its time, so the figure is not measured
-now. It is listed in signoff/pending until it returns as a make target.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Attempt
+     - Change
+     - Result
+   * - 3
+     - Replica fine pump (pump bench, UP current at code 16 with vpump at
+       VDD/2 ± 0.35 V against VDD/2, figure gain_swing_pct)
+     - 3.01 % tt, 2.77 % ss, 3.20 % ff, 3.01 to 3.63 % at the crossings
+   * - 3, cp
+     - The same cell in the cp bench with the sweep repeated at vpump
+       VDD/2 ± 0.35 V (``--at swing=1``, outside CI because it triples the run)
+     - 3.14 % tt
+
+The figure now meets the plan's 5 % at every corner and crossing in the pump
+bench, which CI runs at every corner.

@@ -1,0 +1,55 @@
+==========================================
+Fine node shift with mismatch
+==========================================
+
+The row pump_match holds fine_shift_mv to 100 mV in every one of ten mismatch
+samples at tt, and pump_match_corners holds it without mismatch at every
+corner. fine_shift_mv is the net fine-pump current at the coarse pump's null
+point, with the offset window on, times Rb of the corner (cp bench). Without
+mismatch the shift reads 60 to 69 mV at tt, ss and ff, and 53 to 96 mV at the
+crossings, so pump_match_corners is met. With mismatch one sample in three
+reaches 121 to 124 mV.
+
+1 Cause
+=======
+
+The offset switches turn on later than the UP switches at the window's start,
+and the offset on-level dips as they do, so the offset pulse carries less
+charge than the UP pulse of equal width. The replica servo matches the static
+currents to within 0.3 % (pump bench), so the shift comes from the switching
+edges, and mismatch of the switch devices adds about ±55 mV to it.
+
+2 Attempts
+==========
+
+The attempts are listed below. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - Attempt
+     - What was run
+     - fine_shift_mv
+   * - 1
+     - First fine pump, UP and offset on-levels from one resistor divider
+       (cp bench in the CI run of the first loop)
+     - 33.1 mV worst of ten samples at tt, but 115.6 mV at ss without
+       mismatch, because the UP and offset currents did not track
+   * - 2
+     - Replica fine pump, offset on-level servoed on a replica stack, DN rail
+       following it (cp bench through signoff sim, samples run one at a time)
+     - 60.3 mV at tt without mismatch, 18 to 124 mV over three samples at tt,
+       14 to 123 mV over two at ss, 20 to 121 mV over two at ff
+   * - 3
+     - As attempt 2 with a larger capacitor on the offset on-level, to hold it
+       through the window's start (pump bench)
+     - the shift fell, but the servo settled in 963 to 1015 ns against
+       1 us and UP against offset moved to 4.3 %, so it was not kept
+
+3 Next steps
+============
+
+The offset drivers must bring the offset switches on as fast as the UP
+switches, with the on-level held by its buffer rather than by a larger
+capacitor. The ten-sample set of the row has not been run in full.
