@@ -328,3 +328,43 @@ the modulator's highest rate, had no wrong cycle. At ff_hot_low the first
 static cell needs about 535 ps against a 347 ps input period at 2882 MHz,
 while 2.5 GHz counted right, and the ring reaches only 1965 MHz there. Both
 cases are listed in signoff/pending.
+
+8 Swept-phase bench
+===================
+
+The cp bench gave the figures below with the PFD, both pumps, the bias and
+the filter, at code 16 with the window on. Every row holds at every crossing.
+fine_shift_mv at ss_cold comes closest to its 100 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Crossing
+     - beta (/rad)
+     - Gain, ±1.3 rad (%)
+     - Gain, ±3 ns (%)
+     - Fine shift (mV)
+   * - ss_cold
+     - 0.0068
+     - 0.73
+     - 0.74
+     - 95.7
+   * - ff_hot_low
+     - 0.0037
+     - 0.50
+     - 0.36
+     - 53.2
+   * - ss_low_passives
+     - 0.0049
+     - 0.63
+     - 0.49
+     - 66.0
+   * - ff_high_passives
+     - 0.0070
+     - 1.11
+     - 0.75
+     - 73.3
+
+These runs used the fine pump one revision before the last, which changed
+only the servo devices.

@@ -309,6 +309,20 @@ symptom, cause and fix, grouped by block.
      - The DN rail follower lost headroom.
      - An lvt load at L = 2 um.
 
+   * - dI/dphi jumped 4 to 7 % at the lock point, giving beta of 0.017 to
+       0.050 /rad and a 3 ns deviation of 4.8 % at ff.
+     - In an earlier replica fine pump, DN gate charge moved the offset rail
+       where the end of the UP pulse crossed the end of the window.
+     - The DN rail follows the offset on-level through its own follower.
+   * - The wide gain deviation read about 0.5 points high in the cp bench.
+     - The replica fine pump needs about seven reference cycles to settle
+       after enable.
+     - Eight settling cycles before the sweep.
+   * - One cp run cost 13 to 16 CPU minutes.
+     - A moving phase ramp with small steps, and a PFD of 465 MOSFETs.
+     - Thirteen phases up and thirteen down, averaged, checked once against
+       a run at 10 ps and reltol of 1e-4, and the lean PFD.
+
 6 Multi-modulus divider
 =======================
 
