@@ -2,8 +2,9 @@
 * behavioural.spice   Behavioural stand-ins for the GRIFO analog cells
 * =============================================================================
 
-* Each subcircuit has the ports of its transistor cell. They serve the loop
-* debugging deck only and never stand in a sign-off run. Logic levels follow
+* Each subcircuit has the ports of its transistor cell. The ring and divider
+* models stand in the loop bench's settling run, fitted at the corner, and
+* every model serves the all-behavioural debugging deck. Logic levels follow
 * the parameter vdd, and every digital model has explicit delays because the
 * XSPICE defaults are 1 ns.
 
@@ -16,6 +17,8 @@
 .model behav_dac   dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 +                  t_rise=40p t_fall=40p
 .model behav_dff   d_dff clk_delay=60p set_delay=60p reset_delay=60p
++                  rise_delay=1p fall_delay=1p
+.model behav_count d_dff clk_delay=1p set_delay=1p reset_delay=1p
 +                  rise_delay=1p fall_delay=1p
 .model behav_and   d_and rise_delay=300p fall_delay=40p
 .model behav_gate_and d_and rise_delay=5p fall_delay=5p
@@ -121,48 +124,51 @@ ccrs  vcoarse vss    60p
 * Ring oscillator
 * -----------------------------------------------------------------------------
 
-* A quadrature pair with amplitude control stands in for the ring, so every
-* node stays bounded over thousands of cycles. The band table is 330 to
-* 1600 MHz in equal ratios, kf = 0.2 /V and kc = 0.45 /V of the frequency.
-* A nonzero fcentre replaces the table by a line fitted to one band of the
-* transistor ring (fcentre at vcentre and VDD/2, kc and kf in Hz/V).
+* The ring is a phase integrator (d_osc) whose output clk is an event node,
+* so its edges never set the analog time step. It must be joined to the
+* divider model alone, and the integration is first order in the analog
+* step, so the caller bounds the step. The band table is 330 to 1600 MHz in
+* equal ratios with kf = 0.2 /V and kc = 0.45 /V of the frequency. A nonzero
+* fcentre replaces the table by a line fitted to one band of the transistor
+* ring (fcentre at vcentre and VDD/2, kc and kf in Hz/V).
 .subckt vco_behavioural vcoarse vfine band3 band2 band1 band0 en ibias clk vdd vss
 + params: fcentre=0 vcentre=0.9 kc=0 kf=0
-.param cq=1p
 rbias ibias vss 60k
 bband band vss v = 8*u(v(band3,vss)-0.5*v(vdd,vss)) + 4*u(v(band2,vss)-0.5*v(vdd,vss))
 +                + 2*u(v(band1,vss)-0.5*v(vdd,vss)) + u(v(band0,vss)-0.5*v(vdd,vss))
-bfreq freq vss v = fcentre > 0
+
+* frequency in GHz, 1 Hz while disabled
+bfreq freq vss v = max(u(v(en,vss)-0.5*v(vdd,vss)) * (fcentre > 0
 +                ? 1e-9*(fcentre + kc*(v(vcoarse,vss)-vcentre) + kf*(v(vfine,vss)-0.5*v(vdd,vss)))
 +                : 330e-3*pwr(1600/330, v(band)/15)
-+                  * (1 + 0.45*(v(vcoarse,vss)-0.5*v(vdd,vss)) + 0.2*(v(vfine,vss)-0.5*v(vdd,vss)))
-bx    vss x i = cq*6.283185307e9*v(freq)*(-v(y) + 0.2*(1-v(x)*v(x)-v(y)*v(y))*v(x))
-bkick vss x i = cq*1e9*exp(-pwr(time/20p,2))
-cx    x vss {cq}
-rx    x vss 1g
-by    vss y i = cq*6.283185307e9*v(freq)*(v(x) + 0.2*(1-v(x)*v(x)-v(y)*v(y))*v(y))
-cy    y vss {cq}
-ry    y vss 1g
-bclk  clk vss v = v(vdd,vss)*0.5*(1+tanh(v(x)/0.15))*u(v(en,vss)-0.5*v(vdd,vss))
++                  * (1 + 0.45*(v(vcoarse,vss)-0.5*v(vdd,vss)) + 0.2*(v(vfine,vss)-0.5*v(vdd,vss)))),
++                1e-9)
+aring freq clk ring_phase
+.model ring_phase d_osc cntl_array=[0 100] freq_array=[1 100e9] duty_cycle=0.5
++                init_phase=0 rise_delay=1p fall_delay=1p
 .ends vco_behavioural
 
 * -----------------------------------------------------------------------------
 * Multi-modulus divider
 * -----------------------------------------------------------------------------
 
-* A five-bit down counter reloads div_n when it reaches one, so its output
-* pulse is one clock period wide and comes every div_n clocks. It is built
-* from XSPICE gates because Icarus allows one d_cosim instance per run, which
-* the modulator takes.
+* A five-bit down counter on the ring's event clock reloads div_n when it
+* reaches one, so its output pulse is one ring period wide and comes every
+* div_n ring edges, delay after the edge that ends the count. delay is the
+* transistor divider's own, modulo one ring period. It is built from XSPICE
+* gates because Icarus allows one d_cosim instance per run, which the
+* modulator takes.
 .subckt mmd_behavioural clk div_n4 div_n3 div_n2 div_n1 div_n0 en fdiv vdd vss
-abridge [clk en div_n4 div_n3 div_n2 div_n1 div_n0] [dclk den n4 n3 n2 n1 n0] behav_adc
++ params: delay=300p
+abridge [en div_n4 div_n3 div_n2 div_n1 div_n0] [den n4 n3 n2 n1 n0] behav_adc
+.model mmd_output d_and rise_delay={delay} fall_delay={delay}
 
 * count register
-aq0  next0 dclk null null b0 nb0 behav_dff
-aq1  next1 dclk null null b1 nb1 behav_dff
-aq2  next2 dclk null null b2 nb2 behav_dff
-aq3  next3 dclk null null b3 nb3 behav_dff
-aq4  next4 dclk null null b4 nb4 behav_dff
+aq0  next0 clk null null b0 nb0 behav_dff
+aq1  next1 clk null null b1 nb1 behav_dff
+aq2  next2 clk null null b2 nb2 behav_dff
+aq3  next3 clk null null b3 nb3 behav_dff
+aq4  next4 clk null null b4 nb4 behav_dff
 
 * count minus one
 ab2  [nb0 nb1]      borrow2 behav_gate_and
@@ -193,8 +199,8 @@ an3  [l3 k3] next3 behav_or
 an4  [l4 k4] next4 behav_or
 
 * output
-apulse tc dclk null null pulse npulse behav_dff
-aout   [pulse den] dfdiv behav_gate_and
+apulse tc clk null null pulse npulse behav_count
+aout   [pulse den] dfdiv mmd_output
 adac   [dfdiv] [fdiv] behav_dac
 .ends mmd_behavioural
 

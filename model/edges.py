@@ -211,12 +211,20 @@ def _phase(edges, when):
 
 
 def delays(reference, edges):
-    """For each reference edge, the time to the next edge of the other train."""
+    """For each reference edge, the time to the nearest edge of the other train.
+
+    The nearest edge is taken, so a train that leads the reference by a
+    little reads a small negative delay and not almost a whole period.
+    Reference edges before the first or after the last edge are left out.
+    """
     reference = np.asarray(reference, dtype=float)
     edges = np.asarray(edges, dtype=float)
-    index = np.searchsorted(edges, reference, side="left")
-    keep = index < len(edges)
-    return reference[keep], edges[index[keep]] - reference[keep]
+    need(edges, 2, "edges")
+    reference = reference[(reference >= edges[0]) & (reference <= edges[-1])]
+    index = np.clip(np.searchsorted(edges, reference), 1, len(edges) - 1)
+    before, after = edges[index - 1], edges[index]
+    nearest = np.where(reference - before <= after - reference, before, after)
+    return reference, nearest - reference
 
 
 def delay_spread(reference, edges, cycles):
@@ -300,3 +308,107 @@ def spur_dbc(edges, frequency, start, stop):
     if beta <= 0:
         raise MeasurementError("no measurable sideband")
     return 20 * math.log10(beta / 2)
+
+
+# -----------------------------------------------------------------------------
+# Event output
+# -----------------------------------------------------------------------------
+
+def read_events(path):
+    """Rising-edge times of one event node printed by ngspice's eprint."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rises, previous, rows = [], None, 0
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) != 2:
+            continue
+        try:
+            when = float(words[0])
+        except ValueError:
+            continue
+        state = words[1][:1]
+        if state not in "01Uu":
+            raise MeasurementError(f"{path}: bad state '{words[1]}'")
+        rows += 1
+        if state == "1" and previous not in (None, "1"):
+            rises.append(when)
+        previous = state
+    if rows < 2:
+        raise MeasurementError(f"{path}: fewer than two events")
+    return np.array(rises)
+
+
+# -----------------------------------------------------------------------------
+# Divider count and fine-node correction
+# -----------------------------------------------------------------------------
+
+def divider_delay(clock, divided):
+    """Median time from each divided edge back to the last clock edge before it."""
+    clock = np.asarray(clock, dtype=float)
+    divided = np.asarray(divided, dtype=float)
+    divided = need(divided[divided > clock[0]], 1, "divided edges after the first clock edge")
+    index = np.searchsorted(clock, divided) - 1
+    return float(np.median(divided - clock[index]))
+
+
+def cycle_counts(clock, divided):
+    """Clock edges in each interval of the divided train.
+
+    Each interval is shifted back by the divider's delay less half a clock
+    period, so its ends fall midway between clock edges.
+    """
+    clock = np.asarray(clock, dtype=float)
+    divided = need(np.asarray(divided, dtype=float), 2, "divided edges")
+    period = float(np.median(np.diff(need(clock, 3, "clock edges"))))
+    shift = divider_delay(clock, divided) - 0.5 * period
+    bounds = divided - shift
+    if bounds[0] < clock[0] or bounds[-1] > clock[-1] + period:
+        raise MeasurementError("clock edges do not cover the divided intervals")
+    position = np.searchsorted(clock, bounds, side="right")
+    return np.diff(position)
+
+
+def count_errors(clock, divided, ratio):
+    """Intervals of the divided train whose clock count differs from ratio."""
+    return int(np.sum(cycle_counts(clock, divided) != ratio))
+
+
+def fine_steps(time, fine, reference, before=0.5e-9, after=10e-9):
+    """Mean of the fine node over after seconds from each reference edge, less its value just before."""
+    time = np.asarray(time, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    steps = []
+    for edge in np.asarray(reference, dtype=float):
+        if edge - before < time[0] or edge + after > time[-1]:
+            raise MeasurementError(f"fine node not recorded around the edge at {edge * 1e9:.2f} ns")
+        inside = (time >= edge) & (time <= edge + after)
+        mean = np.trapezoid(fine[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        steps.append(mean - np.interp(edge - before, time, fine))
+    return np.array(steps)
+
+
+def correction_errors(time, fine, reference, plan, floor=1e-3):
+    """Offset changes that the fine node does not answer with their own sign.
+
+    plan gives the reference offset at each edge in units of one offset (a
+    positive offset advances the reference). Where it changes, the fine-node
+    step at that edge less the step at the edge before must have the sign of
+    the change and exceed floor volts.
+    """
+    plan = list(plan)
+    reference = np.asarray(reference, dtype=float)
+    if len(reference) < len(plan):
+        raise MeasurementError(f"{len(reference)} reference edges for a plan of {len(plan)}")
+    changes = [index for index in range(1, len(plan)) if plan[index] != plan[index - 1]]
+    if not changes:
+        raise MeasurementError("the offset plan never changes")
+    steps = fine_steps(time, fine, reference[: len(plan)])
+    errors = 0
+    for index in changes:
+        answer = steps[index] - steps[index - 1]
+        wanted = math.copysign(1, plan[index] - plan[index - 1])
+        if answer * wanted < floor:
+            errors += 1
+    return errors

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# run_corner.py   Closed GRIFO loop on transistors at one corner
+# run_corner.py   Closed GRIFO loop at one corner
 # =============================================================================
 
 import argparse
@@ -27,33 +27,41 @@ KIT_LIBRARY = PDK / "libs.tech/combined/sky130.lib.spice"
 # Loop constants
 # -----------------------------------------------------------------------------
 
-F_REF          = 50e6
-REF_PEAK       = 0.5            # V, sine behind 50 ohm
-ICP_NOMINAL    = 140e-6         # fine pump at code 16
-KF_NOMINAL     = 0.2            # per volt of the frequency
-FRAC_BITS      = 20
-STEP_PHASE     = 0.5            # rad of the reference
-SETTLE_RAD     = 0.01
+F_REF           = 50e6
+REF_PEAK        = 0.5            # V, sine behind 50 ohm
+ICP_NOMINAL     = 140e-6         # fine pump at code 16
+KF_NOMINAL      = 0.2            # per volt of the frequency
+FRAC_BITS       = 20
+STEP_PHASE      = 0.5            # rad of the reference
+SETTLE_RAD      = 0.01
 STEPS_PER_CYCLE = 50
-VC_LOW         = 0.4            # coarse range, low end
-VC_HEADROOM    = 0.45           # coarse range, below VDD
+VC_LOW          = 0.4            # coarse range, low end
+VC_HEADROOM     = 0.45           # coarse range, below VDD
+
+# The ring model integrates its phase once per analog step, so its phase
+# error grows with the step. At 0.5 ns it stays under 1 ps in lock.
+SETTLE_TMAX     = 0.5e-9
 
 # KLU and device bypass halve the CPU time of the whole-loop run against
 # the default sparse solver, at the default tolerances.
 OPTIONS = ".option method=trap klu bypass=1"
 
-SHORT_CYCLES      = 26       # reference cycles of the transistor run
-SHORT_LOCK_CYCLES = 20       # of which the last are measured in fractional mode
+# ten reference cycles on transistors, with the reference offset at some
+OFFSET_RAD     = 0.1
+OFFSET_PLAN    = (0, 0, 1, 1, 1, -1, -1, -1, 0, 0)
+SHORT_CYCLES   = len(OFFSET_PLAN)
 
-BLOCKS = ("refbuf", "bias", "pfd", "cp_fine", "cp_coarse", "lpf", "vco", "mmd", "outbuf")
+BLOCKS     = ("refbuf", "bias", "pfd", "cp_fine", "cp_coarse", "lpf", "vco", "mmd", "outbuf")
+SETTLING   = {"vco", "mmd"}
+SLOW_CELLS = ("bias", "cp_fine", "cp_coarse", "lpf")
 
 # The step lands a quarter period after the reference edge at 3 us, on the
 # crest of the sine, so the source jumps by 60 mV and no edge is doubled.
 MODES = {
     "loop": dict(target=1000e6, nint=20, nfrac=0, frac=False, stop=7e-6,
-                 step=3e-6 + 0.25 / F_REF, lock_cycles=10, quiet=(2.0e-6, 3.0e-6)),
+                 step=3e-6 + 0.25 / F_REF, lock_cycles=10),
     "frac": dict(target=715e6, nint=14, nfrac=round(0.3 * 2**FRAC_BITS), frac=True, stop=8e-6,
-                 step=None, lock_cycles=200, quiet=None),
+                 step=None, lock_cycles=200),
 }
 MODES["behavioural"] = MODES["loop"]
 
@@ -95,6 +103,56 @@ class Corner:
             os.environ["SPICE_USERINIT_DIR"] = str(self.folder)
 
 
+# -----------------------------------------------------------------------------
+# Netlist text
+# -----------------------------------------------------------------------------
+
+def statements(text):
+    """Lines of a SPICE text with continuations joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:].strip()
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def subcircuits(text):
+    """Every .subckt of a text as name: (ports, body statements)."""
+    found, current = {}, None
+    for line in statements(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            ports = without_parameters(line).split()[2:]
+            current = (words[1].lower(), ports, [])
+        elif keyword == ".ends" and current:
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current:
+            current[2].append(line)
+    return found
+
+
+PARAMETER = re.compile(r"""\w+\s*=\s*('[^']*'|"[^"]*"|\{[^}]*\}|\S+)""")
+
+
+def without_parameters(line):
+    return PARAMETER.sub(" ", line).replace("params:", " ").replace("PARAMS:", " ")
+
+
+def instance_cell(line):
+    """Nodes and cell of an x line, parameters left out."""
+    words = without_parameters(line).split()[1:]
+    if not words:
+        raise RunError(f"instance without a cell: {line}")
+    return words[:-1], words[-1].lower()
+
+
 def defined_cells(text):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
@@ -104,8 +162,9 @@ def kit_cells(corner, texts):
     wanted = set()
     for text in texts:
         wanted |= {name.lower() for name in re.findall(r"(?i)\b(sky130_fd_sc_hd__\w+)", text)}
-    have = defined_cells(Path(corner.netlist).read_text()) if corner.netlist else set()
-    wanted -= have
+    cells = Path(corner.netlist).read_text() if corner.netlist else ""
+    wanted |= {name.lower() for name in re.findall(r"(?i)\b(sky130_fd_sc_hd__\w+)", cells)}
+    wanted -= defined_cells(cells)
     library = KIT_CELLS.read_text()
     parts = []
     for name in sorted(wanted):
@@ -118,21 +177,111 @@ def kit_cells(corner, texts):
     return path
 
 
-def top_netlist(corner, behavioural, parameters=None):
-    """grifo_ana as written, or a copy in which the named blocks are models."""
-    text = (ROOT / "spice/grifo_ana.spice").read_text()
+def count_mosfets(texts, top):
+    """MOSFETs of top flattened through every subcircuit that the texts define."""
+    cells = {}
+    for text in texts:
+        cells |= subcircuits(text)
+    if top.lower() not in cells:
+        raise RunError(f"no subcircuit {top} to count")
+    memo = {}
+
+    def count(name, trail):
+        if name in memo:
+            return memo[name]
+        if name in trail:
+            raise RunError(f"subcircuit {name} instantiates itself")
+        total = 0
+        for line in cells[name][1]:
+            letter = line[0].lower()
+            if letter == "m":
+                total += 1
+            elif letter == "x":
+                _, cell = instance_cell(line)
+                multiple = re.search(r"(?i)\bm\s*=\s*(\d+)", line)
+                factor = int(multiple[1]) if multiple else 1
+                if re.match(r"sky130_fd_pr__[np]fet", cell) or re.match(r"sky130_fd_pr__special_[np]fet", cell):
+                    total += factor
+                elif cell.startswith("sky130_fd_pr__"):
+                    continue
+                elif cell in cells:
+                    total += factor * count(cell, trail | {name})
+                else:
+                    raise RunError(f"cell {cell} used in {name} is not defined")
+        memo[name] = total
+        return total
+
+    return count(top.lower(), frozenset())
+
+
+# -----------------------------------------------------------------------------
+# Analog top with models
+# -----------------------------------------------------------------------------
+
+TOP = ROOT / "spice/grifo_ana.spice"
+RING_NET = "vco_clk"
+EVENT_NET = "vco_edge"
+
+
+def top_netlist(corner, behavioural, parameters=None, name="grifo_ana_mixed.spice"):
+    """grifo_ana as written, or a copy in which the named blocks are models.
+
+    The ring and divider models are joined by an event net, so they are
+    replaced together, and the output buffer's input is then held low.
+    """
     if not behavioural:
-        return ROOT / "spice/grifo_ana.spice"
+        return TOP
+    if not SETTLING <= set(behavioural):
+        raise RunError("the ring and divider models are joined by an event net, so both must be models")
     parameters = parameters or {}
-    for block in behavioural:
-        extra = f" {parameters[block]}" if block in parameters else ""
-        text, count = re.subn(rf"(?m)^(\+\s+|x\S+\s.*\s){block}\s*$", rf"\g<1>{block}_behavioural{extra}", text)
-        if count != 1:
-            raise RunError(f"no single instance of {block} in grifo_ana")
-    path = corner.folder / "grifo_ana_mixed.spice"
-    path.write_text(text)
+    text = TOP.read_text()
+    lines = []
+    done = set()
+    inside = False
+    for line in statements(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == "grifo_ana":
+            inside = True
+        elif words[0].lower() == ".ends":
+            if inside:
+                lines.append(f"rhold_{RING_NET} {RING_NET} vss 10k")
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            nodes, cell = instance_cell(line)
+            if cell in behavioural:
+                if cell in SETTLING:
+                    nodes = [EVENT_NET if node == RING_NET else node for node in nodes]
+                extra = f" {parameters[cell]}" if cell in parameters else ""
+                line = f"{words[0]} {' '.join(nodes)} {cell}_behavioural{extra}"
+                done.add(cell)
+        lines.append(line)
+    missing = set(behavioural) - done
+    if missing:
+        raise RunError(f"no instance of {', '.join(sorted(missing))} in grifo_ana")
+    path = corner.folder / name
+    path.write_text("* grifo_ana with behavioural blocks\n" + "\n".join(lines) + "\n")
     return path
 
+
+def check_settling(texts):
+    """Refuse a settling deck in which a block other than the ring and divider is a model."""
+    models = set()
+    for text in texts:
+        for line in statements(text):
+            if line[0].lower() == "x":
+                _, cell = instance_cell(line)
+                if cell.endswith("_behavioural"):
+                    models.add(cell[: -len("_behavioural")])
+    other = models - SETTLING
+    if other:
+        raise RunError(f"the settling run allows only the ring and divider as models, not {', '.join(sorted(other))}")
+    if models != SETTLING:
+        raise RunError("the settling run needs the ring and divider models")
+
+
+# -----------------------------------------------------------------------------
+# Simulation
+# -----------------------------------------------------------------------------
 
 def run_tool(command, log):
     with open(log, "w") as handle:
@@ -144,8 +293,8 @@ def run_tool(command, log):
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
                     r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
-                    r"^Too (few|many) parameters for subcircuit|"
-                    r"Message: .*(failed to|cannot open|mismatched)", re.M)
+                    r"^Too (few|many) parameters for subcircuit|is not an event node|"
+                    r"Message: .*(failed to|cannot open|mismatched|not positive)", re.M)
 
 
 def simulate(corner, name, deck, outputs=None):
@@ -187,20 +336,19 @@ def cell_name(block, behavioural):
     return f"{block}_behavioural" if block in behavioural else block
 
 
-def includes(corner, behavioural, top=False, parameters=None):
+def includes(corner, behavioural, top=None):
     lines = [f'.include "{corner.header}"']
     if corner.netlist:
         lines.append(f'.include "{corner.netlist}"')
-    if "mmd" not in behavioural:
-        lines.append(f'.include "{ROOT}/spice/mmd.spice"')
+    lines.append(f'.include "{ROOT}/spice/mmd.spice"')
     if behavioural:
         lines.append(f'.include "{ROOT}/model/behavioural.spice"')
     if top:
-        lines.append(f'.include "{top_netlist(corner, behavioural, parameters)}"')
+        lines.append(f'.include "{top}"')
     return lines
 
 
-def finish(lines, corner, behavioural, tran):
+def finish(lines, corner, tran):
     """Put the kit cells that the deck and its project files use after the header."""
     text = "\n".join(lines)
     scanned = [text]
@@ -209,6 +357,32 @@ def finish(lines, corner, behavioural, tran):
             scanned.append(Path(path).read_text())
     kit = kit_cells(corner, scanned)
     return "\n".join([lines[0], f'.include "{kit}"', *lines[1:], *([tran] if tran else []), ".end", ""])
+
+
+class Ports:
+    """Instance lines written by port name, in the order of each cell's .subckt line."""
+
+    def __init__(self, corner, behavioural):
+        texts = [(ROOT / "spice/mmd.spice").read_text(), (ROOT / "model/behavioural.spice").read_text()]
+        if corner.netlist:
+            texts.append(Path(corner.netlist).read_text())
+        self.cells = {}
+        for text in texts:
+            self.cells |= {name: ports for name, (ports, _) in subcircuits(text).items()}
+        self.behavioural = behavioural
+
+    def has(self, block, port):
+        return port in self.cells.get(cell_name(block, self.behavioural), [])
+
+    def line(self, name, block, nets, extra=""):
+        cell = cell_name(block, self.behavioural)
+        if cell not in self.cells:
+            raise RunError(f"no subcircuit {cell}")
+        missing = [port for port in self.cells[cell] if port not in nets]
+        if missing:
+            raise RunError(f"{name}: no net for port {', '.join(missing)} of {cell}")
+        nodes = " ".join(nets[port] for port in self.cells[cell])
+        return f"{name} {nodes} {cell}{(' ' + extra) if extra else ''}"
 
 
 # -----------------------------------------------------------------------------
@@ -223,24 +397,41 @@ START = "ven_{node} {node} 0 pwl(0 0 {time:.4g} 0 {rise:.4g} {vdd})"
 def start(node, vdd, time=1e-9):
     return START.format(node=node, vdd=vdd, time=time, rise=time + 50e-12)
 
-def load_lines(index, clk, mode, behavioural, output="en", divider=False):
+
+def bias_lines(ports, index):
+    nets = {"en": "vdd", "ibias_cp": f"ibcp{index}", "ibias_vco": f"ibvco{index}",
+            "ibias_rep": f"ibrep{index}", "vdd": "vdd", "vss": "0"}
+    lines = [ports.line(f"xbias{index}", "bias", nets), f"rbias_cp{index} ibcp{index} 0 50k"]
+    if ports.has("bias", "ibias_rep"):
+        lines.append(f"rbias_rep{index} ibrep{index} 0 50k")
+    return lines
+
+
+def load_lines(ports, index, clk, mode, output="en", divider=False):
     """The ring's real loads: divider, output buffer and wire.
 
     Without divider only the divider's input gate (and2_4 in mmd) is placed,
-    because the whole divider has some 1100 MOSFETs.
+    to keep the run short.
     """
     levels = " ".join("vdd" if bit else "0" for bit in bits(mode["nint"], 5))
     if divider:
-        first = f"xmmd{index} {clk} {levels} en fdiv{index} vdd 0 {cell_name('mmd', behavioural)}"
+        first = f"xmmd{index} {clk} {levels} en fdiv{index} vdd 0 mmd"
     else:
         first = f"xgate{index} {clk} en 0 0 vdd vdd gate{index} sky130_fd_sc_hd__and2_4"
     return [first,
-            f"xout{index} {clk} {output} out{index} vdd 0 {cell_name('outbuf', behavioural)}",
+            ports.line(f"xout{index}", "outbuf", {"in": clk, "en": output, "out": f"out{index}",
+                                                  "vdd": "vdd", "vss": "0"}),
             f"cout{index} out{index} 0 0.2p",
             f"cwire{index} {clk} 0 20f"]
 
 
-def tuning_curves(corner, mode, behavioural):
+def vco_line(ports, index, coarse, fine, levels, clk):
+    band = dict(zip(("band3", "band2", "band1", "band0"), levels))
+    return ports.line(f"xvco{index}", "vco", {"vcoarse": coarse, "vfine": fine, **band, "en": "en",
+                                               "ibias": f"ibvco{index}", "clk": clk, "vdd": "vdd", "vss": "0"})
+
+
+def tuning_curves(corner, mode):
     """Frequency against vcoarse for every band, one loaded ring swept band by band.
 
     The rings are run one at a time. Sixteen free-running rings in one deck
@@ -248,24 +439,24 @@ def tuning_curves(corner, mode, behavioural):
     step small for all of them.
     """
     vdd = corner.vdd
-    ramp_start, ramp_stop = 10e-9, 80e-9
+    ports = Ports(corner, set())
+    ramp_start, ramp_stop = 10e-9, 50e-9
     low, high = 0.3, vdd - 0.3
-    lines = [f"* GRIFO ring tuning at {corner.name}", *includes(corner, behavioural),
+    lines = [f"* GRIFO ring tuning at {corner.name}", *includes(corner, set()),
              f"vdd vdd 0 {vdd}", start("en", vdd), f"vfine vfine 0 {vdd / 2}",
              f"vcoarse vcoarse 0 pwl(0 {low} {ramp_start} {low} {ramp_stop} {high})",
              *(f"vband{bit} band{bit} 0 0" for bit in (3, 2, 1, 0)),
-             f"xbias vdd ibcp ibvco vdd 0 {cell_name('bias', behavioural)}",
-             "rbias ibcp 0 50k",
-             f"xvco vcoarse vfine band3 band2 band1 band0 en ibvco clk vdd 0 {cell_name('vco', behavioural)}",
-             *load_lines(0, "clk", mode, behavioural, output="0"),
+             *bias_lines(ports, 0),
+             vco_line(ports, 0, "vcoarse", "vfine", ("band3", "band2", "band1", "band0"), "clk"),
+             *load_lines(ports, 0, "clk", mode, output="0"),
              ".save time v(clk)", OPTIONS, ".control"]
     step = 1 / (STEPS_PER_CYCLE * 1.8e9)
     for band in range(16):
         lines += [f"alter vband{3 - index} dc={vdd if bit else 0}" for index, bit in enumerate(bits(band, 4))]
         lines += [f"tran 10p {ramp_stop:.4g} 0 {step:.4g}", f"write tuning_band{band}.raw v(clk)"]
     lines.append(".endc")
-    deck = finish(lines, corner, behavioural, "")
-    simulate(corner, "tuning", deck, outputs=[f"tuning_band{band}.raw" for band in range(16)])
+    deck = finish(lines, corner, "")
+    cpu = simulate(corner, "tuning", deck, outputs=[f"tuning_band{band}.raw" for band in range(16)])
     curves = {}
     for band in range(16):
         vectors = edges.read(corner.folder / f"tuning_band{band}.raw")
@@ -278,7 +469,7 @@ def tuning_curves(corner, mode, behavioural):
         frequency = 1 / np.diff(rise)
         coarse = low + (high - low) * (centre - ramp_start) / (ramp_stop - ramp_start)
         curves[band] = (coarse, frequency)
-    return curves
+    return curves, cpu
 
 
 def choose_band(curves, target, vdd):
@@ -299,64 +490,106 @@ def choose_band(curves, target, vdd):
 
 
 # -----------------------------------------------------------------------------
-# Preset coarse voltage, fine gain and trim
+# Ring gains, divider delay and pump currents
 # -----------------------------------------------------------------------------
 
-def gains(corner, mode, behavioural, band, coarse):
+def pump_nets(up, window, held, trims, ibias):
+    nets = {"up": up, "dn": "0", "window": window, "cal_up": "0", "cal_dn": "0", "vpump": held,
+            "vdd": "vdd", "vss": "0", "ibias": ibias}
+    nets |= {f"trim{4 - index}": level for index, level in enumerate(trims)}
+    return nets
+
+
+def gains(corner, mode, band, coarse):
+    """The ring's line at the operating point and the divider's delay.
+
+    Five loaded rings run side by side: vcoarse and vfine each 50 mV either
+    side, and one at the point with the whole transistor divider as its load.
+    """
     vdd, delta = corner.vdd, 0.05
+    ports = Ports(corner, set())
     points = [(coarse - delta, vdd / 2), (coarse + delta, vdd / 2),
               (coarse, vdd / 2 - delta), (coarse, vdd / 2 + delta), (coarse, vdd / 2)]
-    levels = " ".join("vdd" if bit else "0" for bit in bits(band, 4))
-    lines = [f"* GRIFO ring gain and fine pump at {corner.name}", *includes(corner, behavioural),
+    levels = tuple("vdd" if bit else "0" for bit in bits(band, 4))
+    lines = [f"* GRIFO ring gain and divider delay at {corner.name}", *includes(corner, set()),
              f"vdd vdd 0 {vdd}", start("en", vdd)]
     for index, (vc, vf) in enumerate(points):
         lines += [f"vc{index} vc{index} 0 {vc:.5f}", f"vf{index} vf{index} 0 {vf:.5f}",
-                  f"xbias{index} vdd ibcp{index} ibvco{index} vdd 0 {cell_name('bias', behavioural)}",
-                  f"rbias{index} ibcp{index} 0 50k",
-                  f"xvco{index} vc{index} vf{index} {levels} en ibvco{index} clk{index} vdd 0 "
-                  f"{cell_name('vco', behavioural)}"]
-        lines += load_lines(index, f"clk{index}", mode, behavioural, divider=index == 4)
-
-    # fine pump legs at code 16 into a held node: up, offset, idle
-    pump = cell_name("cp_fine", behavioural)
-    for name, (up, window) in {"up": ("vdd", "0"), "offset": ("0", "vdd"), "idle": ("0", "0")}.items():
-        lines += [f"vp_{name} vp_{name} 0 {vdd / 2}",
-                  f"xcp_{name} {up} 0 {window} 0 0 vdd 0 0 0 0 vp_{name} vdd 0 {pump}"]
-
-    # coarse pump into a node held at the preset estimate: up, offset, idle
-    coarse_pump = cell_name("cp_coarse", behavioural)
-    for name, (up, window) in {"up": ("vdd", "0"), "offset": ("0", "vdd"), "idle": ("0", "0")}.items():
-        lines += [f"vq_{name} vq_{name} 0 {coarse:.5f}",
-                  f"xbq_{name} vdd ibq_{name} ibq_spare_{name} vdd 0 {cell_name('bias', behavioural)}",
-                  f"rbq_{name} ibq_spare_{name} 0 50k",
-                  f"xcq_{name} {up} 0 {window} vdd 0 ibq_{name} vq_{name} low_{name} high_{name} vdd 0 "
-                  f"{coarse_pump}"]
-
-    # reference path and offset window, for the start of the short run
-    lines += [f"bsine sine 0 v = {REF_PEAK}*sin(6.283185307*{F_REF:g}*time)", "rsine sine ref_in 50",
-              f"xref ref_in vdd ref ref_clk vdd 0 {cell_name('refbuf', behavioural)}",
-              "cref ref 0 20f", "cref_clk ref_clk 0 20f",
-              f"xpfd ref 0 vdd vdd up dn window late early vdd 0 {cell_name('pfd', behavioural)}",
-              *(f"c{name} {name} 0 20f" for name in ("up", "dn", "window", "late", "early"))]
-    lines.append(".save time " + " ".join(f"v(clk{index})" for index in range(5))
-                 + " v(fdiv4) v(ref) v(window) i(vp_up) i(vp_offset) i(vp_idle)"
-                 + " i(vq_up) i(vq_offset) i(vq_idle)")
-    stop = 70e-9
+                  *bias_lines(ports, index),
+                  vco_line(ports, index, f"vc{index}", f"vf{index}", levels, f"clk{index}")]
+        lines += load_lines(ports, index, f"clk{index}", mode, divider=index == 4)
+    lines.append(".save time " + " ".join(f"v(clk{index})" for index in range(5)) + " v(fdiv4)")
+    stop = 55e-9
     step = 1 / (STEPS_PER_CYCLE * mode["target"] * 1.2)
-    deck = finish(lines, corner, behavioural, f"{OPTIONS}\n.tran 10p {stop} 0 {step:.4g}")
-    simulate(corner, "gain", deck)
+    deck = finish(lines, corner, f"{OPTIONS}\n.tran 10p {stop} 0 {step:.4g}")
+    cpu = simulate(corner, "gain", deck)
     vectors = edges.read(corner.folder / "gain.raw")
     time = vectors["time"]
-    frequency = []
+    frequency, rings = [], []
     for index in range(5):
         rise = edges.crossings(time, edges.vector(vectors, f"v(clk{index})"), vdd / 2, "rise")
-        rise = rise[rise > 30e-9]
+        rings.append(rise)
+        rise = rise[rise > 20e-9]
         edges.need(rise, 10, f"ring at point {index} of the gain run")
         frequency.append((len(rise) - 1) / (rise[-1] - rise[0]))
-    late = time > stop - 10e-9
+    low, high = frequency[0], frequency[1]
+    if high <= low:
+        raise RunError("ring frequency does not rise with vcoarse")
+    preset = coarse - delta + 2 * delta * (mode["target"] - low) / (high - low)
+    kf = (frequency[3] - frequency[2]) / (2 * delta)
+    if kf <= 0:
+        raise RunError("ring frequency does not rise with vfine")
+
+    # The divider needs a few short cycles to fill its modulus pipeline after
+    # its enable. The first edge that starts a whole count is kept, with its
+    # delay after the ring edge that ends a count and its place in ring
+    # cycles from the ring's first edge.
+    divider = edges.crossings(time, edges.vector(vectors, "v(fdiv4)"), vdd / 2, "rise")
+    ring = edges.need(rings[4], 20, "ring with the divider in the gain run")
+    divider = edges.need(divider[divider > ring[0]], 2, "divider in the gain run")
+    place = np.searchsorted(ring, divider) - 1
+    whole = np.nonzero(np.diff(place) == mode["nint"])[0]
+    if not len(whole):
+        raise RunError(f"the divider never counts {mode['nint']} in the gain run")
+    steady = divider[whole[0]]
+    fit = dict(preset=preset, kf=kf, kc=(high - low) / (2 * delta),
+               divider_delay=edges.divider_delay(ring, divider[whole]),
+               divider_cycles=float(place[whole[0]]), ring_start=float(ring[0] - 1e-9))
+    note(f"first whole divider count starts at {steady * 1e9:.2f} ns in the gain run")
+    return fit, cpu
+
+
+def pump_currents(corner, mode, coarse):
+    """Static currents of both pumps into held nodes: up, offset and idle."""
+    vdd = corner.vdd
+    ports = Ports(corner, set())
+    lines = [f"* GRIFO pump currents at {corner.name}", *includes(corner, set()), f"vdd vdd 0 {vdd}"]
+    trims = ("vdd", "0", "0", "0", "0")
+    for name, (up, window) in {"up": ("vdd", "0"), "offset": ("0", "vdd"), "idle": ("0", "0")}.items():
+        lines += [f"vp_{name} vp_{name} 0 {vdd / 2}",
+                  ports.line(f"xcp_{name}", "cp_fine", pump_nets(up, window, f"vp_{name}", trims,
+                                                                 f"ibp_rep_{name}"))]
+        if ports.has("cp_fine", "ibias"):
+            nets = {"en": "vdd", "ibias_cp": f"ibp_cp_{name}", "ibias_vco": f"ibp_vco_{name}",
+                    "ibias_rep": f"ibp_rep_{name}", "vdd": "vdd", "vss": "0"}
+            lines += [ports.line(f"xbp_{name}", "bias", nets), f"rbp_cp_{name} ibp_cp_{name} 0 50k",
+                      f"rbp_vco_{name} ibp_vco_{name} 0 50k", f"cbp_rep_{name} ibp_rep_{name} 0 20f"]
+    for name, (up, window) in {"up": ("vdd", "0"), "offset": ("0", "vdd"), "idle": ("0", "0")}.items():
+        nets = {"en": "vdd", "ibias_cp": f"ibq_{name}", "ibias_vco": f"ibq_spare_{name}",
+                "ibias_rep": f"ibq_rep_{name}", "vdd": "vdd", "vss": "0"}
+        lines += [f"vq_{name} vq_{name} 0 {coarse:.5f}", ports.line(f"xbq_{name}", "bias", nets),
+                  f"rbq_{name} ibq_spare_{name} 0 50k", f"rbq_rep_{name} ibq_rep_{name} 0 50k",
+                  ports.line(f"xcq_{name}", "cp_coarse",
+                             {"up": up, "dn": "0", "window": window, "en": "vdd", "preset": "0",
+                              "ibias": f"ibq_{name}", "vcoarse": f"vq_{name}", "vc_low": f"low_{name}",
+                              "vc_high": f"high_{name}", "vdd": "vdd", "vss": "0"})]
+    names = ("vp_up", "vp_offset", "vp_idle", "vq_up", "vq_offset", "vq_idle")
+    lines.append(".save time " + " ".join(f"i({name})" for name in names))
+    deck = finish(lines, corner, f"{OPTIONS}\n.tran 10p 2n")
+    cpu = simulate(corner, "pumps", deck)
+    vectors = edges.read(corner.folder / "pumps.raw")
     # current that the pump drives into the held node enters the source's + end
-    current = {name: float(np.mean(edges.vector(vectors, f"i({name})")[late]))
-               for name in ("vp_up", "vp_offset", "vp_idle", "vq_up", "vq_offset", "vq_idle")}
+    current = {name: float(edges.vector(vectors, f"i({name})")[-1]) for name in names}
     icp = current["vp_up"] - current["vp_idle"]
     offset = current["vp_idle"] - current["vp_offset"]
     if icp <= 0 or offset <= 0:
@@ -365,29 +598,23 @@ def gains(corner, mode, behavioural, band, coarse):
     coarse_offset = current["vq_idle"] - current["vq_offset"]
     if coarse_up <= 0 or coarse_offset <= 0:
         raise RunError(f"coarse pump gives up {coarse_up * 1e6:.1f} uA and offset {coarse_offset * 1e6:.1f} uA")
-    low, high = frequency[0], frequency[1]
-    if high <= low:
-        raise RunError("ring frequency does not rise with vcoarse")
-    preset = coarse - delta + 2 * delta * (mode["target"] - low) / (high - low)
-    kf = (frequency[3] - frequency[2]) / (2 * delta)
-    if kf <= 0:
-        raise RunError("ring frequency does not rise with vfine")
-    code = min(max(round(16 * ICP_NOMINAL * KF_NOMINAL * mode["target"] / (icp * kf)), 1), 31)
+    return dict(icp=icp, offset=offset, coarse_up=coarse_up, coarse_offset=coarse_offset), cpu
 
-    # divider edge against the ring's enable at 1 ns, reference delay, window
-    divider = edges.crossings(time, edges.vector(vectors, "v(fdiv4)"), vdd / 2, "rise")
-    divider = edges.need(divider[divider > 30e-9], 1, "divider in the gain run")
-    reference = edges.need(edges.crossings(time, edges.vector(vectors, "v(ref)"), vdd / 2, "rise"), 2,
-                           "reference buffer in the gain run")
-    opened = edges.crossings(time, edges.vector(vectors, "v(window)"), vdd / 2, "rise")
-    closed = edges.crossings(time, edges.vector(vectors, "v(window)"), vdd / 2, "fall")
-    edges.need(opened, 2, "offset window in the gain run")
-    closed = edges.need(closed[closed > opened[1]], 1, "offset window in the gain run")
-    return dict(preset=preset, kf=kf, kc=(high - low) / (2 * delta), icp=icp, offset=offset, code=code,
-                coarse_up=coarse_up, coarse_offset=coarse_offset,
-                divider=float(divider[0] - 1e-9), divider_period=mode["nint"] / frequency[4],
-                reference=float(reference[-1] % (1 / F_REF)), window=float(closed[0] - opened[1]),
-                window_delay=float(opened[1] - reference[reference < opened[1]][-1]))
+
+def trim_code(mode, fit):
+    """The trim code that brings Icp times kf to its nominal product."""
+    return min(max(round(16 * ICP_NOMINAL * KF_NOMINAL * mode["target"] / (fit["icp"] * fit["kf"])), 1), 31)
+
+
+def behavioural_fit(corner, mode):
+    """Presets of the all-behavioural deck, from its models' own band table."""
+    vdd, target = corner.vdd, mode["target"]
+    bands = [330e6 * (1600 / 330) ** (band / 15) for band in range(16)]
+    band = min(range(16), key=lambda index: abs(np.log(target / bands[index])))
+    preset = vdd / 2 + (target / bands[band] - 1) / 0.45
+    return band, dict(preset=preset, kf=0.2 * bands[band], kc=0.45 * bands[band], icp=ICP_NOMINAL,
+                      offset=ICP_NOMINAL, code=16, coarse_up=20e-6, coarse_offset=20e-6,
+                      divider_delay=300e-12, divider_cycles=0, ring_start=0.0)
 
 
 # -----------------------------------------------------------------------------
@@ -397,36 +624,35 @@ def gains(corner, mode, behavioural, band, coarse):
 MASH_FILE = "spice/mash_cosim.spice"
 
 
-def loop_deck(corner, mode, behavioural, band, preset, use_mash, stop, step=None, parameters=None):
+def reference_phase(changes):
+    """Source phase terms for (time, radians) changes of the reference, a change at 0 being a constant."""
+    return "".join((f" + {value:.6g}" if when <= 0 else f" + {value:.6g}*u(time-{when:.6g})")
+                   for when, value in changes if value)
+
+
+def loop_deck(corner, mode, top, behavioural, band, fit, stop, tmax, enable, detector,
+              changes=(), initial=None, save=(), control=None):
     vdd = corner.vdd
-    lines = [f"* GRIFO closed loop at {corner.name}", *includes(corner, behavioural, True, parameters)]
-    if use_mash:
-        mash = ROOT / MASH_FILE
-        if not mash.is_file():
-            raise RunError(f"{MASH_FILE} is missing, so the modulator can't be in the loop")
-        lines.append(f'.include "{mash}"')
+    lines = [f"* GRIFO closed loop at {corner.name}", *includes(corner, behavioural, top)]
+    mash = ROOT / MASH_FILE
+    if not mash.is_file():
+        raise RunError(f"{MASH_FILE} is missing, so the modulator can't be in the loop")
+    lines.append(f'.include "{mash}"')
 
     lines += ["", "* supplies", f"vana vdd_ana 0 {vdd}", f"vdig vdd_dig 0 {vdd}"]
-    phase = f" + {STEP_PHASE}*u(time-{step:.6g})" if step else ""
-    lines += ["", "* reference", f"bref ref_src 0 v = {REF_PEAK}*sin(6.283185307*{F_REF:g}*time{phase})",
+    lines += ["", "* reference",
+              f"bref ref_src 0 v = {REF_PEAK}*sin(6.283185307*{F_REF:g}*time{reference_phase(changes)})",
               "rref ref_src ref_in 50"]
 
     # every static control from its own tie cell
-    static = {"pll_en": 1, "pump_en": 1, "window_en": 1,
+    static = {"pll_en": 1, "pump_en": 1, "window_en": int(mode["frac"]),
               "cal_up": 0, "cal_dn": 0, "preset": 0}
     static |= {f"band{3 - index}": bit for index, bit in enumerate(bits(band, 4))}
-    static |= {f"trim{4 - index}": bit for index, bit in enumerate(bits(preset["code"], 5))}
-    if not use_mash:
-        static |= {f"div_n{4 - index}": bit for index, bit in enumerate(bits(mode["nint"], 5))}
+    static |= {f"trim{4 - index}": bit for index, bit in enumerate(bits(fit["code"], 5))}
     lines += ["", "* static controls"]
     for name, bit in static.items():
         high, low = (name, f"{name}_spare") if bit else (f"{name}_spare", name)
         lines.append(f"xtie_{name} 0 0 vdd_dig vdd_dig {high} {low} sky130_fd_sc_hd__conb_1")
-    # The ring starts so that its first steady divider edge falls one window
-    # after a reference edge, and the detector starts 2 ns ahead of that
-    # reference edge. Earlier, the detector would pump up on reference edges
-    # alone while the divider starts.
-    enable, detector = alignment(preset)
     lines += ["", "* ring, divider, output and detector enabled after the operating point",
               start("ring_start", vdd, enable),
               "xring_start ring_start 0 0 vdd_dig vdd_dig ana_en sky130_fd_sc_hd__buf_2",
@@ -441,25 +667,19 @@ def loop_deck(corner, mode, behavioural, band, preset, use_mash, stop, step=None
     lines += ["", "* logic inputs as loads"]
     for name in ("ref_clk", "late", "early", "vc_low", "vc_high"):
         lines.append(f"xload_{name} {name} 0 0 vdd_dig vdd_dig load_{name} sky130_fd_sc_hd__inv_1")
-    if use_mash:
-        lines += ["", "* modulator", *mash_lines(corner, mode)]
+    lines += ["", "* modulator", *mash_lines(corner, mode)]
 
-    lines += ["", "* start", f".ic v(xana.vcoarse)={preset.get('vcoarse', preset['preset']):.4f} "
-              f"v(xana.vfine)={preset.get('vfine', vdd / 2):.4f} v(xana.vpump)={preset.get('vpump', vdd / 2):.4f}"]
-    lines.append(".save time v(xana.vco_clk) v(xana.ref) v(clk_div) v(xana.vcoarse) v(xana.vfine) "
-                 "v(xana.vpump) i(vana)")
-    tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
-    return finish(lines, corner, behavioural, f"{OPTIONS}\n.tran 10p {stop:.4g} 0 {tmax:.4g}")
-
-
-def alignment(preset):
-    """Enable times of the ring and of the detector, from the gain run's timing."""
-    period = 1 / F_REF
-    delay = preset.get("lock_delay", preset["window"])
-    enable = (preset["reference"] + delay - preset["divider"]) % period
-    enable += period if enable < 1e-9 else 0
-    detector = enable + preset["divider"] - delay - 2e-9
-    return enable, detector
+    initial = initial or {}
+    initial = {"xana.vcoarse": fit["preset"], "xana.vfine": vdd / 2, "xana.vpump": vdd / 2} | initial
+    lines += ["", "* start", ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in initial.items())]
+    lines.append(".save time v(xana.ref) v(clk_div) v(xana.vcoarse) v(xana.vfine) v(xana.vpump) i(vana) "
+                 + " ".join(save))
+    # ngspice lowers trtol from 7 to 1 for the whole circuit when any XSPICE
+    # device is present, which doubles the time points of the transistor
+    # cells. xtrtol keeps the default that every block bench runs with.
+    control = control or ["write loop.raw"]
+    tran = "\n".join([".control", "set xtrtol=7", f"tran 10p {stop:.6g} 0 {tmax:.4g}", *control, ".endc"])
+    return finish(lines, corner, f"{OPTIONS}\n{tran}")
 
 
 def mash_lines(corner, mode):
@@ -474,50 +694,102 @@ def mash_lines(corner, mode):
             "xmash clk_div div_n4 div_n3 div_n2 div_n1 div_n0 vdd_dig 0 mash_cosim"]
 
 
-def edge_trains(corner, mode, vectors, stop):
+def check_modulator(corner, name):
+    if "note: grifo_mash_cosim" not in (corner.folder / f"{name}.log").read_text(errors="replace"):
+        raise RunError(f"the modulator never started; see {name}.log")
+
+
+# -----------------------------------------------------------------------------
+# Settling run
+# -----------------------------------------------------------------------------
+
+def slow_nodes(corner):
+    """Internal nodes of the cells that hold slow voltages (filter, bias, on-levels)."""
+    instances = {}
+    for line in statements(TOP.read_text()):
+        if line[0].lower() == "x":
+            instances[instance_cell(line)[1]] = line.split()[0].lower()
+    cells = subcircuits(Path(corner.netlist).read_text()) if corner.netlist else {}
+    nodes = []
+    for cell in SLOW_CELLS:
+        if cell not in cells or cell not in instances:
+            continue
+        ports, body = cells[cell]
+        inner = set()
+        for line in body:
+            letter = line[0].lower()
+            if letter == "x":
+                inner.update(instance_cell(line)[0])
+            elif letter in "rcm":
+                words = without_parameters(line).split()
+                inner.update(words[1:5] if letter == "m" else words[1:3])
+        inner -= set(ports) | {"0", "gnd"}
+        nodes += [f"xana.{instances[cell]}.{node}" for node in sorted(inner)]
+    return nodes
+
+
+def settling_run(corner, mode, band, fit, behavioural):
+    """The loop with the ring and divider as fitted models, every other block as fitted."""
+    vdd = corner.vdd
+    parameters = {"vco": f"fcentre={mode['target']:.6g} vcentre={fit['preset']:.5f} "
+                         f"kc={fit['kc']:.6g} kf={fit['kf']:.6g}",
+                  "mmd": f"delay={max(fit['divider_delay'] - 21e-12, 1e-12):.4g}"}
+    if behavioural == set(BLOCKS):
+        parameters["vco"] = ""
+    top = top_netlist(corner, behavioural, parameters, "grifo_ana_settling.spice")
+    changes = [(mode["step"], STEP_PHASE)] if mode["step"] else []
+    save = [f"v({node})" for node in (slow_nodes(corner) if behavioural == SETTLING else [])]
+    control = ["write settle.raw", f"eprint xana.{EVENT_NET} > settle_ring.txt"]
+    deck = loop_deck(corner, mode, top, behavioural, band, fit, mode["stop"], SETTLE_TMAX,
+                     enable=1e-9, detector=41e-9, changes=changes, save=save, control=control)
+    if behavioural == SETTLING:
+        check_settling([deck, top.read_text()])
+    cpu = simulate(corner, "settle", deck, outputs=["settle.raw", "settle_ring.txt"])
+    check_modulator(corner, "settle")
+    vectors = edges.read(corner.folder / "settle.raw")
+    ring = edges.read_events(corner.folder / "settle_ring.txt")
+    return vectors, ring, cpu
+
+
+def edge_trains(corner, mode, vectors, ring, stop):
     vdd = corner.vdd
     time = vectors["time"]
     if time[-1] < stop * 0.999:
         raise MeasurementError(f"the run stopped at {time[-1] * 1e6:.3f} us")
-    vco = edges.crossings(time, edges.vector(vectors, "v(xana.vco_clk)"), vdd / 2, "rise")
     ref = edges.crossings(time, edges.vector(vectors, "v(xana.ref)"), vdd / 2, "rise")
     div = edges.crossings(time, edges.vector(vectors, "v(clk_div)"), vdd / 2, "rise")
-    for name, train, period in (("oscillator", vco, 1 / mode["target"]), ("reference", ref, 1 / F_REF),
+    for name, train, period in (("oscillator", ring, 1 / mode["target"]), ("reference", ref, 1 / F_REF),
                                 ("divider", div, 1 / F_REF)):
         edges.need(train, 12, name)
         if time[-1] - train[-1] > 3 * period:
             raise MeasurementError(f"the {name} stops at {train[-1] * 1e6:.3f} us")
-    return vco, ref, div
+    return ring, ref, div
 
 
-def lock_figures(corner, mode, vectors, trains, cycles, window=None):
-    """Lock over the last cycles reference periods, power and spur there or in the window given."""
+def lock_figures(corner, mode, vectors, trains):
+    """Lock and spur over the last lock_cycles reference periods."""
     vco, ref, div = trains
+    cycles = mode["lock_cycles"]
     figures, notes = {}, []
-    ratio = mode["nint"] + mode["nfrac"] / 2**FRAC_BITS
+    usable = ref[ref <= min(div[-1], vco[-1])]
+    edges.need(usable, cycles + 1, "reference edges in the lock span")
+    begin, end = usable[-cycles - 1], usable[-1]
     if mode["frac"]:
         # The divider edges carry the modulator's own phase steps of up to two
         # oscillator periods, so the mean frequency is taken from the oscillator.
+        ratio = mode["nint"] + mode["nfrac"] / 2**FRAC_BITS
         figures["lock_ppm"] = abs(edges.frequency_error_ppm(vco, ref, cycles, ratio))
         notes.append(f"divider-edge error over the same span {edges.frequency_error_ppm(div, ref, cycles):+.1f} ppm")
-        return figures, notes
-    figures["lock_ppm"] = abs(edges.frequency_error_ppm(div, ref, cycles))
-    figures["lock_ps"] = edges.delay_spread(ref, div, cycles) * 1e12
-    _, delay = edges.delays(ref, div)
-    notes.append(f"reference-to-divider delay in lock {delay[-cycles:].mean() * 1e9:.3f} ns")
-
-    time = vectors["time"]
-    usable = ref[ref <= div[-1]]
-    begin, end = window or (usable[-cycles - 1], usable[-1])
-    inside = (time >= begin) & (time <= end)
-    energy = -np.trapezoid(edges.vector(vectors, "i(vana)")[inside], time[inside]) * corner.vdd
-    figures["analog_mw"] = energy / (time[inside][-1] - time[inside][0]) * 1e3
-    # spur from the oscillator edge times, not from the fine node ripple
+    else:
+        figures["lock_ppm"] = abs(edges.frequency_error_ppm(div, ref, cycles))
+        figures["lock_ps"] = edges.delay_spread(ref, div, cycles) * 1e12
+        _, delay = edges.delays(ref, div)
+        notes.append(f"reference-to-divider delay in lock {delay[-cycles:].mean() * 1e9:.3f} ns")
     figures["spur_rejection_db"] = -edges.spur_dbc(vco, F_REF, begin, end)
     return figures, notes
 
 
-def step_figures(mode, trains, step):
+def step_figures(trains, step):
     vco, ref, div = trains
     peak = edges.step_peak(vco, ref, step, 0.5e-6)
     figures = {"step_peak_mhz": abs(peak) / 1e6,
@@ -525,7 +797,105 @@ def step_figures(mode, trains, step):
     return figures, [f"step peak is {'above' if peak > 0 else 'below'} the locked frequency"]
 
 
-def plot(corner, mode_name, vectors, trains):
+def end_state(corner, mode, vectors, trains):
+    """Slow node voltages over the last reference cycle, the lock delay and the reference delay."""
+    vco, ref, div = trains
+    time = vectors["time"]
+    last = (time >= ref[-2]) & (time <= ref[-1])
+    state = {}
+    for name, values in vectors.items():
+        match = re.fullmatch(r"v\((xana\..+)\)", name)
+        if not match or match[1] in ("xana.ref",):
+            continue
+        span = values[last]
+        if np.ptp(span) < 0.02 or match[1] in ("xana.vcoarse", "xana.vfine", "xana.vpump"):
+            state[match[1]] = float(span.mean())
+    _, delay = edges.delays(ref, div)
+    # the buffer's delay from the sine's rising zero crossing, after the step
+    shift = (STEP_PHASE if mode["step"] else 0.0) / (2 * np.pi * F_REF)
+    reference_delay = float(np.median((ref[-10:] + shift) % (1 / F_REF)))
+    return state, float(delay[-10:].mean()), reference_delay
+
+
+# -----------------------------------------------------------------------------
+# Ten reference cycles on transistors
+# -----------------------------------------------------------------------------
+
+def alignment(fit, frequency, lock_delay, reference_delay):
+    """Ring and detector start times, first divider edge and reference phase.
+
+    The ring starts at 1 ns, and its first divider edge is placed from the
+    ring's start time, its count of cycles to that edge and the divider's
+    delay, all measured in the gain run. The reference is then shifted so
+    that one of its edges leads that divider edge by the lock delay, and the
+    detector starts 2 ns ahead of the earlier of the two.
+    """
+    enable = 1e-9
+    first = enable + fit["ring_start"] + fit["divider_cycles"] / frequency + fit["divider_delay"]
+    edge = first - lock_delay
+    phase = (2 * np.pi * F_REF * (reference_delay - edge)) % (2 * np.pi)
+    detector = min(first, edge) - 2e-9
+    return enable, detector, first, phase
+
+
+def offset_changes(edge, reference_delay):
+    """Phase changes of the reference for the offset plan, each on the crest ahead of its edge."""
+    period = 1 / F_REF
+    changes, level = [], 0.0
+    for cycle, sign in enumerate(OFFSET_PLAN):
+        if sign * OFFSET_RAD != level:
+            changes.append((edge - reference_delay + (cycle - 0.75) * period, sign * OFFSET_RAD - level))
+            level = sign * OFFSET_RAD
+    return changes
+
+
+def short_run(corner, mode, band, fit, state, lock_delay, reference_delay):
+    """The whole transistor deck started in lock, with reference offsets of each sign."""
+    period = 1 / F_REF
+    enable, detector, first, phase = alignment(fit, mode["target"], lock_delay, reference_delay)
+    changes = offset_changes(first - lock_delay, reference_delay)
+    stop = first + (SHORT_CYCLES + 0.3) * period
+    deck = loop_deck(corner, mode, TOP, set(), band, fit, stop, 1 / (STEPS_PER_CYCLE * mode["target"]),
+                     enable, detector, changes=[(0.0, phase), *changes], initial=state,
+                     save=["v(xana.vco_clk)"])
+    cpu = simulate(corner, "loop", deck, outputs=["loop.raw"])
+    check_modulator(corner, "loop")
+    vectors = edges.read(corner.folder / "loop.raw")
+    time = vectors["time"]
+    if time[-1] < stop * 0.999:
+        raise MeasurementError(f"the transistor run stopped at {time[-1] * 1e9:.1f} ns")
+    vdd = corner.vdd
+    ring = edges.crossings(time, edges.vector(vectors, "v(xana.vco_clk)"), vdd / 2, "rise")
+    ref = edges.crossings(time, edges.vector(vectors, "v(xana.ref)"), vdd / 2, "rise")
+    div = edges.crossings(time, edges.vector(vectors, "v(clk_div)"), vdd / 2, "rise")
+    ref = ref[ref > first - lock_delay - 0.5 * period]
+    edges.need(ref, SHORT_CYCLES, "reference edges of the transistor run")
+    cycles = ref[:SHORT_CYCLES]
+    div = div[div > cycles[0] - 0.5 * period]
+    edges.need(div, SHORT_CYCLES + 1, "divider edges of the transistor run")
+
+    figures = {"count_errors": edges.count_errors(ring, div[: SHORT_CYCLES + 1], mode["nint"]),
+               "correction_errors": edges.correction_errors(
+                   time, edges.vector(vectors, "v(xana.vfine)"), cycles, OFFSET_PLAN)}
+    inside = (time >= cycles[0]) & (time <= cycles[-1] + period)
+    energy = -np.trapezoid(edges.vector(vectors, "i(vana)")[inside], time[inside]) * vdd
+    figures["analog_mw"] = energy / (time[inside][-1] - time[inside][0]) * 1e3
+    _, delay = edges.delays(cycles, div)
+    notes = [f"transistor run from {enable * 1e9:.2f} ns to {stop * 1e9:.1f} ns, reference offsets "
+             f"{OFFSET_RAD} rad in the plan {OFFSET_PLAN}",
+             "reference-to-divider delays on transistors (ns) "
+             + " ".join(f"{value * 1e9:.3f}" for value in delay[:SHORT_CYCLES]),
+             "fine-node steps at the reference edges (mV) "
+             + " ".join(f"{value * 1e3:.1f}" for value in edges.fine_steps(
+                 time, edges.vector(vectors, "v(xana.vfine)"), cycles))]
+    return figures, notes, cpu
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def plot(corner, name, vectors, trains):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -538,142 +908,74 @@ def plot(corner, mode_name, vectors, trains):
     axes[1].plot(time, vectors["v(xana.vfine)"])
     axes[1].set_ylabel("vfine (V)")
     centre, frequency = edges.cycle_frequency(vco, ref)
-    axes[2].plot(0.5 * (vco[1:] + vco[:-1]) * 1e6, 1e-6 / np.diff(vco), lw=0.3, color="0.7", label="period")
-    axes[2].plot(centre * 1e6, frequency / 1e6, label="reference cycle")
+    axes[2].plot(centre * 1e6, frequency / 1e6)
     axes[2].set_ylabel("frequency (MHz)")
     axes[2].set_xlabel("time (us)")
-    axes[2].legend(loc="best")
-    axes[0].set_title(f"GRIFO {mode_name} at {corner.name}")
-    path = corner.folder / f"{mode_name}_lock.png"
+    axes[0].set_title(f"GRIFO {name} at {corner.name}")
+    path = corner.folder / f"{name}.png"
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plt.close(figure)
     return path
 
 
-# -----------------------------------------------------------------------------
-# Main
-# -----------------------------------------------------------------------------
-
 def main():
     parser = argparse.ArgumentParser(description="GRIFO closed loop at one corner")
     parser.add_argument("mode", choices=sorted(MODES))
-    parser.add_argument("--behavioural", default="",
-                        help="comma-separated blocks to replace by their models (debugging only)")
-    parser.add_argument("--full", action="store_true",
-                        help="run the whole transistor deck for the full settling time (hours of CPU)")
     arguments = parser.parse_args()
     mode = MODES[arguments.mode]
-    behavioural = set(BLOCKS) if arguments.mode == "behavioural" else {
-        block for block in arguments.behavioural.split(",") if block}
-    unknown = behavioural - set(BLOCKS)
-    if unknown:
-        raise RunError(f"unknown blocks {', '.join(sorted(unknown))}")
     corner = Corner(arguments.mode)
-    if behavioural:
-        note(f"behavioural blocks: {', '.join(sorted(behavioural))}")
-
-    curves = tuning_curves(corner, mode, behavioural)
-    band, coarse = choose_band(curves, mode["target"], corner.vdd)
-    preset = gains(corner, mode, behavioural, band, coarse)
-    note(f"band {band}, vcoarse {preset['preset']:.4f} V, kf {preset['kf'] / 1e6:.1f} MHz/V, "
-         f"kc {preset['kc'] / 1e6:.1f} MHz/V, Icp {preset['icp'] * 1e6:.1f} uA, "
-         f"offset {preset['offset'] * 1e6:.1f} uA at code 16, trim code {preset['code']}, "
-         f"coarse pump {preset['coarse_up'] * 1e6:.1f} uA up, {preset['coarse_offset'] * 1e6:.1f} uA offset, "
-         f"window {preset['window'] * 1e9:.2f} ns from {preset['window_delay'] * 1e9:.2f} ns")
-
-    use_mash = arguments.mode != "behavioural"
-    stop = mode["stop"]
     figures = {}
 
-    if arguments.mode == "behavioural" or arguments.full:
-        # The debugging deck holds div_n at NINT from tie cells, which is what
-        # the modulator gives in integer mode.
-        deck = loop_deck(corner, mode, behavioural, band, preset, use_mash, stop, mode["step"])
-        figures["cpu_s"] = simulate(corner, "loop", deck)
-        check_modulator(corner, "loop", use_mash)
-        vectors = edges.read(corner.folder / "loop.raw")
-        trains = edge_trains(corner, mode, vectors, stop)
-        found, notes = lock_figures(corner, mode, vectors, trains, mode["lock_cycles"], mode["quiet"])
-        figures |= found
-        if mode["step"]:
-            found, more = step_figures(mode, trains, mode["step"])
-            figures |= found
-            notes += more
-        for text in notes:
-            note(text)
-        note(f"lock transient plot {plot(corner, arguments.mode, vectors, trains)}")
+    if arguments.mode == "behavioural":
+        behavioural = set(BLOCKS)
+        band, fit = behavioural_fit(corner, mode)
+        note("every block behavioural, for debugging the loop only")
     else:
-        figures = short_runs(corner, mode, arguments.mode, band, preset, behavioural)
+        behavioural = SETTLING
+        curves, tuning_cpu = tuning_curves(corner, mode)
+        band, coarse = choose_band(curves, mode["target"], corner.vdd)
+        fit, gain_cpu = gains(corner, mode, band, coarse)
+        currents, pump_cpu = pump_currents(corner, mode, fit["preset"])
+        fit |= currents
+        fit["code"] = trim_code(mode, fit)
+        figures["fit_cpu_s"] = tuning_cpu + gain_cpu + pump_cpu
+        note(f"band {band}, vcoarse {fit['preset']:.4f} V, kf {fit['kf'] / 1e6:.1f} MHz/V, "
+             f"kc {fit['kc'] / 1e6:.1f} MHz/V, Icp {fit['icp'] * 1e6:.1f} uA, "
+             f"offset {fit['offset'] * 1e6:.1f} uA at code 16, trim code {fit['code']}, "
+             f"coarse pump {fit['coarse_up'] * 1e6:.1f} uA up, {fit['coarse_offset'] * 1e6:.1f} uA offset, "
+             f"divider delay {fit['divider_delay'] * 1e12:.0f} ps after the ring edge")
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-def check_modulator(corner, name, use_mash):
-    if use_mash and "note: grifo_mash_cosim" not in (corner.folder / f"{name}.log").read_text(errors="replace"):
-        raise RunError(f"the modulator never started; see {name}.log")
-
-
-def short_runs(corner, mode, mode_name, band, preset, behavioural):
-    """The settling run on fitted models, then the whole transistor deck started in lock.
-
-    A whole transistor run of 7 us costs hours of CPU (about 1900 MOSFETs at
-    some 3 ms a Newton iteration), so the settling and the step are run with
-    every block behavioural and fitted to this corner's ring and fine pump,
-    and lock, power and spur come from a short run of the transistor deck.
-    """
-    figures = {}
-    fitted = {"vco": f"fcentre={mode['target']:.6g} vcentre={preset['preset']:.5f} "
-                     f"kc={preset['kc']:.6g} kf={preset['kf']:.6g}",
-              "cp_fine": f"ileg={preset['icp'] / 16:.5g} ioffset={preset['offset'] / 16:.5g}",
-              "cp_coarse": f"iup={preset['coarse_up']:.5g} ioffset={preset['coarse_offset']:.5g}"}
-    deck = loop_deck(corner, mode, set(BLOCKS), band, preset, True, mode["stop"], mode["step"],
-                     parameters=fitted)
-    figures["settle_cpu_s"] = simulate(corner, "settle", deck)
-    check_modulator(corner, "settle", True)
-    vectors = edges.read(corner.folder / "settle.raw")
-    trains = edge_trains(corner, mode, vectors, mode["stop"])
-    found, notes = lock_figures(corner, mode, vectors, trains, mode["lock_cycles"], mode["quiet"])
-    for name, value in found.items():
-        note(f"settling run on fitted models: {name} {value:.4g}")
+    vectors, ring, settle_cpu = settling_run(corner, mode, band, fit, behavioural)
+    figures["settle_cpu_s"] = settle_cpu
+    trains = edge_trains(corner, mode, vectors, ring, mode["stop"])
+    found, notes = lock_figures(corner, mode, vectors, trains)
+    figures |= found
     if mode["step"]:
-        found, more = step_figures(mode, trains, mode["step"])
+        found, more = step_figures(trains, mode["step"])
         figures |= found
         notes += more
     for text in notes:
-        note(f"settling run on fitted models: {text}")
-    note(f"settling transient plot {plot(corner, mode_name + '_settle', vectors, trains)}")
+        note(f"settling run: {text}")
+    note(f"settling run plot {plot(corner, arguments.mode + '_settle', vectors, trains)}")
 
-    # The transistor run starts from the fitted loop's final filter voltages
-    # and lock delay. The models' detector has no input delay and a 7 ns
-    # window, so the transistor detector's own figures are added.
-    time = vectors["time"]
-    preset = dict(preset)
-    for node in ("vfine", "vpump"):
-        preset[node] = float(edges.vector(vectors, f"v(xana.{node})")[-1])
-    # vcoarse is set from the transistor ring's own line, because the
-    # quadrature model runs about 0.1 % slow at 50 steps a cycle
-    preset["vcoarse"] = preset["preset"] + (corner.vdd / 2 - preset["vfine"]) * preset["kf"] / preset["kc"]
-    _, delay = edges.delays(trains[1], trains[2])
-    preset["lock_delay"] = float(delay[-10:].mean()) + preset["window_delay"] + preset["window"] - 7e-9
-    note(f"transistor run starts at vcoarse {preset['vcoarse']:.4f} V, vfine {preset['vfine']:.4f} V, "
-         f"delay {preset['lock_delay'] * 1e9:.3f} ns")
-    enable, _ = alignment(preset)
-    stop = enable + preset["divider"] + SHORT_CYCLES / F_REF
-    deck = loop_deck(corner, mode, behavioural, band, preset, True, stop)
-    figures["cpu_s"] = simulate(corner, "loop", deck)
-    check_modulator(corner, "loop", True)
-    vectors = edges.read(corner.folder / "loop.raw")
-    trains = edge_trains(corner, mode, vectors, stop)
-    found, notes = lock_figures(corner, mode, vectors, trains, min(mode["lock_cycles"], SHORT_LOCK_CYCLES))
-    figures |= found
-    for text in notes:
-        note(f"transistor run: {text}")
-    note(f"transistor run from {enable * 1e9:.2f} ns to {stop * 1e6:.3f} us, lock figures over its last "
-         f"{min(mode['lock_cycles'], SHORT_LOCK_CYCLES)} reference cycles")
-    note(f"lock transient plot {plot(corner, mode_name, vectors, trains)}")
-    return figures
+    if arguments.mode == "loop":
+        state, lock_delay, reference_delay = end_state(corner, mode, vectors, trains)
+        note(f"transistor run starts at vcoarse {state['xana.vcoarse']:.4f} V, vfine {state['xana.vfine']:.4f} V, "
+             f"lock delay {lock_delay * 1e9:.3f} ns, {len(state)} nodes set")
+        found, notes, cpu = short_run(corner, mode, band, fit, state, lock_delay, reference_delay)
+        figures |= found
+        figures["cpu_s"] = cpu
+        for text in notes:
+            note(text)
+        texts = [TOP.read_text(), (ROOT / "spice/mmd.spice").read_text(), Path(corner.netlist).read_text(),
+                 (corner.folder / "kit.spice").read_text()]
+        figures["mosfets"] = count_mosfets(texts, "grifo_ana")
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["total_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

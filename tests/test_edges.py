@@ -116,12 +116,19 @@ def test_delay_spread_is_max_minus_min_in_either_order(order):
     assert edges.delay_spread(reference, reference + delay, 10) == pytest.approx(60e-12, abs=1e-15)
 
 
-def test_delay_spread_takes_the_following_edge():
+@pytest.mark.parametrize("lead", [-2e-9, 3e-9])
+def test_delays_take_the_nearest_edge_with_its_sign(lead):
     reference = np.arange(20) * 20e-9
-    output = reference - 2e-9
+    output = reference + lead
     assert edges.delay_spread(reference, output, 10) == pytest.approx(0, abs=1e-15)
     times, delay = edges.delays(reference, output)
-    assert delay == pytest.approx(np.full(len(delay), 18e-9))
+    assert delay == pytest.approx(np.full(len(delay), lead))
+
+
+def test_delay_spread_across_zero_is_small():
+    reference = np.arange(20) * 20e-9
+    output = reference + np.where(np.arange(20) % 2, 20e-12, -30e-12)
+    assert edges.delay_spread(reference, output, 10) == pytest.approx(50e-12, abs=1e-15)
 
 
 # -----------------------------------------------------------------------------
@@ -250,3 +257,124 @@ def test_recorded_case_reads():
     vectors = edges.read(path)
     rise = edges.crossings(vectors["time"], vectors["v(clk)"], 0.9, "rise")
     assert np.diff(rise) == pytest.approx(np.full(len(rise) - 1, 1e-9), abs=1e-14)
+
+
+# -----------------------------------------------------------------------------
+# Event output
+# -----------------------------------------------------------------------------
+
+def test_recorded_events_give_rising_edges():
+    rise = edges.read_events(CASES / "ring_events.txt")
+    assert rise == pytest.approx(1.11e-9 + np.arange(6) * 1e-9, abs=1e-18)
+
+
+def test_events_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        edges.read_events(tmp_path / "absent.txt")
+    path = tmp_path / "events.txt"
+    path.write_text("0.0 0s\n1e-9 7q\n")
+    with pytest.raises(MeasurementError, match="bad state"):
+        edges.read_events(path)
+    path.write_text("Time or Step\n")
+    with pytest.raises(MeasurementError, match="fewer than two"):
+        edges.read_events(path)
+
+
+# -----------------------------------------------------------------------------
+# Divider count
+# -----------------------------------------------------------------------------
+
+def _divided(ratio, count, delay=0.3e-9, period=1e-9, extra=None):
+    """Ring edges and divider edges every ratio ring edges, one interval longer if asked."""
+    clock = 0.2e-9 + np.arange(ratio * (count + 2)) * period
+    steps = [ratio] * count
+    if extra is not None:
+        steps[extra] += 1
+    places = np.cumsum([ratio, *steps])
+    return clock, clock[places[places < len(clock)]] + delay
+
+
+@pytest.mark.parametrize("delay", [0.1e-9, 0.3e-9, 0.95e-9])
+def test_right_counts_give_no_error(delay):
+    clock, divided = _divided(20, 10, delay)
+    assert list(edges.cycle_counts(clock, divided)) == [20] * 10
+    assert edges.count_errors(clock, divided, 20) == 0
+    assert edges.divider_delay(clock, divided) == pytest.approx(delay, abs=1e-15)
+
+
+@pytest.mark.parametrize("extra", [0, 6])
+def test_a_long_cycle_is_one_error(extra):
+    clock, divided = _divided(20, 10, extra=extra)
+    counts = edges.cycle_counts(clock, divided)
+    assert counts[extra] == 21 and edges.count_errors(clock, divided, 20) == 1
+    assert edges.count_errors(clock, divided, 10) == 10
+
+
+def test_counts_need_the_clock_over_the_whole_span():
+    clock, divided = _divided(20, 10)
+    with pytest.raises(MeasurementError, match="cover"):
+        edges.cycle_counts(clock[:100], divided)
+
+
+# -----------------------------------------------------------------------------
+# Fine-node correction
+# -----------------------------------------------------------------------------
+
+PLAN = (0, 0, 1, 1, 1, -1, -1, -1, 0, 0)
+
+
+def _fine(plan, gain=0.02, decay=0.4, period=20e-9):
+    """A fine node kicked at each reference edge by gain times the phase error left.
+
+    The phase error is the offset less what the loop has taken out, which
+    decays by decay each cycle, so a wrong gain sign kicks the wrong way.
+    """
+    time = np.linspace(0, len(plan) * period + 15e-9, 40001)
+    reference = 5e-9 + np.arange(len(plan)) * period
+    fine = np.full_like(time, 0.9)
+    error = 0.0
+    for index, edge in enumerate(reference):
+        change = plan[index] - (plan[index - 1] if index else 0)
+        error = error * (1 - decay) + change
+        kick = gain * error
+        after = time >= edge
+        fine[after] += kick * np.exp(-(time[after] - edge) / 9e-9) * (1 - np.exp(-(time[after] - edge) / 1e-9))
+    return time, fine, reference
+
+
+def test_right_signs_give_no_correction_error():
+    time, fine, reference = _fine(PLAN)
+    assert edges.correction_errors(time, fine, reference, PLAN) == 0
+    steps = edges.fine_steps(time, fine, reference)
+    assert steps[2] > 0 > steps[5]
+
+
+def test_a_wrong_sign_is_caught():
+    time, fine, reference = _fine(PLAN, gain=-0.02)
+    assert edges.correction_errors(time, fine, reference, PLAN) == 3
+
+
+def test_an_answer_below_the_floor_is_an_error():
+    time, fine, reference = _fine(PLAN, gain=0.0001)
+    assert edges.correction_errors(time, fine, reference, PLAN) == 3
+
+
+def test_one_wrong_answer_of_three():
+    time, fine, reference = _fine(PLAN)
+    bad = fine.copy()
+    late = time >= reference[5]
+    bad[late] = fine[late] + 0.04 * np.exp(-(time[late] - reference[5]) / 9e-9)
+    assert edges.correction_errors(time, bad, reference, PLAN) == 1
+
+
+def test_a_plan_without_a_change_fails():
+    time, fine, reference = _fine(PLAN)
+    with pytest.raises(MeasurementError, match="never changes"):
+        edges.correction_errors(time, fine, reference, [0] * 10)
+
+
+def test_a_fine_node_cut_short_fails():
+    time, fine, reference = _fine(PLAN)
+    keep = time < reference[-1]
+    with pytest.raises(MeasurementError, match="not recorded"):
+        edges.correction_errors(time[keep], fine[keep], reference, PLAN)

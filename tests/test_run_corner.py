@@ -2,6 +2,7 @@
 # test_run_corner.py   Band choice and deck pieces of the loop script
 # =============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -47,15 +48,107 @@ def test_bits_are_msb_first():
     assert run_corner.bits(20, 5) == [1, 0, 1, 0, 0]
 
 
-def test_mixed_top_swaps_exactly_the_named_blocks(tmp_path):
+def _settling_top(tmp_path, behavioural=frozenset({"vco", "mmd"})):
     class Corner:
         folder = tmp_path
 
-    path = run_corner.top_netlist(Corner, {"vco", "pfd"})
-    text = path.read_text()
-    assert "vco_behavioural" in text and "pfd_behavioural" in text
-    assert "cp_fine_behavioural" not in text and "mmd_behavioural" not in text
+    return run_corner.top_netlist(Corner, set(behavioural), {"vco": "fcentre=1e9", "mmd": "delay=300p"})
+
+
+def test_settling_top_swaps_exactly_the_ring_and_divider(tmp_path):
+    text = _settling_top(tmp_path).read_text()
+    cells = {}
+    for line in run_corner.statements(text):
+        if line.lower().startswith("x"):
+            nodes, cell = run_corner.instance_cell(line)
+            cells[line.split()[0].lower()] = (nodes, cell)
+    assert cells["xvco"][1] == "vco_behavioural" and cells["xmmd"][1] == "mmd_behavioural"
+    assert {cell for name, (_, cell) in cells.items() if name not in ("xvco", "xmmd")} == {
+        "refbuf", "bias", "pfd", "cp_fine", "cp_coarse", "lpf", "outbuf"}
+    # the ring's event output reaches the divider only
+    assert "vco_edge" in cells["xvco"][0] and cells["xmmd"][0][0] == "vco_edge"
+    assert "vco_edge" not in cells["xoutbuf"][0]
+    assert "fcentre=1e9" in text and "delay=300p" in text
+    run_corner.check_settling([text])
+
+
+def test_transistor_top_is_the_file_as_written(tmp_path):
+    class Corner:
+        folder = tmp_path
+
     assert run_corner.top_netlist(Corner, set()) == run_corner.ROOT / "spice/grifo_ana.spice"
+
+
+def test_ring_model_without_divider_model_is_refused(tmp_path):
+    with pytest.raises(RunError, match="both must be models"):
+        _settling_top(tmp_path, {"vco"})
+
+
+@pytest.mark.parametrize("block", ["pfd", "cp_fine", "cp_coarse", "lpf", "refbuf", "bias", "outbuf"])
+def test_settling_deck_with_another_model_is_refused(tmp_path, block):
+    text = _settling_top(tmp_path, {"vco", "mmd", block}).read_text()
+    with pytest.raises(RunError, match=block):
+        run_corner.check_settling([text])
+
+
+def test_model_placed_in_the_deck_itself_is_refused(tmp_path):
+    top = _settling_top(tmp_path).read_text()
+    deck = "* deck\nxextra up dn window cal_up cal_dn vpump vdd 0 cp_fine_behavioural\n"
+    with pytest.raises(RunError, match="cp_fine"):
+        run_corner.check_settling([deck, top])
+
+
+def test_settling_deck_without_the_models_is_refused():
+    text = (run_corner.ROOT / "spice/grifo_ana.spice").read_text()
+    with pytest.raises(RunError, match="needs the ring and divider"):
+        run_corner.check_settling([text])
+
+
+# -----------------------------------------------------------------------------
+# Netlist reading and MOSFET count
+# -----------------------------------------------------------------------------
+
+KIT_TEXT = """
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+CELL_TEXT = """
+.subckt leaf a b vdd vss
+XM1 b a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad='int((nf+1)/2) * W/nf * 0.29' m=1
+XM2 b a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.15 W=2
++ ad='int((nf+1)/2) * W/nf * 0.29' m=2
+XR1 a vdd vss sky130_fd_pr__res_high_po_0p69 L=37.1 mult=1 m=1
+x1 a b vss vss vdd vdd sky130_fd_sc_hd__inv_1
+.ends
+.subckt top a b vdd vss
+xleft a mid vdd vss leaf
+xright mid b vdd vss leaf
+mraw b a vss vss nmos_model
+.ends
+"""
+
+
+def test_mosfets_are_counted_through_every_level():
+    # leaf: one nfet, an lvt pfet of m=2 and a kit inverter of two
+    assert run_corner.count_mosfets([KIT_TEXT, CELL_TEXT], "leaf") == 5
+    assert run_corner.count_mosfets([CELL_TEXT, KIT_TEXT], "top") == 11
+
+
+def test_mosfet_count_of_an_undefined_cell_fails():
+    with pytest.raises(RunError, match="sky130_fd_sc_hd__inv_1"):
+        run_corner.count_mosfets([CELL_TEXT], "top")
+    with pytest.raises(RunError, match="no subcircuit"):
+        run_corner.count_mosfets([CELL_TEXT, KIT_TEXT], "absent")
+
+
+def test_subcircuit_ports_ignore_parameters():
+    cells = run_corner.subcircuits(".subckt cell a b c params: delay=300p\nr1 a b 1k\n.ends\n")
+    assert cells["cell"][0] == ["a", "b", "c"]
+    nodes, cell = run_corner.instance_cell("x1 n1 n2 cell_b delay={2*d} ad='int((nf+1)/2) * W'")
+    assert (nodes, cell) == (["n1", "n2"], "cell_b")
 
 
 def test_top_keeps_the_port_order():
@@ -77,15 +170,37 @@ def test_failed_simulation_is_an_error(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Start of the short run
+# Start of the transistor run
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("divider", [23.4e-9, 41.9e-9, 60.05e-9])
-def test_alignment_puts_the_divider_one_window_after_a_reference_edge(divider):
-    preset = dict(reference=0.6e-9, window=7.1e-9, divider=divider)
-    enable, detector = run_corner.alignment(preset)
-    first = enable + divider
-    assert enable >= 1e-9
-    assert (first - 0.6e-9 - 7.1e-9) % 20e-9 == pytest.approx(0, abs=1e-15) or \
-        (first - 0.6e-9 - 7.1e-9) % 20e-9 == pytest.approx(20e-9, abs=1e-15)
-    assert first - detector == pytest.approx(7.1e-9 + 2e-9)
+FIT = dict(ring_start=3.9e-9, divider_cycles=18, divider_delay=0.9e-9)
+
+
+@pytest.mark.parametrize("lock_delay", [-0.15e-9, 0.1e-9, 7.2e-9])
+@pytest.mark.parametrize("reference_delay", [0.65e-9, 1.3e-9])
+def test_alignment_puts_a_reference_edge_at_the_lock_delay(lock_delay, reference_delay):
+    frequency = 1e9
+    enable, detector, first, phase = run_corner.alignment(FIT, frequency, lock_delay, reference_delay)
+    assert first == pytest.approx(enable + 3.9e-9 + 18e-9 + 0.9e-9)
+    # reference edges follow the sine's rising zero crossings by the buffer delay
+    omega = 2 * math.pi * 50e6
+    crossing = (-phase / omega) % 20e-9
+    edge = crossing + reference_delay
+    assert (first - lock_delay - edge) / 20e-9 == pytest.approx(round((first - lock_delay - edge) / 20e-9),
+                                                                  abs=1e-9)
+    assert detector == pytest.approx(min(first, first - lock_delay) - 2e-9)
+
+
+def test_offsets_change_on_the_crest_ahead_of_their_edges():
+    changes = run_corner.offset_changes(50e-9, 0.65e-9)
+    plan = run_corner.OFFSET_PLAN
+    starts = [index for index in range(len(plan)) if plan[index] != (plan[index - 1] if index else 0)]
+    assert [when for when, _ in changes] == pytest.approx(
+        [50e-9 - 0.65e-9 + (index - 0.75) * 20e-9 for index in starts])
+    assert sum(value for _, value in changes) == pytest.approx(plan[-1] * run_corner.OFFSET_RAD)
+    assert [math.copysign(1, value) for _, value in changes] == [1, -1, 1]
+
+
+def test_reference_phase_terms():
+    text = run_corner.reference_phase([(0.0, 1.25), (3e-6, 0.5), (4e-6, 0.0)])
+    assert text == " + 1.25 + 0.5*u(time-3e-06)"
