@@ -50,6 +50,7 @@ OPTIONS = ".option method=trap klu bypass=1"
 OFFSET_RAD     = 0.1
 OFFSET_PLAN    = (0, 0, 1, 1, 1, -1, -1, -1, 0, 0)
 SHORT_CYCLES   = len(OFFSET_PLAN)
+DETECTOR_LEAD  = 6e-9
 
 BLOCKS     = ("refbuf", "bias", "pfd", "cp_fine", "cp_coarse", "lpf", "vco", "mmd", "outbuf")
 SETTLING   = {"vco", "mmd"}
@@ -631,13 +632,14 @@ def reference_phase(changes):
 
 
 def loop_deck(corner, mode, top, behavioural, band, fit, stop, tmax, enable, detector,
-              changes=(), initial=None, save=(), control=None):
+              changes=(), initial=None, save=(), control=None, use_mash=True):
     vdd = corner.vdd
     lines = [f"* GRIFO closed loop at {corner.name}", *includes(corner, behavioural, top)]
     mash = ROOT / MASH_FILE
-    if not mash.is_file():
-        raise RunError(f"{MASH_FILE} is missing, so the modulator can't be in the loop")
-    lines.append(f'.include "{mash}"')
+    if use_mash:
+        if not mash.is_file():
+            raise RunError(f"{MASH_FILE} is missing, so the modulator can't be in the loop")
+        lines.append(f'.include "{mash}"')
 
     lines += ["", "* supplies", f"vana vdd_ana 0 {vdd}", f"vdig vdd_dig 0 {vdd}"]
     lines += ["", "* reference",
@@ -649,6 +651,8 @@ def loop_deck(corner, mode, top, behavioural, band, fit, stop, tmax, enable, det
               "cal_up": 0, "cal_dn": 0, "preset": 0}
     static |= {f"band{3 - index}": bit for index, bit in enumerate(bits(band, 4))}
     static |= {f"trim{4 - index}": bit for index, bit in enumerate(bits(fit["code"], 5))}
+    if not use_mash:
+        static |= {f"div_n{4 - index}": bit for index, bit in enumerate(bits(mode["nint"], 5))}
     lines += ["", "* static controls"]
     for name, bit in static.items():
         high, low = (name, f"{name}_spare") if bit else (f"{name}_spare", name)
@@ -667,7 +671,8 @@ def loop_deck(corner, mode, top, behavioural, band, fit, stop, tmax, enable, det
     lines += ["", "* logic inputs as loads"]
     for name in ("ref_clk", "late", "early", "vc_low", "vc_high"):
         lines.append(f"xload_{name} {name} 0 0 vdd_dig vdd_dig load_{name} sky130_fd_sc_hd__inv_1")
-    lines += ["", "* modulator", *mash_lines(corner, mode)]
+    if use_mash:
+        lines += ["", "* modulator", *mash_lines(corner, mode)]
 
     initial = initial or {}
     initial = {"xana.vcoarse": fit["preset"], "xana.vfine": vdd / 2, "xana.vpump": vdd / 2} | initial
@@ -790,11 +795,16 @@ def lock_figures(corner, mode, vectors, trains):
 
 
 def step_figures(trains, step):
+    """Peak and settling time of the step; a settling time that can't be had is left out."""
     vco, ref, div = trains
     peak = edges.step_peak(vco, ref, step, 0.5e-6)
-    figures = {"step_peak_mhz": abs(peak) / 1e6,
-               "step_settle_us": edges.settling_time(ref, div, step, 1 / F_REF, SETTLE_RAD, 10) * 1e6}
-    return figures, [f"step peak is {'above' if peak > 0 else 'below'} the locked frequency"]
+    figures = {"step_peak_mhz": abs(peak) / 1e6}
+    notes = [f"step peak is {'above' if peak > 0 else 'below'} the locked frequency"]
+    try:
+        figures["step_settle_us"] = edges.settling_time(ref, div, step, 1 / F_REF, SETTLE_RAD, 10) * 1e6
+    except MeasurementError as error:
+        notes.append(f"step_settle_us not measured: {error}")
+    return figures, notes
 
 
 def end_state(corner, mode, vectors, trains):
@@ -821,21 +831,31 @@ def end_state(corner, mode, vectors, trains):
 # Ten reference cycles on transistors
 # -----------------------------------------------------------------------------
 
-def alignment(fit, frequency, lock_delay, reference_delay):
-    """Ring and detector start times, first divider edge and reference phase.
+def first_whole_count(ring, divider, ratio):
+    """The first divider edge that starts a count of exactly ratio ring edges, and the edge before it."""
+    place = np.searchsorted(ring, divider) - 1
+    whole = np.nonzero(np.diff(place) == ratio)[0]
+    if not len(whole):
+        raise RunError(f"the divider never counts {ratio} ring edges")
+    index = whole[0]
+    return float(divider[index]), (float(divider[index - 1]) if index else None)
 
-    The ring starts at 1 ns, and its first divider edge is placed from the
-    ring's start time, its count of cycles to that edge and the divider's
-    delay, all measured in the gain run. The reference is then shifted so
-    that one of its edges leads that divider edge by the lock delay, and the
-    detector starts 2 ns ahead of the earlier of the two.
+
+def alignment(first, previous, lock_delay, reference_delay):
+    """Detector start and reference phase that put a reference edge the lock delay ahead of first.
+
+    The detector starts 6 ns ahead of the earlier of the two edges, because
+    an edge within about 0.2 ns of its enable is lost, but after the
+    divider edge before first.
     """
-    enable = 1e-9
-    first = enable + fit["ring_start"] + fit["divider_cycles"] / frequency + fit["divider_delay"]
     edge = first - lock_delay
     phase = (2 * np.pi * F_REF * (reference_delay - edge)) % (2 * np.pi)
-    detector = min(first, edge) - 2e-9
-    return enable, detector, first, phase
+    detector = min(first, edge) - DETECTOR_LEAD
+    if previous is not None:
+        detector = max(detector, previous + 1e-9)
+    if detector > min(first, edge) - 1e-9:
+        raise RunError("no room to start the detector between two divider edges")
+    return detector, phase
 
 
 def offset_changes(edge, reference_delay):
@@ -850,16 +870,35 @@ def offset_changes(edge, reference_delay):
 
 
 def short_run(corner, mode, band, fit, state, lock_delay, reference_delay):
-    """The whole transistor deck started in lock, with reference offsets of each sign."""
+    """The whole transistor deck started in lock, with reference offsets of each sign.
+
+    The divider's first cycles after its enable depend on the exact timing
+    of its enable against the ring's first edges, so a first run of the same
+    deck with the detector held off finds its first whole count. Up to the
+    detector's start the two runs are the same circuit from the same state.
+    div_n is held at NINT by tie cells, the modulator's output in integer
+    mode.
+    """
     period = 1 / F_REF
-    enable, detector, first, phase = alignment(fit, mode["target"], lock_delay, reference_delay)
+    enable = 1e-9
+    tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
+    guess = enable + fit["ring_start"] + (fit["divider_cycles"] + mode["nint"] + 10) / mode["target"]
+    deck = loop_deck(corner, mode, TOP, set(), band, fit, guess, tmax, enable, 1.0, initial=state,
+                     save=["v(xana.vco_clk)"], use_mash=False, control=["write start.raw"])
+    start_cpu = simulate(corner, "start", deck, outputs=["start.raw"])
+    vectors = edges.read(corner.folder / "start.raw")
+    time = vectors["time"]
+    ring = edges.crossings(time, edges.vector(vectors, "v(xana.vco_clk)"), corner.vdd / 2, "rise")
+    divider = edges.crossings(time, edges.vector(vectors, "v(clk_div)"), corner.vdd / 2, "rise")
+    first, previous = first_whole_count(ring, divider, mode["nint"])
+
+    detector, phase = alignment(first, previous, lock_delay, reference_delay)
     changes = offset_changes(first - lock_delay, reference_delay)
     stop = first + (SHORT_CYCLES + 0.3) * period
-    deck = loop_deck(corner, mode, TOP, set(), band, fit, stop, 1 / (STEPS_PER_CYCLE * mode["target"]),
+    deck = loop_deck(corner, mode, TOP, set(), band, fit, stop, tmax,
                      enable, detector, changes=[(0.0, phase), *changes], initial=state,
-                     save=["v(xana.vco_clk)"])
+                     save=["v(xana.vco_clk)"], use_mash=False)
     cpu = simulate(corner, "loop", deck, outputs=["loop.raw"])
-    check_modulator(corner, "loop")
     vectors = edges.read(corner.folder / "loop.raw")
     time = vectors["time"]
     if time[-1] < stop * 0.999:
@@ -888,7 +927,7 @@ def short_run(corner, mode, band, fit, state, lock_delay, reference_delay):
              "fine-node steps at the reference edges (mV) "
              + " ".join(f"{value * 1e3:.1f}" for value in edges.fine_steps(
                  time, edges.vector(vectors, "v(xana.vfine)"), cycles))]
-    return figures, notes, cpu
+    return figures, notes, cpu + start_cpu
 
 
 # -----------------------------------------------------------------------------

@@ -173,22 +173,34 @@ def test_failed_simulation_is_an_error(tmp_path):
 # Start of the transistor run
 # -----------------------------------------------------------------------------
 
-FIT = dict(ring_start=3.9e-9, divider_cycles=18, divider_delay=0.9e-9)
-
-
 @pytest.mark.parametrize("lock_delay", [-0.15e-9, 0.1e-9, 7.2e-9])
 @pytest.mark.parametrize("reference_delay", [0.65e-9, 1.3e-9])
 def test_alignment_puts_a_reference_edge_at_the_lock_delay(lock_delay, reference_delay):
-    frequency = 1e9
-    enable, detector, first, phase = run_corner.alignment(FIT, frequency, lock_delay, reference_delay)
-    assert first == pytest.approx(enable + 3.9e-9 + 18e-9 + 0.9e-9)
+    first, previous = 26.18e-9, 14.15e-9
+    detector, phase = run_corner.alignment(first, previous, lock_delay, reference_delay)
     # reference edges follow the sine's rising zero crossings by the buffer delay
     omega = 2 * math.pi * 50e6
-    crossing = (-phase / omega) % 20e-9
-    edge = crossing + reference_delay
-    assert (first - lock_delay - edge) / 20e-9 == pytest.approx(round((first - lock_delay - edge) / 20e-9),
-                                                                  abs=1e-9)
-    assert detector == pytest.approx(min(first, first - lock_delay) - 2e-9)
+    edge = (-phase / omega) % 20e-9 + reference_delay
+    cycles = (first - lock_delay - edge) / 20e-9
+    assert cycles == pytest.approx(round(cycles), abs=1e-9)
+    assert detector == pytest.approx(max(min(first, first - lock_delay) - 6e-9, previous + 1e-9))
+    assert previous < detector < min(first, first - lock_delay)
+
+
+def test_alignment_without_room_for_the_detector_fails():
+    with pytest.raises(RunError, match="no room"):
+        run_corner.alignment(26.18e-9, 25.5e-9, 0.1e-9, 0.65e-9)
+
+
+def test_first_whole_count_skips_the_start_up_cycles():
+    ring = 5e-9 + np.arange(80) * 1e-9
+    places = [-1, 2, 4, 8, 20, 40, 60]
+    divider = np.array([ring[max(place, 0)] + 0.9e-9 for place in places])
+    divider[0] = 2e-9
+    first, previous = run_corner.first_whole_count(ring, divider, 20)
+    assert first == pytest.approx(ring[20] + 0.9e-9) and previous == pytest.approx(ring[8] + 0.9e-9)
+    with pytest.raises(RunError, match="never counts"):
+        run_corner.first_whole_count(ring, divider[:5], 20)
 
 
 def test_offsets_change_on_the_crest_ahead_of_their_edges():
