@@ -44,9 +44,10 @@ bclk  ref_clk vss v = v(ref,vss)
 * Bias
 * -----------------------------------------------------------------------------
 
-.subckt bias_behavioural en ibias_cp ibias_vco vdd vss
+.subckt bias_behavioural en ibias_cp ibias_vco ibias_rep vdd vss
 bcp   vdd ibias_cp  i = 10u*0.5*(1+tanh((v(en,vss)-0.5*v(vdd,vss))/50m))*tanh(v(vdd,ibias_cp)/0.2)
 bvco  vdd ibias_vco i = 10u*0.5*(1+tanh((v(en,vss)-0.5*v(vdd,vss))/50m))*tanh(v(vdd,ibias_vco)/0.2)
+brep  vdd ibias_rep i = 10u*0.5*(1+tanh((v(en,vss)-0.5*v(vdd,vss))/50m))*tanh(v(vdd,ibias_rep)/0.2)
 .ends bias_behavioural
 
 * -----------------------------------------------------------------------------
@@ -78,8 +79,9 @@ aout    [dup ddn dwin zero zero] [up dn window late early] behav_dac
 * Fine pump
 * -----------------------------------------------------------------------------
 
-.subckt cp_fine_behavioural up dn window cal_up cal_dn trim4 trim3 trim2 trim1 trim0 vpump vdd vss
+.subckt cp_fine_behavioural up dn window cal_up cal_dn trim4 trim3 trim2 trim1 trim0 ibias vpump vdd vss
 + params: ileg=8.75u ioffset=8.75u
+rbias ibias vss 60k
 bcode code vss v = 16*u(v(trim4,vss)-0.5*v(vdd,vss)) + 8*u(v(trim3,vss)-0.5*v(vdd,vss))
 +                + 4*u(v(trim2,vss)-0.5*v(vdd,vss)) + 2*u(v(trim1,vss)-0.5*v(vdd,vss))
 +                + u(v(trim0,vss)-0.5*v(vdd,vss))

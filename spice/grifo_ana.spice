@@ -12,14 +12,14 @@
 * -----------------------------------------------------------------------------
 
 xrefbuf  ref_in pll_en ref ref_clk vdd vss                       refbuf
-xbias    pll_en ibias_cp ibias_vco vdd vss                       bias
+xbias    pll_en ibias_cp ibias_vco ibias_rep vdd vss             bias
 
 * -----------------------------------------------------------------------------
 * Detector, pumps and filter
 * -----------------------------------------------------------------------------
 
 xpfd     ref clk_div pfd_en window_en up dn window late early vdd vss pfd
-xcpfine  up dn window cal_up cal_dn trim4 trim3 trim2 trim1 trim0 vpump vdd vss
+xcpfine  up dn window cal_up cal_dn trim4 trim3 trim2 trim1 trim0 ibias_rep vpump vdd vss
 +        cp_fine
 xcpcoarse up dn window pump_en preset ibias_cp vcoarse vc_low vc_high vdd vss
 +        cp_coarse
@@ -43,6 +43,7 @@ cw_ref       ref        vss  20f
 cw_ref_clk   ref_clk    vss  20f
 cw_ibias_cp  ibias_cp   vss  20f
 cw_ibias_vco ibias_vco  vss  20f
+cw_ibias_rep ibias_rep  vss  20f
 cw_up        up         vss  20f
 cw_dn        dn         vss  20f
 cw_window    window     vss  20f

@@ -93,7 +93,7 @@ def test_settling_deck_with_another_model_is_refused(tmp_path, block):
 
 def test_model_placed_in_the_deck_itself_is_refused(tmp_path):
     top = _settling_top(tmp_path).read_text()
-    deck = "* deck\nxextra up dn window cal_up cal_dn vpump vdd 0 cp_fine_behavioural\n"
+    deck = "* deck\nxextra up dn window cal_up cal_dn t4 t3 t2 t1 t0 ib vpump vdd 0 cp_fine_behavioural\n"
     with pytest.raises(RunError, match="cp_fine"):
         run_corner.check_settling([deck, top])
 
