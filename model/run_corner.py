@@ -54,7 +54,7 @@ DETECTOR_LEAD  = 6e-9
 
 BLOCKS     = ("refbuf", "bias", "pfd", "cp_fine", "cp_coarse", "lpf", "vco", "mmd", "outbuf")
 SETTLING   = {"vco", "mmd"}
-SLOW_CELLS = ("bias", "cp_fine", "cp_coarse", "lpf")
+SLOW_CELLS = ("refbuf", "bias", "cp_fine", "cp_coarse", "lpf")
 
 # The step lands a quarter period after the reference edge at 3 us, on the
 # crest of the sine, so the source jumps by 60 mV and no edge is doubled.
@@ -678,7 +678,7 @@ def loop_deck(corner, mode, top, behavioural, band, fit, stop, tmax, enable, det
     initial = {"xana.vcoarse": fit["preset"], "xana.vfine": vdd / 2, "xana.vpump": vdd / 2} | initial
     lines += ["", "* start", ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in initial.items())]
     lines.append(".save time v(xana.ref) v(clk_div) v(xana.vcoarse) v(xana.vfine) v(xana.vpump) i(vana) "
-                 + " ".join(save))
+                 "v(xana.up) v(xana.dn) " + " ".join(save))
     # ngspice lowers trtol from 7 to 1 for the whole circuit when any XSPICE
     # device is present, which doubles the time points of the transistor
     # cells. xtrtol keeps the default that every block bench runs with.
@@ -709,7 +709,7 @@ def check_modulator(corner, name):
 # -----------------------------------------------------------------------------
 
 def slow_nodes(corner):
-    """Internal nodes of the cells that hold slow voltages (filter, bias, on-levels)."""
+    """Internal nodes of the cells whose state the transistor run starts from."""
     instances = {}
     for line in statements(TOP.read_text()):
         if line[0].lower() == "x":
@@ -734,7 +734,7 @@ def slow_nodes(corner):
 
 
 def settling_run(corner, mode, band, fit, behavioural):
-    """The loop with the ring and divider as fitted models, every other block as fitted."""
+    """The loop with the ring and divider as models fitted at the corner, every other block on transistors."""
     vdd = corner.vdd
     parameters = {"vco": f"fcentre={mode['target']:.6g} vcentre={fit['preset']:.5f} "
                          f"kc={fit['kc']:.6g} kf={fit['kf']:.6g}",
@@ -807,24 +807,45 @@ def step_figures(trains, step):
     return figures, notes
 
 
-def end_state(corner, mode, vectors, trains):
-    """Slow node voltages over the last reference cycle, the lock delay and the reference delay."""
-    vco, ref, div = trains
-    time = vectors["time"]
-    last = (time >= ref[-2]) & (time <= ref[-1])
-    state = {}
-    for name, values in vectors.items():
-        match = re.fullmatch(r"v\((xana\..+)\)", name)
-        if not match or match[1] in ("xana.ref",):
-            continue
-        span = values[last]
-        if np.ptp(span) < 0.02 or match[1] in ("xana.vcoarse", "xana.vfine", "xana.vpump"):
-            state[match[1]] = float(span.mean())
-    _, delay = edges.delays(ref, div)
-    # the buffer's delay from the sine's rising zero crossing, after the step
-    shift = (STEP_PHASE if mode["step"] else 0.0) / (2 * np.pi * F_REF)
-    reference_delay = float(np.median((ref[-10:] + shift) % (1 / F_REF)))
-    return state, float(delay[-10:].mean()), reference_delay
+class EndState:
+    """The settling run's end: slow node voltages, lock delay and reference buffer state.
+
+    Slow nodes (filter, bias, on-levels) take their mean over the last
+    reference cycle. The reference buffer's nodes follow the sine, and its
+    input coupling capacitor takes microseconds to charge, so they take
+    their values at the instant of the last cycle whose reference phase
+    matches the phase that a run starts with.
+    """
+
+    def __init__(self, mode, vectors, trains):
+        vco, ref, div = trains
+        self.vectors = vectors
+        time = vectors["time"]
+        last = (time >= ref[-2]) & (time <= ref[-1])
+        self.slow, self.buffer = {}, []
+        for name, values in vectors.items():
+            match = re.fullmatch(r"v\((xana\..+)\)", name)
+            if not match or match[1] == "xana.ref":
+                continue
+            if match[1].startswith("xana.xrefbuf."):
+                self.buffer.append(match[1])
+            elif np.ptp(values[last]) < 0.02 or match[1] in ("xana.vcoarse", "xana.vfine", "xana.vpump"):
+                self.slow[match[1]] = float(values[last].mean())
+        _, delay = edges.delays(ref, div)
+        self.lock_delay = float(delay[-10:].mean())
+        self.end_phase = 2 * np.pi * F_REF * time[-1] + (STEP_PHASE if mode["step"] else 0.0)
+        # the buffer's delay from the sine's rising zero crossing, after the step
+        shift = (STEP_PHASE if mode["step"] else 0.0) / (2 * np.pi * F_REF)
+        self.reference_delay = float(np.median((ref[-10:] + shift) % (1 / F_REF)))
+
+    def at_phase(self, phase):
+        """Every node to set for a run whose reference starts at phase."""
+        time = self.vectors["time"]
+        when = time[-1] - ((self.end_phase - phase) % (2 * np.pi)) / (2 * np.pi * F_REF)
+        state = dict(self.slow)
+        for node in self.buffer:
+            state[node] = float(np.interp(when, time, self.vectors[f"v({node})"]))
+        return state
 
 
 # -----------------------------------------------------------------------------
@@ -869,7 +890,7 @@ def offset_changes(edge, reference_delay):
     return changes
 
 
-def short_run(corner, mode, band, fit, state, lock_delay, reference_delay):
+def short_run(corner, mode, band, fit, end):
     """The whole transistor deck started in lock, with reference offsets of each sign.
 
     The divider's first cycles after its enable depend on the exact timing
@@ -883,7 +904,7 @@ def short_run(corner, mode, band, fit, state, lock_delay, reference_delay):
     enable = 1e-9
     tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
     guess = enable + fit["ring_start"] + (fit["divider_cycles"] + mode["nint"] + 10) / mode["target"]
-    deck = loop_deck(corner, mode, TOP, set(), band, fit, guess, tmax, enable, 1.0, initial=state,
+    deck = loop_deck(corner, mode, TOP, set(), band, fit, guess, tmax, enable, 1.0, initial=end.at_phase(0.0),
                      save=["v(xana.vco_clk)"], use_mash=False, control=["write start.raw"])
     start_cpu = simulate(corner, "start", deck, outputs=["start.raw"])
     vectors = edges.read(corner.folder / "start.raw")
@@ -892,11 +913,12 @@ def short_run(corner, mode, band, fit, state, lock_delay, reference_delay):
     divider = edges.crossings(time, edges.vector(vectors, "v(clk_div)"), corner.vdd / 2, "rise")
     first, previous = first_whole_count(ring, divider, mode["nint"])
 
-    detector, phase = alignment(first, previous, lock_delay, reference_delay)
-    changes = offset_changes(first - lock_delay, reference_delay)
+    lock_delay = end.lock_delay
+    detector, phase = alignment(first, previous, lock_delay, end.reference_delay)
+    changes = offset_changes(first - lock_delay, end.reference_delay)
     stop = first + (SHORT_CYCLES + 0.3) * period
     deck = loop_deck(corner, mode, TOP, set(), band, fit, stop, tmax,
-                     enable, detector, changes=[(0.0, phase), *changes], initial=state,
+                     enable, detector, changes=[(0.0, phase), *changes], initial=end.at_phase(phase),
                      save=["v(xana.vco_clk)"], use_mash=False)
     cpu = simulate(corner, "loop", deck, outputs=["loop.raw"])
     vectors = edges.read(corner.folder / "loop.raw")
@@ -910,7 +932,7 @@ def short_run(corner, mode, band, fit, state, lock_delay, reference_delay):
     ref = ref[ref > first - lock_delay - 0.5 * period]
     edges.need(ref, SHORT_CYCLES, "reference edges of the transistor run")
     cycles = ref[:SHORT_CYCLES]
-    div = div[div > cycles[0] - 0.5 * period]
+    div = div[div > first - 0.5 / mode["target"]]
     edges.need(div, SHORT_CYCLES + 1, "divider edges of the transistor run")
 
     figures = {"count_errors": edges.count_errors(ring, div[: SHORT_CYCLES + 1], mode["nint"]),
@@ -999,10 +1021,11 @@ def main():
     note(f"settling run plot {plot(corner, arguments.mode + '_settle', vectors, trains)}")
 
     if arguments.mode == "loop":
-        state, lock_delay, reference_delay = end_state(corner, mode, vectors, trains)
-        note(f"transistor run starts at vcoarse {state['xana.vcoarse']:.4f} V, vfine {state['xana.vfine']:.4f} V, "
-             f"lock delay {lock_delay * 1e9:.3f} ns, {len(state)} nodes set")
-        found, notes, cpu = short_run(corner, mode, band, fit, state, lock_delay, reference_delay)
+        end = EndState(mode, vectors, trains)
+        note(f"transistor run starts at vcoarse {end.slow['xana.vcoarse']:.4f} V, "
+             f"vfine {end.slow['xana.vfine']:.4f} V, lock delay {end.lock_delay * 1e9:.3f} ns, "
+             f"{len(end.slow) + len(end.buffer)} nodes set")
+        found, notes, cpu = short_run(corner, mode, band, fit, end)
         figures |= found
         figures["cpu_s"] = cpu
         for text in notes:

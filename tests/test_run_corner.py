@@ -216,3 +216,39 @@ def test_offsets_change_on_the_crest_ahead_of_their_edges():
 def test_reference_phase_terms():
     text = run_corner.reference_phase([(0.0, 1.25), (3e-6, 0.5), (4e-6, 0.0)])
     assert text == " + 1.25 + 0.5*u(time-3e-06)"
+
+
+# -----------------------------------------------------------------------------
+# End state of the settling run
+# -----------------------------------------------------------------------------
+
+def _settled(step):
+    """A settled run: reference edges, divider 90 ps late, a slow node, a switching node and the buffer input."""
+    omega = 2 * math.pi * 50e6
+    time = np.linspace(0, 1e-6, 200001)
+    shift = np.where(time > step, run_corner.STEP_PHASE, 0.0) if step else 0.0
+    sine = omega * time + shift
+    ref = np.arange(1, 50) * 20e-9 + 0.6e-9
+    if step:
+        ref = ref - np.where(ref > step, run_corner.STEP_PHASE / omega, 0.0)
+    vectors = {"time": time,
+               "v(xana.xrefbuf.a)": 0.9 + 0.3 * np.sin(sine),
+               "v(xana.xcpfine.von)": np.full_like(time, 0.93),
+               "v(xana.xcpfine.gu0)": 0.9 + 0.9 * np.sign(np.sin(sine)),
+               "v(xana.vcoarse)": np.full_like(time, 0.78), "v(xana.vfine)": np.full_like(time, 0.9),
+               "v(xana.vpump)": np.full_like(time, 0.9)}
+    mode = dict(run_corner.MODES["loop"], step=step)
+    return mode, vectors, (None, ref, ref + 90e-12)
+
+
+@pytest.mark.parametrize("step", [None, 0.5e-6 + 5e-9])
+@pytest.mark.parametrize("phase", [0.0, 1.2, 4.0])
+def test_end_state_takes_the_buffer_at_the_starting_phase(step, phase):
+    mode, vectors, trains = _settled(step)
+    end = run_corner.EndState(mode, vectors, trains)
+    state = end.at_phase(phase)
+    assert state["xana.xrefbuf.a"] == pytest.approx(0.9 + 0.3 * math.sin(phase), abs=2e-3)
+    assert state["xana.xcpfine.von"] == pytest.approx(0.93)
+    assert "xana.xcpfine.gu0" not in state
+    assert end.lock_delay == pytest.approx(90e-12)
+    assert end.reference_delay == pytest.approx(0.6e-9, abs=1e-15)
