@@ -42,6 +42,9 @@ VC_HEADROOM     = 0.45           # coarse range, below VDD
 # error grows with the step. At 0.5 ns it stays under 1 ps in lock.
 SETTLE_TMAX     = 0.5e-9
 
+# breakpoints around each reference crossing in the settling run
+REFERENCE_MARKS = (-0.3e-9, 0.0, 0.3e-9, 0.6e-9, 0.9e-9)
+
 # KLU and device bypass halve the CPU time of the whole-loop run against
 # the default sparse solver, at the default tolerances.
 OPTIONS = ".option method=trap klu bypass=1"
@@ -625,6 +628,39 @@ def behavioural_fit(corner, mode):
 MASH_FILE = "spice/mash_cosim.spice"
 
 
+def reference_crossings(stop, changes):
+    """Rising zero crossings of the reference sine up to stop, with its phase changes."""
+    omega = 2 * np.pi * F_REF
+    crossings, cycle = [], 0
+    while True:
+        phase = 0.0
+        for when, value in sorted(changes):
+            if when <= 0 or (2 * np.pi * cycle - phase - value) / omega > when:
+                phase += value
+        time = (2 * np.pi * cycle - phase) / omega
+        if time > stop:
+            return np.array(crossings)
+        if time > 0:
+            crossings.append(time)
+        cycle += 1
+
+
+def reference_marks(stop, changes):
+    """A source whose corners are breakpoints around every reference crossing.
+
+    The reference buffer turns the sine into an edge within a nanosecond of
+    its zero crossing. Stepped over with the settling run's long steps, that
+    edge lands up to 0.3 ns off, so breakpoints 0.3 ns apart there cut the
+    step down before the buffer switches.
+    """
+    points = []
+    for crossing in reference_crossings(stop, changes):
+        points += [crossing + offset for offset in REFERENCE_MARKS]
+    points = [point for point in points if 0 < point < stop]
+    corners = " ".join(f"{point:.6g} {1e-3 * (index % 2):g}" for index, point in enumerate(points))
+    return [f"vmark mark 0 pwl(0 0 {corners})", "rmark mark 0 1meg"]
+
+
 def reference_phase(changes):
     """Source phase terms for (time, radians) changes of the reference, a change at 0 being a constant."""
     return "".join((f" + {value:.6g}" if when <= 0 else f" + {value:.6g}*u(time-{when:.6g})")
@@ -632,7 +668,7 @@ def reference_phase(changes):
 
 
 def loop_deck(corner, mode, top, behavioural, band, fit, stop, tmax, enable, detector,
-              changes=(), initial=None, save=(), control=None, use_mash=True):
+              changes=(), initial=None, save=(), control=None, use_mash=True, marks=False):
     vdd = corner.vdd
     lines = [f"* GRIFO closed loop at {corner.name}", *includes(corner, behavioural, top)]
     mash = ROOT / MASH_FILE
@@ -645,6 +681,8 @@ def loop_deck(corner, mode, top, behavioural, band, fit, stop, tmax, enable, det
     lines += ["", "* reference",
               f"bref ref_src 0 v = {REF_PEAK}*sin(6.283185307*{F_REF:g}*time{reference_phase(changes)})",
               "rref ref_src ref_in 50"]
+    if marks:
+        lines += reference_marks(stop, changes)
 
     # every static control from its own tie cell
     static = {"pll_en": 1, "pump_en": 1, "window_en": int(mode["frac"]),
@@ -746,7 +784,7 @@ def settling_run(corner, mode, band, fit, behavioural):
     save = [f"v({node})" for node in (slow_nodes(corner) if behavioural == SETTLING else [])]
     control = ["write settle.raw", f"eprint xana.{EVENT_NET} > settle_ring.txt"]
     deck = loop_deck(corner, mode, top, behavioural, band, fit, mode["stop"], SETTLE_TMAX,
-                     enable=1e-9, detector=41e-9, changes=changes, save=save, control=control)
+                     enable=1e-9, detector=41e-9, changes=changes, save=save, control=control, marks=True)
     if behavioural == SETTLING:
         check_settling([deck, top.read_text()])
     cpu = simulate(corner, "settle", deck, outputs=["settle.raw", "settle_ring.txt"])

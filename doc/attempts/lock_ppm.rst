@@ -3,28 +3,46 @@ Frequency error in lock on transistors
 ==========================================
 
 The rows lock_typical_ppm and lock_ppm hold the mean frequency error of the
-divider output over the last ten reference cycles of the transistor loop run
-to 100 ppm. The loop bench runs the specification's two-run fallback, because
-the whole transistor loop for 7 us costs about 6 hours of CPU a corner. The
-settling run on models fitted at the corner locks within the row, but the
-short transistor run, started from the fitted loop's final state, still drifts
-over its last ten cycles.
+divider output over the last ten reference cycles to 100 ppm, and lock_ps holds
+the spread of the reference-to-divider delay over the same cycles to 100 ps.
+The loop bench runs the specification's two runs, because the whole transistor
+loop for 7 us costs hours of CPU a corner. The settling run keeps refbuf, bias,
+PFD, both pumps and the filter on transistors, and only the ring and the
+divider are models fitted at the corner (an event-driven phase integrator on
+the ring's measured tuning line, and a counter with the transistor divider's
+delay). Ten reference cycles of the whole transistor deck then start from the
+settling run's end state. Both figures come from the settling run, in integer
+mode with the offset window off.
 
 1 Cause
 =======
 
-The fine pump's UP and offset currents differ (140 and 148 uA at tt, 121 and
-104 uA at ss), while the coarse pump's UP and offset currents match. The lock
-delay that nulls the coarse pump therefore leaves a net fine current, and the
-loop moves toward that point with the coarse path's time constant of about
-1.7 us. Over 26 reference cycles this shows as a creep of about 3 ps a cycle,
-which is about 150 ppm of frequency error.
+In integer mode with the window off, both pumps see only the tri-state pulses
+of the PFD, about 300 ps wide at tt and 500 ps at ss. The coarse pump does not
+answer those pulses in proportion to their width. In the settling run at tt it
+moves vcoarse by about -220 uV a cycle (-13 fC) for every phase error from
+-280 ps to 0 ps, where the divider leads, so it has no gain on that side. Where
+the reference leads, its charge rises by about 1.6 uV/ps (0.1 fC/ps), five
+times the 20 uA that the plan gives it, and it nulls at +60 ps. At ss the
+pattern is the same, with a null near +125 ps and 1.5 uV/ps around it. The
+coarse path therefore is a relay on one side and four to five times too strong
+on the other, and the loop settles into a slow wander of a few hundred
+picoseconds with a period near 1 us instead of a fixed lock point. This is the
+case of the design review's finding C1 (the coarse pump must be fully on within
+150 ps of an UP or DN edge). The fine pump answers both signs in proportion
+(0.08 mV/ps at vpump at tt), and the ten transistor cycles correct offsets of
+either sign and count N at every corner run.
+
+The earlier drift on transistors (attempts 1 to 3) came from the fine pump's
+UP and offset currents, which now track through the replica bias. It no longer
+bears on integer mode, where the window is off.
 
 2 Attempts
 ==========
 
-The attempts are listed below. Every figure is from the schematic at the
-typical corner unless the row says otherwise.
+The attempts are listed below. Every figure is from the schematic. Attempts 1
+to 3 used the earlier loop bench (every block a model in the settling run, and
+the lock figures from 26 transistor cycles).
 
 .. list-table::
    :header-rows: 1
@@ -55,11 +73,22 @@ typical corner unless the row says otherwise.
        bench (signoff run, 90-minute time-out)
      - 285.1 ppm (573.0 ppm at ss)
      - 57.2 ps (87.5 ps at ss)
+   * - 4
+     - Settling run with only the ring and divider as models, integer mode with
+       the window off, MASH in the loop, 0.5 rad step at 3 us, run to 7 us,
+       with the first PFD and fine pump (private run of the loop script at tt)
+     - 1074 ppm
+     - 436 ps
+   * - 5
+     - As attempt 4 through signoff sim, with the lean PFD, the replica fine
+       pump and its bias current ibias_rep
+     - 864.7 ppm at tt, 485.4 ppm at ss
+     - 409.8 ps at tt, 141.3 ps at ss
 
 3 Next steps
 ============
 
-The fine pump's UP and offset currents must track over corners (the plan asks
-5 %), and the transistor run must start at the equilibrium of both pumps rather
-than at the fitted models' end state. A longer transistor run would show the
-creep settle, at about 1 minute of CPU a reference cycle.
+The coarse pump must answer both signs of a short tri-state pulse in
+proportion to its width, with its charge per picosecond near its design
+current. The loop bench prints the settling run's lock figures at every corner,
+so the rows can be read again as soon as the coarse pump is rebuilt.
