@@ -252,3 +252,29 @@ def test_end_state_takes_the_buffer_at_the_starting_phase(step, phase):
     assert "xana.xcpfine.gu0" not in state
     assert end.lock_delay == pytest.approx(90e-12)
     assert end.reference_delay == pytest.approx(0.6e-9, abs=1e-15)
+
+
+# -----------------------------------------------------------------------------
+# Reference crossings and breakpoints
+# -----------------------------------------------------------------------------
+
+def test_reference_crossings_follow_the_phase_changes():
+    omega = 2 * math.pi * 50e6
+    changes = [(0.0, 1.0), (205e-9, 0.5)]
+    crossings = run_corner.reference_crossings(400e-9, changes)
+    # a zero crossing of sin(omega t + phase) at every one of them
+    phase = np.where(crossings > 205e-9, 1.5, 1.0)
+    assert np.sin(omega * crossings + phase) == pytest.approx(np.zeros(len(crossings)), abs=1e-9)
+    assert np.cos(omega * crossings + phase) == pytest.approx(np.ones(len(crossings)), abs=1e-9)
+    assert np.diff(crossings) == pytest.approx(
+        [20e-9 - (0.5 / omega if low < 205e-9 < high else 0) for low, high in zip(crossings, crossings[1:])])
+
+
+def test_reference_marks_bracket_every_crossing():
+    lines = run_corner.reference_marks(100e-9, [])
+    values = [float(word) for word in lines[0].split("pwl(")[1].rstrip(")").split()]
+    corners = np.array(values[2::2])
+    assert np.all(np.diff(corners) > 0)
+    for crossing in (20e-9, 40e-9, 60e-9, 80e-9):
+        near = corners[np.abs(corners - crossing) < 1e-9]
+        assert near == pytest.approx(crossing + np.array(run_corner.REFERENCE_MARKS))

@@ -14,28 +14,24 @@ delay). Ten reference cycles of the whole transistor deck then start from the
 settling run's end state. Both figures come from the settling run, in integer
 mode with the offset window off.
 
-1 Cause
-=======
+1 Causes
+========
 
-In integer mode with the window off, both pumps see only the tri-state pulses
-of the PFD, about 300 ps wide at tt and 500 ps at ss. The coarse pump does not
-answer those pulses in proportion to their width. In the settling run at tt it
-moves vcoarse by about -220 uV a cycle (-13 fC) for every phase error from
--280 ps to 0 ps, where the divider leads, so it has no gain on that side. Where
-the reference leads, its charge rises by about 1.6 uV/ps (0.1 fC/ps), five
-times the 20 uA that the plan gives it, and it nulls at +60 ps. At ss the
-pattern is the same, with a null near +125 ps and 1.5 uV/ps around it. The
-coarse path therefore is a relay on one side and four to five times too strong
-on the other, and the loop settles into a slow wander of a few hundred
-picoseconds with a period near 1 us instead of a fixed lock point. This is the
-case of the design review's finding C1 (the coarse pump must be fully on within
-150 ps of an UP or DN edge). The fine pump answers both signs in proportion
-(0.08 mV/ps at vpump at tt), and the ten transistor cycles correct offsets of
-either sign and count N at every corner run.
+The first drift on transistors (attempts 1 to 3) came from the fine pump's UP
+and offset currents, which did not track, so the lock delay that nulled the
+coarse pump left a net fine current. The fine pump now takes its on-levels from
+a replica bias, and in integer mode, where the window is off, the offset sink
+does not act at all.
 
-The earlier drift on transistors (attempts 1 to 3) came from the fine pump's
-UP and offset currents, which now track through the replica bias. It no longer
-bears on integer mode, where the window is off.
+The settling run of attempts 4 and 5 wandered by a few hundred picoseconds
+with a period near 1 us. The cause was numerical. Between reference edges the
+settling run takes steps of up to 0.5 ns, and the reference buffer turns the
+sine into an edge within a nanosecond of its zero crossing. Where a long step
+fell across that crossing, the buffer's edge landed up to 0.3 ns early in that
+one cycle, which the loop then chased. The same run with a behavioural PFD, or
+with both pumps behavioural, wandered in the same way, and the all-behavioural
+deck did not. Breakpoints 0.3 ns apart around every reference crossing now
+cut the step down before the buffer switches (attempt 6).
 
 2 Attempts
 ==========
@@ -82,13 +78,17 @@ the lock figures from 26 transistor cycles).
    * - 5
      - As attempt 4 through signoff sim, with the lean PFD, the replica fine
        pump and its bias current ibias_rep
-     - 864.7 ppm at tt, 485.4 ppm at ss
-     - 409.8 ps at tt, 141.3 ps at ss
+     - 864.7 ppm at tt, 485.4 ppm at ss, 285.7 ppm at ff
+     - 409.8 ps at tt, 141.3 ps at ss, 86.3 ps at ff
+   * - 6
+     - As attempt 5, with breakpoints around every reference crossing in the
+       settling run (signoff sim)
+     - 0.098 ppm at tt
+     - 0.042 ps at tt
 
-3 Next steps
-============
+3 Status
+========
 
-The coarse pump must answer both signs of a short tri-state pulse in
-proportion to its width, with its charge per picosecond near its design
-current. The loop bench prints the settling run's lock figures at every corner,
-so the rows can be read again as soon as the coarse pump is rebuilt.
+Attempt 6 meets both rows at tt. The figures at ss and ff and the fractional
+run with the same breakpoints are in the project's results where they have
+been run.
