@@ -1074,6 +1074,12 @@ def main():
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["total_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
 
+    settled = [name for name in ("lock_ppm", "lock_ps", "spur_rejection_db", "step_peak_mhz", "step_settle_us")
+               if name in figures]
+    note(f"from the settling run (ring and divider models, the rest transistors): {', '.join(settled)}")
+    if arguments.mode == "loop":
+        note("from the ten reference cycles of the whole transistor deck: "
+             "count_errors, correction_errors, analog_mw, cpu_s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
