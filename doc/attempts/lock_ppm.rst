@@ -83,12 +83,12 @@ the lock figures from 26 transistor cycles).
    * - 6
      - As attempt 5, with breakpoints around every reference crossing in the
        settling run (signoff sim)
-     - 0.098 ppm at tt
-     - 0.042 ps at tt
+     - 0.098 ppm at tt, 4.62 ppm at ss, 27.2 ppm at ff
+     - 0.042 ps at tt, 4.26 ps at ss, 12.0 ps at ff
 
 3 Status
 ========
 
-Attempt 6 meets both rows at tt. The figures at ss and ff and the fractional
-run with the same breakpoints are in the project's results where they have
-been run.
+Attempt 6 meets both rows at tt, ss and ff. In the same runs the ten cycles
+on transistors count N in every cycle and correct both offset signs at every
+corner.
