@@ -431,4 +431,32 @@ symptom, cause and fix, grouped by block.
        121 and 104 uA at ss) while the coarse pump's match, so the lock delay
        creeps toward the coarse null with a 1.7 us time constant, about 3 ps a
        cycle.
-     - Open. Recorded as attempts in the lock record.
+     - The replica fine pump tracks UP and offset within 0.3 %, and the
+       settling run now keeps every block but the ring and the divider on
+       transistors, with lock taken from it over its last ten cycles.
+   * - The settling run wandered by a few hundred picoseconds (865 ppm and
+       410 ps at tt).
+     - Steps of up to 0.5 ns across the sine's zero crossing put the
+       reference buffer's edge up to 0.3 ns off in single cycles. A
+       behavioural PFD or behavioural pumps did not change it.
+     - Breakpoints 0.3 ns apart around every reference crossing, giving
+       0.1 ppm and 0.04 ps at tt.
+   * - Every time step of the settling run was cut about three times.
+     - ngspice lowers trtol from 7 to 1 for the whole circuit when any XSPICE
+       device is present.
+     - ``set xtrtol=7``, the value every block bench runs with.
+   * - The ten transistor cycles started 2 to 4 ns away from the lock delay.
+     - The modulator holds div_n at 0 through the operating point, the PFD
+       loses a reference edge within 0.2 ns of its enable, and the divider's
+       start-up pattern varies from run to run.
+     - div_n tied to NINT in the ten-cycle run (the modulator's output in
+       integer mode), the detector started 6 ns ahead, and a first run of the
+       same deck with the detector held off finds the first whole count.
+   * - The reference buffer's coupling capacitor took microseconds to settle
+       in the ten-cycle run.
+     - Its nodes started from the operating point, not from the running
+       state.
+     - Its nodes are set to their settled values at the starting phase.
+   * - d_osc stopped at the operating point.
+     - Its frequency table reached 0 Hz while the ring was disabled.
+     - The table starts at 1 Hz.

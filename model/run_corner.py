@@ -414,14 +414,14 @@ def bias_lines(ports, index):
 def load_lines(ports, index, clk, mode, output="en", divider=False):
     """The ring's real loads: divider, output buffer and wire.
 
-    Without divider only the divider's input gate (and2_4 in mmd) is placed,
+    Without divider only the divider's first cell is placed, dividing by two,
     to keep the run short.
     """
     levels = " ".join("vdd" if bit else "0" for bit in bits(mode["nint"], 5))
     if divider:
         first = f"xmmd{index} {clk} {levels} en fdiv{index} vdd 0 mmd"
     else:
-        first = f"xgate{index} {clk} en 0 0 vdd vdd gate{index} sky130_fd_sc_hd__and2_4"
+        first = f"xgate{index} {clk} 0 0 gate_mod{index} gate{index} vdd 0 div23_tspc"
     return [first,
             ports.line(f"xout{index}", "outbuf", {"in": clk, "en": output, "out": f"out{index}",
                                                   "vdd": "vdd", "vss": "0"}),
@@ -1073,6 +1073,7 @@ def main():
         figures["mosfets"] = count_mosfets(texts, "grifo_ana")
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["total_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
+    note(f"cpu {figures['total_cpu_s']:.0f} s")
 
     settled = [name for name in ("lock_ppm", "lock_ps", "spur_rejection_db", "step_peak_mhz", "step_settle_us")
                if name in figures]
