@@ -108,3 +108,10 @@ copy of the bench with fslow set to 1000 MHz, run once outside CI).
      - 2882 MHz (ff)
      - 0
      - 2882
+
+After the ring was rebuilt its fastest band reads 1864, 1315 and 2791 MHz at
+tt, ss and ff (vco bench), so the div bench now runs the static moduli at
+2050, 1446 and 3070 MHz and judges them apart from the 1200 MHz run, as
+errors_fast under the row divider_fast. The built divider (attempt 4) gave 1
+wrong cycle at tt and 2050 MHz and 10 at ff and 3070 MHz, and none at ss and
+1446 MHz (signoff sim, one run at each corner). The row stays open.
