@@ -714,6 +714,8 @@ def loop_deck(corner, mode, top, behavioural, band, fit, stop, tmax, enable, det
 
     initial = initial or {}
     initial = {"xana.vcoarse": fit["preset"], "xana.vfine": vdd / 2, "xana.vpump": vdd / 2} | initial
+    if "mmd" not in behavioural and not use_mash:
+        initial |= register_state(mode["nint"], vdd)
     lines += ["", "* start", ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in initial.items())]
     lines.append(".save time v(xana.ref) v(clk_div) v(xana.vcoarse) v(xana.vfine) v(xana.vpump) i(vana) "
                  "v(xana.up) v(xana.dn) " + " ".join(save))
@@ -890,6 +892,27 @@ class EndState:
 # Ten reference cycles on transistors
 # -----------------------------------------------------------------------------
 
+# Node names inside the kit's dfxtp_1: master pair, then slave pair (Q follows
+# the slave's first node).
+REGISTER_FLOPS = (("xr4", "n4"), ("xr3", "p3"), ("xr2", "p2"), ("xr1", "p1"), ("xr0", "p0"))
+
+
+def register_state(ratio, vdd):
+    """The divider's modulus register holding ratio, as it does in lock.
+
+    The register powers up with arbitrary content, and a step from below 9
+    to 16 or more, which the modulator never makes, can miscount for several
+    cycles, so a run started in lock starts with the register loaded.
+    """
+    state = {}
+    for (flop, output), bit in zip(REGISTER_FLOPS, bits(ratio, 5)):
+        high, low = (vdd, 0.0) if bit else (0.0, vdd)
+        state |= {f"xana.xmmd.{output}": high, f"xana.xmmd.{flop}.a_891_413#": high,
+                  f"xana.xmmd.{flop}.a_1059_315#": low, f"xana.xmmd.{flop}.a_634_159#": high,
+                  f"xana.xmmd.{flop}.a_466_413#": low}
+    return state
+
+
 def first_whole_count(ring, divider, ratio):
     """The first divider edge that starts a count of exactly ratio ring edges, and the edge before it."""
     place = np.searchsorted(ring, divider) - 1
@@ -941,7 +964,7 @@ def short_run(corner, mode, band, fit, end):
     period = 1 / F_REF
     enable = 1e-9
     tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
-    guess = enable + fit["ring_start"] + (fit["divider_cycles"] + mode["nint"] + 10) / mode["target"]
+    guess = enable + fit["ring_start"] + (fit["divider_cycles"] + 3 * mode["nint"] + 10) / mode["target"]
     deck = loop_deck(corner, mode, TOP, set(), band, fit, guess, tmax, enable, 1.0, initial=end.at_phase(0.0),
                      save=["v(xana.vco_clk)"], use_mash=False, control=["write start.raw"])
     start_cpu = simulate(corner, "start", deck, outputs=["start.raw"])

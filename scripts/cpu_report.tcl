@@ -5,9 +5,10 @@
 #
 # usage: tclsh scripts/cpu_report.tcl RUN_FOLDER
 #
-# Every deck ends by printing "note: cpu SECONDS s" from ps, and the command
-# benches print the same line for themselves and their simulations. A run log
-# without that line is listed, and the report exits 1.
+# Every deck ends by printing "note: cpu SECONDS s" from ps into its run.log,
+# and the command benches print the same line for themselves and their
+# simulations into command.log. A log without that line is listed, and the
+# report exits 1.
 
 if {[llength $argv] != 1} {
     puts stderr "usage: cpu_report.tcl RUN_FOLDER"
@@ -28,7 +29,7 @@ proc logs {folder} {
     foreach entry [glob -nocomplain -directory $folder *] {
         if {[file isdirectory $entry]} {
             lappend found {*}[logs $entry]
-        } elseif {[file tail $entry] eq "run.log"} {
+        } elseif {[file tail $entry] in {run.log command.log}} {
             lappend found $entry
         }
     }
@@ -83,6 +84,6 @@ foreach bench [lsort [array names total]] {
 }
 puts [format "%-10s %5s %12.1f" "benches" "" [expr {$sum / 60.0}]]
 foreach relative $missing {
-    puts "no CPU line in $relative/run.log"
+    puts "no CPU line in $relative"
 }
 exit [expr {[llength $missing] ? 1 : 0}]

@@ -19,8 +19,8 @@ def report(folder):
     return subprocess.run([tclsh, str(SCRIPT), str(folder)], capture_output=True, text=True, timeout=60)
 
 
-def write_log(folder, bench, run, text):
-    path = folder / "spec" / bench / run / "run.log"
+def write_log(folder, bench, run, text, name="run.log"):
+    path = folder / "spec" / bench / run / name
     path.parent.mkdir(parents=True)
     path.write_text(text)
 
@@ -33,12 +33,14 @@ def test_sums_each_bench_and_takes_the_last_line(tmp_path):
     write_log(tmp_path, "cp", "tt", "note: cpu 60 s\nbeta = 1\n")
     write_log(tmp_path, "cp", "tt-seed1", "note: cpu 30 s\nnote: cpu 120 s\n")
     write_log(tmp_path, "vco", "ss", "fmin_mhz = 300\nnote: cpu 6 s\n")
+    write_log(tmp_path, "loop", "ff", "note: cpu 600 s\nlock_ppm = 1\n", name="command.log")
     done = report(tmp_path)
     assert done.returncode == 0, done.stderr
     rows = {line.split()[0]: line.split()[1:] for line in done.stdout.splitlines()}
     assert rows["cp"] == ["2", "3.0"]
     assert rows["vco"] == ["1", "0.1"]
-    assert rows["benches"] == ["3.1"]
+    assert rows["loop"] == ["1", "10.0"]
+    assert rows["benches"] == ["13.1"]
 
 
 # -----------------------------------------------------------------------------
@@ -51,6 +53,13 @@ def test_a_log_without_its_cpu_line_fails(tmp_path):
     done = report(tmp_path)
     assert done.returncode == 1
     assert "no CPU line in div/tt/run.log" in done.stdout
+
+
+def test_a_command_log_without_its_cpu_line_fails(tmp_path):
+    write_log(tmp_path, "frac", "tt", "lock_ppm = 143\n", name="command.log")
+    done = report(tmp_path)
+    assert done.returncode == 1
+    assert "no CPU line in frac/tt/command.log" in done.stdout
 
 
 def test_a_missing_folder_fails(tmp_path):
