@@ -1094,6 +1094,8 @@ def main():
         texts = [TOP.read_text(), (ROOT / "spice/mmd.spice").read_text(), Path(corner.netlist).read_text(),
                  (corner.folder / "kit.spice").read_text()]
         figures["mosfets"] = count_mosfets(texts, "grifo_ana")
+        figures["mosfets_mmd"] = count_mosfets(texts, "mmd")
+        figures["mosfets_pfd"] = count_mosfets(texts, "pfd")
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["total_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
     note(f"cpu {figures['total_cpu_s']:.0f} s")
