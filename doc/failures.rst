@@ -457,6 +457,13 @@ symptom, cause and fix, grouped by block.
      - Its nodes started from the operating point, not from the running
        state.
      - Its nodes are set to their settled values at the starting phase.
+   * - With the lean divider the ten-cycle run's first run counted 2, 4, 12
+       and 12 ring edges and never 20.
+     - The register powers up with arbitrary content, and a step from below
+       9 to 16 or more, which the modulator never makes, miscounts for several
+       cycles.
+     - The run starts with the register holding NINT, as it does in lock,
+       and its first run lasts three counts longer.
    * - d_osc stopped at the operating point.
      - Its frequency table reached 0 Hz while the ring was disabled.
      - The table starts at 1 Hz.

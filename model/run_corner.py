@@ -522,8 +522,10 @@ def gains(corner, mode, band, coarse):
                   *bias_lines(ports, index),
                   vco_line(ports, index, f"vc{index}", f"vf{index}", levels, f"clk{index}")]
         lines += load_lines(ports, index, f"clk{index}", mode, divider=index == 4)
+    lines.append(".ic " + " ".join(f"v({node})={value:.5f}"
+                                   for node, value in register_state(mode["nint"], vdd, "xmmd4").items()))
     lines.append(".save time " + " ".join(f"v(clk{index})" for index in range(5)) + " v(fdiv4)")
-    stop = 55e-9
+    stop = 55e-9 + 2 * mode["nint"] / mode["target"]
     step = 1 / (STEPS_PER_CYCLE * mode["target"] * 1.2)
     deck = finish(lines, corner, f"{OPTIONS}\n.tran 10p {stop} 0 {step:.4g}")
     cpu = simulate(corner, "gain", deck)
@@ -544,10 +546,10 @@ def gains(corner, mode, band, coarse):
     if kf <= 0:
         raise RunError("ring frequency does not rise with vfine")
 
-    # The divider needs a few short cycles to fill its modulus pipeline after
-    # its enable. The first edge that starts a whole count is kept, with its
-    # delay after the ring edge that ends a count and its place in ring
-    # cycles from the ring's first edge.
+    # The divider starts with its register loaded but its cells in any state,
+    # so its first cycles may miscount. The first edge that starts a whole
+    # count is kept, with its delay after the ring edge that ends a count and
+    # its place in ring cycles from the ring's first edge.
     divider = edges.crossings(time, edges.vector(vectors, "v(fdiv4)"), vdd / 2, "rise")
     ring = edges.need(rings[4], 20, "ring with the divider in the gain run")
     divider = edges.need(divider[divider > ring[0]], 2, "divider in the gain run")
@@ -897,7 +899,7 @@ class EndState:
 REGISTER_FLOPS = (("xr4", "n4"), ("xr3", "p3"), ("xr2", "p2"), ("xr1", "p1"), ("xr0", "p0"))
 
 
-def register_state(ratio, vdd):
+def register_state(ratio, vdd, divider="xana.xmmd"):
     """The divider's modulus register holding ratio, as it does in lock.
 
     The register powers up with arbitrary content, and a step from below 9
@@ -907,9 +909,9 @@ def register_state(ratio, vdd):
     state = {}
     for (flop, output), bit in zip(REGISTER_FLOPS, bits(ratio, 5)):
         high, low = (vdd, 0.0) if bit else (0.0, vdd)
-        state |= {f"xana.xmmd.{output}": high, f"xana.xmmd.{flop}.a_891_413#": high,
-                  f"xana.xmmd.{flop}.a_1059_315#": low, f"xana.xmmd.{flop}.a_634_159#": high,
-                  f"xana.xmmd.{flop}.a_466_413#": low}
+        state |= {f"{divider}.{output}": high, f"{divider}.{flop}.a_891_413#": high,
+                  f"{divider}.{flop}.a_1059_315#": low, f"{divider}.{flop}.a_634_159#": high,
+                  f"{divider}.{flop}.a_466_413#": low}
     return state
 
 

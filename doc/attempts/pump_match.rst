@@ -7,8 +7,9 @@ samples at tt, and pump_match_corners holds it without mismatch at every
 corner. fine_shift_mv is the net fine-pump current at the coarse pump's null
 point, with the offset window on, times Rb of the corner (cp bench). Without
 mismatch the shift reads 60 to 69 mV at tt, ss and ff, and 53 to 96 mV at the
-crossings, so pump_match_corners is met. With mismatch one sample in three
-reaches 121 to 124 mV.
+crossings, so pump_match_corners is met. With mismatch the samples run by
+hand reached 121 to 124 mV, and one of the row's ten samples in the CI run
+reads 101.0 mV.
 
 1 Cause
 =======
@@ -41,6 +42,9 @@ The attempts are listed below. Every figure is from the schematic.
        following it (cp bench through signoff sim, samples run one at a time)
      - 60.3 mV at tt without mismatch, 18 to 124 mV over three samples at tt,
        14 to 123 mV over two at ss, 20 to 121 mV over two at ff
+   * - 2, CI
+     - The same cell, the ten samples of the row in the CI run (signoff run)
+     - 5.3 to 101.0 mV, sample 5 over the limit
    * - 3
      - As attempt 2 with a larger capacitor on the offset on-level, to hold it
        through the window's start (pump bench)
@@ -52,4 +56,4 @@ The attempts are listed below. Every figure is from the schematic.
 
 The offset drivers must bring the offset switches on as fast as the UP
 switches, with the on-level held by its buffer rather than by a larger
-capacitor. The ten-sample set of the row has not been run in full.
+capacitor.
