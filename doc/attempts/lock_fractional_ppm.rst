@@ -51,6 +51,12 @@ The attempts are listed below. Every figure is from the schematic at tt.
      - 143.2 ppm
      - 33.8 dB
 
+   * - 3, CI
+     - As attempt 3, with the lean divider's delay in the ring and divider
+       models (frac bench in the CI run, signoff run)
+     - 164.6 ppm
+     - 31.3 dB
+
 Over the last 100 and 300 reference cycles of attempt 3 the same run gives
 98.9 and 38.4 ppm, so the figure depends on where the span falls. The
 stretch row reference_spur_window (40 dB) is also missed.
