@@ -1,0 +1,205 @@
+# =============================================================================
+# test_loop.py   Linear and sampled-data loop against the plan
+# =============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import loop  # noqa: E402
+from loop import ModelError  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    params = loop.nominal()
+    return params, loop.nominal_band(params, 1000e6)
+
+
+# -----------------------------------------------------------------------------
+# Gains and ladder
+# -----------------------------------------------------------------------------
+
+def test_ring_gains_follow_the_frequency(nominal):
+    params, band = nominal
+    kf, kc = loop.ring_gains(params, band, 1000e6)
+    assert kf == pytest.approx(0.2 * 1000e6, rel=1e-9)
+    assert kc == pytest.approx(0.45 * 1000e6, rel=0.01)
+
+
+def test_ring_gains_refuse_a_frequency_outside_the_band(nominal):
+    params, band = nominal
+    with pytest.raises(ModelError, match="spans"):
+        loop.ring_gains(params, band, 2000e6)
+
+
+def test_ladder_limits():
+    model = loop.Loop(loop.nominal(), 11, 16, 20)
+    transfer, own = model.ladder(np.array([2j * np.pi * 1.0]))
+    assert transfer[0].real == pytest.approx(9e3, rel=1e-6)
+    assert own[0].real == pytest.approx(9e3 + 1e3 + 1e3, rel=1e-6)
+    _, own = model.ladder(np.array([2j * np.pi * 1e12]))
+    assert own[0] == pytest.approx(1 / (2j * np.pi * 1e12 * 0.5e-12), rel=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"c2": 0.0}, "positive"), ({"rb": float("nan")}, "finite"),
+    ({"band11_kf": -1.0}, "positive"), ({"band11_f": [1.0]}, "tuning table"),
+])
+def test_bad_parameters_fail(change, message):
+    with pytest.raises(ModelError, match=message):
+        loop.bandwidth_phase_margin(loop.nominal() | change, 11, 16, 20)
+
+
+def test_missing_parameter_fails():
+    params = loop.nominal()
+    del params["icp"]
+    with pytest.raises(ModelError, match="missing"):
+        loop.bandwidth_phase_margin(params, 11, 16, 20)
+
+
+@pytest.mark.parametrize("code", [0, 32, 15.5])
+def test_trim_code_outside_its_range_fails(code):
+    with pytest.raises(ModelError, match="trim code"):
+        loop.Loop(loop.nominal(), 11, code, 20)
+
+
+# -----------------------------------------------------------------------------
+# Open loop against the plan
+# -----------------------------------------------------------------------------
+
+def test_nominal_bandwidth_and_margin(nominal):
+    # the plan's nominal loop: 1.96 MHz and 63 degrees with the half-period delay
+    params, band = nominal
+    bandwidth, margin = loop.bandwidth_phase_margin(params, band, 16, 20)
+    assert bandwidth == pytest.approx(1.96e6, rel=0.01)
+    assert margin == pytest.approx(63, abs=0.5)
+
+
+def test_worst_trim_and_coarse_pairing(nominal):
+    # trim error +15 % with twice the coarse current: 59 degrees in the plan
+    params, band = nominal
+    worst = params | {"icp": 1.15 * params["icp"], "icoarse": 2 * params["icoarse"]}
+    _, margin = loop.bandwidth_phase_margin(worst, band, 16, 20)
+    assert margin == pytest.approx(59, abs=1)
+
+
+def test_c2_drawn_ten_times_too_large(nominal):
+    # the planted circuit slip: phase margin near 36 degrees
+    params, band = nominal
+    _, margin = loop.bandwidth_phase_margin(params | {"c2": 10e-12}, band, 16, 20)
+    assert margin == pytest.approx(36, abs=1.5)
+
+
+def test_bandwidth_rises_with_the_trim_code(nominal):
+    params, band = nominal
+    low, _ = loop.bandwidth_phase_margin(params, band, 8, 20)
+    high, _ = loop.bandwidth_phase_margin(params, band, 16, 20)
+    assert 1.6 < high / low < 2.0
+
+
+def test_open_loop_is_type_two_with_the_paths_crossing_near_100_khz(nominal):
+    params, band = nominal
+    model = loop.Loop(params, band, 16, 20)
+    low = loop.open_loop(params, band, 16, 20, np.array([1e3, 2e3]))
+    assert abs(low[0] / low[1]) == pytest.approx(4, rel=0.02)
+    s = 2j * np.pi * 95e3
+    transfer, _ = model.ladder(s)
+    fine = abs(model.icp * model.kf * transfer)
+    coarse = abs(model.icoarse * model.kc / (s * model.ccoarse))
+    assert fine / coarse == pytest.approx(1, abs=0.1)
+
+
+def test_half_period_delay_costs_its_phase(nominal):
+    params, band = nominal
+    bandwidth, margin = loop.bandwidth_phase_margin(params, band, 16, 20)
+    _, later = loop.bandwidth_phase_margin(params | {"pfd_delay": 1e-9}, band, 16, 20)
+    assert margin - later == pytest.approx(360 * bandwidth * 1e-9, rel=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Sampled-data step
+# -----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def step(nominal):
+    params, band = nominal
+    return loop.step_response(params, band, 16, 20)
+
+
+def continuous_peak(params, band):
+    """Peak ring frequency of the continuous loop without delay, from its state space."""
+    c = loop.Loop(params, band, 16, 20)
+    a = np.zeros((5, 5))
+    a[0, :2] = [-(1 / c.rb + 1 / c.r3) / c.c2, 1 / (c.r3 * c.c2)]
+    a[1, :3] = [1 / (c.r3 * c.c3), -(1 / c.r3 + 1 / c.r6) / c.c3, 1 / (c.r6 * c.c3)]
+    a[2, 1:3] = [1 / (c.r6 * c.c4), -1 / (c.r6 * c.c4)]
+    a[4, 2:4] = [2 * np.pi * c.kf, 2 * np.pi * c.kc]
+    a[0, 4] = -c.icp / (2 * np.pi * c.c2 * c.n)
+    a[3, 4] = -c.icoarse / (2 * np.pi * c.ccoarse * c.n)
+    b = np.array([c.icp / (2 * np.pi * c.c2), 0, 0, c.icoarse / (2 * np.pi * c.ccoarse), 0])
+    step = expm(np.block([[a, b[:, None]], [np.zeros((1, 6))]]) * 1e-9)
+    state, peak = np.zeros(5), 0.0
+    for _ in range(1000):
+        state = step[:5, :5] @ state + step[:5, 5] * 0.5
+        peak = max(peak, c.kf * state[2] + c.kc * state[3])
+    return peak
+
+
+def test_step_holds_lock_before_the_step(step):
+    before = step["time"] < loop.STEP_TIME
+    assert np.nanmax(np.abs(step["frequency"][before][10:] - 1000e6)) < 2e3
+    assert np.nanmax(np.abs(np.diff(step["phase"][before][5:]))) < 1e-4
+
+
+def test_step_peak_against_the_continuous_loop(nominal, step):
+    params, band = nominal
+    assert step["peak_hz"] == pytest.approx(continuous_peak(params, band), rel=0.05)
+
+
+def test_step_peak_follows_the_sign_of_the_step(nominal, step):
+    params, band = nominal
+    back = loop.step_response(params, band, 16, 20, step_rad=-0.5)
+    assert step["peak_hz"] > 5e6 and back["peak_hz"] < -5e6
+    assert back["peak_hz"] == pytest.approx(-step["peak_hz"], rel=0.03)
+
+
+def test_step_phase_error_starts_at_the_step(step):
+    after = np.nonzero(step["time"] > loop.STEP_TIME)[0][0]
+    assert step["phase"][after] == pytest.approx(0.5, abs=0.01)
+    assert 0.3e-6 < step["settle_s"] < 3e-6
+
+
+def test_step_settles_later_with_half_the_pump(nominal, step):
+    params, band = nominal
+    slow = loop.step_response(params, band, 8, 20)
+    assert slow["peak_hz"] < 0.75 * step["peak_hz"]
+
+
+def test_start_from_the_lock_state_repeats_the_run(nominal, step):
+    params, band = nominal
+    model = loop.Loop(params, band, 16, 20)
+    lag, fine = loop.Sampled(model, False).lock_point()
+    level = params["vpump_dc"] + fine
+    start = dict(time=20e-9, vpump=level, middle=level, vfine=level, frequency=1000e6, lag=lag)
+    again = loop.step_response(params, band, 16, 20, start=start)
+    assert again["peak_hz"] == pytest.approx(step["peak_hz"], rel=1e-6)
+    assert again["settle_s"] == pytest.approx(step["settle_s"], abs=1e-12)
+
+
+def test_start_with_a_missing_node_fails(nominal):
+    params, band = nominal
+    with pytest.raises(ModelError, match="incomplete"):
+        loop.step_response(params, band, 16, 20, start=dict(time=20e-9, vpump=0.9))
+
+
+def test_fractional_ratio_is_refused(nominal):
+    params, band = nominal
+    with pytest.raises(ModelError, match="integer mode"):
+        loop.step_response(params, band, 16, 20.5)
