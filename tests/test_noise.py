@@ -1,0 +1,183 @@
+# =============================================================================
+# test_noise.py   Noise sources against closed forms
+# =============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import loop  # noqa: E402
+import noise  # noqa: E402
+from noise import NoiseError  # noqa: E402
+
+BAND = 11
+SILENT = {1e6: -400.0}
+
+
+def quiet():
+    """The nominal loop with every source but the one under test silenced."""
+    return loop.nominal() | {"reference_noise": dict(SILENT), "ring_noise": dict(SILENT),
+                             "buffer_noise": 0.0, "pump_noise": {"white": 0.0}, "temp": -273.15,
+                             "beta": 0.0}
+
+
+@pytest.fixture
+def flat(monkeypatch):
+    """Closed-loop gain held at a constant, so each source has a closed form."""
+    def hold(level):
+        monkeypatch.setattr(loop.Loop, "closed_loop", lambda self, frequency: np.full(
+            np.shape(frequency), level, dtype=complex))
+    return hold
+
+
+# -----------------------------------------------------------------------------
+# Closed forms
+# -----------------------------------------------------------------------------
+
+def test_white_reference_floor_in_band(flat):
+    # S0 * N^2 flat from 10 kHz to 25 MHz, both sidebands
+    flat(1.0)
+    params = quiet() | {"reference_noise": {1e4: -400.0, "floor_dbc_hz": -150.0}}
+    parts = noise.jitter_sources(params, BAND, 16, 20)
+    expected = math.sqrt(2 * 1e-15 * 20 ** 2 * (25e6 - 10e3)) / (2 * math.pi * 1e9)
+    assert parts["reference"] == pytest.approx(expected, rel=1e-6)
+    assert noise.jitter(params, BAND, 16, 20) == pytest.approx(expected, rel=1e-6)
+
+
+def test_buffer_noise_against_the_sine_slope(flat):
+    flat(1.0)
+    params = quiet() | {"buffer_noise": 1e-16}
+    density = noise.spectra(params, BAND, 16, 20, [1e5])["buffer"][0]
+    assert density == pytest.approx(1e-16 / 0.5 ** 2 * 400, rel=1e-9)
+
+
+def test_free_ring_outside_the_loop(flat):
+    # -92 dBc/Hz at 1 MHz falling 20 dB a decade, integrated in closed form
+    flat(0.0)
+    params = quiet() | {"ring_noise": {1e6: -92.0}}
+    parts = noise.jitter_sources(params, BAND, 16, 20)
+    power = 2 * 10 ** -9.2 * 1e12 * (1 / 10e3 - 1 / 25e6)
+    assert parts["oscillator"] == pytest.approx(math.sqrt(power) / (2 * math.pi * 1e9), rel=1e-3)
+
+
+def test_ring_flicker_corner_doubles_the_noise_at_the_corner(flat):
+    flat(0.0)
+    params = quiet() | {"ring_noise": {1e6: -92.0, "corner_hz": 2e5}}
+    density = noise.spectra(params, BAND, 16, 20, [2e5, 1e6])["oscillator"]
+    assert density[0] == pytest.approx(2 * 10 ** -9.2 * 25, rel=1e-9)
+    assert density[1] == pytest.approx(1.2 * 10 ** -9.2, rel=1e-9)
+
+
+def test_filter_noise_totals_kt_over_c4():
+    # vfine's open-circuit noise over all frequencies is kT/C4
+    model = loop.Loop(loop.nominal(), BAND, 16, 20)
+    kelvin = 300.15
+
+    def density(frequency):
+        return 2 * noise.BOLTZMANN * kelvin * np.real(model.ladder(2j * np.pi * frequency)[1])
+
+    total = 0.0
+    for low, high in [(0, 1e6), (1e6, 1e8), (1e8, 1e10), (1e10, 1e12), (1e12, np.inf)]:
+        total += 2 * quad(density, low, high, limit=200)[0]
+    assert total == pytest.approx(noise.BOLTZMANN * kelvin / 0.5e-12, rel=1e-3)
+
+
+def test_pump_noise_counts_two_devices_for_the_duty(flat):
+    flat(0.0)
+    params = quiet() | {"pump_noise": {"white": 1e-23, "corner_hz": 0.0}}
+    model = loop.Loop(params, BAND, 16, 20)
+    frequency = 1e6
+    transfer, _ = model.ladder(2j * np.pi * frequency)
+    tuning = (model.kf / frequency) ** 2
+    integer = noise.spectra(params, BAND, 16, 20, [frequency])["pump"][0]
+    assert integer == pytest.approx(1e-23 * 2 * 300e-12 * 50e6 * abs(transfer) ** 2 * tuning, rel=1e-9)
+    window = noise.spectra(params, BAND, 16, 20, [frequency], fractional=True)["pump"][0]
+    assert window / integer == pytest.approx(7.3 / 0.3, rel=1e-9)
+    half = noise.spectra(params, BAND, 8, 20, [frequency])["pump"][0]
+    model_half = loop.Loop(params, BAND, 8, 20)
+    assert half == pytest.approx(0.5 * integer * abs(model_half.ladder(2j * np.pi * frequency)[0]
+                                                     / transfer) ** 2, rel=1e-9)
+
+
+def test_quantization_of_a_third_order_mash(flat):
+    # at fs/6 the shaping (2 sin(pi f / fs))^4 is one
+    flat(1.0)
+    density = noise.spectra(quiet(), BAND, 16, 20, [50e6 / 6], fractional=True)["quantization"][0]
+    assert density == pytest.approx((2 * math.pi) ** 2 / (12 * 50e6), rel=1e-9)
+
+
+def test_detector_folding_against_equation_38(flat):
+    flat(0.0)
+    params = quiet() | {"beta": 0.01}
+    model = loop.Loop(params, BAND, 16, 20)
+    sigma = noise.modulator_sigma(20)
+    frequency = 1e5
+    transfer, _ = model.ladder(2j * np.pi * frequency)
+    expected = ((140e-6 / (2 * math.pi)) ** 2 * 0.01 ** 2 * sigma ** 4 / (2 * 50e6)
+                * abs(transfer) ** 2 * (model.kf / frequency) ** 2)
+    density = noise.spectra(params, BAND, 16, 20, [frequency], fractional=True)["detector"][0]
+    assert density == pytest.approx(expected, rel=1e-9)
+    mirrored = noise.spectra(params | {"beta": -0.01}, BAND, 16, 20, [frequency], fractional=True)
+    assert mirrored["detector"][0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_modulator_spread_at_a_whole_ratio():
+    # the dithered modulator at N = 20 wanders about 0.77 ring periods rms
+    assert noise.modulator_sigma(20) == pytest.approx(2 * math.pi * 0.765 / 20, rel=0.02)
+
+
+# -----------------------------------------------------------------------------
+# Modes and the nominal loop
+# -----------------------------------------------------------------------------
+
+def test_integer_mode_has_no_modulator_noise():
+    parts = noise.jitter_sources(loop.nominal(), BAND, 16, 20)
+    assert parts["quantization"] == 0 and parts["detector"] == 0
+    assert set(parts) == set(noise.SOURCES)
+
+
+def test_nominal_jitter_orders():
+    params = loop.nominal()
+    integer = noise.jitter_sources(params, BAND, 16, 20)
+    fractional = noise.jitter_sources(params, BAND, 16, 20, fractional=True)
+    assert max(integer, key=integer.get) == "oscillator"
+    assert max(fractional, key=fractional.get) == "quantization"
+    assert noise.jitter(params, BAND, 16, 20) < 12e-12
+    assert noise.jitter(params, BAND, 16, 20, fractional=True) > 20e-12
+
+
+def test_labels_mark_the_estimates():
+    assert "estimate" in noise.LABELS["oscillator"] and "estimate" in noise.LABELS["pump"]
+    assert sum("estimate" in label for label in noise.LABELS.values()) == 2
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"ring_noise": {"corner_hz": 1e5}}, "no offset point"),
+    ({"ring_noise": [-92.0]}, "dict"),
+    ({"reference_noise": {-1e4: -150.0}}, "bad point"),
+    ({"buffer_noise": -1e-16}, "negative"),
+    ({"pump_noise": {"corner_hz": 1e6}}, "no number"),
+    ({"pump_noise": 1e-23}, "pump_noise"),
+])
+def test_garbled_noise_inputs_fail(change, message):
+    with pytest.raises(NoiseError, match=message):
+        noise.spectra(loop.nominal() | change, BAND, 16, 20, [1e6])
+
+
+def test_missing_noise_input_fails():
+    params = loop.nominal()
+    del params["ring_noise"]
+    with pytest.raises(NoiseError, match="missing"):
+        noise.jitter(params, BAND, 16, 20)
+
+
+@pytest.mark.parametrize("offsets", [[], [0.0, 1e6], [np.nan], [[1e5, 1e6]]])
+def test_bad_offsets_fail(offsets):
+    with pytest.raises(NoiseError, match="offsets"):
+        noise.spectra(loop.nominal(), BAND, 16, 20, offsets)
