@@ -10,8 +10,8 @@ is the single-sideband phase noise in dBc/Hz where white sources rule
 (the paper's remark after equation (1)). Noise inputs in the parameter
 dictionary are two-sided as well:
 
-    ring_noise       {offset_hz: dBc/Hz, "corner_hz": flicker corner, "floor_dbc_hz": floor}
-                     at the ring's 1000 MHz point
+    ring_noise       {offset_hz: dBc/Hz, ..., "corner_hz": flicker corner, "floor_dbc_hz": floor}
+                     at the ring's 1000 MHz point (see Profile)
     reference_noise  {offset_hz: dBc/Hz, "floor_dbc_hz": floor} of the crystal
     buffer_noise     input-referred voltage PSD of refbuf, V^2/Hz
     pump_noise       {"white": A^2/Hz of the conducting fine pump at code 16, "corner_hz": corner}
@@ -58,35 +58,64 @@ class NoiseError(ValueError):
 # Inputs
 # -----------------------------------------------------------------------------
 
-def profile(entry, name):
-    """Level at one offset, corner and floor of a dBc/Hz profile.
+CORNER_KEYS = ("corner_hz", "flicker_corner_hz", "corner")
+WHITE_KEYS  = ("white", "white_a2_hz", "psd")
 
-    The point nearest 1 MHz is taken as the -20 dB/decade level.
+
+def first_key(entry, keys, default=None):
+    for key in keys:
+        if key in entry:
+            return entry[key]
+    return default
+
+
+class Profile:
+    """A dBc/Hz profile as a two-sided phase PSD.
+
+    The points are taken as given and joined in log-log. Below the first
+    point the PSD rises as Herzel's equation (10), 20 dB a decade with the
+    flicker corner, and above the last it falls 20 dB a decade, the floor
+    being added throughout. A point may be given as offset: dBc/Hz or as
+    offset_hz and dbc_hz.
     """
-    if not isinstance(entry, dict):
-        raise NoiseError(f"{name} must be a dict of offset: dBc/Hz")
-    points = {}
-    for key, level in entry.items():
-        if isinstance(key, str):
-            continue
-        offset, level = float(key), float(level)
-        if not (math.isfinite(offset) and math.isfinite(level)) or offset <= 0:
-            raise NoiseError(f"{name}: bad point {key}: {level}")
-        points[offset] = level
-    if not points:
-        raise NoiseError(f"{name} holds no offset point")
-    offset = min(points, key=lambda point: abs(math.log(point / 1e6)))
-    corner = float(entry.get("corner_hz", 0.0))
-    floor = entry.get("floor_dbc_hz")
-    floor = 0.0 if floor is None else 10 ** (float(floor) / 10)
-    if not math.isfinite(corner) or corner < 0 or not math.isfinite(floor):
-        raise NoiseError(f"{name}: bad corner or floor")
-    return 10 ** (points[offset] / 10), offset, corner, floor
+
+    def __init__(self, entry, name):
+        if not isinstance(entry, dict):
+            raise NoiseError(f"{name} must be a dict of offset: dBc/Hz")
+        points = {key: level for key, level in entry.items() if not isinstance(key, str)}
+        if "offset_hz" in entry or "dbc_hz" in entry:
+            points[entry.get("offset_hz")] = entry.get("dbc_hz")
+        try:
+            points = {float(key): float(level) for key, level in points.items()}
+        except (TypeError, ValueError):
+            raise NoiseError(f"{name}: a point is not a number") from None
+        if not points:
+            raise NoiseError(f"{name} holds no offset point")
+        if any(not (math.isfinite(key) and math.isfinite(level)) or key <= 0 for key, level in points.items()):
+            raise NoiseError(f"{name}: bad point in {sorted(points.items())}")
+        self.offsets = np.array(sorted(points))
+        self.levels = np.array([10 ** (points[key] / 10) for key in self.offsets])
+        try:
+            self.corner = float(first_key(entry, CORNER_KEYS, 0.0))
+            floor = entry.get("floor_dbc_hz")
+            self.floor = 0.0 if floor is None else 10 ** (float(floor) / 10)
+        except (TypeError, ValueError):
+            raise NoiseError(f"{name}: corner or floor is not a number") from None
+        if not math.isfinite(self.corner) or self.corner < 0 or not math.isfinite(self.floor):
+            raise NoiseError(f"{name}: bad corner or floor")
+
+    def __call__(self, frequency):
+        first, last = self.offsets[0], self.offsets[-1]
+        inside = np.exp(np.interp(np.log(frequency), np.log(self.offsets), np.log(self.levels)))
+        below = self.levels[0] * (first / frequency) ** 2 * (1 + self.corner / frequency) / (1 + self.corner / first)
+        above = self.levels[-1] * (last / frequency) ** 2
+        shape = np.where(frequency < first, below, np.where(frequency > last, above, inside))
+        return shape + self.floor
 
 
 def pump_entry(entry):
     if isinstance(entry, dict):
-        white, corner = entry.get("white"), entry.get("corner_hz", 0.0)
+        white, corner = first_key(entry, WHITE_KEYS), first_key(entry, CORNER_KEYS, 0.0)
     elif isinstance(entry, (tuple, list)) and len(entry) == 2:
         white, corner = entry
     else:
@@ -147,8 +176,7 @@ def spectra(params, band, code, n, offsets_hz, fractional=False):
     result = {}
 
     # (6), (7) reference
-    level, offset, _, floor = profile(entry(params, "reference_noise"), "reference_noise")
-    reference = level * (offset / offsets) ** 2 + floor
+    reference = Profile(entry(params, "reference_noise"), "reference_noise")(offsets)
     result["reference"] = reference * model.n ** 2 * low_pass
 
     # (9) reference buffer
@@ -158,8 +186,7 @@ def spectra(params, band, code, n, offsets_hz, fractional=False):
     result["buffer"] = buffer / REF_PEAK ** 2 * model.n ** 2 * low_pass
 
     # (10), (11) oscillator, scaled from the ring's 1000 MHz point
-    level, offset, corner, floor = profile(entry(params, "ring_noise"), "ring_noise")
-    ring = level * (offset / offsets) ** 2 * (1 + corner / offsets) + floor
+    ring = Profile(entry(params, "ring_noise"), "ring_noise")(offsets)
     result["oscillator"] = ring * (model.frequency / RING_POINT) ** 2 * high_pass
 
     # (12), (13) filter, taken at vfine so that R3 and R6 count with Rb

@@ -66,12 +66,33 @@ def test_free_ring_outside_the_loop(flat):
     assert parts["oscillator"] == pytest.approx(math.sqrt(power) / (2 * math.pi * 1e9), rel=1e-3)
 
 
-def test_ring_flicker_corner_doubles_the_noise_at_the_corner(flat):
+def test_ring_flicker_corner_below_the_given_point(flat):
+    # the point holds both parts, and at the corner flicker equals white
     flat(0.0)
     params = quiet() | {"ring_noise": {1e6: -92.0, "corner_hz": 2e5}}
-    density = noise.spectra(params, BAND, 16, 20, [2e5, 1e6])["oscillator"]
-    assert density[0] == pytest.approx(2 * 10 ** -9.2 * 25, rel=1e-9)
-    assert density[1] == pytest.approx(1.2 * 10 ** -9.2, rel=1e-9)
+    density = noise.spectra(params, BAND, 16, 20, [2e4, 2e5, 1e6])["oscillator"]
+    white = 10 ** -9.2 / 1.2
+    assert density[2] == pytest.approx(10 ** -9.2, rel=1e-9)
+    assert density[1] == pytest.approx(2 * white * 25, rel=1e-9)
+    assert density[0] == pytest.approx(11 * white * 2500, rel=1e-9)
+
+
+def test_ring_points_are_joined_in_log_log(flat):
+    flat(0.0)
+    params = quiet() | {"ring_noise": {1e4: -50.0, 1e6: -90.0, 1e7: -110.0, "floor_dbc_hz": -160.0}}
+    density = noise.spectra(params, BAND, 16, 20, [1e5, 1e6, 1e8])["oscillator"]
+    floor = 1e-16
+    assert density[0] == pytest.approx(1e-7 + floor, rel=1e-9)
+    assert density[1] == pytest.approx(1e-9 + floor, rel=1e-9)
+    assert density[2] == pytest.approx(1e-13 + floor, rel=1e-9)
+
+
+def test_reference_point_by_name(flat):
+    flat(1.0)
+    params = quiet() | {"reference_noise": {"offset_hz": 1e3, "dbc_hz": -130.0, "floor_dbc_hz": -155.0,
+                                            "source": "assumed"}}
+    density = noise.spectra(params, BAND, 16, 20, [1e4])["reference"][0]
+    assert density == pytest.approx((1e-15 + 10 ** -15.5) * 400, rel=1e-9)
 
 
 def test_filter_noise_totals_kt_over_c4():
@@ -161,6 +182,7 @@ def test_labels_mark_the_estimates():
     ({"ring_noise": {"corner_hz": 1e5}}, "no offset point"),
     ({"ring_noise": [-92.0]}, "dict"),
     ({"reference_noise": {-1e4: -150.0}}, "bad point"),
+    ({"reference_noise": {"offset_hz": 1e3, "dbc_hz": "low"}}, "not a number"),
     ({"buffer_noise": -1e-16}, "negative"),
     ({"pump_noise": {"corner_hz": 1e6}}, "no number"),
     ({"pump_noise": 1e-23}, "pump_noise"),
