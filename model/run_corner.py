@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import edges  # noqa: E402
+import loop  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -1016,6 +1017,100 @@ def short_run(corner, mode, band, fit, end):
 
 
 # -----------------------------------------------------------------------------
+# Model against the settling run
+# -----------------------------------------------------------------------------
+
+# The settling run is still drifting from its own start when the step comes,
+# so the model starts from the run's state at this reference edge and
+# follows the same drift.
+MODEL_START    = 2e-6
+MODEL_NODES    = {"vpump": "xana.vpump", "middle": "xana.xlpf.vlad", "vfine": "xana.vfine",
+                  "vcoarse": "xana.vcoarse"}
+FIT_SPAN       = 0.05            # V either side of the operating point
+
+
+def model_parameters(corner, mode, band, fit, ladder, timing):
+    """The model's dictionary from the loop bench's fits, the filter cell and the PFD's timing.
+
+    The band's table is the fitted line through the operating point, so the
+    model's ring is the settling run's ring.
+    """
+    params = dict(f_ref=F_REF, vdd=corner.vdd, icp=fit["icp"], offset=fit["offset"],
+                  icoarse=fit["coarse_up"], divider_delay=fit["divider_delay"], **ladder, **timing)
+    coarse = np.array([fit["preset"] - FIT_SPAN, fit["preset"] + FIT_SPAN])
+    params |= {f"band{band}_vc": coarse, f"band{band}_f": mode["target"] + fit["kc"] * (coarse - fit["preset"]),
+               f"band{band}_kf": fit["kf"], f"band{band}_kc": fit["kc"]}
+    return params
+
+
+def model_start(corner, mode, fit, vectors, trains, when=MODEL_START):
+    """Node voltages, ring frequency and divider lag of the settling run at its reference edge nearest when.
+
+    The voltages are taken just ahead of the edge, before its pump pulse.
+    """
+    _, ref, div = trains
+    edge = float(ref[np.argmin(np.abs(ref - when))])
+    time = vectors["time"]
+    levels = {name: float(np.interp(edge - 0.5e-9, time, edges.vector(vectors, f"v({node})")))
+              for name, node in MODEL_NODES.items()}
+    frequency = (mode["target"] + fit["kc"] * (levels["vcoarse"] - fit["preset"])
+                 + fit["kf"] * (levels["vfine"] - corner.vdd / 2))
+    reference, delay = edges.delays(ref, div)
+    nearest = np.argmin(np.abs(reference - edge))
+    if abs(reference[nearest] - edge) > 1e-12:
+        raise MeasurementError(f"no divider edge around the reference edge at {edge * 1e6:.3f} us")
+    return dict(time=edge, vpump=levels["vpump"], middle=levels["middle"], vfine=levels["vfine"],
+                frequency=frequency, lag=float(delay[nearest]))
+
+
+def error_pct(model, bench, name):
+    """Model against the bench in percent of the bench's figure, signs kept apart."""
+    if not np.isfinite(model) or not np.isfinite(bench) or bench == 0:
+        raise MeasurementError(f"{name}: no figure to compare ({model:g} against {bench:g})")
+    return 100 * abs(model - bench) / abs(bench)
+
+
+def model_figures(corner, mode, band, fit, vectors, trains, figures):
+    """The model's step with the corner's fits, against the settling run's peak and settling time."""
+    import fit as blocks
+
+    ladder, ladder_cpu = blocks.ladder(corner)
+    timing, timing_cpu = blocks.pfd_timing(corner)
+    params = model_parameters(corner, mode, band, fit, ladder, timing)
+    found, notes = {"model_cpu_s": ladder_cpu + timing_cpu}, []
+    start = model_start(corner, mode, fit, vectors, trains)
+    try:
+        response = loop.step_response(params, band, fit["code"], mode["nint"], STEP_PHASE, window=mode["frac"],
+                                      step_time=mode["step"], stop=mode["stop"], start=start)
+        own = loop.step_response(params, band, fit["code"], mode["nint"], STEP_PHASE, window=mode["frac"],
+                                 step_time=mode["step"], stop=mode["stop"])
+        bandwidth, margin = loop.bandwidth_phase_margin(params, band, fit["code"], mode["nint"])
+    except loop.ModelError as error:
+        notes.append(f"model not compared: {error}")
+        return found, notes
+    vco, ref, _ = trains
+    peak = edges.step_peak(vco, ref, mode["step"], loop.PEAK_BEFORE)
+    found["model_peak_mhz"] = abs(response["peak_hz"]) / 1e6
+    found["model_settle_us"] = response["settle_s"] * 1e6
+    found["peak_err_pct"] = error_pct(response["peak_hz"], peak, "peak")
+    if "step_settle_us" in figures:
+        found["settle_err_pct"] = error_pct(response["settle_s"], figures["step_settle_us"] * 1e-6, "settling")
+    else:
+        notes.append("settle_err_pct not measured: the settling run gives no settling time")
+    notes += [f"model with Rb {params['rb'] / 1e3:.2f} kohm, C2 {params['c2'] * 1e12:.3f} pF, "
+              f"R3 {params['r3'] / 1e3:.3f} kohm, C3 {params['c3'] * 1e12:.3f} pF, R6 {params['r6'] / 1e3:.3f} kohm, "
+              f"C4 {params['c4'] * 1e12:.3f} pF, Ccoarse {params['ccoarse'] * 1e12:.2f} pF, "
+              f"reset {params['pfd_reset'] * 1e12:.0f} ps, pump delay {params['pfd_delay'] * 1e12:.0f} ps",
+              f"model bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg at trim code {fit['code']}",
+              f"model started from the settling run at {start['time'] * 1e6:.3f} us (vfine {start['vfine']:.4f} V, "
+              f"divider lag {start['lag'] * 1e12:.1f} ps): peak {response['peak_hz'] / 1e6:+.3f} MHz "
+              f"against {peak / 1e6:+.3f} MHz, settling {response['settle_s'] * 1e6:.3f} us",
+              f"model started in its own lock: peak {own['peak_hz'] / 1e6:+.3f} MHz, "
+              f"settling {own['settle_s'] * 1e6:.3f} us"]
+    return found, notes
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
@@ -1079,8 +1174,14 @@ def main():
         found, more = step_figures(trains, mode["step"])
         figures |= found
         notes += more
+    model_notes = []
+    if arguments.mode == "loop":
+        found, model_notes = model_figures(corner, mode, band, fit, vectors, trains, figures)
+        figures |= found
     for text in notes:
         note(f"settling run: {text}")
+    for text in model_notes:
+        note(f"model: {text}")
     note(f"settling run plot {plot(corner, arguments.mode + '_settle', vectors, trains)}")
 
     if arguments.mode == "loop":
@@ -1105,6 +1206,10 @@ def main():
     settled = [name for name in ("lock_ppm", "lock_ps", "spur_rejection_db", "step_peak_mhz", "step_settle_us")
                if name in figures]
     note(f"from the settling run (ring and divider models, the rest transistors): {', '.join(settled)}")
+    compared = [name for name in ("model_peak_mhz", "model_settle_us", "peak_err_pct", "settle_err_pct")
+                if name in figures]
+    if compared:
+        note(f"from the model against the settling run: {', '.join(compared)}")
     if arguments.mode == "loop":
         note("from the ten reference cycles of the whole transistor deck: "
              "count_errors, correction_errors, analog_mw, cpu_s")

@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import run_corner  # noqa: E402
-from run_corner import RunError  # noqa: E402
+from run_corner import MeasurementError, RunError  # noqa: E402
 
 
 # -----------------------------------------------------------------------------
@@ -278,3 +278,105 @@ def test_reference_marks_bracket_every_crossing():
     for crossing in (20e-9, 40e-9, 60e-9, 80e-9):
         near = corners[np.abs(corners - crossing) < 1e-9]
         assert near == pytest.approx(crossing + np.array(run_corner.REFERENCE_MARKS))
+
+
+# -----------------------------------------------------------------------------
+# Model against the settling run
+# -----------------------------------------------------------------------------
+
+FIT = dict(preset=0.82, kf=205e6, kc=440e6, icp=138e-6, offset=141e-6, coarse_up=21e-6, coarse_offset=20e-6,
+           divider_delay=310e-12, code=17)
+LADDER = dict(rb=9.1e3, vpump_dc=0.9, c2=1.02e-12, r3=1.01e3, c3=1.0e-12, r6=1.01e3, c4=0.49e-12,
+              ccoarse=59e-12)
+TIMING = dict(pfd_reset=320e-12, window=6.9e-9, late_on=8e-9, early_on=8e-9, late_off=1.5e-9,
+              early_off=1.5e-9, pfd_delay=80e-12)
+
+
+class _Corner:
+    name, vdd = "tt", 1.8
+
+
+def test_model_parameters_carry_the_corner_fits():
+    mode = run_corner.MODES["loop"]
+    params = run_corner.model_parameters(_Corner, mode, 9, FIT, LADDER, TIMING)
+    model = run_corner.loop.Loop(params, 9, FIT["code"], 20)
+    assert (model.kf, model.kc) == pytest.approx((205e6, 440e6), rel=1e-9)
+    assert model.icp == pytest.approx(138e-6 * 17 / 16) and model.icoarse == pytest.approx(21e-6)
+    assert model.delay() == pytest.approx(10e-9 + 80e-12 + 310e-12)
+    assert (model.rb, model.c4, model.vpump_dc) == (9.1e3, 0.49e-12, 0.9)
+
+
+def _run_state(lag=50e-12):
+    time = np.linspace(0, 3e-6, 30001)
+    ref = np.arange(1, 150) * 20e-9 + 0.7e-9
+    vectors = {"time": time, "v(xana.vpump)": np.full_like(time, 0.903), "v(xana.xlpf.vlad)": 0.9 + time * 1e3,
+               "v(xana.vfine)": np.full_like(time, 0.91), "v(xana.vcoarse)": np.full_like(time, 0.83)}
+    return vectors, (None, ref, ref + lag)
+
+
+@pytest.mark.parametrize("lag", [50e-12, -120e-12])
+def test_model_start_reads_the_run_ahead_of_its_edge(lag):
+    vectors, trains = _run_state(lag)
+    start = run_corner.model_start(_Corner, run_corner.MODES["loop"], FIT, vectors, trains)
+    assert start["time"] == pytest.approx(100 * 20e-9 + 0.7e-9)
+    assert start["middle"] == pytest.approx(0.9 + (start["time"] - 0.5e-9) * 1e3, rel=1e-6)
+    assert start["vpump"] == pytest.approx(0.903) and start["vfine"] == pytest.approx(0.91)
+    assert start["frequency"] == pytest.approx(1000e6 + 440e6 * 0.01 + 205e6 * 0.01)
+    assert start["lag"] == pytest.approx(lag)
+
+
+def test_model_start_without_the_ladder_node_fails():
+    vectors, trains = _run_state()
+    del vectors["v(xana.xlpf.vlad)"]
+    with pytest.raises(MeasurementError, match="vlad"):
+        run_corner.model_start(_Corner, run_corner.MODES["loop"], FIT, vectors, trains)
+
+
+@pytest.mark.parametrize("model, bench, expected", [
+    (12.0, 10.0, 20.0), (8.0, 10.0, 20.0), (10.0, 12.0, 100 / 6), (10.0, 8.0, 25.0), (-10.0, 10.0, 200.0),
+])
+def test_error_is_in_percent_of_the_bench(model, bench, expected):
+    assert run_corner.error_pct(model, bench, "peak") == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model, bench", [(1.0, 0.0), (float("nan"), 1.0)])
+def test_error_without_a_bench_figure_fails(model, bench):
+    with pytest.raises(MeasurementError, match="no figure"):
+        run_corner.error_pct(model, bench, "settling")
+
+
+@pytest.fixture
+def compared(monkeypatch):
+    """model_figures with the block fits and the settling run's state replaced by known ones."""
+    fake = type(sys)("fit")
+    fake.ladder = lambda corner: (dict(LADDER), 1.5)
+    fake.pfd_timing = lambda corner: (dict(TIMING), 2.5)
+    monkeypatch.setitem(sys.modules, "fit", fake)
+    mode = run_corner.MODES["loop"]
+    params = run_corner.model_parameters(_Corner, mode, 9, FIT, LADDER, TIMING)
+    reference = run_corner.loop.step_response(params, 9, FIT["code"], 20, step_time=mode["step"])
+    model = run_corner.loop.Loop(params, 9, FIT["code"], 20)
+    lag, fine = run_corner.loop.Sampled(model, False).lock_point()
+    level = LADDER["vpump_dc"] + fine
+    start = dict(time=20e-9, vpump=level, middle=level, vfine=level, frequency=1000e6, lag=lag)
+    monkeypatch.setattr(run_corner, "model_start", lambda *arguments: start)
+    monkeypatch.setattr(run_corner.edges, "step_peak", lambda *arguments: 1.25 * reference["peak_hz"])
+    return mode, reference
+
+
+def test_model_figures_against_the_settling_run(compared):
+    mode, reference = compared
+    bench = {"step_settle_us": reference["settle_s"] * 1e6 / 0.8}
+    found, notes = run_corner.model_figures(_Corner, mode, 9, FIT, None, (None, None, None), bench)
+    assert found["peak_err_pct"] == pytest.approx(20.0, rel=1e-6)
+    assert found["settle_err_pct"] == pytest.approx(20.0, rel=1e-6)
+    assert found["model_peak_mhz"] == pytest.approx(reference["peak_hz"] / 1e6)
+    assert found["model_cpu_s"] == 4.0
+    assert any("own lock" in text for text in notes)
+
+
+def test_model_figures_without_a_settling_time(compared):
+    mode, _ = compared
+    found, notes = run_corner.model_figures(_Corner, mode, 9, FIT, None, (None, None, None), {})
+    assert "settle_err_pct" not in found and "peak_err_pct" in found
+    assert any("settle_err_pct not measured" in text for text in notes)
