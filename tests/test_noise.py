@@ -203,3 +203,11 @@ def test_missing_noise_input_fails():
 def test_bad_offsets_fail(offsets):
     with pytest.raises(NoiseError, match="offsets"):
         noise.spectra(loop.nominal(), BAND, 16, 20, offsets)
+
+
+def test_plot_writes_a_picture(tmp_path):
+    import plot_noise
+
+    path = tmp_path / "noise.png"
+    plot_noise.main([str(path)])
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
