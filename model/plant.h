@@ -1,0 +1,128 @@
+/* =============================================================================
+ * plant.h   GRIFO loop plant in the time domain
+ * ============================================================================= */
+
+#ifndef GRIFO_PLANT_H
+#define GRIFO_PLANT_H
+
+#include <stddef.h>
+
+#ifdef __cplusplus
+extern "C" {
+#endif
+
+#define GRIFO_BANDS       16
+#define GRIFO_POINTS_MAX  64
+#define GRIFO_EVENTS      16
+
+/* -----------------------------------------------------------------------------
+ * Parameter file
+ * ----------------------------------------------------------------------------- */
+
+struct grifo_params {
+    double f_ref;
+    double vdd;
+    double temp;
+    double icp;
+    double offset;
+    double icoarse;
+    double rb;
+    double vpump_dc;
+    double c2, r3, c3, r6, c4;
+    double ccoarse;
+    double pfd_reset;
+    double window;
+    double late_on, early_on;
+    double late_off, early_off;
+    double divider_delay;
+    double vc_low, vc_high;
+    int    bands;
+    int    band_points;
+    double band_vc[GRIFO_BANDS][GRIFO_POINTS_MAX];
+    double band_f[GRIFO_BANDS][GRIFO_POINTS_MAX];
+    double band_kf[GRIFO_BANDS];
+};
+
+int grifo_params_read(const char *path, struct grifo_params *params,
+                      char *error, size_t size);
+
+/* -----------------------------------------------------------------------------
+ * Plant
+ * ----------------------------------------------------------------------------- */
+
+struct grifo_inputs  { int pll_en, ana_en, pfd_en, pump_en, preset, window_en,
+                       cal_up, cal_dn, band, trim, div_n; };
+struct grifo_outputs { int ref_clk, clk_div, late, early, vc_low, vc_high; };
+
+struct grifo_event { double time; int level; };
+
+struct grifo_plant {
+    struct grifo_params params;
+
+    /* disturbances, set by a bench between steps */
+    double ref_step;        /* s, positive advances the reference; 0 after use */
+    int    ref_running;     /* 0 stops the reference */
+    double freq_scale;      /* multiplies every band's frequency */
+    double coarse_leak;     /* A into vcoarse, positive towards vdd */
+
+    /* analog nodes */
+    double time;
+    double vpump, v3, vfine;
+    double vcoarse;
+    double frequency;
+
+    /* reference */
+    double ref_phase;       /* cycles, rising edge at the wrap to 0 */
+    int    ref_enabled;
+    int    ref_clk;
+    double ref_last;        /* last rising edge seen by the PFD, s */
+    int    ref_seen;
+    long   ref_count;
+
+    /* ring and divider */
+    double ring_phase;      /* cycles, rising edge at each wrap */
+    int    ring_on;
+    int    div_count;       /* ring edges left in this count */
+    int    div_modulus;
+    int    div_pulse;       /* output high until the next ring edge */
+    int    clk_div;
+    struct grifo_event div_queue[GRIFO_EVENTS];
+    int    div_head, div_size;
+    double div_last;
+    double phase_error;
+
+    /* phase-frequency detector */
+    int    up, dn;
+    int    window_open;
+    double window_close;
+    double reset_at;        /* negative when no reset is pending */
+    long   up_ref;          /* reference edge that set up */
+    double dn_set;          /* divider edge that set dn */
+    long   pair_ref;        /* reference edge of the last completed pair */
+    double pair_div;
+    struct { double time, lock_point, late, early; long ref; } decision[GRIFO_EVENTS];
+    int    decision_head, decision_size;
+    int    late, early;
+
+    /* pump totals since start, for benches and tests */
+    double up_time, dn_time, window_time;
+    double fine_charge, coarse_charge;
+
+    /* ladder propagation for the last step length */
+    double step_cached;
+    double phi[3][3];
+    double gamma[3];
+    int    segment[GRIFO_BANDS];
+};
+
+void   grifo_plant_start(struct grifo_plant *plant, const struct grifo_params *params);
+void   grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *inputs,
+                        double dt, struct grifo_outputs *outputs);
+double grifo_plant_frequency(const struct grifo_plant *plant);
+double grifo_plant_phase_error(const struct grifo_plant *plant);
+
+#ifdef __cplusplus
+}
+#endif
+
+#endif
