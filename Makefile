@@ -37,7 +37,24 @@ $(BUILD)/rtl/grifo_mash_cosim.vvp: rtl/grifo_mash_cosim.sv rtl/grifo_mash.sv
 
 rtl: $(BUILD)/rtl/grifo_mash_cosim.vvp
 
-build: venv netlist rtl
+build: venv netlist rtl plant
+
+# -----------------------------------------------------------------------------
+# Plant
+# -----------------------------------------------------------------------------
+
+PLANT := $(BUILD)/plant/libgrifo_plant.a
+
+$(BUILD)/plant/plant.o: model/plant.c model/plant.h
+	mkdir -p $(BUILD)/plant
+	gcc -O2 -std=c99 -Wall -Werror -c $< -o $@
+
+$(PLANT): $(BUILD)/plant/plant.o
+	ar rcs $@ $^
+
+plant: $(PLANT)
+
+.PHONY: plant
 
 # -----------------------------------------------------------------------------
 # Runs

@@ -427,17 +427,23 @@ static double band_frequency(struct grifo_plant *plant, int band, double vcoarse
     return f[i] + (f[i + 1] - f[i]) * (vcoarse - vc[i]) / (vc[i + 1] - vc[i]);
 }
 
-static double ring_frequency(struct grifo_plant *plant, const struct grifo_inputs *in)
+/* sets the frequency and the inputs that it was found from */
+static void ring_frequency(struct grifo_plant *plant, const struct grifo_inputs *in)
 {
     const struct grifo_params *p = &plant->params;
     int band = in->band < 0 ? 0 : in->band >= GRIFO_BANDS ? GRIFO_BANDS - 1 : in->band;
-    double f;
+    double f = 0;
 
-    if (!in->ana_en)
-        return 0;
-    f = band_frequency(plant, band, plant->vcoarse) + p->band_kf[band] * (plant->vfine - p->vpump_dc);
-    f *= plant->freq_scale;
-    return f > 0 ? f : 0;
+    if (in->ana_en) {
+        f = band_frequency(plant, band, plant->vcoarse) + p->band_kf[band] * (plant->vfine - p->vpump_dc);
+        f *= plant->freq_scale;
+    }
+    plant->frequency = f > 0 ? f : 0;
+    plant->ring_band = in->band;
+    plant->ring_enable = in->ana_en;
+    plant->ring_vcoarse = plant->vcoarse;
+    plant->ring_vfine = plant->vfine;
+    plant->ring_scale = plant->freq_scale;
 }
 
 static int divider_modulus(int div_n)
@@ -561,7 +567,7 @@ static void reference_edge(struct grifo_plant *plant, const struct grifo_inputs 
 static void divider_edge(struct grifo_plant *plant, const struct grifo_inputs *in, double time)
 {
     const struct grifo_params *p = &plant->params;
-    double period = 1 / p->f_ref, error;
+    double period = plant->ref_period, error;
 
     /* phase error against the nearest lock point */
     plant->div_last = time;
@@ -603,6 +609,8 @@ void grifo_plant_start(struct grifo_plant *plant, const struct grifo_params *par
     plant->up_ref = -1;
     plant->pair_ref = -1;
     plant->reset_at = -1;
+    plant->ref_period = 1 / params->f_ref;
+    plant->ring_band = -1;
 }
 
 void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
@@ -610,9 +618,9 @@ void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
 {
     const struct grifo_params *p = &plant->params;
     double start = plant->time, end = start + dt, now = start;
-    double period = 1 / p->f_ref;
+    double period = plant->ref_period;
     double ref_next = -1, up_on = 0, dn_on = 0, window_on = 0;
-    double legs, fine, coarse, x[3];
+    double legs, fine, current, coarse, x[3];
     int i, bias = in->pll_en;
 
     if (dt <= 0)
@@ -641,13 +649,20 @@ void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
 
     /* reference edges in this step */
     if (plant->ref_running) {
-        ref_next = start + (1 - plant->ref_phase) * period;
-        plant->ref_phase += dt * p->f_ref;
-        plant->ref_phase -= floor(plant->ref_phase);
+        double phase = plant->ref_phase + dt * p->f_ref;
+
+        if (phase >= 1) {
+            ref_next = start + (1 - plant->ref_phase) * period;
+            phase -= floor(phase);
+        }
+        plant->ref_phase = phase;
     }
 
     /* ring and divider */
-    plant->frequency = ring_frequency(plant, in);
+    if (in->band != plant->ring_band || in->ana_en != plant->ring_enable
+        || plant->vcoarse != plant->ring_vcoarse || plant->vfine != plant->ring_vfine
+        || plant->freq_scale != plant->ring_scale)
+        ring_frequency(plant, in);
     if (!in->ana_en) {
         plant->ring_on = 0;
         plant->div_pulse = 0;
@@ -662,9 +677,12 @@ void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
             plant->div_count = plant->div_modulus;
         }
         cycles = plant->ring_phase + plant->frequency * dt;
-        for (i = 1; i <= (int)cycles; i++)
-            ring_edge(plant, in, start + (i - plant->ring_phase) / plant->frequency);
-        plant->ring_phase = cycles - floor(cycles);
+        if (cycles >= 1) {
+            for (i = 1; i <= (int)cycles; i++)
+                ring_edge(plant, in, start + (i - plant->ring_phase) / plant->frequency);
+            cycles -= floor(cycles);
+        }
+        plant->ring_phase = cycles;
     }
 
     /* events in time order, with the pump on-times between them */
@@ -735,15 +753,16 @@ void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
     /* fine ladder */
     if (dt != plant->step_cached)
         ladder_propagation(plant, dt);
+    current = fine / dt;
     x[0] = plant->vpump - p->vpump_dc;
     x[1] = plant->v3 - p->vpump_dc;
     x[2] = plant->vfine - p->vpump_dc;
     plant->vpump = p->vpump_dc + plant->phi[0][0] * x[0] + plant->phi[0][1] * x[1]
-                 + plant->phi[0][2] * x[2] + plant->gamma[0] * fine / dt;
+                 + plant->phi[0][2] * x[2] + plant->gamma[0] * current;
     plant->v3    = p->vpump_dc + plant->phi[1][0] * x[0] + plant->phi[1][1] * x[1]
-                 + plant->phi[1][2] * x[2] + plant->gamma[1] * fine / dt;
+                 + plant->phi[1][2] * x[2] + plant->gamma[1] * current;
     plant->vfine = p->vpump_dc + plant->phi[2][0] * x[0] + plant->phi[2][1] * x[1]
-                 + plant->phi[2][2] * x[2] + plant->gamma[2] * fine / dt;
+                 + plant->phi[2][2] * x[2] + plant->gamma[2] * current;
 
     /* coarse node */
     if (in->preset) {
@@ -765,7 +784,7 @@ void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
 
     plant->time = end;
     plant->ref_clk = plant->ref_enabled && plant->ref_phase < 0.5;
-    plant->frequency = ring_frequency(plant, in);
+    ring_frequency(plant, in);
 
 outputs:
     out->ref_clk = plant->ref_clk;

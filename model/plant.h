@@ -73,6 +73,7 @@ struct grifo_plant {
 
     /* reference */
     double ref_phase;       /* cycles, rising edge at the wrap to 0 */
+    double ref_period;
     int    ref_enabled;
     int    ref_clk;
     double ref_last;        /* last rising edge seen by the PFD, s */
@@ -81,6 +82,8 @@ struct grifo_plant {
 
     /* ring and divider */
     double ring_phase;      /* cycles, rising edge at each wrap */
+    double ring_vcoarse, ring_vfine, ring_scale;
+    int    ring_band, ring_enable;
     int    ring_on;
     int    div_count;       /* ring edges left in this count */
     int    div_modulus;
