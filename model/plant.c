@@ -455,7 +455,8 @@ static void divider_push(struct grifo_plant *plant, double time, int level)
 {
     int tail;
 
-    /* a full queue applies its oldest edge early rather than lose it */
+    /* The queue fills only when the delay spans several ring cycles. Its
+     * oldest edge then takes effect at once, and the detector misses it. */
     if (plant->div_size == GRIFO_EVENTS) {
         plant->clk_div = plant->div_queue[plant->div_head].level;
         plant->div_head = (plant->div_head + 1) % GRIFO_EVENTS;
@@ -688,18 +689,18 @@ void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
     /* events in time order, with the pump on-times between them */
     for (;;) {
         double next = end;
-        int kind = 0;
+        enum { END, REFERENCE, DIVIDER, RESET, WINDOW, DECISION } kind = END;
 
         if (ref_next >= 0 && ref_next < next)
-            next = ref_next, kind = 1;
+            next = ref_next, kind = REFERENCE;
         if (plant->div_size && plant->div_queue[plant->div_head].time < next)
-            next = plant->div_queue[plant->div_head].time, kind = 2;
+            next = plant->div_queue[plant->div_head].time, kind = DIVIDER;
         if (plant->reset_at >= 0 && plant->reset_at < next)
-            next = plant->reset_at, kind = 3;
+            next = plant->reset_at, kind = RESET;
         if (plant->window_open && plant->window_close < next)
-            next = plant->window_close, kind = 4;
+            next = plant->window_close, kind = WINDOW;
         if (plant->decision_size && plant->decision[plant->decision_head].time < next)
-            next = plant->decision[plant->decision_head].time, kind = 5;
+            next = plant->decision[plant->decision_head].time, kind = DECISION;
         if (next < now)
             next = now;
 
@@ -711,28 +712,31 @@ void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
             window_on += next - now;
         now = next;
 
-        if (kind == 0)
+        if (kind == END)
             break;
-        if (kind == 1) {
+        switch (kind) {
+        case REFERENCE:
             plant->ref_enabled = in->pll_en;
             if (plant->ref_enabled)
                 reference_edge(plant, in, now);
             ref_next += period;
-        } else if (kind == 2) {
-            struct grifo_event event = plant->div_queue[plant->div_head];
-
+            break;
+        case DIVIDER:
+            plant->clk_div = plant->div_queue[plant->div_head].level;
             plant->div_head = (plant->div_head + 1) % GRIFO_EVENTS;
             plant->div_size--;
-            plant->clk_div = event.level;
-            if (event.level)
+            if (plant->clk_div)
                 divider_edge(plant, in, now);
-        } else if (kind == 3) {
+            break;
+        case RESET:
             plant->up = 0;
             plant->dn = 0;
             plant->reset_at = -1;
-        } else if (kind == 4) {
+            break;
+        case WINDOW:
             plant->window_open = 0;
-        } else {
+            break;
+        default:
             decide(plant, in);
         }
     }

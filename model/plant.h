@@ -43,6 +43,7 @@ struct grifo_params {
     double band_kf[GRIFO_BANDS];
 };
 
+/* 0, or -1 with a message that names the file and line */
 int grifo_params_read(const char *path, struct grifo_params *params,
                       char *error, size_t size);
 
@@ -118,10 +119,17 @@ struct grifo_plant {
     int    segment[GRIFO_BANDS];
 };
 
+/* The plant keeps its own copy of params. Inputs hold for the whole step,
+ * and a step must stay under one ring period for every clk_div pulse to
+ * show in the outputs. */
 void   grifo_plant_start(struct grifo_plant *plant, const struct grifo_params *params);
 void   grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *inputs,
                         double dt, struct grifo_outputs *outputs);
+
+/* ring, Hz */
 double grifo_plant_frequency(const struct grifo_plant *plant);
+
+/* s, last divider edge minus the lock point of the nearest reference edge */
 double grifo_plant_phase_error(const struct grifo_plant *plant);
 
 #ifdef __cplusplus

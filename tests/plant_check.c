@@ -22,7 +22,9 @@ static void usage(void)
             "       plant_check PARAMS step STEP WINDOW DT\n"
             "       plant_check PARAMS flags WINDOW DT STEP|stop...\n"
             "       plant_check PARAMS lock BAND TRIM DIV_N WINDOW DT STOP\n"
-            "       plant_check PARAMS stop DT\n");
+            "       plant_check PARAMS stop DT\n"
+            "       plant_check PARAMS coarse DT\n"
+            "       plant_check PARAMS modulus DT DIV_N NEW_DIV_N\n");
     exit(2);
 }
 
@@ -301,6 +303,109 @@ static int reference_stop(char **argv)
 }
 
 /* -----------------------------------------------------------------------------
+ * Coarse node, range flags, drift and enables
+ * ----------------------------------------------------------------------------- */
+
+static int coarse_node(char **argv)
+{
+    struct grifo_inputs in;
+    struct grifo_outputs out;
+    double dt = atof(argv[1]), before, edge;
+    long count;
+    int div_before;
+
+    memset(&in, 0, sizeof in);
+    in.pll_en = in.ana_en = in.pump_en = 1;
+    in.band = 11;
+    in.trim = 16;
+    in.div_n = 20;
+
+    /* leakage on a held node */
+    in.pump_en = 0;
+    plant.coarse_leak = 100e-9;
+    before = plant.vcoarse;
+    run(&in, dt, 1e-6, &out);
+    printf("leak_dv = %.12g\n", plant.vcoarse - before);
+    plant.coarse_leak = -100e-9;
+    run(&in, dt, 2e-6, &out);
+    printf("leak_back_dv = %.12g\n", plant.vcoarse - before);
+    plant.coarse_leak = 0;
+
+    /* preset */
+    plant.vcoarse = 0.2;
+    in.preset = 1;
+    run(&in, dt, plant.time + dt, &out);
+    printf("preset_vcoarse = %.12g\n", plant.vcoarse);
+    in.preset = 0;
+
+    /* range flags */
+    plant.vcoarse = params.vc_low - 0.01;
+    run(&in, dt, plant.time + dt, &out);
+    printf("low_vc_low = %d\nlow_vc_high = %d\n", out.vc_low, out.vc_high);
+    plant.vcoarse = params.vc_low + 0.01;
+    run(&in, dt, plant.time + dt, &out);
+    printf("mid_vc_low = %d\nmid_vc_high = %d\n", out.vc_low, out.vc_high);
+    plant.vcoarse = params.vc_high + 0.01;
+    run(&in, dt, plant.time + dt, &out);
+    printf("high_vc_low = %d\nhigh_vc_high = %d\n", out.vc_low, out.vc_high);
+
+    /* drift */
+    plant.vcoarse = params.vdd / 2;
+    run(&in, dt, plant.time + dt, &out);
+    before = grifo_plant_frequency(&plant);
+    plant.freq_scale = 1.01;
+    run(&in, dt, plant.time + dt, &out);
+    printf("scaled = %.12g\n", grifo_plant_frequency(&plant) / before);
+    plant.freq_scale = 1;
+
+    /* ring stopped */
+    in.ana_en = 0;
+    count = 0;
+    div_before = out.clk_div;
+    run(&in, dt, plant.time + 0.5e-6, &out);
+    edge = plant.time + 0.5e-6;
+    while (plant.time < edge) {
+        grifo_plant_step(&plant, &in, dt, &out);
+        count += out.clk_div && !div_before;
+        div_before = out.clk_div;
+    }
+    printf("stopped_frequency = %.12g\n", grifo_plant_frequency(&plant));
+    printf("stopped_div_edges = %ld\n", count);
+    return 0;
+}
+
+/* -----------------------------------------------------------------------------
+ * Modulus taken at each output edge
+ * ----------------------------------------------------------------------------- */
+
+static int modulus_change(char **argv)
+{
+    struct grifo_inputs in;
+    struct grifo_outputs out;
+    double dt = atof(argv[1]), edges[8];
+    int count = 0, index;
+
+    memset(&in, 0, sizeof in);
+    in.pll_en = in.ana_en = 1;
+    in.div_n = atoi(argv[2]);
+
+    /* the new word arrives mid-count, after the second output edge */
+    while (count < 8) {
+        double last = plant.div_last;
+
+        grifo_plant_step(&plant, &in, dt, &out);
+        if (plant.div_last != last) {
+            edges[count++] = plant.div_last;
+            if (count == 2)
+                run(&in, dt, plant.time + 3e-9, &out), in.div_n = atoi(argv[3]);
+        }
+    }
+    for (index = 1; index < 8; index++)
+        printf("cycles_%d = %.9g\n", index, (edges[index] - edges[index - 1]) * plant.frequency);
+    return 0;
+}
+
+/* -----------------------------------------------------------------------------
  * Main
  * ----------------------------------------------------------------------------- */
 
@@ -333,6 +438,10 @@ int main(int argc, char **argv)
         return lock(argv + 2);
     if (strcmp(argv[2], "stop") == 0 && argc == 4)
         return reference_stop(argv + 2);
+    if (strcmp(argv[2], "coarse") == 0 && argc == 4)
+        return coarse_node(argv + 2);
+    if (strcmp(argv[2], "modulus") == 0 && argc == 6)
+        return modulus_change(argv + 2);
     usage();
     return 2;
 }

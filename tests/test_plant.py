@@ -85,6 +85,25 @@ def test_free_ring_follows_the_table_and_divider_divides(check, nominal, band, c
     assert figures["vcoarse"] == coarse
 
 
+def test_divider_takes_a_new_modulus_at_its_next_output_edge(check, flat):
+    path, _ = flat
+    figures = check(path, "modulus", STEP, 20, 12)
+    assert [figures[f"cycles_{index}"] for index in range(1, 8)] == pytest.approx([20, 20] + [12] * 5, abs=1e-6)
+
+
+def test_coarse_node_leak_preset_flags_drift_and_ring_enable(check, nominal):
+    figures = check(NOMINAL, "coarse", STEP)
+    assert figures["leak_dv"] == pytest.approx(100e-9 * 1e-6 / nominal["ccoarse"], rel=1e-6)
+    assert figures["leak_back_dv"] == pytest.approx(0, abs=1e-9)
+    assert figures["preset_vcoarse"] == nominal["vdd"] / 2
+    assert (figures["low_vc_low"], figures["low_vc_high"]) == (1, 0)
+    assert (figures["mid_vc_low"], figures["mid_vc_high"]) == (0, 0)
+    assert (figures["high_vc_low"], figures["high_vc_high"]) == (0, 1)
+    assert figures["scaled"] == pytest.approx(1.01, rel=1e-12)
+    assert figures["stopped_frequency"] == 0
+    assert figures["stopped_div_edges"] == 0
+
+
 # -----------------------------------------------------------------------------
 # Forced fine legs
 # -----------------------------------------------------------------------------
