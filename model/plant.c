@@ -330,9 +330,8 @@ int grifo_params_read(const char *path, struct grifo_params *params, char *error
 
 /* Propagates the ladder over one step of constant pump current: the
  * exponential of [[A, b], [0, 0]] times dt holds phi and gamma. */
-static void ladder_propagation(struct grifo_plant *plant, double dt)
+static void ladder_propagation(struct grifo_ladder *ladder, const struct grifo_params *p, double dt)
 {
-    const struct grifo_params *p = &plant->params;
     double m[4][4] = {{0}}, term[4][4], sum[4][4], next[4][4];
     double norm = 0;
     int i, j, k, order, squarings = 0;
@@ -395,10 +394,25 @@ static void ladder_propagation(struct grifo_plant *plant, double dt)
 
     for (i = 0; i < 3; i++) {
         for (j = 0; j < 3; j++)
-            plant->phi[i][j] = sum[i][j];
-        plant->gamma[i] = sum[i][3];
+            ladder->phi[i][j] = sum[i][j];
+        ladder->gamma[i] = sum[i][3];
     }
-    plant->step_cached = dt;
+    ladder->step = dt;
+    ladder->inverse = 1 / dt;
+}
+
+/* A new step length costs about a microsecond, so the last few are kept. */
+static const struct grifo_ladder *ladder_for(struct grifo_plant *plant, double dt)
+{
+    int i;
+
+    for (i = 0; i < GRIFO_LADDERS; i++)
+        if (plant->ladder[i].step == dt)
+            return &plant->ladder[i];
+    i = plant->ladder_next;
+    plant->ladder_next = (i + 1) % GRIFO_LADDERS;
+    ladder_propagation(&plant->ladder[i], &plant->params, dt);
+    return &plant->ladder[i];
 }
 
 /* -----------------------------------------------------------------------------
@@ -424,7 +438,7 @@ static double band_frequency(struct grifo_plant *plant, int band, double vcoarse
     while (i < last - 1 && vcoarse >= vc[i + 1])
         i++;
     plant->segment[band] = i;
-    return f[i] + (f[i + 1] - f[i]) * (vcoarse - vc[i]) / (vc[i + 1] - vc[i]);
+    return f[i] + plant->slope[band][i] * (vcoarse - vc[i]);
 }
 
 /* sets the frequency and the inputs that it was found from */
@@ -597,6 +611,8 @@ static void divider_edge(struct grifo_plant *plant, const struct grifo_inputs *i
 
 void grifo_plant_start(struct grifo_plant *plant, const struct grifo_params *params)
 {
+    int band, point;
+
     memset(plant, 0, sizeof *plant);
     plant->params = *params;
     plant->ref_running = 1;
@@ -612,6 +628,10 @@ void grifo_plant_start(struct grifo_plant *plant, const struct grifo_params *par
     plant->reset_at = -1;
     plant->ref_period = 1 / params->f_ref;
     plant->ring_band = -1;
+    for (band = 0; band < GRIFO_BANDS; band++)
+        for (point = 0; point + 1 < params->band_points; point++)
+            plant->slope[band][point] = (params->band_f[band][point + 1] - params->band_f[band][point])
+                                      / (params->band_vc[band][point + 1] - params->band_vc[band][point]);
 }
 
 void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
@@ -621,6 +641,7 @@ void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
     double start = plant->time, end = start + dt, now = start;
     double period = plant->ref_period;
     double ref_next = -1, up_on = 0, dn_on = 0, window_on = 0;
+    const struct grifo_ladder *ladder;
     double legs, fine, current, coarse, x[3];
     int i, bias = in->pll_en;
 
@@ -755,18 +776,17 @@ void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
     coarse = bias && in->pump_en ? p->icoarse * (up_on - dn_on - window_on) : 0;
 
     /* fine ladder */
-    if (dt != plant->step_cached)
-        ladder_propagation(plant, dt);
-    current = fine / dt;
+    ladder = ladder_for(plant, dt);
+    current = fine * ladder->inverse;
     x[0] = plant->vpump - p->vpump_dc;
     x[1] = plant->v3 - p->vpump_dc;
     x[2] = plant->vfine - p->vpump_dc;
-    plant->vpump = p->vpump_dc + plant->phi[0][0] * x[0] + plant->phi[0][1] * x[1]
-                 + plant->phi[0][2] * x[2] + plant->gamma[0] * current;
-    plant->v3    = p->vpump_dc + plant->phi[1][0] * x[0] + plant->phi[1][1] * x[1]
-                 + plant->phi[1][2] * x[2] + plant->gamma[1] * current;
-    plant->vfine = p->vpump_dc + plant->phi[2][0] * x[0] + plant->phi[2][1] * x[1]
-                 + plant->phi[2][2] * x[2] + plant->gamma[2] * current;
+    plant->vpump = p->vpump_dc + ladder->phi[0][0] * x[0] + ladder->phi[0][1] * x[1]
+                 + ladder->phi[0][2] * x[2] + ladder->gamma[0] * current;
+    plant->v3    = p->vpump_dc + ladder->phi[1][0] * x[0] + ladder->phi[1][1] * x[1]
+                 + ladder->phi[1][2] * x[2] + ladder->gamma[1] * current;
+    plant->vfine = p->vpump_dc + ladder->phi[2][0] * x[0] + ladder->phi[2][1] * x[1]
+                 + ladder->phi[2][2] * x[2] + ladder->gamma[2] * current;
 
     /* coarse node */
     if (in->preset) {

@@ -14,6 +14,7 @@ extern "C" {
 #define GRIFO_BANDS       16
 #define GRIFO_POINTS_MAX  64
 #define GRIFO_EVENTS      16
+#define GRIFO_LADDERS     4
 
 /* -----------------------------------------------------------------------------
  * Parameter file
@@ -55,7 +56,8 @@ struct grifo_inputs  { int pll_en, ana_en, pfd_en, pump_en, preset, window_en,
                        cal_up, cal_dn, band, trim, div_n; };
 struct grifo_outputs { int ref_clk, clk_div, late, early, vc_low, vc_high; };
 
-struct grifo_event { double time; int level; };
+struct grifo_event  { double time; int level; };
+struct grifo_ladder { double step, inverse, phi[3][3], gamma[3]; };
 
 struct grifo_plant {
     struct grifo_params params;
@@ -112,10 +114,10 @@ struct grifo_plant {
     double up_time, dn_time, window_time;
     double fine_charge, coarse_charge;
 
-    /* ladder propagation for the last step length */
-    double step_cached;
-    double phi[3][3];
-    double gamma[3];
+    /* ladder propagation for recent step lengths, and ring slopes */
+    struct grifo_ladder ladder[GRIFO_LADDERS];
+    int    ladder_next;
+    double slope[GRIFO_BANDS][GRIFO_POINTS_MAX];
     int    segment[GRIFO_BANDS];
 };
 

@@ -18,7 +18,7 @@ static void usage(void)
     fprintf(stderr,
             "usage: plant_check PARAMS read\n"
             "       plant_check PARAMS free BAND VCOARSE DIV_N DT\n"
-            "       plant_check PARAMS cal up|dn TRIM DT\n"
+            "       plant_check PARAMS cal up|dn TRIM DT [STOP]\n"
             "       plant_check PARAMS step STEP WINDOW DT\n"
             "       plant_check PARAMS flags WINDOW DT STEP|stop...\n"
             "       plant_check PARAMS lock BAND TRIM DIV_N WINDOW DT STOP\n"
@@ -105,7 +105,8 @@ static int forced_legs(char **argv)
     in.cal_up = strcmp(argv[1], "up") == 0;
     in.cal_dn = !in.cal_up;
     in.trim = atoi(argv[2]);
-    run(&in, atof(argv[3]), 2e-6, &out);
+    run(&in, atof(argv[3]), argv[4] ? atof(argv[4]) : 2e-6, &out);
+    printf("time = %.17g\n", plant.time);
     printf("vpump = %.12g\n", plant.vpump);
     printf("v3 = %.12g\n", plant.v3);
     printf("vfine = %.12g\n", plant.vfine);
@@ -428,7 +429,7 @@ int main(int argc, char **argv)
     }
     if (strcmp(argv[2], "free") == 0 && argc == 7)
         return free_ring(argv + 2);
-    if (strcmp(argv[2], "cal") == 0 && argc == 6)
+    if (strcmp(argv[2], "cal") == 0 && (argc == 6 || argc == 7))
         return forced_legs(argv + 2);
     if (strcmp(argv[2], "step") == 0 && argc == 6)
         return reference_step(argv + 2);

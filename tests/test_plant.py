@@ -6,7 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.linalg import expm
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -123,6 +125,21 @@ def test_forced_legs_stop_at_the_rails(check, nominal, direction, rail):
     figures = check(NOMINAL, "cal", direction, 31, STEP)
     level = nominal[rail] if rail else 0.0
     assert figures["vpump"] == pytest.approx(level, abs=5e-3)
+
+
+@pytest.mark.parametrize("step", [20e-12, 7.3e-12, 0.5e-9])
+def test_ladder_transient_matches_its_exact_solution(check, nominal, step):
+    p = nominal
+    state = np.array([[-(1 / p["rb"] + 1 / p["r3"]) / p["c2"], 1 / (p["r3"] * p["c2"]), 0],
+                      [1 / (p["r3"] * p["c3"]), -(1 / p["r3"] + 1 / p["r6"]) / p["c3"], 1 / (p["r6"] * p["c3"])],
+                      [0, 1 / (p["r6"] * p["c4"]), -1 / (p["r6"] * p["c4"])]])
+    current = p["icp"] * 4 / 16
+    figures = check(NOMINAL, "cal", "up", 4, step, 5e-9)
+    # x(t) = A^-1 (e^At - I) b I from rest
+    exact = np.linalg.solve(state, (expm(state * figures["time"]) - np.eye(3)) @ np.array([current / p["c2"], 0, 0]))
+    for node, value in zip(("vpump", "v3", "vfine"), exact):
+        assert figures[node] == pytest.approx(p["vpump_dc"] + value, abs=1e-9)
+    assert exact[2] > 0.01
 
 
 # -----------------------------------------------------------------------------
