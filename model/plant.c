@@ -272,7 +272,7 @@ static int check_params(struct reader *reader, struct grifo_params *params, int 
     return 0;
 }
 
-/* one line without its newline; 1 at a line, 0 at the end, -1 on error */
+/* reads a line without its newline, and gives 1, or 0 at the end, or -1 */
 static int read_line(struct reader *reader, FILE *file, char *text, size_t size, int number)
 {
     size_t length = 0;
@@ -328,8 +328,8 @@ int grifo_params_read(const char *path, struct grifo_params *params, char *error
  * Fine ladder
  * ----------------------------------------------------------------------------- */
 
-/* Propagates the ladder over one step of constant pump current: the
- * exponential of [[A, b], [0, 0]] times dt holds phi and gamma. */
+/* The exponential of [[A, b], [0, 0]] dt holds the ladder's propagation phi
+ * and its response gamma to a pump current held through the step. */
 static void ladder_propagation(struct grifo_ladder *ladder, const struct grifo_params *p, double dt)
 {
     double m[4][4] = {{0}}, term[4][4], sum[4][4], next[4][4];
@@ -530,6 +530,9 @@ static void decision_push(struct grifo_plant *plant, const struct grifo_inputs *
     plant->decision_size++;
 }
 
+/* Flags of the oldest reference edge whose late threshold has passed. A
+ * detector still waiting for the edge's partner flags late on up and early
+ * on dn, as flip-flops on a delayed tap would. */
 static void decide(struct grifo_plant *plant, const struct grifo_inputs *in)
 {
     int head = plant->decision_head;
@@ -762,7 +765,8 @@ void grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *in,
         }
     }
 
-    /* fine pump: the switches lose their headroom at the rails */
+    /* Fine pump. A leg gives no current past a rail, where its switch has
+     * no headroom left, so vpump stays within the supply. */
     legs = (in->trim < 0 ? 0 : in->trim > 31 ? 31 : in->trim) / 16.0;
     fine = 0;
     if (bias) {

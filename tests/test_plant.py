@@ -379,3 +379,10 @@ def test_write_refuses_unequal_tables_and_leaves_no_file(tmp_path, nominal):
     with pytest.raises(ValueError, match="unequal.txt: key 'c2'"):
         plant_params.write(path, dict(nominal, c2=float("nan")))
     assert not path.exists()
+
+
+def test_crlf_lines_and_a_missing_last_newline_read_alike(check, tmp_path, nominal):
+    path = tmp_path / "crlf.txt"
+    path.write_bytes(NOMINAL.read_text().rstrip("\n").replace("\n", "\r\n").encode())
+    assert plant_params.read(path) == nominal
+    assert check(path, "read")["band15_f_last"] == nominal["band15_f"][-1]
