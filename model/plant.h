@@ -63,7 +63,7 @@ struct grifo_plant {
     struct grifo_params params;
 
     /* disturbances, set by a bench between steps */
-    double ref_step;        /* s, positive advances the reference; 0 after use */
+    double ref_step;        /* s, positive advances the reference, 0 after use */
     int    ref_running;     /* 0 stops the reference */
     double freq_scale;      /* multiplies every band's frequency */
     double coarse_leak;     /* A into vcoarse, positive towards vdd */
@@ -79,7 +79,7 @@ struct grifo_plant {
     double ref_period;
     int    ref_enabled;
     int    ref_clk;
-    double ref_last;        /* last rising edge seen by the PFD, s */
+    double ref_last;        /* last reference edge, s */
     int    ref_seen;
     long   ref_count;
 
@@ -121,9 +121,9 @@ struct grifo_plant {
     int    segment[GRIFO_BANDS];
 };
 
-/* The plant keeps its own copy of params. Inputs hold for the whole step,
- * and a step must stay under one ring period for every clk_div pulse to
- * show in the outputs. */
+/* The plant keeps its own copy of params, which must not change after the
+ * start. Inputs hold for the whole step, and a step must stay under one
+ * ring period for every clk_div pulse to show in the outputs. */
 void   grifo_plant_start(struct grifo_plant *plant, const struct grifo_params *params);
 void   grifo_plant_step(struct grifo_plant *plant, const struct grifo_inputs *inputs,
                         double dt, struct grifo_outputs *outputs);
