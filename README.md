@@ -125,7 +125,7 @@ by model/plot_tuning.py).
 
 ![Settling run at tt](doc/loop_settle_tt.png)
 
-![Tuning curves at tt](doc/vco_tuning.png)
+![Tuning curves at tt](doc/vco_tuning_tt.png)
 
 ### CPU time
 
