@@ -203,3 +203,14 @@ def test_fractional_ratio_is_refused(nominal):
     params, band = nominal
     with pytest.raises(ModelError, match="integer mode"):
         loop.step_response(params, band, 16, 20.5)
+
+
+def test_plant_file_of_the_nominal_loop_gives_the_same_loop():
+    import plant_params
+
+    params = plant_params.read(Path(__file__).resolve().parent / "cases/plant_nominal.txt")
+    params["pfd_delay"] = 0.0
+    band = loop.nominal_band(params, 1000e6)
+    bandwidth, margin = loop.bandwidth_phase_margin(params, band, 16, 20)
+    assert bandwidth == pytest.approx(1.96e6, rel=0.01)
+    assert margin == pytest.approx(63, abs=0.5)
