@@ -214,3 +214,12 @@ def test_plant_file_of_the_nominal_loop_gives_the_same_loop():
     bandwidth, margin = loop.bandwidth_phase_margin(params, band, 16, 20)
     assert bandwidth == pytest.approx(1.96e6, rel=0.01)
     assert margin == pytest.approx(63, abs=0.5)
+
+
+def test_window_mode_locks_the_window_length_late(nominal):
+    params, band = nominal
+    response = loop.step_response(params, band, 16, 20, window=True)
+    before = response["references"] < loop.STEP_TIME
+    lag = response["dividers"][: before.sum()] - response["references"][before]
+    assert lag[5:] == pytest.approx(np.full(len(lag) - 5, params["window"]), abs=2e-12)
+    assert response["peak_hz"] == pytest.approx(15e6, rel=0.05)
