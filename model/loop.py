@@ -48,14 +48,16 @@ def nominal():
     """The plan's nominal loop at typical as a parameter dictionary.
 
     Bands run 330 to 1600 MHz in equal ratios with kf 0.2 and kc 0.45 of the
-    frequency, so each band's table is exponential in vcoarse. The noise entries are stated inputs, not fits: the ring
-    at the plan's -92 dBc/Hz at 1 MHz, the pump from Herzel's equation (43)
-    with gamma 2 and 0.4 V overdrive, and beta at the pump_curvature limit.
+    frequency, so each band's table is exponential in vcoarse. The noise
+    entries are stated inputs, not fits: the ring at the plan's -92 dBc/Hz
+    at 1 MHz, the pump from Herzel's equation (43) with gamma 2 and 0.4 V
+    overdrive, refbuf at 10 nV/rtHz, an ordinary crystal oscillator, and
+    beta at the pump_curvature limit.
     """
     params = dict(f_ref=50e6, vdd=1.8, temp=27.0, icp=140e-6, offset=140e-6, icoarse=20e-6,
                   rb=9e3, vpump_dc=0.9, c2=1e-12, r3=1e3, c3=1e-12, r6=1e3, c4=0.5e-12,
-                  ccoarse=60e-12, pfd_reset=300e-12, window=7e-9, late_on=12e-9, early_on=-5e-9,
-                  late_off=1.5e-9, early_off=-1.5e-9, divider_delay=300e-12, vc_low=0.45,
+                  ccoarse=60e-12, pfd_reset=300e-12, window=7e-9, late_on=8.051e-9, early_on=8.456e-9,
+                  late_off=1.5e-9, early_off=1.5e-9, divider_delay=300e-12, vc_low=0.45,
                   vc_high=1.30, bands=16, band_points=41, corner="nominal", beta=0.01,
                   pfd_delay=0.0, divider_fmax=2.0e9)
     coarse = np.linspace(0.45, 1.35, 41)
@@ -69,7 +71,7 @@ def nominal():
     params["ring_noise"] = {1e6: -92.0, "corner_hz": 0.0}
     params["pump_noise"] = {"white": 4 * 2 * boltzmann * 300.15 * 140e-6 / 0.4, "corner_hz": 1e6}
     params["buffer_noise"] = 1e-16
-    params["reference_noise"] = {1e4: -150.0, "floor_dbc_hz": -165.0}
+    params["reference_noise"] = {1e3: -130.0, "floor_dbc_hz": -155.0}
     return params
 
 

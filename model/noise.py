@@ -262,7 +262,7 @@ def main():
     bandwidth, margin = loop.bandwidth_phase_margin(params, band, 16, 20)
     print(f"note: the plan's nominal loop, band {band}, code 16, N = 20: bandwidth "
           f"{bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg")
-    print("note: ring, pump, reference and buffer noise are the plan's stated inputs here, not fits")
+    print("note: ring, pump, reference and buffer noise are stated inputs here, not fits; ring and pump are estimates")
     print(f"note: sigma_phi of the modulator at N = 20 with dither {modulator_sigma(20):.4f} rad")
     for line in report(params, band, 16, 20):
         print(f"note: {line}")
