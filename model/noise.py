@@ -135,6 +135,16 @@ def entry(params, key):
     return params[key]
 
 
+def number(params, key):
+    try:
+        value = float(entry(params, key))
+    except (TypeError, ValueError):
+        raise NoiseError(f"parameter {key} is not a number") from None
+    if not math.isfinite(value):
+        raise NoiseError(f"parameter {key} is not finite")
+    return value
+
+
 def ratio_words(n):
     """NINT and NFRAC of a divider ratio."""
     whole = math.floor(n)
@@ -180,8 +190,8 @@ def spectra(params, band, code, n, offsets_hz, fractional=False):
     result["reference"] = reference * model.n ** 2 * low_pass
 
     # (9) reference buffer
-    buffer = float(entry(params, "buffer_noise"))
-    if not math.isfinite(buffer) or buffer < 0:
+    buffer = number(params, "buffer_noise")
+    if buffer < 0:
         raise NoiseError("buffer_noise is negative or not finite")
     result["buffer"] = buffer / REF_PEAK ** 2 * model.n ** 2 * low_pass
 
@@ -190,7 +200,7 @@ def spectra(params, band, code, n, offsets_hz, fractional=False):
     result["oscillator"] = ring * (model.frequency / RING_POINT) ** 2 * high_pass
 
     # (12), (13) filter, taken at vfine so that R3 and R6 count with Rb
-    kelvin = float(params.get("temp", 27.0)) + 273.15
+    kelvin = number(params, "temp") + 273.15
     result["filter"] = 2 * BOLTZMANN * kelvin * np.real(own) * tuning * high_pass
 
     # (15), (16) pump device noise. The UP and DN (or offset) devices conduct
@@ -205,7 +215,7 @@ def spectra(params, band, code, n, offsets_hz, fractional=False):
         shaping = (2 * np.sin(np.pi * offsets * period)) ** (2 * (MASH_ORDER - 1))
         result["quantization"] = (2 * np.pi) ** 2 / (12 * model.f_ref) * shaping * low_pass
         sigma = modulator_sigma(n)
-        beta = float(entry(params, "beta"))
+        beta = number(params, "beta")
         gain = model.icp / (2 * np.pi)
         detector = gain ** 2 * beta ** 2 * sigma ** 4 / (2 * model.f_ref)
         result["detector"] = detector * np.abs(transfer) ** 2 * tuning * high_pass

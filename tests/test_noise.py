@@ -184,6 +184,8 @@ def test_labels_mark_the_estimates():
     ({"reference_noise": {-1e4: -150.0}}, "bad point"),
     ({"reference_noise": {"offset_hz": 1e3, "dbc_hz": "low"}}, "not a number"),
     ({"buffer_noise": -1e-16}, "negative"),
+    ({"buffer_noise": {"psd": 1e-16}}, "not a number"),
+    ({"temp": float("nan")}, "not finite"),
     ({"pump_noise": {"corner_hz": 1e6}}, "no number"),
     ({"pump_noise": 1e-23}, "pump_noise"),
 ])
