@@ -32,6 +32,7 @@ STOP_TIME    = 7e-6                  # s
 SETTLE_RAD   = 0.01
 SETTLE_SPAN  = 10                    # reference cycles that set the final phase
 PEAK_BEFORE  = 0.5e-6                # s of locked frequency ahead of the step
+WARM_UP      = 6e-6                  # s of lock before a run from another run's state
 F_LOW        = 1e3                   # Hz, bottom of the crossover search
 F_HIGH       = 1e9                   # Hz, top of the crossover search
 
@@ -313,34 +314,42 @@ class Sampled:
         fine_charge = c.icp * (lag + c.reset) - c.offset * (c.reset + span)
         return lag, fine_charge * c.f_ref * c.rb
 
-    def start_state(self, start):
-        """State at the first reference edge, and the divider edge's lag behind it.
+    def settled_lock(self, n):
+        """State at a reference edge, and the divider lag, after WARM_UP of lock."""
+        references, dividers, _, states = self.run(n, 0.0, 0.0, WARM_UP)
+        _, delay = edges.delays(references, dividers)
+        return states[-1], float(delay[-SETTLE_SPAN:].mean())
 
-        Without start the loop begins in lock. start gives the node voltages,
-        the ring frequency and the divider lag of another run at one of its
-        reference edges, so that the model follows that run's own drift.
+    def start_state(self, start, n):
+        """Time of the first reference edge, the divider lag behind it and the state there.
+
+        Without start the loop begins at its lock point. start holds another
+        run's offsets from its own final lock at one of its reference edges
+        (node voltages, ring frequency and divider lag), and the model starts
+        from its own settled lock plus those offsets, so that it follows
+        that run's leftover drift.
         """
         c = self.loop
         if start is None:
             lag, fine = self.lock_point()
             return 1 / c.f_ref, lag, np.array([fine, fine, fine, -c.kf * fine / c.kc, 0.0])
         try:
-            values = {key: float(start[key]) for key in ("time", "vpump", "middle", "vfine",
-                                                         "frequency", "lag")}
+            offsets = {key: float(start[key]) for key in ("time", "vpump", "middle", "vfine",
+                                                          "frequency", "lag")}
         except (KeyError, TypeError, ValueError) as error:
             raise ModelError(f"start state is incomplete ({error})") from None
-        if not all(math.isfinite(number) for number in values.values()):
+        if not all(math.isfinite(number) for number in offsets.values()):
             raise ModelError("start state is not finite")
-        level = c.vpump_dc
-        ladder = [values["vpump"] - level, values["middle"] - level, values["vfine"] - level]
-        coarse = (values["frequency"] - c.frequency - c.kf * ladder[2]) / c.kc
-        return values["time"], values["lag"], np.array([*ladder, coarse, 0.0])
+        state, lag = self.settled_lock(n)
+        coarse = (offsets["frequency"] - c.kf * offsets["vfine"]) / c.kc
+        state = state + np.array([offsets["vpump"], offsets["middle"], offsets["vfine"], coarse, 0.0])
+        return offsets["time"], lag + offsets["lag"], state
 
     def run(self, n, step_rad, step_time, stop, start=None):
         """Reference edges, divider edges and the ring phase at each reference edge."""
         c = self.loop
         period = 1 / c.f_ref
-        first, lag, state = self.start_state(start)
+        first, lag, state = self.start_state(start, n)
 
         # ring phase that puts the first divider edge lag after the first reference edge
         target = float(n)
@@ -364,7 +373,7 @@ class Sampled:
         flags = {"up": False, "down": False}
         inputs = self.currents(up, down, window)
         time = first
-        references, dividers, phases = [], [], []
+        references, dividers, phases, states = [], [], [], []
 
         def schedule(when, kind, payload=None):
             nonlocal order
@@ -387,6 +396,7 @@ class Sampled:
             if kind == "reference":
                 references.append(time)
                 phases.append(state[4])
+                states.append(state)
                 schedule(reference(payload + 1), "reference", payload + 1)
                 flags["up"] = True
                 schedule(time + c.pump_delay, "pump", ("up", 1))
@@ -411,7 +421,7 @@ class Sampled:
                 up, down, window = (level if name == "up" else up, level if name == "down" else down,
                                     level if name == "window" else window)
                 inputs = self.currents(up, down, window)
-        return np.array(references), np.array(dividers), np.array(phases)
+        return np.array(references), np.array(dividers), np.array(phases), np.array(states)
 
 
 def step_response(params, band, code, n, step_rad=0.5, window=False,
@@ -431,7 +441,7 @@ def step_response(params, band, code, n, step_rad=0.5, window=False,
     if n != round(n):
         raise ModelError("the step response runs in integer mode, so n must be whole")
     loop = Loop(params, band, code, n)
-    references, dividers, phases = Sampled(loop, window).run(int(round(n)), step_rad, step_time, stop, start)
+    references, dividers, phases, _ = Sampled(loop, window).run(int(round(n)), step_rad, step_time, stop, start)
     if len(references) < 3 or len(dividers) < SETTLE_SPAN + 2:
         raise ModelError("the run holds too few edges")
     period = 1 / loop.f_ref

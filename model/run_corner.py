@@ -1021,8 +1021,8 @@ def short_run(corner, mode, band, fit, end):
 # -----------------------------------------------------------------------------
 
 # The settling run is still drifting from its own start when the step comes,
-# so the model starts from the run's state at this reference edge and
-# follows the same drift.
+# so the model starts from the run's offsets from its final lock at this
+# reference edge and follows the same drift.
 MODEL_START    = 2e-6
 MODEL_NODES    = {"vpump": "xana.vpump", "middle": "xana.xlpf.vlad", "vfine": "xana.vfine",
                   "vcoarse": "xana.vcoarse"}
@@ -1044,23 +1044,26 @@ def model_parameters(corner, mode, band, fit, ladder, timing):
 
 
 def model_start(corner, mode, fit, vectors, trains, when=MODEL_START):
-    """Node voltages, ring frequency and divider lag of the settling run at its reference edge nearest when.
+    """The settling run's offsets from its own final lock at its reference edge nearest when.
 
-    The voltages are taken just ahead of the edge, before its pump pulse.
+    Node voltages are taken just ahead of each edge, before its pump
+    pulse, and the final lock is the mean over the run's last ten edges, as
+    the settling time takes its final phase.
     """
     _, ref, div = trains
-    edge = float(ref[np.argmin(np.abs(ref - when))])
-    time = vectors["time"]
-    levels = {name: float(np.interp(edge - 0.5e-9, time, edges.vector(vectors, f"v({node})")))
-              for name, node in MODEL_NODES.items()}
-    frequency = (mode["target"] + fit["kc"] * (levels["vcoarse"] - fit["preset"])
-                 + fit["kf"] * (levels["vfine"] - corner.vdd / 2))
     reference, delay = edges.delays(ref, div)
-    nearest = np.argmin(np.abs(reference - edge))
-    if abs(reference[nearest] - edge) > 1e-12:
-        raise MeasurementError(f"no divider edge around the reference edge at {edge * 1e6:.3f} us")
-    return dict(time=edge, vpump=levels["vpump"], middle=levels["middle"], vfine=levels["vfine"],
-                frequency=frequency, lag=float(delay[nearest]))
+    edges.need(reference, loop.SETTLE_SPAN + 1, "reference edges with divider edges")
+    index = int(np.argmin(np.abs(reference - when)))
+    time = vectors["time"]
+    last = reference[-loop.SETTLE_SPAN:]
+    offsets = {}
+    for name, node in MODEL_NODES.items():
+        values = edges.vector(vectors, f"v({node})")
+        offsets[name] = float(np.interp(reference[index] - 0.5e-9, time, values)
+                              - np.interp(last - 0.5e-9, time, values).mean())
+    frequency = fit["kc"] * offsets.pop("vcoarse") + fit["kf"] * offsets["vfine"]
+    return dict(time=float(reference[index]), frequency=frequency,
+                lag=float(delay[index] - delay[-loop.SETTLE_SPAN:].mean()), **offsets)
 
 
 def error_pct(model, bench, name):
@@ -1102,8 +1105,9 @@ def model_figures(corner, mode, band, fit, vectors, trains, figures):
               f"C4 {params['c4'] * 1e12:.3f} pF, Ccoarse {params['ccoarse'] * 1e12:.2f} pF, "
               f"reset {params['pfd_reset'] * 1e12:.0f} ps, pump delay {params['pfd_delay'] * 1e12:.0f} ps",
               f"model bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg at trim code {fit['code']}",
-              f"model started from the settling run at {start['time'] * 1e6:.3f} us (vfine {start['vfine']:.4f} V, "
-              f"divider lag {start['lag'] * 1e12:.1f} ps): peak {response['peak_hz'] / 1e6:+.3f} MHz "
+              f"model started from the settling run's offsets at {start['time'] * 1e6:.3f} us (vfine "
+              f"{start['vfine'] * 1e3:+.2f} mV, ring {start['frequency'] / 1e3:+.1f} kHz, divider lag "
+              f"{start['lag'] * 1e12:+.1f} ps): peak {response['peak_hz'] / 1e6:+.3f} MHz "
               f"against {peak / 1e6:+.3f} MHz, settling {response['settle_s'] * 1e6:.3f} us",
               f"model started in its own lock: peak {own['peak_hz'] / 1e6:+.3f} MHz, "
               f"settling {own['settle_s'] * 1e6:.3f} us"]

@@ -182,15 +182,24 @@ def test_step_settles_later_with_half_the_pump(nominal, step):
     assert slow["peak_hz"] < 0.75 * step["peak_hz"]
 
 
-def test_start_from_the_lock_state_repeats_the_run(nominal, step):
+def test_start_without_offsets_is_the_settled_lock(nominal, step):
     params, band = nominal
-    model = loop.Loop(params, band, 16, 20)
-    lag, fine = loop.Sampled(model, False).lock_point()
-    level = params["vpump_dc"] + fine
-    start = dict(time=20e-9, vpump=level, middle=level, vfine=level, frequency=1000e6, lag=lag)
+    start = dict(time=20e-9, vpump=0.0, middle=0.0, vfine=0.0, frequency=0.0, lag=0.0)
     again = loop.step_response(params, band, 16, 20, start=start)
-    assert again["peak_hz"] == pytest.approx(step["peak_hz"], rel=1e-6)
-    assert again["settle_s"] == pytest.approx(step["settle_s"], abs=1e-12)
+    before = again["time"] < loop.STEP_TIME
+    assert np.nanmax(np.abs(np.diff(again["phase"][before][1:]))) < 1e-5
+    assert again["peak_hz"] == pytest.approx(step["peak_hz"], rel=1e-3)
+    assert again["settle_s"] == pytest.approx(step["settle_s"], abs=40e-9)
+
+
+def test_start_offsets_drift_back_to_lock(nominal):
+    # a ring 1 MHz fast with vfine at its lock level leads, and the coarse path takes it up
+    params, band = nominal
+    start = dict(time=20e-9, vpump=0.0, middle=0.0, vfine=0.0, frequency=1e6, lag=0.0)
+    drift = loop.step_response(params, band, 16, 20, step_rad=0.0, stop=3e-6, step_time=2.5e-6, start=start)
+    phase = drift["phase"]
+    assert np.nanmin(phase) == pytest.approx(-1e6 / 41e6, rel=0.25)
+    assert abs(phase[-20]) < 0.2 * abs(np.nanmin(phase))
 
 
 def test_start_with_a_missing_node_fails(nominal):

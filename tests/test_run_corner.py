@@ -307,22 +307,27 @@ def test_model_parameters_carry_the_corner_fits():
 
 
 def _run_state(lag=50e-12):
+    """A run that moves once at 2.5 us: vfine and vcoarse down 10 mV, the divider 20 ps earlier."""
     time = np.linspace(0, 3e-6, 30001)
     ref = np.arange(1, 150) * 20e-9 + 0.7e-9
+    early = time < 2.5e-6
     vectors = {"time": time, "v(xana.vpump)": np.full_like(time, 0.903), "v(xana.xlpf.vlad)": 0.9 + time * 1e3,
-               "v(xana.vfine)": np.full_like(time, 0.91), "v(xana.vcoarse)": np.full_like(time, 0.83)}
-    return vectors, (None, ref, ref + lag)
+               "v(xana.vfine)": np.where(early, 0.91, 0.90), "v(xana.vcoarse)": np.where(early, 0.83, 0.82)}
+    return vectors, (None, ref, ref + lag + np.where(ref < 2.5e-6, 20e-12, 0.0))
 
 
 @pytest.mark.parametrize("lag", [50e-12, -120e-12])
-def test_model_start_reads_the_run_ahead_of_its_edge(lag):
+def test_model_start_takes_offsets_from_the_final_lock(lag):
     vectors, trains = _run_state(lag)
     start = run_corner.model_start(_Corner, run_corner.MODES["loop"], FIT, vectors, trains)
+    ref, div = trains[1], trains[2]
+    paired = ref[ref <= div[-1]]
     assert start["time"] == pytest.approx(100 * 20e-9 + 0.7e-9)
-    assert start["middle"] == pytest.approx(0.9 + (start["time"] - 0.5e-9) * 1e3, rel=1e-6)
-    assert start["vpump"] == pytest.approx(0.903) and start["vfine"] == pytest.approx(0.91)
-    assert start["frequency"] == pytest.approx(1000e6 + 440e6 * 0.01 + 205e6 * 0.01)
-    assert start["lag"] == pytest.approx(lag)
+    assert start["middle"] == pytest.approx((start["time"] - paired[-10:].mean()) * 1e3, rel=1e-6)
+    assert start["vpump"] == pytest.approx(0.0, abs=1e-12)
+    assert start["vfine"] == pytest.approx(0.01)
+    assert start["frequency"] == pytest.approx(440e6 * 0.01 + 205e6 * 0.01)
+    assert start["lag"] == pytest.approx(20e-12)
 
 
 def test_model_start_without_the_ladder_node_fails():
@@ -355,10 +360,7 @@ def compared(monkeypatch):
     mode = run_corner.MODES["loop"]
     params = run_corner.model_parameters(_Corner, mode, 9, FIT, LADDER, TIMING)
     reference = run_corner.loop.step_response(params, 9, FIT["code"], 20, step_time=mode["step"])
-    model = run_corner.loop.Loop(params, 9, FIT["code"], 20)
-    lag, fine = run_corner.loop.Sampled(model, False).lock_point()
-    level = LADDER["vpump_dc"] + fine
-    start = dict(time=20e-9, vpump=level, middle=level, vfine=level, frequency=1000e6, lag=lag)
+    start = dict(time=20e-9, vpump=0.0, middle=0.0, vfine=0.0, frequency=0.0, lag=0.0)
     monkeypatch.setattr(run_corner, "model_start", lambda *arguments: start)
     monkeypatch.setattr(run_corner.edges, "step_peak", lambda *arguments: 1.25 * reference["peak_hz"])
     return mode, reference
@@ -368,9 +370,9 @@ def test_model_figures_against_the_settling_run(compared):
     mode, reference = compared
     bench = {"step_settle_us": reference["settle_s"] * 1e6 / 0.8}
     found, notes = run_corner.model_figures(_Corner, mode, 9, FIT, None, (None, None, None), bench)
-    assert found["peak_err_pct"] == pytest.approx(20.0, rel=1e-6)
-    assert found["settle_err_pct"] == pytest.approx(20.0, rel=1e-6)
-    assert found["model_peak_mhz"] == pytest.approx(reference["peak_hz"] / 1e6)
+    assert found["peak_err_pct"] == pytest.approx(20.0, rel=1e-3)
+    assert found["settle_err_pct"] == pytest.approx(20.0, rel=0.2)
+    assert found["model_peak_mhz"] == pytest.approx(reference["peak_hz"] / 1e6, rel=1e-3)
     assert found["model_cpu_s"] == 4.0
     assert any("own lock" in text for text in notes)
 
