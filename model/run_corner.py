@@ -1091,7 +1091,7 @@ def model_figures(corner, mode, band, fit, vectors, trains, figures):
     except loop.ModelError as error:
         notes.append(f"model not compared: {error}")
         return found, notes
-    vco, ref, _ = trains
+    vco, ref, div = trains
     peak = edges.step_peak(vco, ref, mode["step"], loop.PEAK_BEFORE)
     found["model_peak_mhz"] = abs(response["peak_hz"]) / 1e6
     found["model_settle_us"] = response["settle_s"] * 1e6
@@ -1111,6 +1111,11 @@ def model_figures(corner, mode, band, fit, vectors, trains, figures):
               f"against {peak / 1e6:+.3f} MHz, settling {response['settle_s'] * 1e6:.3f} us",
               f"model started in its own lock: peak {own['peak_hz'] / 1e6:+.3f} MHz, "
               f"settling {own['settle_s'] * 1e6:.3f} us"]
+    if div is not None:
+        reference, delay = edges.delays(ref, div)
+        before = np.nonzero(reference < mode["step"])[0][-1]
+        drift = 2 * np.pi * F_REF * (delay[before] - delay[-loop.SETTLE_SPAN:].mean())
+        notes.append(f"settling run's phase error just ahead of the step, against its final lock: {drift:+.4f} rad")
     return found, notes
 
 
