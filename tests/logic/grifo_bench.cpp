@@ -287,6 +287,20 @@ struct Bench {
         return false;
     }
 
+    // a relock shows in STATUS a few cycles after its cause, so the old
+    // LOCKED must be gone before LOCKED is waited for
+    bool wait_relock(long limit, const std::function<bool(uint32_t)> &check = nullptr)
+    {
+        long spent = 0;
+        for (; spent < limit; spent += POLL_CYCLES + 2) {
+            idle(POLL_CYCLES);
+            poll();
+            if (check && !check(status)) return false;
+            if (state_of(status) != LOCKED) break;
+        }
+        return wait_state(LOCKED, limit - spent, check);
+    }
+
     bool seen(int state) const
     {
         for (int value : states)
@@ -302,6 +316,7 @@ struct Bench {
 struct Result {
     bool        pass = true;
     std::string reason;
+    std::string note;
 
     void fail(const std::string &text)
     {
@@ -364,6 +379,46 @@ void check_frequency(Bench &bench, Result &result, double ratio, double limit_pp
 // Cases
 // -----------------------------------------------------------------------------
 
+// band frequency at preset vcoarse, from the plant's own table
+double preset_frequency(const grifo_params &params, int band)
+{
+    const double *vc = params.band_vc[band];
+    const double *f  = params.band_f[band];
+    double        middle = params.vdd / 2;
+    for (int i = 1; i < params.band_points; i++)
+        if (middle <= vc[i])
+            return f[i - 1] + (f[i] - f[i - 1]) * (middle - vc[i - 1]) / (vc[i] - vc[i - 1]);
+    return f[params.band_points - 1];
+}
+
+// The search resolves 1/64 of the target, so a band within 2 % of the
+// nearest one's distance is accepted. The trim code expected from the
+// plant's own gain must be met within two codes.
+void check_calibration(Bench &bench, Result &result, double target)
+{
+    const grifo_params &params = bench.params;
+    int    band    = bench.dut->band;
+    int    nearest = 0;
+    for (int k = 1; k < params.bands; k++)
+        if (std::fabs(std::log(preset_frequency(params, k) / target))
+            < std::fabs(std::log(preset_frequency(params, nearest) / target)))
+            nearest = k;
+    double off_band    = std::fabs(preset_frequency(params, band) / target - 1);
+    double off_nearest = std::fabs(preset_frequency(params, nearest) / target - 1);
+    if (off_band > off_nearest + 0.02)
+        result.fail(format("band %d is %.1f %% off, band %d %.1f %%", band, 100 * off_band,
+                           nearest, 100 * off_nearest));
+
+    double step       = params.icp * 4 / 16 * params.rb * params.band_kf[band];
+    double difference = 2 * 256 * step / target;
+    double expected   = 16 * 32 / difference;
+    int    trim       = bench.dut->trim;
+    if (std::fabs(trim - expected) > 2)
+        result.fail(format("trim %d, %.1f expected from the plant's gain", trim, expected));
+    result.note += format("band %d (nearest %d), trim %d (expected %.1f), at %.2f us",
+                          band, nearest, trim, expected, bench.time() * 1e6);
+}
+
 Result cold(const grifo_params &params, int nint)
 {
     Result result;
@@ -373,6 +428,7 @@ Result cold(const grifo_params &params, int nint)
         if (bench.status & (BAND_FAIL | TRIM_FAIL | LOST))
             result.fail(format("status 0x%08x", bench.status));
         check_frequency(bench, result, nint, 1000);
+        check_calibration(bench, result, nint * params.f_ref);
     }
     common_checks(bench, result);
     return result;
@@ -387,7 +443,7 @@ Result nint_step(const grifo_params &params)
         bench.div_high = 16 + 4;
         bench.states.clear();
         if (bench.write(ADDR_NINT, 16)) result.fail("NINT 16 refused");
-        if (!bench.wait_state(LOCKED, START_LIMIT, [](uint32_t status) { return state_of(status) != FAIL; }))
+        if (!bench.wait_relock(START_LIMIT, [](uint32_t status) { return state_of(status) != FAIL; }))
             result.fail(format("no LOCKED after NINT 16 (state %s)", state_name(state_of(bench.status))));
         else if (!bench.seen(BAND))
             result.fail("NINT write did not relock through BAND");
@@ -420,7 +476,7 @@ Result frac_leave(const grifo_params &params)
         bench.states.clear();
         bench.write(ADDR_CTRL, ENABLE | START);
         bool lost = false;
-        bool locked = bench.wait_state(LOCKED, START_LIMIT, [&](uint32_t status) {
+        bool locked = bench.wait_relock(START_LIMIT, [&](uint32_t status) {
             lost |= (status & LOST) != 0;
             return true;
         });
@@ -449,6 +505,7 @@ Result trim_fail(const grifo_params &params)
     if (!(bench.status & TRIM_FAIL)) result.fail(format("TRIM_FAIL clear, status 0x%08x", bench.status));
     if (bench.status & BAND_FAIL) result.fail("BAND_FAIL set");
     if (bench.dut->trim != 31) result.fail(format("trim %d, not clamped to 31", bench.dut->trim));
+    result.note += format("status 0x%08x", bench.status);
     common_checks(bench, result);
     return result;
 }
@@ -465,6 +522,7 @@ Result band_fail(const grifo_params &params)
         result.fail(format("no FAIL (state %s)", state_name(state_of(bench.status))));
     if (!(bench.status & BAND_FAIL)) result.fail(format("BAND_FAIL clear, status 0x%08x", bench.status));
     if (bench.seen(TRIM)) result.fail("trim ran after a failed band search");
+    result.note += format("status 0x%08x", bench.status);
     common_checks(bench, result);
     return result;
 }
@@ -556,20 +614,28 @@ void start_ramp(Bench &bench, double rate_per_us, double lowest)
     };
 }
 
+// The ring slows slowly enough for the loop to follow until vcoarse reaches
+// its end, where DRIFT must come first and LOST once the loop slips.
 Result range_slip(const grifo_params &params)
 {
     Result result;
     Bench  bench(params);
     if (cold_start(bench, result, 20, 0, 0)) {
-        start_ramp(bench, 0.01, 0.5);
-        bool lost = false;
-        for (long spent = 0; spent < cycles(60e-6) && !lost; spent += POLL_CYCLES + 2) {
+        start_ramp(bench, 0.002, 0.5);
+        bool   lost = false;
+        double drift_scale = 0;
+        for (long spent = 0; spent < cycles(250e-6) && !lost; spent += POLL_CYCLES + 2) {
             bench.idle(POLL_CYCLES);
-            lost = (bench.poll() & LOST) != 0;
+            bench.poll();
+            lost = (bench.status & LOST) != 0;
+            if (drift_scale == 0 && (bench.status & DRIFT)) drift_scale = bench.plant.freq_scale;
         }
         bench.ramp = nullptr;
         if (!lost) result.fail(format("LOST clear at scale %.3f", bench.plant.freq_scale));
+        if (drift_scale == 0) result.fail("LOST without reaching the range end (DRIFT clear)");
         if (bench.status & LOCK) result.fail("LOCK still set with LOST");
+        result.note += format("DRIFT at scale %.3f, LOST at scale %.3f, vcoarse %.3f V, status 0x%08x",
+                              drift_scale, bench.plant.freq_scale, bench.plant.vcoarse, bench.status);
     }
     common_checks(bench, result);
     return result;
@@ -580,6 +646,7 @@ Result drift_relock(const grifo_params &params)
     Result result;
     Bench  bench(params);
     if (cold_start(bench, result, 15, 0, AUTO_RELOCK)) {
+        bench.states.clear();
         start_ramp(bench, 0.005, 0.6);
         bool drift = false;
         for (long spent = 0; spent < cycles(80e-6) && !drift; spent += POLL_CYCLES + 2) {
@@ -587,16 +654,17 @@ Result drift_relock(const grifo_params &params)
             drift = (bench.poll() & DRIFT) != 0;
         }
         bench.ramp = nullptr;
+        result.note += format("DRIFT at scale %.3f, vcoarse %.3f V, status 0x%08x; ", bench.plant.freq_scale,
+                              bench.plant.vcoarse, bench.status);
         if (!drift) {
             result.fail(format("DRIFT clear at scale %.3f", bench.plant.freq_scale));
         } else {
-            bench.states.clear();
-            bench.idle(POLL_CYCLES);
-            if (!bench.wait_state(LOCKED, START_LIMIT))
+            if (!bench.wait_relock(START_LIMIT))
                 result.fail(format("no relock after DRIFT (state %s)", state_name(state_of(bench.status))));
             else if (!bench.seen(BAND))
                 result.fail("DRIFT did not relock through BAND");
             if (bench.dut->vc_low || bench.dut->vc_high) result.fail("vcoarse still at a rail after relock");
+            result.note += format("relocked in band %d, vcoarse %.3f V", bench.dut->band, bench.plant.vcoarse);
         }
     }
     common_checks(bench, result);
@@ -741,7 +809,7 @@ int cold_start_report(const grifo_params &params, double target_hz, int nint, lo
 int usage(const char *text)
 {
     std::fprintf(stderr, "grifo_bench: %s\n"
-                 "usage: grifo_bench --params FILE [--case NAME ...]\n"
+                 "usage: grifo_bench --params FILE [--case NAME ...] [--verbose]\n"
                  "       grifo_bench --params FILE --start TARGET_HZ [--nint N --nfrac F] [--frac] [--stop SECONDS]\n",
                  text);
     return 2;
@@ -761,7 +829,7 @@ int main(int argc, char **argv)
     std::string              params_path;
     std::vector<std::string> names;
     double                   target = 0, stop = 60e-6, nint_value = -1, nfrac_value = 0;
-    bool                     start = false, fractional = false;
+    bool                     start = false, fractional = false, verbose = false;
 
     for (int i = 1; i < argc; i++) {
         std::string option = argv[i];
@@ -781,6 +849,8 @@ int main(int argc, char **argv)
             if (!number(argv[++i], stop) || stop <= 0) return usage("bad --stop");
         } else if (option == "--frac") {
             fractional = true;
+        } else if (option == "--verbose") {
+            verbose = true;
         } else {
             return usage(("unknown or incomplete option " + option).c_str());
         }
@@ -824,6 +894,7 @@ int main(int argc, char **argv)
             std::printf("case %s: FAIL %s\n", entry->name, result.reason.c_str());
             failures++;
         }
+        if (verbose && !result.note.empty()) std::printf("note: %s: %s\n", entry->name, result.note.c_str());
         std::fflush(stdout);
     }
     std::printf("failures = %d\n", failures);
