@@ -37,7 +37,35 @@ $(BUILD)/rtl/grifo_mash_cosim.vvp: rtl/grifo_mash_cosim.sv rtl/grifo_mash.sv
 
 rtl: $(BUILD)/rtl/grifo_mash_cosim.vvp
 
-build: venv netlist rtl
+build: venv netlist rtl logic
+
+# -----------------------------------------------------------------------------
+# Logic
+# -----------------------------------------------------------------------------
+
+LOGIC_RTL   := $(filter-out rtl/grifo_mash_cosim.sv,$(wildcard rtl/*.sv))
+LOGIC_BENCH := tests/logic/grifo_bench.cpp
+LOGIC_DIR   := $(BUILD)/logic
+
+# the plant is C99, so it is compiled apart from the C++ of the bench
+$(LOGIC_DIR)/plant.o: model/plant.c model/plant.h
+	mkdir -p $(LOGIC_DIR)
+	gcc -std=c99 -O2 -Wall -c -o $@ model/plant.c
+
+# Verilator builds inside $(LOGIC_DIR)/obj, so paths in its flags start there
+$(LOGIC_DIR)/grifo_bench: $(LOGIC_RTL) $(LOGIC_BENCH) $(LOGIC_DIR)/plant.o model/plant.h
+	verilator --cc --exe --build -j 2 --x-assign unique --x-initial unique --public-flat-rw \
+	    --top-module grifo_ctrl -Mdir $(LOGIC_DIR)/obj -o ../grifo_bench \
+	    -CFLAGS "-O2 -I../../../model" -LDFLAGS "../plant.o -lm" \
+	    $(LOGIC_RTL) $(LOGIC_BENCH)
+
+$(LOGIC_DIR)/reset_tb.vvp: tests/logic/reset_tb.sv $(LOGIC_RTL)
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -s reset_tb -o $@ $^
+
+logic: $(LOGIC_DIR)/grifo_bench $(LOGIC_DIR)/reset_tb.vvp
+
+.PHONY: logic
 
 # -----------------------------------------------------------------------------
 # Runs
