@@ -37,7 +37,24 @@ $(BUILD)/rtl/grifo_mash_cosim.vvp: rtl/grifo_mash_cosim.sv rtl/grifo_mash.sv
 
 rtl: $(BUILD)/rtl/grifo_mash_cosim.vvp
 
-build: venv netlist rtl logic
+build: venv netlist rtl plant logic
+
+# -----------------------------------------------------------------------------
+# Plant
+# -----------------------------------------------------------------------------
+
+PLANT := $(BUILD)/plant/libgrifo_plant.a
+
+$(BUILD)/plant/plant.o: model/plant.c model/plant.h
+	mkdir -p $(BUILD)/plant
+	gcc -O2 -std=c99 -Wall -Werror -c $< -o $@
+
+$(PLANT): $(BUILD)/plant/plant.o
+	ar rcs $@ $^
+
+plant: $(PLANT)
+
+.PHONY: plant
 
 # -----------------------------------------------------------------------------
 # Logic
@@ -47,16 +64,11 @@ LOGIC_RTL   := $(filter-out rtl/grifo_mash_cosim.sv,$(wildcard rtl/*.sv))
 LOGIC_BENCH := tests/logic/grifo_bench.cpp
 LOGIC_DIR   := $(BUILD)/logic
 
-# the plant is C99, so it is compiled apart from the C++ of the bench
-$(LOGIC_DIR)/plant.o: model/plant.c model/plant.h
-	mkdir -p $(LOGIC_DIR)
-	gcc -std=c99 -O2 -Wall -c -o $@ model/plant.c
-
 # Verilator builds inside $(LOGIC_DIR)/obj, so paths in its flags start there
-$(LOGIC_DIR)/grifo_bench: $(LOGIC_RTL) $(LOGIC_BENCH) $(LOGIC_DIR)/plant.o model/plant.h
+$(LOGIC_DIR)/grifo_bench: $(LOGIC_RTL) $(LOGIC_BENCH) $(PLANT) model/plant.h
 	verilator --cc --exe --build -j 2 --x-assign unique --x-initial unique --public-flat-rw \
 	    --top-module grifo_ctrl -Mdir $(LOGIC_DIR)/obj -o ../grifo_bench \
-	    -CFLAGS "-O2 -I../../../model" -LDFLAGS "../plant.o -lm" \
+	    -CFLAGS "-O2 -I../../../model" -LDFLAGS "../../plant/libgrifo_plant.a -lm" \
 	    $(LOGIC_RTL) $(LOGIC_BENCH)
 
 $(LOGIC_DIR)/reset_tb.vvp: tests/logic/reset_tb.sv $(LOGIC_RTL)
