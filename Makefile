@@ -66,6 +66,7 @@ LOGIC_DIR   := $(BUILD)/logic
 
 # Verilator builds inside $(LOGIC_DIR)/obj, so paths in its flags start there
 $(LOGIC_DIR)/grifo_bench: $(LOGIC_RTL) $(LOGIC_BENCH) $(PLANT) model/plant.h
+	mkdir -p $(LOGIC_DIR)
 	verilator --cc --exe --build -j 2 --x-assign unique --x-initial unique --public-flat-rw \
 	    --top-module grifo_ctrl -Mdir $(LOGIC_DIR)/obj -o ../grifo_bench \
 	    -CFLAGS "-O2 -I../../../model" -LDFLAGS "../../plant/libgrifo_plant.a -lm" \
