@@ -576,6 +576,30 @@ Result ref_lost(const grifo_params &params)
     return result;
 }
 
+// the reference comes back and the loop relocks from a new band search
+Result ref_return(const grifo_params &params)
+{
+    Result result;
+    Bench  bench(params);
+    if (cold_start(bench, result, 15, 0, AUTO_RELOCK)) {
+        bench.plant.ref_running = 0;
+        bench.idle(cycles(3e-6));
+        if (!(bench.poll() & LOST)) result.fail("LOST clear while the reference is stopped");
+        bench.states.clear();
+        bench.plant.ref_running = 1;
+        if (!bench.wait_relock(START_LIMIT))
+            result.fail(format("no LOCKED after the reference returned (state %s)",
+                               state_name(state_of(bench.status))));
+        else if (!bench.seen(BAND))
+            result.fail("the relock did not go through BAND");
+        if (!(bench.status & REF_OK)) result.fail("REF_OK clear after the reference returned");
+        if (bench.status & LOCK) check_frequency(bench, result, 15, 1000);
+        result.note += format("status 0x%08x at %.2f us", bench.status, bench.time() * 1e6);
+    }
+    common_checks(bench, result);
+    return result;
+}
+
 Result enable_off(const grifo_params &params)
 {
     Result result;
@@ -738,6 +762,7 @@ const std::vector<Case> &case_list()
         {"band_fail",       band_fail},
         {"ref_absent",      ref_absent},
         {"ref_lost",        ref_lost},
+        {"ref_return",      ref_return},
         {"enable_off",      enable_off},
         {"range_slip",      range_slip},
         {"drift_relock",    drift_relock},
