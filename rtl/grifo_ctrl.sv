@@ -53,7 +53,7 @@ module grifo_ctrl (
     // -------------------------------------------------------------------------
 
     logic                    enable, start, frac_mode, window_force, dither;
-    logic                    auto_relock, override, relock, ref_ok;
+    logic                    auto_relock, override, relock, control_taken, ref_ok;
     logic [4:0]              nint;
     logic [19:0]             nfrac;
     logic [3:0]              cal_band;
@@ -89,6 +89,7 @@ module grifo_ctrl (
         .cal_trim     (cal_trim),
         .trim_target  (trim_target),
         .relock       (relock),
+        .relock_taken (control_taken),
         .ref_ok       (ref_ok),
         .status_lock  (status_word[0]),
         .band_fail    (status_word[1]),
@@ -131,6 +132,7 @@ module grifo_ctrl (
         .PRESETn          (PRESETn),
         .enable           (enable),
         .control_word     (control_word),
+        .control_taken    (control_taken),
         .divider_word     (divider_word),
         .status_word      (status_word),
         .ref_ok           (ref_ok),

@@ -11,6 +11,7 @@ module grifo_handshake #(
     input  logic             source_clk,
     input  logic             source_rst_n,
     input  logic [WIDTH-1:0] source_word,
+    output logic             source_taken,
     input  logic             target_clk,
     input  logic             target_rst_n,
     input  logic             target_clear,
@@ -31,6 +32,8 @@ module grifo_handshake #(
     // Source side
     // -------------------------------------------------------------------------
 
+    assign source_taken = request == acknowledge_sync[1];
+
     always_ff @(posedge source_clk or negedge source_rst_n) begin
         if (!source_rst_n) begin
             held             <= RESET_WORD;
@@ -38,7 +41,7 @@ module grifo_handshake #(
             acknowledge_sync <= 2'b00;
         end else begin
             acknowledge_sync <= {acknowledge_sync[0], acknowledge};
-            if (request == acknowledge_sync[1]) begin
+            if (source_taken) begin
                 held    <= source_word;
                 request <= ~request;
             end

@@ -34,6 +34,7 @@ module grifo_regs #(
     output logic [4:0]              cal_trim,
     output logic [TARGET_WIDTH-1:0] trim_target,
     output logic                    relock,
+    input  logic                    relock_taken,
 
     // status from the reference domain
     input  logic                    ref_ok,
@@ -138,7 +139,6 @@ module grifo_regs #(
             cal_trim     <= 5'd16;
             override     <= 1'b0;
             trim_target  <= TRIM_TARGET_RESET;
-            relock       <= 1'b0;
         end else if (accepted) begin
             case (PADDR)
                 ADDR_CTRL: begin
@@ -149,17 +149,11 @@ module grifo_regs #(
                     dither       <= PWDATA[4];
                     auto_relock  <= PWDATA[5];
                     irq_en       <= PWDATA[6];
-                    if (PWDATA[2] != frac_mode || PWDATA[3] != window_force)
-                        relock <= ~relock;
                 end
-                ADDR_NINT: begin
-                    nint   <= PWDATA[4:0];
-                    relock <= ~relock;
-                end
-                ADDR_NFRAC: begin
-                    nfrac  <= PWDATA[19:0];
-                    relock <= ~relock;
-                end
+                ADDR_NINT:
+                    nint <= PWDATA[4:0];
+                ADDR_NFRAC:
+                    nfrac <= PWDATA[19:0];
                 ADDR_CAL: begin
                     cal_band <= PWDATA[3:0];
                     cal_trim <= PWDATA[8:4];
@@ -169,6 +163,35 @@ module grifo_regs #(
                     trim_target <= PWDATA[TARGET_WIDTH-1:0];
                 default: ;
             endcase
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Relock requests
+    // -------------------------------------------------------------------------
+
+    // The relock bit of the control word flips once for every word taken by
+    // the crossing after one or more requests. Flipping it at each write
+    // instead would let two writes between samples (NINT then NFRAC) cancel.
+    logic relock_request;
+    logic relock_pending;
+    logic relock_sent;
+
+    assign relock_request = accepted && (PADDR == ADDR_NINT || PADDR == ADDR_NFRAC
+                         || (PADDR == ADDR_CTRL && (PWDATA[2] != frac_mode || PWDATA[3] != window_force)));
+    assign relock = relock_sent ^ relock_pending;
+
+    always_ff @(posedge PCLK or negedge PRESETn) begin
+        if (!PRESETn) begin
+            relock_pending <= 1'b0;
+            relock_sent    <= 1'b0;
+        end else begin
+            if (relock_taken)
+                relock_sent <= relock;
+            if (relock_request)
+                relock_pending <= 1'b1;
+            else if (relock_taken)
+                relock_pending <= 1'b0;
         end
     end
 

@@ -103,6 +103,8 @@ struct Bench {
     long      pfd_bad        = 0;
     long      pump_bad       = 0;
     int       last_state     = OFF;
+    int       last_relock    = 0;
+    long      relocks        = 0;
     std::vector<int> states;
 
     uint32_t              status = 0;
@@ -198,6 +200,9 @@ struct Bench {
             states.push_back(state);
             last_state = state;
         }
+        int relock = dut->rootp->grifo_ctrl__DOT__sequencer__DOT__relock_seen;
+        if (relock != last_relock) relocks++;
+        last_relock = relock;
     }
 
     // one PCLK cycle, ending just after its rising edge
@@ -442,12 +447,39 @@ Result nint_step(const grifo_params &params)
         bench.div_low  = 15 - 3;
         bench.div_high = 16 + 4;
         bench.states.clear();
+        // NINT and NFRAC back to back, as driver code writes them
         if (bench.write(ADDR_NINT, 16)) result.fail("NINT 16 refused");
+        if (bench.write(ADDR_NFRAC, 0)) result.fail("NFRAC 0 refused");
         if (!bench.wait_relock(START_LIMIT, [](uint32_t status) { return state_of(status) != FAIL; }))
             result.fail(format("no LOCKED after NINT 16 (state %s)", state_name(state_of(bench.status))));
         else if (!bench.seen(BAND))
             result.fail("NINT write did not relock through BAND");
         if (bench.dut->div_n != 16) result.fail(format("div_n %d after the write", bench.dut->div_n));
+        check_frequency(bench, result, 16, 1000);
+    }
+    common_checks(bench, result);
+    return result;
+}
+
+// Every pair of writes must reach the sequencer as a relock, whatever the
+// phase of the writes against the word crossing.
+Result relock_writes(const grifo_params &params)
+{
+    Result result;
+    Bench  bench(params);
+    if (cold_start(bench, result, 15, 0, 0)) {
+        int missed = 0;
+        for (int offset = 0; offset < 8; offset++) {
+            long before = bench.relocks;
+            bench.idle(offset);
+            bench.write(ADDR_NINT, 15 + offset % 2);
+            bench.write(ADDR_NFRAC, 0);
+            bench.idle(40);
+            if (bench.relocks == before) missed++;
+        }
+        if (missed) result.fail(format("%d of 8 write pairs raised no relock", missed));
+        if (!bench.wait_relock(START_LIMIT))
+            result.fail(format("no LOCKED after the writes (state %s)", state_name(state_of(bench.status))));
         check_frequency(bench, result, 16, 1000);
     }
     common_checks(bench, result);
@@ -756,6 +788,7 @@ const std::vector<Case> &case_list()
         {"cold_750",        [](const grifo_params &p) { return cold(p, 15); }},
         {"cold_1000",       [](const grifo_params &p) { return cold(p, 20); }},
         {"nint_step",       nint_step},
+        {"relock_writes",   relock_writes},
         {"frac_lock",       frac_lock},
         {"frac_leave",      frac_leave},
         {"trim_fail",       trim_fail},
