@@ -146,7 +146,9 @@ module grifo_sync #(
 
     // ref_clk divided by eight is slow enough for any PCLK above 10 MHz to
     // sample. REF_OK rises after three of its edges and falls after 31 PCLK
-    // cycles without one.
+    // cycles without one. It is held low while ENABLE is low, because the
+    // reference buffer is off then, so a quick disable and enable never
+    // shows as a lost reference.
     localparam int IDLE_LIMIT = 31;
 
     logic [2:0] ref_divider;
@@ -169,7 +171,11 @@ module grifo_sync #(
             ref_ok        <= 1'b0;
         end else begin
             activity_sync <= {activity_sync[1:0], ref_divider[2]};
-            if (activity_sync[2] != activity_sync[1]) begin
+            if (!enable) begin
+                idle_cycles <= 5'd0;
+                edges_seen  <= 2'd0;
+                ref_ok      <= 1'b0;
+            end else if (activity_sync[2] != activity_sync[1]) begin
                 idle_cycles <= 5'd0;
                 if (edges_seen != 2'd3)
                     edges_seen <= edges_seen + 2'd1;

@@ -37,6 +37,8 @@ constexpr uint32_t ENABLE      = 1u << 0;
 constexpr uint32_t START       = 1u << 1;
 constexpr uint32_t FRAC_MODE   = 1u << 2;
 constexpr uint32_t AUTO_RELOCK = 1u << 5;
+constexpr uint32_t IRQ_EN      = 1u << 6;
+constexpr uint32_t OVERRIDE    = 1u << 9;
 
 constexpr uint32_t LOCK      = 1u << 0;
 constexpr uint32_t BAND_FAIL = 1u << 2;
@@ -434,6 +436,10 @@ Result cold(const grifo_params &params, int nint)
             result.fail(format("status 0x%08x", bench.status));
         check_frequency(bench, result, nint, 1000);
         check_calibration(bench, result, nint * params.f_ref);
+
+        // the last window counted was the 256-cycle count with the legs down
+        uint32_t count = bench.read(ADDR_COUNT);
+        if (count < 200 || count > 256) result.fail(format("COUNT %u after the trim", count));
     }
     common_checks(bench, result);
     return result;
@@ -521,6 +527,30 @@ Result frac_leave(const grifo_params &params)
     return result;
 }
 
+// band and trim from CAL, with the search and the trim skipped
+Result override(const grifo_params &params)
+{
+    Result result;
+    Bench  bench(params);
+    double target  = 15 * params.f_ref;
+    int    nearest = 0;
+    for (int k = 1; k < params.bands; k++)
+        if (std::fabs(std::log(preset_frequency(params, k) / target))
+            < std::fabs(std::log(preset_frequency(params, nearest) / target)))
+            nearest = k;
+    const int trim = 19;
+    if (bench.write(ADDR_CAL, OVERRIDE | trim << 4 | nearest)) result.fail("CAL refused");
+    if (cold_start(bench, result, 15, 0, 0)) {
+        if (bench.dut->band != nearest) result.fail(format("band %d, CAL holds %d", bench.dut->band, nearest));
+        if (bench.dut->trim != trim) result.fail(format("trim %d, CAL holds %d", bench.dut->trim, trim));
+        if (bench.seen(TRIM)) result.fail("TRIM ran with OVERRIDE");
+        if (bench.status & (BAND_FAIL | TRIM_FAIL)) result.fail(format("status 0x%08x", bench.status));
+        check_frequency(bench, result, 15, 1000);
+    }
+    common_checks(bench, result);
+    return result;
+}
+
 Result trim_fail(const grifo_params &params)
 {
     // a fine pump at a quarter of its current needs code 64
@@ -595,14 +625,22 @@ Result ref_lost(const grifo_params &params)
 {
     Result result;
     Bench  bench(params);
-    if (cold_start(bench, result, 15, 0, 0)) {
+    if (cold_start(bench, result, 15, 0, IRQ_EN)) {
         if (bench.status & LOST) result.fail("LOST set before the loss");
+        if (bench.dut->irq) result.fail("irq high before the loss");
         bench.plant.ref_running = 0;
         bench.idle(cycles(3e-6));
         uint32_t status = bench.poll();
         if (status & LOCK) result.fail("LOCK still set");
         if (!(status & LOST)) result.fail("LOST clear");
         if (status & REF_OK) result.fail("REF_OK still set");
+        if (!bench.dut->irq) result.fail("irq low with LOST and IRQ_EN");
+
+        // LOST is cleared by writing one to it
+        bench.write(ADDR_STATUS, LOST);
+        bench.idle(4);
+        if (bench.poll() & LOST) result.fail("LOST not cleared by a write of one");
+        if (bench.dut->irq) result.fail("irq still high after LOST was cleared");
     }
     common_checks(bench, result);
     return result;
@@ -656,6 +694,22 @@ Result enable_off(const grifo_params &params)
         if (bench.states.empty() || bench.states[0] != BAND)
             result.fail(format("first state after ENABLE %s, not BAND",
                                bench.states.empty() ? "none" : state_name(bench.states[0])));
+
+        // A disable about as long as the REF_OK time-out is no lost
+        // reference. Gaps of a few cycles either way are tried.
+        for (int gap = 24; gap <= 32; gap += 2) {
+            bench.write(ADDR_CTRL, START);
+            bench.idle(gap);
+            bench.write(ADDR_CTRL, ENABLE | START);
+            bench.idle(cycles(2e-6));
+        }
+        bool lost = false;
+        if (!bench.wait_state(LOCKED, START_LIMIT, [&](uint32_t status) {
+                lost |= (status & LOST) != 0;
+                return true;
+            }))
+            result.fail("no LOCKED after a quick disable and enable");
+        if (lost) result.fail("LOST set by a quick disable and enable");
     }
     common_checks(bench, result);
     return result;
@@ -791,6 +845,7 @@ const std::vector<Case> &case_list()
         {"relock_writes",   relock_writes},
         {"frac_lock",       frac_lock},
         {"frac_leave",      frac_leave},
+        {"override",        override},
         {"trim_fail",       trim_fail},
         {"band_fail",       band_fail},
         {"ref_absent",      ref_absent},
