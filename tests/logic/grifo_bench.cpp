@@ -107,6 +107,13 @@ struct Bench {
     int       last_state     = OFF;
     int       last_relock    = 0;
     long      relocks        = 0;
+
+    // reference edges, flags as the logic sees them, and flags forced by a case
+    long      ref_edges      = 0;
+    long      since_flag     = 0;
+    int       last_lock      = 0;
+    long      early_locks    = 0;
+    std::function<bool(long)> force_late;
     std::vector<int> states;
 
     uint32_t              status = 0;
@@ -165,16 +172,30 @@ struct Bench {
         grifo_plant_step(&plant, &inputs, STEP, &outputs);
         steps++;
 
+        // a forced flag holds late high from one reference edge to the next
+        bool rising = outputs.ref_clk && !dut->ref_clk;
+        if (rising) ref_edges++;
+        int late = outputs.late;
+        if (force_late && force_late(ref_edges)) late = 1;
+
         if (outputs.ref_clk != dut->ref_clk || outputs.clk_div != dut->clk_div
-            || outputs.late != dut->late || outputs.early != dut->early
+            || late != dut->late || outputs.early != dut->early
             || outputs.vc_low != dut->vc_low || outputs.vc_high != dut->vc_high) {
             dut->ref_clk = outputs.ref_clk;
             dut->clk_div = outputs.clk_div;
-            dut->late    = outputs.late;
+            dut->late    = late;
             dut->early   = outputs.early;
             dut->vc_low  = outputs.vc_low;
             dut->vc_high = outputs.vc_high;
             dut->eval();
+        }
+
+        // LOCK may rise only after 256 clean reference cycles
+        if (rising) {
+            since_flag = dut->late || dut->early ? 0 : since_flag + 1;
+            int lock = dut->rootp->grifo_ctrl__DOT__lock;
+            if (lock && !last_lock && since_flag < 256) early_locks++;
+            last_lock = lock;
         }
         monitor();
         if (watch) watch();
@@ -356,6 +377,8 @@ void common_checks(Bench &bench, Result &result)
         result.fail(format("pfd_en high for %ld steps in BAND or TRIM", bench.pfd_bad));
     if (bench.pump_bad)
         result.fail(format("pump_en high for %ld steps in TRIM", bench.pump_bad));
+    if (bench.early_locks)
+        result.fail(format("lock rose %ld times within 256 cycles of a flag", bench.early_locks));
 }
 
 // 100 us of PCLK, four times the cold start budget
@@ -487,6 +510,53 @@ Result relock_writes(const grifo_params &params)
         if (!bench.wait_relock(START_LIMIT))
             result.fail(format("no LOCKED after the writes (state %s)", state_name(state_of(bench.status))));
         check_frequency(bench, result, 16, 1000);
+    }
+    common_checks(bench, result);
+    return result;
+}
+
+// Flags forced on chosen reference cycles: three within 256 or four over
+// 258 cycles keep the lock, four within 256 lose it, and one every 200
+// cycles holds LOCK off.
+Result lock_detector(const grifo_params &params)
+{
+    Result result;
+    Bench  bench(params);
+    if (cold_start(bench, result, 15, 0, 0)) {
+        auto pattern = [&bench](const std::vector<long> &offsets) {
+            long start = bench.ref_edges + 8;
+            bench.force_late = [start, offsets](long edge) {
+                for (long offset : offsets)
+                    if (edge == start + offset) return true;
+                return false;
+            };
+            bench.idle(cycles((offsets.back() + 40) * 20e-9));
+            bench.force_late = nullptr;
+            bench.poll();
+
+            // the next pattern starts when these flags have aged out
+            bench.idle(cycles(300 * 20e-9));
+            return bench.status;
+        };
+
+        uint32_t status = pattern({0, 100, 200});
+        if (status & LOST) result.fail("LOST after three flags in 256 cycles");
+        status = pattern({0, 86, 172, 258});
+        if (status & LOST) result.fail("LOST after four flags over 259 cycles");
+        if (!(status & LOCK)) result.fail("LOCK cleared without LOST");
+        status = pattern({0, 85, 170, 255});
+        if (!(status & LOST)) result.fail("LOST clear after four flags in 256 cycles");
+        if (status & LOCK) result.fail("LOCK still set after four flags in 256 cycles");
+
+        // one flag every 200 cycles, far apart enough never to raise LOST
+        long start = bench.ref_edges;
+        bench.force_late = [start](long edge) { return edge > start && (edge - start) % 200 == 0; };
+        bench.states.clear();
+        bench.idle(cycles(3000 * 20e-9));
+        bench.force_late = nullptr;
+        if (bench.seen(LOCKED)) result.fail("LOCKED with a flag every 200 cycles");
+        if (!bench.wait_state(LOCKED, START_LIMIT))
+            result.fail(format("no LOCKED once the flags stopped (state %s)", state_name(state_of(bench.status))));
     }
     common_checks(bench, result);
     return result;
@@ -843,6 +913,7 @@ const std::vector<Case> &case_list()
         {"cold_1000",       [](const grifo_params &p) { return cold(p, 20); }},
         {"nint_step",       nint_step},
         {"relock_writes",   relock_writes},
+        {"lock_detector",   lock_detector},
         {"frac_lock",       frac_lock},
         {"frac_leave",      frac_leave},
         {"override",        override},
