@@ -56,7 +56,7 @@ module grifo_seq (
     localparam logic [3:0] LOCKED  = 4'd5;
     localparam logic [3:0] FAIL    = 4'd6;
 
-    // closing to 0.5 % takes about 3 us, a handoff time constant and a half
+    // CLOSE lasts 3.2 us, about two coarse handoff time constants at typical
     localparam logic [7:0] CLOSE_CYCLES  = 8'd160;
     localparam logic [7:0] PRESET_CYCLES = 8'd64;
 
