@@ -146,9 +146,10 @@ module grifo_sync #(
 
     // ref_clk divided by eight changes every 80 ns, so every PCLK from 13 to
     // 380 MHz sees each of its edges within the time-out. REF_OK rises on
-    // the fourth of its edges and falls after 31 PCLK cycles without one. It is held low while ENABLE is low, because the
-    // reference buffer is off then, so a quick disable and enable never
-    // shows as a lost reference.
+    // the fourth of its edges and falls after 31 PCLK cycles without one.
+    // It is held low while ENABLE is low, because the reference buffer is
+    // off then, so a quick disable and enable never shows as a lost
+    // reference.
     localparam int IDLE_LIMIT = 31;
 
     logic [2:0] ref_divider;
