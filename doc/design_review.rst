@@ -36,18 +36,20 @@ and the test or run that covers it.
      - high
      - APB on PCLK and PRESETn, CTRL.ENABLE drives pll_en, whole-word toggle
        handshakes, resets released only once each clock runs, REF_OK in STATUS.
-     - Logic bench with ref_clk only while pll_en is high, a case with no
-       reference, a NINT write in lock, and the Icarus reset test. Not built
-       yet (the logic beyond the modulator).
+     - Logic bench (row logic_bench), whose plant runs ref_clk only while
+       pll_en is high, with cases ref_absent (REF_OK low, every bus access
+       completes) and nint_step (every div_n value checked), and the Icarus
+       reset test (row logic_reset).
    * - O2
      - Band search and trim counted the ring while the PFD still drove the fine
        legs, so at 950 MHz both counts read about 256 and the trim failed.
      - high
      - The PFD has an enable that holds up, dn and window low during BAND and
        TRIM.
-     - pfd bench figure en_low_pulses at every corner. Logic bench check of
-       pfd_en and the model rows bandwidth_min and bandwidth_max are not built
-       yet.
+     - pfd bench figure en_low_pulses at every corner. Logic bench case
+       pfd_off_in_cal, and a check in every case that pfd_en is low in BAND
+       and TRIM. Model rows bandwidth_min and bandwidth_max run the logic's
+       trim at every corner.
    * - O3
      - A band left 4.6 % off was carried by the fine path, and the coarse path
        removed it with an 8 us time constant plus a 17 kHz lag pole, so the cold
@@ -79,7 +81,8 @@ and the test or run that covers it.
      - Trim at the lock point with vcoarse held and the PFD disabled, four
        legs forced, about 32 counts.
      - Model rows bandwidth_min and bandwidth_max with the logic's trim, and
-       logic bench trim cases. Not built yet.
+       logic bench cases cold_500, cold_750 and cold_1000 (trim code within
+       two codes of the plant's own gain) and trim_fail.
    * - L5
      - A count-based lock detector could not see errors under 3 % or losses
        under 6 %.
@@ -87,7 +90,8 @@ and the test or run that covers it.
      - Lock from phase through the PFD's late and early flags, and vc_low and
        vc_high detectors on vcoarse for DRIFT.
      - pfd bench figures late_threshold_ns and early_threshold_ns. Logic bench
-       cases for slipping and drift are not built yet.
+       cases range_slip (LOST), drift_relock (DRIFT and a relock with
+       AUTO_RELOCK) and lock_detector (the 4-in-256 rule).
    * - B3
      - 5 % mismatch of UP and offset current leaves about 50 fC a cycle, near
        -38 dBc, and nothing reported it.
@@ -161,7 +165,9 @@ table gives the outcome of each.
      - high
      - REF_OK falling clears LOCK and sets LOST in the PCLK domain, and ENABLE
        low resets the ref_clk and clk_div domains with every analog enable low.
-     - Logic bench cases. Not built yet (the logic).
+     - Logic bench cases ref_lost (LOCK cleared, LOST set), enable_off (every
+       analog enable low, state OFF, the next enable starts from OFF) and
+       ref_return.
    * - C4
      - The lock window could shrink below the modulator's ±4 ns excursion at
        the fast corner, so normal modulation would raise late and early.
@@ -293,7 +299,8 @@ that follows from it, with a small linear loop model.
        11 ns, which flags six cycles and raises a false LOST.
      - medium
      - A change of FRAC_MODE or WINDOW_FORCE relocks.
-     - Logic bench case. Not built yet (the logic).
+     - Logic bench case frac_leave (no LOST), and relock_writes for
+       back-to-back register writes.
    * - D4
      - A new modulus every cycle at the fastest band plus 10 % gives output
        cycles shorter than div_n's 3 ns for the lowest moduli.
