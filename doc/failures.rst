@@ -467,3 +467,31 @@ symptom, cause and fix, grouped by block.
    * - d_osc stopped at the operating point.
      - Its frequency table reached 0 Hz while the ring was disabled.
      - The table starts at 1 Hz.
+
+8 Control logic
+===============
+
+The failures below were met in the logic bench (grifo_ctrl in Verilator,
+closed around the time-step plant) and the Icarus reset test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - A write of NINT followed by NFRAC within one crossing period missed
+       the relock in 6 of 8 write pairs.
+     - The relock request was a toggle per write, so two writes taken as one
+       word toggled it back.
+     - The relock bit changes once for each word that the crossing takes.
+   * - A short disable, with ENABLE low for about 30 PCLK cycles, set LOST.
+     - REF_OK fell only after ENABLE had come back, and its falling edge
+       reads as a lost reference.
+     - REF_OK is held low while ENABLE is low.
+   * - The domain resets never fired at power-up in Verilator, and Icarus
+       showed unknown outputs.
+     - Both simulators fire an asynchronous reset on its edge only, and
+       PRESETn was low from time 0.
+     - The benches start with PRESETn high and drop it just after time 0.
