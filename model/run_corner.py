@@ -1089,7 +1089,7 @@ def model_figures(corner, mode, band, fit, vectors, trains, figures):
                                  step_time=mode["step"], stop=mode["stop"])
         bandwidth, margin = loop.bandwidth_phase_margin(params, band, fit["code"], mode["nint"])
     except loop.ModelError as error:
-        notes.append(f"model not compared: {error}")
+        notes.append(f"not compared: {error}")
         return found, notes
     vco, ref, div = trains
     peak = edges.step_peak(vco, ref, mode["step"], loop.PEAK_BEFORE)
@@ -1100,16 +1100,16 @@ def model_figures(corner, mode, band, fit, vectors, trains, figures):
         found["settle_err_pct"] = error_pct(response["settle_s"], figures["step_settle_us"] * 1e-6, "settling")
     else:
         notes.append("settle_err_pct not measured: the settling run gives no settling time")
-    notes += [f"model with Rb {params['rb'] / 1e3:.2f} kohm, C2 {params['c2'] * 1e12:.3f} pF, "
+    notes += [f"Rb {params['rb'] / 1e3:.2f} kohm, C2 {params['c2'] * 1e12:.3f} pF, "
               f"R3 {params['r3'] / 1e3:.3f} kohm, C3 {params['c3'] * 1e12:.3f} pF, R6 {params['r6'] / 1e3:.3f} kohm, "
               f"C4 {params['c4'] * 1e12:.3f} pF, Ccoarse {params['ccoarse'] * 1e12:.2f} pF, "
               f"reset {params['pfd_reset'] * 1e12:.0f} ps, pump delay {params['pfd_delay'] * 1e12:.0f} ps",
-              f"model bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg at trim code {fit['code']}",
-              f"model started from the settling run's offsets at {start['time'] * 1e6:.3f} us (vfine "
+              f"bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg at trim code {fit['code']}",
+              f"started from the settling run's offsets at {start['time'] * 1e6:.3f} us (vfine "
               f"{start['vfine'] * 1e3:+.2f} mV, ring {start['frequency'] / 1e3:+.1f} kHz, divider lag "
               f"{start['lag'] * 1e12:+.1f} ps): peak {response['peak_hz'] / 1e6:+.3f} MHz "
               f"against {peak / 1e6:+.3f} MHz, settling {response['settle_s'] * 1e6:.3f} us",
-              f"model started in its own lock: peak {own['peak_hz'] / 1e6:+.3f} MHz, "
+              f"started in its own lock: peak {own['peak_hz'] / 1e6:+.3f} MHz, "
               f"settling {own['settle_s'] * 1e6:.3f} us"]
     if div is not None:
         reference, delay = edges.delays(ref, div)
