@@ -1077,8 +1077,12 @@ def model_figures(corner, mode, band, fit, vectors, trains, figures):
     """The model's step with the corner's fits, against the settling run's peak and settling time."""
     import fit as blocks
 
-    ladder, ladder_cpu = blocks.ladder(corner)
-    timing, timing_cpu = blocks.pfd_timing(corner)
+    # fit imports its own copy of this script, whose RunError is another class
+    try:
+        ladder, ladder_cpu = blocks.ladder(corner)
+        timing, timing_cpu = blocks.pfd_timing(corner)
+    except getattr(blocks, "RunError", RunError) as error:
+        raise RunError(str(error)) from None
     params = model_parameters(corner, mode, band, fit, ladder, timing)
     found, notes = {"model_cpu_s": ladder_cpu + timing_cpu}, []
     start = model_start(corner, mode, fit, vectors, trains)

@@ -382,3 +382,18 @@ def test_model_figures_without_a_settling_time(compared):
     found, notes = run_corner.model_figures(_Corner, mode, 9, FIT, None, (None, None, None), {})
     assert "settle_err_pct" not in found and "peak_err_pct" in found
     assert any("settle_err_pct not measured" in text for text in notes)
+
+
+def test_block_fit_failure_is_a_run_error(compared, monkeypatch):
+    mode, _ = compared
+
+    class OtherRunError(Exception):
+        pass
+
+    def broken(corner):
+        raise OtherRunError("ngspice failed on filter.sp")
+
+    monkeypatch.setattr(sys.modules["fit"], "RunError", OtherRunError, raising=False)
+    monkeypatch.setattr(sys.modules["fit"], "ladder", broken)
+    with pytest.raises(RunError, match="filter.sp"):
+        run_corner.model_figures(_Corner, mode, 9, FIT, None, (None, None, None), {})
