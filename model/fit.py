@@ -504,3 +504,160 @@ def ring_tables(corner, level):
 def band_frequency(table, level):
     """A band's frequency at a vcoarse level, from the mean of its ramp fits."""
     return float(np.mean([fit(level) for fit in table["fits"]]))
+
+
+# -----------------------------------------------------------------------------
+# Pump currents and range flags
+# -----------------------------------------------------------------------------
+
+def coarse_pump(corner):
+    """Coarse pump current over its range, lowest of UP, DN and offset, and the range flag levels.
+
+    DC points, because the pump's held-node follower takes longer than a
+    short transient to settle away from mid-range.
+    """
+    vdd = corner.vdd
+    ports = loop.Ports(corner, set())
+    bias = {"en": "vdd", "ibias_cp": "ibcp", "ibias_vco": "ibvco", "ibias_rep": "ibrep", "vdd": "vdd", "vss": "0"}
+    pump = {"up": "up", "dn": "dn", "window": "window", "en": "vdd", "preset": "0", "ibias": "ibcp",
+            "vcoarse": "vcoarse", "vc_low": "vc_low", "vc_high": "vc_high", "vdd": "vdd", "vss": "0"}
+    top = vdd - VC_HEADROOM
+    lines = [f"* GRIFO coarse pump at {corner.name}", *includes(corner, set()),
+             f"vdd vdd 0 {vdd}", "vhold vcoarse 0 0", "vup up 0 0", "vdn dn 0 0", "vwindow window 0 0",
+             ports.line("xbias", "bias", bias), "rbias_vco ibvco 0 50k", "rbias_rep ibrep 0 50k",
+             ports.line("xpump", "cp_coarse", pump),
+             "xlow vc_low 0 0 vdd vdd low_b sky130_fd_sc_hd__inv_1",
+             "xhigh vc_high 0 0 vdd vdd high_b sky130_fd_sc_hd__inv_1",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames"]
+    # current that the pump drives into the held node enters the source's + end
+    for name, source in (("idle", None), ("up", "vup"), ("dn", "vdn"), ("offset", "vwindow")):
+        if source:
+            lines.append(f"alter {source} dc={vdd}")
+        lines += [f"dc vhold {VC_LOW} {top:.4f} {(top - VC_LOW) / 2:.5f}",
+                  "let level = v(vcoarse)", "let current = i(vhold)",
+                  f"wrdata coarse_{name}.txt level current"]
+        if source:
+            lines.append(f"alter {source} dc=0")
+    lines += ["dc vhold 0.3 0.6 0.01", "let level = v(vcoarse)", "let flag = v(vc_low)",
+              "wrdata flag_low.txt level flag",
+              f"dc vhold {vdd - 0.6:.4f} {vdd - 0.3:.4f} 0.01", "let level = v(vcoarse)", "let flag = v(vc_high)",
+              "wrdata flag_high.txt level flag", ".endc"]
+    names = ["coarse_idle.txt", "coarse_up.txt", "coarse_dn.txt", "coarse_offset.txt", "flag_low.txt",
+             "flag_high.txt"]
+    cpu = simulate(corner, "coarse", finish(lines, corner, ""), outputs=names)
+
+    tables = {name: read_table(corner.folder / f"coarse_{name}.txt", ["level", "current"])
+              for name in ("idle", "up", "dn", "offset")}
+    idle = tables["idle"]["current"]
+    if any(len(table["current"]) != 3 for table in tables.values()):
+        raise MeasurementError("a coarse pump sweep is incomplete")
+    currents = {"up": tables["up"]["current"] - idle, "dn": idle - tables["dn"]["current"],
+                "offset": idle - tables["offset"]["current"]}
+    if min(float(values.min()) for values in currents.values()) <= 0:
+        raise MeasurementError("a coarse pump branch carries no current")
+    low = read_table(corner.folder / "flag_low.txt", ["level", "flag"])
+    high = read_table(corner.folder / "flag_high.txt", ["level", "flag"])
+    result = dict(icoarse=min(float(values.min()) for values in currents.values()),
+                  vc_low=flag_level(low["level"], low["flag"], vdd, "fall"),
+                  vc_high=flag_level(high["level"], high["flag"], vdd, "rise"))
+    levels = tables["idle"]["level"]
+    table = {float(level): {name: float(values[index]) for name, values in currents.items()}
+             for index, level in enumerate(levels)}
+    return result, table, cpu
+
+
+# -----------------------------------------------------------------------------
+# Divider
+# -----------------------------------------------------------------------------
+
+def divider_schedule():
+    """Modulus after each divider edge: start-up entries, then 10 to 20 once each."""
+    return [10] * DIVIDER_START + list(DIVIDER_MODULI) + [10] * 2
+
+
+def divider_run(corner, frequency, name):
+    """The mmd clocked at frequency through the ring's output stage, stepping through moduli 10 to 20.
+
+    A counter of fdiv edges picks each modulus from the schedule and
+    presents it 1 ns after the edge, inside the 3 ns that the modulator
+    logic is allowed.
+    """
+    vdd = corner.vdd
+    schedule = divider_schedule()
+    cycles = sum(schedule) + 2 * schedule[0]
+    stop = 2e-9 + cycles / frequency
+    period, edge = 1 / frequency, 20e-12
+    table = ", ".join(f"{index - 0.49:.2f},{modulus}, {index + 0.49:.2f},{modulus}"
+                      for index, modulus in enumerate(schedule))
+    width = len(schedule).bit_length()
+    lines = [f"* GRIFO divider at {frequency / 1e6:.0f} MHz, {corner.name}", *includes(corner, set()),
+             f"vsupply vdd 0 {vdd}", f"vdut vdut 0 {vdd}",
+             f"ven en_src 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+             "xen en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2", "cw_en en 0 20f",
+             f"vclock src 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge:.6g} {period:.6g})",
+             "xclock src 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4", "cw_clk clk 0 20f",
+             "xdut clk div_n4 div_n3 div_n2 div_n1 div_n0 en fdiv vdut 0 mmd",
+             "xload fdiv 0 0 0 vdd vdd load_q sky130_fd_sc_hd__dfxtp_1", "cw_fdiv fdiv 0 20f",
+             "",
+             "* edge counter",
+             "asense [fdiv] [fdiv_dig] sense",
+             f".model sense adc_bridge(in_low={0.45 * vdd:.4g} in_high={0.55 * vdd:.4g} rise_delay=1p fall_delay=1p)",
+             ".model count_ff d_dff(clk_delay=1n set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)",
+             ".model gate_xor d_xor(rise_delay=1p fall_delay=1p)",
+             ".model gate_and d_and(rise_delay=1p fall_delay=1p)",
+             ".model gate_inv d_inverter(rise_delay=1p fall_delay=1p)",
+             ".model level dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)",
+             "ainv0 q0 d0 gate_inv"]
+    for bit in range(1, width):
+        carry = "q0" if bit == 1 else f"c{bit}"
+        lines.append(f"axor{bit} [q{bit} {carry}] d{bit} gate_xor")
+        if bit + 1 < width:
+            lines.append(f"acarry{bit + 1} [q{bit} {carry}] c{bit + 1} gate_and")
+    lines += [f"aff{bit} d{bit} fdiv_dig null null q{bit} q{bit}_b count_ff" for bit in range(width)]
+    lines.append(f"alevel [{' '.join(f'q{bit}' for bit in range(width))}] "
+                 f"[{' '.join(f'l{bit}' for bit in range(width))}] level")
+    lines.append("bindex index 0 v = " + " + ".join(f"{2 ** bit}*v(l{bit})" for bit in range(width)))
+    lines.append(f"bmodulus modulus 0 v = pwl(v(index), -1,10, {table}, {len(schedule) + 1},10)")
+    for bit in range(5):
+        lines += [f"b{bit} bit{bit} 0 v = {vdd} * (floor(v(modulus)/{2 ** bit} + 0.01)"
+                  f" - 2*floor(v(modulus)/{2 ** (bit + 1)} + 0.01))",
+                  f"xbuf{bit} bit{bit} 0 0 vdd vdd div_n{bit} sky130_fd_sc_hd__buf_1",
+                  f"cw_n{bit} div_n{bit} 0 20f"]
+    lines.append("bpins pins 0 v = " + " + ".join(f"{2 ** bit}*(v(div_n{bit}) > {vdd / 2})" for bit in range(5)))
+    lines.append(".save time v(clk) v(fdiv) v(pins)")
+    # whole input cycles are judged, so the loose tolerances of the div bench serve
+    options = ".option method=trap klu bypass=1 reltol=1e-2 trtol=10"
+    cpu = simulate(corner, name, finish(lines, corner, f"{options}\n.tran 20p {stop:.6g} 0 {period / 8:.4g}"))
+    vectors = edges.read(corner.folder / f"{name}.raw")
+    time = vectors["time"]
+    if time[-1] < stop * 0.999:
+        raise MeasurementError(f"the divider run stopped at {time[-1] * 1e9:.1f} ns")
+    clock = edges.crossings(time, edges.vector(vectors, "v(clk)"), vdd / 2, "rise")
+    divided = edges.crossings(time, edges.vector(vectors, "v(fdiv)"), vdd / 2, "rise")
+    loaded = np.interp(divided + 0.3e-9, time, edges.vector(vectors, "v(pins)"))
+    wrong, judged = divider_errors(divided, loaded, frequency)
+    missing = set(DIVIDER_MODULI) - judged
+    delay = edges.divider_delay(clock, divided[DIVIDER_START:])
+    return dict(wrong=wrong, missing=missing, delay=delay, edges=len(divided)), cpu
+
+
+def divider(corner, fastest):
+    """Highest of a few input frequencies at which the mmd counts moduli 10 to 20 right, and its delay."""
+    ratio, passed, tried, cpu = DIVIDER_FIRST, [], [], 0.0
+    delay = None
+    for step in range(2):
+        result, used = divider_run(corner, ratio * fastest, f"divider{step}")
+        cpu += used
+        good = not result["wrong"] and not result["missing"]
+        tried.append((ratio, good, result))
+        if delay is None and not result["missing"]:
+            delay = result["delay"]
+        if good:
+            passed.append(ratio)
+        ratio = DIVIDER_STEPS[good] if step == 0 else ratio
+    if delay is None:
+        raise MeasurementError("the divider never counted a whole schedule, so its delay is unknown")
+    best = max(passed) * fastest if passed else None
+    return dict(divider_fmax=best, divider_delay=delay, tried=tried), cpu
