@@ -4,6 +4,7 @@
 # =============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +27,10 @@ VC_HEADROOM    = loop.VC_HEADROOM
 MODE           = loop.MODES["loop"]
 NOISE_OPTIONS  = ".option method=trap"
 
+# .noise needs an input source with an AC value, and none of the noise decks
+# has one of its own
+NOISE_INPUT    = ("vnoise noise_in 0 dc 0 ac 1", "rnoise noise_in 0 1k")
+
 # ring tuning ramps
 RAMP_MARGIN    = 0.1             # V from either rail
 BAND_POINTS    = 9
@@ -47,9 +52,9 @@ DIVIDER_MODULI = range(10, 21)
 DIVIDER_START  = 4
 
 # swept-phase pump run
-BETA_PHASES    = (-1.3, -0.65, 0.0, 0.65, 1.3)
-BETA_SETTLE    = 4
-BETA_HOLD      = 2
+BETA_PHASES    = (0.0, 0.65, 1.3, -0.65, -1.3)
+BETA_SETTLE    = 8
+BETA_HOLD      = 3
 
 # ring impulse sensitivity and noise, at the 1000 MHz point
 NOISE_TARGET   = 1000e6
@@ -661,3 +666,320 @@ def divider(corner, fastest):
         raise MeasurementError("the divider never counted a whole schedule, so its delay is unknown")
     best = max(passed) * fastest if passed else None
     return dict(divider_fmax=best, divider_delay=delay, tried=tried), cpu
+
+
+# -----------------------------------------------------------------------------
+# Detector and fine pump
+# -----------------------------------------------------------------------------
+
+def pulse_train(rises, vdd, width, edge=100e-12):
+    """PWL points of pulses rising at the given times."""
+    points = [(0.0, 0.0)]
+    for rise in sorted(rises):
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + width, vdd), (rise + width + edge, 0.0)]
+    return " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
+
+
+def detector_lines(corner, ports, ref_rises, div_rises, window_on, level, width, coarse_load=True):
+    """PFD with its pumps as its load, fed through kit drivers, fine node held at level."""
+    vdd = corner.vdd
+    bias = {"en": "vdd", "ibias_cp": "ibcp", "ibias_vco": "ibvco", "ibias_rep": "ibrep", "vdd": "vdd", "vss": "0"}
+    window = (f"pwl(0 0 {window_on:.6g} 0 {window_on + 100e-12:.6g} {vdd})" if window_on > 0 else f"{vdd}")
+    fine = loop.pump_nets("up", "window", "vpump", ("vdd", "0", "0", "0", "0"), "ibrep") | {"dn": "dn"}
+    coarse = {"up": "up", "dn": "dn", "window": "window", "en": "vdd", "preset": "0", "ibias": "ibcp",
+              "vcoarse": "vcoarse", "vc_low": "vc_low", "vc_high": "vc_high", "vdd": "vdd", "vss": "0"}
+    pfd = {"ref": "ref", "div": "div", "en": "en", "window_en": "window_en", "up": "up", "dn": "dn",
+           "window": "window", "late": "late", "early": "early", "vdd": "vdd", "vss": "0"}
+    lines = [f"vdd vdd 0 {vdd}", f"vhold vpump 0 {level:.5f}", f"vchold vcoarse 0 {vdd / 2:.5f}",
+             f"vref ref_src 0 pwl({pulse_train(ref_rises, vdd, width)})",
+             f"vdiv div_src 0 pwl({pulse_train(div_rises, vdd, width)})",
+             f"ven en_src 0 pwl(0 0 2n 0 2.05n {vdd})",
+             f"vwindow window_src 0 {window}"]
+    for name in ("ref", "div", "en", "window"):
+        target = "window_en" if name == "window" else name
+        lines += [f"x{name}a {name}_src 0 0 vdd vdd {name}_b sky130_fd_sc_hd__inv_1",
+                  f"x{name}b {name}_b 0 0 vdd vdd {target} sky130_fd_sc_hd__inv_2"]
+    lines += [ports.line("xbias", "bias", bias), "rbias_vco ibvco 0 50k",
+              ports.line("xpfd", "pfd", pfd), ports.line("xfine", "cp_fine", fine),
+              *([ports.line("xcoarse", "cp_coarse", coarse)] if coarse_load else
+                ["cgate_up up 0 15f", "cgate_dn dn 0 15f", "cgate_window window 0 15f"]),
+              "xlate late late_clk 0 0 vdd vdd late_q sky130_fd_sc_hd__dfxtp_1",
+              "xearly early late_clk 0 0 vdd vdd early_q sky130_fd_sc_hd__dfxtp_1",
+              "vlateclk late_clk 0 0",
+              "xlow vc_low 0 0 vdd vdd low_b sky130_fd_sc_hd__inv_1",
+              "xhigh vc_high 0 0 vdd vdd high_b sky130_fd_sc_hd__inv_1"]
+    lines += [f"cw_{net} {net} 0 20f" for net in ("ref", "div", "up", "dn", "window", "late", "early",
+                                                   "ibcp", "ibrep", "en", "window_en")]
+    return lines
+
+
+def first_after(time, value, level, edge, after):
+    found = edges.crossings(time, value, level, edge)
+    found = found[found > after]
+    if not len(found):
+        raise MeasurementError(f"no {edge} crossing after {after * 1e9:.2f} ns")
+    return float(found[0])
+
+
+def pulse_overlap(time, first, second, level, start, stop):
+    """Time that two signals spend above level together between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    both = ((first > level) & (second > level)).astype(float)
+    return float(np.trapezoid(both[inside], time[inside]))
+
+
+def pfd_timing(corner, level=None):
+    """Reset pulse, window, lock flag thresholds and the detector's delay, from one run.
+
+    The thresholds are read where the flag timers' outputs cross half the
+    supply, so they leave out the flag flip-flops' setup time (tens of
+    picoseconds). The early timer does not depend on window_en, so the
+    early threshold with the window on is the window plus its threshold
+    without it.
+    """
+    vdd = corner.vdd
+    level = vdd / 2 if level is None else level
+    ports = loop.Ports(corner, set())
+    ref = [5e-9, 25e-9, 43e-9, 52e-9]
+    div = [5e-9, 31e-9, 37e-9, 71e-9]
+    window_on = 48e-9
+    stop = 74e-9
+    lines = [f"* GRIFO detector timing at {corner.name}", *includes(corner, set()),
+             *detector_lines(corner, ports, ref, div, window_on, level, 3e-9, coarse_load=False),
+             ".save time v(ref) v(div) v(up) v(dn) v(window) v(late) v(early) i(vhold) "
+             "v(xpfd.up_aged) v(xpfd.dn_aged)"]
+    options = ".option method=trap reltol=1e-3"
+    cpu = simulate(corner, "detector", finish(lines, corner, f"{options}\n.tran 10p {stop:.4g} 0 25p"))
+    vectors = edges.read(corner.folder / "detector.raw")
+    time = vectors["time"]
+    if time[-1] < stop * 0.999:
+        raise MeasurementError(f"the detector run stopped at {time[-1] * 1e9:.1f} ns")
+    value = {name: edges.vector(vectors, f"v({name})") for name in
+             ("ref", "div", "up", "dn", "window", "late", "early", "xpfd.up_aged", "xpfd.dn_aged")}
+    half = vdd / 2
+    pin = {name: [first_after(time, value[name], half, "rise", when - 1e-9) for when in rises]
+           for name, rises in (("ref", ref), ("div", div))}
+
+    # flags must answer every lone pulse
+    late = lambda when: float(np.interp(when, time, value["late"])) > half  # noqa: E731
+    early = lambda when: float(np.interp(when, time, value["early"])) > half  # noqa: E731
+    if late(pin["ref"][1] - 1e-9) or early(pin["ref"][1] - 1e-9):
+        raise MeasurementError("a lock flag rises at zero phase error")
+    if not late(pin["div"][1] + 1.5e-9) or not early(pin["ref"][2] + 1.5e-9) or not late(pin["div"][3] + 1.5e-9):
+        raise MeasurementError("a lock flag does not rise for a phase error beyond its threshold")
+
+    result = {"pfd_reset": pulse_overlap(time, value["up"], value["dn"], half, 4e-9, 20e-9)}
+    result["window"] = (first_after(time, value["window"], half, "fall", pin["ref"][3])
+                        - first_after(time, value["window"], half, "rise", pin["ref"][3] - 0.5e-9))
+    result["late_off"] = first_after(time, value["xpfd.up_aged"], half, "rise", pin["ref"][1]) - pin["ref"][1]
+    result["early_off"] = first_after(time, value["xpfd.dn_aged"], half, "rise", pin["div"][2]) - pin["div"][2]
+    result["late_on"] = (first_after(time, value["xpfd.up_aged"], half, "rise", pin["ref"][3])
+                         - pin["ref"][3] - result["window"])
+    result["early_on"] = result["window"] + result["early_off"]
+
+    # the fine pump's UP current after a lone reference edge, window off
+    current = edges.vector(vectors, "i(vhold)")
+    before = np.mean(current[(time > 20e-9) & (time < pin["ref"][1] - 0.5e-9)])
+    after = np.mean(current[(time > pin["ref"][1] + 3e-9) & (time < pin["div"][1] - 0.3e-9)])
+    if after - before <= 0:
+        raise MeasurementError("the fine pump gives no UP current after a lone reference edge")
+    rise = first_after(time, current - before, 0.5 * (after - before), "rise", pin["ref"][1] - 0.5e-9)
+    result["pfd_delay"] = rise - pin["ref"][1]
+    if result["pfd_reset"] <= 0 or result["window"] <= 0 or min(result["late_off"], result["early_off"]) <= 0:
+        raise MeasurementError("a detector timing is not positive")
+    return result, cpu
+
+
+def beta_run(corner, window, level=None):
+    """Pump curvature from settled phase points over the modulator's range, window on.
+
+    The points are centred where the coarse pump nulls its charge, about
+    0.55 ns before the window's end, as in the cp bench. The run starts at
+    the centre, where the on-levels settle fastest, and the points furthest
+    out come last. The coarse pump is left out: it does not touch vpump.
+    """
+    vdd = corner.vdd
+    level = vdd / 2 if level is None else level
+    ports = loop.Ports(corner, set())
+    period = 1 / F_REF
+    lock = window - 0.55e-9
+    plan = []
+    for index, phase in enumerate(BETA_PHASES):
+        plan += [phase] * (BETA_SETTLE if index == 0 else BETA_HOLD)
+    first = 4e-9
+    ref = [first + cycle * period for cycle in range(len(plan) + 1)]
+    div = [first + cycle * period + lock + phase * period / (2 * math.pi) for cycle, phase in enumerate(plan)]
+    if min(div[cycle] - ref[cycle] for cycle in range(len(plan))) < 0.3e-9:
+        raise MeasurementError("the phase points reach past the reference edge")
+    stop = ref[-1] - 1e-9
+    lines = [f"* GRIFO swept-phase pump at {corner.name}", *includes(corner, set()),
+             *detector_lines(corner, ports, ref, div, 0.0, level, 2e-9, coarse_load=False), ".save time i(vhold)"]
+    options = ".option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10"
+    cpu = simulate(corner, "beta", finish(lines, corner, f"{options}\n.tran 10p {stop:.6g} 0 25p"))
+    vectors = edges.read(corner.folder / "beta.raw")
+    time = vectors["time"]
+    if time[-1] < stop * 0.999:
+        raise MeasurementError(f"the swept-phase run stopped at {time[-1] * 1e9:.1f} ns")
+    current = edges.vector(vectors, "i(vhold)")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    last = [cycle for cycle in range(len(plan)) if cycle + 1 == len(plan) or plan[cycle + 1] != plan[cycle]]
+    starts = np.array([ref[cycle] - 1.5e-9 for cycle in last])
+    mean = cycle_mean(time, charge, starts, period)
+    phases = np.array([plan[cycle] for cycle in last])
+    return dict(beta=fit_beta(phases, mean), phase=phases, current=mean), cpu
+
+
+def fit_beta(phase, current):
+    return parabola_beta(phase, current)
+
+
+# -----------------------------------------------------------------------------
+# Noise estimates
+# -----------------------------------------------------------------------------
+
+PROBE_NODES = ("x1", "x2", "x3")
+
+
+def probe_cell(corner):
+    """The ring cell with its three stage nodes brought out, for kicks and held bias points."""
+    cells = loop.subcircuits(Path(corner.netlist).read_text())
+    if "vco" not in cells:
+        raise RunError("no vco subcircuit in the netlist")
+    ports, body = cells["vco"]
+    text = "\n".join(body)
+    for node in PROBE_NODES:
+        if not re.search(rf"(?<![\w.]){node}(?![\w.])", text):
+            raise RunError(f"the vco cell has no stage node {node}")
+    path = corner.folder / "vco_probe.spice"
+    path.write_text("* vco with its stage nodes as ports\n"
+                    f".subckt vco_probe {' '.join(ports)} {' '.join(PROBE_NODES)}\n{text}\n.ends\n")
+    return path, ports
+
+
+def probe_line(ports, band, coarse, fine, nodes):
+    nets = {"vcoarse": coarse, "vfine": fine, "en": "en", "ibias": "ibvco0", "clk": "clk", "vdd": "vdd", "vss": "0"}
+    nets |= {f"band{3 - index}": "vdd" if bit else "0" for index, bit in enumerate(bits(band, 4))}
+    return f"xring {' '.join(nets[port] for port in ports)} {' '.join(nodes)} vco_probe"
+
+
+def ring_noise(corner, band, coarse, level, frequency):
+    """Phase noise estimate of the ring at one operating point.
+
+    One transient gives the impulse sensitivity of node x1 from small charge
+    kicks at phases spread over the cycle, and the stage voltages over one
+    cycle before the first kick. .noise with the three stage nodes held at
+    those voltages then gives the short-circuit noise current into x1 at
+    each bias point.
+    """
+    vdd = corner.vdd
+    ports = loop.Ports(corner, set())
+    path, cell_ports = probe_cell(corner)
+    period = 1 / frequency
+    first = 4e-9 + KICK_SETTLE * period
+    kicks = [first + (index * KICK_SPACING + index / KICKS) * period for index in range(KICKS)]
+    stop = kicks[-1] + (KICK_SPACING + 1) * period
+    amplitude = KICK_CHARGE / KICK_WIDTH
+    edge = 2e-12
+    points = ["0 0"]
+    for kick in kicks:
+        points.append(f"{kick:.6g} 0 {kick + edge:.6g} {amplitude:.6g} "
+                      f"{kick + KICK_WIDTH - edge:.6g} {amplitude:.6g} {kick + KICK_WIDTH:.6g} 0")
+    lines = [f"* GRIFO ring impulse sensitivity at {corner.name}", *includes(corner, set()),
+             f'.include "{path}"', f"vdd vdd 0 {vdd}", loop.start("en", vdd),
+             f"vcoarse vcoarse 0 {coarse:.5f}", f"vfine vfine 0 {level:.5f}",
+             *loop.bias_lines(ports, 0), probe_line(cell_ports, band, "vcoarse", "vfine", ("n1", "n2", "n3")),
+             *loop.load_lines(ports, 0, "clk", MODE, output="0"),
+             f"ikick 0 n1 pwl({' '.join(points)})",
+             ".save time v(clk) v(n1) v(n2) v(n3)"]
+    step = period / STEPS_JITTER
+    cpu = simulate(corner, "kicks", finish(lines, corner, f"{NOISE_OPTIONS}\n.tran {step:.4g} {stop:.6g} 0 {step:.4g}"))
+    vectors = edges.read(corner.folder / "kicks.raw")
+    time = vectors["time"]
+    if time[-1] < stop * 0.999:
+        raise MeasurementError(f"the kick run stopped at {time[-1] * 1e9:.1f} ns")
+    rises = edges.crossings(time, edges.vector(vectors, "v(clk)"), vdd / 2, "rise")
+    settled = rises[(rises > first - 5 * period) & (rises < kicks[0])]
+    edges.need(settled, 4, "ring edges before the first kick")
+    measured = float(np.median(np.diff(settled)))
+    phase, shift = kick_shifts(rises, kicks, measured)
+    sensitivity = -2 * math.pi * shift / (measured * KICK_CHARGE)
+
+    # stage voltages over the last whole cycle before the first kick
+    start = settled[-2]
+    bias_phase = np.arange(BIAS_POINTS) / BIAS_POINTS
+    bias = {node: np.interp(start + bias_phase * measured, time, edges.vector(vectors, f"v({net})"))
+            for node, net in zip(PROBE_NODES, ("n1", "n2", "n3"))}
+
+    lines = [f"* GRIFO ring node noise at {corner.name}", *includes(corner, set()),
+             f'.include "{path}"', f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
+             f"vcoarse vcoarse 0 {coarse:.5f}", f"vfine vfine 0 {level:.5f}",
+             *loop.bias_lines(ports, 0), probe_line(cell_ports, band, "vcoarse", "vfine", ("n1", "n2", "n3")),
+             *loop.load_lines(ports, 0, "clk", MODE, output="0"),
+             "vx1 n1 0 0", "vx2 n2 0 0", "vx3 n3 0 0", "hsense sense 0 vx1 1", *NOISE_INPUT,
+             NOISE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
+    names = []
+    for index in range(BIAS_POINTS):
+        lines += [f"alter vx{number + 1} dc={bias[node][index]:.5f}" for number, node in enumerate(PROBE_NODES)]
+        lines += ["noise v(sense) vnoise dec 4 1e3 1e9", "setplot noise1", "let f = real(frequency)",
+                  "let psd = onoise_spectrum * onoise_spectrum", f"wrdata node_noise{index}.txt f psd",
+                  "destroy all"]
+        names.append(f"node_noise{index}.txt")
+    lines.append(".endc")
+    noise_cpu = simulate(corner, "node_noise", finish(lines, corner, ""), outputs=names)
+    white, flicker = [], []
+    for name in names:
+        table = read_table(corner.folder / name, ["f", "psd"])
+        level_white, corner_hz = white_and_corner(table["f"], table["psd"], WHITE_HZ, FLICKER_HZ)
+        white.append(level_white)
+        flicker.append(level_white * corner_hz)
+    pull_up = bias["x3"] < vdd / 2
+    spectrum, flicker_corner = isf_phase_noise(phase, sensitivity, bias_phase, white, flicker, pull_up,
+                                               RING_OFFSETS)
+    result = dict(spectrum, flicker_corner_hz=flicker_corner, frequency_hz=1 / measured)
+    return result, dict(phase=phase, sensitivity=sensitivity, white=white, flicker=flicker), cpu + noise_cpu
+
+
+def pump_noise(corner, level):
+    """Current noise of the fine pump at code 16 into a held vpump, UP on and offset on."""
+    vdd = corner.vdd
+    ports = loop.Ports(corner, set())
+    bias = {"en": "vdd", "ibias_cp": "ibcp", "ibias_vco": "ibvco", "ibias_rep": "ibrep", "vdd": "vdd", "vss": "0"}
+    fine = loop.pump_nets("up", "window", "vpump", ("vdd", "0", "0", "0", "0"), "ibrep")
+    lines = [f"* GRIFO fine pump noise at {corner.name}", *includes(corner, set()),
+             f"vdd vdd 0 {vdd}", f"vhold vpump 0 {level:.5f}", f"vup up 0 {vdd}", "vwindow window 0 0",
+             ports.line("xbias", "bias", bias), "rbias_cp ibcp 0 50k", "rbias_vco ibvco 0 50k",
+             ports.line("xfine", "cp_fine", fine), "hsense sense 0 vhold 1", *NOISE_INPUT,
+             NOISE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
+    for state, (up, window) in {"up": (vdd, 0), "offset": (0, vdd)}.items():
+        lines += [f"alter vup dc={up}", f"alter vwindow dc={window}",
+                  "noise v(sense) vnoise dec 4 1e3 1e9", "setplot noise1", "let f = real(frequency)",
+                  "let psd = onoise_spectrum * onoise_spectrum", f"wrdata pump_{state}.txt f psd", "destroy all"]
+    lines.append(".endc")
+    cpu = simulate(corner, "pump_noise", finish(lines, corner, ""), outputs=["pump_up.txt", "pump_offset.txt"])
+    result = {}
+    for state in ("up", "offset"):
+        table = read_table(corner.folder / f"pump_{state}.txt", ["f", "psd"])
+        white, corner_hz = white_and_corner(table["f"], table["psd"], 10e6, FLICKER_HZ)
+        result[state] = (white / 2, corner_hz)
+    return dict(white=result["up"][0], flicker_corner=result["up"][1],
+                white_offset=result["offset"][0], flicker_corner_offset=result["offset"][1]), cpu
+
+
+def buffer_noise(corner):
+    """Input-referred voltage noise of the reference buffer at its switching point."""
+    vdd = corner.vdd
+    ports = loop.Ports(corner, set())
+    nets = {"ref_in": "ref_in", "en": "vdd", "ref": "ref", "ref_clk": "ref_clk", "vdd": "vdd", "vss": "0"}
+    lines = [f"* GRIFO reference buffer noise at {corner.name}", *includes(corner, set()),
+             f"vdd vdd 0 {vdd}", "vin ref_in 0 dc 0 ac 1", ports.line("xbuf", "refbuf", nets),
+             "xload ref 0 0 0 vdd vdd load_q sky130_fd_sc_hd__dfxtp_1", "cref ref 0 20f", "cclk ref_clk 0 70f",
+             NOISE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
+             "noise v(xbuf.b) vin dec 4 1e3 1e9", "setplot noise1", "let f = real(frequency)",
+             "let psd = inoise_spectrum * inoise_spectrum", "wrdata buffer_noise.txt f psd", ".endc"]
+    cpu = simulate(corner, "buffer_noise", finish(lines, corner, ""), outputs=["buffer_noise.txt"])
+    table = read_table(corner.folder / "buffer_noise.txt", ["f", "psd"])
+    # The input coupling makes the input-referred noise rise below about a
+    # megahertz, where no reference energy lies, so only the level near the
+    # reference frequency is kept.
+    white, _ = white_and_corner(table["f"], table["psd"], F_REF, F_REF)
+    return white, cpu
