@@ -983,3 +983,71 @@ def buffer_noise(corner):
     # reference frequency is kept.
     white, _ = white_and_corner(table["f"], table["psd"], F_REF, F_REF)
     return white, cpu
+
+
+# -----------------------------------------------------------------------------
+# Whole fit
+# -----------------------------------------------------------------------------
+
+def fastest_band(tables, vdd):
+    """Highest ring frequency over every band within the coarse range."""
+    levels = np.linspace(VC_LOW, vdd - VC_HEADROOM, 41)
+    return max(max(band_frequency(table, level) for level in levels) for table in tables.values())
+
+
+def dense_curves(tables, vdd, points=121):
+    """Band curves in the form of the loop script's band choice."""
+    levels = np.linspace(TABLE_MARGIN, vdd - TABLE_MARGIN, points)
+    return {band: (levels, np.array([band_frequency(table, level) for level in levels]))
+            for band, table in tables.items()}
+
+
+def measure(corner):
+    """The model's parameter dictionary at the corner, the measurements behind it and each deck's CPU seconds."""
+    vdd = corner.vdd
+    cpu = {}
+    params = dict(corner=corner.name, f_ref=F_REF, vdd=vdd, temp=corner.temp)
+
+    filter_values, cpu["filter"] = ladder(corner)
+    params |= {name: float(value) for name, value in filter_values.items()}
+    level = params["vpump_dc"]
+
+    tables, cpu["rings"] = ring_tables(corner, level)
+    params["bands"] = 16
+    params["band_points"] = BAND_POINTS
+    for band, table in tables.items():
+        params[f"band{band}_vc"] = [float(value) for value in table["vc"]]
+        params[f"band{band}_f"] = [float(value) for value in table["f"]]
+        params[f"band{band}_kf"] = table["kf"]
+        params[f"band{band}_kc"] = table["kc"]
+
+    currents, cpu["pumps"] = loop.pump_currents(corner, MODE, vdd / 2)
+    params |= dict(icp=currents["icp"], offset=currents["offset"])
+    coarse, coarse_table, cpu["coarse"] = coarse_pump(corner)
+    params |= coarse
+
+    timing, cpu["detector"] = pfd_timing(corner, level)
+    params |= timing
+    curvature, cpu["beta"] = beta_run(corner, timing["window"], level)
+    params["beta"] = float(curvature["beta"])
+
+    fastest = fastest_band(tables, vdd)
+    found, cpu["divider"] = divider(corner, fastest)
+    params |= dict(divider_fmax=found["divider_fmax"], divider_delay=found["divider_delay"])
+
+    band, coarse_level = loop.choose_band(dense_curves(tables, vdd), NOISE_TARGET, vdd)
+    ring, _, cpu["ring_noise"] = ring_noise(corner, band, coarse_level, level, NOISE_TARGET)
+    params["ring_noise"] = ring
+    params["pump_noise"], cpu["pump_noise"] = pump_noise(corner, level)
+    params["buffer_noise"], cpu["buffer_noise"] = buffer_noise(corner)
+    params["reference_noise"] = dict(REFERENCE_NOISE)
+
+    details = dict(tables=tables, fastest=fastest, divider=found, coarse=coarse_table,
+                   curvature=curvature, noise_band=(band, coarse_level))
+    return params, details, cpu
+
+
+def fit(corner):
+    """The model's parameter dictionary at the corner and the CPU seconds of its decks."""
+    params, _, cpu = measure(corner)
+    return params, sum(cpu.values())

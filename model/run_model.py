@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+# =============================================================================
+# run_model.py   GRIFO model bench at one corner
+# =============================================================================
+
+import importlib
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import fit  # noqa: E402
+import run_corner as loop  # noqa: E402
+from edges import MeasurementError  # noqa: E402
+from run_corner import RunError, note  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+LOGIC = ROOT / "build/logic/grifo_bench"
+LOGIC_SOURCE = ROOT / "rtl/grifo_ctrl.sv"
+
+F_REF        = fit.F_REF
+TARGET_LOW   = 500e6
+TARGET_HIGH  = 1000e6
+TARGET_STEP  = 2.5e6
+FRAC_BITS    = loop.FRAC_BITS
+JITTER_TARGET = 1000e6
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def optional(name):
+    """A model module that may not be in the tree yet, or None."""
+    if not (ROOT / "model" / f"{name}.py").is_file():
+        return None
+    return importlib.import_module(name)
+
+
+# -----------------------------------------------------------------------------
+# Targets and bands
+# -----------------------------------------------------------------------------
+
+def preset_frequencies(tables, vdd):
+    return {band: fit.band_frequency(table, vdd / 2) for band, table in tables.items()}
+
+
+def expected_band(presets, target):
+    """The band that the search settles on: the nearest at preset vcoarse."""
+    return min(presets, key=lambda band: abs(presets[band] - target))
+
+
+def target_plan(tables, vdd):
+    """One target for every band that a 500 to 1000 MHz target uses, and the target left furthest off."""
+    presets = preset_frequencies(tables, vdd)
+    targets = np.arange(TARGET_LOW, TARGET_HIGH + TARGET_STEP / 2, TARGET_STEP)
+    chosen = {}
+    for target in targets:
+        band = expected_band(presets, target)
+        if band not in chosen or abs(target - presets[band]) < abs(chosen[band] - presets[band]):
+            chosen[band] = float(target)
+    worst = max(targets, key=lambda target: abs(target / presets[expected_band(presets, target)] - 1))
+    return dict(sorted(chosen.items())), float(worst), presets
+
+
+def ratio(target):
+    """NINT and NFRAC for a target, fractional where it is not a whole multiple of the reference."""
+    whole = min(int(math.floor(target / F_REF + 1e-9)), 20)
+    fraction = round((target / F_REF - whole) * 2**FRAC_BITS)
+    if fraction >= 2**FRAC_BITS:
+        whole, fraction = whole + 1, 0
+    return whole, fraction
+
+
+# -----------------------------------------------------------------------------
+# Logic binary
+# -----------------------------------------------------------------------------
+
+LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def parse_start(text):
+    """Figures and notes of one cold start printed by the logic binary."""
+    values, notes = {}, []
+    for line in text.splitlines():
+        if line.startswith("note:"):
+            notes.append(line[5:].strip())
+            continue
+        match = LINE.match(line)
+        if match:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise RunError(f"the logic binary printed an unreadable line: {line}") from None
+    for name in ("band", "trim", "state", "band_fail", "trim_fail"):
+        if name not in values:
+            raise RunError(f"the logic binary printed no {name}")
+    return values, notes
+
+
+def cold_start(plant, target, folder):
+    whole, fraction = ratio(target)
+    command = [str(LOGIC), "--params", str(plant), "--start", f"{target:.9g}", "--nint", str(whole),
+               "--nfrac", str(fraction)] + (["--frac"] if fraction else [])
+    log = folder / f"start_{target / 1e6:.1f}.log"
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise RunError(f"the logic binary failed with exit code {done.returncode} at {target / 1e6:.1f} MHz; see {log}")
+    values, notes = parse_start(done.stdout)
+    values["n"] = whole + fraction / 2**FRAC_BITS
+    return values, notes
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def main():
+    corner = loop.Corner("model")
+    params, details, cpu = fit.measure(corner)
+    vdd = corner.vdd
+    fastest = details["fastest"]
+
+    divider = details["divider"]
+    tried = ", ".join(f"{ratio_tried:.2f} {'counts right' if good else 'miscounts'}"
+                      for ratio_tried, good, _ in divider["tried"])
+    if params["divider_fmax"] is None:
+        note(f"div_headroom_pct not given: the divider miscounts moduli 10 to 20 at every frequency tried "
+             f"(times the fastest band {fastest / 1e6:.0f} MHz: {tried})")
+    else:
+        figure("div_headroom_pct", (params["divider_fmax"] / fastest - 1) * 100)
+        note(f"div_headroom_pct is a lower bound from the frequencies tried, times the fastest band "
+             f"{fastest / 1e6:.0f} MHz: {tried}")
+
+    for band in range(16):
+        table = details["tables"][band]
+        note(f"band {band}: {table['f'][0] / 1e6:.0f} to {table['f'][-1] / 1e6:.0f} MHz over vcoarse "
+             f"{table['vc'][0]:.2f} to {table['vc'][-1]:.2f} V, at VDD/2 {fit.band_frequency(table, vdd / 2) / 1e6:.0f} MHz, "
+             f"kf {table['kf'] / 1e6:.1f} MHz/V, kc {table['kc'] / 1e6:.1f} MHz/V")
+    note(f"Icp {params['icp'] * 1e6:.1f} uA, offset {params['offset'] * 1e6:.1f} uA at code 16, coarse pump "
+         f"{params['icoarse'] * 1e6:.2f} uA at its lowest over {fit.VC_LOW} to {vdd - fit.VC_HEADROOM:.2f} V, "
+         f"vc_low {params['vc_low']:.3f} V, vc_high {params['vc_high']:.3f} V")
+    note(f"Rb {params['rb']:.0f} ohm, vpump_dc {params['vpump_dc']:.4f} V, C2 {params['c2'] * 1e12:.3f} pF, "
+         f"R3 {params['r3']:.0f} ohm, C3 {params['c3'] * 1e12:.3f} pF, R6 {params['r6']:.0f} ohm, "
+         f"C4 {params['c4'] * 1e12:.3f} pF, Ccoarse {params['ccoarse'] * 1e12:.2f} pF")
+    note(f"PFD reset {params['pfd_reset'] * 1e12:.0f} ps, window {params['window'] * 1e9:.3f} ns, late "
+         f"{params['late_on'] * 1e9:.3f} ns and early {params['early_on'] * 1e9:.3f} ns with the window on, "
+         f"{params['late_off'] * 1e9:.3f} and {params['early_off'] * 1e9:.3f} ns off, delay to the pump "
+         f"current {params['pfd_delay'] * 1e12:.0f} ps, beta {params['beta']:+.4f} /rad")
+    note(f"divider delay {params['divider_delay'] * 1e12:.0f} ps after the clock edge")
+    ring = params["ring_noise"]
+    note(f"ring noise at {ring['frequency_hz'] / 1e6:.0f} MHz (band {details['noise_band'][0]}, estimate): "
+         + ", ".join(f"{value:.1f} dBc/Hz at {offset / 1e3:g} kHz" for offset, value in ring.items()
+                     if isinstance(offset, float))
+         + f", 1/f^3 corner {ring['flicker_corner_hz'] / 1e3:.0f} kHz")
+    pump = params["pump_noise"]
+    note(f"fine pump noise at code 16 (estimate): {pump['white']:.3g} A^2/Hz two-sided with UP on, "
+         f"1/f corner {pump['flicker_corner'] / 1e6:.2f} MHz; {pump['white_offset']:.3g} A^2/Hz with the offset on")
+    note(f"reference buffer input noise {params['buffer_noise']:.3g} V^2/Hz one-sided near {F_REF / 1e6:.0f} MHz")
+    reference = params["reference_noise"]
+    note(f"crystal noise is a stated input, not fitted: {reference['dbc_hz']} dBc/Hz at "
+         f"{reference['offset_hz'] / 1e3:g} kHz, floor {reference['floor_dbc_hz']} dBc/Hz")
+    note("deck CPU (s) " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items()))
+
+    loop_figures(corner, params, details)
+
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    note(f"cpu {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s")
+
+
+def loop_figures(corner, params, details):
+    """Plant file, the logic's band search, trim and cold start, then bandwidth, margin and jitter."""
+    plant_params = optional("plant_params")
+    if plant_params is None:
+        note("model/plant_params.py is not in the tree, so no plant file is written and the loop figures are left out")
+        return
+    plant = corner.folder / "plant.txt"
+    try:
+        plant_params.write(plant, params)
+    except Exception as error:
+        raise RunError(f"the plant parameter file could not be written: {error}") from None
+
+    if not LOGIC.is_file():
+        if LOGIC_SOURCE.is_file():
+            raise RunError(f"the logic binary {LOGIC.relative_to(ROOT)} is missing; run make first")
+        note("the logic is not in the tree, so band search, trim, cold start and loop figures are left out")
+        return
+
+    targets, worst, presets = target_plan(details["tables"], corner.vdd)
+    runs = {}
+    for band, target in targets.items():
+        values, notes = cold_start(plant, target, corner.folder)
+        runs[band] = (target, values)
+        if int(values["band"]) != band:
+            note(f"the band search put {target / 1e6:.1f} MHz in band {int(values['band'])}, not band {band}")
+        if values["band_fail"] or values["trim_fail"]:
+            note(f"{target / 1e6:.1f} MHz: band_fail {int(values['band_fail'])}, trim_fail {int(values['trim_fail'])}")
+    note("band search and trim: " + ", ".join(f"{target / 1e6:.1f} MHz band {int(values['band'])} trim "
+                                               f"{int(values['trim'])}" for target, values in runs.values()))
+
+    offset = worst / presets[expected_band(presets, worst)] - 1
+    values, notes = cold_start(plant, worst, corner.folder)
+    if "cold_start_us" in values:
+        figure("cold_start_us", values["cold_start_us"])
+    else:
+        note(f"cold_start_us not given: the cold start at {worst / 1e6:.1f} MHz never settled")
+    note(f"cold start at {worst / 1e6:.1f} MHz, {offset * 100:+.1f} % from its band at preset vcoarse, "
+         f"coarse pump {params['icoarse'] * 1e6:.2f} uA")
+
+    model_loop = optional("loop")
+    if model_loop is None:
+        note("model/loop.py is not in the tree, so bandwidth and phase margin are left out")
+    else:
+        margins = {}
+        for band, (target, values) in runs.items():
+            margins[band] = model_loop.bandwidth_phase_margin(params, int(values["band"]), int(values["trim"]),
+                                                              values["n"])
+        bandwidths = [bw for bw, _ in margins.values()]
+        figure("bw_min_mhz", min(bandwidths) / 1e6)
+        figure("bw_max_mhz", max(bandwidths) / 1e6)
+        figure("pm_min_deg", min(pm for _, pm in margins.values()))
+        note("bandwidth and margin by band: " + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg"
+                                                         for band, (bw, pm) in margins.items()))
+
+    noise = optional("noise")
+    if noise is None:
+        note("model/noise.py is not in the tree, so the jitter is left out")
+        return
+    values, _ = cold_start(plant, JITTER_TARGET, corner.folder)
+    jitter = noise.jitter(params, int(values["band"]), int(values["trim"]), values["n"], fractional=False)
+    figure("jitter_int_ps", jitter * 1e12)
+    fractional = {band: noise.jitter(params, int(values["band"]), int(values["trim"]), values["n"], fractional=True)
+                  for band, (_, values) in runs.items()}
+    figure("jitter_frac_ps", max(fractional.values()) * 1e12)
+    note("jitter_int_ps and jitter_frac_ps are estimates: ring and pump noise come from the impulse sensitivity "
+         "and .noise, not from a periodic noise analysis")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunError, MeasurementError) as error:
+        print(f"failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
