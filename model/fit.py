@@ -35,10 +35,11 @@ NOISE_INPUT    = ("vnoise noise_in 0 dc 0 ac 1", "rnoise noise_in 0 1k")
 RAMP_MARGIN    = 0.1             # V from either rail
 BAND_POINTS    = 9
 TABLE_MARGIN   = 0.3             # V from either rail, table ends
-RAMP_CYCLES    = 16              # each way, at the band's slowest
-FINE_CYCLES    = 8               # each way, at the band's middle
+RAMP_CYCLES    = 12              # each way, at the band's slowest
+FINE_CYCLES    = 4               # counted at each vfine point
+FINE_SETTLE    = 4e-9            # ring bias settles with about 1 ns
 FINE_SWING     = 0.075           # V either side of the divider level
-STEPS_FASTEST  = 60              # time points a cycle at the band's fastest
+STEPS_FASTEST  = 40              # time points a cycle at the band's fastest
 
 # Typical band edges of the ring (vco bench at tt), only to plan run lengths
 # and time steps. Bands fall geometrically from band 0.
@@ -53,17 +54,17 @@ DIVIDER_START  = 4
 
 # swept-phase pump run
 BETA_PHASES    = (0.0, 0.65, 1.3, -0.65, -1.3)
-BETA_SETTLE    = 8
-BETA_HOLD      = 3
+BETA_SETTLE    = 6
+BETA_HOLD      = 2
 
 # ring impulse sensitivity and noise, at the 1000 MHz point
 NOISE_TARGET   = 1000e6
-KICKS          = 24
-KICK_SPACING   = 4               # ring cycles from one kick to the next
+KICKS          = 20
+KICK_SPACING   = 3               # ring cycles from one kick to the next
 KICK_CHARGE    = 4e-15
 KICK_WIDTH     = 20e-12
 KICK_SETTLE    = 10              # cycles before the first kick
-BIAS_POINTS    = 16
+BIAS_POINTS    = 12
 STEPS_JITTER   = 200
 WHITE_HZ       = 50e6
 FLICKER_HZ     = 10e3
@@ -100,31 +101,53 @@ def ramp_level(time, start, stop, begin, end):
 
 
 def two_way_curve(up, down, grid, degree=4):
-    """Frequency at the grid levels, and its fits, from an upward and a downward ramp.
+    """Frequency at the grid levels from an upward and a downward ramp.
 
-    Each ramp is (level, frequency) with the level taken at the cycle's
-    centre. The ring lags its control, so one ramp reads high and the other
-    low by the same amount, and the mean of their fits cancels the lag to
-    first order.
+    Each ramp is (level, frequency) with the level of the source at the
+    cycle's centre. The ring lags its control, so the upward ramp reads the
+    frequency of a level lower by some lag and the downward ramp of a level
+    higher by the same lag. One polynomial is fitted to both, with the lag
+    fitted alongside it. Returns the grid frequencies, the polynomial and
+    the lag in volts.
     """
     grid = np.asarray(grid, dtype=float)
-    fits = []
-    for name, (level, frequency) in (("upward", up), ("downward", down)):
+    levels, frequencies, directions = [], [], []
+    for name, sign, (level, frequency) in (("upward", 1.0, up), ("downward", -1.0, down)):
         level, frequency = np.asarray(level, dtype=float), np.asarray(frequency, dtype=float)
-        if len(level) != len(frequency) or len(level) < degree + 3:
+        if len(level) != len(frequency) or len(level) < 4:
             raise MeasurementError(f"the {name} ramp has {len(level)} cycles")
-        if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
-            raise MeasurementError(f"the {name} ramp holds a bad frequency")
-        if grid[0] < level.min() - 0.05 or grid[-1] > level.max() + 0.05:
-            raise MeasurementError(f"the {name} ramp covers {level.min():.3f} to {level.max():.3f} V, "
-                                   f"not {grid[0]:.3f} to {grid[-1]:.3f} V")
-        fits.append(np.polynomial.Polynomial.fit(level, frequency, degree))
-    return 0.5 * (fits[0](grid) + fits[1](grid)), fits
+        if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(level))) or np.any(frequency <= 0):
+            raise MeasurementError(f"the {name} ramp holds a bad value")
+        levels.append(level)
+        frequencies.append(frequency)
+        directions.append(np.full(len(level), sign))
+    level, frequency, direction = (np.concatenate(values) for values in (levels, frequencies, directions))
+    inside = (level >= grid[0] - 0.2) & (level <= grid[-1] + 0.2)
+    level, frequency, direction = level[inside], frequency[inside], direction[inside]
+    if len(level) < degree + 4:
+        raise MeasurementError(f"{len(level)} cycles for a curve of degree {degree}")
+
+    lag = 0.0
+    for _ in range(8):
+        curve = np.polynomial.Polynomial.fit(level - direction * lag, frequency, degree)
+        residual = frequency - curve(level - direction * lag)
+        gradient = -direction * curve.deriv()(level - direction * lag)
+        change = float(np.dot(residual, gradient) / np.dot(gradient, gradient))
+        lag += change
+        if abs(change) < 1e-6:
+            break
+    corrected = level - direction * lag
+    if grid[0] < corrected.min() - 0.05 or grid[-1] > corrected.max() + 0.05:
+        raise MeasurementError(f"the ramps cover {corrected.min():.3f} to {corrected.max():.3f} V, "
+                               f"not {grid[0]:.3f} to {grid[-1]:.3f} V")
+    spread = np.std(frequency - curve(corrected)) / np.mean(frequency)
+    if spread > 0.01:
+        raise MeasurementError(f"the ramps scatter by {spread * 100:.1f} % about one curve")
+    return curve(grid), curve, lag
 
 
-def curve_slope(fits, level):
-    """Slope of the mean of the ramp fits at level."""
-    return float(np.mean([fit.deriv()(level) for fit in fits]))
+def curve_slope(curve, level):
+    return float(curve.deriv()(level))
 
 
 def line_slope(level, frequency):
@@ -251,26 +274,28 @@ def parabola_beta(phase, current):
 def kick_shifts(rises, kicks, period, before=2, after=2, skip=1):
     """Time shift of a ring's edges from each charge kick.
 
-    Edges before each kick set a line at the ring's own period, and the
-    shift is the mean residual of the edges after it, the first skip edges
-    being left out. Returns each kick's phase in its cycle (0 to 1, from
-    the last rising edge before it) and its shift in seconds (positive is
-    late).
+    The edges before each kick give the ring's own period there, and the
+    shift is the mean residual of the edges after it against that period,
+    the first skip edges being left out. Returns each kick's phase in its
+    cycle (0 to 1, from the last rising edge before it) and its shift in
+    seconds (positive is late).
     """
     rises = np.asarray(rises, dtype=float)
+    if before < 2:
+        raise MeasurementError("two edges before each kick are needed for its period")
     phases, shifts = [], []
     for kick in np.asarray(kicks, dtype=float):
         last = np.searchsorted(rises, kick) - 1
         if last - before + 1 < 0 or last + skip + after >= len(rises):
             raise MeasurementError(f"too few ring edges around the kick at {kick * 1e9:.3f} ns")
-        reference = rises[last - before + 1: last + 1]
-        predicted = reference[-1] + period * np.arange(1 + skip, 1 + skip + after)
-        measured = rises[last + 1 + skip: last + 1 + skip + after]
-        anchor = reference - (reference[-1] - period * np.arange(before - 1, -1, -1))
-        if np.max(np.abs(anchor)) > 0.02 * period:
-            raise MeasurementError("the ring's period drifts between kicks")
-        phases.append((kick - rises[last]) / period)
-        shifts.append(float(np.mean(measured - predicted)))
+        local = float(np.mean(np.diff(rises[last - before + 1: last + 1])))
+        if abs(local / period - 1) > 0.02:
+            raise MeasurementError(f"the ring's period before the kick at {kick * 1e9:.3f} ns is "
+                                   f"{local * 1e12:.1f} ps, not {period * 1e12:.1f} ps")
+        count = np.arange(1 + skip, 1 + skip + after)
+        measured = rises[last + count]
+        phases.append((kick - rises[last]) / local)
+        shifts.append(float(np.mean(measured - rises[last] - local * count)))
     return np.array(phases), np.array(shifts)
 
 
@@ -415,25 +440,27 @@ def ladder(corner):
 # -----------------------------------------------------------------------------
 
 def band_plan(band, vdd, level):
-    """Times, sources and time step of one band's run: coarse ramps, then fine ramps at the middle."""
+    """Times, sources and time step of one band's run.
+
+    vcoarse ramps up and down with vfine at the divider level, then holds
+    at VDD/2 while vfine takes a point either side of that level.
+    """
     slow = plan_frequency(band, PLAN_LOW)
     fast = plan_frequency(band, PLAN_HIGH)
     middle = math.sqrt(slow * fast)
     low, high, centre = RAMP_MARGIN, vdd - RAMP_MARGIN, vdd / 2
-    ramp = max(RAMP_CYCLES / slow, 16e-9)
-    times = {"start": 4e-9 + 3 / slow}
+    ramp = max(RAMP_CYCLES / slow, 12e-9)
+    times = {"start": 3e-9 + 2 / slow}
     times["top"] = times["start"] + ramp
-    times["held"] = times["top"] + 1.5e-9 + 1 / slow
+    times["held"] = times["top"] + 1e-9 + 1 / slow
     times["bottom"] = times["held"] + ramp
-    times["fine"] = times["bottom"] + 3e-9 + 3 / middle
-    times["fine_top"] = times["fine"] + FINE_CYCLES / middle
-    times["stop"] = times["fine_top"] + FINE_CYCLES / middle
+    times["fine_low"] = times["bottom"] + FINE_SETTLE + (FINE_CYCLES + 1.5) / middle
+    times["stop"] = times["fine_low"] + FINE_SETTLE + (FINE_CYCLES + 1.5) / middle
     step = 50e-12
     coarse = [(0, low), (times["start"], low), (times["top"], high), (times["held"], high),
               (times["bottom"], low), (times["bottom"] + step, centre)]
     fine = [(0, level), (times["bottom"], level), (times["bottom"] + step, level - FINE_SWING),
-            (times["fine"], level - FINE_SWING), (times["fine_top"], level + FINE_SWING),
-            (times["stop"], level - FINE_SWING)]
+            (times["fine_low"], level - FINE_SWING), (times["fine_low"] + step, level + FINE_SWING)]
     return times, coarse, fine, 1 / (STEPS_FASTEST * fast)
 
 
@@ -480,35 +507,34 @@ def ring_tables(corner, level):
         rises = edges.crossings(vectors["time"], edges.vector(vectors, "v(clk)"), vdd / 2, "rise")
         if vectors["time"][-1] < times["stop"] * 0.999:
             raise MeasurementError(f"band {band}: the ring run stopped at {vectors['time'][-1] * 1e9:.1f} ns")
-        guard = 0.5e-9
+        guard = 1e-9
         when, frequency = segment_frequency(rises, times["start"] + guard, times["top"])
         up = (ramp_level(when, times["start"], times["top"], low, high), frequency)
         when, frequency = segment_frequency(rises, times["held"] + guard, times["bottom"])
         down = (ramp_level(when, times["held"], times["bottom"], high, low), frequency)
         try:
-            values, fits = two_way_curve(up, down, grid)
+            values, curve, lag = two_way_curve(up, down, grid)
         except MeasurementError as error:
             raise MeasurementError(f"band {band}: {error}") from None
         if np.any(np.diff(values) <= 0):
             raise MeasurementError(f"band {band}: the ring's frequency does not rise with vcoarse")
-        kc = curve_slope(fits, centre)
+        kc = curve_slope(curve, centre)
 
-        fine_up = segment_frequency(rises, times["fine"], times["fine_top"])
-        fine_down = segment_frequency(rises, times["fine_top"] + 0.5e-9, times["stop"])
-        slopes = [line_slope(ramp_level(fine_up[0], times["fine"], times["fine_top"],
-                                        level - FINE_SWING, level + FINE_SWING), fine_up[1]),
-                  line_slope(ramp_level(fine_down[0], times["fine_top"], times["stop"],
-                                        level + FINE_SWING, level - FINE_SWING), fine_down[1])]
-        kf = float(np.mean(slopes))
+        points = []
+        for begin, end in ((times["bottom"], times["fine_low"]), (times["fine_low"], times["stop"])):
+            inside = rises[(rises > begin + 0.8 * FINE_SETTLE) & (rises <= end)][-(FINE_CYCLES + 1):]
+            edges.need(inside, FINE_CYCLES + 1, f"band {band}: ring edges at a vfine point")
+            points.append(FINE_CYCLES / (inside[-1] - inside[0]))
+        kf = (points[1] - points[0]) / (2 * FINE_SWING)
         if kf <= 0 or kc <= 0:
             raise MeasurementError(f"band {band}: kf {kf:.4g} or kc {kc:.4g} Hz/V is not positive")
-        tables[band] = dict(vc=grid, f=values, kf=kf, kc=kc, fits=fits)
+        tables[band] = dict(vc=grid, f=values, kf=kf, kc=kc, curve=curve, lag=lag, fine_points=points)
     return tables, cpu
 
 
 def band_frequency(table, level):
-    """A band's frequency at a vcoarse level, from the mean of its ramp fits."""
-    return float(np.mean([fit(level) for fit in table["fits"]]))
+    """A band's frequency at a vcoarse level, from its fitted curve."""
+    return float(table["curve"](level))
 
 
 # -----------------------------------------------------------------------------
@@ -745,7 +771,7 @@ def pfd_timing(corner, level=None):
     window_on = 48e-9
     stop = 74e-9
     lines = [f"* GRIFO detector timing at {corner.name}", *includes(corner, set()),
-             *detector_lines(corner, ports, ref, div, window_on, level, 3e-9, coarse_load=False),
+             *detector_lines(corner, ports, ref, div, window_on, level, 3e-9),
              ".save time v(ref) v(div) v(up) v(dn) v(window) v(late) v(early) i(vhold) "
              "v(xpfd.up_aged) v(xpfd.dn_aged)"]
     options = ".option method=trap reltol=1e-3"
@@ -815,7 +841,7 @@ def beta_run(corner, window, level=None):
     lines = [f"* GRIFO swept-phase pump at {corner.name}", *includes(corner, set()),
              *detector_lines(corner, ports, ref, div, 0.0, level, 2e-9, coarse_load=False), ".save time i(vhold)"]
     options = ".option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10"
-    cpu = simulate(corner, "beta", finish(lines, corner, f"{options}\n.tran 10p {stop:.6g} 0 25p"))
+    cpu = simulate(corner, "beta", finish(lines, corner, f"{options}\n.tran 10p {stop:.6g} 0 40p"))
     vectors = edges.read(corner.folder / "beta.raw")
     time = vectors["time"]
     if time[-1] < stop * 0.999:
