@@ -45,6 +45,7 @@ STEPS_FASTEST  = 40              # time points a cycle at the band's fastest
 # and time steps. Bands fall geometrically from band 0.
 PLAN_LOW       = (1.25e9, 0.237e9)
 PLAN_HIGH      = (1.90e9, 0.394e9)
+PLAN_SLOWEST   = 0.6
 
 # divider search, as ratios of the fastest band
 DIVIDER_FIRST  = 1.10
@@ -53,8 +54,8 @@ DIVIDER_MODULI = range(10, 21)
 DIVIDER_START  = 4
 
 # swept-phase pump run
-BETA_PHASES    = (0.0, 0.65, 1.3, -0.65, -1.3)
-BETA_SETTLE    = 6
+BETA_PHASES    = (0.0, 0.65, 1.3, -0.65, -1.3, 0.0)
+BETA_SETTLE    = 4
 BETA_HOLD      = 2
 
 # ring impulse sensitivity and noise, at the 1000 MHz point
@@ -257,6 +258,31 @@ def cycle_mean(time, charge, starts, period):
     return (np.interp(starts + period, time, charge) - np.interp(starts, time, charge)) / period
 
 
+def without_drift(phase, current, when):
+    """Points with a linear drift in time removed, the drift read from a phase taken twice.
+
+    The repeated phase is averaged into one point after the correction.
+    """
+    phase, current, when = (np.asarray(value, dtype=float) for value in (phase, current, when))
+    if not len(phase) == len(current) == len(when) or len(phase) < 3:
+        raise MeasurementError("phase, current and time differ in length")
+    if not all(np.all(np.isfinite(value)) for value in (phase, current, when)):
+        raise MeasurementError("the swept-phase table holds bad values")
+    values, counts = np.unique(phase, return_counts=True)
+    if list(counts).count(2) != 1 or max(counts) > 2:
+        raise MeasurementError("exactly one phase must be taken twice to read the drift")
+    repeated = np.nonzero(phase == values[counts == 2][0])[0]
+    first, last = repeated
+    if when[last] == when[first]:
+        raise MeasurementError("the repeated phase was taken twice at one time")
+    rate = (current[last] - current[first]) / (when[last] - when[first])
+    corrected = current - rate * (when - when[first])
+    keep = np.ones(len(phase), dtype=bool)
+    keep[last] = False
+    corrected[first] = 0.5 * (corrected[first] + corrected[last])
+    return phase[keep], corrected[keep], rate
+
+
 def parabola_beta(phase, current):
     """Pump curvature beta from I = a + KPD*phi*(1 + beta/2*phi), fitted as a parabola."""
     phase = np.asarray(phase, dtype=float)
@@ -265,10 +291,12 @@ def parabola_beta(phase, current):
         raise MeasurementError("the swept-phase table needs at least four points of phase and current")
     if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(current))) or np.ptp(phase) <= 0:
         raise MeasurementError("the swept-phase table holds bad values")
+    if len(np.unique(phase)) < 3:
+        raise MeasurementError("the swept-phase table needs three distinct phases")
     curvature, slope, _ = np.polyfit(phase, current, 2)
     if slope == 0:
         raise MeasurementError("the pump current does not move with phase")
-    return 2 * curvature / slope
+    return float(2 * curvature / slope)
 
 
 def kick_shifts(rises, kicks, period, before=2, after=2, skip=1):
@@ -439,14 +467,14 @@ def ladder(corner):
 # Ring tuning
 # -----------------------------------------------------------------------------
 
-def band_plan(band, vdd, level):
-    """Times, sources and time step of one band's run.
+def band_plan(band, vdd, level, speed=1.0):
+    """Times, sources and time step of one band's run, for a ring speed relative to typical.
 
     vcoarse ramps up and down with vfine at the divider level, then holds
     at VDD/2 while vfine takes a point either side of that level.
     """
-    slow = plan_frequency(band, PLAN_LOW)
-    fast = plan_frequency(band, PLAN_HIGH)
+    slow = speed * plan_frequency(band, PLAN_LOW)
+    fast = speed * plan_frequency(band, PLAN_HIGH)
     middle = math.sqrt(slow * fast)
     low, high, centre = RAMP_MARGIN, vdd - RAMP_MARGIN, vdd / 2
     ramp = max(RAMP_CYCLES / slow, 12e-9)
@@ -454,8 +482,11 @@ def band_plan(band, vdd, level):
     times["top"] = times["start"] + ramp
     times["held"] = times["top"] + 1e-9 + 1 / slow
     times["bottom"] = times["held"] + ramp
-    times["fine_low"] = times["bottom"] + FINE_SETTLE + (FINE_CYCLES + 1.5) / middle
-    times["stop"] = times["fine_low"] + FINE_SETTLE + (FINE_CYCLES + 1.5) / middle
+    # the bands do not all follow the plan's geometric spacing, so each point
+    # holds for a quarter more cycles than the plan needs
+    hold = FINE_SETTLE + 1.25 * (FINE_CYCLES + 1.5) / middle
+    times["fine_low"] = times["bottom"] + hold
+    times["stop"] = times["fine_low"] + hold
     step = 50e-12
     coarse = [(0, low), (times["start"], low), (times["top"], high), (times["held"], high),
               (times["bottom"], low), (times["bottom"] + step, centre)]
@@ -475,8 +506,8 @@ def ring_line(ports, index, coarse, fine, band, clk):
     return sources + [loop.vco_line(ports, index, coarse, fine, levels, clk)]
 
 
-def ring_tables(corner, level):
-    """For every band: frequency against vcoarse at vfine = level, and kc and kf at VDD/2."""
+def ring_run(corner, level, bands, speed, name):
+    """One deck of the loaded ring, band after band; returns each band's plan times and the CPU."""
     vdd = corner.vdd
     ports = loop.Ports(corner, set())
     lines = [f"* GRIFO ring tables at {corner.name}", *includes(corner, set()),
@@ -488,17 +519,36 @@ def ring_tables(corner, level):
              *loop.load_lines(ports, 0, "clk", MODE, output="0"),
              ".save time v(clk)", loop.OPTIONS, ".control"]
     plans = {}
-    for band in range(16):
-        times, coarse, fine, step = band_plan(band, vdd, level)
+    for band in bands:
+        times, coarse, fine, step = band_plan(band, vdd, level, speed)
         plans[band] = times
         lines += [f"alter vband{3 - index} dc={vdd if bit else 0}" for index, bit in enumerate(bits(band, 4))]
         lines += [f"alter @vcoarse[pwl] = {pwl_vector(coarse)}", f"alter @vfine[pwl] = {pwl_vector(fine)}",
                   f"tran {step:.4g} {times['stop']:.6g} 0 {step:.4g}", f"write ring_band{band}.raw v(clk)",
                   "destroy all"]
     lines.append(".endc")
-    cpu = simulate(corner, "rings", finish(lines, corner, ""),
-                   outputs=[f"ring_band{band}.raw" for band in range(16)])
+    cpu = simulate(corner, name, finish(lines, corner, ""), outputs=[f"ring_band{band}.raw" for band in bands])
+    return plans, cpu
 
+
+def ring_tables(corner, level):
+    """For every band: frequency against vcoarse at vfine = level, and kc and kf at VDD/2.
+
+    Band 0 runs first with a plan long enough for the slowest corner, and
+    its speed against the typical ring sets the run lengths and time steps
+    of the other bands.
+    """
+    vdd = corner.vdd
+    plans, cpu = ring_run(corner, level, [0], PLAN_SLOWEST, "ring_first")
+    tables = band_tables(corner, level, plans)
+    speed = band_frequency(tables[0], vdd / 2) / math.sqrt(PLAN_LOW[0] * PLAN_HIGH[0])
+    plans, more = ring_run(corner, level, range(1, 16), speed, "rings")
+    tables |= band_tables(corner, level, plans)
+    return tables, cpu + more
+
+
+def band_tables(corner, level, plans):
+    vdd = corner.vdd
     low, high, centre = RAMP_MARGIN, vdd - RAMP_MARGIN, vdd / 2
     grid = np.linspace(TABLE_MARGIN, vdd - TABLE_MARGIN, BAND_POINTS)
     tables = {}
@@ -529,7 +579,7 @@ def ring_tables(corner, level):
         if kf <= 0 or kc <= 0:
             raise MeasurementError(f"band {band}: kf {kf:.4g} or kc {kc:.4g} Hz/V is not positive")
         tables[band] = dict(vc=grid, f=values, kf=kf, kc=kc, curve=curve, lag=lag, fine_points=points)
-    return tables, cpu
+    return tables
 
 
 def band_frequency(table, level):
@@ -822,7 +872,8 @@ def beta_run(corner, window, level=None):
     The points are centred where the coarse pump nulls its charge, about
     0.55 ns before the window's end, as in the cp bench. The run starts at
     the centre, where the on-levels settle fastest, and the points furthest
-    out come last. The coarse pump is left out: it does not touch vpump.
+    out come last, and the centre is taken again at the end for the drift.
+    The coarse pump is left out: it does not touch vpump.
     """
     vdd = corner.vdd
     level = vdd / 2 if level is None else level
@@ -852,11 +903,8 @@ def beta_run(corner, window, level=None):
     starts = np.array([ref[cycle] - 1.5e-9 for cycle in last])
     mean = cycle_mean(time, charge, starts, period)
     phases = np.array([plan[cycle] for cycle in last])
-    return dict(beta=fit_beta(phases, mean), phase=phases, current=mean), cpu
-
-
-def fit_beta(phase, current):
-    return parabola_beta(phase, current)
+    phases, corrected, drift = without_drift(phases, mean, starts)
+    return dict(beta=parabola_beta(phases, corrected), phase=phases, current=corrected, drift=drift), cpu
 
 
 # -----------------------------------------------------------------------------
