@@ -460,7 +460,7 @@ def ladder(corner):
     low = frequency <= 20e6
     result["ccoarse"] = capacitance_from_ac(frequency[low], node["coarse"][low], current[low])
     result["vpump_dc"] = float(table["level"][0])
-    return result, cpu
+    return {name: float(value) for name, value in result.items()}, cpu
 
 
 # -----------------------------------------------------------------------------
@@ -477,7 +477,7 @@ def band_plan(band, vdd, level, speed=1.0):
     fast = speed * plan_frequency(band, PLAN_HIGH)
     middle = math.sqrt(slow * fast)
     low, high, centre = RAMP_MARGIN, vdd - RAMP_MARGIN, vdd / 2
-    ramp = max(RAMP_CYCLES / slow, 12e-9)
+    ramp = max(RAMP_CYCLES / slow, 12e-9 / speed)
     times = {"start": 3e-9 + 2 / slow}
     times["top"] = times["start"] + ramp
     times["held"] = times["top"] + 1e-9 + 1 / slow
