@@ -57,7 +57,12 @@ def expected_band(presets, target):
 
 
 def target_plan(tables, vdd):
-    """One target for every band that a 500 to 1000 MHz target uses, and the target left furthest off."""
+    """One target for every band that a 500 to 1000 MHz target uses, and the integer-mode cold start target.
+
+    The cold start is judged on phase as well as frequency, which the
+    modulator's own phase steps would spoil, so it runs at the whole
+    multiple of the reference that the band search leaves furthest off.
+    """
     presets = preset_frequencies(tables, vdd)
     targets = np.arange(TARGET_LOW, TARGET_HIGH + TARGET_STEP / 2, TARGET_STEP)
     chosen = {}
@@ -65,7 +70,8 @@ def target_plan(tables, vdd):
         band = expected_band(presets, target)
         if band not in chosen or abs(target - presets[band]) < abs(chosen[band] - presets[band]):
             chosen[band] = float(target)
-    worst = max(targets, key=lambda target: abs(target / presets[expected_band(presets, target)] - 1))
+    whole = np.arange(math.ceil(TARGET_LOW / F_REF), math.floor(TARGET_HIGH / F_REF) + 1) * F_REF
+    worst = max(whole, key=lambda target: abs(target / presets[expected_band(presets, target)] - 1))
     return dict(sorted(chosen.items())), float(worst), presets
 
 
@@ -194,34 +200,39 @@ def loop_figures(corner, params, details):
         return
 
     targets, worst, presets = target_plan(details["tables"], corner.vdd)
-    runs = {}
+    runs, failed = {}, []
     for band, target in targets.items():
-        values, notes = cold_start(plant, target, corner.folder)
+        values, _ = cold_start(plant, target, corner.folder)
         runs[band] = (target, values)
-        if int(values["band"]) != band:
-            note(f"the band search put {target / 1e6:.1f} MHz in band {int(values['band'])}, not band {band}")
-        if values["band_fail"] or values["trim_fail"]:
-            note(f"{target / 1e6:.1f} MHz: band_fail {int(values['band_fail'])}, trim_fail {int(values['trim_fail'])}")
-    note("band search and trim: " + ", ".join(f"{target / 1e6:.1f} MHz band {int(values['band'])} trim "
-                                               f"{int(values['trim'])}" for target, values in runs.values()))
+        if values["band_fail"] or values["trim_fail"] or int(values["band"]) != band:
+            failed.append(band)
+    note("band search and trim: " + ", ".join(
+        f"{target / 1e6:.1f} MHz band {int(values['band'])} trim {int(values['trim'])}"
+        + (" band_fail" if values["band_fail"] else "") + (" trim_fail" if values["trim_fail"] else "")
+        for target, values in runs.values()))
+    if failed:
+        note("the band search or trim missed the band expected from the ring tables for the targets of band "
+             + ", ".join(str(band) for band in failed) + ", so the bandwidth, margin and jitter are left out")
+    good = {band: run for band, run in runs.items() if band not in failed}
 
     offset = worst / presets[expected_band(presets, worst)] - 1
-    values, notes = cold_start(plant, worst, corner.folder)
+    values, _ = cold_start(plant, worst, corner.folder)
     if "cold_start_us" in values:
         figure("cold_start_us", values["cold_start_us"])
     else:
-        note(f"cold_start_us not given: the cold start at {worst / 1e6:.1f} MHz never settled")
-    note(f"cold start at {worst / 1e6:.1f} MHz, {offset * 100:+.1f} % from its band at preset vcoarse, "
-         f"coarse pump {params['icoarse'] * 1e6:.2f} uA")
+        note(f"cold_start_us not given: the cold start at {worst / 1e6:.0f} MHz never settled "
+             f"(band {int(values['band'])}, band_fail {int(values['band_fail'])}, state {int(values['state'])})")
+    note(f"cold start at {worst / 1e6:.0f} MHz in integer mode, {offset * 100:+.1f} % from its band at preset "
+         f"vcoarse, coarse pump {params['icoarse'] * 1e6:.2f} uA")
+    if failed:
+        return
 
     model_loop = optional("loop")
     if model_loop is None:
         note("model/loop.py is not in the tree, so bandwidth and phase margin are left out")
     else:
-        margins = {}
-        for band, (target, values) in runs.items():
-            margins[band] = model_loop.bandwidth_phase_margin(params, int(values["band"]), int(values["trim"]),
-                                                              values["n"])
+        margins = {band: model_loop.bandwidth_phase_margin(params, band, int(values["trim"]), values["n"])
+                   for band, (target, values) in good.items()}
         bandwidths = [bw for bw, _ in margins.values()]
         figure("bw_min_mhz", min(bandwidths) / 1e6)
         figure("bw_max_mhz", max(bandwidths) / 1e6)
@@ -234,10 +245,13 @@ def loop_figures(corner, params, details):
         note("model/noise.py is not in the tree, so the jitter is left out")
         return
     values, _ = cold_start(plant, JITTER_TARGET, corner.folder)
+    if values["band_fail"] or values["trim_fail"]:
+        note(f"jitter left out: the band search or trim failed at {JITTER_TARGET / 1e6:.0f} MHz")
+        return
     jitter = noise.jitter(params, int(values["band"]), int(values["trim"]), values["n"], fractional=False)
     figure("jitter_int_ps", jitter * 1e12)
-    fractional = {band: noise.jitter(params, int(values["band"]), int(values["trim"]), values["n"], fractional=True)
-                  for band, (_, values) in runs.items()}
+    fractional = {band: noise.jitter(params, band, int(values["trim"]), values["n"], fractional=True)
+                  for band, (_, values) in good.items()}
     figure("jitter_frac_ps", max(fractional.values()) * 1e12)
     note("jitter_int_ps and jitter_frac_ps are estimates: ring and pump noise come from the impulse sensitivity "
          "and .noise, not from a periodic noise analysis")
