@@ -8,13 +8,15 @@ Optimization for Fractional-N PLLs", Section IV, through the GRIFO loop.
 Every spectrum is the two-sided PSD of the output phase in rad^2/Hz, which
 is the single-sideband phase noise in dBc/Hz where white sources rule
 (the paper's remark after equation (1)). Noise inputs in the parameter
-dictionary are two-sided as well:
+dictionary:
 
-    ring_noise       {offset_hz: dBc/Hz, ..., "corner_hz": flicker corner, "floor_dbc_hz": floor}
-                     at the ring's 1000 MHz point (see Profile)
+    ring_noise       {offset_hz: dBc/Hz, ..., "flicker_corner_hz": corner, "floor_dbc_hz": floor,
+                     "frequency_hz": ring frequency}, 1000 MHz unless given (see Profile)
     reference_noise  {offset_hz: dBc/Hz, "floor_dbc_hz": floor} of the crystal
-    buffer_noise     input-referred voltage PSD of refbuf, V^2/Hz
-    pump_noise       {"white": A^2/Hz of the conducting fine pump at code 16, "corner_hz": corner}
+    buffer_noise     input-referred voltage PSD of refbuf, V^2/Hz one-sided, as .noise gives it
+    pump_noise       {"white": A^2/Hz two-sided, "flicker_corner": Hz} of the conducting UP
+                     device at code 16, and "white_offset", "flicker_corner_offset" of the
+                     offset device (the UP device's when left out)
 """
 
 import math
@@ -34,7 +36,7 @@ import loop  # noqa: E402
 
 BOLTZMANN      = 1.380649e-23
 REF_PEAK       = 0.5          # V, the reference sine at refbuf's input
-RING_POINT     = 1000e6       # Hz, where ring_noise is given
+RING_POINT     = 1000e6       # Hz, where ring_noise is given unless it says
 MASH_ORDER     = 3
 MASH_CYCLES    = 1 << 16
 GRID_POINTS    = 4000
@@ -58,7 +60,7 @@ class NoiseError(ValueError):
 # Inputs
 # -----------------------------------------------------------------------------
 
-CORNER_KEYS = ("corner_hz", "flicker_corner_hz", "corner")
+CORNER_KEYS = ("corner_hz", "flicker_corner_hz", "flicker_corner", "corner")
 WHITE_KEYS  = ("white", "white_a2_hz", "psd")
 
 
@@ -114,19 +116,21 @@ class Profile:
 
 
 def pump_entry(entry):
+    """White level and corner of the UP device and of the DN (offset) device."""
     if isinstance(entry, dict):
-        white, corner = first_key(entry, WHITE_KEYS), first_key(entry, CORNER_KEYS, 0.0)
+        up = (first_key(entry, WHITE_KEYS), first_key(entry, CORNER_KEYS, 0.0))
+        down = (entry.get("white_offset", up[0]), entry.get("flicker_corner_offset", up[1]))
     elif isinstance(entry, (tuple, list)) and len(entry) == 2:
-        white, corner = entry
+        up = down = tuple(entry)
     else:
         raise NoiseError("pump_noise must be {'white': A^2/Hz, 'corner_hz': Hz}")
     try:
-        white, corner = float(white), float(corner)
+        levels = [float(value) for value in (*up, *down)]
     except (TypeError, ValueError):
         raise NoiseError("pump_noise holds no number for its white level") from None
-    if not (math.isfinite(white) and math.isfinite(corner)) or white < 0 or corner < 0:
+    if not all(math.isfinite(value) and value >= 0 for value in levels):
         raise NoiseError("pump_noise is negative or not finite")
-    return white, corner
+    return (levels[0], levels[1]), (levels[2], levels[3])
 
 
 def entry(params, key):
@@ -193,21 +197,23 @@ def spectra(params, band, code, n, offsets_hz, fractional=False):
     buffer = number(params, "buffer_noise")
     if buffer < 0:
         raise NoiseError("buffer_noise is negative or not finite")
-    result["buffer"] = buffer / REF_PEAK ** 2 * model.n ** 2 * low_pass
+    result["buffer"] = buffer / 2 / REF_PEAK ** 2 * model.n ** 2 * low_pass
 
-    # (10), (11) oscillator, scaled from the ring's 1000 MHz point
-    ring = Profile(entry(params, "ring_noise"), "ring_noise")(offsets)
-    result["oscillator"] = ring * (model.frequency / RING_POINT) ** 2 * high_pass
+    # (10), (11) oscillator, scaled from the frequency where it was found
+    ring_entry = entry(params, "ring_noise")
+    ring = Profile(ring_entry, "ring_noise")(offsets)
+    found = ring_entry.get("frequency_hz", RING_POINT)
+    result["oscillator"] = ring * (model.frequency / found) ** 2 * high_pass
 
     # (12), (13) filter, taken at vfine so that R3 and R6 count with Rb
     kelvin = number(params, "temp") + 273.15
     result["filter"] = 2 * BOLTZMANN * kelvin * np.real(own) * tuning * high_pass
 
     # (15), (16) pump device noise. The UP and DN (or offset) devices conduct
-    # together, so two devices count for each on-time.
-    white, corner = pump_entry(entry(params, "pump_noise"))
+    # together, so both count for each on-time.
     duty = (model.reset + (model.window if fractional else 0.0)) / period
-    pump = white * code / 16 * 2 * duty * (1 + duty * corner / offsets)
+    pump = sum(white * code / 16 * duty * (1 + duty * corner / offsets)
+               for white, corner in pump_entry(entry(params, "pump_noise")))
     result["pump"] = pump * np.abs(transfer) ** 2 * tuning * high_pass
 
     # (17), (18) quantization and (38) detector folding, fractional mode only

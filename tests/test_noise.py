@@ -54,7 +54,8 @@ def test_buffer_noise_against_the_sine_slope(flat):
     flat(1.0)
     params = quiet() | {"buffer_noise": 1e-16}
     density = noise.spectra(params, BAND, 16, 20, [1e5])["buffer"][0]
-    assert density == pytest.approx(1e-16 / 0.5 ** 2 * 400, rel=1e-9)
+    # one-sided input, halved to the two-sided convention
+    assert density == pytest.approx(0.5e-16 / 0.5 ** 2 * 400, rel=1e-9)
 
 
 def test_free_ring_outside_the_loop(flat):
@@ -109,7 +110,7 @@ def test_filter_noise_totals_kt_over_c4():
     assert total == pytest.approx(noise.BOLTZMANN * kelvin / 0.5e-12, rel=1e-3)
 
 
-def test_pump_noise_counts_two_devices_for_the_duty(flat):
+def test_pump_noise_counts_both_devices_for_the_duty(flat):
     flat(0.0)
     params = quiet() | {"pump_noise": {"white": 1e-23, "corner_hz": 0.0}}
     model = loop.Loop(params, BAND, 16, 20)
@@ -213,3 +214,27 @@ def test_plot_writes_a_picture(tmp_path):
     path = tmp_path / "noise.png"
     plot_noise.main([str(path)])
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_pump_noise_of_the_fit_form(flat):
+    # the fit gives each device's level and corner
+    flat(0.0)
+    frequency = 1e5
+    alike = quiet() | {"pump_noise": {"white": 1e-23, "flicker_corner": 0.0}}
+    fitted = quiet() | {"pump_noise": {"white": 1e-23, "flicker_corner": 0.0, "white_offset": 3e-23,
+                                       "flicker_corner_offset": 0.0}}
+    flicker = quiet() | {"pump_noise": {"white": 1e-23, "flicker_corner": 1e7 / 0.015}}
+    base = noise.spectra(alike, BAND, 16, 20, [frequency])["pump"][0]
+    assert noise.spectra(fitted, BAND, 16, 20, [frequency])["pump"][0] == pytest.approx(2 * base, rel=1e-9)
+    # duty 0.015 in integer mode, so the corner moves to 1e7 Hz
+    assert noise.spectra(flicker, BAND, 16, 20, [frequency])["pump"][0] == pytest.approx(
+        base * (1 + 1e7 / frequency), rel=1e-9)
+
+
+def test_ring_noise_scaled_from_its_own_frequency(flat):
+    flat(0.0)
+    here = quiet() | {"ring_noise": {1e6: -92.0, "frequency_hz": 1000e6}}
+    there = quiet() | {"ring_noise": {1e6: -92.0, "frequency_hz": 500e6}}
+    ratio = (noise.spectra(there, BAND, 16, 20, [1e6])["oscillator"][0]
+             / noise.spectra(here, BAND, 16, 20, [1e6])["oscillator"][0])
+    assert ratio == pytest.approx(4, rel=1e-9)
