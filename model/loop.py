@@ -35,6 +35,8 @@ PEAK_BEFORE  = 0.5e-6                # s of locked frequency ahead of the step
 WARM_UP      = 6e-6                  # s of lock before a run from another run's state
 F_LOW        = 1e3                   # Hz, bottom of the crossover search
 F_HIGH       = 1e9                   # Hz, top of the crossover search
+SLOPE_SPAN   = 30e-12                # s either side of the lock for the detector's small-signal gain
+DETECTOR     = ("detector_spacing", "detector_fine", "detector_coarse")
 
 
 class ModelError(ValueError):
@@ -141,6 +143,50 @@ def ring_gains(params, band, frequency):
     return kf, float(slope[index])
 
 
+def detector_table(params):
+    """The measured detector near lock, or None when the parameters hold none.
+
+    detector_spacing is the divider edge minus the reference edge at the
+    PFD, detector_fine and detector_coarse the net charge per reference
+    cycle that each pump delivers there, window off.
+    """
+    present = [key for key in DETECTOR if key in params]
+    if not present:
+        return None
+    if len(present) != len(DETECTOR):
+        raise ModelError(f"detector table lacks {', '.join(key for key in DETECTOR if key not in params)}")
+    try:
+        spacing, fine, coarse = (np.asarray(params[key], dtype=float).ravel() for key in DETECTOR)
+    except (TypeError, ValueError):
+        raise ModelError("detector table is not numeric") from None
+    if len(spacing) < 2 or not len(spacing) == len(fine) == len(coarse):
+        raise ModelError("detector table needs at least two points and columns of equal length")
+    if not all(np.all(np.isfinite(values)) for values in (spacing, fine, coarse)):
+        raise ModelError("detector table is not finite")
+    if np.any(np.diff(spacing) <= 0):
+        raise ModelError("detector spacings must rise")
+    return spacing, fine, coarse
+
+
+def table_zero(spacing, charge):
+    """Spacing of a table's first rise through zero charge."""
+    above = np.nonzero(charge > 0)[0]
+    if not len(above) or above[0] == 0:
+        raise ModelError("the detector's coarse charge does not pass zero inside its table")
+    high = above[0]
+    low = high - 1
+    return float(spacing[low] - charge[low] * (spacing[high] - spacing[low]) / (charge[high] - charge[low]))
+
+
+def table_slope(spacing, charge, centre, span=SLOPE_SPAN):
+    """Straight-line slope of a table over centre +- span, or over the two nearest points."""
+    inside = np.abs(spacing - centre) <= span
+    if inside.sum() < 2:
+        inside = np.zeros(len(spacing), dtype=bool)
+        inside[np.argsort(np.abs(spacing - centre))[:2]] = True
+    return float(np.polyfit(spacing[inside], charge[inside], 1)[0])
+
+
 class Loop:
     """Gains, ladder and delay of one operating point."""
 
@@ -165,6 +211,17 @@ class Loop:
         self.vpump_dc = value(params, "vpump_dc")
         if self.pump_delay < 0 or self.divider_delay < 0:
             raise ModelError("pfd_delay and divider_delay must not be negative")
+
+        # small-signal pump gains, charge per cycle per second of spacing
+        self.detector = detector_table(params)
+        self.fine_slope, self.coarse_slope = self.icp, self.icoarse
+        if self.detector is not None:
+            spacing, fine, coarse = self.detector
+            self.lock_spacing = table_zero(spacing, coarse)
+            self.fine_slope = table_slope(spacing, fine, self.lock_spacing)
+            self.coarse_slope = table_slope(spacing, coarse, self.lock_spacing)
+            if self.fine_slope <= 0 or self.coarse_slope <= 0:
+                raise ModelError("the detector's charge falls with the spacing at lock")
 
     # -------------------------------------------------------------------------
     # Ladder
@@ -195,10 +252,13 @@ class Loop:
     # -------------------------------------------------------------------------
 
     def forward(self, s):
-        """Pump current per radian of phase error times the paths' gains, in rad/s per rad."""
+        """Pump current per radian of phase error times the paths' gains, in rad/s per rad.
+
+        With a measured detector the pumps' gains are its slopes at lock.
+        """
         transfer, _ = self.ladder(s)
-        fine = self.icp * self.kf * transfer
-        coarse = self.icoarse * self.kc / (s * self.ccoarse)
+        fine = self.fine_slope * self.kf * transfer
+        coarse = self.coarse_slope * self.kc / (s * self.ccoarse)
         return fine + coarse
 
     def open_loop(self, frequency):
@@ -300,6 +360,26 @@ class Sampled:
         c = self.loop
         return (c.icp * up - c.offset * down - c.offset * window, c.icoarse * (up - down - window))
 
+    def measured(self):
+        """True when the cycle's charge follows the measured detector, which holds with the window off."""
+        return self.loop.detector is not None and not self.window
+
+    def correction(self, reference, divider):
+        """Charge to add to a cycle's pulses so that each pump gives the measured charge.
+
+        The pulses give the static currents over their widths. Outside the
+        table the correction at its nearer end holds, so far from lock the
+        pumps keep their static gains.
+        """
+        c = self.loop
+        spacing, fine, coarse = c.detector
+        lag = min(max(divider - reference, spacing[0]), spacing[-1])
+        later = max(lag, 0.0) + c.reset
+        ideal_fine = c.icp * later - c.offset * (later - lag)
+        ideal_coarse = c.icoarse * lag
+        return (float(np.interp(lag, spacing, fine)) - ideal_fine,
+                float(np.interp(lag, spacing, coarse)) - ideal_coarse)
+
     def lock_point(self):
         """Divider edge after the reference edge, and the mean fine node, in lock.
 
@@ -309,6 +389,10 @@ class Sampled:
         net charge through Rb.
         """
         c = self.loop
+        if self.measured():
+            spacing, fine, _ = c.detector
+            lag = c.lock_spacing
+            return lag, float(np.interp(lag, spacing, fine)) * c.f_ref * c.rb
         span = c.window if self.window else 0.0
         lag = span
         fine_charge = c.icp * (lag + c.reset) - c.offset * (c.reset + span)
@@ -371,6 +455,7 @@ class Sampled:
         order = 2
         up = down = window = 0
         flags = {"up": False, "down": False}
+        last = {"reference": first, "divider": first}
         inputs = self.currents(up, down, window)
         time = first
         references, dividers, phases, states = [], [], [], []
@@ -394,6 +479,7 @@ class Sampled:
             _, _, kind, payload = heapq.heappop(events)
 
             if kind == "reference":
+                last["reference"] = time
                 references.append(time)
                 phases.append(state[4])
                 states.append(state)
@@ -406,6 +492,7 @@ class Sampled:
                 if flags["down"]:
                     schedule(time + c.reset, "reset")
             elif kind == "divider":
+                last["divider"] = time
                 dividers.append(time)
                 flags["down"] = True
                 schedule(time + c.pump_delay, "pump", ("down", 1))
@@ -416,6 +503,13 @@ class Sampled:
                     flags["up"] = flags["down"] = False
                     schedule(time + c.pump_delay, "pump", ("up", 0))
                     schedule(time + c.pump_delay, "pump", ("down", 0))
+                    if self.measured():
+                        schedule(time + c.pump_delay, "charge",
+                                 self.correction(last["reference"], last["divider"]))
+            elif kind == "charge":
+                # the charge lands on C2 and Ccoarse at once, as the pulses end
+                fine, coarse = payload
+                state = state + np.array([fine / c.c2, 0.0, 0.0, coarse / c.ccoarse, 0.0])
             else:
                 name, level = payload
                 up, down, window = (level if name == "up" else up, level if name == "down" else down,

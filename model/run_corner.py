@@ -1066,6 +1066,34 @@ def model_start(corner, mode, fit, vectors, trains, when=MODEL_START):
                 lag=float(delay[index] - delay[-loop.SETTLE_SPAN:].mean()), **offsets)
 
 
+def lock_levels(vectors, trains, cycles=loop.SETTLE_SPAN):
+    """vpump and vcoarse over the settling run's last reference cycles, where the detector is measured."""
+    _, ref, _ = trains
+    edges.need(ref, cycles + 1, "reference edges")
+    time = vectors["time"]
+    last = (time >= ref[-cycles - 1]) & (time <= ref[-1])
+    return {name: float(np.mean(edges.vector(vectors, f"v(xana.{name})")[last])) for name in ("vpump", "vcoarse")}
+
+
+def near_lock(corner, fit, vectors, trains):
+    """The detector near lock at the settling run's own levels and trim code, as model entries."""
+    import detector
+
+    levels = lock_levels(vectors, trains)
+    # detector imports its own copy of this script, whose RunError is another class
+    try:
+        result, cpu = detector.measure(corner, fit["code"], levels["vpump"], levels["vcoarse"],
+                                       fit["icp"] * fit["code"] / 16, fit["coarse_up"])
+    except getattr(detector, "RunError", RunError) as error:
+        raise RunError(str(error)) from None
+    found = {"detector_lock_ps": result["lock_offset"] * 1e12, "fine_gain_lock": result["fine_gain_lock"],
+             "coarse_gain_lock": result["coarse_gain_lock"], "detector_cpu_s": cpu}
+    notes = [f"detector at trim code {fit['code']}, vpump {levels['vpump']:.4f} V, vcoarse "
+             f"{levels['vcoarse']:.4f} V: {text}" for text in detector.describe(result)[:1]]
+    notes += detector.describe(result)[1:]
+    return detector.model_keys(result), found, notes
+
+
 def error_pct(model, bench, name):
     """Model against the bench in percent of the bench's figure, signs kept apart."""
     if not np.isfinite(model) or not np.isfinite(bench) or bench == 0:
@@ -1083,12 +1111,17 @@ def model_figures(corner, mode, band, fit, vectors, trains, figures):
         timing, timing_cpu = blocks.pfd_timing(corner)
     except getattr(blocks, "RunError", RunError) as error:
         raise RunError(str(error)) from None
-    params = model_parameters(corner, mode, band, fit, ladder, timing)
+    static = model_parameters(corner, mode, band, fit, ladder, timing)
     found, notes = {"model_cpu_s": ladder_cpu + timing_cpu}, []
+    table, measured, notes = near_lock(corner, fit, vectors, trains)
+    found |= measured
+    params = static | table
     start = model_start(corner, mode, fit, vectors, trains)
     try:
         response = loop.step_response(params, band, fit["code"], mode["nint"], STEP_PHASE, window=mode["frac"],
                                       step_time=mode["step"], stop=mode["stop"], start=start)
+        plain = loop.step_response(static, band, fit["code"], mode["nint"], STEP_PHASE, window=mode["frac"],
+                                   step_time=mode["step"], stop=mode["stop"], start=start)
         own = loop.step_response(params, band, fit["code"], mode["nint"], STEP_PHASE, window=mode["frac"],
                                  step_time=mode["step"], stop=mode["stop"])
         bandwidth, margin = loop.bandwidth_phase_margin(params, band, fit["code"], mode["nint"])
@@ -1108,13 +1141,16 @@ def model_figures(corner, mode, band, fit, vectors, trains, figures):
               f"R3 {params['r3'] / 1e3:.3f} kohm, C3 {params['c3'] * 1e12:.3f} pF, R6 {params['r6'] / 1e3:.3f} kohm, "
               f"C4 {params['c4'] * 1e12:.3f} pF, Ccoarse {params['ccoarse'] * 1e12:.2f} pF, "
               f"reset {params['pfd_reset'] * 1e12:.0f} ps, pump delay {params['pfd_delay'] * 1e12:.0f} ps",
-              f"bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg at trim code {fit['code']}",
+              f"bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg at trim code {fit['code']}, "
+              "from the detector's gains at lock",
               f"started from the settling run's offsets at {start['time'] * 1e6:.3f} us (vfine "
               f"{start['vfine'] * 1e3:+.2f} mV, ring {start['frequency'] / 1e3:+.1f} kHz, divider lag "
               f"{start['lag'] * 1e12:+.1f} ps): peak {response['peak_hz'] / 1e6:+.3f} MHz "
               f"against {peak / 1e6:+.3f} MHz, settling {response['settle_s'] * 1e6:.3f} us",
               f"started in its own lock: peak {own['peak_hz'] / 1e6:+.3f} MHz, "
-              f"settling {own['settle_s'] * 1e6:.3f} us"]
+              f"settling {own['settle_s'] * 1e6:.3f} us",
+              f"with the pumps' static currents in place of the detector: peak "
+              f"{plain['peak_hz'] / 1e6:+.3f} MHz, settling {plain['settle_s'] * 1e6:.3f} us"]
     if div is not None:
         reference, delay = edges.delays(ref, div)
         before = np.nonzero(reference < mode["step"])[0][-1]
@@ -1223,6 +1259,9 @@ def main():
                 if name in figures]
     if compared:
         note(f"from the model against the settling run: {', '.join(compared)}")
+    if "detector_cpu_s" in figures:
+        note("from the PFD and both pumps on transistors at the settling run's lock levels: "
+             "detector_lock_ps, fine_gain_lock, coarse_gain_lock, detector_cpu_s")
     if arguments.mode == "loop":
         note("from the ten reference cycles of the whole transistor deck: "
              "count_errors, correction_errors, analog_mw, cpu_s")
