@@ -45,7 +45,7 @@ LONGEST_STEP  = 2e-9
 # out from the middle in both signs, and the first comes again at the end
 # to show any drift of the on-levels.
 SPACINGS = tuple(value * 1e-12 for value in
-                 (50, 75, 25, 100, 0, 150, -50, 200, 300, -200, 50))
+                 (50, 75, 25, 100, 0, -50, 200, 300, -200, 50))
 
 
 # -----------------------------------------------------------------------------

@@ -232,3 +232,98 @@ def test_window_mode_locks_the_window_length_late(nominal):
     lag = response["dividers"][: before.sum()] - response["references"][before]
     assert lag[5:] == pytest.approx(np.full(len(lag) - 5, params["window"]), abs=2e-12)
     assert response["peak_hz"] == pytest.approx(15e6, rel=0.05)
+
+
+# -----------------------------------------------------------------------------
+# Measured detector near lock
+# -----------------------------------------------------------------------------
+
+def _detector(params, code=16, fine_gain=1.0, coarse_gain=1.0, lock=0.0):
+    """A table of charge per cycle: the static pulses, scaled about lock by the given gains."""
+    spacing = np.linspace(-400e-12, 400e-12, 17)
+    icp, offset = params["icp"] * code / 16, params["offset"] * code / 16
+    later = np.maximum(spacing, 0.0) + params["pfd_reset"]
+    static = icp * later - offset * (later - spacing)
+    at_lock = np.interp(lock, spacing, static)
+    return dict(detector_spacing=spacing,
+                detector_fine=at_lock + fine_gain * (static - at_lock),
+                detector_coarse=coarse_gain * params["icoarse"] * (spacing - lock))
+
+
+def test_static_detector_table_leaves_the_loop_unchanged(nominal, step):
+    params, band = nominal
+    measured = params | _detector(params)
+    again = loop.step_response(measured, band, 16, 20)
+    assert again["peak_hz"] == pytest.approx(step["peak_hz"], rel=1e-6)
+    assert again["settle_s"] == pytest.approx(step["settle_s"], abs=1e-12)
+    assert loop.bandwidth_phase_margin(measured, band, 16, 20) == pytest.approx(
+        loop.bandwidth_phase_margin(params, band, 16, 20), rel=1e-6)
+
+
+def test_detector_gains_set_the_small_signal_loop(nominal):
+    # the coarse path alone sets the loop at 1 kHz, the fine path near the crossover
+    params, band = nominal
+    plain = loop.open_loop(params, band, 16, 20, np.array([1e3]))
+    coarse = loop.open_loop(params | _detector(params, coarse_gain=2.0), band, 16, 20, np.array([1e3]))
+    assert abs(coarse[0] / plain[0]) == pytest.approx(2.0, rel=0.01)
+    bandwidth, _ = loop.bandwidth_phase_margin(params, band, 16, 20)
+    faster, _ = loop.bandwidth_phase_margin(params | _detector(params, fine_gain=2.0), band, 16, 20)
+    assert 1.6 < faster / bandwidth < 2.2
+
+
+def test_detector_lock_offset_moves_the_lock(nominal):
+    params, band = nominal
+    response = loop.step_response(params | _detector(params, lock=60e-12), band, 16, 20)
+    before = response["references"] < loop.STEP_TIME
+    lag = response["dividers"][: before.sum()] - response["references"][before]
+    assert lag[-20:] == pytest.approx(np.full(20, 60e-12), abs=0.5e-12)
+
+
+def test_cycle_charge_follows_the_table(nominal):
+    params, band = nominal
+    table = _detector(params, fine_gain=2.0, coarse_gain=1.5, lock=30e-12)
+    model = loop.Sampled(loop.Loop(params | table, band, 16, 20), window=False)
+    c = model.loop
+    for lag in (-150e-12, 10e-12, 30e-12, 80e-12):
+        fine, coarse = model.correction(1e-6, 1e-6 + lag)
+        later = max(lag, 0.0) + c.reset
+        assert c.icp * later - c.offset * (later - lag) + fine == pytest.approx(
+            np.interp(lag, table["detector_spacing"], table["detector_fine"]), rel=1e-9)
+        assert c.icoarse * lag + coarse == pytest.approx(
+            np.interp(lag, table["detector_spacing"], table["detector_coarse"]), rel=1e-9)
+    # beyond the table the pumps keep their static slope
+    assert model.correction(0.0, 1e-9) == pytest.approx(model.correction(0.0, 400e-12), rel=1e-9)
+
+
+def test_detector_is_left_out_with_the_window_on(nominal):
+    params, band = nominal
+    measured = params | _detector(params, coarse_gain=3.0, lock=60e-12)
+    response = loop.step_response(measured, band, 16, 20, window=True)
+    before = response["references"] < loop.STEP_TIME
+    lag = response["dividers"][: before.sum()] - response["references"][before]
+    assert lag[-5:] == pytest.approx(np.full(5, params["window"]), abs=2e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing", "lacks"), ("length", "equal length"), ("order", "rise"), ("nan", "finite"),
+    ("no zero", "does not pass zero"), ("falling", "falls"), ("text", "numeric"),
+])
+def test_garbled_detector_table_fails(nominal, change, message):
+    params, band = nominal
+    table = _detector(params)
+    if change == "missing":
+        del table["detector_fine"]
+    elif change == "length":
+        table["detector_fine"] = table["detector_fine"][:-1]
+    elif change == "order":
+        table["detector_spacing"] = table["detector_spacing"][::-1]
+    elif change == "nan":
+        table["detector_coarse"][3] = np.nan
+    elif change == "no zero":
+        table["detector_coarse"] = table["detector_coarse"] + 1e-12
+    elif change == "falling":
+        table["detector_fine"] = -table["detector_fine"]
+    else:
+        table["detector_fine"] = ["1f"] * len(table["detector_spacing"])
+    with pytest.raises(ModelError, match=message):
+        loop.bandwidth_phase_margin(params | table, band, 16, 20)

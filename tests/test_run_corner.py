@@ -350,6 +350,15 @@ def test_error_without_a_bench_figure_fails(model, bench):
         run_corner.error_pct(model, bench, "settling")
 
 
+def _static_detector():
+    """A detector table that gives exactly the static pulses of the FIT pumps."""
+    spacing = np.linspace(-300e-12, 300e-12, 13)
+    icp, offset = FIT["icp"] * FIT["code"] / 16, FIT["offset"] * FIT["code"] / 16
+    later = np.maximum(spacing, 0.0) + TIMING["pfd_reset"]
+    return dict(detector_spacing=spacing, detector_fine=icp * later - offset * (later - spacing),
+                detector_coarse=FIT["coarse_up"] * spacing)
+
+
 @pytest.fixture
 def compared(monkeypatch):
     """model_figures with the block fits and the settling run's state replaced by known ones."""
@@ -357,6 +366,19 @@ def compared(monkeypatch):
     fake.ladder = lambda corner: (dict(LADDER), 1.5)
     fake.pfd_timing = lambda corner: (dict(TIMING), 2.5)
     monkeypatch.setitem(sys.modules, "fit", fake)
+    seen = {}
+
+    def measure(corner, code, vpump, vcoarse, icp, icoarse):
+        seen.update(code=code, vpump=vpump, vcoarse=vcoarse, icp=icp, icoarse=icoarse)
+        return dict(lock_offset=0.0, fine_gain_lock=1.0, coarse_gain_lock=1.0), 3.0
+
+    detector = type(sys)("detector")
+    detector.measure = measure
+    detector.model_keys = lambda result: _static_detector()
+    detector.describe = lambda result: ["lock offset +0.0 ps", "gain near lock 1.0"]
+    detector.seen = seen
+    monkeypatch.setitem(sys.modules, "detector", detector)
+    monkeypatch.setattr(run_corner, "lock_levels", lambda *arguments: dict(vpump=0.91, vcoarse=0.82))
     mode = run_corner.MODES["loop"]
     params = run_corner.model_parameters(_Corner, mode, 9, FIT, LADDER, TIMING)
     reference = run_corner.loop.step_response(params, 9, FIT["code"], 20, step_time=mode["step"])
@@ -373,8 +395,36 @@ def test_model_figures_against_the_settling_run(compared):
     assert found["peak_err_pct"] == pytest.approx(20.0, rel=1e-3)
     assert found["settle_err_pct"] == pytest.approx(20.0, rel=0.2)
     assert found["model_peak_mhz"] == pytest.approx(reference["peak_hz"] / 1e6, rel=1e-3)
-    assert found["model_cpu_s"] == 4.0
+    assert found["model_cpu_s"] == 4.0 and found["detector_cpu_s"] == 3.0
     assert any("own lock" in text for text in notes)
+    assert any("static currents" in text for text in notes)
+    assert sys.modules["detector"].seen == dict(code=17, vpump=0.91, vcoarse=0.82,
+                                                icp=pytest.approx(138e-6 * 17 / 16), icoarse=21e-6)
+
+
+def test_detector_failure_is_a_run_error(compared, monkeypatch):
+    mode, _ = compared
+
+    class OtherRunError(Exception):
+        pass
+
+    def broken(*arguments):
+        raise OtherRunError("ngspice failed on detector_lock.sp")
+
+    monkeypatch.setattr(sys.modules["detector"], "RunError", OtherRunError, raising=False)
+    monkeypatch.setattr(sys.modules["detector"], "measure", broken)
+    with pytest.raises(RunError, match="detector_lock.sp"):
+        run_corner.model_figures(_Corner, mode, 9, FIT, None, (None, None, None), {})
+
+
+def test_lock_levels_take_the_last_cycles():
+    time = np.linspace(0, 1e-6, 10001)
+    ref = np.arange(1, 50) * 20e-9
+    vectors = {"time": time, "v(xana.vpump)": np.where(time < 0.7e-6, 0.5, 0.91),
+               "v(xana.vcoarse)": 0.8 + 0.1 * time / 1e-6}
+    levels = run_corner.lock_levels(vectors, (None, ref, None))
+    assert levels["vpump"] == pytest.approx(0.91)
+    assert levels["vcoarse"] == pytest.approx(0.8 + 0.1 * 0.88, abs=2e-4)
 
 
 def test_model_figures_without_a_settling_time(compared):

@@ -1,0 +1,109 @@
+==========================================
+Model against transistors, step settling
+==========================================
+
+The row model_settling holds settle_err_pct to 20 %. It compares the model's
+settling time of a 0.5 rad reference step with the loop bench's settling run,
+in which refbuf, bias, PFD, both pumps and the filter are on transistors and
+the ring and divider are models fitted at the corner (integer mode, window
+off, step at 3 us). The settling time runs from the step until the phase error
+at the PFD stays within 0.01 rad of its final value. The model is the
+sampled-data loop of model/loop.py with the parameters measured at the same
+corner. The row model_peak compares the peak of the ring frequency in the
+same way and holds it to 20 %.
+
+At tt the settling run gives a peak of 16.31 MHz and a settling time of
+0.234 us (schematic). After the step its phase error undershoots by about
+0.002 rad, and with the pumps' static currents the model undershoots by 0.011
+to 0.014 rad. That undershoot crosses the 0.01 rad band, so it decides when
+the band is left for good.
+
+1 Cause
+=======
+
+Near lock both pumps run only on the PFD's reset pulse of about 300 ps, and
+their currents do not reach their static values within it. The fine pump's
+current is a triangle that peaks near its static current just as the pulse
+ends, so a longer UP pulse raises both the height and the length of the
+triangle. The charge per cycle therefore grows faster with the spacing than
+the static current times the spacing.
+
+The detector deck (model/detector.py) measures this at the corner: the PFD,
+the fine pump at the loop's trim code with vpump held at its lock level, the
+coarse pump with vcoarse held at its lock level, and the bias cell, with the
+loads of the loop. Reference and divider edges come from sources with 100 ps
+edges through kit inverter pairs, at eleven spacings from -200 to +300 ps in
+one transient. The loop bench runs it after the settling run at the settling
+run's own vpump and vcoarse, and the model takes the table of charge per
+cycle against spacing in place of the static currents. The figures at tt
+(schematic, trim code 17) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Fine pump
+     - Coarse pump
+   * - Incremental gain at lock, against the static current
+     - 2.11
+     - 1.28
+   * - Mean gain from -200 to +300 ps
+     - 0.99
+     - 1.14
+   * - Dead band
+     - none
+     - none
+
+The coarse pump's charge is zero with the divider edge 41.7 ps after the
+reference edge at the pins, and the fine pump then gives +20.5 fC a cycle.
+With these gains the model's loop near lock has a bandwidth of 3.8 MHz and a
+phase margin of 42 degrees, against 2.0 MHz and 61 degrees with the static
+currents (tt).
+
+The charge per cycle near lock moves by tenths of a femtocoulomb for a few
+picoseconds of spacing. With the loop's own solver settings (reltol 1e-3,
+steps up to 0.5 ns) the deck gave a staircase in spacing: the coarse gain
+near lock read 0.52 and the fine gain 0.80, and between neighbouring points
+the coarse gain ran from 0.5 to 1.9. A run with 10 ps steps at reltol 1e-4
+and no device bypass gave smooth lines. At reltol 1e-4 and the loop's step
+the deck agrees with that run to 0.1 fC within 100 ps of lock, so the deck
+runs at reltol 1e-4.
+
+2 Attempts
+==========
+
+The attempts are listed below. Every figure is from the schematic at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - Attempt
+     - What was run
+     - settle_err_pct
+   * - 1
+     - Model started from the settling run's absolute node voltages at 2 us
+       (loop bench through signoff sim)
+     - 8.5 %, but only because the model's lock point differed from the
+       settling run's, so the start was dropped
+   * - 2
+     - Model started from the settling run's offsets from its own final lock
+       at 2 us, on top of the model's own settled lock (loop bench through
+       signoff sim)
+     - 128 % (model 0.534 us against 0.234 us); peak_err_pct 5.8 %. From a
+       clean lock the model settles in 1.23 us
+   * - 3
+     - As attempt 2 with both pump gains scaled by 1.2 to 1.4 (model alone,
+       from the same settling run)
+     - no change of the undershoot, so not kept
+   * - 4
+     - As attempt 2 with the detector table measured at the loop's solver
+       settings, reltol 1e-3 (model alone, from the settling run of the
+       first CI run of the loop bench)
+     - 239 % (model 0.794 us), undershoot 0.013 rad; the table was a
+       time-step artefact, so not kept
+   * - 5
+     - As attempt 2 with the detector table measured at reltol 1e-4 (loop
+       bench through signoff sim)
+     - RESULT

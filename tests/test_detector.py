@@ -1,0 +1,200 @@
+# =============================================================================
+# test_detector.py   Data reduction of the detector near lock
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import detector  # noqa: E402
+from edges import MeasurementError  # noqa: E402
+
+ICP      = 145e-6
+ICOARSE  = 21.4e-6
+LOCK     = 42e-12
+SPACINGS = np.array([-200, -50, 0, 25, 50, 75, 100, 150, 300]) * 1e-12
+
+
+def _table(fine_gain=2.1, coarse_gain=1.3, lock=LOCK):
+    fine = 20e-15 + fine_gain * ICP * (SPACINGS - lock)
+    coarse = coarse_gain * ICOARSE * (SPACINGS - lock)
+    return SPACINGS, fine, coarse
+
+
+# -----------------------------------------------------------------------------
+# Charge per cycle
+# -----------------------------------------------------------------------------
+
+def test_cycle_charge_of_known_pulses():
+    time = np.arange(0, 60e-9, 1e-12)
+    current = np.zeros_like(time)
+    current[(time >= 10e-9) & (time < 10.3e-9)] = 100e-6
+    current[(time >= 30e-9) & (time < 30.2e-9)] = -50e-6
+    charge = detector.cycle_charges(time, current, [5e-9, 25e-9])
+    assert charge == pytest.approx([30e-15, -10e-15], rel=0.01)
+
+
+def test_cycle_outside_the_run_fails():
+    time = np.linspace(0, 30e-9, 301)
+    with pytest.raises(MeasurementError, match="outside"):
+        detector.cycle_charges(time, np.zeros_like(time), [15e-9])
+
+
+@pytest.mark.parametrize("change", ["nan", "back", "short"])
+def test_garbled_current_trace_fails(change):
+    time = np.linspace(0, 60e-9, 601)
+    current = np.zeros_like(time)
+    if change == "nan":
+        current[10] = np.nan
+    elif change == "back":
+        time[20] = time[18]
+    else:
+        current = current[:-1]
+    with pytest.raises(MeasurementError):
+        detector.cycle_charges(time, current, [5e-9])
+
+
+# -----------------------------------------------------------------------------
+# Characteristic
+# -----------------------------------------------------------------------------
+
+def test_lock_offset_and_gains_of_a_known_table():
+    result = detector.characteristic(*_table(), ICP, ICOARSE)
+    assert result["lock_offset"] == pytest.approx(LOCK, abs=0.01e-12)
+    assert result["fine_gain_lock"] == pytest.approx(2.1, rel=1e-6)
+    assert result["coarse_gain_lock"] == pytest.approx(1.3, rel=1e-6)
+    assert result["fine_lock"] == pytest.approx(20e-15, rel=1e-6)
+    assert result["fine_dead_band"] == 0 and result["coarse_dead_band"] == 0
+
+
+def test_gains_are_taken_against_the_static_currents():
+    half = detector.characteristic(*_table(), 2 * ICP, 2 * ICOARSE)
+    assert half["fine_gain_lock"] == pytest.approx(1.05, rel=1e-6)
+    assert half["coarse_gain_lock"] == pytest.approx(0.65, rel=1e-6)
+
+
+def test_repeated_spacings_are_averaged_with_their_spread_kept():
+    spacing, fine, coarse = _table()
+    spacing = np.append(spacing, spacing[4])
+    fine = np.append(fine, fine[4] + 0.2e-15)
+    coarse = np.append(coarse, coarse[4])
+    result = detector.characteristic(spacing, fine, coarse, ICP, ICOARSE)
+    assert len(result["spacing"]) == len(SPACINGS)
+    assert result["fine"][4] == pytest.approx(_table()[1][4] + 0.1e-15, rel=1e-9)
+    assert result["scatter"] == pytest.approx(0.2e-15, rel=1e-6)
+
+
+def test_dead_band_about_lock():
+    spacing, fine, coarse = _table()
+    # the coarse charge stands still from 25 to 75 ps, apart from a crossing at 50 ps
+    coarse = np.where((spacing >= 25e-12) & (spacing <= 75e-12), (spacing - 50e-12) * 0.1 * ICOARSE, coarse)
+    coarse = np.where(spacing > 75e-12, ICOARSE * 1.3 * (spacing - 75e-12) + coarse[5], coarse)
+    coarse = np.where(spacing < 25e-12, ICOARSE * 1.3 * (spacing - 25e-12) + coarse[3], coarse)
+    result = detector.characteristic(spacing, fine, coarse, ICP, ICOARSE)
+    assert result["lock_offset"] == pytest.approx(50e-12, abs=0.01e-12)
+    assert result["coarse_dead_band"] == pytest.approx(50e-12, rel=1e-9)
+    assert result["coarse_gain_lock"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_charge_falling_with_the_spacing_fails():
+    spacing, fine, coarse = _table()
+    with pytest.raises(MeasurementError, match="coarse charge does not rise"):
+        detector.characteristic(spacing, fine, -coarse, ICP, ICOARSE)
+    with pytest.raises(MeasurementError, match="fine charge does not rise"):
+        detector.characteristic(spacing, -fine, coarse, ICP, ICOARSE)
+
+
+def test_coarse_charge_without_a_zero_fails():
+    spacing, fine, coarse = _table()
+    with pytest.raises(MeasurementError, match="zero"):
+        detector.characteristic(spacing, fine, coarse + 10e-15, ICP, ICOARSE)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("nan", "nan or inf"), ("length", "differ in length"), ("few", "distinct spacings"),
+    ("text", "parse"), ("current", "positive"),
+])
+def test_garbled_table_fails(change, message):
+    spacing, fine, coarse = (np.array(values, dtype=object) for values in _table())
+    icp = ICP
+    if change == "nan":
+        fine[2] = float("nan")
+    elif change == "length":
+        coarse = coarse[:-1]
+    elif change == "few":
+        spacing, fine, coarse = spacing[:4], fine[:4], coarse[:4]
+    elif change == "text":
+        fine[3] = "0.2f"
+    else:
+        icp = 0.0
+    with pytest.raises(MeasurementError, match=message):
+        detector.characteristic(spacing, fine, coarse, icp, ICOARSE)
+
+
+# -----------------------------------------------------------------------------
+# Reduction of a run
+# -----------------------------------------------------------------------------
+
+def _run(plan, fine_gain=2.1, coarse_gain=1.3, skew=0.0, step=5e-12):
+    """Pins and held-node currents of a detector run whose pumps follow _table's lines.
+
+    Every edge and pulse lands on a sample, so the charges are exact.
+    """
+    rises = [detector.FIRST_EDGE + cycle * detector.PERIOD for cycle in range(len(plan) + 1)]
+    count = int(round(rises[-1] / step))
+    time = np.arange(count) * step
+    ref, div, fine, coarse = (np.zeros(count) for _ in range(4))
+
+    def span(start, length):
+        first = int(round(start / step))
+        return slice(first, first + int(round(length / step)))
+
+    for cycle, rise in enumerate(rises[:-1]):
+        ref[span(rise, 10e-9)] = 1.8
+        div[span(rise + plan[cycle] + skew, 1e-9)] = 1.8
+        pulse = span(rise + 0.5e-9, 0.3e-9)
+        # a pulse of n samples holds n steps of charge under the trapezoid rule with its ramps
+        length = pulse.stop - pulse.start
+        fine[pulse] = (20e-15 + fine_gain * ICP * (plan[cycle] - LOCK)) / (length * step)
+        coarse[pulse] = coarse_gain * ICOARSE * (plan[cycle] - LOCK) / (length * step)
+    return {"time": time, "v(ref)": ref, "v(div)": div, "i(vhold)": fine, "i(vchold)": coarse}
+
+
+def test_reduction_of_a_known_run():
+    plan, kept = detector.schedule()
+    result = detector.reduce(_run(plan), plan, kept, 1.8, ICP, ICOARSE)
+    # pins cross half the supply half a sample late on both edges, so spacings stand
+    assert result["lock_offset"] == pytest.approx(LOCK, abs=0.1e-12)
+    assert result["fine_gain_lock"] == pytest.approx(2.1, rel=1e-3)
+    assert result["coarse_gain_lock"] == pytest.approx(1.3, rel=1e-3)
+    assert len(result["spacing"]) == len(set(detector.SPACINGS))
+
+
+def test_reduction_takes_the_spacing_at_the_pins():
+    plan, kept = detector.schedule()
+    result = detector.reduce(_run(plan, skew=10e-12), plan, kept, 1.8, ICP, ICOARSE)
+    assert result["lock_offset"] == pytest.approx(LOCK + 10e-12, abs=0.1e-12)
+
+
+def test_divider_edge_far_from_its_plan_fails():
+    plan, kept = detector.schedule()
+    with pytest.raises(MeasurementError, match="planned spacing"):
+        detector.reduce(_run(plan, skew=80e-12), plan, kept, 1.8, ICP, ICOARSE)
+
+
+def test_run_without_its_last_cycles_fails():
+    plan, kept = detector.schedule()
+    vectors = _run(plan)
+    short = vectors["time"] < vectors["time"][-1] - 3 * detector.PERIOD
+    with pytest.raises(MeasurementError):
+        detector.reduce({name: values[short] for name, values in vectors.items()}, plan, kept, 1.8, ICP, ICOARSE)
+
+
+def test_schedule_keeps_the_settled_cycles_of_each_spacing():
+    plan, kept = detector.schedule((0.0, 1.0, 2.0), warm=3, hold=2)
+    assert plan == [0.0] * 5 + [1.0] * 2 + [2.0] * 2
+    assert kept == [4, 6, 8]
