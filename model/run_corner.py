@@ -1112,9 +1112,8 @@ def model_figures(corner, mode, band, fit, vectors, trains, figures):
     except getattr(blocks, "RunError", RunError) as error:
         raise RunError(str(error)) from None
     static = model_parameters(corner, mode, band, fit, ladder, timing)
-    found, notes = {"model_cpu_s": ladder_cpu + timing_cpu}, []
-    table, measured, notes = near_lock(corner, fit, vectors, trains)
-    found |= measured
+    table, found, notes = near_lock(corner, fit, vectors, trains)
+    found["model_cpu_s"] = ladder_cpu + timing_cpu
     params = static | table
     start = model_start(corner, mode, fit, vectors, trains)
     try:

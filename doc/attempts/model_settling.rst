@@ -32,8 +32,8 @@ The detector deck (model/detector.py) measures this at the corner: the PFD,
 the fine pump at the loop's trim code with vpump held at its lock level, the
 coarse pump with vcoarse held at its lock level, and the bias cell, with the
 loads of the loop. Reference and divider edges come from sources with 100 ps
-edges through kit inverter pairs, at eleven spacings from -200 to +300 ps in
-one transient. The loop bench runs it after the settling run at the settling
+edges through kit inverter pairs, at ten spacings from -200 to +300 ps in
+one transient of 24 reference cycles. The loop bench runs it after the settling run at the settling
 run's own vpump and vcoarse, and the model takes the table of charge per
 cycle against spacing in place of the static currents. The figures at tt
 (schematic, trim code 17) are given in the following table.
@@ -68,7 +68,10 @@ near lock read 0.52 and the fine gain 0.80, and between neighbouring points
 the coarse gain ran from 0.5 to 1.9. A run with 10 ps steps at reltol 1e-4
 and no device bypass gave smooth lines. At reltol 1e-4 and the loop's step
 the deck agrees with that run to 0.1 fC within 100 ps of lock, so the deck
-runs at reltol 1e-4.
+runs at reltol 1e-4. The settling run itself keeps reltol 1e-3. Its
+undershoot of about 0.002 rad is close to the 0.003 rad of the model with the
+table at 1e-4 and far from the 0.013 rad that the table at 1e-3 gives, so the
+settling run does not show the deck's staircase at 1e-3.
 
 2 Attempts
 ==========
@@ -99,11 +102,25 @@ The attempts are listed below. Every figure is from the schematic at tt.
      - no change of the undershoot, so not kept
    * - 4
      - As attempt 2 with the detector table measured at the loop's solver
-       settings, reltol 1e-3 (model alone, from the settling run of the
-       first CI run of the loop bench)
+       settings, reltol 1e-3 (model alone, from the settling run of a CI
+       run of the loop bench with the same figures)
      - 239 % (model 0.794 us), undershoot 0.013 rad; the table was a
        time-step artefact, so not kept
    * - 5
-     - As attempt 2 with the detector table measured at reltol 1e-4 (loop
-       bench through signoff sim)
-     - RESULT
+     - As attempt 2 with the detector table measured at reltol 1e-4, at
+       eleven spacings (loop bench through signoff sim)
+     - 0.0007 % (model 0.234 us against 0.234 us), undershoot 0.003 rad;
+       peak_err_pct 3.3 % (model 15.78 MHz against 16.31 MHz)
+
+In attempt 5 the model started in its own lock settles in 0.273 us, and the
+same run with the static currents in place of the table gives 0.534 us. The
+deck's point at +150 ps was then dropped to bring its CPU time down. The
+model run again from the same settling run's state without that point gives
+the same settling time and peak.
+
+3 Status
+========
+
+Attempt 5 meets model_settling and model_peak at tt. The detector deck costs
+24 to 35 CPU seconds at tt, depending on the machine's load, against 30 s
+planned for it.
