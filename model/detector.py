@@ -87,20 +87,28 @@ def local_slope(spacing, charge, centre, span=GAIN_SPAN):
     return float(np.polyfit(spacing[inside], charge[inside], 1)[0])
 
 
-def dead_band(spacing, charge, static, centre):
-    """Width of the run of measured intervals about centre whose gain is under DEAD_FRACTION of static."""
+def dead_band(spacing, charge, static, centre, reach=GAIN_SPAN):
+    """Width of the run of measured intervals whose gain is under DEAD_FRACTION of static, about centre.
+
+    The run counts when it holds centre or ends within reach of it, because
+    a phase error that leaves lock by that much already falls into it.
+    """
     slope = np.diff(charge) / np.diff(spacing)
-    middle = 0.5 * (spacing[1:] + spacing[:-1])
     dead = slope < DEAD_FRACTION * static
-    nearest = int(np.argmin(np.abs(middle - centre)))
-    if not dead[nearest]:
-        return 0.0
-    low = high = nearest
-    while low > 0 and dead[low - 1]:
-        low -= 1
-    while high < len(dead) - 1 and dead[high + 1]:
-        high += 1
-    return float(spacing[high + 1] - spacing[low])
+    widest = 0.0
+    index = 0
+    while index < len(dead):
+        if not dead[index]:
+            index += 1
+            continue
+        end = index
+        while end + 1 < len(dead) and dead[end + 1]:
+            end += 1
+        low, high = spacing[index], spacing[end + 1]
+        if low - reach <= centre <= high + reach:
+            widest = max(widest, float(high - low))
+        index = end + 1
+    return widest
 
 
 def characteristic(spacing, fine, coarse, icp, icoarse):

@@ -198,3 +198,12 @@ def test_schedule_keeps_the_settled_cycles_of_each_spacing():
     plan, kept = detector.schedule((0.0, 1.0, 2.0), warm=3, hold=2)
     assert plan == [0.0] * 5 + [1.0] * 2 + [2.0] * 2
     assert kept == [4, 6, 8]
+
+
+def test_dead_band_ending_just_short_of_lock_counts():
+    # no fine charge up to +20 ps, then the static gain, lock at 42 ps: dead from -200 to the 25 ps point
+    spacing, _, coarse = _table()
+    fine = np.where(spacing <= 20e-12, 0.0, ICP * (spacing - 20e-12))
+    result = detector.characteristic(spacing, fine, coarse, ICP, ICOARSE)
+    assert result["fine_dead_band"] == pytest.approx(225e-12, rel=1e-9)
+    assert result["coarse_dead_band"] == 0
