@@ -51,11 +51,13 @@ cycle against spacing in place of the static currents. The figures at tt
    * - Mean gain from -200 to +300 ps
      - 0.99
      - 1.14
-   * - Dead band
+   * - Dead band within 30 ps of lock
      - none
      - none
 
-The coarse pump's charge is zero with the divider edge 41.7 ps after the
+Further from lock on the DN side the fine pump gives almost no charge: 0.0 to
+-0.2 fC a cycle from -55 to -5 ps, and -5.6 fC at -206 ps. The coarse pump's
+charge is zero with the divider edge 41.7 ps after the
 reference edge at the pins, and the fine pump then gives +20.5 fC a cycle.
 With these gains the model's loop near lock has a bandwidth of 3.8 MHz and a
 phase margin of 42 degrees, against 2.0 MHz and 61 degrees with the static
@@ -118,9 +120,60 @@ deck's point at +150 ps was then dropped to bring its CPU time down. The
 model run again from the same settling run's state without that point gives
 the same settling time and peak.
 
+2.1 Other corners
+-----------------
+
+Attempt 5 was run once at ss and once at ff with the deck of ten spacings
+(loop bench through signoff sim, schematic). The figures are given in the
+following table, with the model's settling time from the static currents for
+comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Settling run
+     - Model with the table
+     - settle_err_pct
+     - Model, static currents
+   * - tt
+     - 0.234 us
+     - 0.234 us
+     - 0.0007 %
+     - 0.534 us
+   * - ss
+     - 0.514 us
+     - 0.714 us
+     - 38.9 %
+     - 0.294 us
+   * - ff
+     - FF_BENCH
+     - FF_MODEL
+     - FF_ERR
+     - FF_STATIC
+
+At ss the detector deck finds the fine pump nearly dead near lock: from -55 to
++20 ps its charge stays within -0.03 to +0.20 fC a cycle, against 8 fC for
+the static current over 55 ps, and its gain at lock is 0.46 of static (coarse
+1.28, lock offset +45.8 ps). The model then follows the settling run's
+undershoot closely (-0.041 rad against -0.040 rad), but climbs back through
+the dead zone more slowly: from -0.04 to -0.01 rad in 430 ns against 260 ns.
+A deck with fourteen spacings, run outside the bench, put points at -150,
+-100, -75 and -25 ps and gave 0.734 us, so the table's spacing is not the
+cause.
+
 3 Status
 ========
 
-Attempt 5 meets model_settling and model_peak at tt. The detector deck costs
-24 to 35 CPU seconds at tt, depending on the machine's load, against 30 s
-planned for it.
+Attempt 5 meets model_settling and model_peak at tt. At ss model_peak is met
+(2.7 %) and model_settling is missed (38.9 %). FF_STATUS
+
+The deck's coarse pump nulls its charge 38 ps (tt) and 57 ps (ss) earlier than
+the settling run's lock delay, so the PFD and pumps do not time exactly as in
+the loop. The deck's clocks come from kit inverters and vpump is held, where
+the loop has the reference buffer, the divider model's 40 ps ramp and a
+moving vpump. That difference is the next thing to remove, for example by
+driving the deck's reference through refbuf from the settling run's end
+state. The deck costs 24 to 35 CPU seconds at tt, depending on the machine's
+load, against 30 s planned for it, and 26.5 s at ss.
