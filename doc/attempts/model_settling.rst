@@ -148,10 +148,10 @@ comparison.
      - 38.9 %
      - 0.294 us
    * - ff
-     - FF_BENCH
-     - FF_MODEL
-     - FF_ERR
-     - FF_STATIC
+     - 1.014 us
+     - 0.874 us
+     - 13.8 %
+     - 1.434 us
 
 At ss the detector deck finds the fine pump nearly dead near lock: from -55 to
 +20 ps its charge stays within -0.03 to +0.20 fC a cycle, against 8 fC for
@@ -163,17 +163,38 @@ A deck with fourteen spacings, run outside the bench, put points at -150,
 -100, -75 and -25 ps and gave 0.734 us, so the table's spacing is not the
 cause.
 
+The settling run's own charge per cycle shows where the deck and the loop
+part. The fine pump's charge, taken from the filter currents, and the coarse
+pump's, taken from vcoarse, follow the deck's lines shifted to later spacing,
+but by different amounts: the fine line by about 22 ps at tt and ss, the
+coarse null by 37 ps at tt (79 ps against 42 ps) and 57 ps at ss (103 ps
+against 46 ps). The loop has reached its coarse null at 7 us at both corners
+(under 0.07 fC a cycle over the last 3 us). The relative placement of the two
+lines decides how much fine charge the loop gets back while it climbs out of
+the undershoot. As a check only, the ss table with its fine line moved 34 ps
+to the left of its coarse null gave 0.454 us (12 %). That move is taken from
+the settling run, so it is not a model input.
+
+The deck at ss was also run with vcoarse on a 67.47 pF capacitor instead of a
+held source. At reltol 1e-4 its coarse null is 45.7 ps, the same as with the
+source. At reltol 1e-3 and 0.5 ns steps, the settings of the settling run, the
+null moves to 29.8 ps, the charge per cycle is no longer monotonic (1.23 fC at
+72 ps, 0.86 fC at 97 ps), and vcoarse drifts by 0.51 mV over the run against
+0.012 mV, about 1.4 fC a cycle. The settling run's coarse node is therefore
+resolved to about 1 fC a cycle, or about 35 ps of spacing, near lock. The
+0.01 rad band is 32 ps wide.
+
 3 Status
 ========
 
-Attempt 5 meets model_settling and model_peak at tt. At ss model_peak is met
-(2.7 %) and model_settling is missed (38.9 %). FF_STATUS
+Attempt 5 meets model_settling at tt (0.0007 %) and ff (13.8 %) and misses it
+at ss (38.9 %). model_peak is met at every corner (3.3 %, 2.7 % and 2.2 %).
+The row stays open for ss.
 
-The deck's coarse pump nulls its charge 38 ps (tt) and 57 ps (ss) earlier than
-the settling run's lock delay, so the PFD and pumps do not time exactly as in
-the loop. The deck's clocks come from kit inverters and vpump is held, where
-the loop has the reference buffer, the divider model's 40 ps ramp and a
-moving vpump. That difference is the next thing to remove, for example by
-driving the deck's reference through refbuf from the settling run's end
-state. The deck costs 24 to 35 CPU seconds at tt, depending on the machine's
-load, against 30 s planned for it, and 26.5 s at ss.
+The deck's clocks come from kit inverters and vpump is held, where the loop
+has the reference buffer, the divider model's 40 ps ramp and a moving vpump.
+Those differences may account for the common 22 ps. The extra shift of the
+coarse null lies within what the settling run resolves at reltol 1e-3. A
+settling run at reltol 1e-4 would settle which of the two holds. The deck
+costs 24 to 35 CPU seconds at tt, depending on the machine's load, against
+30 s planned for it, 26.5 s at ss and 31.4 s at ff.
