@@ -32,11 +32,11 @@ The detector deck (model/detector.py) measures this at the corner: the PFD,
 the fine pump at the loop's trim code with vpump held at its lock level, the
 coarse pump with vcoarse held at its lock level, and the bias cell, with the
 loads of the loop. Reference and divider edges come from sources with 100 ps
-edges through kit inverter pairs, at ten spacings from -200 to +300 ps in
-one transient of 24 reference cycles. The loop bench runs it after the settling run at the settling
-run's own vpump and vcoarse, and the model takes the table of charge per
-cycle against spacing in place of the static currents. The figures at tt
-(schematic, trim code 17) are given in the following table.
+edges through kit inverter pairs, at ten spacings from -200 to +300 ps in one
+transient of 24 reference cycles. The loop bench runs it after the settling
+run at the settling run's own vpump and vcoarse, and the model takes the table
+of charge per cycle against spacing in place of the static currents. The
+figures at tt (schematic, trim code 17) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -57,11 +57,10 @@ cycle against spacing in place of the static currents. The figures at tt
 
 Further from lock on the DN side the fine pump gives almost no charge: 0.0 to
 -0.2 fC a cycle from -55 to -5 ps, and -5.6 fC at -206 ps. The coarse pump's
-charge is zero with the divider edge 41.7 ps after the
-reference edge at the pins, and the fine pump then gives +20.5 fC a cycle.
-With these gains the model's loop near lock has a bandwidth of 3.8 MHz and a
-phase margin of 42 degrees, against 2.0 MHz and 61 degrees with the static
-currents (tt).
+charge is zero with the divider edge 41.7 ps after the reference edge at the
+pins, and the fine pump then gives +20.5 fC a cycle. With these gains the
+model's loop near lock has a bandwidth of 3.8 MHz and a phase margin of 42
+degrees, against 2.0 MHz and 61 degrees with the static currents (tt).
 
 The charge per cycle near lock moves by tenths of a femtocoulomb for a few
 picoseconds of spacing. With the loop's own solver settings (reltol 1e-3,
