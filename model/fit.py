@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import edges  # noqa: E402
 import run_corner as loop  # noqa: E402
 from edges import MeasurementError  # noqa: E402
-from run_corner import RunError, bits, finish, includes, note, simulate  # noqa: E402
+from run_corner import RunError, bits, finish, includes, simulate  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -39,7 +39,7 @@ RAMP_CYCLES    = 12              # each way, at the band's slowest
 FINE_CYCLES    = 4               # counted at each vfine point
 FINE_SETTLE    = 4e-9            # ring bias settles with about 1 ns
 FINE_SWING     = 0.075           # V either side of the divider level
-STEPS_FASTEST  = 40              # time points a cycle at the band's fastest
+STEPS_FASTEST  = 35              # time points a cycle at the band's fastest
 
 # Typical band edges of the ring (vco bench at tt), only to plan run lengths
 # and time steps. Bands fall geometrically from band 0.
@@ -52,6 +52,7 @@ DIVIDER_FIRST  = 1.10
 DIVIDER_STEPS  = {True: 1.25, False: 1.00}
 DIVIDER_MODULI = range(10, 21)
 DIVIDER_START  = 4
+DIVIDER_POINTS = 8               # time points an input cycle
 
 # swept-phase pump run
 BETA_PHASES    = (0.0, 0.65, 1.3, -0.65, -1.3, 0.0)
@@ -64,8 +65,8 @@ KICKS          = 20
 KICK_SPACING   = 3               # ring cycles from one kick to the next
 KICK_CHARGE    = 4e-15
 KICK_WIDTH     = 20e-12
-KICK_SETTLE    = 10              # cycles before the first kick
-BIAS_POINTS    = 12
+KICK_SETTLE    = 8               # cycles before the first kick
+BIAS_POINTS    = 16
 STEPS_JITTER   = 200
 WHITE_HZ       = 50e6
 FLICKER_HZ     = 10e3
@@ -73,7 +74,8 @@ RING_OFFSETS   = (1e4, 1e5, 1e6, 1e7)
 
 # The crystal is outside the IP and its noise is an input, not a fit: an
 # ordinary 50 MHz crystal oscillator falling at 20 dB a decade to its floor,
-# the form of Herzel's reference term (Section IV-A).
+# the form of the reference term in "Analytical Phase Noise Modeling and
+# Charge Pump Optimization for Fractional-N PLLs", Section IV-A.
 REFERENCE_NOISE = {"offset_hz": 1e3, "dbc_hz": -130.0, "floor_dbc_hz": -155.0,
                    "source": "assumed crystal oscillator, not fitted"}
 
@@ -710,7 +712,7 @@ def divider_run(corner, frequency, name):
     lines.append(".save time v(clk) v(fdiv) v(pins)")
     # whole input cycles are judged, so the loose tolerances of the div bench serve
     options = ".option method=trap klu bypass=1 reltol=1e-2 trtol=10"
-    cpu = simulate(corner, name, finish(lines, corner, f"{options}\n.tran 20p {stop:.6g} 0 {period / 8:.4g}"))
+    cpu = simulate(corner, name, finish(lines, corner, f"{options}\n.tran 20p {stop:.6g} 0 {period / DIVIDER_POINTS:.4g}"))
     vectors = edges.read(corner.folder / f"{name}.raw")
     time = vectors["time"]
     if time[-1] < stop * 0.999:
