@@ -32,26 +32,27 @@ NOISE_OPTIONS  = ".option method=trap"
 NOISE_INPUT    = ("vnoise noise_in 0 dc 0 ac 1", "rnoise noise_in 0 1k")
 
 # ring tuning ramps
-RAMP_MARGIN    = 0.1             # V from either rail
+RAMP_MARGIN    = 0.0             # V from either rail
 BAND_POINTS    = 9
 TABLE_MARGIN   = 0.3             # V from either rail, table ends
 RAMP_CYCLES    = 12              # each way, at the band's slowest
 FINE_CYCLES    = 4               # counted at each vfine point
-FINE_SETTLE    = 4e-9            # ring bias settles with about 1 ns
+FINE_SETTLE    = 3e-9            # ring bias settles with about 1 ns
 FINE_SWING     = 0.075           # V either side of the divider level
-STEPS_FASTEST  = 35              # time points a cycle at the band's fastest
+STEPS_FASTEST  = 30              # time points a cycle at the band's fastest
 
 # Typical band edges of the ring (vco bench at tt), only to plan run lengths
 # and time steps. Bands fall geometrically from band 0.
 PLAN_LOW       = (1.25e9, 0.237e9)
 PLAN_HIGH      = (1.90e9, 0.394e9)
 PLAN_SLOWEST   = 0.6
+PLAN_FASTEST   = 1.6
 
 # divider search, as ratios of the fastest band
 DIVIDER_FIRST  = 1.10
 DIVIDER_STEPS  = {True: 1.25, False: 1.00}
 DIVIDER_MODULI = range(10, 21)
-DIVIDER_START  = 4
+DIVIDER_START  = 3
 DIVIDER_POINTS = 8               # time points an input cycle
 
 # swept-phase pump run
@@ -469,8 +470,10 @@ def ladder(corner):
 # Ring tuning
 # -----------------------------------------------------------------------------
 
-def band_plan(band, vdd, level, speed=1.0):
+def band_plan(band, vdd, level, speed=1.0, step_speed=None):
     """Times, sources and time step of one band's run, for a ring speed relative to typical.
+
+    The time step follows step_speed where the speed is not yet known.
 
     vcoarse ramps up and down with vfine at the divider level, then holds
     at VDD/2 while vfine takes a point either side of that level.
@@ -479,7 +482,7 @@ def band_plan(band, vdd, level, speed=1.0):
     fast = speed * plan_frequency(band, PLAN_HIGH)
     middle = math.sqrt(slow * fast)
     low, high, centre = RAMP_MARGIN, vdd - RAMP_MARGIN, vdd / 2
-    ramp = max(RAMP_CYCLES / slow, 12e-9 / speed)
+    ramp = max(RAMP_CYCLES / slow, 10e-9)
     times = {"start": 3e-9 + 2 / slow}
     times["top"] = times["start"] + ramp
     times["held"] = times["top"] + 1e-9 + 1 / slow
@@ -494,7 +497,7 @@ def band_plan(band, vdd, level, speed=1.0):
               (times["bottom"], low), (times["bottom"] + step, centre)]
     fine = [(0, level), (times["bottom"], level), (times["bottom"] + step, level - FINE_SWING),
             (times["fine_low"], level - FINE_SWING), (times["fine_low"] + step, level + FINE_SWING)]
-    return times, coarse, fine, 1 / (STEPS_FASTEST * fast)
+    return times, coarse, fine, 1 / (STEPS_FASTEST * fast * (step_speed or speed) / speed)
 
 
 def pwl_vector(points):
@@ -508,7 +511,7 @@ def ring_line(ports, index, coarse, fine, band, clk):
     return sources + [loop.vco_line(ports, index, coarse, fine, levels, clk)]
 
 
-def ring_run(corner, level, bands, speed, name):
+def ring_run(corner, level, bands, speed, name, step_speed=None):
     """One deck of the loaded ring, band after band; returns each band's plan times and the CPU."""
     vdd = corner.vdd
     ports = loop.Ports(corner, set())
@@ -522,7 +525,7 @@ def ring_run(corner, level, bands, speed, name):
              ".save time v(clk)", loop.OPTIONS, ".control"]
     plans = {}
     for band in bands:
-        times, coarse, fine, step = band_plan(band, vdd, level, speed)
+        times, coarse, fine, step = band_plan(band, vdd, level, speed, step_speed)
         plans[band] = times
         lines += [f"alter vband{3 - index} dc={vdd if bit else 0}" for index, bit in enumerate(bits(band, 4))]
         lines += [f"alter @vcoarse[pwl] = {pwl_vector(coarse)}", f"alter @vfine[pwl] = {pwl_vector(fine)}",
@@ -536,12 +539,12 @@ def ring_run(corner, level, bands, speed, name):
 def ring_tables(corner, level):
     """For every band: frequency against vcoarse at vfine = level, and kc and kf at VDD/2.
 
-    Band 0 runs first with a plan long enough for the slowest corner, and
-    its speed against the typical ring sets the run lengths and time steps
-    of the other bands.
+    Band 0 runs first with a plan long enough for the slowest corner and a
+    time step short enough for the fastest, and its speed against the
+    typical ring sets the run lengths and time steps of the other bands.
     """
     vdd = corner.vdd
-    plans, cpu = ring_run(corner, level, [0], PLAN_SLOWEST, "ring_first")
+    plans, cpu = ring_run(corner, level, [0], PLAN_SLOWEST, "ring_first", PLAN_FASTEST)
     tables = band_tables(corner, level, plans)
     speed = band_frequency(tables[0], vdd / 2) / math.sqrt(PLAN_LOW[0] * PLAN_HIGH[0])
     plans, more = ring_run(corner, level, range(1, 16), speed, "rings")
@@ -894,7 +897,7 @@ def beta_run(corner, window, level=None):
     lines = [f"* GRIFO swept-phase pump at {corner.name}", *includes(corner, set()),
              *detector_lines(corner, ports, ref, div, 0.0, level, 2e-9, coarse_load=False), ".save time i(vhold)"]
     options = ".option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10"
-    cpu = simulate(corner, "beta", finish(lines, corner, f"{options}\n.tran 10p {stop:.6g} 0 40p"))
+    cpu = simulate(corner, "beta", finish(lines, corner, f"{options}\n.tran 10p {stop:.6g} 0 50p"))
     vectors = edges.read(corner.folder / "beta.raw")
     time = vectors["time"]
     if time[-1] < stop * 0.999:
