@@ -56,8 +56,8 @@ DIVIDER_START  = 3
 DIVIDER_POINTS = 8               # time points an input cycle
 
 # swept-phase pump run
-BETA_PHASES    = (0.0, 0.65, 1.3, -0.65, -1.3, 0.0)
-BETA_SETTLE    = 4
+BETA_PHASES    = (0.65, 1.3, -0.65, -1.3, 0.0, 0.65)
+BETA_SETTLE    = 6
 BETA_HOLD      = 2
 
 # ring impulse sensitivity and noise, at the 1000 MHz point
@@ -259,31 +259,6 @@ def cycle_mean(time, charge, starts, period):
     if starts.min() < time[0] or starts.max() + period > time[-1]:
         raise MeasurementError("a cycle reaches past the run")
     return (np.interp(starts + period, time, charge) - np.interp(starts, time, charge)) / period
-
-
-def without_drift(phase, current, when):
-    """Points with a linear drift in time removed, the drift read from a phase taken twice.
-
-    The repeated phase is averaged into one point after the correction.
-    """
-    phase, current, when = (np.asarray(value, dtype=float) for value in (phase, current, when))
-    if not len(phase) == len(current) == len(when) or len(phase) < 3:
-        raise MeasurementError("phase, current and time differ in length")
-    if not all(np.all(np.isfinite(value)) for value in (phase, current, when)):
-        raise MeasurementError("the swept-phase table holds bad values")
-    values, counts = np.unique(phase, return_counts=True)
-    if list(counts).count(2) != 1 or max(counts) > 2:
-        raise MeasurementError("exactly one phase must be taken twice to read the drift")
-    repeated = np.nonzero(phase == values[counts == 2][0])[0]
-    first, last = repeated
-    if when[last] == when[first]:
-        raise MeasurementError("the repeated phase was taken twice at one time")
-    rate = (current[last] - current[first]) / (when[last] - when[first])
-    corrected = current - rate * (when - when[first])
-    keep = np.ones(len(phase), dtype=bool)
-    keep[last] = False
-    corrected[first] = 0.5 * (corrected[first] + corrected[last])
-    return phase[keep], corrected[keep], rate
 
 
 def parabola_beta(phase, current):
@@ -875,10 +850,10 @@ def beta_run(corner, window, level=None):
     """Pump curvature from settled phase points over the modulator's range, window on.
 
     The points are centred where the coarse pump nulls its charge, about
-    0.55 ns before the window's end, as in the cp bench. The run starts at
-    the centre, where the on-levels settle fastest, and the points furthest
-    out come last, and the centre is taken again at the end for the drift.
-    The coarse pump is left out: it does not touch vpump.
+    0.55 ns before the window's end, as in the cp bench. The on-levels take
+    several cycles to settle once the pulses start, so the first point is
+    held longer and taken again at the end, and only its second reading
+    counts. The coarse pump is left out: it does not touch vpump.
     """
     vdd = corner.vdd
     level = vdd / 2 if level is None else level
@@ -907,9 +882,10 @@ def beta_run(corner, window, level=None):
     last = [cycle for cycle in range(len(plan)) if cycle + 1 == len(plan) or plan[cycle + 1] != plan[cycle]]
     starts = np.array([ref[cycle] - 1.5e-9 for cycle in last])
     mean = cycle_mean(time, charge, starts, period)
-    phases = np.array([plan[cycle] for cycle in last])
-    phases, corrected, drift = without_drift(phases, mean, starts)
-    return dict(beta=parabola_beta(phases, corrected), phase=phases, current=corrected, drift=drift), cpu
+    readings = {plan[cycle]: value for cycle, value in zip(last, mean)}
+    phases = np.array(sorted(readings))
+    current = np.array([readings[phase] for phase in phases])
+    return dict(beta=parabola_beta(phases, current), phase=phases, current=current), cpu
 
 
 # -----------------------------------------------------------------------------

@@ -187,27 +187,6 @@ def test_parabola_beta_both_signs(beta):
     assert fit.parabola_beta(phase, current) == pytest.approx(beta, rel=1e-6)
 
 
-def test_drift_from_the_repeated_phase_is_taken_out():
-    phase = np.array([0.0, 0.65, 1.3, -0.65, -1.3, 0.0])
-    when = np.arange(6) * 40e-9
-    slope = 140e-6 / (2 * math.pi)
-    current = slope * phase * (1 + 0.02 / 2 * phase) + 0.6e-6 * when / 20e-9
-    kept, corrected, rate = fit.without_drift(phase, current, when)
-    assert len(kept) == 5
-    assert rate == pytest.approx(0.6e-6 / 20e-9)
-    assert fit.parabola_beta(kept, corrected) == pytest.approx(0.02, rel=1e-6)
-    assert abs(fit.parabola_beta(phase, current) - 0.02) > 0.01
-
-
-def test_drift_needs_exactly_one_repeated_phase():
-    with pytest.raises(MeasurementError):
-        fit.without_drift([0.0, 0.65, 1.3], [1.0, 2.0, 3.0], [0.0, 1.0, 2.0])
-    with pytest.raises(MeasurementError):
-        fit.without_drift([0.0, 0.0, 0.0], [1.0, 2.0, 3.0], [0.0, 1.0, 2.0])
-    with pytest.raises(MeasurementError):
-        fit.without_drift([0.0, 1.0, 0.0], [1.0, 2.0], [0.0, 1.0, 2.0])
-
-
 def test_parabola_beta_refuses_garbled_input():
     with pytest.raises(MeasurementError):
         fit.parabola_beta([0.0, 1.0, 2.0], [1.0, 2.0, 3.0])
