@@ -213,6 +213,9 @@ def loop_figures(corner, params, details):
     if failed:
         note("the band search or trim missed the band expected from the ring tables for the targets of band "
              + ", ".join(str(band) for band in failed) + ", so the bandwidth, margin and jitter are left out")
+        order = sorted(presets, key=presets.get)
+        note(f"the ring's bands run from {order[-1]} at {presets[order[-1]] / 1e6:.0f} MHz, its fastest, to "
+             f"{order[0]} at {presets[order[0]] / 1e6:.0f} MHz at preset vcoarse")
     good = {band: run for band, run in runs.items() if band not in failed}
 
     offset = worst / presets[expected_band(presets, worst)] - 1

@@ -57,6 +57,23 @@ def test_two_way_curve_refuses_a_short_or_bad_ramp():
         fit.two_way_curve((level[:3], frequency[:3]), _ramp(1.7, 0.1, 0.0), grid)
 
 
+def test_ramp_level_both_ways():
+    assert fit.ramp_level(5e-9, 0.0, 10e-9, 0.1, 1.7) == pytest.approx(0.9)
+    assert fit.ramp_level(2.5e-9, 0.0, 10e-9, 1.7, 0.1) == pytest.approx(1.3)
+
+
+def _table(centre):
+    return dict(curve=np.polynomial.Polynomial([centre * (1 - 0.45 * 0.9), centre * 0.45]))
+
+
+def test_fastest_band_in_either_order():
+    tables = {0: _table(1600e6), 1: _table(1400e6), 2: _table(1200e6)}
+    expected = 1600e6 * (1 + 0.45 * (1.8 - fit.VC_HEADROOM - 0.9))
+    assert fit.fastest_band(tables, 1.8) == pytest.approx(expected)
+    reversed_tables = {0: _table(1200e6), 1: _table(1400e6), 2: _table(1600e6)}
+    assert fit.fastest_band(reversed_tables, 1.8) == pytest.approx(expected)
+
+
 def test_segment_frequency_of_a_steady_train():
     rises = np.arange(100) * 1e-9
     centre, frequency = fit.segment_frequency(rises, 10e-9, 20e-9)
@@ -194,6 +211,17 @@ def test_parabola_beta_refuses_garbled_input():
         fit.parabola_beta([0.0, 1.0, 2.0, 3.0], [1.0, np.nan, 3.0, 4.0])
     with pytest.raises(MeasurementError):
         fit.parabola_beta([1.0, 1.0, 1.0, 1.0], [1.0, 2.0, 3.0, 4.0])
+
+
+def test_pulse_overlap_and_first_crossing():
+    time = np.linspace(0, 10e-9, 10001)
+    up = np.where((time > 2e-9) & (time < 5e-9), 1.8, 0.0)
+    down = np.where((time > 4.7e-9) & (time < 5e-9), 1.8, 0.0)
+    assert fit.pulse_overlap(time, up, down, 0.9, 0, 10e-9) == pytest.approx(0.3e-9, abs=3e-12)
+    assert fit.pulse_overlap(time, up, down, 0.9, 0, 4.8e-9) == pytest.approx(0.1e-9, abs=3e-12)
+    assert fit.first_after(time, up, 0.9, "fall", 1e-9) == pytest.approx(5e-9, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        fit.first_after(time, up, 0.9, "rise", 6e-9)
 
 
 # -----------------------------------------------------------------------------
