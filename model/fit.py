@@ -472,18 +472,11 @@ def band_plan(band, vdd, level, speed=1.0, step_speed=None):
               (times["bottom"], low), (times["bottom"] + step, centre)]
     fine = [(0, level), (times["bottom"], level), (times["bottom"] + step, level - FINE_SWING),
             (times["fine_low"], level - FINE_SWING), (times["fine_low"] + step, level + FINE_SWING)]
-    return times, coarse, fine, 1 / (STEPS_FASTEST * fast * (step_speed or speed) / speed)
+    return times, coarse, fine, 1 / (STEPS_FASTEST * (step_speed or speed) * plan_frequency(band, PLAN_HIGH))
 
 
 def pwl_vector(points):
     return "[ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + " ]"
-
-
-def ring_line(ports, index, coarse, fine, band, clk):
-    levels = tuple(f"band{bit}_{index}" for bit in (3, 2, 1, 0))
-    sources = [f"vb{bit}_{index} band{bit}_{index} 0 {value}"
-               for bit, value in zip((3, 2, 1, 0), band)]
-    return sources + [loop.vco_line(ports, index, coarse, fine, levels, clk)]
 
 
 def ring_run(corner, level, bands, speed, name, step_speed=None):
