@@ -36,6 +36,14 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def checked(module, function, *arguments, **options):
+    """A call into another model file, whose own errors stop the bench with its message."""
+    try:
+        return function(*arguments, **options)
+    except Exception as error:
+        raise RunError(f"model/{module}.py: {error}") from None
+
+
 def optional(name):
     """A model module that may not be in the tree yet, or None."""
     if not (ROOT / "model" / f"{name}.py").is_file():
@@ -234,7 +242,8 @@ def loop_figures(corner, params, details):
     if model_loop is None:
         note("model/loop.py is not in the tree, so bandwidth and phase margin are left out")
     else:
-        margins = {band: model_loop.bandwidth_phase_margin(params, band, int(values["trim"]), values["n"])
+        margins = {band: checked("loop", model_loop.bandwidth_phase_margin, params, band, int(values["trim"]),
+                                 values["n"])
                    for band, (target, values) in good.items()}
         bandwidths = [bw for bw, _ in margins.values()]
         figure("bw_min_mhz", min(bandwidths) / 1e6)
@@ -251,9 +260,10 @@ def loop_figures(corner, params, details):
     if values["band_fail"] or values["trim_fail"]:
         note(f"jitter left out: the band search or trim failed at {JITTER_TARGET / 1e6:.0f} MHz")
         return
-    jitter = noise.jitter(params, int(values["band"]), int(values["trim"]), values["n"], fractional=False)
+    jitter = checked("noise", noise.jitter, params, int(values["band"]), int(values["trim"]), values["n"],
+                     fractional=False)
     figure("jitter_int_ps", jitter * 1e12)
-    fractional = {band: noise.jitter(params, band, int(values["trim"]), values["n"], fractional=True)
+    fractional = {band: checked("noise", noise.jitter, params, band, int(values["trim"]), values["n"], fractional=True)
                   for band, (_, values) in good.items()}
     figure("jitter_frac_ps", max(fractional.values()) * 1e12)
     note("jitter_int_ps and jitter_frac_ps are estimates: ring and pump noise come from the impulse sensitivity "
