@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import edges  # noqa: E402
+import loop  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -1016,6 +1017,113 @@ def short_run(corner, mode, band, fit, end):
 
 
 # -----------------------------------------------------------------------------
+# Model against the settling run
+# -----------------------------------------------------------------------------
+
+# The settling run is still drifting from its own start when the step comes,
+# so the model starts from the run's offsets from its final lock at this
+# reference edge and follows the same drift.
+MODEL_START    = 2e-6
+MODEL_NODES    = {"vpump": "xana.vpump", "middle": "xana.xlpf.vlad", "vfine": "xana.vfine",
+                  "vcoarse": "xana.vcoarse"}
+FIT_SPAN       = 0.05            # V either side of the operating point
+
+
+def model_parameters(corner, mode, band, fit, ladder, timing):
+    """The model's dictionary from the loop bench's fits, the filter cell and the PFD's timing.
+
+    The band's table is the fitted line through the operating point, so the
+    model's ring is the settling run's ring.
+    """
+    params = dict(f_ref=F_REF, vdd=corner.vdd, icp=fit["icp"], offset=fit["offset"],
+                  icoarse=fit["coarse_up"], divider_delay=fit["divider_delay"], **ladder, **timing)
+    coarse = np.array([fit["preset"] - FIT_SPAN, fit["preset"] + FIT_SPAN])
+    params |= {f"band{band}_vc": coarse, f"band{band}_f": mode["target"] + fit["kc"] * (coarse - fit["preset"]),
+               f"band{band}_kf": fit["kf"], f"band{band}_kc": fit["kc"]}
+    return params
+
+
+def model_start(corner, mode, fit, vectors, trains, when=MODEL_START):
+    """The settling run's offsets from its own final lock at its reference edge nearest when.
+
+    Node voltages are taken just ahead of each edge, before its pump
+    pulse, and the final lock is the mean over the run's last ten edges, as
+    the settling time takes its final phase.
+    """
+    _, ref, div = trains
+    reference, delay = edges.delays(ref, div)
+    edges.need(reference, loop.SETTLE_SPAN + 1, "reference edges with divider edges")
+    index = int(np.argmin(np.abs(reference - when)))
+    time = vectors["time"]
+    last = reference[-loop.SETTLE_SPAN:]
+    offsets = {}
+    for name, node in MODEL_NODES.items():
+        values = edges.vector(vectors, f"v({node})")
+        offsets[name] = float(np.interp(reference[index] - 0.5e-9, time, values)
+                              - np.interp(last - 0.5e-9, time, values).mean())
+    frequency = fit["kc"] * offsets.pop("vcoarse") + fit["kf"] * offsets["vfine"]
+    return dict(time=float(reference[index]), frequency=frequency,
+                lag=float(delay[index] - delay[-loop.SETTLE_SPAN:].mean()), **offsets)
+
+
+def error_pct(model, bench, name):
+    """Model against the bench in percent of the bench's figure, signs kept apart."""
+    if not np.isfinite(model) or not np.isfinite(bench) or bench == 0:
+        raise MeasurementError(f"{name}: no figure to compare ({model:g} against {bench:g})")
+    return 100 * abs(model - bench) / abs(bench)
+
+
+def model_figures(corner, mode, band, fit, vectors, trains, figures):
+    """The model's step with the corner's fits, against the settling run's peak and settling time."""
+    import fit as blocks
+
+    # fit imports its own copy of this script, whose RunError is another class
+    try:
+        ladder, ladder_cpu = blocks.ladder(corner)
+        timing, timing_cpu = blocks.pfd_timing(corner)
+    except getattr(blocks, "RunError", RunError) as error:
+        raise RunError(str(error)) from None
+    params = model_parameters(corner, mode, band, fit, ladder, timing)
+    found, notes = {"model_cpu_s": ladder_cpu + timing_cpu}, []
+    start = model_start(corner, mode, fit, vectors, trains)
+    try:
+        response = loop.step_response(params, band, fit["code"], mode["nint"], STEP_PHASE, window=mode["frac"],
+                                      step_time=mode["step"], stop=mode["stop"], start=start)
+        own = loop.step_response(params, band, fit["code"], mode["nint"], STEP_PHASE, window=mode["frac"],
+                                 step_time=mode["step"], stop=mode["stop"])
+        bandwidth, margin = loop.bandwidth_phase_margin(params, band, fit["code"], mode["nint"])
+    except loop.ModelError as error:
+        notes.append(f"not compared: {error}")
+        return found, notes
+    vco, ref, div = trains
+    peak = edges.step_peak(vco, ref, mode["step"], loop.PEAK_BEFORE)
+    found["model_peak_mhz"] = abs(response["peak_hz"]) / 1e6
+    found["model_settle_us"] = response["settle_s"] * 1e6
+    found["peak_err_pct"] = error_pct(response["peak_hz"], peak, "peak")
+    if "step_settle_us" in figures:
+        found["settle_err_pct"] = error_pct(response["settle_s"], figures["step_settle_us"] * 1e-6, "settling")
+    else:
+        notes.append("settle_err_pct not measured: the settling run gives no settling time")
+    notes += [f"Rb {params['rb'] / 1e3:.2f} kohm, C2 {params['c2'] * 1e12:.3f} pF, "
+              f"R3 {params['r3'] / 1e3:.3f} kohm, C3 {params['c3'] * 1e12:.3f} pF, R6 {params['r6'] / 1e3:.3f} kohm, "
+              f"C4 {params['c4'] * 1e12:.3f} pF, Ccoarse {params['ccoarse'] * 1e12:.2f} pF, "
+              f"reset {params['pfd_reset'] * 1e12:.0f} ps, pump delay {params['pfd_delay'] * 1e12:.0f} ps",
+              f"bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {margin:.1f} deg at trim code {fit['code']}",
+              f"started from the settling run's offsets at {start['time'] * 1e6:.3f} us (vfine "
+              f"{start['vfine'] * 1e3:+.2f} mV, ring {start['frequency'] / 1e3:+.1f} kHz, divider lag "
+              f"{start['lag'] * 1e12:+.1f} ps): peak {response['peak_hz'] / 1e6:+.3f} MHz "
+              f"against {peak / 1e6:+.3f} MHz, settling {response['settle_s'] * 1e6:.3f} us",
+              f"started in its own lock: peak {own['peak_hz'] / 1e6:+.3f} MHz, "
+              f"settling {own['settle_s'] * 1e6:.3f} us"]
+    if div is not None:
+        reference, delay = edges.delays(ref, div)
+        before = np.nonzero(reference < mode["step"])[0][-1]
+        drift = 2 * np.pi * F_REF * (delay[before] - delay[-loop.SETTLE_SPAN:].mean())
+        notes.append(f"settling run's phase error just ahead of the step, against its final lock: {drift:+.4f} rad")
+    return found, notes
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
@@ -1079,8 +1187,14 @@ def main():
         found, more = step_figures(trains, mode["step"])
         figures |= found
         notes += more
+    model_notes = []
+    if arguments.mode == "loop":
+        found, model_notes = model_figures(corner, mode, band, fit, vectors, trains, figures)
+        figures |= found
     for text in notes:
         note(f"settling run: {text}")
+    for text in model_notes:
+        note(f"model: {text}")
     note(f"settling run plot {plot(corner, arguments.mode + '_settle', vectors, trains)}")
 
     if arguments.mode == "loop":
@@ -1105,6 +1219,10 @@ def main():
     settled = [name for name in ("lock_ppm", "lock_ps", "spur_rejection_db", "step_peak_mhz", "step_settle_us")
                if name in figures]
     note(f"from the settling run (ring and divider models, the rest transistors): {', '.join(settled)}")
+    compared = [name for name in ("model_peak_mhz", "model_settle_us", "peak_err_pct", "settle_err_pct")
+                if name in figures]
+    if compared:
+        note(f"from the model against the settling run: {', '.join(compared)}")
     if arguments.mode == "loop":
         note("from the ten reference cycles of the whole transistor deck: "
              "count_errors, correction_errors, analog_mw, cpu_s")
