@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import edges  # noqa: E402
+import extract  # noqa: E402
 import run_corner as loop  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 from run_corner import RunError, bits, finish, includes, simulate  # noqa: E402
@@ -259,22 +260,6 @@ def cycle_mean(time, charge, starts, period):
     if starts.min() < time[0] or starts.max() + period > time[-1]:
         raise MeasurementError("a cycle reaches past the run")
     return (np.interp(starts + period, time, charge) - np.interp(starts, time, charge)) / period
-
-
-def parabola_beta(phase, current):
-    """Pump curvature beta from I = a + KPD*phi*(1 + beta/2*phi), fitted as a parabola."""
-    phase = np.asarray(phase, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if len(phase) != len(current) or len(phase) < 4:
-        raise MeasurementError("the swept-phase table needs at least four points of phase and current")
-    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(current))) or np.ptp(phase) <= 0:
-        raise MeasurementError("the swept-phase table holds bad values")
-    if len(np.unique(phase)) < 3:
-        raise MeasurementError("the swept-phase table needs three distinct phases")
-    curvature, slope, _ = np.polyfit(phase, current, 2)
-    if slope == 0:
-        raise MeasurementError("the pump current does not move with phase")
-    return float(2 * curvature / slope)
 
 
 def kick_shifts(rises, kicks, period, before=2, after=2, skip=1):
@@ -878,7 +863,11 @@ def beta_run(corner, window, level=None):
     readings = {plan[cycle]: value for cycle, value in zip(last, mean)}
     phases = np.array(sorted(readings))
     current = np.array([readings[phase] for phase in phases])
-    return dict(beta=parabola_beta(phases, current), phase=phases, current=current), cpu
+    try:
+        beta = extract.beta(phases, current)
+    except extract.ExtractError as error:
+        raise MeasurementError(f"swept-phase run: {error}") from None
+    return dict(beta=beta, phase=phases, current=current), cpu
 
 
 # -----------------------------------------------------------------------------

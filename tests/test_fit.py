@@ -196,23 +196,6 @@ def test_cycle_mean_of_a_known_current():
         fit.cycle_mean(time, charge, np.array([90e-9]), 20e-9)
 
 
-@pytest.mark.parametrize("beta", [0.03, -0.03])
-def test_parabola_beta_both_signs(beta):
-    phase = np.array([0.0, 0.65, 1.3, -0.65, -1.3])
-    slope = 140e-6 / (2 * math.pi)
-    current = 2e-6 + slope * phase * (1 + beta / 2 * phase)
-    assert fit.parabola_beta(phase, current) == pytest.approx(beta, rel=1e-6)
-
-
-def test_parabola_beta_refuses_garbled_input():
-    with pytest.raises(MeasurementError):
-        fit.parabola_beta([0.0, 1.0, 2.0], [1.0, 2.0, 3.0])
-    with pytest.raises(MeasurementError):
-        fit.parabola_beta([0.0, 1.0, 2.0, 3.0], [1.0, np.nan, 3.0, 4.0])
-    with pytest.raises(MeasurementError):
-        fit.parabola_beta([1.0, 1.0, 1.0, 1.0], [1.0, 2.0, 3.0, 4.0])
-
-
 def test_pulse_overlap_and_first_crossing():
     time = np.linspace(0, 10e-9, 10001)
     up = np.where((time > 2e-9) & (time < 5e-9), 1.8, 0.0)
