@@ -235,10 +235,16 @@ def loop_figures(corner, params, details):
              f"(band {int(values['band'])}, band_fail {int(values['band_fail'])}, state {int(values['state'])})")
     note(f"cold start at {worst / 1e6:.0f} MHz in integer mode, {offset * 100:+.1f} % from its band at preset "
          f"vcoarse, coarse pump {params['icoarse'] * 1e6:.2f} uA")
+    model_loop = optional("loop")
     if failed:
+        if model_loop is not None:
+            untrimmed = {band: checked("loop", model_loop.bandwidth_phase_margin, params, band, 16, target / F_REF)
+                         for band, target in targets.items()}
+            note("for reference only, not the rows' figures: bandwidth and margin at trim code 16 in the band "
+                 "expected from the ring tables: " + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg"
+                                                               for band, (bw, pm) in untrimmed.items()))
         return
 
-    model_loop = optional("loop")
     if model_loop is None:
         note("model/loop.py is not in the tree, so bandwidth and phase margin are left out")
     else:
