@@ -24,11 +24,11 @@ ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "build/logic/grifo_bench"
 LOGIC_SOURCE = ROOT / "rtl/grifo_ctrl.sv"
 
-F_REF        = fit.F_REF
-TARGET_LOW   = 500e6
-TARGET_HIGH  = 1000e6
-TARGET_STEP  = 2.5e6
-FRAC_BITS    = loop.FRAC_BITS
+F_REF         = fit.F_REF
+TARGET_LOW    = 500e6
+TARGET_HIGH   = 1000e6
+TARGET_STEP   = 2.5e6
+FRAC_BITS     = loop.FRAC_BITS
 JITTER_TARGET = 1000e6
 
 
@@ -150,8 +150,10 @@ def main():
              f"(times the fastest band {fastest / 1e6:.0f} MHz: {tried})")
     else:
         figure("div_headroom_pct", (params["divider_fmax"] / fastest - 1) * 100)
-        note(f"div_headroom_pct is a lower bound from the frequencies tried, times the fastest band "
-             f"{fastest / 1e6:.0f} MHz: {tried}")
+        note(f"div_headroom_pct is a lower bound from the schematic mmd at the frequencies tried, times the "
+             f"fastest band {fastest / 1e6:.0f} MHz of the schematic ring: {tried}")
+    note("the blocks are simulated from their schematics; bandwidth, margin, cold start and jitter come from "
+         "the model fitted to them")
 
     for band in range(16):
         table = details["tables"][band]
