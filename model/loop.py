@@ -63,7 +63,7 @@ def nominal():
                   pfd_delay=0.0, divider_fmax=2.0e9)
     coarse = np.linspace(0.45, 1.35, 41)
     for band in range(16):
-        middle = 330e6 * (1600 / 330) ** (band / 15)
+        middle = 330e6 * (1600 / 330) ** ((15 - band) / 15)
         params[f"band{band}_vc"] = coarse.copy()
         params[f"band{band}_f"] = middle * np.exp(0.45 * (coarse - 0.9))
         params[f"band{band}_kf"] = 0.2 * middle

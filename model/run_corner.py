@@ -616,7 +616,7 @@ def trim_code(mode, fit):
 def behavioural_fit(corner, mode):
     """Presets of the all-behavioural deck, from its models' own band table."""
     vdd, target = corner.vdd, mode["target"]
-    bands = [330e6 * (1600 / 330) ** (band / 15) for band in range(16)]
+    bands = [330e6 * (1600 / 330) ** ((15 - band) / 15) for band in range(16)]
     band = min(range(16), key=lambda index: abs(np.log(target / bands[index])))
     preset = vdd / 2 + (target / bands[band] - 1) / 0.45
     return band, dict(preset=preset, kf=0.2 * bands[band], kc=0.45 * bands[band], icp=ICP_NOMINAL,

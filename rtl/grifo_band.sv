@@ -39,22 +39,24 @@ module grifo_band #(
     logic [1:0]             bit_index;
     logic                   searching;
     logic [3:0]             code;
-    logic [COUNT_WIDTH-1:0] count_low;
-    logic [COUNT_WIDTH-1:0] count_high;
-    logic [COUNT_WIDTH-1:0] distance_low;
-    logic [COUNT_WIDTH-1:0] distance_high;
+    logic [COUNT_WIDTH-1:0] count_kept;
+    logic [COUNT_WIDTH-1:0] count_next;
+    logic [COUNT_WIDTH-1:0] distance_kept;
+    logic [COUNT_WIDTH-1:0] distance_next;
     logic                   keep;
     logic [3:0]             trial_bit;
 
-    assign keep      = count <= TARGET;
+    // Each band bit adds capacitor to the ring, so band 0 is the fastest and
+    // a bit is kept while the ring with it set still reaches the target.
+    assign keep      = count >= TARGET;
     assign trial_bit = 4'b0001 << bit_index;
 
     function automatic logic [COUNT_WIDTH-1:0] distance(input logic [COUNT_WIDTH-1:0] value);
         return value > TARGET ? value - TARGET : TARGET - value;
     endfunction
 
-    assign distance_low  = distance(count_low);
-    assign distance_high = distance(count_high);
+    assign distance_kept = distance(count_kept);
+    assign distance_next = distance(count_next);
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
@@ -63,8 +65,8 @@ module grifo_band #(
             bit_index   <= 2'd3;
             searching   <= 1'b0;
             code        <= 4'd0;
-            count_low   <= '0;
-            count_high  <= '0;
+            count_kept  <= '0;
+            count_next  <= '0;
             count_start <= 1'b0;
             band        <= 4'd0;
             done        <= 1'b0;
@@ -100,13 +102,13 @@ module grifo_band #(
                         gap_left <= gap_left - 3'd1;
                     end
 
-                    // binary search: keep a bit while the ring is not fast
+                    // binary search: keep a bit while the ring is fast enough
                     MEASURE: if (count_done && searching) begin
                         if (keep) begin
-                            code      <= code | trial_bit;
-                            count_low <= count;
+                            code       <= code | trial_bit;
+                            count_kept <= count;
                         end else begin
-                            count_high <= count;
+                            count_next <= count;
                         end
                         if (bit_index != 2'd0) begin
                             bit_index <= bit_index - 2'd1;
@@ -120,9 +122,9 @@ module grifo_band #(
                     end else if (count_done) begin
                         // the other neighbour
                         if (band == code)
-                            count_low <= count;
+                            count_kept <= count;
                         else
-                            count_high <= count;
+                            count_next <= count;
                         phase <= CHOOSE;
                     end
 
@@ -140,13 +142,13 @@ module grifo_band #(
                     CHOOSE: begin
                         if (code == 4'd15 && band == code) begin
                             band <= code;
-                            fail <= distance_low > TOLERANCE;
-                        end else if (distance_high < distance_low) begin
+                            fail <= distance_kept > TOLERANCE;
+                        end else if (distance_next < distance_kept) begin
                             band <= code + 4'd1;
-                            fail <= distance_high > TOLERANCE;
+                            fail <= distance_next > TOLERANCE;
                         end else begin
                             band <= code;
-                            fail <= distance_low > TOLERANCE;
+                            fail <= distance_kept > TOLERANCE;
                         end
                         phase <= IDLE;
                         done  <= 1'b1;

@@ -317,7 +317,7 @@ static int coarse_node(char **argv)
 
     memset(&in, 0, sizeof in);
     in.pll_en = in.ana_en = in.pump_en = 1;
-    in.band = 11;
+    in.band = 4;
     in.trim = 16;
     in.div_n = 20;
 

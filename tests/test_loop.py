@@ -40,7 +40,7 @@ def test_ring_gains_refuse_a_frequency_outside_the_band(nominal):
 
 
 def test_ladder_limits():
-    model = loop.Loop(loop.nominal(), 11, 16, 20)
+    model = loop.Loop(loop.nominal(), 4, 16, 20)
     transfer, own = model.ladder(np.array([2j * np.pi * 1.0]))
     assert transfer[0].real == pytest.approx(9e3, rel=1e-6)
     assert own[0].real == pytest.approx(9e3 + 1e3 + 1e3, rel=1e-6)
@@ -50,24 +50,24 @@ def test_ladder_limits():
 
 @pytest.mark.parametrize("change, message", [
     ({"c2": 0.0}, "positive"), ({"rb": float("nan")}, "finite"),
-    ({"band11_kf": -1.0}, "positive"), ({"band11_f": [1.0]}, "tuning table"),
+    ({"band4_kf": -1.0}, "positive"), ({"band4_f": [1.0]}, "tuning table"),
 ])
 def test_bad_parameters_fail(change, message):
     with pytest.raises(ModelError, match=message):
-        loop.bandwidth_phase_margin(loop.nominal() | change, 11, 16, 20)
+        loop.bandwidth_phase_margin(loop.nominal() | change, 4, 16, 20)
 
 
 def test_missing_parameter_fails():
     params = loop.nominal()
     del params["icp"]
     with pytest.raises(ModelError, match="missing"):
-        loop.bandwidth_phase_margin(params, 11, 16, 20)
+        loop.bandwidth_phase_margin(params, 4, 16, 20)
 
 
 @pytest.mark.parametrize("code", [0, 32, 15.5])
 def test_trim_code_outside_its_range_fails(code):
     with pytest.raises(ModelError, match="trim code"):
-        loop.Loop(loop.nominal(), 11, code, 20)
+        loop.Loop(loop.nominal(), 4, code, 20)
 
 
 # -----------------------------------------------------------------------------

@@ -16,7 +16,7 @@ import loop  # noqa: E402
 import noise  # noqa: E402
 from noise import NoiseError  # noqa: E402
 
-BAND = 11
+BAND = 4
 SILENT = {1e6: -400.0}
 
 

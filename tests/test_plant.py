@@ -77,7 +77,7 @@ def interpolate(coarse, frequency, level):
 # Ring, divider and reference
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("band, coarse, ratio", [(11, 0.9, 20), (11, 0.7, 20), (3, 1.6, 13)])
+@pytest.mark.parametrize("band, coarse, ratio", [(4, 0.9, 20), (4, 0.7, 20), (12, 1.6, 13)])
 def test_free_ring_follows_the_table_and_divider_divides(check, nominal, band, coarse, ratio):
     figures = check(NOMINAL, "free", band, coarse, ratio, STEP)
     expected = interpolate(nominal[f"band{band}_vc"], nominal[f"band{band}_f"], coarse)
@@ -217,7 +217,7 @@ def test_flags_hold_while_the_reference_is_stopped(check, flat, flag):
 # Closed loop
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("band", [10, 11])
+@pytest.mark.parametrize("band", [5, 4])
 def test_nominal_loop_locks_within_20_us(check, band):
     figures = check(NOMINAL, "lock", band, 16, 20, 0, STEP, 20e-6)
     assert figures["lock_us"] < 20
@@ -228,12 +228,12 @@ def test_nominal_loop_locks_within_20_us(check, band):
 
 @pytest.mark.parametrize("window", [0, 1])
 def test_window_moves_the_lock_point_to_its_length(check, nominal, window):
-    figures = check(NOMINAL, "lock", 11, 16, 20, window, STEP, 20e-6)
+    figures = check(NOMINAL, "lock", 4, 16, 20, window, STEP, 20e-6)
     assert figures["delay_ns"] == pytest.approx(window * nominal["window"] * 1e9, abs=0.05)
     assert abs(figures["mean_phase_error_ps"]) < 50
 
 
-@pytest.mark.parametrize("corner, band", [("slow_cold", 13), ("fast_hot", 11)])
+@pytest.mark.parametrize("corner, band", [("slow_cold", 2), ("fast_hot", 4)])
 def test_crossing_files_lock(check, corner, band):
     figures = check(CORNERS[corner], "lock", band, 16, 20, 0, STEP, 20e-6)
     assert figures["lock_us"] < 20
@@ -253,7 +253,7 @@ def test_stopped_reference_stops_ref_clk_and_the_loop_falls(check):
 
 
 def test_sixty_microseconds_cost_well_under_a_second(check):
-    figures = check(NOMINAL, "lock", 11, 16, 20, 1, STEP, 60e-6)
+    figures = check(NOMINAL, "lock", 4, 16, 20, 1, STEP, 60e-6)
     assert figures["cpu_s"] < 0.5
 
 

@@ -644,7 +644,7 @@ Result trim_fail(const grifo_params &params)
 
 Result band_fail(const grifo_params &params)
 {
-    // every band two and a half times faster, so 500 MHz is below band 0
+    // every band two and a half times faster, so 500 MHz is below band 15, the slowest
     Result result;
     Bench  bench(params);
     bench.plant.freq_scale = 2.5;
