@@ -495,3 +495,42 @@ closed around the time-step plant) and the Icarus reset test.
      - Both simulators fire an asynchronous reset on its edge only, and
        PRESETn was low from time 0.
      - The benches start with PRESETn high and drop it just after time 0.
+   * - Every band search of the model bench ended at band 15 or band 1 with
+       BAND_FAIL, at every corner.
+     - The search kept a band bit while the ring was slow, as if a higher
+       code gave a higher frequency, and the plant's test files numbered the
+       bands the same way. Each band bit adds capacitor to the ring, so band
+       0 is its fastest.
+     - The search keeps a bit while the ring with it set still reaches the
+       target, and the test files and the model's nominal bands follow the
+       ring's order.
+
+9 Loop model
+============
+
+The failures below were met while the model was fitted to the blocks and
+compared with the loop bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The loop script's coarse pump current read 7.3 uA at vcoarse 0.4 V
+       against 20.9 uA at DC.
+     - Its 2 ns transient had not settled at the low end of the range.
+     - The model fits the coarse pump from DC points over the range. The
+       loop bench reads it only near preset, where the transient has settled.
+   * - The swept-phase run gave a curvature of -0.031 /rad at ss against the
+       cp bench's 0.0021 /rad.
+     - The pump's on-level bias settles over 5 to 8 reference cycles, so the
+       first phase points read low.
+     - The first point is held longer and read again at the end of the run.
+   * - The model's settling time after the 0.5 rad step moved between 0.19
+       and 0.53 us with the instant it was started from.
+     - The settling run is still 0.013 rad from its final lock at the step,
+       close to the 0.01 rad band that defines settling.
+     - The model starts from the settling run's own offsets from its final
+       lock. The row stays missed (doc/attempts/model_settling.rst).
