@@ -58,7 +58,7 @@ DIVIDER_POINTS = 8               # time points an input cycle
 
 # swept-phase pump run
 BETA_PHASES    = (0.65, 1.3, -0.65, -1.3, 0.0, 0.65)
-BETA_SETTLE    = 5
+BETA_SETTLE    = 6
 BETA_HOLD      = 2
 
 # ring impulse sensitivity and noise, at the 1000 MHz point
@@ -67,7 +67,7 @@ KICKS          = 20
 KICK_SPACING   = 3               # ring cycles from one kick to the next
 KICK_CHARGE    = 4e-15
 KICK_WIDTH     = 20e-12
-KICK_SETTLE    = 6               # cycles before the first kick
+KICK_SETTLE    = 10              # cycles before the first kick
 BIAS_POINTS    = 16
 STEPS_JITTER   = 200
 WHITE_HZ       = 50e6
