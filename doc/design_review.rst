@@ -57,15 +57,18 @@ and the test or run that covers it.
      - high
      - Three-pole ladder without the R1-C1 lag, Rb of 9 kohm, coarse pump of
        20 uA into 60 pF, a time constant of 1.7 us.
-     - Model row cold_start at every corner. Not built yet (the model).
+     - Model row cold_start at every corner: the logic's band search, trim
+       and lock through the time-step plant, from the target that the search
+       leaves furthest from its band at preset vcoarse (700 MHz, 5.8 to
+       7.0 % off) with the lowest coarse current over the range.
    * - O4
      - The band plan missed 500 MHz at ff (360 MHz times 1.4).
      - high
      - Bands span 330 to 1600 MHz at typical, and the divider counts the
        fastest band with 10 % headroom.
      - vco bench rows range_low, range_high and band_overlap at every corner,
-       div bench row divider_errors. The row divider_headroom needs the model
-       and is not built yet.
+       div bench row divider_errors, and model row divider_headroom from the
+       model bench's own divider search at the fastest band.
    * - O5
      - vpump moves about 0.26 V in fractional lock, and rail-driven switches in
        triode lose 9 to 13 % of gain symmetrically, so β stays near zero while
@@ -105,8 +108,10 @@ and the test or run that covers it.
        change moved the settling time 2.3 times.
      - medium
      - Threshold of 0.01 rad and no lag branch.
-     - Rows model_peak and model_settling. The loop run prints the step's peak
-       and settling time, and the comparison with the model is not built yet.
+     - Rows model_peak and model_settling at every corner: the loop bench
+       runs the model's sampled-data step with the parameters fitted at its
+       corner and prints peak_err_pct and settle_err_pct against the settling
+       run.
    * - B5
      - Quantization noise makes a ten-cycle mean frequency wander by about
        340 ppm, and fractional jitter is near 50 ps at 1000 MHz.
@@ -114,15 +119,16 @@ and the test or run that covers it.
      - The frac run averages over 200 reference cycles, and the fractional
        stretch row is expected to stay unmet until a noise-cancelling DAC.
      - frac bench row lock_fractional_ppm at typical. Stretch row
-       jitter_fractional needs the model and is not built yet.
+       jitter_fractional from the model bench at every corner.
    * - B6
      - At -88 dBc/Hz the ring alone gives 9.3 ps and the whole loop run was
        close to its CPU allowance.
      - low
      - Ring budget of -92 dBc/Hz at 1 MHz, and the loop run records its CPU
        time.
-     - loop bench figure cpu_s. Row jitter_integer needs the model and is not
-       built yet.
+     - loop bench figure cpu_s. Row jitter_integer from the model bench at
+       every corner, with the ring's noise estimated at the corner from its
+       impulse sensitivity and .noise.
 
 3 Cases of the second reading
 =============================
@@ -307,12 +313,14 @@ that follows from it, with a small linear loop model.
      - medium
      - Modulus steps across 8 and 16 at 1200 MHz, and static moduli 10 to 20
        at the fastest band plus 10 %.
-     - div bench figures errors and fmax_mhz at every corner. Model row
-       divider_headroom is not built yet.
+     - div bench figures errors and errors_fast at every corner, and model
+       row divider_headroom.
    * - D5
      - A slip of R4 and R5 is absorbed by the trim, so it would be a weak
        planted fault for the model.
      - medium
      - The model's circuit fault is a slip that the trim cannot absorb, such
        as C2 drawn as 10 pF.
-     - The fault's entry fails phase_margin. Not built yet (the model).
+     - The fault lpf_c2_10p draws C2 as 10 pF in the lpf cell. The model
+       bench measures the ladder on the cell, so its entry fails
+       phase_margin.
