@@ -24,7 +24,7 @@ import noise  # noqa: E402
 # -----------------------------------------------------------------------------
 
 ROOT        = Path(__file__).resolve().parents[1]
-OUTPUT      = ROOT / "doc/phase_noise_tt.png"
+OUTPUT      = ROOT / "build/phase_noise_nominal.png"
 TARGET      = 1000e6
 RATIO       = 20
 CODE        = 16
@@ -32,12 +32,13 @@ OFFSETS     = np.logspace(3, math.log10(25e6), 400)
 FLOOR_DB    = -200
 
 
-def plot(path, params, title):
-    band = loop.nominal_band(params, TARGET)
+def plot(path, params, title, band=None, code=CODE, ratio=RATIO):
+    if band is None:
+        band = loop.nominal_band(params, TARGET)
     figure, axes = plt.subplots(1, 2, sharey=True, figsize=(10, 4.2))
     for axis, fractional in zip(axes, (False, True)):
-        parts = noise.spectra(params, band, CODE, RATIO, OFFSETS, fractional)
-        jitter = noise.jitter(params, band, CODE, RATIO, fractional) * 1e12
+        parts = noise.spectra(params, band, code, ratio, OFFSETS, fractional)
+        jitter = noise.jitter(params, band, code, ratio, fractional) * 1e12
         total = sum(parts.values())
         for source in noise.SOURCES:
             if np.any(parts[source] > 0):

@@ -3,7 +3,6 @@
 # run_model.py   GRIFO model bench at one corner
 # =============================================================================
 
-import importlib
 import math
 import re
 import resource
@@ -16,13 +15,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import fit  # noqa: E402
+import loop as model_loop  # noqa: E402
+import noise  # noqa: E402
+import plant_params  # noqa: E402
+import plot_noise  # noqa: E402
 import run_corner as loop  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 from run_corner import RunError, note  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "build/logic/grifo_bench"
-LOGIC_SOURCE = ROOT / "rtl/grifo_ctrl.sv"
 
 F_REF         = fit.F_REF
 TARGET_LOW    = 500e6
@@ -42,13 +44,6 @@ def checked(module, function, *arguments, **options):
         return function(*arguments, **options)
     except Exception as error:
         raise RunError(f"model/{module}.py: {error}") from None
-
-
-def optional(name):
-    """A model module that may not be in the tree yet, or None."""
-    if not (ROOT / "model" / f"{name}.py").is_file():
-        return None
-    return importlib.import_module(name)
 
 
 # -----------------------------------------------------------------------------
@@ -193,10 +188,6 @@ def main():
 
 def loop_figures(corner, params, details):
     """Plant file, the logic's band search, trim and cold start, then bandwidth, margin and jitter."""
-    plant_params = optional("plant_params")
-    if plant_params is None:
-        note("model/plant_params.py is not in the tree, so no plant file is written and the loop figures are left out")
-        return
     plant = corner.folder / "plant.txt"
     try:
         plant_params.write(plant, params)
@@ -204,10 +195,7 @@ def loop_figures(corner, params, details):
         raise RunError(f"the plant parameter file could not be written: {error}") from None
 
     if not LOGIC.is_file():
-        if LOGIC_SOURCE.is_file():
-            raise RunError(f"the logic binary {LOGIC.relative_to(ROOT)} is missing; run make first")
-        note("the logic is not in the tree, so band search, trim, cold start and loop figures are left out")
-        return
+        raise RunError(f"the logic binary {LOGIC.relative_to(ROOT)} is missing; run make first")
 
     targets, worst, presets = target_plan(details["tables"], corner.vdd)
     runs, failed = {}, []
@@ -237,33 +225,24 @@ def loop_figures(corner, params, details):
              f"(band {int(values['band'])}, band_fail {int(values['band_fail'])}, state {int(values['state'])})")
     note(f"cold start at {worst / 1e6:.0f} MHz in integer mode, {offset * 100:+.1f} % from its band at preset "
          f"vcoarse, coarse pump {params['icoarse'] * 1e6:.2f} uA")
-    model_loop = optional("loop")
     if failed:
-        if model_loop is not None:
-            untrimmed = {band: checked("loop", model_loop.bandwidth_phase_margin, params, band, 16, target / F_REF)
-                         for band, target in targets.items()}
-            note("for reference only, not the rows' figures: bandwidth and margin at trim code 16 in the band "
-                 "expected from the ring tables: " + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg"
-                                                               for band, (bw, pm) in untrimmed.items()))
+        untrimmed = {band: checked("loop", model_loop.bandwidth_phase_margin, params, band, 16, target / F_REF)
+                     for band, target in targets.items()}
+        note("for reference only, not the rows' figures: bandwidth and margin at trim code 16 in the band "
+             "expected from the ring tables: " + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg"
+                                                           for band, (bw, pm) in untrimmed.items()))
         return
 
-    if model_loop is None:
-        note("model/loop.py is not in the tree, so bandwidth and phase margin are left out")
-    else:
-        margins = {band: checked("loop", model_loop.bandwidth_phase_margin, params, band, int(values["trim"]),
-                                 values["n"])
-                   for band, (target, values) in good.items()}
-        bandwidths = [bw for bw, _ in margins.values()]
-        figure("bw_min_mhz", min(bandwidths) / 1e6)
-        figure("bw_max_mhz", max(bandwidths) / 1e6)
-        figure("pm_min_deg", min(pm for _, pm in margins.values()))
-        note("bandwidth and margin by band: " + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg"
-                                                         for band, (bw, pm) in margins.items()))
+    margins = {band: checked("loop", model_loop.bandwidth_phase_margin, params, band, int(values["trim"]),
+                             values["n"])
+               for band, (target, values) in good.items()}
+    bandwidths = [bw for bw, _ in margins.values()]
+    figure("bw_min_mhz", min(bandwidths) / 1e6)
+    figure("bw_max_mhz", max(bandwidths) / 1e6)
+    figure("pm_min_deg", min(pm for _, pm in margins.values()))
+    note("bandwidth and margin by band: " + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg"
+                                                     for band, (bw, pm) in margins.items()))
 
-    noise = optional("noise")
-    if noise is None:
-        note("model/noise.py is not in the tree, so the jitter is left out")
-        return
     values, _ = cold_start(plant, JITTER_TARGET, corner.folder)
     if values["band_fail"] or values["trim_fail"]:
         note(f"jitter left out: the band search or trim failed at {JITTER_TARGET / 1e6:.0f} MHz")
@@ -271,6 +250,12 @@ def loop_figures(corner, params, details):
     jitter = checked("noise", noise.jitter, params, int(values["band"]), int(values["trim"]), values["n"],
                      fractional=False)
     figure("jitter_int_ps", jitter * 1e12)
+    band, code = int(values["band"]), int(values["trim"])
+    path = corner.folder / f"phase_noise_{corner.name}.png"
+    title = (f"GRIFO output phase noise at 1000 MHz, model fitted at {corner.name} to the schematic blocks "
+             f"(model bench)\nband {band}, trim {code}, N = {values['n']:g}, ring and pump noise are estimates")
+    checked("plot_noise", plot_noise.plot, path, params, title, band=band, code=code, ratio=values["n"])
+    note(f"phase noise by source plotted in {path}")
     fractional = {band: checked("noise", noise.jitter, params, band, int(values["trim"]), values["n"], fractional=True)
                   for band, (_, values) in good.items()}
     figure("jitter_frac_ps", max(fractional.values()) * 1e12)
