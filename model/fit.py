@@ -13,9 +13,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import edges  # noqa: E402
+import extract  # noqa: E402
 import run_corner as loop  # noqa: E402
 from edges import MeasurementError  # noqa: E402
-from run_corner import RunError, bits, finish, includes, note, simulate  # noqa: E402
+from run_corner import RunError, bits, finish, includes, simulate  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -32,30 +33,32 @@ NOISE_OPTIONS  = ".option method=trap"
 NOISE_INPUT    = ("vnoise noise_in 0 dc 0 ac 1", "rnoise noise_in 0 1k")
 
 # ring tuning ramps
-RAMP_MARGIN    = 0.1             # V from either rail
+RAMP_MARGIN    = 0.0             # V from either rail
 BAND_POINTS    = 9
 TABLE_MARGIN   = 0.3             # V from either rail, table ends
 RAMP_CYCLES    = 12              # each way, at the band's slowest
 FINE_CYCLES    = 4               # counted at each vfine point
-FINE_SETTLE    = 4e-9            # ring bias settles with about 1 ns
+FINE_SETTLE    = 3e-9            # ring bias settles with about 1 ns
 FINE_SWING     = 0.075           # V either side of the divider level
-STEPS_FASTEST  = 40              # time points a cycle at the band's fastest
+STEPS_FASTEST  = 30              # time points a cycle at the band's fastest
 
 # Typical band edges of the ring (vco bench at tt), only to plan run lengths
 # and time steps. Bands fall geometrically from band 0.
 PLAN_LOW       = (1.25e9, 0.237e9)
 PLAN_HIGH      = (1.90e9, 0.394e9)
 PLAN_SLOWEST   = 0.6
+PLAN_FASTEST   = 1.6
 
 # divider search, as ratios of the fastest band
 DIVIDER_FIRST  = 1.10
 DIVIDER_STEPS  = {True: 1.25, False: 1.00}
 DIVIDER_MODULI = range(10, 21)
-DIVIDER_START  = 4
+DIVIDER_START  = 3
+DIVIDER_POINTS = 8               # time points an input cycle
 
 # swept-phase pump run
-BETA_PHASES    = (0.0, 0.65, 1.3, -0.65, -1.3, 0.0)
-BETA_SETTLE    = 4
+BETA_PHASES    = (0.65, 1.3, -0.65, -1.3, 0.0, 0.65)
+BETA_SETTLE    = 6
 BETA_HOLD      = 2
 
 # ring impulse sensitivity and noise, at the 1000 MHz point
@@ -65,7 +68,7 @@ KICK_SPACING   = 3               # ring cycles from one kick to the next
 KICK_CHARGE    = 4e-15
 KICK_WIDTH     = 20e-12
 KICK_SETTLE    = 10              # cycles before the first kick
-BIAS_POINTS    = 12
+BIAS_POINTS    = 16
 STEPS_JITTER   = 200
 WHITE_HZ       = 50e6
 FLICKER_HZ     = 10e3
@@ -73,7 +76,8 @@ RING_OFFSETS   = (1e4, 1e5, 1e6, 1e7)
 
 # The crystal is outside the IP and its noise is an input, not a fit: an
 # ordinary 50 MHz crystal oscillator falling at 20 dB a decade to its floor,
-# the form of Herzel's reference term (Section IV-A).
+# the form of the reference term in "Analytical Phase Noise Modeling and
+# Charge Pump Optimization for Fractional-N PLLs", Section IV-A.
 REFERENCE_NOISE = {"offset_hz": 1e3, "dbc_hz": -130.0, "floor_dbc_hz": -155.0,
                    "source": "assumed crystal oscillator, not fitted"}
 
@@ -258,47 +262,6 @@ def cycle_mean(time, charge, starts, period):
     return (np.interp(starts + period, time, charge) - np.interp(starts, time, charge)) / period
 
 
-def without_drift(phase, current, when):
-    """Points with a linear drift in time removed, the drift read from a phase taken twice.
-
-    The repeated phase is averaged into one point after the correction.
-    """
-    phase, current, when = (np.asarray(value, dtype=float) for value in (phase, current, when))
-    if not len(phase) == len(current) == len(when) or len(phase) < 3:
-        raise MeasurementError("phase, current and time differ in length")
-    if not all(np.all(np.isfinite(value)) for value in (phase, current, when)):
-        raise MeasurementError("the swept-phase table holds bad values")
-    values, counts = np.unique(phase, return_counts=True)
-    if list(counts).count(2) != 1 or max(counts) > 2:
-        raise MeasurementError("exactly one phase must be taken twice to read the drift")
-    repeated = np.nonzero(phase == values[counts == 2][0])[0]
-    first, last = repeated
-    if when[last] == when[first]:
-        raise MeasurementError("the repeated phase was taken twice at one time")
-    rate = (current[last] - current[first]) / (when[last] - when[first])
-    corrected = current - rate * (when - when[first])
-    keep = np.ones(len(phase), dtype=bool)
-    keep[last] = False
-    corrected[first] = 0.5 * (corrected[first] + corrected[last])
-    return phase[keep], corrected[keep], rate
-
-
-def parabola_beta(phase, current):
-    """Pump curvature beta from I = a + KPD*phi*(1 + beta/2*phi), fitted as a parabola."""
-    phase = np.asarray(phase, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if len(phase) != len(current) or len(phase) < 4:
-        raise MeasurementError("the swept-phase table needs at least four points of phase and current")
-    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(current))) or np.ptp(phase) <= 0:
-        raise MeasurementError("the swept-phase table holds bad values")
-    if len(np.unique(phase)) < 3:
-        raise MeasurementError("the swept-phase table needs three distinct phases")
-    curvature, slope, _ = np.polyfit(phase, current, 2)
-    if slope == 0:
-        raise MeasurementError("the pump current does not move with phase")
-    return float(2 * curvature / slope)
-
-
 def kick_shifts(rises, kicks, period, before=2, after=2, skip=1):
     """Time shift of a ring's edges from each charge kick.
 
@@ -467,8 +430,10 @@ def ladder(corner):
 # Ring tuning
 # -----------------------------------------------------------------------------
 
-def band_plan(band, vdd, level, speed=1.0):
+def band_plan(band, vdd, level, speed=1.0, step_speed=None):
     """Times, sources and time step of one band's run, for a ring speed relative to typical.
+
+    The time step follows step_speed where the speed is not yet known.
 
     vcoarse ramps up and down with vfine at the divider level, then holds
     at VDD/2 while vfine takes a point either side of that level.
@@ -477,7 +442,7 @@ def band_plan(band, vdd, level, speed=1.0):
     fast = speed * plan_frequency(band, PLAN_HIGH)
     middle = math.sqrt(slow * fast)
     low, high, centre = RAMP_MARGIN, vdd - RAMP_MARGIN, vdd / 2
-    ramp = max(RAMP_CYCLES / slow, 12e-9 / speed)
+    ramp = max(RAMP_CYCLES / slow, 10e-9)
     times = {"start": 3e-9 + 2 / slow}
     times["top"] = times["start"] + ramp
     times["held"] = times["top"] + 1e-9 + 1 / slow
@@ -492,21 +457,14 @@ def band_plan(band, vdd, level, speed=1.0):
               (times["bottom"], low), (times["bottom"] + step, centre)]
     fine = [(0, level), (times["bottom"], level), (times["bottom"] + step, level - FINE_SWING),
             (times["fine_low"], level - FINE_SWING), (times["fine_low"] + step, level + FINE_SWING)]
-    return times, coarse, fine, 1 / (STEPS_FASTEST * fast)
+    return times, coarse, fine, 1 / (STEPS_FASTEST * (step_speed or speed) * plan_frequency(band, PLAN_HIGH))
 
 
 def pwl_vector(points):
     return "[ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + " ]"
 
 
-def ring_line(ports, index, coarse, fine, band, clk):
-    levels = tuple(f"band{bit}_{index}" for bit in (3, 2, 1, 0))
-    sources = [f"vb{bit}_{index} band{bit}_{index} 0 {value}"
-               for bit, value in zip((3, 2, 1, 0), band)]
-    return sources + [loop.vco_line(ports, index, coarse, fine, levels, clk)]
-
-
-def ring_run(corner, level, bands, speed, name):
+def ring_run(corner, level, bands, speed, name, step_speed=None):
     """One deck of the loaded ring, band after band; returns each band's plan times and the CPU."""
     vdd = corner.vdd
     ports = loop.Ports(corner, set())
@@ -520,7 +478,7 @@ def ring_run(corner, level, bands, speed, name):
              ".save time v(clk)", loop.OPTIONS, ".control"]
     plans = {}
     for band in bands:
-        times, coarse, fine, step = band_plan(band, vdd, level, speed)
+        times, coarse, fine, step = band_plan(band, vdd, level, speed, step_speed)
         plans[band] = times
         lines += [f"alter vband{3 - index} dc={vdd if bit else 0}" for index, bit in enumerate(bits(band, 4))]
         lines += [f"alter @vcoarse[pwl] = {pwl_vector(coarse)}", f"alter @vfine[pwl] = {pwl_vector(fine)}",
@@ -534,12 +492,12 @@ def ring_run(corner, level, bands, speed, name):
 def ring_tables(corner, level):
     """For every band: frequency against vcoarse at vfine = level, and kc and kf at VDD/2.
 
-    Band 0 runs first with a plan long enough for the slowest corner, and
-    its speed against the typical ring sets the run lengths and time steps
-    of the other bands.
+    Band 0 runs first with a plan long enough for the slowest corner and a
+    time step short enough for the fastest, and its speed against the
+    typical ring sets the run lengths and time steps of the other bands.
     """
     vdd = corner.vdd
-    plans, cpu = ring_run(corner, level, [0], PLAN_SLOWEST, "ring_first")
+    plans, cpu = ring_run(corner, level, [0], PLAN_SLOWEST, "ring_first", PLAN_FASTEST)
     tables = band_tables(corner, level, plans)
     speed = band_frequency(tables[0], vdd / 2) / math.sqrt(PLAN_LOW[0] * PLAN_HIGH[0])
     plans, more = ring_run(corner, level, range(1, 16), speed, "rings")
@@ -710,7 +668,7 @@ def divider_run(corner, frequency, name):
     lines.append(".save time v(clk) v(fdiv) v(pins)")
     # whole input cycles are judged, so the loose tolerances of the div bench serve
     options = ".option method=trap klu bypass=1 reltol=1e-2 trtol=10"
-    cpu = simulate(corner, name, finish(lines, corner, f"{options}\n.tran 20p {stop:.6g} 0 {period / 8:.4g}"))
+    cpu = simulate(corner, name, finish(lines, corner, f"{options}\n.tran 20p {stop:.6g} 0 {period / DIVIDER_POINTS:.4g}"))
     vectors = edges.read(corner.folder / f"{name}.raw")
     time = vectors["time"]
     if time[-1] < stop * 0.999:
@@ -870,10 +828,10 @@ def beta_run(corner, window, level=None):
     """Pump curvature from settled phase points over the modulator's range, window on.
 
     The points are centred where the coarse pump nulls its charge, about
-    0.55 ns before the window's end, as in the cp bench. The run starts at
-    the centre, where the on-levels settle fastest, and the points furthest
-    out come last, and the centre is taken again at the end for the drift.
-    The coarse pump is left out: it does not touch vpump.
+    0.55 ns before the window's end, as in the cp bench. The on-levels take
+    several cycles to settle once the pulses start, so the first point is
+    held longer and taken again at the end, and only its second reading
+    counts. The coarse pump is left out: it does not touch vpump.
     """
     vdd = corner.vdd
     level = vdd / 2 if level is None else level
@@ -892,7 +850,7 @@ def beta_run(corner, window, level=None):
     lines = [f"* GRIFO swept-phase pump at {corner.name}", *includes(corner, set()),
              *detector_lines(corner, ports, ref, div, 0.0, level, 2e-9, coarse_load=False), ".save time i(vhold)"]
     options = ".option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10"
-    cpu = simulate(corner, "beta", finish(lines, corner, f"{options}\n.tran 10p {stop:.6g} 0 40p"))
+    cpu = simulate(corner, "beta", finish(lines, corner, f"{options}\n.tran 10p {stop:.6g} 0 50p"))
     vectors = edges.read(corner.folder / "beta.raw")
     time = vectors["time"]
     if time[-1] < stop * 0.999:
@@ -902,9 +860,14 @@ def beta_run(corner, window, level=None):
     last = [cycle for cycle in range(len(plan)) if cycle + 1 == len(plan) or plan[cycle + 1] != plan[cycle]]
     starts = np.array([ref[cycle] - 1.5e-9 for cycle in last])
     mean = cycle_mean(time, charge, starts, period)
-    phases = np.array([plan[cycle] for cycle in last])
-    phases, corrected, drift = without_drift(phases, mean, starts)
-    return dict(beta=parabola_beta(phases, corrected), phase=phases, current=corrected, drift=drift), cpu
+    readings = {plan[cycle]: value for cycle, value in zip(last, mean)}
+    phases = np.array(sorted(readings))
+    current = np.array([readings[phase] for phase in phases])
+    try:
+        beta = extract.beta(phases, current)
+    except extract.ExtractError as error:
+        raise MeasurementError(f"swept-phase run: {error}") from None
+    return dict(beta=beta, phase=phases, current=current), cpu
 
 
 # -----------------------------------------------------------------------------

@@ -3,7 +3,6 @@
 # run_model.py   GRIFO model bench at one corner
 # =============================================================================
 
-import importlib
 import math
 import re
 import resource
@@ -16,19 +15,22 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import fit  # noqa: E402
+import loop as model_loop  # noqa: E402
+import noise  # noqa: E402
+import plant_params  # noqa: E402
+import plot_noise  # noqa: E402
 import run_corner as loop  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 from run_corner import RunError, note  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "build/logic/grifo_bench"
-LOGIC_SOURCE = ROOT / "rtl/grifo_ctrl.sv"
 
-F_REF        = fit.F_REF
-TARGET_LOW   = 500e6
-TARGET_HIGH  = 1000e6
-TARGET_STEP  = 2.5e6
-FRAC_BITS    = loop.FRAC_BITS
+F_REF         = fit.F_REF
+TARGET_LOW    = 500e6
+TARGET_HIGH   = 1000e6
+TARGET_STEP   = 2.5e6
+FRAC_BITS     = loop.FRAC_BITS
 JITTER_TARGET = 1000e6
 
 
@@ -36,11 +38,12 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def optional(name):
-    """A model module that may not be in the tree yet, or None."""
-    if not (ROOT / "model" / f"{name}.py").is_file():
-        return None
-    return importlib.import_module(name)
+def checked(module, function, *arguments, **options):
+    """A call into another model file, whose own errors stop the bench with its message."""
+    try:
+        return function(*arguments, **options)
+    except Exception as error:
+        raise RunError(f"model/{module}.py: {error}") from None
 
 
 # -----------------------------------------------------------------------------
@@ -142,8 +145,10 @@ def main():
              f"(times the fastest band {fastest / 1e6:.0f} MHz: {tried})")
     else:
         figure("div_headroom_pct", (params["divider_fmax"] / fastest - 1) * 100)
-        note(f"div_headroom_pct is a lower bound from the frequencies tried, times the fastest band "
-             f"{fastest / 1e6:.0f} MHz: {tried}")
+        note(f"div_headroom_pct is a lower bound from the schematic mmd at the frequencies tried, times the "
+             f"fastest band {fastest / 1e6:.0f} MHz of the schematic ring: {tried}")
+    note("the blocks are simulated from their schematics; bandwidth, margin, cold start and jitter come from "
+         "the model fitted to them")
 
     for band in range(16):
         table = details["tables"][band]
@@ -183,10 +188,6 @@ def main():
 
 def loop_figures(corner, params, details):
     """Plant file, the logic's band search, trim and cold start, then bandwidth, margin and jitter."""
-    plant_params = optional("plant_params")
-    if plant_params is None:
-        note("model/plant_params.py is not in the tree, so no plant file is written and the loop figures are left out")
-        return
     plant = corner.folder / "plant.txt"
     try:
         plant_params.write(plant, params)
@@ -194,10 +195,7 @@ def loop_figures(corner, params, details):
         raise RunError(f"the plant parameter file could not be written: {error}") from None
 
     if not LOGIC.is_file():
-        if LOGIC_SOURCE.is_file():
-            raise RunError(f"the logic binary {LOGIC.relative_to(ROOT)} is missing; run make first")
-        note("the logic is not in the tree, so band search, trim, cold start and loop figures are left out")
-        return
+        raise RunError(f"the logic binary {LOGIC.relative_to(ROOT)} is missing; run make first")
 
     targets, worst, presets = target_plan(details["tables"], corner.vdd)
     runs, failed = {}, []
@@ -213,6 +211,9 @@ def loop_figures(corner, params, details):
     if failed:
         note("the band search or trim missed the band expected from the ring tables for the targets of band "
              + ", ".join(str(band) for band in failed) + ", so the bandwidth, margin and jitter are left out")
+        order = sorted(presets, key=presets.get)
+        note(f"the ring's bands run from {order[-1]} at {presets[order[-1]] / 1e6:.0f} MHz, its fastest, to "
+             f"{order[0]} at {presets[order[0]] / 1e6:.0f} MHz at preset vcoarse")
     good = {band: run for band, run in runs.items() if band not in failed}
 
     offset = worst / presets[expected_band(presets, worst)] - 1
@@ -225,32 +226,37 @@ def loop_figures(corner, params, details):
     note(f"cold start at {worst / 1e6:.0f} MHz in integer mode, {offset * 100:+.1f} % from its band at preset "
          f"vcoarse, coarse pump {params['icoarse'] * 1e6:.2f} uA")
     if failed:
+        untrimmed = {band: checked("loop", model_loop.bandwidth_phase_margin, params, band, 16, target / F_REF)
+                     for band, target in targets.items()}
+        note("for reference only, not the rows' figures: bandwidth and margin at trim code 16 in the band "
+             "expected from the ring tables: " + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg"
+                                                           for band, (bw, pm) in untrimmed.items()))
         return
 
-    model_loop = optional("loop")
-    if model_loop is None:
-        note("model/loop.py is not in the tree, so bandwidth and phase margin are left out")
-    else:
-        margins = {band: model_loop.bandwidth_phase_margin(params, band, int(values["trim"]), values["n"])
-                   for band, (target, values) in good.items()}
-        bandwidths = [bw for bw, _ in margins.values()]
-        figure("bw_min_mhz", min(bandwidths) / 1e6)
-        figure("bw_max_mhz", max(bandwidths) / 1e6)
-        figure("pm_min_deg", min(pm for _, pm in margins.values()))
-        note("bandwidth and margin by band: " + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg"
-                                                         for band, (bw, pm) in margins.items()))
+    margins = {band: checked("loop", model_loop.bandwidth_phase_margin, params, band, int(values["trim"]),
+                             values["n"])
+               for band, (target, values) in good.items()}
+    bandwidths = [bw for bw, _ in margins.values()]
+    figure("bw_min_mhz", min(bandwidths) / 1e6)
+    figure("bw_max_mhz", max(bandwidths) / 1e6)
+    figure("pm_min_deg", min(pm for _, pm in margins.values()))
+    note("bandwidth and margin by band: " + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg"
+                                                     for band, (bw, pm) in margins.items()))
 
-    noise = optional("noise")
-    if noise is None:
-        note("model/noise.py is not in the tree, so the jitter is left out")
-        return
     values, _ = cold_start(plant, JITTER_TARGET, corner.folder)
     if values["band_fail"] or values["trim_fail"]:
         note(f"jitter left out: the band search or trim failed at {JITTER_TARGET / 1e6:.0f} MHz")
         return
-    jitter = noise.jitter(params, int(values["band"]), int(values["trim"]), values["n"], fractional=False)
+    jitter = checked("noise", noise.jitter, params, int(values["band"]), int(values["trim"]), values["n"],
+                     fractional=False)
     figure("jitter_int_ps", jitter * 1e12)
-    fractional = {band: noise.jitter(params, band, int(values["trim"]), values["n"], fractional=True)
+    band, code = int(values["band"]), int(values["trim"])
+    path = corner.folder / f"phase_noise_{corner.name}.png"
+    title = (f"GRIFO output phase noise at 1000 MHz, model fitted at {corner.name} to the schematic blocks "
+             f"(model bench)\nband {band}, trim {code}, N = {values['n']:g}, ring and pump noise are estimates")
+    checked("plot_noise", plot_noise.plot, path, params, title, band=band, code=code, ratio=values["n"])
+    note(f"phase noise by source plotted in {path}")
+    fractional = {band: checked("noise", noise.jitter, params, band, int(values["trim"]), values["n"], fractional=True)
                   for band, (_, values) in good.items()}
     figure("jitter_frac_ps", max(fractional.values()) * 1e12)
     note("jitter_int_ps and jitter_frac_ps are estimates: ring and pump noise come from the impulse sensitivity "

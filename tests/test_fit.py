@@ -57,6 +57,23 @@ def test_two_way_curve_refuses_a_short_or_bad_ramp():
         fit.two_way_curve((level[:3], frequency[:3]), _ramp(1.7, 0.1, 0.0), grid)
 
 
+def test_ramp_level_both_ways():
+    assert fit.ramp_level(5e-9, 0.0, 10e-9, 0.1, 1.7) == pytest.approx(0.9)
+    assert fit.ramp_level(2.5e-9, 0.0, 10e-9, 1.7, 0.1) == pytest.approx(1.3)
+
+
+def _table(centre):
+    return dict(curve=np.polynomial.Polynomial([centre * (1 - 0.45 * 0.9), centre * 0.45]))
+
+
+def test_fastest_band_in_either_order():
+    tables = {0: _table(1600e6), 1: _table(1400e6), 2: _table(1200e6)}
+    expected = 1600e6 * (1 + 0.45 * (1.8 - fit.VC_HEADROOM - 0.9))
+    assert fit.fastest_band(tables, 1.8) == pytest.approx(expected)
+    reversed_tables = {0: _table(1200e6), 1: _table(1400e6), 2: _table(1600e6)}
+    assert fit.fastest_band(reversed_tables, 1.8) == pytest.approx(expected)
+
+
 def test_segment_frequency_of_a_steady_train():
     rises = np.arange(100) * 1e-9
     centre, frequency = fit.segment_frequency(rises, 10e-9, 20e-9)
@@ -179,42 +196,15 @@ def test_cycle_mean_of_a_known_current():
         fit.cycle_mean(time, charge, np.array([90e-9]), 20e-9)
 
 
-@pytest.mark.parametrize("beta", [0.03, -0.03])
-def test_parabola_beta_both_signs(beta):
-    phase = np.array([0.0, 0.65, 1.3, -0.65, -1.3])
-    slope = 140e-6 / (2 * math.pi)
-    current = 2e-6 + slope * phase * (1 + beta / 2 * phase)
-    assert fit.parabola_beta(phase, current) == pytest.approx(beta, rel=1e-6)
-
-
-def test_drift_from_the_repeated_phase_is_taken_out():
-    phase = np.array([0.0, 0.65, 1.3, -0.65, -1.3, 0.0])
-    when = np.arange(6) * 40e-9
-    slope = 140e-6 / (2 * math.pi)
-    current = slope * phase * (1 + 0.02 / 2 * phase) + 0.6e-6 * when / 20e-9
-    kept, corrected, rate = fit.without_drift(phase, current, when)
-    assert len(kept) == 5
-    assert rate == pytest.approx(0.6e-6 / 20e-9)
-    assert fit.parabola_beta(kept, corrected) == pytest.approx(0.02, rel=1e-6)
-    assert abs(fit.parabola_beta(phase, current) - 0.02) > 0.01
-
-
-def test_drift_needs_exactly_one_repeated_phase():
+def test_pulse_overlap_and_first_crossing():
+    time = np.linspace(0, 10e-9, 10001)
+    up = np.where((time > 2e-9) & (time < 5e-9), 1.8, 0.0)
+    down = np.where((time > 4.7e-9) & (time < 5e-9), 1.8, 0.0)
+    assert fit.pulse_overlap(time, up, down, 0.9, 0, 10e-9) == pytest.approx(0.3e-9, abs=3e-12)
+    assert fit.pulse_overlap(time, up, down, 0.9, 0, 4.8e-9) == pytest.approx(0.1e-9, abs=3e-12)
+    assert fit.first_after(time, up, 0.9, "fall", 1e-9) == pytest.approx(5e-9, abs=2e-12)
     with pytest.raises(MeasurementError):
-        fit.without_drift([0.0, 0.65, 1.3], [1.0, 2.0, 3.0], [0.0, 1.0, 2.0])
-    with pytest.raises(MeasurementError):
-        fit.without_drift([0.0, 0.0, 0.0], [1.0, 2.0, 3.0], [0.0, 1.0, 2.0])
-    with pytest.raises(MeasurementError):
-        fit.without_drift([0.0, 1.0, 0.0], [1.0, 2.0], [0.0, 1.0, 2.0])
-
-
-def test_parabola_beta_refuses_garbled_input():
-    with pytest.raises(MeasurementError):
-        fit.parabola_beta([0.0, 1.0, 2.0], [1.0, 2.0, 3.0])
-    with pytest.raises(MeasurementError):
-        fit.parabola_beta([0.0, 1.0, 2.0, 3.0], [1.0, np.nan, 3.0, 4.0])
-    with pytest.raises(MeasurementError):
-        fit.parabola_beta([1.0, 1.0, 1.0, 1.0], [1.0, 2.0, 3.0, 4.0])
+        fit.first_after(time, up, 0.9, "rise", 6e-9)
 
 
 # -----------------------------------------------------------------------------
