@@ -297,7 +297,8 @@ def describe(result):
             f"coarse {result['coarse_gain_lock']:.3f}; over the whole span: fine {result['fine_gain_far']:.3f}, "
             f"coarse {result['coarse_gain_far']:.3f}",
             f"dead band: fine {result['fine_dead_band'] * 1e12:.0f} ps, coarse "
-            f"{result['coarse_dead_band'] * 1e12:.0f} ps; largest spread between cycles of one spacing {result['scatter'] * 1e15:.3f} fC",
+            f"{result['coarse_dead_band'] * 1e12:.0f} ps; largest spread between cycles of one spacing "
+            f"{result['scatter'] * 1e15:.3f} fC",
             f"spacing ps: fine fC / coarse fC {table}"]
 
 
