@@ -534,3 +534,19 @@ compared with the loop bench.
        close to the 0.01 rad band that defines settling.
      - The model starts from the settling run's own offsets from its final
        lock. The row stays missed (doc/attempts/model_settling.rst).
+   * - With the static pump currents the model settled in 0.534 us after the
+       step at tt, against 0.234 us in the settling run.
+     - Near lock in integer mode the pumps act only within the PFD's reset
+       pulse, where the fine pump's current is a triangle that does not
+       reach its static value, so its charge grows 2.1 times faster with
+       spacing than the static current gives at tt (0.46 times at ss).
+     - The loop bench measures the charge per cycle of both pumps against
+       spacing near lock (model/detector.py) and the model's step takes that
+       table. The near-lock gain itself is not mended and stands in the open
+       items.
+   * - The detector deck gave a staircase in spacing, with the coarse gain
+       near lock running from 0.5 to 1.9 between neighbouring points.
+     - At reltol 1e-3 and 0.5 ns steps the solver resolves only about 1 fC a
+       cycle.
+     - The deck runs at reltol 1e-4, where it agrees with a 10 ps-step run to
+       0.1 fC within 100 ps of lock.
