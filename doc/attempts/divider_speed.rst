@@ -115,3 +115,12 @@ tt, ss and ff (vco bench), so the div bench now runs the static moduli at
 errors_fast under the row divider_fast. The built divider (attempt 4) gave 1
 wrong cycle at tt and 2050 MHz and 10 at ff and 3070 MHz, and none at ss and
 1446 MHz (signoff sim, one run at each corner). The row stays open.
+
+The specification's row divider_headroom rests on the same limit. The model
+bench measures the fastest band on its own ring ramps (1852, 1303 and about
+2750 MHz at tt, ss and ff) and runs the transistor divider with static moduli
+10 to 20 at 1.00, 1.10 and 1.25 times that frequency. In the CI run of commit
+25ec394 it counted right up to 1.10 times at tt (10 %), 1.25 times at ss
+(25 %) and only 1.00 times at ff, where it miscounts at 1.10 times (0 %, a
+lower bound). No further attempt was made on the divider itself, so the four
+attempts above stand for both rows, and divider_headroom stays open at ff.

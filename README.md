@@ -26,12 +26,14 @@ fine path alone and holds over bands and corners.
 
 ## 2 Results
 
-Every figure below comes from the schematic: xschem netlists of the leaf cells
-with junction areas and estimated wire loads, and no block drawn yet. Each
-names its bench in `signoff run signoff/grifo.toml`, from one run of .ci/run
-in a clean clone of commit d7bc6eb. A sample row gives the worst of its
-mismatch samples. Rows of the model, the logic and the flow are not built yet
-and stand in signoff/pending, as does every row that is missed.
+Every transistor figure below comes from the schematic: xschem netlists of
+the leaf cells with junction areas and estimated wire loads, and no block
+drawn yet. Model figures come from the model fitted to those schematic blocks
+at the same corner. Each figure names its bench in `signoff run
+signoff/grifo.toml`, from one run of .ci/run in a clean clone of commit
+25ec394. A sample row gives the worst of its mismatch samples. Rows of the
+flow and the bring-up code are not built yet and stand in signoff/pending, as
+does every row that is missed.
 
 The loop bench runs the specification's two runs, because the whole
 transistor loop costs hours of CPU a corner. The settling run keeps refbuf,
@@ -46,6 +48,32 @@ transistor deck (939 MOSFETs, of which the divider has 359 and the PFD
 of each sign, and give the count, the sign of the correction and the power.
 The frac bench is a settling run at N = 14 + 0.3 with the window on.
 
+The model bench measures the blocks at its corner in decks of its own: every
+band's tuning line with kf and kc, the pump currents at code 16, the coarse
+current over its range, the filter ladder on the lpf cell, the PFD's reset,
+window, flag thresholds and delay, the divider's delay and highest counting
+frequency, the pump curvature β from a swept-phase run, and the noise of the
+ring, the fine pump and the reference buffer. Ring and pump noise are
+estimates, from the ring's impulse sensitivity to 20 charge kicks and from
+.noise at the cycle's bias points. It writes these into a parameter file for
+the time-step plant (model/plant.c), and runs the control logic in Verilator
+closed around the plant for the band search, trim and cold start of every
+band that a 500 to 1000 MHz target uses. Bandwidth and margin come from the
+linear loop with the trim code that the logic chose, and the jitter sums the
+seven noise sources of Herzel, Osmany and Scheytt, Analytical Phase Noise
+Modeling and Charge Pump Optimization for Fractional-N PLLs, Section IV. The
+loop bench runs the model's sampled-data step from the settling run's state,
+with the charge per cycle of both pumps near lock measured on transistors at
+its corner, and compares peak and settling time.
+
+The logic bench closes grifo_ctrl in Verilator around the same plant with
+three hand-written parameter files (nominal, slow and cold, fast and hot) and
+runs 19 self-checking cases, among them cold starts at 500, 750 and
+1000 MHz, a NINT write in lock, fractional lock, a trim and a band search
+that cannot succeed, the reference absent and lost, ENABLE cleared in lock,
+a slip at the range end and a drift to a rail. An Icarus run of grifo_ctrl
+through reset counts the outputs left unknown.
+
 The table below gives every row of the specification and of the project at
 every corner. An empty cell is a corner at which the row is not judged.
 
@@ -54,20 +82,20 @@ every corner. An empty cell is a corner at which the row is not judged.
 | range_low | fmin_mhz | vco bench | 226.5 | 136.8 | 371.3 | at most 500 MHz |
 | range_high | fmax_mhz | vco bench | 1864 | 1315 | 2791 | at least 1000 MHz |
 | band_overlap | overlap_min_pct | vco bench | 28.81 | 27.74 | 32.39 | at least 10 % |
-| bandwidth_min | bw_min_mhz | model | not built |  |  | at least 1.5 MHz |
-| bandwidth_max | bw_max_mhz | model | not built |  |  | at most 2.5 MHz |
-| phase_margin | pm_min_deg | model | not built |  |  | at least 55 deg |
-| cold_start | cold_start_us | model | not built |  |  | at most 40 us |
-| jitter_integer | jitter_int_ps | model | not built |  |  | at most 12 ps rms |
-| jitter_fractional | jitter_frac_ps | model | not built |  |  | at most 50 ps rms (stretch) |
-| bringup_bands | bringup_missed | model | not built |  |  | at most 0 bands |
+| bandwidth_min | bw_min_mhz | model bench | 1.938 | 1.865 | 1.881 | at least 1.5 MHz |
+| bandwidth_max | bw_max_mhz | model bench | 2.058 | 1.921 | 2.007 | at most 2.5 MHz |
+| phase_margin | pm_min_deg | model bench | 61.04 | 57.22 | 65.03 | at least 55 deg |
+| cold_start | cold_start_us | model bench | 24.72 | 28.62 | 23.14 | at most 40 us |
+| jitter_integer | jitter_int_ps | model bench | 10.36 | 11.96 | 11.09 | at most 12 ps rms |
+| jitter_fractional | jitter_frac_ps | model bench | 80.79 | 63.23 | 98.63 | at most 50 ps rms (stretch) |
+| bringup_bands | bringup_missed | model bench | not built |  |  | at most 0 bands |
 | lock_typical_ppm | lock_ppm | loop, settling run | 1.593 |  |  | at most 100 ppm |
 | lock_typical_ps | lock_ps | loop, settling run | 1.439 |  |  | at most 100 ps |
 | lock_ppm | lock_ppm | loop, settling run | 1.593 | 3.878 | 1.639 | at most 100 ppm |
 | lock_ps | lock_ps | loop, settling run | 1.439 | 1.999 | 14.48 | at most 100 ps |
 | lock_fractional_ppm | lock_ppm | frac, settling run | 164.6 |  |  | at most 100 ppm |
-| model_peak | peak_err_pct | model against the loop's settling run | not built |  |  | at most 20 % |
-| model_settling | settle_err_pct | model against the loop's settling run | not built |  |  | at most 20 % |
+| model_peak | peak_err_pct | model against the loop's settling run | 3.331 | 2.663 | 2.23 | at most 20 % |
+| model_settling | settle_err_pct | model against the loop's settling run | 0.000664 | 38.9 | 13.81 | at most 20 % |
 | lock_count | count_errors | loop, ten transistor cycles | 0 | 0 | 0 | at most 0 cycles |
 | lock_correction | correction_errors | loop, ten transistor cycles | 0 | 0 | 0 | at most 0 offsets |
 | reference_spur | spur_rejection_db | loop, settling run | 45.33 | 62.42 | 45.99 | at least 35 dB |
@@ -81,13 +109,13 @@ every corner. An empty cell is a corner at which the row is not judged.
 | pump_match | fine_shift_mv | cp bench | 101 (worst of 10) |  |  | at most 100 mV |
 | pump_match_corners | fine_shift_mv | cp bench | 60.27 | 55.25 | 63.34 | at most 100 mV |
 | divider_errors | errors | div bench | 0 | 0 | 0 | at most 0 cycles |
-| divider_headroom | div_headroom_pct | model | not built |  |  | at least 10 % |
+| divider_headroom | div_headroom_pct | model bench | 10 | 25 | 0 | at least 10 % |
 | refbuf_duty | duty_pct | refbuf bench | 49.7 | 49.8 | 49.25 | at least 40, at most 60 % |
 | bias_current | ibias_ua | bias bench | 10.49 | 10.62 | 10.84 | at least 5, at most 20 uA |
 | bias_start | start_ns | bias bench | 126.1 | 142.4 | 111.5 | at most 1000 ns |
 | outbuf_duty | duty_pct | outbuf bench | 47 | 47.3 | 46.1 | at least 40, at most 60 % |
-| logic_bench | failures | logic bench | not built |  |  | at most 0 cases |
-| logic_reset | unknown_outputs | logic bench | not built |  |  | at most 0 outputs |
+| logic_bench | failures | logic bench | 0 |  |  | at most 0 cases |
+| logic_reset | unknown_outputs | logic bench | 0 |  |  | at most 0 outputs |
 | flow_setup | setup_slack_ns | flow | not built |  |  | at least 0 ns |
 | flow_hold | hold_slack_ns | flow | not built |  |  | at least 0 ns |
 | flow_route | violations | flow | not built |  |  | at most 0 violations |
@@ -108,48 +136,71 @@ every corner. An empty cell is a corner at which the row is not judged.
 | band_overlap_cold | overlap_min_pct | vco bench |  | 16.64 |  | at least 10 % |
 | divider_fast | errors_fast | div bench | 1 | 0 | 10 | at most 0 cycles |
 
-Three rows are missed and stand in signoff/pending with their attempt records
-in doc/attempts/: pump_match (one mismatch sample of ten at 101.0 mV), the
-project's divider_fast (1 wrong cycle at tt and 10 at ff at the ring's fastest
-band plus 10 %) and lock_fractional_ppm (164.6 ppm, a low-frequency phase
-wander in window mode). The stretch row reference_spur_window is missed too.
+Five rows are missed and stand in signoff/pending with their attempt records
+in doc/attempts/: pump_match (one mismatch sample of ten at 101.0 mV),
+lock_fractional_ppm (164.6 ppm, a low-frequency phase wander in window mode),
+model_settling at ss (38.9 %), divider_headroom at ff (0 %, a lower bound) and
+the project's divider_fast (1 wrong cycle at tt and 10 at ff at the ring's
+fastest band plus 10 %). The stretch rows reference_spur_window and
+jitter_fractional (63 to 99 ps against 50 ps, as the plan expects without a
+quantization-noise-cancelling DAC) are missed too. bringup_bands waits for the
+bring-up code.
 
-The loop bench took 698, 663 and 866 CPU s at tt, ss and ff in the CI run
-above (settling run 256, 246 and 350 s, ten transistor cycles 227, 212 and
-279 s), and the frac bench 580 s at tt. The whole transistor loop for 7 us is
-not run.
+Near lock in integer mode the pumps act only within the PFD's reset pulse, and
+the loop bench's detector deck measures a fine-pump gain of 2.11, 0.46 and
+1.61 times its static current at tt, ss and ff. The bandwidth and margin rows
+use the static currents, which hold with the window on and for errors beyond
+the reset pulse. With the measured gains the small-signal loop near lock at tt
+has 3.8 MHz and 42 degrees. This is listed as an open item.
 
-The plots below show the settling run at tt (loop bench, schematic, from the
-CI run above) and the ring's tuning curves at tt (vco bench, schematic, drawn
-by model/plot_tuning.py).
+The loop bench took 702, 680 and 848 CPU s at tt, ss and ff in the CI run
+above (block fits 199, 186 and 229 s, settling run 258, 240 and 307 s,
+detector deck and model step about 48 s, ten transistor cycles 195, 213 and
+261 s), the model bench 210, 217 and 232 s, and the frac bench 540 s at tt.
+The whole transistor loop for 7 us is not run.
+
+The plots below show the settling run at tt (loop bench, schematic) and the
+phase noise by source at 1000 MHz from the model fitted at tt (model bench,
+fitted to the schematic blocks), both from the CI run above, and the ring's
+tuning curves at each corner (vco bench, schematic, drawn by
+model/plot_tuning.py; tt from an earlier CI run, ss and ff from single runs
+of the same bench on the same schematics).
 
 ![Settling run at tt](doc/loop_settle_tt.png)
 
+![Phase noise by source at tt](doc/phase_noise_tt.png)
+
 ![Tuning curves at tt](doc/vco_tuning_tt.png)
+
+![Tuning curves at ss](doc/vco_tuning_ss.png)
+
+![Tuning curves at ff](doc/vco_tuning_ff.png)
 
 ### CPU time
 
 CI must pass on two cores within 120 minutes, so it is held to 240 CPU minutes.
 .ci/run prints the CPU minutes of each bench and stage. The CI run above took
-the following.
+the following, in about 28 minutes of wall time on 8 cores.
 
 | Bench or stage | Runs | CPU minutes |
 |---|---|---|
 | bias | 3 | 0.0 |
-| coarse | 3 | 1.4 |
-| cp | 23 | 54.2 |
-| div | 3 | 9.4 |
-| frac | 1 | 9.7 |
-| loop | 3 | 37.1 |
+| coarse | 3 | 1.2 |
+| cp | 23 | 52.4 |
+| div | 3 | 8.0 |
+| frac | 1 | 9.0 |
+| logic | 1 | 0.1 |
+| loop | 3 | 37.2 |
+| model | 3 | 11.0 |
 | outbuf | 3 | 0.1 |
-| pfd | 3 | 3.4 |
-| pump | 5 | 2.0 |
-| refbuf | 3 | 1.1 |
-| vco | 4 | 5.8 |
-| build (stage) | | 0.5 |
-| test (stage) | | 1.2 |
-| signoff-grifo (stage) | | 127.4 |
-| total | | 129.1 |
+| pfd | 3 | 3.1 |
+| pump | 5 | 1.7 |
+| refbuf | 3 | 0.8 |
+| vco | 4 | 5.2 |
+| build (stage) | | 0.7 |
+| test (stage) | | 1.4 |
+| signoff-grifo (stage, with the three planted faults) | | 145.4 |
+| total | | 147.6 |
 
 ## 3 Set-up and use
 
@@ -164,8 +215,8 @@ make test
 ```
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the
-Icarus co-simulation library, xschem, Icarus Verilog, tclsh, Python 3.11 and the
-SKY130 kit under PDK_ROOT (sky130A). The Python packages are pinned in
+Icarus co-simulation library, xschem, Icarus Verilog, Verilator 5, gcc and g++,
+tclsh, Python 3.11 and the SKY130 kit under PDK_ROOT (sky130A). The Python packages are pinned in
 requirements.txt and installed into build/venv by make.
 
 It also needs `signoff`, the sign-off command that judges the benches against
@@ -185,11 +236,11 @@ The table below says where each part lives.
 |---|---|
 | xschem/ | leaf cells as xschem schematics and symbols |
 | spice/ | levels above the leaf cells (mmd, grifo_ana) and the modulator's co-simulation wrapper |
-| rtl/ | SystemVerilog logic |
+| rtl/ | SystemVerilog logic (grifo_ctrl and its modules) |
 | benches/ | ngspice testbenches of the blocks |
-| model/ | loop script, edge measurements, pump fit and plots (NumPy, SciPy) |
+| model/ | loop script, block fits, loop and noise model, time-step plant in C, edge measurements and plots (NumPy, SciPy) |
 | scripts/ | Tcl and shell scripts run by make and CI (netlisting, CPU report) |
 | signoff/ | sign-off configuration, locked limits and open items |
 | crossings/ | configuration of the blocks at the crossings, outside CI |
-| tests/ | unit tests, test inputs (cases/), planted faults (faults/) |
+| tests/ | unit tests, the logic bench and reset test (logic/), test inputs (cases/), planted faults (faults/) |
 | doc/ | design review, design failures, crossings, attempt records, plots |
