@@ -202,7 +202,31 @@ the following, in about 28 minutes of wall time on 8 cores.
 | signoff-grifo (stage, with the three planted faults) | | 145.4 |
 | total | | 147.6 |
 
-## 3 Set-up and use
+## 3 Registers
+
+grifo_ctrl is an APB slave on PCLK and PRESETn, so its registers answer while
+the reference is absent. The register map is given below. Unlisted addresses
+read zero and set PSLVERR, and a refused write sets PSLVERR and keeps the old
+value.
+
+| Address | Name | Fields | Reset | Refused writes |
+|---|---|---|---|---|
+| 0x00 | CTRL | ENABLE [0], START [1], FRAC_MODE [2], WINDOW_FORCE [3], DITHER [4], AUTO_RELOCK [5], IRQ_EN [6] | 0 | none |
+| 0x04 | NINT | NINT [4:0] | 15 | outside 10 to 20 |
+| 0x08 | NFRAC | NFRAC [19:0] | 0 | 2^20 or more |
+| 0x0C | STATUS | LOCK [0], BUSY [1], BAND_FAIL [2], TRIM_FAIL [3], LOST [4], DRIFT [5], REF_OK [6], STATE [11:8], BAND [19:16], TRIM [28:24] | | LOST and DRIFT are sticky and cleared by writing 1 |
+| 0x10 | CAL | BAND [3:0], TRIM [8:4], OVERRIDE [9] | TRIM 16, others 0 | TRIM of 0 |
+| 0x14 | TRIM_TARGET | count difference that code 16 gives at nominal gain [7:0] | 32 | 0 or above 255 |
+| 0x18 | COUNT | last window count [10:0] | 0 | every write |
+| 0x1C | ID | 0x47524946 | | every write |
+
+STATE reads OFF 0, BAND 1, CLOSE 2, TRIM 3, RECLOSE 4, LOCKED 5 and FAIL 6.
+START is a level: the sequencer leaves OFF while it is set and returns to OFF
+when it is cleared. A write of NINT or NFRAC, or a change of FRAC_MODE or
+WINDOW_FORCE, starts a relock from the band search. irq is IRQ_EN and any of
+LOST, DRIFT, BAND_FAIL and TRIM_FAIL.
+
+## 4 Set-up and use
 
 Two commands do all the set-up on a fresh machine. The first runs the closed
 loop at the typical corner (block fits, settling run and ten transistor
@@ -228,7 +252,7 @@ the list of open items, signoff/pending, which CI prints.
 runs every block bench at the crossings of the ranges (outside CI, recorded in
 doc/crossings.rst).
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 The table below says where each part lives.
 
