@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import edges  # noqa: E402
 import run_corner as loop  # noqa: E402
 from edges import MeasurementError  # noqa: E402
+from fit import pulse_train  # noqa: E402
 from run_corner import bits, finish, includes, simulate  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -177,13 +178,6 @@ def schedule(spacings=SPACINGS, warm=WARM_CYCLES, hold=HOLD_CYCLES):
     return plan, kept
 
 
-def pulses(rises, width, vdd, edge=EDGE):
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        points += [(rise, 0.0), (rise + edge, vdd), (rise + width, vdd), (rise + width + edge, 0.0)]
-    return " ".join(f"{time:.7g} {value:.4g}" for time, value in points)
-
-
 def deck_lines(corner, code, vpump, vcoarse, ref_rises, div_rises):
     """PFD, both pumps, bias and the loop's loads, pump nodes held at their lock levels.
 
@@ -203,8 +197,8 @@ def deck_lines(corner, code, vpump, vcoarse, ref_rises, div_rises):
     lines = [f"vdd vdd 0 {vdd}",
              f"vhold vpump 0 {vpump:.5f}",
              f"vchold vcoarse 0 {vcoarse:.5f}",
-             f"vref ref_src 0 pwl({pulses(ref_rises, 0.5 * PERIOD, vdd)})",
-             f"vdiv div_src 0 pwl({pulses(div_rises, DIVIDER_WIDTH, vdd)})",
+             f"vref ref_src 0 pwl({pulse_train(ref_rises, vdd, 0.5 * PERIOD, EDGE)})",
+             f"vdiv div_src 0 pwl({pulse_train(div_rises, vdd, DIVIDER_WIDTH, EDGE)})",
              f"ven en_src 0 pwl(0 0 2n 0 2.05n {vdd})",
              "xtie_window 0 0 vdd vdd window_en_spare window_en sky130_fd_sc_hd__conb_1"]
     for name in ("ref", "div", "en"):

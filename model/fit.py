@@ -711,7 +711,7 @@ def pulse_train(rises, vdd, width, edge=100e-12):
     points = [(0.0, 0.0)]
     for rise in sorted(rises):
         points += [(rise, 0.0), (rise + edge, vdd), (rise + width, vdd), (rise + width + edge, 0.0)]
-    return " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
+    return " ".join(f"{time:.7g} {value:.4g}" for time, value in points)
 
 
 def detector_lines(corner, ports, ref_rises, div_rises, window_on, level, width, coarse_load=True):
