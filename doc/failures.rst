@@ -519,27 +519,30 @@ compared with the loop bench.
      - Cause
      - Fix
    * - The loop script's coarse pump current read 7.3 uA at vcoarse 0.4 V
-       against 20.9 uA at DC.
+       against 20.9 uA at DC (model bench decks, schematic, ss).
      - Its 2 ns transient had not settled at the low end of the range.
      - The model fits the coarse pump from DC points over the range. The
        loop bench reads it only near preset, where the transient has settled.
-   * - The swept-phase run gave a curvature of -0.031 /rad at ss against the
-       cp bench's 0.0021 /rad.
+   * - The swept-phase run of the model bench gave a curvature of -0.031 /rad
+       at ss against the cp bench's 0.0021 /rad (both schematic).
      - The pump's on-level bias settles over 5 to 8 reference cycles, so the
        first phase points read low.
      - The first point is held longer and read again at the end of the run.
    * - The model's settling time after the 0.5 rad step moved between 0.19
-       and 0.53 us with the instant it was started from.
+       and 0.53 us with the instant it was started from (model alone, from a
+       saved settling run of the loop bench at tt, schematic).
      - The settling run is still 0.013 rad from its final lock at the step,
        close to the 0.01 rad band that defines settling.
      - The model starts from the settling run's own offsets from its final
        lock. The row stays missed (doc/attempts/model_settling.rst).
    * - With the static pump currents the model settled in 0.534 us after the
-       step at tt, against 0.234 us in the settling run.
+       step at tt, against 0.234 us in the settling run (loop bench,
+       schematic, signoff sim at tt).
      - Near lock in integer mode the pumps act only within the PFD's reset
        pulse, where the fine pump's current is a triangle that does not
        reach its static value, so its charge grows 2.1 times faster with
-       spacing than the static current gives at tt (0.46 times at ss).
+       spacing than the static current gives at tt (0.46 times at ss), in
+       the loop bench's detector deck on the schematic.
      - The loop bench measures the charge per cycle of both pumps against
        spacing near lock (model/detector.py) and the model's step takes that
        table. The near-lock gain itself is not mended and stands in the open
