@@ -108,6 +108,27 @@ crossings: build
 	done 2>&1 | tee $(BUILD)/crossings.log
 
 # -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic runs in the output folder, where its generated cells stay in memory
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && PDK_ROOT=$(PDK_ROOT) LAYOUT_GDS=$*.gds \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
+	test -s $@
+
+$(BUILD)/layout/%.png: $(BUILD)/layout/%.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
+
+layout: $(BUILD)/layout/pfd.gds
+
+.PHONY: layout
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 

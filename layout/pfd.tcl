@@ -1,0 +1,273 @@
+# =============================================================================
+# pfd.tcl   phase-frequency detector layout, drawn in Magic
+# =============================================================================
+
+set out $::env(LAYOUT_GDS)
+addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+drc off
+snap internal
+load pfd
+
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# -----------------------------------------------------------------------------
+# Pins: a via stack on the terminal, a met1 jog to its column, a met2 stub
+# -----------------------------------------------------------------------------
+
+set stubs {}
+
+# li = 1 drops a contact from li1; li = -1 means the terminal is a met1 strip
+# already, which the jog only reaches, to keep clear of its neighbours
+proc pin {net px py {sx {}} {li 0} {hx 0.16} {hy 0.13}} {
+    global stubs
+    if {$sx eq {}} { set sx $px }
+    if {$li == 1} { rect mcon [expr {$px-0.085}] [expr {$py-0.085}] [expr {$px+0.085}] [expr {$py+0.085}] }
+    if {$li == -1} {
+        rect metal1 [expr {min($px,$sx-$hx)}] [expr {$py-$hy}] [expr {max($px,$sx+$hx)}] [expr {$py+$hy}]
+    } else {
+        rect metal1 [expr {min($px,$sx)-$hx}] [expr {$py-$hy}] [expr {max($px,$sx)+$hx}] [expr {$py+$hy}]
+    }
+    rect via1 [expr {$sx-0.13}] [expr {$py-0.13}] [expr {$sx+0.13}] [expr {$py+0.13}]
+    lappend stubs [list $net $sx $py]
+}
+
+# -----------------------------------------------------------------------------
+# Kit cells on one row, rails at y = 0 and 2.72
+# -----------------------------------------------------------------------------
+
+# pin places on li1 (x y), then optionally the stub's column, the contact
+# kind and the pad's half sizes where a neighbour is close
+array set cellpins {
+    nand2_1        {A {1.145 1.19} B {0.225 1.19} Y {0.685 1.19}}
+    nand3_1        {A {1.615 1.19} B {1.155 1.19} C {0.235 1.19} Y {0.605 0.7 0.695}}
+    inv_1          {A {0.445 1.19} Y {0.905 1.19}}
+    nor2_1         {A {1.15 1.19} B {0.23 1.19} Y {0.69 1.19}}
+    and3_1         {A {0.23 0.85} B {1.15 2.21 0.69 1 0.16 0.13} C {1.26 0.85}
+                    X {2.07 2.21 {} 1 0.16 0.13}}
+    dlygate4sd1_1  {A {0.225 1.19} X {2.55 2.21 {} 1 0.16 0.13}}
+    dfrtp_2        {CLK {0.235 1.53} D {1.645 0.78 {} 1 0.16 0.13}
+                    RESET_B {7.19 1.10 {} 0 0.145 0.18} Q {8.965 1.53}}
+    tapvpwrvgnd_1  {}
+}
+array set cellwidth {
+    nand2_1 1.38  nand3_1 1.84  inv_1 1.38  nor2_1 1.38  and3_1 2.3
+    dlygate4sd1_1 3.22  dfrtp_2 9.66  tapvpwrvgnd_1 0.46
+}
+
+set x 0.0
+proc stdcell {name type conn} {
+    global x cellpins cellwidth
+    box [um $x] 0 [um $x] 0
+    getcell sky130_fd_sc_hd__$type
+    identify $name
+    foreach {port net} $conn {
+        lassign [dict get $cellpins($type) $port] px py sx li hx hy
+        if {$sx ne {}} { set sx [expr {$x+$sx}] }
+        if {$li eq {}} { lassign {1 0.13 0.16} li hx hy }
+        pin $net [expr {$x+$px}] $py $sx $li $hx $hy
+    }
+    set x [expr {$x+$cellwidth($type)}]
+}
+
+stdcell xtap0 tapvpwrvgnd_1 {}
+stdcell xtap1 tapvpwrvgnd_1 {}
+pin vss 0.23 0.0
+pin vdd 0.69 2.72
+
+# up edge latch
+stdcell xuarm    nand2_1 {A ref B udisarm Y uarm}
+stdcell xudisarm nand2_1 {A rst_b B uarm Y udisarm}
+stdcell xuset    nand3_1 {A ref B uarm C rst_b Y uset_b}
+stdcell xuhold   nand2_1 {A uset_b B ustate_b Y ustate}
+stdcell xustate  nand2_1 {A rst_b B ustate Y ustate_b}
+
+# down edge latch
+stdcell xdarm    nand2_1 {A div B ddisarm Y darm}
+stdcell xddisarm nand2_1 {A rst_b B darm Y ddisarm}
+stdcell xdset    nand3_1 {A div B darm C rst_b Y dset_b}
+stdcell xdhold   nand2_1 {A dset_b B dstate_b Y dstate}
+stdcell xdstate  nand2_1 {A rst_b B dstate Y dstate_b}
+stdcell xtap2    tapvpwrvgnd_1 {}
+
+# reset path
+stdcell xdelay1  dlygate4sd1_1 {A both X rst}
+stdcell xenb     inv_1 {A en Y en_b}
+stdcell xrst     nor2_1 {A rst B en_b Y rst_b}
+stdcell xtap3    tapvpwrvgnd_1 {}
+
+# offset window
+stdcell xwin     dfrtp_2 {CLK ref D vdd RESET_B win_rst_b Q window}
+stdcell xwinrst  and3_1 {A win_rc B en C window_en X win_rst_b}
+stdcell xtap4    tapvpwrvgnd_1 {}
+
+# lock flags
+stdcell xwenb       inv_1 {A window_en Y window_en_b}
+stdcell xlatesense  inv_1 {A up_timer Y up_aged}
+stdcell xlateout    inv_1 {A late_z Y late}
+stdcell xearlysense inv_1 {A dn_timer Y dn_aged}
+stdcell xearlyout   inv_1 {A early_z Y early}
+stdcell xtap5       tapvpwrvgnd_1 {}
+
+# -----------------------------------------------------------------------------
+# Transistors and resistors from the kit's generators, guard rings shared
+# -----------------------------------------------------------------------------
+
+# A group's devices stand on one ring line at y = 0 and overlap their rings,
+# so one tap at the group's end ties every ring to the body net.
+proc mos {name type w l d g s} {
+    global x
+    if {$type eq "nfet"} { set gap 0.275; set edge 0.785 } else { set gap 0.32; set edge 0.83 }
+    set hw [expr {$l/2.0+0.715}]
+    set hh [expr {$w/2.0+$edge}]
+    set cx [expr {$x+$hw}]
+    box [um [expr {$cx-$hw}]] 0 [um [expr {$cx-$hw}]] 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l glc 0 grc 0
+    set sd [expr {$l/2.0+0.145}]
+    pin $s [expr {$cx-$sd}] $hh [expr {$cx-$sd-0.28}] -1
+    pin $d [expr {$cx+$sd}] $hh [expr {$cx+$sd+0.28}] -1
+    pin $g $cx [expr {$hh-$w/2.0-$gap}]
+
+    # the generator's upper gate pad is under the met1 minimum area
+    set gy [expr {$hh+$w/2.0+$gap}]
+    rect metal1 [expr {$cx-0.16}] [expr {$gy-0.13}] [expr {$cx+0.16}] [expr {$gy+0.13}]
+    set x [expr {$cx+$hw}]
+}
+
+# segments in series, joined by met1 alternately at the top and the bottom
+proc res {name l n a b} {
+    global x
+    set hw [expr {($n-1)*0.415+0.74}]
+    set hh [expr {$l/2.0+2.645}]
+    set cx [expr {$x+$hw}]
+    box [um [expr {$cx-$hw}]] 0 [um [expr {$cx-$hw}]] 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $n glc 0 grc 0
+    set top [expr {$hh+$l/2.0+1.0}]
+    set bot [expr {$hh-$l/2.0-1.0}]
+    for {set i 0} {$i < $n-1} {incr i} {
+        set xs [expr {$cx-$hw+0.74+$i*0.83}]
+        set y [expr {$i % 2 ? $bot : $top}]
+        rect metal1 [expr {$xs-0.125}] [expr {$y-0.13}] [expr {$xs+0.955}] [expr {$y+0.13}]
+    }
+    pin $a [expr {$cx-$hw+0.74}] $bot
+    pin $b [expr {$cx+$hw-0.74}] $bot
+    set x [expr {$cx+$hw}]
+}
+
+# on the last ring's lower side, clear of the gate column above it
+proc bodytap {net} {
+    global x
+    pin $net [expr {$x-0.5}] 0.0 [expr {$x+0.5}] 1
+    set x [expr {$x+0.66}]
+}
+
+# pMOS: reset gate, output stages, window precharge, flag timers and flip-flops
+set x [expr {$x+2.5}]
+set pstart $x
+mos Mbothpa   pfet 2    0.15 both_mid ustate_b vdd
+mos Mbothpb   pfet 2    0.15 both     dstate_b both_mid
+mos Muoutpa   pfet 4    0.15 uout_mid rst      vdd
+mos Muoutpb   pfet 4    0.15 up       ustate_b uout_mid
+mos Mdoutpa   pfet 4    0.15 dout_mid rst      vdd
+mos Mdoutpb   pfet 4    0.15 dn       dstate_b dout_mid
+mos Mwinpre   pfet 0.5  0.15 win_rc   window   vdd
+mos Mlatepre  pfet 1    0.15 up_timer ustate   vdd
+mos Mlated1   pfet 0.84 0.15 late_s1  up_aged  vdd
+mos Mlatec1   pfet 0.84 0.15 late_x   div      late_s1
+mos Mlatec2   pfet 0.42 0.15 late_y   div      vdd
+mos Mlatey1   pfet 0.42 0.15 late_z   late_y   vdd
+mos Mearlypre pfet 1    0.15 dn_timer dstate   vdd
+mos Mearlyd1  pfet 0.84 0.15 early_s1 dn_aged  vdd
+mos Mearlyc1  pfet 0.84 0.15 early_x  ref      early_s1
+mos Mearlyc2  pfet 0.42 0.15 early_y  ref      vdd
+mos Mearlyy1  pfet 0.42 0.15 early_z  early_y  vdd
+bodytap vdd
+
+# one well over the group, so that the devices' wells leave no notches
+rect nwell [expr {$pstart-0.265}] -0.265 [expr {$x+0.265}] 5.925
+
+# nMOS in the same order, then the timing resistors on the same ring line
+set x [expr {$x+2.5}]
+mos Mbothna   nfet 0.65 0.15 both      ustate_b    vss
+mos Mbothnb   nfet 0.65 0.15 both      dstate_b    vss
+mos Muoutna   nfet 1.5  0.15 up        rst         vss
+mos Muoutnb   nfet 1.5  0.15 up        ustate_b    vss
+mos Mdoutna   nfet 1.5  0.15 dn        rst         vss
+mos Mdoutnb   nfet 1.5  0.15 dn        dstate_b    vss
+mos Mwindis   nfet 1    0.15 win_tail  window      vss
+mos Mwincap   nfet 5    6    vss       win_rc      vss
+mos Mlatebyp  nfet 1    0.15 late_mid  window_en_b late_bot
+mos Mlatedis  nfet 1    0.15 late_bot  ustate      vss
+mos Mlatecap  nfet 2    4    vss       up_timer    vss
+mos Mlated2   nfet 0.42 0.15 late_x    up_aged     vss
+mos Mlatex    nfet 1    0.15 late_y    late_x      late_s2
+mos Mlatec3   nfet 1    0.15 late_s2   div         vss
+mos Mlatec4   nfet 0.42 0.3  late_z    div         late_s3
+mos Mlatey2   nfet 0.42 0.3  late_s3   late_y      vss
+mos Mearlydis nfet 1    0.15 early_bot dstate      vss
+mos Mearlycap nfet 2    4    vss       dn_timer    vss
+mos Mearlyd2  nfet 0.42 0.15 early_x   dn_aged     vss
+mos Mearlyx   nfet 1    0.15 early_y   early_x     early_s2
+mos Mearlyc3  nfet 1    0.15 early_s2  ref         vss
+mos Mearlyc4  nfet 0.42 0.3  early_z   ref         early_s3
+mos Mearlyy2  nfet 0.42 0.3  early_s3  early_y     vss
+res Rwin      7    4  win_tail  win_rc
+res Rlateint  6.5  2  late_mid  up_timer
+res Rlatelong 10   20 late_bot  late_mid
+res Rearly    7.25 2  early_bot dn_timer
+bodytap vss
+set width [expr {$x+0.5}]
+
+# -----------------------------------------------------------------------------
+# Channel: one met3 track a net, stubs down to it
+# -----------------------------------------------------------------------------
+
+set order {}
+foreach stub [lsort -real -index 1 $stubs] {
+    set net [lindex $stub 0]
+    if {[lsearch -exact $order $net] < 0} { lappend order $net }
+}
+set pitch 0.7
+set i 0
+foreach net $order {
+    set track($net) [expr {-1.2-$i*$pitch}]
+    set xs [lmap stub $stubs {if {[lindex $stub 0] ne $net} continue; lindex $stub 1}]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set span($net) [list $x1 [tcl::mathfunc::max [expr {$x1+2.0}] {*}$xs]]
+    incr i
+}
+foreach stub $stubs {
+    lassign $stub net sx py
+    set ty $track($net)
+    rect metal2 [expr {$sx-0.14}] [expr {$ty-0.185}] [expr {$sx+0.14}] [expr {$py+0.16}]
+    rect via2 [expr {$sx-0.14}] [expr {$ty-0.14}] [expr {$sx+0.14}] [expr {$ty+0.14}]
+}
+foreach net $order {
+    lassign $span($net) x1 x2
+    set ty $track($net)
+    rect metal3 [expr {$x1-0.17}] [expr {$ty-0.17}] [expr {$x2+0.17}] [expr {$ty+0.17}]
+}
+
+# -----------------------------------------------------------------------------
+# Ports, labelled on their tracks in the schematic's order
+# -----------------------------------------------------------------------------
+
+set index 1
+foreach net {ref div en window_en up dn window late early vdd vss} {
+    lassign $span($net) x1 x2
+    set ty $track($net)
+    box [um [expr {$x1-0.17}]] [um [expr {$ty-0.17}]] [um [expr {$x1+0.17}]] [um [expr {$ty+0.17}]]
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+puts "pfd: [llength $order] nets, [llength $stubs] stubs, [format %.2f $width] um wide, channel to [format %.2f [expr {-1.2-([llength $order]-1)*$pitch-0.17}]] um"
+select top cell
+puts "pfd: bbox [box values]"
+gds write $out
+quit -noprompt
