@@ -121,10 +121,16 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
 	test -s $@
 
+# LVS reference: the schematic without its wire-load estimates, which the
+# drawn wires replace
+$(BUILD)/layout/%.spice: $(NETLIST)/%.spice
+	mkdir -p $(BUILD)/layout
+	grep -v '^Cw' $< > $@
+
 $(BUILD)/layout/%.png: $(BUILD)/layout/%.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
-layout: $(BUILD)/layout/pfd.gds
+layout: $(BUILD)/layout/pfd.gds $(BUILD)/layout/pfd.spice
 
 .PHONY: layout
 
