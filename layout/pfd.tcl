@@ -74,51 +74,30 @@ proc stdcell {name type conn} {
     set x [expr {$x+$cellwidth($type)}]
 }
 
-stdcell xtap0 tapvpwrvgnd_1 {}
-stdcell xtap1 tapvpwrvgnd_1 {}
-pin vss 0.23 0.0
-pin vdd 0.69 2.72
+# two taps open a run of kit cells and carry its rail pins
+set taps 0
+proc rails {} {
+    global x taps
+    set x0 $x
+    stdcell xtap[incr taps] tapvpwrvgnd_1 {}
+    stdcell xtap[incr taps] tapvpwrvgnd_1 {}
+    pin vss [expr {$x0+0.23}] 0.0
+    pin vdd [expr {$x0+0.69}] 2.72
+}
 
-# up edge latch
-stdcell xuarm    nand2_1 {A ref B udisarm Y uarm}
-stdcell xudisarm nand2_1 {A rst_b B uarm Y udisarm}
-stdcell xuset    nand3_1 {A ref B uarm C rst_b Y uset_b}
-stdcell xuhold   nand2_1 {A uset_b B ustate_b Y ustate}
-stdcell xustate  nand2_1 {A rst_b B ustate Y ustate_b}
-
-# down edge latch
-stdcell xdarm    nand2_1 {A div B ddisarm Y darm}
-stdcell xddisarm nand2_1 {A rst_b B darm Y ddisarm}
-stdcell xdset    nand3_1 {A div B darm C rst_b Y dset_b}
-stdcell xdhold   nand2_1 {A dset_b B dstate_b Y dstate}
-stdcell xdstate  nand2_1 {A rst_b B dstate Y dstate_b}
-stdcell xtap2    tapvpwrvgnd_1 {}
-
-# reset path
-stdcell xdelay1  dlygate4sd1_1 {A both X rst}
-stdcell xenb     inv_1 {A en Y en_b}
-stdcell xrst     nor2_1 {A rst B en_b Y rst_b}
-stdcell xtap3    tapvpwrvgnd_1 {}
-
-# offset window
-stdcell xwin     dfrtp_2 {CLK ref D vdd RESET_B win_rst_b Q window}
-stdcell xwinrst  and3_1 {A win_rc B en C window_en X win_rst_b}
-stdcell xtap4    tapvpwrvgnd_1 {}
-
-# lock flags
-stdcell xwenb       inv_1 {A window_en Y window_en_b}
-stdcell xlatesense  inv_1 {A up_timer Y up_aged}
-stdcell xlateout    inv_1 {A late_z Y late}
-stdcell xearlysense inv_1 {A dn_timer Y dn_aged}
-stdcell xearlyout   inv_1 {A early_z Y early}
-stdcell xtap5       tapvpwrvgnd_1 {}
+proc endrow {} {
+    global x taps
+    stdcell xtap[incr taps] tapvpwrvgnd_1 {}
+    set x [expr {$x+2.5}]
+}
 
 # -----------------------------------------------------------------------------
-# Transistors and resistors from the kit's generators, guard rings shared
+# Transistors and resistors from the kit's generators
 # -----------------------------------------------------------------------------
 
 # A group's devices stand on one ring line at y = 0 and overlap their rings,
-# so one tap at the group's end ties every ring to the body net.
+# which carry no side contacts there, so one tap at the group's end ties
+# every ring to the body net.
 proc mos {name type w l d g s} {
     global x
     if {$type eq "nfet"} { set gap 0.275; set edge 0.785 } else { set gap 0.32; set edge 0.83 }
@@ -138,23 +117,16 @@ proc mos {name type w l d g s} {
     set x [expr {$cx+$hw}]
 }
 
-# segments in series, joined by met1 alternately at the top and the bottom
+# One snaked device of n legs, both ends at the bottom. Each leg is drawn
+# longer than its share, because Magic extracts the bends as shorter.
 proc res {name l n a b} {
     global x
     set hw [expr {($n-1)*0.415+0.74}]
-    set hh [expr {$l/2.0+2.645}]
     set cx [expr {$x+$hw}]
     box [um [expr {$cx-$hw}]] 0 [um [expr {$cx-$hw}]] 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $n glc 0 grc 0
-    set top [expr {$hh+$l/2.0+1.0}]
-    set bot [expr {$hh-$l/2.0-1.0}]
-    for {set i 0} {$i < $n-1} {incr i} {
-        set xs [expr {$cx-$hw+0.74+$i*0.83}]
-        set y [expr {$i % 2 ? $bot : $top}]
-        rect metal1 [expr {$xs-0.125}] [expr {$y-0.13}] [expr {$xs+0.955}] [expr {$y+0.13}]
-    }
-    pin $a [expr {$cx-$hw+0.74}] $bot
-    pin $b [expr {$cx+$hw-0.74}] $bot
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $n snake 1 glc 0 grc 0
+    pin $a [expr {$cx-$hw+0.74}] 1.645 {} 1
+    pin $b [expr {$cx+$hw-0.74}] 1.645 {} 1
     set x [expr {$cx+$hw}]
 }
 
@@ -162,84 +134,143 @@ proc res {name l n a b} {
 proc bodytap {net} {
     global x
     pin $net [expr {$x-0.5}] 0.0 [expr {$x+0.5}] 1
-    set x [expr {$x+0.66}]
+    set x [expr {$x+3.16}]
 }
 
-# pMOS: reset gate, output stages, window precharge, flag timers and flip-flops
-set x [expr {$x+2.5}]
-set pstart $x
-mos Mbothpa   pfet 2    0.15 both_mid ustate_b vdd
-mos Mbothpb   pfet 2    0.15 both     dstate_b both_mid
-mos Muoutpa   pfet 4    0.15 uout_mid rst      vdd
-mos Muoutpb   pfet 4    0.15 up       ustate_b uout_mid
-mos Mdoutpa   pfet 4    0.15 dout_mid rst      vdd
-mos Mdoutpb   pfet 4    0.15 dn       dstate_b dout_mid
-mos Mwinpre   pfet 0.5  0.15 win_rc   window   vdd
-mos Mlatepre  pfet 1    0.15 up_timer ustate   vdd
-mos Mlated1   pfet 0.84 0.15 late_s1  up_aged  vdd
-mos Mlatec1   pfet 0.84 0.15 late_x   div      late_s1
-mos Mlatec2   pfet 0.42 0.15 late_y   div      vdd
-mos Mlatey1   pfet 0.42 0.15 late_z   late_y   vdd
-mos Mearlypre pfet 1    0.15 dn_timer dstate   vdd
-mos Mearlyd1  pfet 0.84 0.15 early_s1 dn_aged  vdd
-mos Mearlyc1  pfet 0.84 0.15 early_x  ref      early_s1
-mos Mearlyc2  pfet 0.42 0.15 early_y  ref      vdd
-mos Mearlyy1  pfet 0.42 0.15 early_z  early_y  vdd
-bodytap vdd
+# one well over a pMOS group, so that the devices' wells leave no notches
+proc pgroup {devices} {
+    global x
+    set x0 $x
+    set top 0
+    foreach device $devices {
+        mos {*}$device
+        set top [expr {max($top, [lindex $device 2]+1.66)}]
+    }
+    bodytap vdd
+    rect nwell [expr {$x0-0.265}] -0.265 [expr {$x-2.5+0.265}] [expr {$top+0.265}]
+}
 
-# one well over the group, so that the devices' wells leave no notches
-rect nwell [expr {$pstart-0.265}] -0.265 [expr {$x+0.265}] 5.925
+# -----------------------------------------------------------------------------
+# Floorplan: one row of function blocks, kit cells then pMOS then nMOS
+# -----------------------------------------------------------------------------
 
-# nMOS in the same order, then the timing resistors on the same ring line
-set x [expr {$x+2.5}]
-mos Mbothna   nfet 0.65 0.15 both      ustate_b    vss
-mos Mbothnb   nfet 0.65 0.15 both      dstate_b    vss
-mos Muoutna   nfet 1.5  0.15 up        rst         vss
-mos Muoutnb   nfet 1.5  0.15 up        ustate_b    vss
-mos Mdoutna   nfet 1.5  0.15 dn        rst         vss
-mos Mdoutnb   nfet 1.5  0.15 dn        dstate_b    vss
-mos Mwindis   nfet 1    0.15 win_tail  window      vss
-mos Mwincap   nfet 5    6    vss       win_rc      vss
-mos Mlatebyp  nfet 1    0.15 late_mid  window_en_b late_bot
+# edge latches and reset path
+rails
+stdcell xuarm    nand2_1 {A ref B udisarm Y uarm}
+stdcell xudisarm nand2_1 {A rst_b B uarm Y udisarm}
+stdcell xuset    nand3_1 {A ref B uarm C rst_b Y uset_b}
+stdcell xuhold   nand2_1 {A uset_b B ustate_b Y ustate}
+stdcell xustate  nand2_1 {A rst_b B ustate Y ustate_b}
+stdcell xdarm    nand2_1 {A div B ddisarm Y darm}
+stdcell xddisarm nand2_1 {A rst_b B darm Y ddisarm}
+stdcell xdset    nand3_1 {A div B darm C rst_b Y dset_b}
+stdcell xdhold   nand2_1 {A dset_b B dstate_b Y dstate}
+stdcell xdstate  nand2_1 {A rst_b B dstate Y dstate_b}
+stdcell xdelay1  dlygate4sd1_1 {A both X rst}
+stdcell xenb     inv_1 {A en Y en_b}
+stdcell xrst     nor2_1 {A rst B en_b Y rst_b}
+endrow
+
+# reset gate and pump switch drivers
+pgroup {
+    {Mbothpa pfet 2 0.15 both_mid ustate_b vdd}
+    {Mbothpb pfet 2 0.15 both     dstate_b both_mid}
+    {Muoutpa pfet 4 0.15 uout_mid rst      vdd}
+    {Muoutpb pfet 4 0.15 up       ustate_b uout_mid}
+    {Mdoutpa pfet 4 0.15 dout_mid rst      vdd}
+    {Mdoutpb pfet 4 0.15 dn       dstate_b dout_mid}
+}
+mos Mbothna nfet 0.65 0.15 both ustate_b vss
+mos Mbothnb nfet 0.65 0.15 both dstate_b vss
+mos Muoutna nfet 1.5  0.15 up   rst      vss
+mos Muoutnb nfet 1.5  0.15 up   ustate_b vss
+mos Mdoutna nfet 1.5  0.15 dn   rst      vss
+mos Mdoutnb nfet 1.5  0.15 dn   dstate_b vss
+bodytap vss
+
+# offset window
+rails
+stdcell xwin    dfrtp_2 {CLK ref D vdd RESET_B win_rst_b Q window}
+stdcell xwinrst and3_1 {A win_rc B en C window_en X win_rst_b}
+endrow
+pgroup {{Mwinpre pfet 0.5 0.15 win_rc window vdd}}
+mos Mwindis nfet 1 0.15 win_tail window vss
+res Rwin 16.02 2 win_tail win_rc
+mos Mwincap nfet 5 6 vss win_rc vss
+bodytap vss
+
+# late flag: timer, then the flip-flop on div
+rails
+stdcell xwenb      inv_1 {A window_en Y window_en_b}
+stdcell xlatesense inv_1 {A up_timer Y up_aged}
+stdcell xlateout   inv_1 {A late_z Y late}
+endrow
+pgroup {
+    {Mlatepre pfet 1    0.15 up_timer ustate  vdd}
+    {Mlated1  pfet 0.84 0.15 late_s1  up_aged vdd}
+    {Mlatec1  pfet 0.84 0.15 late_x   div     late_s1}
+    {Mlatec2  pfet 0.42 0.15 late_y   div     vdd}
+    {Mlatey1  pfet 0.42 0.15 late_z   late_y  vdd}
+}
 mos Mlatedis  nfet 1    0.15 late_bot  ustate      vss
+mos Mlatebyp  nfet 1    0.15 late_mid  window_en_b late_bot
+res Rlatelong 12.64 16 late_bot late_mid
+res Rlateint  8.425 2  late_mid up_timer
 mos Mlatecap  nfet 2    4    vss       up_timer    vss
 mos Mlated2   nfet 0.42 0.15 late_x    up_aged     vss
 mos Mlatex    nfet 1    0.15 late_y    late_x      late_s2
 mos Mlatec3   nfet 1    0.15 late_s2   div         vss
 mos Mlatec4   nfet 0.42 0.3  late_z    div         late_s3
 mos Mlatey2   nfet 0.42 0.3  late_s3   late_y      vss
-mos Mearlydis nfet 1    0.15 early_bot dstate      vss
-mos Mearlycap nfet 2    4    vss       dn_timer    vss
-mos Mearlyd2  nfet 0.42 0.15 early_x   dn_aged     vss
-mos Mearlyx   nfet 1    0.15 early_y   early_x     early_s2
-mos Mearlyc3  nfet 1    0.15 early_s2  ref         vss
-mos Mearlyc4  nfet 0.42 0.3  early_z   ref         early_s3
-mos Mearlyy2  nfet 0.42 0.3  early_s3  early_y     vss
-res Rwin      7    4  win_tail  win_rc
-res Rlateint  6.5  2  late_mid  up_timer
-res Rlatelong 10   20 late_bot  late_mid
-res Rearly    7.25 2  early_bot dn_timer
 bodytap vss
-set width [expr {$x+0.5}]
+
+# early flag: timer, then the flip-flop on ref
+rails
+stdcell xearlysense inv_1 {A dn_timer Y dn_aged}
+stdcell xearlyout   inv_1 {A early_z Y early}
+endrow
+pgroup {
+    {Mearlypre pfet 1    0.15 dn_timer dstate  vdd}
+    {Mearlyd1  pfet 0.84 0.15 early_s1 dn_aged vdd}
+    {Mearlyc1  pfet 0.84 0.15 early_x  ref     early_s1}
+    {Mearlyc2  pfet 0.42 0.15 early_y  ref     vdd}
+    {Mearlyy1  pfet 0.42 0.15 early_z  early_y vdd}
+}
+mos Mearlydis nfet 1    0.15 early_bot dstate   vss
+res Rearly    9.27  2   early_bot dn_timer
+mos Mearlycap nfet 2    4    vss       dn_timer vss
+mos Mearlyd2  nfet 0.42 0.15 early_x   dn_aged  vss
+mos Mearlyx   nfet 1    0.15 early_y   early_x  early_s2
+mos Mearlyc3  nfet 1    0.15 early_s2  ref      vss
+mos Mearlyc4  nfet 0.42 0.3  early_z   ref      early_s3
+mos Mearlyy2  nfet 0.42 0.3  early_s3  early_y  vss
+bodytap vss
+set width [expr {$x-2.5}]
 
 # -----------------------------------------------------------------------------
 # Channel: one met3 track a net, stubs down to it
 # -----------------------------------------------------------------------------
 
-set order {}
-foreach stub [lsort -real -index 1 $stubs] {
-    set net [lindex $stub 0]
-    if {[lsearch -exact $order $net] < 0} { lappend order $net }
+# nets in order of their left ends, each on the first track free there
+set nets {}
+foreach stub $stubs {
+    lassign $stub net sx
+    if {![info exists span($net)]} { set span($net) [list $sx [expr {$sx+2.0}]]; lappend nets $net }
+    lassign $span($net) x1 x2
+    set span($net) [list [expr {min($x1,$sx)}] [expr {max($x2,$sx)}]]
 }
 set pitch 0.7
-set i 0
-foreach net $order {
-    set track($net) [expr {-1.2-$i*$pitch}]
-    set xs [lmap stub $stubs {if {[lindex $stub 0] ne $net} continue; lindex $stub 1}]
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set span($net) [list $x1 [tcl::mathfunc::max [expr {$x1+2.0}] {*}$xs]]
-    incr i
+set ends {}
+foreach net [lsort -command {apply {{a b} {
+        global span
+        expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}}}} $nets] {
+    lassign $span($net) x1 x2
+    set k 0
+    while {$k < [llength $ends] && [lindex $ends $k] > $x1-1.0} { incr k }
+    if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
+    set track($net) [expr {-1.2-$k*$pitch}]
 }
+set order $nets
 foreach stub $stubs {
     lassign $stub net sx py
     set ty $track($net)
@@ -266,7 +297,7 @@ foreach net {ref div en window_en up dn window late early vdd vss} {
     incr index
 }
 
-puts "pfd: [llength $order] nets, [llength $stubs] stubs, [format %.2f $width] um wide, channel to [format %.2f [expr {-1.2-([llength $order]-1)*$pitch-0.17}]] um"
+puts "pfd: [llength $nets] nets on [llength $ends] tracks, [llength $stubs] stubs, [format %.2f $width] um wide"
 select top cell
 puts "pfd: bbox [box values]"
 gds write $out
