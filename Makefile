@@ -127,7 +127,7 @@ $(BUILD)/layout/%.spice: $(NETLIST)/%.spice
 	mkdir -p $(BUILD)/layout
 	grep -v '^Cw' $< > $@
 
-$(BUILD)/layout/%.png: $(BUILD)/layout/%.gds layout/render.py
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
 layout: $(BUILD)/layout/pfd.gds $(BUILD)/layout/pfd.spice

@@ -151,8 +151,36 @@ proc pgroup {devices} {
 }
 
 # -----------------------------------------------------------------------------
-# Floorplan: one row of function blocks, kit cells then pMOS then nMOS
+# Floorplan: one row of function blocks around the edge latches
 # -----------------------------------------------------------------------------
+
+# The late flag is mirrored and the early flag follows the pump drivers, so
+# that the latch outputs, which set the reset pulse, stay short.
+
+# late flag: output stage, flip-flop on div, then its timer
+rails
+stdcell xlateout   inv_1 {A late_z Y late}
+stdcell xlatesense inv_1 {A up_timer Y up_aged}
+stdcell xwenb      inv_1 {A window_en Y window_en_b}
+endrow
+mos Mlatey2   nfet 0.42 0.3  late_s3   late_y      vss
+mos Mlatec4   nfet 0.42 0.3  late_z    div         late_s3
+mos Mlatec3   nfet 1    0.15 late_s2   div         vss
+mos Mlatex    nfet 1    0.15 late_y    late_x      late_s2
+mos Mlated2   nfet 0.42 0.15 late_x    up_aged     vss
+mos Mlatecap  nfet 2    4    vss       up_timer    vss
+res Rlateint  8.425 2  up_timer late_mid
+res Rlatelong 12.64 16 late_mid late_bot
+mos Mlatebyp  nfet 1    0.15 late_mid  window_en_b late_bot
+mos Mlatedis  nfet 1    0.15 late_bot  ustate      vss
+bodytap vss
+pgroup {
+    {Mlatey1  pfet 0.42 0.15 late_z   late_y  vdd}
+    {Mlatec2  pfet 0.42 0.15 late_y   div     vdd}
+    {Mlatec1  pfet 0.84 0.15 late_x   div     late_s1}
+    {Mlated1  pfet 0.84 0.15 late_s1  up_aged vdd}
+    {Mlatepre pfet 1    0.15 up_timer ustate  vdd}
+}
 
 # edge latches and reset path
 rails
@@ -161,14 +189,14 @@ stdcell xudisarm nand2_1 {A rst_b B uarm Y udisarm}
 stdcell xuset    nand3_1 {A ref B uarm C rst_b Y uset_b}
 stdcell xuhold   nand2_1 {A uset_b B ustate_b Y ustate}
 stdcell xustate  nand2_1 {A rst_b B ustate Y ustate_b}
+stdcell xdelay1  dlygate4sd1_1 {A both X rst}
+stdcell xrst     nor2_1 {A rst B en_b Y rst_b}
+stdcell xenb     inv_1 {A en Y en_b}
 stdcell xdarm    nand2_1 {A div B ddisarm Y darm}
 stdcell xddisarm nand2_1 {A rst_b B darm Y ddisarm}
 stdcell xdset    nand3_1 {A div B darm C rst_b Y dset_b}
 stdcell xdhold   nand2_1 {A dset_b B dstate_b Y dstate}
 stdcell xdstate  nand2_1 {A rst_b B dstate Y dstate_b}
-stdcell xdelay1  dlygate4sd1_1 {A both X rst}
-stdcell xenb     inv_1 {A en Y en_b}
-stdcell xrst     nor2_1 {A rst B en_b Y rst_b}
 endrow
 
 # reset gate and pump switch drivers
@@ -188,47 +216,7 @@ mos Mdoutna nfet 1.5  0.15 dn   rst      vss
 mos Mdoutnb nfet 1.5  0.15 dn   dstate_b vss
 bodytap vss
 
-# offset window
-rails
-stdcell xwin    dfrtp_2 {CLK ref D vdd RESET_B win_rst_b Q window}
-stdcell xwinrst and3_1 {A win_rc B en C window_en X win_rst_b}
-endrow
-pgroup {{Mwinpre pfet 0.5 0.15 win_rc window vdd}}
-mos Mwindis nfet 1 0.15 win_tail window vss
-res Rwin 16.02 2 win_tail win_rc
-mos Mwincap nfet 5 6 vss win_rc vss
-bodytap vss
-
-# late flag: timer, then the flip-flop on div
-rails
-stdcell xwenb      inv_1 {A window_en Y window_en_b}
-stdcell xlatesense inv_1 {A up_timer Y up_aged}
-stdcell xlateout   inv_1 {A late_z Y late}
-endrow
-pgroup {
-    {Mlatepre pfet 1    0.15 up_timer ustate  vdd}
-    {Mlated1  pfet 0.84 0.15 late_s1  up_aged vdd}
-    {Mlatec1  pfet 0.84 0.15 late_x   div     late_s1}
-    {Mlatec2  pfet 0.42 0.15 late_y   div     vdd}
-    {Mlatey1  pfet 0.42 0.15 late_z   late_y  vdd}
-}
-mos Mlatedis  nfet 1    0.15 late_bot  ustate      vss
-mos Mlatebyp  nfet 1    0.15 late_mid  window_en_b late_bot
-res Rlatelong 12.64 16 late_bot late_mid
-res Rlateint  8.425 2  late_mid up_timer
-mos Mlatecap  nfet 2    4    vss       up_timer    vss
-mos Mlated2   nfet 0.42 0.15 late_x    up_aged     vss
-mos Mlatex    nfet 1    0.15 late_y    late_x      late_s2
-mos Mlatec3   nfet 1    0.15 late_s2   div         vss
-mos Mlatec4   nfet 0.42 0.3  late_z    div         late_s3
-mos Mlatey2   nfet 0.42 0.3  late_s3   late_y      vss
-bodytap vss
-
-# early flag: timer, then the flip-flop on ref
-rails
-stdcell xearlysense inv_1 {A dn_timer Y dn_aged}
-stdcell xearlyout   inv_1 {A early_z Y early}
-endrow
+# early flag: timer, flip-flop on ref, then output stage
 pgroup {
     {Mearlypre pfet 1    0.15 dn_timer dstate  vdd}
     {Mearlyd1  pfet 0.84 0.15 early_s1 dn_aged vdd}
@@ -244,6 +232,21 @@ mos Mearlyx   nfet 1    0.15 early_y   early_x  early_s2
 mos Mearlyc3  nfet 1    0.15 early_s2  ref      vss
 mos Mearlyc4  nfet 0.42 0.3  early_z   ref      early_s3
 mos Mearlyy2  nfet 0.42 0.3  early_s3  early_y  vss
+bodytap vss
+rails
+stdcell xearlysense inv_1 {A dn_timer Y dn_aged}
+stdcell xearlyout   inv_1 {A early_z Y early}
+endrow
+
+# offset window
+rails
+stdcell xwin    dfrtp_2 {CLK ref D vdd RESET_B win_rst_b Q window}
+stdcell xwinrst and3_1 {A win_rc B en C window_en X win_rst_b}
+endrow
+pgroup {{Mwinpre pfet 0.5 0.15 win_rc window vdd}}
+mos Mwindis nfet 1 0.15 win_tail window vss
+res Rwin 16.02 2 win_tail win_rc
+mos Mwincap nfet 5 6 vss win_rc vss
 bodytap vss
 set width [expr {$x-2.5}]
 
