@@ -155,31 +155,32 @@ proc pgroup {devices} {
 # -----------------------------------------------------------------------------
 
 # The late flag is mirrored and the early flag follows the pump drivers, so
-# that the latch outputs, which set the reset pulse, stay short.
+# that the latch outputs, which set the reset pulse, stay short. Each timer
+# node sits between its sense inverter, precharge switch and capacitor.
 
-# late flag: output stage, flip-flop on div, then its timer
-rails
-stdcell xlateout   inv_1 {A late_z Y late}
-stdcell xlatesense inv_1 {A up_timer Y up_aged}
-stdcell xwenb      inv_1 {A window_en Y window_en_b}
-endrow
+# late flag: flip-flop on div, then its timer around the sense inverter
 mos Mlatey2   nfet 0.42 0.3  late_s3   late_y      vss
 mos Mlatec4   nfet 0.42 0.3  late_z    div         late_s3
 mos Mlatec3   nfet 1    0.15 late_s2   div         vss
 mos Mlatex    nfet 1    0.15 late_y    late_x      late_s2
 mos Mlated2   nfet 0.42 0.15 late_x    up_aged     vss
-mos Mlatecap  nfet 2    4    vss       up_timer    vss
-res Rlateint  8.425 2  up_timer late_mid
-res Rlatelong 12.64 16 late_mid late_bot
-mos Mlatebyp  nfet 1    0.15 late_mid  window_en_b late_bot
 mos Mlatedis  nfet 1    0.15 late_bot  ustate      vss
+mos Mlatebyp  nfet 1    0.15 late_mid  window_en_b late_bot
+res Rlatelong 12.64 16 late_bot late_mid
+res Rlateint  8.425 2  late_mid up_timer
+mos Mlatecap  nfet 2    4    vss       up_timer    vss
 bodytap vss
+rails
+stdcell xlatesense inv_1 {A up_timer Y up_aged}
+stdcell xlateout   inv_1 {A late_z Y late}
+stdcell xwenb      inv_1 {A window_en Y window_en_b}
+endrow
 pgroup {
-    {Mlatey1  pfet 0.42 0.15 late_z   late_y  vdd}
-    {Mlatec2  pfet 0.42 0.15 late_y   div     vdd}
-    {Mlatec1  pfet 0.84 0.15 late_x   div     late_s1}
-    {Mlated1  pfet 0.84 0.15 late_s1  up_aged vdd}
     {Mlatepre pfet 1    0.15 up_timer ustate  vdd}
+    {Mlated1  pfet 0.84 0.15 late_s1  up_aged vdd}
+    {Mlatec1  pfet 0.84 0.15 late_x   div     late_s1}
+    {Mlatec2  pfet 0.42 0.15 late_y   div     vdd}
+    {Mlatey1  pfet 0.42 0.15 late_z   late_y  vdd}
 }
 
 # edge latches and reset path
@@ -189,14 +190,14 @@ stdcell xudisarm nand2_1 {A rst_b B uarm Y udisarm}
 stdcell xuset    nand3_1 {A ref B uarm C rst_b Y uset_b}
 stdcell xuhold   nand2_1 {A uset_b B ustate_b Y ustate}
 stdcell xustate  nand2_1 {A rst_b B ustate Y ustate_b}
-stdcell xdelay1  dlygate4sd1_1 {A both X rst}
-stdcell xrst     nor2_1 {A rst B en_b Y rst_b}
-stdcell xenb     inv_1 {A en Y en_b}
 stdcell xdarm    nand2_1 {A div B ddisarm Y darm}
 stdcell xddisarm nand2_1 {A rst_b B darm Y ddisarm}
 stdcell xdset    nand3_1 {A div B darm C rst_b Y dset_b}
 stdcell xdhold   nand2_1 {A dset_b B dstate_b Y dstate}
 stdcell xdstate  nand2_1 {A rst_b B dstate Y dstate_b}
+stdcell xenb     inv_1 {A en Y en_b}
+stdcell xrst     nor2_1 {A rst B en_b Y rst_b}
+stdcell xdelay1  dlygate4sd1_1 {A both X rst}
 endrow
 
 # reset gate and pump switch drivers
@@ -216,37 +217,37 @@ mos Mdoutna nfet 1.5  0.15 dn   rst      vss
 mos Mdoutnb nfet 1.5  0.15 dn   dstate_b vss
 bodytap vss
 
-# early flag: timer, flip-flop on ref, then output stage
+# early flag: timer around the sense inverter, then the flip-flop on ref
 pgroup {
-    {Mearlypre pfet 1    0.15 dn_timer dstate  vdd}
-    {Mearlyd1  pfet 0.84 0.15 early_s1 dn_aged vdd}
-    {Mearlyc1  pfet 0.84 0.15 early_x  ref     early_s1}
-    {Mearlyc2  pfet 0.42 0.15 early_y  ref     vdd}
     {Mearlyy1  pfet 0.42 0.15 early_z  early_y vdd}
+    {Mearlyc2  pfet 0.42 0.15 early_y  ref     vdd}
+    {Mearlyc1  pfet 0.84 0.15 early_x  ref     early_s1}
+    {Mearlyd1  pfet 0.84 0.15 early_s1 dn_aged vdd}
+    {Mearlypre pfet 1    0.15 dn_timer dstate  vdd}
 }
-mos Mearlydis nfet 1    0.15 early_bot dstate   vss
-res Rearly    9.27  2   early_bot dn_timer
+rails
+stdcell xearlyout   inv_1 {A early_z Y early}
+stdcell xearlysense inv_1 {A dn_timer Y dn_aged}
+endrow
 mos Mearlycap nfet 2    4    vss       dn_timer vss
+res Rearly    9.27  2   dn_timer early_bot
+mos Mearlydis nfet 1    0.15 early_bot dstate   vss
 mos Mearlyd2  nfet 0.42 0.15 early_x   dn_aged  vss
 mos Mearlyx   nfet 1    0.15 early_y   early_x  early_s2
 mos Mearlyc3  nfet 1    0.15 early_s2  ref      vss
 mos Mearlyc4  nfet 0.42 0.3  early_z   ref      early_s3
 mos Mearlyy2  nfet 0.42 0.3  early_s3  early_y  vss
 bodytap vss
-rails
-stdcell xearlysense inv_1 {A dn_timer Y dn_aged}
-stdcell xearlyout   inv_1 {A early_z Y early}
-endrow
 
-# offset window
+# offset window: the RC node between the and gate and its capacitor
 rails
 stdcell xwin    dfrtp_2 {CLK ref D vdd RESET_B win_rst_b Q window}
 stdcell xwinrst and3_1 {A win_rc B en C window_en X win_rst_b}
 endrow
 pgroup {{Mwinpre pfet 0.5 0.15 win_rc window vdd}}
-mos Mwindis nfet 1 0.15 win_tail window vss
-res Rwin 16.02 2 win_tail win_rc
 mos Mwincap nfet 5 6 vss win_rc vss
+res Rwin 16.02 2 win_rc win_tail
+mos Mwindis nfet 1 0.15 win_tail window vss
 bodytap vss
 set width [expr {$x-2.5}]
 
@@ -254,7 +255,13 @@ set width [expr {$x-2.5}]
 # Channel: one met3 track a net, stubs down to it
 # -----------------------------------------------------------------------------
 
-# nets in order of their left ends, each on the first track free there
+# The reset loop and the timer nodes take the upper tracks, where their
+# stubs are shortest, because every femtofarad there lengthens the reset
+# pulse or a threshold.
+set critical {both both_mid rst rst_b ustate ustate_b dstate dstate_b uset_b dset_b
+              up dn uout_mid dout_mid up_timer dn_timer win_rc win_tail
+              late_mid late_bot early_bot}
+
 set nets {}
 foreach stub $stubs {
     lassign $stub net sx
@@ -262,25 +269,42 @@ foreach stub $stubs {
     lassign $span($net) x1 x2
     set span($net) [list [expr {min($x1,$sx)}] [expr {max($x2,$sx)}]]
 }
+set byleft [lsort -command {apply {{a b} {
+    global span
+    expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}}}} $nets]
+set first [lmap net $byleft {expr {$net in $critical ? $net : [continue]}}]
+set rest  [lmap net $byleft {expr {$net in $critical ? [continue] : $net}}]
+
+# each net on the highest track free over its span
 set pitch 0.7
-set ends {}
-foreach net [lsort -command {apply {{a b} {
-        global span
-        expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}}}} $nets] {
+set busy {}
+foreach net [concat $first $rest] {
     lassign $span($net) x1 x2
     set k 0
-    while {$k < [llength $ends] && [lindex $ends $k] > $x1-1.0} { incr k }
-    if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
+    while {$k < [llength $busy]} {
+        set free 1
+        foreach {b1 b2} [lindex $busy $k] {
+            if {$x1 < $b2+1.0 && $x2 > $b1-1.0} { set free 0; break }
+        }
+        if {$free} break
+        incr k
+    }
+    if {$k == [llength $busy]} { lappend busy {} }
+    lset busy $k [concat [lindex $busy $k] $x1 $x2]
     set track($net) [expr {-1.2-$k*$pitch}]
 }
-set order $nets
+set ends $busy
+
+# thin stubs with pads at their vias, to keep neighbouring stubs apart
 foreach stub $stubs {
     lassign $stub net sx py
     set ty $track($net)
-    rect metal2 [expr {$sx-0.14}] [expr {$ty-0.185}] [expr {$sx+0.14}] [expr {$py+0.16}]
+    rect metal2 [expr {$sx-0.07}] $ty [expr {$sx+0.07}] $py
+    rect metal2 [expr {$sx-0.13}] [expr {$py-0.16}] [expr {$sx+0.13}] [expr {$py+0.16}]
+    rect metal2 [expr {$sx-0.14}] [expr {$ty-0.185}] [expr {$sx+0.14}] [expr {$ty+0.185}]
     rect via2 [expr {$sx-0.14}] [expr {$ty-0.14}] [expr {$sx+0.14}] [expr {$ty+0.14}]
 }
-foreach net $order {
+foreach net $nets {
     lassign $span($net) x1 x2
     set ty $track($net)
     rect metal3 [expr {$x1-0.17}] [expr {$ty-0.17}] [expr {$x2+0.17}] [expr {$ty+0.17}]
