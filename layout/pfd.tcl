@@ -158,30 +158,32 @@ proc pgroup {devices} {
 # that the latch outputs, which set the reset pulse, stay short. Each timer
 # node sits between its sense inverter, precharge switch and capacitor.
 
-# late flag: flip-flop on div, then its timer around the sense inverter
+# late flag, mirrored: flip-flop on div, then the timer around its sense
+# inverter, precharge switch and capacitor
 mos Mlatey2   nfet 0.42 0.3  late_s3   late_y      vss
 mos Mlatec4   nfet 0.42 0.3  late_z    div         late_s3
-mos Mlatec3   nfet 1    0.15 late_s2   div         vss
 mos Mlatex    nfet 1    0.15 late_y    late_x      late_s2
+mos Mlatec3   nfet 1    0.15 late_s2   div         vss
 mos Mlated2   nfet 0.42 0.15 late_x    up_aged     vss
-mos Mlatedis  nfet 1    0.15 late_bot  ustate      vss
-mos Mlatebyp  nfet 1    0.15 late_mid  window_en_b late_bot
-res Rlatelong 12.64 16 late_bot late_mid
-res Rlateint  8.425 2  late_mid up_timer
-mos Mlatecap  nfet 2    4    vss       up_timer    vss
 bodytap vss
+pgroup {
+    {Mlatey1  pfet 0.42 0.15 late_z   late_y  vdd}
+    {Mlatec2  pfet 0.42 0.15 late_y   div     vdd}
+    {Mlatec1  pfet 0.84 0.15 late_x   div     late_s1}
+    {Mlated1  pfet 0.84 0.15 late_s1  up_aged vdd}
+}
 rails
-stdcell xlatesense inv_1 {A up_timer Y up_aged}
 stdcell xlateout   inv_1 {A late_z Y late}
 stdcell xwenb      inv_1 {A window_en Y window_en_b}
+stdcell xlatesense inv_1 {A up_timer Y up_aged}
 endrow
-pgroup {
-    {Mlatepre pfet 1    0.15 up_timer ustate  vdd}
-    {Mlated1  pfet 0.84 0.15 late_s1  up_aged vdd}
-    {Mlatec1  pfet 0.84 0.15 late_x   div     late_s1}
-    {Mlatec2  pfet 0.42 0.15 late_y   div     vdd}
-    {Mlatey1  pfet 0.42 0.15 late_z   late_y  vdd}
-}
+pgroup {{Mlatepre pfet 1 0.15 up_timer ustate vdd}}
+mos Mlatecap  nfet 2    4    vss       up_timer    vss
+res Rlateint  8.425 2  up_timer late_mid
+res Rlatelong 12.64 16 late_mid late_bot
+mos Mlatebyp  nfet 1    0.15 late_mid  window_en_b late_bot
+mos Mlatedis  nfet 1    0.15 late_bot  ustate      vss
+bodytap vss
 
 # edge latches and reset path
 rails
@@ -217,27 +219,30 @@ mos Mdoutna nfet 1.5  0.15 dn   rst      vss
 mos Mdoutnb nfet 1.5  0.15 dn   dstate_b vss
 bodytap vss
 
-# early flag: timer around the sense inverter, then the flip-flop on ref
-pgroup {
-    {Mearlyy1  pfet 0.42 0.15 early_z  early_y vdd}
-    {Mearlyc2  pfet 0.42 0.15 early_y  ref     vdd}
-    {Mearlyc1  pfet 0.84 0.15 early_x  ref     early_s1}
-    {Mearlyd1  pfet 0.84 0.15 early_s1 dn_aged vdd}
-    {Mearlypre pfet 1    0.15 dn_timer dstate  vdd}
-}
+# early flag: timer around its sense inverter, then the flip-flop on ref
+mos Mearlydis nfet 1    0.15 early_bot dstate   vss
+res Rearly    9.27  2   early_bot dn_timer
+mos Mearlycap nfet 2    4    vss       dn_timer vss
+bodytap vss
 rails
-stdcell xearlyout   inv_1 {A early_z Y early}
 stdcell xearlysense inv_1 {A dn_timer Y dn_aged}
 endrow
-mos Mearlycap nfet 2    4    vss       dn_timer vss
-res Rearly    9.27  2   dn_timer early_bot
-mos Mearlydis nfet 1    0.15 early_bot dstate   vss
+pgroup {
+    {Mearlypre pfet 1    0.15 dn_timer dstate  vdd}
+    {Mearlyd1  pfet 0.84 0.15 early_s1 dn_aged vdd}
+    {Mearlyc1  pfet 0.84 0.15 early_x  ref     early_s1}
+    {Mearlyc2  pfet 0.42 0.15 early_y  ref     vdd}
+    {Mearlyy1  pfet 0.42 0.15 early_z  early_y vdd}
+}
 mos Mearlyd2  nfet 0.42 0.15 early_x   dn_aged  vss
 mos Mearlyx   nfet 1    0.15 early_y   early_x  early_s2
 mos Mearlyc3  nfet 1    0.15 early_s2  ref      vss
 mos Mearlyc4  nfet 0.42 0.3  early_z   ref      early_s3
 mos Mearlyy2  nfet 0.42 0.3  early_s3  early_y  vss
 bodytap vss
+rails
+stdcell xearlyout   inv_1 {A early_z Y early}
+endrow
 
 # offset window: the RC node between the and gate and its capacitor
 rails
