@@ -202,22 +202,22 @@ stdcell xrst     nor2_1 {A rst B en_b Y rst_b}
 stdcell xdelay1  dlygate4sd1_1 {A both X rst}
 endrow
 
-# reset gate and pump switch drivers
-pgroup {
-    {Mbothpa pfet 2 0.15 both_mid ustate_b vdd}
-    {Mbothpb pfet 2 0.15 both     dstate_b both_mid}
-    {Muoutpa pfet 4 0.15 uout_mid rst      vdd}
-    {Muoutpb pfet 4 0.15 up       ustate_b uout_mid}
-    {Mdoutpa pfet 4 0.15 dout_mid rst      vdd}
-    {Mdoutpb pfet 4 0.15 dn       dstate_b dout_mid}
-}
+# reset gate and pump switch drivers, the reset's loads nearest the delay
+mos Muoutna nfet 1.5  0.15 up   rst      vss
+mos Mdoutna nfet 1.5  0.15 dn   rst      vss
 mos Mbothna nfet 0.65 0.15 both ustate_b vss
 mos Mbothnb nfet 0.65 0.15 both dstate_b vss
-mos Muoutna nfet 1.5  0.15 up   rst      vss
 mos Muoutnb nfet 1.5  0.15 up   ustate_b vss
-mos Mdoutna nfet 1.5  0.15 dn   rst      vss
 mos Mdoutnb nfet 1.5  0.15 dn   dstate_b vss
 bodytap vss
+pgroup {
+    {Mbothpb pfet 2 0.15 both     dstate_b both_mid}
+    {Mbothpa pfet 2 0.15 both_mid ustate_b vdd}
+    {Muoutpa pfet 4 0.15 uout_mid rst      vdd}
+    {Mdoutpa pfet 4 0.15 dout_mid rst      vdd}
+    {Muoutpb pfet 4 0.15 up       ustate_b uout_mid}
+    {Mdoutpb pfet 4 0.15 dn       dstate_b dout_mid}
+}
 
 # early flag: timer around its sense inverter, then the flip-flop on ref
 mos Mearlydis nfet 1    0.15 early_bot dstate   vss
@@ -277,7 +277,7 @@ foreach stub $stubs {
 set byleft [lsort -command {apply {{a b} {
     global span
     expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}}}} $nets]
-set first [lmap net $byleft {expr {$net in $critical ? $net : [continue]}}]
+set first [concat {both rst} [lmap net $byleft {expr {$net in $critical && $net ni {both rst} ? $net : [continue]}}]]
 set rest  [lmap net $byleft {expr {$net in $critical ? [continue] : $net}}]
 
 # each net on the highest track free over its span
