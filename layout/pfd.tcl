@@ -277,7 +277,7 @@ foreach stub $stubs {
 set byleft [lsort -command {apply {{a b} {
     global span
     expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}}}} $nets]
-set first [concat {both rst} [lmap net $byleft {expr {$net in $critical && $net ni {both rst} ? $net : [continue]}}]]
+set first [concat {both rst ustate_b dstate_b} [lmap net $byleft {expr {$net in $critical && $net ni {both rst ustate_b dstate_b} ? $net : [continue]}}]]
 set rest  [lmap net $byleft {expr {$net in $critical ? [continue] : $net}}]
 
 # each net on the highest track free over its span
