@@ -158,8 +158,7 @@ proc pgroup {devices} {
 # that the latch outputs, which set the reset pulse, stay short. Each timer
 # node sits between its sense inverter, precharge switch and capacitor.
 
-# late flag, mirrored: flip-flop on div, then the timer around its sense
-# inverter, precharge switch and capacitor
+# late flag: flip-flop on div, then its timer
 mos Mlatey2   nfet 0.42 0.3  late_s3   late_y      vss
 mos Mlatec4   nfet 0.42 0.3  late_z    div         late_s3
 mos Mlatex    nfet 1    0.15 late_y    late_x      late_s2
@@ -257,12 +256,13 @@ bodytap vss
 set width [expr {$x-2.5}]
 
 # -----------------------------------------------------------------------------
-# Channel: one met3 track a net, stubs down to it
+# Channel: met3 tracks below the row, met2 stubs down to them
 # -----------------------------------------------------------------------------
 
 # The reset loop and the timer nodes take the upper tracks, where their
 # stubs are shortest, because every femtofarad there lengthens the reset
-# pulse or a threshold.
+# pulse or a threshold. The reset gate's output, the delayed reset and the
+# latch outputs come first, which gave the shortest pulse at ss.
 set critical {both both_mid rst rst_b ustate ustate_b dstate dstate_b uset_b dset_b
               up dn uout_mid dout_mid up_timer dn_timer win_rc win_tail
               late_mid late_bot early_bot}
@@ -277,7 +277,9 @@ foreach stub $stubs {
 set byleft [lsort -command {apply {{a b} {
     global span
     expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}}}} $nets]
-set first [concat {both rst ustate_b dstate_b} [lmap net $byleft {expr {$net in $critical && $net ni {both rst ustate_b dstate_b} ? $net : [continue]}}]]
+set leading {both rst ustate_b dstate_b}
+set first [concat $leading [lmap net $byleft {
+    expr {$net in $critical && $net ni $leading ? $net : [continue]}}]]
 set rest  [lmap net $byleft {expr {$net in $critical ? [continue] : $net}}]
 
 # each net on the highest track free over its span
@@ -298,7 +300,6 @@ foreach net [concat $first $rest] {
     lset busy $k [concat [lindex $busy $k] $x1 $x2]
     set track($net) [expr {-1.2-$k*$pitch}]
 }
-set ends $busy
 
 # thin stubs with pads at their vias, to keep neighbouring stubs apart
 foreach stub $stubs {
@@ -329,7 +330,7 @@ foreach net {ref div en window_en up dn window late early vdd vss} {
     incr index
 }
 
-puts "pfd: [llength $nets] nets on [llength $ends] tracks, [llength $stubs] stubs, [format %.2f $width] um wide"
+puts "pfd: [llength $nets] nets on [llength $busy] tracks, [llength $stubs] stubs, [format %.2f $width] um wide"
 select top cell
 puts "pfd: bbox [box values]"
 gds write $out
