@@ -117,6 +117,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Magic runs in the output folder, where its generated cells stay in memory
 $(BUILD)/layout/%.gds: layout/%.tcl
 	mkdir -p $(BUILD)/layout
+	rm -f $@
 	cd $(BUILD)/layout && PDK_ROOT=$(PDK_ROOT) LAYOUT_GDS=$*.gds \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
 	test -s $@
