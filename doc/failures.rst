@@ -550,3 +550,39 @@ compared with the loop bench.
        cycle.
      - The deck runs at reltol 1e-4, where it agrees with a 10 ps-step run to
        0.1 fC within 100 ps of lock.
+
+10 PFD layout
+=============
+
+The failures below were met while the PFD was drawn by layout/pfd.tcl and
+signed off by signoff/pfd.toml (extracted capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - 792 overlap errors between subcells and licon.2 errors.
+     - The generators' guard rings put side contacts where neighbouring
+       devices overlap.
+     - No side contacts on the rings, and one body tap for each group.
+   * - nwell.2a notches.
+     - pMOS wells of different heights side by side.
+     - One nwell box over each pMOS group.
+   * - LVS refused the schematic as holding ideal elements.
+     - The schematic's estimated wire loads (5 fF capacitors).
+     - The LVS reference is the cell's netlist without them.
+   * - Resistors drawn as series segments extracted about 10 % high.
+     - The model adds a head resistance of about 683 ohm to each device.
+     - One snaked device for each resistor, with leg lengths calibrated to
+       the extracted length.
+   * - The reset pulse read 622.5 ps at tt and the late threshold left the
+       bench's search at tt and ss.
+     - Devices grouped by type gave nets of 15 to 45 fF against the 5 fF
+       estimate.
+     - Function blocks in signal order, reset and timer nets on the top
+       tracks, thin stubs. The reset pulse is 480, 682.5 and 405 ps at tt,
+       ss and ff on the extracted netlist, against 700 ps at most, so the
+       reset delay sized for 5 fF a net leaves little margin.
