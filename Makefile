@@ -108,6 +108,20 @@ crossings: build
 	done 2>&1 | tee $(BUILD)/crossings.log
 
 # -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && CP_FINE_GDS=$(CURDIR)/$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1
+	test -s $@
+
+layout: $(BUILD)/layout/cp_fine.gds
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
@@ -120,4 +134,4 @@ signoff: build
 clean:
 	rm -rf $(BUILD)/xschem $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/runs
 
-.PHONY: venv netlist rtl build loop behavioural crossings test signoff clean
+.PHONY: venv netlist rtl build layout loop behavioural crossings test signoff clean
