@@ -119,7 +119,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1
 	test -s $@
 
-layout: $(BUILD)/layout/cp_fine.gds
+# The drawn cell carries its own wiring, so its LVS source drops the
+# schematic's estimated wire loads (Cw).
+$(BUILD)/layout/%.spice: $(NETLIST)/%.spice
+	mkdir -p $(BUILD)/layout
+	sed '/^Cw[0-9]* /d' $< > $@
+
+layout: $(BUILD)/layout/cp_fine.gds $(BUILD)/layout/cp_fine.spice
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
