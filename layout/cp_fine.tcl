@@ -136,21 +136,23 @@ proc units {name model w l s g d m} {
     for {set i 1} {$i <= $m} {incr i} { lappend list [mos ${name}_$i $model $w $l $s $g $d] }
     return $list
 }
-set biasP [concat \
-    [units Mb3 pfet_01v8 2 2 vdd vbp vbp 4] \
-    [units Mr4 pfet_01v8 2 2 vdd vbp z 7] \
+set biasP1 [concat \
     [units Mr6 pfet_01v8 2 2 vdd vbp vgu 16] \
+    [units Mb3 pfet_01v8 2 2 vdd vbp vbp 4]]
+set biasP2 [concat \
+    [units Mr4 pfet_01v8 2 2 vdd vbp z 7] \
     [units Ma3 pfet_01v8 4 1 vdd oa oa 1] \
     [units Ma4 pfet_01v8 4 1 vdd oa vgn 1] \
     [list [list gap 300]] \
     [units Mf3 pfet_01v8_lvt 4 2 vdd fa fa 1] \
     [units Mf4 pfet_01v8_lvt 4 2 vdd fa vgd 1]]
-set biasN [concat \
+set biasN1 [concat \
     [units Mb1 nfet_01v8 2 2 vss ibias ibias 2] \
     [units Mb2 nfet_01v8 2 2 vss ibias vbp 2] \
     [units Mr2 nfet_01v8 2 2 vss y y 4] \
     [units Mr3 nfet_01v8 2 2 vss y z 4] \
-    [units Mr5 nfet_01v8 4 0.5 vss z vgu 1] \
+    [units Mr5 nfet_01v8 4 0.5 vss z vgu 1]]
+set biasN2 [concat \
     [units Ma5 nfet_01v8 2 2 vss ibias ta 5] \
     [units Ma6 nfet_01v8 2 2 vss ibias tb 5] \
     [units Mf5 nfet_01v8 2 2 vss ibias ft 2] \
@@ -160,7 +162,7 @@ set biasN [concat \
     [units Mf1 nfet_01v8_lvt 4 2 ft vgn fa 1] \
     [units Mf2 nfet_01v8_lvt 4 2 ft vgd vgd 1]]
 
-# resistors stand upright: first net on top, second below
+# resistors lie on their side
 set resRow [list \
     [list res Rm sky130_fd_pr__res_high_po_0p35 0.35 10 zm z] \
     [list gap 400] \
@@ -169,34 +171,30 @@ set resRow [list \
     [list res Rd sky130_fd_pr__res_high_po_0p35 0.35 50 tb ta]]
 
 # MIM capacitors: top plate, bottom plate
-proc mims {name w top bottom m} {
+proc mims {name w top bottom first last} {
     set list {}
-    for {set i 1} {$i <= $m} {incr i} {
+    for {set i $first} {$i <= $last} {incr i} {
         lappend list [list mim ${name}_$i sky130_fd_pr__cap_mim_m3_1 $w $w $top $bottom]
     }
     return $list
 }
-set capRow1 [mims Cl 22.21 vdd vgu 5]
-set capRow2 [concat [mims Cl 22.21 vdd vgu 5]]
-set capRow3 [concat [mims Cm 22.21 zm vgu 4] [mims Cc 27.2 vgn zc 1]]
-set capRow4 [concat [mims Cl2 22.21 vgn vss 2] [mims Cd 22.21 vgd vss 2]]
+set capRow1 [mims Cl 22.21 vdd vgu 1 6]
+set capRow2 [concat [mims Cl 22.21 vdd vgu 7 10] [mims Cm 22.21 zm vgu 1 2]]
+set capRow3 [concat [mims Cm 22.21 zm vgu 3 4] [mims Cc 27.2 vgn zc 1 1] \
+    [mims Cl2 22.21 vgn vss 1 2] [mims Cd 22.21 vgd vss 1 2]]
 
-# name, well body (none: substrate), tap net, items
+# rows of segments: well body (empty: substrate), tap net, items
 set rows [list \
-    [list up   vdd vdd $upRow] \
-    [list dn   {}  vss $dnRow] \
-    [list off  {}  vss $offRow] \
-    [list drvp vdd vdd $drvP] \
-    [list drvn {}  vss $drvN] \
-    [list gd   vgd vgd $gdRow] \
-    [list go   vgn vgn $goRow] \
-    [list biasp vdd vdd $biasP] \
-    [list biasn {} vss $biasN] \
-    [list res  {}  {}  $resRow] \
-    [list cap1 {}  {}  $capRow1] \
-    [list cap2 {}  {}  $capRow2] \
-    [list cap3 {}  {}  $capRow3] \
-    [list cap4 {}  {}  $capRow4]]
+    [list up   [list [list vdd vdd $upRow] [list vdd vdd $biasP1]]] \
+    [list dn   [list [list {} vss $dnRow] [list {} vss $biasN1]]] \
+    [list off  [list [list {} vss $offRow] [list {} vss $biasN2]]] \
+    [list drvp [list [list vdd vdd $drvP] [list vgd vgd $gdRow] [list vgn vgn $goRow] \
+                     [list vdd vdd $biasP2]]] \
+    [list drvn [list [list {} vss $drvN]]] \
+    [list res  [list [list {} {} $resRow]]] \
+    [list cap1 [list [list {} {} $capRow1]]] \
+    [list cap2 [list [list {} {} $capRow2]]] \
+    [list cap3 [list [list {} {} $capRow3]]]]
 
 # -----------------------------------------------------------------------------
 # Placement
@@ -228,9 +226,9 @@ proc itemGeometry {item} {
             lassign $item kind name model w l top bottom
             lassign [devdef $model $w $l] cell hw hh
             set t [list \
-                [list $top up 0 [expr {$hh - 216}] m1] \
-                [list $bottom down 0 [expr {216 - $hh}] m1]]
-            return [list [expr {2 * $hw + 200}] $hh $cell $t]
+                [list $top down [expr {216 - $hh}] 0 m1] \
+                [list $bottom down [expr {$hh - 216}] 0 m1]]
+            return [list [expr {2 * $hh + 200}] $hw $cell $t]
         }
         mim {
             lassign $item kind name model w l top bottom
@@ -246,26 +244,34 @@ proc itemGeometry {item} {
 # rows are placed top down, then channels sized and the rows shifted
 set rowData {}
 foreach row $rows {
-    lassign $row rname body tapnet items
-    set full $items
-    if {$tapnet ne ""} { set full [concat [list [list tap]] $items [list [list tap]]] }
+    lassign $row rname segments
     set x 0
     set hmax 0
     set placed {}
-    set lastTap 0
-    foreach item $full {
-        lassign [itemGeometry $item] pitch hh cell t
-        if {$tapnet ne "" && $x - $lastTap > 3600 && [lindex $item 0] ne "tap"} {
-            lappend placed [list [list tap] [expr {$x + 100}] 100 {} {}]
-            set x [expr {$x + 200}]
+    set wells {}
+    foreach segment $segments {
+        lassign $segment body tapnet items
+        set well [expr {$body ne ""}]
+        set start $x
+        set full $items
+        if {$tapnet ne ""} { set full [concat [list [list tap $tapnet $well]] $items [list [list tap $tapnet $well]]] }
+        set lastTap $x
+        foreach item $full {
+            lassign [itemGeometry $item] pitch hh cell t
+            if {$tapnet ne "" && $x - $lastTap > 3600 && [lindex $item 0] ne "tap"} {
+                lappend placed [list [list tap $tapnet $well] [expr {$x + 100}] 100 {} {}]
+                set x [expr {$x + 200}]
+            }
+            if {[lindex $item 0] eq "tap"} { set lastTap $x }
+            set cx [expr {$x + $pitch / 2}]
+            lappend placed [list $item $cx $hh $cell $t]
+            set hmax [expr {max($hmax, $hh)}]
+            set x [expr {$x + $pitch}]
         }
-        if {[lindex $item 0] eq "tap"} { set lastTap $x }
-        set cx [expr {$x + $pitch / 2}]
-        lappend placed [list $item $cx $hh $cell $t]
-        set hmax [expr {max($hmax, $hh)}]
-        set x [expr {$x + $pitch}]
+        if {$well} { lappend wells [list $start $x] }
+        set x [expr {$x + 600}]
     }
-    lappend rowData [list $rname $body $tapnet $placed $x $hmax]
+    lappend rowData [list $rname $wells {} $placed $x $hmax]
 }
 
 # channel c lies above row c; channel nrows lies below the last row
@@ -277,7 +283,7 @@ proc channelNets {rowData c} {
         foreach p $placed {
             lassign $p item cx hh cell t
             if {[lindex $item 0] eq "tap"} {
-                if {$side eq "down"} { dict lappend nets "$side $tapnet" $cx }
+                if {$side eq "down"} { dict lappend nets "$side [lindex $item 1]" $cx }
                 continue
             }
             foreach term $t {
@@ -289,18 +295,62 @@ proc channelNets {rowData c} {
     return $nets
 }
 
+# nets in more than one channel, or on both sides of one, get a column
+set channelKeys {}
+set keyCount [dict create]
+for {set c 0} {$c <= $nrows} {incr c} {
+    set nets [channelNets $rowData $c]
+    lappend channelKeys $nets
+    foreach k [dict keys $nets] { dict incr keyCount [lindex $k 1] }
+}
+set column 0
+set spineX [dict create]
+foreach net [lsort [dict keys $keyCount]] {
+    if {[dict get $keyCount $net] > 1} {
+        incr column
+        dict set spineX $net [expr {-200 - 120 * $column}]
+    }
+}
+
+# nets whose spans do not overlap share a track
+proc packTracks {nets keys} {
+    global spineX
+    set spans {}
+    foreach k $keys {
+        set xs [dict get $nets $k]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $spineX [lindex $k 1]]} { set x1 [dict get $spineX [lindex $k 1]] }
+        lappend spans [list $x1 $x2 $k]
+    }
+    set ends {}
+    set assigned {}
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span x1 x2 k
+        set slot -1
+        for {set i 0} {$i < [llength $ends]} {incr i} {
+            if {[lindex $ends $i] + 200 < $x1} { set slot $i; break }
+        }
+        if {$slot < 0} { set slot [llength $ends]; lappend ends $x2 } else { lset ends $slot $x2 }
+        lappend assigned [list $k $slot]
+    }
+    return [list [llength $ends] $assigned]
+}
+
 set y 0
 set rowY {}
 set tracks {}
 for {set c 0} {$c <= $nrows} {incr c} {
-    set nets [channelNets $rowData $c]
+    set nets [lindex $channelKeys $c]
     set keys [lsort [dict keys $nets]]
-    set downKeys [lsearch -all -inline $keys "down *"]
-    set upKeys [lsearch -all -inline $keys "up *"]
     set y [expr {$y - 200}]
-    foreach k [concat $downKeys $upKeys] {
-        set y [expr {$y - 140}]
-        lappend tracks [list $c [lindex $k 1] [lindex $k 0] $y]
+    foreach group [list [lsearch -all -inline $keys "down *"] [lsearch -all -inline $keys "up *"]] {
+        lassign [packTracks $nets $group] count assigned
+        foreach a $assigned {
+            lassign $a k slot
+            lappend tracks [list $c [lindex $k 1] [lindex $k 0] [expr {$y - 140 * ($slot + 1)}]]
+        }
+        set y [expr {$y - 140 * $count}]
     }
     set y [expr {$y - 260}]
     if {$c < $nrows} {
@@ -350,18 +400,20 @@ proc span {c net side x} {
 
 set count 0
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rowData $r] rname body tapnet placed width hmax
+    lassign [lindex $rowData $r] rname wells unused placed width hmax
     set cy [lindex $rowY $r]
-    if {$body ne ""} {
-        rect nwell -100 [expr {$cy - $hmax - 60}] [expr {$width + 100}] [expr {$cy + $hmax + 60}]
+    foreach well $wells {
+        rect nwell [expr {[lindex $well 0] - 100}] [expr {$cy - $hmax - 60}] \
+            [expr {[lindex $well 1] + 100}] [expr {$cy + $hmax + 60}]
     }
     foreach p $placed {
         lassign $p item cx hh cell t
         switch [lindex $item 0] {
             gap { continue }
             tap {
-                set diff [expr {$body eq "" ? "psd" : "nsd"}]
-                set cont [expr {$body eq "" ? "psc" : "nsc"}]
+                lassign $item kind tapnet well
+                set diff [expr {$well ? "nsd" : "psd"}]
+                set cont [expr {$well ? "nsc" : "psc"}]
                 rect $diff [expr {$cx - 50}] [expr {$cy - 50}] [expr {$cx + 50}] [expr {$cy + 50}]
                 rect $cont [expr {$cx - 17}] [expr {$cy - 17}] [expr {$cx + 17}] [expr {$cy + 17}]
                 rect locali [expr {$cx - 17}] [expr {$cy - 40}] [expr {$cx + 17}] [expr {$cy + 40}]
@@ -372,8 +424,13 @@ for {set r 0} {$r < $nrows} {incr r} {
             }
             default {
                 lassign [devdef [lindex $item 2] [lindex $item 3] [lindex $item 4]] cell hw hh
-                box position [expr {$cx - $hw}] [expr {$cy - $hh}]
-                getcell $cell
+                if {[lindex $item 0] eq "res"} {
+                    box position [expr {$cx - $hh}] [expr {$cy - $hw}]
+                    getcell $cell 90
+                } else {
+                    box position [expr {$cx - $hw}] [expr {$cy - $hh}]
+                    getcell $cell
+                }
                 identify [lindex $item 1]
                 incr count
                 if {[lindex $item 0] eq "mos"} {
@@ -402,16 +459,6 @@ set netChannels [dict create]
 foreach t $tracks {
     lassign $t c net side ty
     dict lappend netChannels $net [list $c $side $ty]
-}
-
-set column 0
-set spineX [dict create]
-foreach net [lsort [dict keys $netChannels]] {
-    set list [dict get $netChannels $net]
-    if {[llength $list] > 1} {
-        incr column
-        dict set spineX $net [expr {-200 - 120 * $column}]
-    }
 }
 
 foreach t $tracks {
