@@ -185,12 +185,12 @@ set capRow3 [concat [mims Cm 22.21 zm vgu 3 4] [mims Cc 27.2 vgn zc 1 1] \
 
 # rows of segments: well body (empty: substrate), tap net, items
 set rows [list \
-    [list up   [list [list vdd vdd $upRow] [list vdd vdd $biasP1]]] \
-    [list dn   [list [list {} vss $dnRow] [list {} vss $biasN1]]] \
-    [list off  [list [list {} vss $offRow] [list {} vss $biasN2]]] \
     [list drvp [list [list vdd vdd $drvP] [list vgd vgd $gdRow] [list vgn vgn $goRow] \
                      [list vdd vdd $biasP2]]] \
     [list drvn [list [list {} vss $drvN]]] \
+    [list up   [list [list vdd vdd $upRow] [list vdd vdd $biasP1]]] \
+    [list dn   [list [list {} vss $dnRow] [list {} vss $biasN1]]] \
+    [list off  [list [list {} vss $offRow] [list {} vss $biasN2]]] \
     [list res  [list [list {} {} $resRow]]] \
     [list cap1 [list [list {} {} $capRow1]]] \
     [list cap2 [list [list {} {} $capRow2]]] \
@@ -303,9 +303,15 @@ for {set c 0} {$c <= $nrows} {incr c} {
     lappend channelKeys $nets
     foreach k [dict keys $nets] { dict incr keyCount [lindex $k 1] }
 }
+# switch gates and the pump output take the columns nearest the rows
 set column 0
 set spineX [dict create]
+set critical {}
+set rest {}
 foreach net [lsort [dict keys $keyCount]] {
+    if {[regexp {^(g[udo][0-4]|vpump)$} $net]} { lappend critical $net } else { lappend rest $net }
+}
+foreach net [concat $critical $rest] {
     if {[dict get $keyCount $net] > 1} {
         incr column
         dict set spineX $net [expr {-200 - 120 * $column}]
