@@ -4,8 +4,9 @@
 
 # Rows of generated devices, top to bottom. Every device lifts its gate (and a
 # capacitor both plates) into the channel above its row and drops source and
-# drain into the channel below. A channel holds one metal3 track per net, and
-# a net in several channels is joined by a metal2 column left of the rows.
+# drain into the channel below. Nets share a channel's metal3 tracks where
+# their spans allow, and a net in several channels is joined by a metal2
+# column left of the rows.
 # Coordinates are Magic internal units of 5 nm.
 
 set out $env(CP_FINE_GDS)
@@ -53,9 +54,7 @@ proc devdef {model w l} {
 # Rows
 # -----------------------------------------------------------------------------
 
-# item: name model w l source gate drain, or tap, or gap width
-set rows {}
-
+# item: mos name model w l source gate drain, res, mim, tap or gap width
 proc mos {name model w l s g d} {
     return [list mos $name sky130_fd_pr__$model $w $l $s $g $d]
 }
@@ -200,12 +199,10 @@ set rows [list \
 # Placement
 # -----------------------------------------------------------------------------
 
-# terminal: net, side (up or down), x, y, kind (m1 pad or m4)
-set terms {}
-set rowBoxes {}
 set nrows [llength $rows]
 
 # first pass: item widths, heights and terminal offsets
+# pitch, half height, cell and terminals (net, side, dx, dy, stub kind)
 proc itemGeometry {item} {
     set kind [lindex $item 0]
     switch $kind {
@@ -303,32 +300,30 @@ for {set c 0} {$c <= $nrows} {incr c} {
     lappend channelKeys $nets
     foreach k [dict keys $nets] { dict incr keyCount [lindex $k 1] }
 }
-# switch gates and the pump output take the columns nearest the rows
+# Switching nets and bias nets must not run side by side: a 20 fF coupling
+# from a driver output into a buffer's mirror node bent the pump's gain by
+# 20 %. Columns and tracks are grouped as switching, supply, bias, with a
+# free pitch and the supply columns between the groups.
+proc netClass {net} {
+    if {$net eq "vdd" || $net eq "vss"} { return 1 }
+    if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump)$} $net]} { return 2 }
+    return 0
+}
+
 set column 0
 set spineX [dict create]
-set critical {}
-set rest {}
-foreach net [lsort [dict keys $keyCount]] {
-    if {[regexp {^(g[udo][0-4]|vpump)$} $net]} { lappend critical $net } else { lappend rest $net }
-}
-foreach net [concat $critical $rest] {
-    if {[dict get $keyCount $net] > 1} {
-        incr column
-        dict set spineX $net [expr {-200 - 120 * $column}]
+foreach class {0 1 2} {
+    foreach net [lsort [dict keys $keyCount]] {
+        if {[netClass $net] == $class && [dict get $keyCount $net] > 1} {
+            incr column
+            dict set spineX $net [expr {-200 - 120 * $column}]
+        }
     }
+    incr column
 }
 
 # nets whose spans do not overlap share a track
-proc packTracks {nets keys} {
-    global spineX
-    set spans {}
-    foreach k $keys {
-        set xs [dict get $nets $k]
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $spineX [lindex $k 1]]} { set x1 [dict get $spineX [lindex $k 1]] }
-        lappend spans [list $x1 $x2 $k]
-    }
+proc packSlots {spans} {
     set ends {}
     set assigned {}
     foreach span [lsort -integer -index 0 $spans] {
@@ -343,6 +338,34 @@ proc packTracks {nets keys} {
     return [list [llength $ends] $assigned]
 }
 
+proc packTracks {nets keys order} {
+    global spineX
+    set spans {}
+    foreach k $keys {
+        set xs [dict get $nets $k]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $spineX [lindex $k 1]]} { set x1 [dict get $spineX [lindex $k 1]] }
+        lappend spans [list $x1 $x2 $k]
+    }
+    set used 0
+    set assigned {}
+    set last -1
+    foreach class $order {
+        set group {}
+        foreach span $spans {
+            if {[netClass [lindex $span 2 1]] == $class} { lappend group $span }
+        }
+        if {$group eq ""} { continue }
+        if {$last >= 0} { incr used [expr {abs($class - $last) == 2 ? 3 : 1}] }
+        set last $class
+        lassign [packSlots $group] count list
+        foreach a $list { lappend assigned [list [lindex $a 0] [expr {[lindex $a 1] + $used}]] }
+        incr used $count
+    }
+    return [list $used $assigned]
+}
+
 set y 0
 set rowY {}
 set tracks {}
@@ -350,13 +373,14 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set nets [lindex $channelKeys $c]
     set keys [lsort [dict keys $nets]]
     set y [expr {$y - 200}]
-    foreach group [list [lsearch -all -inline $keys "down *"] [lsearch -all -inline $keys "up *"]] {
-        lassign [packTracks $nets $group] count assigned
+    foreach group [list [lsearch -all -inline $keys "down *"] [lsearch -all -inline $keys "up *"]] \
+            order {{0 1 2} {2 1 0}} {
+        lassign [packTracks $nets $group $order] count assigned
         foreach a $assigned {
             lassign $a k slot
             lappend tracks [list $c [lindex $k 1] [lindex $k 0] [expr {$y - 140 * ($slot + 1)}]]
         }
-        set y [expr {$y - 140 * $count}]
+        set y [expr {$y - 140 * ($count + 1)}]
     }
     set y [expr {$y - 260}]
     if {$c < $nrows} {
