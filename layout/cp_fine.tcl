@@ -102,8 +102,9 @@ set wu {0.42 0.42 0.84 1.68 3.36}
 set wde {0.42 0.42 0.84 1.68 3.36}
 set wdf {0.42 0.42 0.42 0.84 1.68}
 set woe {0.84 0.84 1.68 3.36 6.72}
+# the widest leg's drivers stand nearest the columns
 set drvP {}; set drvN {}; set gdRow {}; set goRow {}
-foreach k {0 1 2 3 4} {
+foreach k {4 3 2 1 0} {
     set w [lindex $wu $k]
     lappend drvP [mos Mu${k}a pfet_01v8 $w 0.15 vdd trim$k gu$k]
     lappend drvP [mos Mu${k}b pfet_01v8 $w 0.15 vdd upx gu$k]
@@ -184,7 +185,7 @@ set capRow3 [concat [mims Cm 22.21 zm vgu 3 4] [mims Cc 27.2 vgn zc 1 1] \
 
 # rows of segments: well body (empty: substrate), tap net, items
 set rows [list \
-    [list drvp [list [list vdd vdd $drvP] [list vgd vgd $gdRow] [list vgn vgn $goRow] \
+    [list drvp [list [list vgd vgd $gdRow] [list vgn vgn $goRow] [list vdd vdd $drvP] \
                      [list vdd vdd $biasP2]]] \
     [list drvn [list [list {} vss $drvN]]] \
     [list up   [list [list vdd vdd $upRow] [list vdd vdd $biasP1]]] \
@@ -312,9 +313,15 @@ proc netClass {net} {
 
 set column 0
 set spineX [dict create]
+set critical {}
+foreach k {4 3 2 1 0} { lappend critical gu$k gd$k go$k }
+set order $critical
+foreach net [lsort [dict keys $keyCount]] {
+    if {[lsearch -exact $order $net] < 0} { lappend order $net }
+}
 foreach class {0 1 2} {
-    foreach net [lsort [dict keys $keyCount]] {
-        if {[netClass $net] == $class && [dict get $keyCount $net] > 1} {
+    foreach net $order {
+        if {[dict exists $keyCount $net] && [netClass $net] == $class && [dict get $keyCount $net] > 1} {
             incr column
             dict set spineX $net [expr {-200 - 120 * $column}]
         }
