@@ -301,10 +301,11 @@ for {set c 0} {$c <= $nrows} {incr c} {
     lappend channelKeys $nets
     foreach k [dict keys $nets] { dict incr keyCount [lindex $k 1] }
 }
-# Switching nets and bias nets must not run side by side: a 20 fF coupling
-# from a driver output into a buffer's mirror node bent the pump's gain by
-# 20 %. Columns and tracks are grouped as switching, supply, bias, with a
-# free pitch and the supply columns between the groups.
+# Columns and tracks are grouped as switching, supply and bias nets, with a
+# free pitch and the supply columns between the groups. Switching columns
+# alternate with grounded shields and switching tracks keep a free pitch
+# between them: side by side over the column height, upx put 21 fF on the
+# window input and bent the pump's gain by 30 %.
 proc netClass {net} {
     if {$net eq "vdd" || $net eq "vss"} { return 1 }
     if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump)$} $net]} { return 2 }
@@ -319,11 +320,16 @@ set order $critical
 foreach net [lsort [dict keys $keyCount]] {
     if {[lsearch -exact $order $net] < 0} { lappend order $net }
 }
+set shields {}
 foreach class {0 1 2} {
     foreach net $order {
         if {[dict exists $keyCount $net] && [netClass $net] == $class && [dict get $keyCount $net] > 1} {
             incr column
             dict set spineX $net [expr {-200 - 120 * $column}]
+            if {$class == 0} {
+                incr column
+                lappend shields [expr {-200 - 120 * $column}]
+            }
         }
     }
     incr column
@@ -367,7 +373,9 @@ proc packTracks {nets keys order} {
         if {$last >= 0} { incr used [expr {abs($class - $last) == 2 ? 3 : 1}] }
         set last $class
         lassign [packSlots $group] count list
-        foreach a $list { lappend assigned [list [lindex $a 0] [expr {[lindex $a 1] + $used}]] }
+        set step [expr {$class == 0 ? 2 : 1}]
+        foreach a $list { lappend assigned [list [lindex $a 0] [expr {$step * [lindex $a 1] + $used}]] }
+        set count [expr {$step * $count}]
         incr used $count
     }
     return [list $used $assigned]
@@ -507,6 +515,17 @@ foreach t $tracks {
         rect via2 [expr {$xs - 28}] [expr {$ty - 28}] [expr {$xs + 28}] [expr {$ty + 28}]
     }
     rect metal3 [expr {$x1 - 40}] [expr {$ty - 40}] [expr {$x2 + 40}] [expr {$ty + 40}]
+}
+set ys {}
+foreach t $tracks {
+    if {[lindex $t 1] eq "vss"} { lappend ys [lindex $t 3] }
+}
+foreach xs $shields {
+    rect metal2 [expr {$xs - 28}] [expr {[tcl::mathfunc::min {*}$ys] - 37}] \
+        [expr {$xs + 28}] [expr {[tcl::mathfunc::max {*}$ys] + 37}]
+    foreach ty $ys {
+        rect via2 [expr {$xs - 28}] [expr {$ty - 28}] [expr {$xs + 28}] [expr {$ty + 28}]
+    }
 }
 dict for {net xs} $spineX {
     set ys {}
