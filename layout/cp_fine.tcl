@@ -303,9 +303,8 @@ for {set c 0} {$c <= $nrows} {incr c} {
 }
 # Columns and tracks are grouped as switching, supply and bias nets, with a
 # free pitch and the supply columns between the groups. Switching columns
-# alternate with grounded shields and switching tracks keep a free pitch
-# between them: side by side over the column height, upx put 21 fF on the
-# window input and bent the pump's gain by 30 %.
+# and switching tracks alternate with grounded shields: side by side, upx
+# put 21 fF on the window input and bent the pump's gain by 30 %.
 proc netClass {net} {
     if {$net eq "vdd" || $net eq "vss"} { return 1 }
     if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump)$} $net]} { return 2 }
@@ -363,6 +362,7 @@ proc packTracks {nets keys order} {
     }
     set used 0
     set assigned {}
+    set shieldSlots {}
     set last -1
     foreach class $order {
         set group {}
@@ -375,25 +375,34 @@ proc packTracks {nets keys order} {
         lassign [packSlots $group] count list
         set step [expr {$class == 0 ? 2 : 1}]
         foreach a $list { lappend assigned [list [lindex $a 0] [expr {$step * [lindex $a 1] + $used}]] }
+        if {$step == 2} {
+            for {set i 0} {$i < $count} {incr i} { lappend shieldSlots [expr {2 * $i + 1 + $used}] }
+        }
         set count [expr {$step * $count}]
         incr used $count
     }
-    return [list $used $assigned]
+    return [list $used $assigned $shieldSlots]
 }
 
 set y 0
 set rowY {}
 set tracks {}
+set shieldTracks {}
 for {set c 0} {$c <= $nrows} {incr c} {
     set nets [lindex $channelKeys $c]
     set keys [lsort [dict keys $nets]]
     set y [expr {$y - 200}]
     foreach group [list [lsearch -all -inline $keys "down *"] [lsearch -all -inline $keys "up *"]] \
             order {{0 1 2} {2 1 0}} {
-        lassign [packTracks $nets $group $order] count assigned
+        lassign [packTracks $nets $group $order] count assigned shieldSlots
         foreach a $assigned {
             lassign $a k slot
             lappend tracks [list $c [lindex $k 1] [lindex $k 0] [expr {$y - 140 * ($slot + 1)}]]
+        }
+        set xmax 0
+        dict for {k xs} $nets { set xmax [expr {max($xmax, [tcl::mathfunc::max {*}$xs])}] }
+        foreach slot $shieldSlots {
+            lappend shieldTracks [list [expr {$y - 140 * ($slot + 1)}] $xmax]
         }
         set y [expr {$y - 140 * ($count + 1)}]
     }
@@ -519,6 +528,14 @@ foreach t $tracks {
 set ys {}
 foreach t $tracks {
     if {[lindex $t 1] eq "vss"} { lappend ys [lindex $t 3] }
+}
+set vssX [dict get $spineX vss]
+foreach shield $shieldTracks {
+    lassign $shield ty x2
+    rect metal3 [expr {$vssX - 40}] [expr {$ty - 40}] [expr {$x2 + 40}] [expr {$ty + 40}]
+    rect via2 [expr {$vssX - 28}] [expr {$ty - 28}] [expr {$vssX + 28}] [expr {$ty + 28}]
+    lappend ys $ty
+    dict lappend netChannels vss [list -1 shield $ty]
 }
 foreach xs $shields {
     rect metal2 [expr {$xs - 28}] [expr {[tcl::mathfunc::min {*}$ys] - 37}] \
