@@ -102,24 +102,10 @@ set wu {0.42 0.42 0.84 1.68 3.36}
 set wde {0.42 0.42 0.84 1.68 3.36}
 set wdf {0.42 0.42 0.42 0.84 1.68}
 set woe {0.84 0.84 1.68 3.36 6.72}
-# the widest leg's drivers stand nearest the columns
+# Input stage first, then the offset, DN and UP drivers each grouped, widest
+# leg first, so that the pump's inputs and their buffered copies stay short
+# next to the columns: the wiring on up, dn and window loads the detector.
 set drvP {}; set drvN {}; set gdRow {}; set goRow {}
-foreach k {4 3 2 1 0} {
-    set w [lindex $wu $k]
-    lappend drvP [mos Mu${k}a pfet_01v8 $w 0.15 vdd trim$k gu$k]
-    lappend drvP [mos Mu${k}b pfet_01v8 $w 0.15 vdd upx gu$k]
-    lappend drvN [mos Mu${k}c nfet_01v8 $w 0.15 nu$k upx gu$k]
-    lappend drvN [mos Mu${k}d nfet_01v8 $w 0.15 vgu trim$k nu$k]
-    foreach p {d o} input {dnx window} rail {vgd vgn} we [list $wde $woe] {
-        lappend drvP [mos M$p${k}a pfet_01v8 0.42 0.15 vdd trim$k ${p}b$k]
-        lappend drvP [mos M$p${k}b pfet_01v8 0.42 0.15 vdd $input ${p}b$k]
-        lappend drvN [mos M$p${k}c nfet_01v8 0.42 0.15 n$p$k $input ${p}b$k]
-        lappend drvN [mos M$p${k}d nfet_01v8 0.42 0.15 vss trim$k n$p$k]
-        lappend drvN [mos M$p${k}f nfet_01v8 [lindex $wdf $k] 0.15 vss ${p}b$k g$p$k]
-    }
-    lappend gdRow [mos Md${k}e pfet_01v8_lvt [lindex $wde $k] 0.35 vgd db$k gd$k]
-    lappend goRow [mos Mo${k}e pfet_01v8_lvt [lindex $woe $k] 0.35 vgn ob$k go$k]
-}
 foreach {p d} {u up d dn} {
     set i [expr {$p eq "u" ? 0 : 6}]
     lappend drvP [mos Mi[expr {$i+1}] pfet_01v8 0.84 0.15 vdd $d ${d}n_m]
@@ -128,6 +114,24 @@ foreach {p d} {u up d dn} {
     lappend drvN [mos Mi[expr {$i+3}] nfet_01v8 0.42 0.15 vss $d ${d}n]
     lappend drvN [mos Mi[expr {$i+4}] nfet_01v8 0.42 0.15 vss cal_$d ${d}n]
     lappend drvN [mos Mi[expr {$i+6}] nfet_01v8 1 0.15 vss ${d}n ${d}x]
+}
+foreach p {o d} input {window dnx} {
+    foreach k {4 3 2 1 0} {
+        lappend drvP [mos M$p${k}a pfet_01v8 0.42 0.15 vdd trim$k ${p}b$k]
+        lappend drvP [mos M$p${k}b pfet_01v8 0.42 0.15 vdd $input ${p}b$k]
+        lappend drvN [mos M$p${k}c nfet_01v8 0.42 0.15 n$p$k $input ${p}b$k]
+        lappend drvN [mos M$p${k}d nfet_01v8 0.42 0.15 vss trim$k n$p$k]
+        lappend drvN [mos M$p${k}f nfet_01v8 [lindex $wdf $k] 0.15 vss ${p}b$k g$p$k]
+    }
+}
+foreach k {4 3 2 1 0} {
+    set w [lindex $wu $k]
+    lappend drvP [mos Mu${k}a pfet_01v8 $w 0.15 vdd trim$k gu$k]
+    lappend drvP [mos Mu${k}b pfet_01v8 $w 0.15 vdd upx gu$k]
+    lappend drvN [mos Mu${k}c nfet_01v8 $w 0.15 nu$k upx gu$k]
+    lappend drvN [mos Mu${k}d nfet_01v8 $w 0.15 vgu trim$k nu$k]
+    lappend gdRow [mos Md${k}e pfet_01v8_lvt [lindex $wde $k] 0.35 vgd db$k gd$k]
+    lappend goRow [mos Mo${k}e pfet_01v8_lvt [lindex $woe $k] 0.35 vgn ob$k go$k]
 }
 
 # replica bias, servo amplifier and on-level buffers
@@ -185,7 +189,7 @@ set capRow3 [concat [mims Cm 22.21 zm vgu 3 4] [mims Cc 27.2 vgn zc 1 1] \
 
 # rows of segments: well body (empty: substrate), tap net, items
 set rows [list \
-    [list drvp [list [list vgd vgd $gdRow] [list vgn vgn $goRow] [list vdd vdd $drvP] \
+    [list drvp [list [list vdd vdd $drvP] [list vgn vgn $goRow] [list vgd vgd $gdRow] \
                      [list vdd vdd $biasP2]]] \
     [list drvn [list [list {} vss $drvN]]] \
     [list up   [list [list vdd vdd $upRow] [list vdd vdd $biasP1]]] \
@@ -202,7 +206,6 @@ set rows [list \
 
 set nrows [llength $rows]
 
-# first pass: item widths, heights and terminal offsets
 # pitch, half height, cell and terminals (net, side, dx, dy, stub kind)
 proc itemGeometry {item} {
     set kind [lindex $item 0]
@@ -303,8 +306,9 @@ for {set c 0} {$c <= $nrows} {incr c} {
 }
 # Columns and tracks are grouped as switching, supply and bias nets, with a
 # free pitch and the supply columns between the groups. Switching columns
-# and switching tracks alternate with grounded shields: side by side, upx
-# put 21 fF on the window input and bent the pump's gain by 30 %.
+# and switching tracks alternate with grounded shields, because unshielded
+# couplings between them (21 fF from upx into the window input) bent the
+# pump's gain by 30 % across the phase sweep.
 proc netClass {net} {
     if {$net eq "vdd" || $net eq "vss"} { return 1 }
     if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump)$} $net]} { return 2 }
@@ -313,7 +317,7 @@ proc netClass {net} {
 
 set column 0
 set spineX [dict create]
-set critical {}
+set critical {window up dn upx dnx upn dnn}
 foreach k {4 3 2 1 0} { lappend critical gu$k gd$k go$k }
 set order $critical
 foreach net [lsort [dict keys $keyCount]] {
