@@ -69,7 +69,6 @@ foreach k {1 2} {
     lappend dnRow  [mos dd$k nfet_01v8 0.5 0.5 vss vss vss]
     lappend offRow [mos do$k nfet_01v8 0.5 0.5 vss vss vss]
 }
-set unitCount [dict create]
 set column 0
 foreach c $columns {
     incr column
