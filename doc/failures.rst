@@ -550,3 +550,34 @@ compared with the loop bench.
        cycle.
      - The deck runs at reltol 1e-4, where it agrees with a 10 ps-step run to
        0.1 fC within 100 ps of lock.
+
+10 Fine pump layout
+===================
+
+The failures below were met while the fine pump was drawn by
+layout/cp_fine.tcl and signed off by signoff/cp_fine.toml (extracted
+capacitance only, the cells around the pump from their schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - LVS refused the schematic as holding ideal elements.
+     - The schematic's estimated wire loads (5 fF capacitors).
+     - The LVS reference is the cell's netlist without them.
+   * - 549 Magic DRC errors (LU.2, LU.3, met1.6).
+     - Taps only at the row ends, and the generators' unused bottom gate pads
+       below the metal1 minimum area.
+     - A tap every 18 um and a metal1 patch on each bottom gate pad.
+   * - pump_curvature read 0.111 /rad at tt on the drawn cell against 0.0056
+       on the schematic, and gain_dev 23.7 %.
+     - Capacitance on the switching and switch-gate nets (about 120 fF on
+       each gate net of the widest leg, 20 to 23 fF couplings between long
+       parallel columns and tracks), where the schematic estimates 5 fF.
+     - Switching nets grouped apart and shielded, and the input stage and
+       offset drivers placed nearest the columns: 0.0206, 0.0301 and
+       0.0332 /rad at tt, ss and ff. The row is still missed. Shorter gate
+       nets, with each leg group's drivers at the array, are the next step.
