@@ -113,25 +113,26 @@ crossings: build
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN    := pfd cp_fine
 
 # Magic runs in the output folder, where its generated cells stay in memory
 $(BUILD)/layout/%.gds: layout/%.tcl
 	mkdir -p $(BUILD)/layout
 	rm -f $@
 	cd $(BUILD)/layout && PDK_ROOT=$(PDK_ROOT) LAYOUT_GDS=$*.gds \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	test -s $@
 
 # LVS reference: the schematic without its wire-load estimates, which the
 # drawn wires replace
 $(BUILD)/layout/%.spice: $(NETLIST)/%.spice
 	mkdir -p $(BUILD)/layout
-	grep -v '^Cw' $< > $@
+	sed '/^Cw[0-9]* /d' $< > $@
 
 doc/%_layout.png: $(BUILD)/layout/%.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
-layout: $(BUILD)/layout/pfd.gds $(BUILD)/layout/pfd.spice
+layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds $(BUILD)/layout/$(cell).spice)
 
 .PHONY: layout
 
@@ -148,4 +149,4 @@ signoff: build
 clean:
 	rm -rf $(BUILD)/xschem $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/runs
 
-.PHONY: venv netlist rtl build loop behavioural crossings test signoff clean
+.PHONY: venv netlist rtl build layout loop behavioural crossings test signoff clean
