@@ -37,7 +37,7 @@ $(BUILD)/rtl/grifo_mash_cosim.vvp: rtl/grifo_mash_cosim.sv rtl/grifo_mash.sv
 
 rtl: $(BUILD)/rtl/grifo_mash_cosim.vvp
 
-build: venv netlist rtl plant logic
+build: venv netlist rtl plant logic layout
 
 # -----------------------------------------------------------------------------
 # Plant
