@@ -37,7 +37,7 @@ $(BUILD)/rtl/grifo_mash_cosim.vvp: rtl/grifo_mash_cosim.sv rtl/grifo_mash.sv
 
 rtl: $(BUILD)/rtl/grifo_mash_cosim.vvp
 
-build: venv netlist rtl plant logic layout
+build: venv netlist rtl plant logic layout bringup
 
 # -----------------------------------------------------------------------------
 # Plant
@@ -135,6 +135,33 @@ doc/%_layout.png: $(BUILD)/layout/%.gds layout/render.py
 layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds $(BUILD)/layout/$(cell).spice)
 
 .PHONY: layout
+
+# -----------------------------------------------------------------------------
+# Bring-up
+# -----------------------------------------------------------------------------
+
+BRINGUP_DIR   := $(BUILD)/sw
+BRINGUP_LIB   := $(BRINGUP_DIR)/libgrifo_bringup.a
+BRINGUP_BENCH := tests/sw/grifo_bringup_sim.cpp
+
+$(BRINGUP_DIR)/grifo_bringup.o: sw/grifo_bringup.c sw/grifo.h
+	mkdir -p $(BRINGUP_DIR)
+	gcc -O2 -std=c99 -Wall -Wextra -Werror -c $< -o $@
+
+$(BRINGUP_LIB): $(BRINGUP_DIR)/grifo_bringup.o
+	ar rcs $@ $^
+
+# Verilator builds inside $(BRINGUP_DIR)/obj, so paths in its flags start there
+$(BRINGUP_DIR)/grifo_bringup_sim: $(LOGIC_RTL) $(BRINGUP_BENCH) $(BRINGUP_LIB) $(PLANT) model/plant.h sw/grifo.h
+	verilator --cc --exe --build -j 2 --x-assign unique --x-initial unique \
+	    --top-module grifo_ctrl -Mdir $(BRINGUP_DIR)/obj -o ../grifo_bringup_sim \
+	    -CFLAGS "-O2 -I../../../model -I../../../sw" \
+	    -LDFLAGS "../libgrifo_bringup.a ../../plant/libgrifo_plant.a -lm" \
+	    $(LOGIC_RTL) $(BRINGUP_BENCH)
+
+bringup: $(BRINGUP_DIR)/grifo_bringup_sim
+
+.PHONY: bringup
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -181,6 +181,7 @@ def main():
     note("deck CPU (s) " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items()))
 
     loop_figures(corner, params, details)
+    bringup_figures(corner)
 
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     note(f"cpu {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s")
@@ -261,6 +262,34 @@ def loop_figures(corner, params, details):
     figure("jitter_frac_ps", max(fractional.values()) * 1e12)
     note("jitter_int_ps and jitter_frac_ps are estimates: ring and pump noise come from the impulse sensitivity "
          "and .noise, not from a periodic noise analysis")
+
+
+BRINGUP = ROOT / "build/sw/grifo_bringup_sim"
+
+
+def bringup_figures(corner):
+    """The bring-up code's relock in every band, under Verilator against the corner's plant file."""
+    if not BRINGUP.is_file():
+        raise RunError(f"the bring-up binary {BRINGUP.relative_to(ROOT)} is missing; run make first")
+    log = corner.folder / "bringup.log"
+    done = subprocess.run([str(BRINGUP), "--params", str(corner.folder / "plant.txt")], capture_output=True,
+                          text=True, cwd=corner.folder)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise RunError(f"the bring-up binary failed with exit code {done.returncode}; see {log}")
+    values = {match[1]: match[2] for match in map(LINE.match, done.stdout.splitlines()) if match}
+    try:
+        missed, tried = int(values["bringup_missed"]), int(values["bands_tried"])
+        checks, failures = int(values["checks"]), int(values["check_failures"])
+    except (KeyError, ValueError):
+        raise RunError(f"the bring-up binary printed no readable bringup_missed, bands_tried or checks; see {log}") from None
+    misses = [line[5:].strip() for line in done.stdout.splitlines() if line.startswith("miss:")]
+    if len(misses) != missed:
+        raise RunError(f"the bring-up binary listed {len(misses)} misses for bringup_missed = {missed}; see {log}")
+    figure("bringup_missed", missed)
+    note(f"bring-up code relocked {tried - missed} of {tried} bands that a 500 to 1000 MHz target uses"
+         + "".join(f"; missed {miss}" for miss in misses)
+         + f"; {failures} of {checks} return-code checks failed (log {log.name})")
 
 
 if __name__ == "__main__":
