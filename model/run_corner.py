@@ -112,6 +112,19 @@ class Corner:
 # Netlist text
 # -----------------------------------------------------------------------------
 
+def drawn_cells(text):
+    """Cells that signoff extracted from a layout, by the header it writes."""
+    return sorted(set(re.findall(r"^\* (\S+), extracted by Magic$", text, re.MULTILINE)))
+
+
+def source_words(corner):
+    """Where the blocks of a run come from, for notes and plot titles."""
+    drawn = drawn_cells(Path(corner.netlist).read_text()) if corner.netlist else []
+    if not drawn:
+        return "the schematic blocks"
+    return f"the extracted {' and '.join(drawn)} and the other blocks' schematics"
+
+
 def statements(text):
     """Lines of a SPICE text with continuations joined and comments dropped."""
     joined = []

@@ -147,8 +147,8 @@ def main():
         figure("div_headroom_pct", (params["divider_fmax"] / fastest - 1) * 100)
         note(f"div_headroom_pct is a lower bound from the schematic mmd at the frequencies tried, times the "
              f"fastest band {fastest / 1e6:.0f} MHz of the schematic ring: {tried}")
-    note("the blocks are simulated from their schematics; bandwidth, margin, cold start and jitter come from "
-         "the model fitted to them")
+    note(f"the model is fitted to {loop.source_words(corner)}; bandwidth, margin, cold start and jitter come "
+         "from that model")
 
     for band in range(16):
         table = details["tables"][band]
@@ -252,7 +252,7 @@ def loop_figures(corner, params, details):
     figure("jitter_int_ps", jitter * 1e12)
     band, code = int(values["band"]), int(values["trim"])
     path = corner.folder / f"phase_noise_{corner.name}.png"
-    title = (f"GRIFO output phase noise at 1000 MHz, model fitted at {corner.name} to the schematic blocks "
+    title = (f"GRIFO output phase noise at 1000 MHz, model fitted at {corner.name} to {loop.source_words(corner)} "
              f"(model bench)\nband {band}, trim {code}, N = {values['n']:g}, ring and pump noise are estimates")
     checked("plot_noise", plot_noise.plot, path, params, title, band=band, code=code, ratio=values["n"])
     note(f"phase noise by source plotted in {path}")

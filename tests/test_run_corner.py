@@ -447,3 +447,18 @@ def test_block_fit_failure_is_a_run_error(compared, monkeypatch):
     monkeypatch.setattr(sys.modules["fit"], "ladder", broken)
     with pytest.raises(RunError, match="filter.sp"):
         run_corner.model_figures(_Corner, mode, 9, FIT, None, (None, None, None), {})
+
+
+# -----------------------------------------------------------------------------
+# Drawn cells in the netlist
+# -----------------------------------------------------------------------------
+
+def test_drawn_cells_are_read_from_the_extraction_header():
+    text = ("* pfd, extracted by Magic\n.subckt pfd ref div vdd vss\n.ends\n"
+            "* cp_fine, extracted by Magic\n.subckt cp_fine up vdd vss\n.ends\n"
+            ".subckt vco clk vdd vss\n* vco, extracted by Magic later\n.ends\n")
+    assert run_corner.drawn_cells(text) == ["cp_fine", "pfd"]
+
+
+def test_schematic_netlist_has_no_drawn_cells():
+    assert run_corner.drawn_cells(".subckt pfd ref div vdd vss\n.ends\n") == []
