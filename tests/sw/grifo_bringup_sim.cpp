@@ -295,7 +295,7 @@ std::string describe(const grifo_device &device)
 constexpr uint32_t COLD_TARGET   = 750000000u;
 constexpr uint32_t CHANGE_FROM   = 800000000u;
 constexpr uint32_t CHANGE_TO     = 812500000u;
-constexpr uint32_t FAIL_TARGET   = 500000000u;
+constexpr uint32_t FAIL_TARGET   = 1000000000u;
 constexpr double   LOSS_TIME     = 3e-6;
 constexpr double   MEAN_SPAN     = 1e-6;
 
@@ -431,11 +431,15 @@ struct Run {
         verify("start_after_reference", [&]() { return grifo_start(&device, &setup); }, GRIFO_OK);
     }
 
-    // every band two and a half times faster, so 500 MHz is below the slowest
+    // Every band is slowed until the fastest stays a third under 1000 MHz
+    // at preset vcoarse, well beyond the search's tolerance of an eighth.
     void band_fail()
     {
         grifo_status status;
-        bench.plant.freq_scale = 2.5;
+        double       fastest = 0;
+        for (int band = 0; band < bench.params.bands; band++)
+            fastest = std::fmax(fastest, preset_frequency(bench.params, band));
+        bench.plant.freq_scale = FAIL_TARGET / (1.5 * fastest);
         verify("band_fail", [&]() { return grifo_retune(&device, FAIL_TARGET); }, GRIFO_ERROR_BAND);
         report.check("band_fail_status", grifo_check(&device, &status), GRIFO_ERROR_BAND);
         bench.plant.freq_scale = 1;
