@@ -28,6 +28,7 @@ HOLD_CYCLES   = 2               # at each spacing, the last HOLD_CYCLES - 1 are 
 WINDOW_LEAD   = 5e-9            # s, a cycle's charge is taken from this far ahead of its edge
 DIVIDER_WIDTH = 1e-9            # s, one ring period, as the divider's output pulse
 EDGE          = 100e-12         # s, source edges ahead of the kit drivers
+MAX_SKEW      = 100e-12         # s, common shift of the pin spacings from the plan
 GAIN_SPAN     = 30e-12          # s either side of the lock offset for the incremental gains
 DEAD_FRACTION = 0.5             # local gain below this share of static counts as dead band
 
@@ -263,7 +264,15 @@ def reduce(vectors, plan, kept, vdd, icp, icoarse):
     if np.any(nearest >= len(div)):
         raise MeasurementError("a divider edge is missing in the detector run")
     pin = div[nearest] - ref
-    if np.any(np.abs(pin - np.array(plan)) > 50e-12):
+
+    # The drawn PFD loads its two inputs unequally, so every spacing at the
+    # pins is shifted by one common skew. Only scatter about it is an error.
+    offset = pin - np.array(plan)
+    skew = float(np.median(offset))
+    if abs(skew) > MAX_SKEW:
+        raise MeasurementError(f"the divider edges sit {skew * 1e12:+.0f} ps from their planned spacings "
+                               f"at the pins, beyond {MAX_SKEW * 1e12:.0f} ps")
+    if np.any(np.abs(offset - skew) > 50e-12):
         raise MeasurementError("a divider edge lies far from its planned spacing")
     starts = ref[kept] - WINDOW_LEAD
     fine = cycle_charges(time, edges.vector(vectors, "i(vhold)"), starts)

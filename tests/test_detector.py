@@ -180,10 +180,24 @@ def test_reduction_takes_the_spacing_at_the_pins():
     assert result["lock_offset"] == pytest.approx(LOCK + 10e-12, abs=0.1e-12)
 
 
-def test_divider_edge_far_from_its_plan_fails():
+def test_common_skew_at_the_pins_is_taken_as_measured():
     plan, kept = detector.schedule()
+    result = detector.reduce(_run(plan, skew=-80e-12), plan, kept, 1.8, ICP, ICOARSE)
+    assert result["lock_offset"] == pytest.approx(LOCK - 80e-12, abs=0.1e-12)
+
+
+def test_skew_beyond_its_bound_fails():
+    plan, kept = detector.schedule()
+    with pytest.raises(MeasurementError, match="beyond 100 ps"):
+        detector.reduce(_run(plan, skew=150e-12), plan, kept, 1.8, ICP, ICOARSE)
+
+
+def test_one_divider_edge_far_from_its_plan_fails():
+    plan, kept = detector.schedule()
+    moved = list(plan)
+    moved[7] += 80e-12
     with pytest.raises(MeasurementError, match="planned spacing"):
-        detector.reduce(_run(plan, skew=80e-12), plan, kept, 1.8, ICP, ICOARSE)
+        detector.reduce(_run(moved, skew=0), plan, kept, 1.8, ICP, ICOARSE)
 
 
 def test_run_without_its_last_cycles_fails():
