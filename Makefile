@@ -144,9 +144,11 @@ BRINGUP_DIR   := $(BUILD)/sw
 BRINGUP_LIB   := $(BRINGUP_DIR)/libgrifo_bringup.a
 BRINGUP_BENCH := tests/sw/grifo_bringup_sim.cpp
 
+# built with g++ as the SoC build does, and checked as C99 with gcc
 $(BRINGUP_DIR)/grifo_bringup.o: sw/grifo_bringup.c sw/grifo.h
 	mkdir -p $(BRINGUP_DIR)
-	gcc -O2 -std=c99 -Wall -Wextra -Werror -c $< -o $@
+	gcc -std=c99 -Wall -Wextra -Werror -fsyntax-only $<
+	g++ -x c++ -O2 -Wall -Wextra -Werror -c $< -o $@
 
 $(BRINGUP_LIB): $(BRINGUP_DIR)/grifo_bringup.o
 	ar rcs $@ $^
