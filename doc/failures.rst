@@ -620,3 +620,60 @@ capacitance only, the cells around the pump from their schematics).
        offset drivers placed nearest the columns: 0.0206, 0.0301 and
        0.0332 /rad at tt, ss and ff. The row is still missed. Shorter gate
        nets, with each leg group's drivers at the array, are the next step.
+
+12 Drawn cells in the loop
+==========================
+
+The failures below were met when the loop bench and the model bench of
+signoff/grifo.toml first simulated the extracted PFD and fine pump.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The detector deck stopped with "a divider edge lies far from its
+       planned spacing" (loop bench at tt).
+     - The drawn PFD loads ref with 31 fF of wiring and div with 18 fF, so
+       every divider edge reached its pin 54 ps early against the plan.
+     - The deck takes the median shift as a common skew, bounded at 100 ps,
+       and still fails on any edge more than 50 ps from plan plus skew. Each
+       spacing was always taken at the pins.
+   * - The detector deck found no fine charge at any spacing (loop bench at
+       tt, 0.00 uA against 138.7 uA static).
+     - The drawn fine pump turns on about 0.5 ns later than its schematic. A
+       0.5 ns UP pulse gave 0 fC against 70.7 fC on the schematic, and 2 ns
+       and 5 ns pulses lost 0.4 and 0.76 ns of charge (pulse deck at tt, UP
+       through a kit inverter pair, code 16). Integer mode works only inside
+       the PFD's reset pulse, so the drawn pump left the loop without a
+       proportional path near lock.
+     - See the fine pump layout notes in section 11.
+
+13 Bring-up code
+================
+
+The failures below were met while the bring-up code was run in Verilator
+against grifo_ctrl and the time-step plant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - A forced band failure locked in band 14 at ss.
+     - Every band made 2.5 times faster still let the slowest band reach
+       500 MHz (183 MHz at preset vcoarse at ss).
+     - The forced case slows every band until the fastest sits a third under
+       1000 MHz, and asks for 1000 MHz.
+   * - A relock returned "lost" instead of "band_fail".
+     - The logic set LOST as it left its old lock, before the relock request
+       arrived.
+     - The lock wait does not take LOST as an outcome, and clears LOST and
+       DRIFT once LOCK is seen.
+   * - Status lines were read before the action that they report.
+     - C++ evaluates call arguments in no fixed order.
+     - The status is read in a statement after the action.
