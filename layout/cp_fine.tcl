@@ -114,24 +114,28 @@ foreach {p d} {u up d dn} {
     lappend drvN [mos Mi[expr {$i+4}] nfet_01v8 0.42 0.15 vss cal_$d ${d}n]
     lappend drvN [mos Mi[expr {$i+6}] nfet_01v8 1 0.15 vss ${d}n ${d}x]
 }
+# The final gate drivers of every leg (offset, DN, then UP) lie above the
+# array, so that each switch gate net is one track across its leg's units.
+set drvPup {}; set drvNout {}
 foreach p {o d} input {window dnx} {
     foreach k {4 3 2 1 0} {
         lappend drvP [mos M$p${k}a pfet_01v8 0.42 0.15 vdd trim$k ${p}b$k]
         lappend drvP [mos M$p${k}b pfet_01v8 0.42 0.15 vdd $input ${p}b$k]
         lappend drvN [mos M$p${k}c nfet_01v8 0.42 0.15 n$p$k $input ${p}b$k]
         lappend drvN [mos M$p${k}d nfet_01v8 0.42 0.15 vss trim$k n$p$k]
-        lappend drvN [mos M$p${k}f nfet_01v8 [lindex $wdf $k] 0.15 vss ${p}b$k g$p$k]
+        lappend drvNout [mos M$p${k}f nfet_01v8 [lindex $wdf $k] 0.15 vss ${p}b$k g$p$k]
     }
 }
 foreach k {4 3 2 1 0} {
     set w [lindex $wu $k]
-    lappend drvP [mos Mu${k}a pfet_01v8 $w 0.15 vdd trim$k gu$k]
-    lappend drvP [mos Mu${k}b pfet_01v8 $w 0.15 vdd upx gu$k]
-    lappend drvN [mos Mu${k}c nfet_01v8 $w 0.15 nu$k upx gu$k]
-    lappend drvN [mos Mu${k}d nfet_01v8 $w 0.15 vgu trim$k nu$k]
+    lappend drvPup [mos Mu${k}a pfet_01v8 $w 0.15 vdd trim$k gu$k]
+    lappend drvPup [mos Mu${k}b pfet_01v8 $w 0.15 vdd upx gu$k]
+    lappend drvNout [mos Mu${k}c nfet_01v8 $w 0.15 nu$k upx gu$k]
+    lappend drvNout [mos Mu${k}d nfet_01v8 $w 0.15 vgu trim$k nu$k]
     lappend gdRow [mos Md${k}e pfet_01v8_lvt [lindex $wde $k] 0.35 vgd db$k gd$k]
     lappend goRow [mos Mo${k}e pfet_01v8_lvt [lindex $woe $k] 0.35 vgn ob$k go$k]
 }
+set drvN [concat $drvN $drvNout]
 
 # replica bias, servo amplifier and on-level buffers
 proc units {name model w l s g d m} {
@@ -189,7 +193,7 @@ set capRow3 [concat [mims Cm 22.21 zm vgu 3 4] [mims Cc 27.2 vgn zc 1 1] \
 # rows of segments: well body (empty: substrate), tap net, items
 set rows [list \
     [list drvp [list [list vdd vdd $drvP] [list vgn vgn $goRow] [list vgd vgd $gdRow] \
-                     [list vdd vdd $biasP2]]] \
+                     [list vdd vdd [concat $drvPup $biasP2]]]] \
     [list drvn [list [list {} vss $drvN]]] \
     [list up   [list [list vdd vdd $upRow] [list vdd vdd $biasP1]]] \
     [list dn   [list [list {} vss $dnRow] [list {} vss $biasN1]]] \
@@ -241,6 +245,13 @@ proc itemGeometry {item} {
     }
 }
 
+# The three array rows share one pitch, so that the UP, DN and offset units
+# of a column and the taps between them line up.
+set arrayPitch 0
+foreach row [list $upRow $dnRow $offRow] {
+    set arrayPitch [expr {max($arrayPitch, [lindex [itemGeometry [lindex $row 0]] 0])}]
+}
+
 # rows are placed top down, then channels sized and the rows shifted
 set rowData {}
 foreach row $rows {
@@ -252,14 +263,17 @@ foreach row $rows {
     foreach segment $segments {
         lassign $segment body tapnet items
         set well [expr {$body ne ""}]
+        set array [expr {$items eq $upRow || $items eq $dnRow || $items eq $offRow}]
         set start $x
         set full $items
         if {$tapnet ne ""} { set full [concat [list [list tap $tapnet $well]] $items [list [list tap $tapnet $well]]] }
         set lastTap $x
         foreach item $full {
             lassign [itemGeometry $item] pitch hh cell t
+            if {$array && [lindex $item 0] eq "mos"} { set pitch [expr {max($pitch, $arrayPitch)}] }
             if {$tapnet ne "" && $x - $lastTap > 3600 && [lindex $item 0] ne "tap"} {
                 lappend placed [list [list tap $tapnet $well] [expr {$x + 100}] 100 {} {}]
+                set lastTap $x
                 set x [expr {$x + 200}]
             }
             if {[lindex $item 0] eq "tap"} { set lastTap $x }
@@ -303,35 +317,71 @@ for {set c 0} {$c <= $nrows} {incr c} {
     lappend channelKeys $nets
     foreach k [dict keys $nets] { dict incr keyCount [lindex $k 1] }
 }
-# Columns and tracks are grouped as switching, supply and bias nets, with a
-# free pitch and the supply columns between the groups. Switching columns
-# and switching tracks alternate with grounded shields, because unshielded
-# couplings between them (21 fF from upx into the window input) bent the
-# pump's gain by 30 % across the phase sweep.
+# Tracks are grouped as switching, supply and bias nets, with a free pitch
+# and the supply tracks between the groups, and switching tracks alternate
+# with grounded shields, because unshielded couplings between them (21 fF
+# from upx into the window input) bent the pump's gain by 30 % across the
+# phase sweep.
 proc netClass {net} {
     if {$net eq "vdd" || $net eq "vss"} { return 1 }
     if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump)$} $net]} { return 2 }
     return 0
 }
 
-set column 0
-set spineX [dict create]
 set critical {window up dn upx dnx upn dnn}
 foreach k {4 3 2 1 0} { lappend critical gu$k gd$k go$k }
 set order $critical
 foreach net [lsort [dict keys $keyCount]] {
     if {[lsearch -exact $order $net] < 0} { lappend order $net }
 }
-set shields {}
+
+# Supply and bias nets join their channels by metal2 columns left of the
+# rows. A switching net joins its channels by a metal4 column among its own
+# devices instead, placed where its tracks need the least length: columns at
+# the left edge made every gate net 100 to 140 fF.
+proc columnPlace {net} {
+    global channelKeys
+    set spans {}
+    foreach nets $channelKeys {
+        dict for {k xs} $nets {
+            if {[lindex $k 1] eq $net} {
+                lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            }
+        }
+    }
+    set best {}
+    foreach span $spans {
+        foreach x $span {
+            set cost 0
+            foreach other $spans {
+                lassign $other lo hi
+                set cost [expr {$cost + max(0, $lo - $x) + max(0, $x - $hi)}]
+            }
+            if {$best eq "" || $cost < [lindex $best 1]} { set best [list $x $cost] }
+        }
+    }
+    return [lindex $best 0]
+}
+
+set column 0
+set spineX [dict create]
+set localX [dict create]
+set usedSlots {}
 foreach class {0 1 2} {
     foreach net $order {
-        if {[dict exists $keyCount $net] && [netClass $net] == $class && [dict get $keyCount $net] > 1} {
+        if {![dict exists $keyCount $net] || [netClass $net] != $class} { continue }
+        if {[dict get $keyCount $net] < 2} { continue }
+        if {$class == 0} {
+            set want [expr {int(round([columnPlace $net] / 320.0))}]
+            for {set d 0} {1} {incr d} {
+                if {[lsearch -exact $usedSlots [expr {$want + $d}]] < 0} { set slot [expr {$want + $d}]; break }
+                if {[lsearch -exact $usedSlots [expr {$want - $d}]] < 0} { set slot [expr {$want - $d}]; break }
+            }
+            lappend usedSlots $slot
+            dict set localX $net [expr {320 * $slot}]
+        } else {
             incr column
             dict set spineX $net [expr {-200 - 120 * $column}]
-            if {$class == 0} {
-                incr column
-                lappend shields [expr {-200 - 120 * $column}]
-            }
         }
     }
     incr column
@@ -354,13 +404,18 @@ proc packSlots {spans} {
 }
 
 proc packTracks {nets keys order} {
-    global spineX
+    global spineX localX
     set spans {}
     foreach k $keys {
         set xs [dict get $nets $k]
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
         if {[dict exists $spineX [lindex $k 1]]} { set x1 [dict get $spineX [lindex $k 1]] }
+        if {[dict exists $localX [lindex $k 1]]} {
+            set lx [dict get $localX [lindex $k 1]]
+            set x1 [expr {min($x1, $lx)}]
+            set x2 [expr {max($x2, $lx)}]
+        }
         lappend spans [list $x1 $x2 $k]
     }
     set used 0
@@ -526,6 +581,12 @@ foreach t $tracks {
         set x1 $xs
         rect via2 [expr {$xs - 28}] [expr {$ty - 28}] [expr {$xs + 28}] [expr {$ty + 28}]
     }
+    if {[dict exists $localX $net]} {
+        set lx [dict get $localX $net]
+        set x1 [expr {min($x1, $lx)}]
+        set x2 [expr {max($x2, $lx)}]
+        rect via3 [expr {$lx - 32}] [expr {$ty - 32}] [expr {$lx + 32}] [expr {$ty + 32}]
+    }
     rect metal3 [expr {$x1 - 40}] [expr {$ty - 40}] [expr {$x2 + 40}] [expr {$ty + 40}]
 }
 set ys {}
@@ -540,18 +601,17 @@ foreach shield $shieldTracks {
     lappend ys $ty
     dict lappend netChannels vss [list -1 shield $ty]
 }
-foreach xs $shields {
-    rect metal2 [expr {$xs - 28}] [expr {[tcl::mathfunc::min {*}$ys] - 37}] \
-        [expr {$xs + 28}] [expr {[tcl::mathfunc::max {*}$ys] + 37}]
-    foreach ty $ys {
-        rect via2 [expr {$xs - 28}] [expr {$ty - 28}] [expr {$xs + 28}] [expr {$ty + 28}]
-    }
-}
 dict for {net xs} $spineX {
     set ys {}
     foreach e [dict get $netChannels $net] { lappend ys [lindex $e 2] }
     rect metal2 [expr {$xs - 28}] [expr {[tcl::mathfunc::min {*}$ys] - 37}] \
         [expr {$xs + 28}] [expr {[tcl::mathfunc::max {*}$ys] + 37}]
+}
+dict for {net lx} $localX {
+    set ys {}
+    foreach e [dict get $netChannels $net] { lappend ys [lindex $e 2] }
+    rect metal4 [expr {$lx - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] \
+        [expr {$lx + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
 }
 
 # -----------------------------------------------------------------------------
