@@ -101,41 +101,39 @@ set wu {0.42 0.42 0.84 1.68 3.36}
 set wde {0.42 0.42 0.84 1.68 3.36}
 set wdf {0.42 0.42 0.42 0.84 1.68}
 set woe {0.84 0.84 1.68 3.36 6.72}
-# Input stage first, then the offset, DN and UP drivers each grouped, widest
-# leg first, so that the pump's inputs and their buffered copies stay short
-# next to the columns: the wiring on up, dn and window loads the detector.
-set drvP {}; set drvN {}; set gdRow {}; set goRow {}
+# The upper driver row holds the input stage and the offset and DN NAND
+# gates, pMOS and nMOS side by side, so that their outputs stay in the
+# channel below it. The lower driver row holds every stage that drives a
+# switch gate, so that these nets start in the channel above the array:
+# gate nets that crossed both driver rows were 55 to 67 fF.
+set inP {}; set inN {}; set outN {}; set upP {}; set gdRow {}; set goRow {}
 foreach {p d} {u up d dn} {
     set i [expr {$p eq "u" ? 0 : 6}]
-    lappend drvP [mos Mi[expr {$i+1}] pfet_01v8 0.84 0.15 vdd $d ${d}n_m]
-    lappend drvP [mos Mi[expr {$i+2}] pfet_01v8 0.84 0.15 ${d}n_m cal_$d ${d}n]
-    lappend drvP [mos Mi[expr {$i+5}] pfet_01v8 2 0.15 vdd ${d}n ${d}x]
-    lappend drvN [mos Mi[expr {$i+3}] nfet_01v8 0.42 0.15 vss $d ${d}n]
-    lappend drvN [mos Mi[expr {$i+4}] nfet_01v8 0.42 0.15 vss cal_$d ${d}n]
-    lappend drvN [mos Mi[expr {$i+6}] nfet_01v8 1 0.15 vss ${d}n ${d}x]
+    lappend inP [mos Mi[expr {$i+1}] pfet_01v8 0.84 0.15 vdd $d ${d}n_m]
+    lappend inP [mos Mi[expr {$i+2}] pfet_01v8 0.84 0.15 ${d}n_m cal_$d ${d}n]
+    lappend inP [mos Mi[expr {$i+5}] pfet_01v8 2 0.15 vdd ${d}n ${d}x]
+    lappend inN [mos Mi[expr {$i+3}] nfet_01v8 0.42 0.15 vss $d ${d}n]
+    lappend inN [mos Mi[expr {$i+4}] nfet_01v8 0.42 0.15 vss cal_$d ${d}n]
+    lappend inN [mos Mi[expr {$i+6}] nfet_01v8 1 0.15 vss ${d}n ${d}x]
 }
-# The final gate drivers of every leg (offset, DN, then UP) lie above the
-# array, so that each switch gate net is one track across its leg's units.
-set drvPup {}; set drvNout {}
 foreach p {o d} input {window dnx} {
     foreach k {4 3 2 1 0} {
-        lappend drvP [mos M$p${k}a pfet_01v8 0.42 0.15 vdd trim$k ${p}b$k]
-        lappend drvP [mos M$p${k}b pfet_01v8 0.42 0.15 vdd $input ${p}b$k]
-        lappend drvN [mos M$p${k}c nfet_01v8 0.42 0.15 n$p$k $input ${p}b$k]
-        lappend drvN [mos M$p${k}d nfet_01v8 0.42 0.15 vss trim$k n$p$k]
-        lappend drvNout [mos M$p${k}f nfet_01v8 [lindex $wdf $k] 0.15 vss ${p}b$k g$p$k]
+        lappend inP [mos M$p${k}a pfet_01v8 0.42 0.15 vdd trim$k ${p}b$k]
+        lappend inP [mos M$p${k}b pfet_01v8 0.42 0.15 vdd $input ${p}b$k]
+        lappend inN [mos M$p${k}c nfet_01v8 0.42 0.15 n$p$k $input ${p}b$k]
+        lappend inN [mos M$p${k}d nfet_01v8 0.42 0.15 vss trim$k n$p$k]
+        lappend outN [mos M$p${k}f nfet_01v8 [lindex $wdf $k] 0.15 vss ${p}b$k g$p$k]
     }
 }
 foreach k {4 3 2 1 0} {
     set w [lindex $wu $k]
-    lappend drvPup [mos Mu${k}a pfet_01v8 $w 0.15 vdd trim$k gu$k]
-    lappend drvPup [mos Mu${k}b pfet_01v8 $w 0.15 vdd upx gu$k]
-    lappend drvNout [mos Mu${k}c nfet_01v8 $w 0.15 nu$k upx gu$k]
-    lappend drvNout [mos Mu${k}d nfet_01v8 $w 0.15 vgu trim$k nu$k]
+    lappend upP [mos Mu${k}a pfet_01v8 $w 0.15 vdd trim$k gu$k]
+    lappend upP [mos Mu${k}b pfet_01v8 $w 0.15 vdd upx gu$k]
+    lappend outN [mos Mu${k}c nfet_01v8 $w 0.15 nu$k upx gu$k]
+    lappend outN [mos Mu${k}d nfet_01v8 $w 0.15 vgu trim$k nu$k]
     lappend gdRow [mos Md${k}e pfet_01v8_lvt [lindex $wde $k] 0.35 vgd db$k gd$k]
     lappend goRow [mos Mo${k}e pfet_01v8_lvt [lindex $woe $k] 0.35 vgn ob$k go$k]
 }
-set drvN [concat $drvN $drvNout]
 
 # replica bias, servo amplifier and on-level buffers
 proc units {name model w l s g d m} {
@@ -192,9 +190,9 @@ set capRow3 [concat [mims Cm 22.21 zm vgu 3 4] [mims Cc 27.2 vgn zc 1 1] \
 
 # rows of segments: well body (empty: substrate), tap net, items
 set rows [list \
-    [list drvp [list [list vdd vdd $drvP] [list vgn vgn $goRow] [list vgd vgd $gdRow] \
-                     [list vdd vdd [concat $drvPup $biasP2]]]] \
-    [list drvn [list [list {} vss $drvN]]] \
+    [list drvp [list [list vdd vdd $inP] [list {} vss $inN] [list vdd vdd $biasP2]]] \
+    [list drvn [list [list {} vss $outN] [list vgn vgn $goRow] [list vgd vgd $gdRow] \
+                     [list vdd vdd $upP]]] \
     [list up   [list [list vdd vdd $upRow] [list vdd vdd $biasP1]]] \
     [list dn   [list [list {} vss $dnRow] [list {} vss $biasN1]]] \
     [list off  [list [list {} vss $offRow] [list {} vss $biasN2]]] \
@@ -433,9 +431,7 @@ proc packTracks {nets keys order} {
         lassign [packSlots $group] count list
         set step [expr {$class == 0 ? 2 : 1}]
         foreach a $list { lappend assigned [list [lindex $a 0] [expr {$step * [lindex $a 1] + $used}]] }
-        if {$step == 2} {
-            for {set i 0} {$i < $count} {incr i} { lappend shieldSlots [expr {2 * $i + 1 + $used}] }
-        }
+
         set count [expr {$step * $count}]
         incr used $count
     }
@@ -451,7 +447,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set keys [lsort [dict keys $nets]]
     set y [expr {$y - 200}]
     foreach group [list [lsearch -all -inline $keys "down *"] [lsearch -all -inline $keys "up *"]] \
-            order {{0 1 2} {2 1 0}} {
+            order {{2 1 0} {2 1 0}} {
         lassign [packTracks $nets $group $order] count assigned shieldSlots
         foreach a $assigned {
             lassign $a k slot
