@@ -446,16 +446,21 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set nets [lindex $channelKeys $c]
     set keys [lsort [dict keys $nets]]
     set y [expr {$y - 200}]
+    # Slots count from the row that the group serves, switching nets first,
+    # so that the array's gate stubs stay short: parallel stubs of adjacent
+    # columns coupled 13 fF between the gate nets of legs 4 and 3.
     foreach group [list [lsearch -all -inline $keys "down *"] [lsearch -all -inline $keys "up *"]] \
-            order {{2 1 0} {2 1 0}} {
+            order {{2 1 0} {0 1 2}} mirror {0 1} {
         lassign [packTracks $nets $group $order] count assigned shieldSlots
         foreach a $assigned {
             lassign $a k slot
+            if {$mirror} { set slot [expr {$count - 1 - $slot}] }
             lappend tracks [list $c [lindex $k 1] [lindex $k 0] [expr {$y - 140 * ($slot + 1)}]]
         }
         set xmax 0
         dict for {k xs} $nets { set xmax [expr {max($xmax, [tcl::mathfunc::max {*}$xs])}] }
         foreach slot $shieldSlots {
+            if {$mirror} { set slot [expr {$count - 1 - $slot}] }
             lappend shieldTracks [list [expr {$y - 140 * ($slot + 1)}] $xmax]
         }
         set y [expr {$y - 140 * ($count + 1)}]
