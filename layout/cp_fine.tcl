@@ -194,8 +194,8 @@ set rows [list \
     [list drvn [list [list {} vss $outN] [list vgn vgn $goRow] [list vgd vgd $gdRow] \
                      [list vdd vdd $upP]]] \
     [list up   [list [list vdd vdd $upRow] [list vdd vdd $biasP1]]] \
-    [list dn   [list [list {} vss $dnRow] [list {} vss $biasN1]]] \
     [list off  [list [list {} vss $offRow] [list {} vss $biasN2]]] \
+    [list dn   [list [list {} vss $dnRow] [list {} vss $biasN1]]] \
     [list res  [list [list {} {} $resRow]]] \
     [list cap1 [list [list {} {} $capRow1]]] \
     [list cap2 [list [list {} {} $capRow2]]] \
