@@ -183,10 +183,11 @@ proc mims {name w top bottom first last} {
     }
     return $list
 }
-set capRow1 [mims Cl 22.21 vdd vgu 1 6]
-set capRow2 [concat [mims Cl 22.21 vdd vgu 7 10] [mims Cm 22.21 zm vgu 1 2]]
-set capRow3 [concat [mims Cm 22.21 zm vgu 3 4] [mims Cc 27.2 vgn zc 1 1] \
-    [mims Cl2 22.21 vgn vss 1 2] [mims Cd 22.21 vgd vss 1 2]]
+set capRow1 [mims Cl 22.21 vdd vgu 1 7]
+set capRow2 [mims Cl 22.21 vdd vgu 8 14]
+set capRow3 [concat [mims Cl 22.21 vdd vgu 15 16] [mims Cm 22.21 zm vgu 1 4]]
+set capRow4 [concat [mims Cc 27.2 vgn zc 1 1] [mims Cl2 22.21 vgn vss 1 2] \
+    [mims Cd 22.21 vgd vss 1 2]]
 
 # rows of segments: well body (empty: substrate), tap net, items
 set rows [list \
@@ -199,7 +200,8 @@ set rows [list \
     [list res  [list [list {} {} $resRow]]] \
     [list cap1 [list [list {} {} $capRow1]]] \
     [list cap2 [list [list {} {} $capRow2]]] \
-    [list cap3 [list [list {} {} $capRow3]]]]
+    [list cap3 [list [list {} {} $capRow3]]] \
+    [list cap4 [list [list {} {} $capRow4]]]]
 
 # -----------------------------------------------------------------------------
 # Placement
