@@ -620,3 +620,46 @@ capacitance only, the cells around the pump from their schematics).
        offset drivers placed nearest the columns: 0.0206, 0.0301 and
        0.0332 /rad at tt, ss and ff. The row is still missed. Shorter gate
        nets, with each leg group's drivers at the array, are the next step.
+   * - pump_curvature read 0.0206 /rad at tt in the signoff sim of
+       cp_fine.toml at tt, with 104 to 121 fF on every switch gate net.
+     - Every switching net joined its channels through a metal2 column left
+       of the rows, so each track ran the width of the cell. The tap rule
+       placed a tap after every device past the first 18 um, and the three
+       array rows had different pitches.
+     - Switching nets are joined by metal4 columns among their own devices,
+       taps are 18 um apart, the array rows share one pitch, and the final
+       gate drivers lie above the array. Leg 4 gate nets fell to 64 to
+       67 fF and the curvature to 0.0102 /rad at tt (signoff sim of
+       cp_fine.toml at tt).
+   * - Grounded shields at minimum spacing added about 15 fF to each gate
+       net.
+     - The shields took the switch gate charge that the on-levels supply.
+     - Shields removed and one free pitch left between switching tracks:
+       0.0086 /rad at tt (signoff sim of cp_fine.toml at tt). With every
+       switch gate driver moved into the lower driver row, 0.0080 /rad at
+       tt and 0.0159 /rad at ff (signoff sim of cp_fine.toml at each).
+   * - The gate nets of legs 4 and 3 were coupled by 13 fF.
+     - The gate stubs of adjacent array columns ran in parallel up to the
+       farthest switching track.
+     - Tracks are counted from the row that they serve, switching nets
+       first. Leg 4 gate nets are 41 to 46 fF and the curvature
+       0.0141 /rad at ff (signoff sim of cp_fine.toml at ff).
+   * - pump_curvature stayed above 0.01 /rad at ff on the drawn cell with
+       the 10 pF UP on-level reservoir Cl.
+     - The gate charge of the UP switches and their wiring droops the UP
+       on-level during each pulse. With every switching wiring capacitor
+       removed from the extracted netlist the cp deck still gave
+       0.0091 /rad at ff, and 10 pF more on the UP on-level gave
+       0.0033 /rad (scratch runs of the cp deck at ff), so no layout of
+       these wires meets the row with 10 pF.
+     - Cl is 16 pF, in a fourth capacitor row: 0.0077 /rad at ff (signoff
+       sim of cp_fine.toml at ff).
+   * - fine_shift_mv read 93.6 mV at ff on the drawn cell against 63 mV on
+       the schematic.
+     - The wiring of the offset gates and their NAND outputs delays the
+       offset turn-on. Without it the shift was 47 mV (scratch run of the
+       cp deck at ff).
+     - The offset row lies next below the UP row, so its gate columns
+       cross one row: 91.0 mV at ff (signoff sim of cp_fine.toml at ff).
+       With Cl of 16 pF the shift is 95.6 mV at ff, under the 100 mV limit
+       with little margin.

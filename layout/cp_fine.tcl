@@ -5,8 +5,9 @@
 # Rows of generated devices, top to bottom. Every device lifts its gate (and a
 # capacitor both plates) into the channel above its row and drops source and
 # drain into the channel below. Nets share a channel's metal3 tracks where
-# their spans allow, and a net in several channels is joined by a metal2
-# column left of the rows.
+# their spans allow, and a net in several channels is joined by a column,
+# metal2 left of the rows for supply and bias nets, metal4 among the devices
+# for switching nets.
 # Coordinates are Magic internal units of 5 nm.
 
 set out $env(LAYOUT_GDS)
@@ -318,10 +319,10 @@ for {set c 0} {$c <= $nrows} {incr c} {
     foreach k [dict keys $nets] { dict incr keyCount [lindex $k 1] }
 }
 # Tracks are grouped as switching, supply and bias nets, with a free pitch
-# and the supply tracks between the groups, and switching tracks alternate
-# with grounded shields, because unshielded couplings between them (21 fF
-# from upx into the window input) bent the pump's gain by 30 % across the
-# phase sweep.
+# and the supply tracks between the groups, and switching tracks are a free
+# pitch apart. Grounded shields between them, once needed against 21 fF
+# from upx into the window input, added 15 fF to every gate net after the
+# tracks were shortened.
 proc netClass {net} {
     if {$net eq "vdd" || $net eq "vss"} { return 1 }
     if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump)$} $net]} { return 2 }
@@ -420,7 +421,6 @@ proc packTracks {nets keys order} {
     }
     set used 0
     set assigned {}
-    set shieldSlots {}
     set last -1
     foreach class $order {
         set group {}
@@ -433,17 +433,15 @@ proc packTracks {nets keys order} {
         lassign [packSlots $group] count list
         set step [expr {$class == 0 ? 2 : 1}]
         foreach a $list { lappend assigned [list [lindex $a 0] [expr {$step * [lindex $a 1] + $used}]] }
-
         set count [expr {$step * $count}]
         incr used $count
     }
-    return [list $used $assigned $shieldSlots]
+    return [list $used $assigned]
 }
 
 set y 0
 set rowY {}
 set tracks {}
-set shieldTracks {}
 for {set c 0} {$c <= $nrows} {incr c} {
     set nets [lindex $channelKeys $c]
     set keys [lsort [dict keys $nets]]
@@ -453,17 +451,11 @@ for {set c 0} {$c <= $nrows} {incr c} {
     # columns coupled 13 fF between the gate nets of legs 4 and 3.
     foreach group [list [lsearch -all -inline $keys "down *"] [lsearch -all -inline $keys "up *"]] \
             order {{2 1 0} {0 1 2}} mirror {0 1} {
-        lassign [packTracks $nets $group $order] count assigned shieldSlots
+        lassign [packTracks $nets $group $order] count assigned
         foreach a $assigned {
             lassign $a k slot
             if {$mirror} { set slot [expr {$count - 1 - $slot}] }
             lappend tracks [list $c [lindex $k 1] [lindex $k 0] [expr {$y - 140 * ($slot + 1)}]]
-        }
-        set xmax 0
-        dict for {k xs} $nets { set xmax [expr {max($xmax, [tcl::mathfunc::max {*}$xs])}] }
-        foreach slot $shieldSlots {
-            if {$mirror} { set slot [expr {$count - 1 - $slot}] }
-            lappend shieldTracks [list [expr {$y - 140 * ($slot + 1)}] $xmax]
         }
         set y [expr {$y - 140 * ($count + 1)}]
     }
@@ -591,18 +583,6 @@ foreach t $tracks {
         rect via3 [expr {$lx - 32}] [expr {$ty - 32}] [expr {$lx + 32}] [expr {$ty + 32}]
     }
     rect metal3 [expr {$x1 - 40}] [expr {$ty - 40}] [expr {$x2 + 40}] [expr {$ty + 40}]
-}
-set ys {}
-foreach t $tracks {
-    if {[lindex $t 1] eq "vss"} { lappend ys [lindex $t 3] }
-}
-set vssX [dict get $spineX vss]
-foreach shield $shieldTracks {
-    lassign $shield ty x2
-    rect metal3 [expr {$vssX - 40}] [expr {$ty - 40}] [expr {$x2 + 40}] [expr {$ty + 40}]
-    rect via2 [expr {$vssX - 28}] [expr {$ty - 28}] [expr {$vssX + 28}] [expr {$ty + 28}]
-    lappend ys $ty
-    dict lappend netChannels vss [list -1 shield $ty]
 }
 dict for {net xs} $spineX {
     set ys {}
