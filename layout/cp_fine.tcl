@@ -104,7 +104,9 @@ set wdf {0.42 0.42 0.42 0.84 1.68}
 set woe {0.84 0.84 1.68 3.36 6.72}
 # The upper driver row holds the input stage and the offset and DN NAND
 # gates, pMOS and nMOS side by side, so that their outputs stay in the
-# channel below it. The lower driver row holds every stage that drives a
+# channel below it. The offset NAND gates and drivers come first and close
+# together, because their wiring delays the offset turn-on and shifted the
+# fine node by up to 46 mV at ff. The lower driver row holds every stage that drives a
 # switch gate, so that these nets start in the channel above the array:
 # gate nets that crossed both driver rows were 55 to 67 fF.
 set inP {}; set inN {}; set outN {}; set upP {}; set gdRow {}; set goRow {}
@@ -117,12 +119,13 @@ foreach {p d} {u up d dn} {
     lappend inN [mos Mi[expr {$i+4}] nfet_01v8 0.42 0.15 vss cal_$d ${d}n]
     lappend inN [mos Mi[expr {$i+6}] nfet_01v8 1 0.15 vss ${d}n ${d}x]
 }
-foreach p {o d} input {window dnx} {
+set offP {}; set offN {}
+foreach p {o d} input {window dnx} listP {offP inP} listN {offN inN} {
     foreach k {4 3 2 1 0} {
-        lappend inP [mos M$p${k}a pfet_01v8 0.42 0.15 vdd trim$k ${p}b$k]
-        lappend inP [mos M$p${k}b pfet_01v8 0.42 0.15 vdd $input ${p}b$k]
-        lappend inN [mos M$p${k}c nfet_01v8 0.42 0.15 n$p$k $input ${p}b$k]
-        lappend inN [mos M$p${k}d nfet_01v8 0.42 0.15 vss trim$k n$p$k]
+        lappend $listP [mos M$p${k}a pfet_01v8 0.42 0.15 vdd trim$k ${p}b$k]
+        lappend $listP [mos M$p${k}b pfet_01v8 0.42 0.15 vdd $input ${p}b$k]
+        lappend $listN [mos M$p${k}c nfet_01v8 0.42 0.15 n$p$k $input ${p}b$k]
+        lappend $listN [mos M$p${k}d nfet_01v8 0.42 0.15 vss trim$k n$p$k]
         lappend outN [mos M$p${k}f nfet_01v8 [lindex $wdf $k] 0.15 vss ${p}b$k g$p$k]
     }
 }
@@ -192,8 +195,9 @@ set capRow4 [concat [mims Cc 27.2 vgn zc 1 1] [mims Cl2 22.21 vgn vss 1 2] \
 
 # rows of segments: well body (empty: substrate), tap net, items
 set rows [list \
-    [list drvp [list [list vdd vdd $inP] [list {} vss $inN] [list vdd vdd $biasP2]]] \
-    [list drvn [list [list {} vss $outN] [list vgn vgn $goRow] [list vgd vgd $gdRow] \
+    [list drvp [list [list vdd vdd $offP] [list {} vss $offN] [list vdd vdd $inP] \
+                     [list {} vss $inN] [list vdd vdd $biasP2]]] \
+    [list drvn [list [list vgn vgn $goRow] [list {} vss $outN] [list vgd vgd $gdRow] \
                      [list vdd vdd $upP]]] \
     [list up   [list [list vdd vdd $upRow] [list vdd vdd $biasP1]]] \
     [list off  [list [list {} vss $offRow] [list {} vss $biasN2]]] \
