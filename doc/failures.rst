@@ -661,5 +661,12 @@ capacitance only, the cells around the pump from their schematics).
        cp deck at ff).
      - The offset row lies next below the UP row, so its gate columns
        cross one row: 91.0 mV at ff (signoff sim of cp_fine.toml at ff).
-       With Cl of 16 pF the shift is 95.6 mV at ff, under the 100 mV limit
-       with little margin.
+       With Cl of 16 pF the shift is 95.6 mV at ff there.
+   * - With the drawn PFD, pump_match_corners read 108.9 mV at tt (signoff
+       sim of grifo.toml, cp bench, at tt).
+     - The offset NAND gates were split between the two ends of the upper
+       driver row, so window, ob4 and go4 carried 29.0, 28.0 and 42.9 fF.
+     - The offset NAND gates and drivers come first in their rows: 15.7,
+       16.7 and 38.4 fF. The shift is 99.0, 89.5 and 100.02 mV at tt, ss
+       and ff (signoff sim of grifo.toml, cp bench, at each), so the row is
+       still missed at ff by 0.02 mV.
