@@ -5,8 +5,9 @@
 # Rows of generated devices, top to bottom. Every device lifts its gate (and a
 # capacitor both plates) into the channel above its row and drops source and
 # drain into the channel below. Nets share a channel's metal3 tracks where
-# their spans allow, and a net in several channels is joined by a metal2
-# column left of the rows.
+# their spans allow, and a net in several channels is joined by a column,
+# metal2 left of the rows for supply and bias nets, metal4 among the devices
+# for switching nets.
 # Coordinates are Magic internal units of 5 nm.
 
 set out $env(LAYOUT_GDS)
@@ -101,34 +102,39 @@ set wu {0.42 0.42 0.84 1.68 3.36}
 set wde {0.42 0.42 0.84 1.68 3.36}
 set wdf {0.42 0.42 0.42 0.84 1.68}
 set woe {0.84 0.84 1.68 3.36 6.72}
-# Input stage first, then the offset, DN and UP drivers each grouped, widest
-# leg first, so that the pump's inputs and their buffered copies stay short
-# next to the columns: the wiring on up, dn and window loads the detector.
-set drvP {}; set drvN {}; set gdRow {}; set goRow {}
+# The upper driver row holds the input stage and the offset and DN NAND
+# gates, pMOS and nMOS side by side, so that their outputs stay in the
+# channel below it. The offset NAND gates and drivers come first and close
+# together, because their wiring delays the offset turn-on and shifted the
+# fine node by up to 46 mV at ff. The lower driver row holds every stage that drives a
+# switch gate, so that these nets start in the channel above the array:
+# gate nets that crossed both driver rows were 55 to 67 fF.
+set inP {}; set inN {}; set outN {}; set upP {}; set gdRow {}; set goRow {}
 foreach {p d} {u up d dn} {
     set i [expr {$p eq "u" ? 0 : 6}]
-    lappend drvP [mos Mi[expr {$i+1}] pfet_01v8 0.84 0.15 vdd $d ${d}n_m]
-    lappend drvP [mos Mi[expr {$i+2}] pfet_01v8 0.84 0.15 ${d}n_m cal_$d ${d}n]
-    lappend drvP [mos Mi[expr {$i+5}] pfet_01v8 2 0.15 vdd ${d}n ${d}x]
-    lappend drvN [mos Mi[expr {$i+3}] nfet_01v8 0.42 0.15 vss $d ${d}n]
-    lappend drvN [mos Mi[expr {$i+4}] nfet_01v8 0.42 0.15 vss cal_$d ${d}n]
-    lappend drvN [mos Mi[expr {$i+6}] nfet_01v8 1 0.15 vss ${d}n ${d}x]
+    lappend inP [mos Mi[expr {$i+1}] pfet_01v8 0.84 0.15 vdd $d ${d}n_m]
+    lappend inP [mos Mi[expr {$i+2}] pfet_01v8 0.84 0.15 ${d}n_m cal_$d ${d}n]
+    lappend inP [mos Mi[expr {$i+5}] pfet_01v8 2 0.15 vdd ${d}n ${d}x]
+    lappend inN [mos Mi[expr {$i+3}] nfet_01v8 0.42 0.15 vss $d ${d}n]
+    lappend inN [mos Mi[expr {$i+4}] nfet_01v8 0.42 0.15 vss cal_$d ${d}n]
+    lappend inN [mos Mi[expr {$i+6}] nfet_01v8 1 0.15 vss ${d}n ${d}x]
 }
-foreach p {o d} input {window dnx} {
+set offP {}; set offN {}
+foreach p {o d} input {window dnx} listP {offP inP} listN {offN inN} {
     foreach k {4 3 2 1 0} {
-        lappend drvP [mos M$p${k}a pfet_01v8 0.42 0.15 vdd trim$k ${p}b$k]
-        lappend drvP [mos M$p${k}b pfet_01v8 0.42 0.15 vdd $input ${p}b$k]
-        lappend drvN [mos M$p${k}c nfet_01v8 0.42 0.15 n$p$k $input ${p}b$k]
-        lappend drvN [mos M$p${k}d nfet_01v8 0.42 0.15 vss trim$k n$p$k]
-        lappend drvN [mos M$p${k}f nfet_01v8 [lindex $wdf $k] 0.15 vss ${p}b$k g$p$k]
+        lappend $listP [mos M$p${k}a pfet_01v8 0.42 0.15 vdd trim$k ${p}b$k]
+        lappend $listP [mos M$p${k}b pfet_01v8 0.42 0.15 vdd $input ${p}b$k]
+        lappend $listN [mos M$p${k}c nfet_01v8 0.42 0.15 n$p$k $input ${p}b$k]
+        lappend $listN [mos M$p${k}d nfet_01v8 0.42 0.15 vss trim$k n$p$k]
+        lappend outN [mos M$p${k}f nfet_01v8 [lindex $wdf $k] 0.15 vss ${p}b$k g$p$k]
     }
 }
 foreach k {4 3 2 1 0} {
     set w [lindex $wu $k]
-    lappend drvP [mos Mu${k}a pfet_01v8 $w 0.15 vdd trim$k gu$k]
-    lappend drvP [mos Mu${k}b pfet_01v8 $w 0.15 vdd upx gu$k]
-    lappend drvN [mos Mu${k}c nfet_01v8 $w 0.15 nu$k upx gu$k]
-    lappend drvN [mos Mu${k}d nfet_01v8 $w 0.15 vgu trim$k nu$k]
+    lappend upP [mos Mu${k}a pfet_01v8 $w 0.15 vdd trim$k gu$k]
+    lappend upP [mos Mu${k}b pfet_01v8 $w 0.15 vdd upx gu$k]
+    lappend outN [mos Mu${k}c nfet_01v8 $w 0.15 nu$k upx gu$k]
+    lappend outN [mos Mu${k}d nfet_01v8 $w 0.15 vgu trim$k nu$k]
     lappend gdRow [mos Md${k}e pfet_01v8_lvt [lindex $wde $k] 0.35 vgd db$k gd$k]
     lappend goRow [mos Mo${k}e pfet_01v8_lvt [lindex $woe $k] 0.35 vgn ob$k go$k]
 }
@@ -181,23 +187,26 @@ proc mims {name w top bottom first last} {
     }
     return $list
 }
-set capRow1 [mims Cl 22.21 vdd vgu 1 6]
-set capRow2 [concat [mims Cl 22.21 vdd vgu 7 10] [mims Cm 22.21 zm vgu 1 2]]
-set capRow3 [concat [mims Cm 22.21 zm vgu 3 4] [mims Cc 27.2 vgn zc 1 1] \
-    [mims Cl2 22.21 vgn vss 1 2] [mims Cd 22.21 vgd vss 1 2]]
+set capRow1 [mims Cl 22.21 vdd vgu 1 7]
+set capRow2 [mims Cl 22.21 vdd vgu 8 14]
+set capRow3 [concat [mims Cl 22.21 vdd vgu 15 16] [mims Cm 22.21 zm vgu 1 4]]
+set capRow4 [concat [mims Cc 27.2 vgn zc 1 1] [mims Cl2 22.21 vgn vss 1 2] \
+    [mims Cd 22.21 vgd vss 1 2]]
 
 # rows of segments: well body (empty: substrate), tap net, items
 set rows [list \
-    [list drvp [list [list vdd vdd $drvP] [list vgn vgn $goRow] [list vgd vgd $gdRow] \
-                     [list vdd vdd $biasP2]]] \
-    [list drvn [list [list {} vss $drvN]]] \
+    [list drvp [list [list vdd vdd $offP] [list {} vss $offN] [list vdd vdd $inP] \
+                     [list {} vss $inN] [list vdd vdd $biasP2]]] \
+    [list drvn [list [list vgn vgn $goRow] [list {} vss $outN] [list vgd vgd $gdRow] \
+                     [list vdd vdd $upP]]] \
     [list up   [list [list vdd vdd $upRow] [list vdd vdd $biasP1]]] \
-    [list dn   [list [list {} vss $dnRow] [list {} vss $biasN1]]] \
     [list off  [list [list {} vss $offRow] [list {} vss $biasN2]]] \
+    [list dn   [list [list {} vss $dnRow] [list {} vss $biasN1]]] \
     [list res  [list [list {} {} $resRow]]] \
     [list cap1 [list [list {} {} $capRow1]]] \
     [list cap2 [list [list {} {} $capRow2]]] \
-    [list cap3 [list [list {} {} $capRow3]]]]
+    [list cap3 [list [list {} {} $capRow3]]] \
+    [list cap4 [list [list {} {} $capRow4]]]]
 
 # -----------------------------------------------------------------------------
 # Placement
@@ -241,6 +250,13 @@ proc itemGeometry {item} {
     }
 }
 
+# The three array rows share one pitch, so that the UP, DN and offset units
+# of a column and the taps between them line up.
+set arrayPitch 0
+foreach row [list $upRow $dnRow $offRow] {
+    set arrayPitch [expr {max($arrayPitch, [lindex [itemGeometry [lindex $row 0]] 0])}]
+}
+
 # rows are placed top down, then channels sized and the rows shifted
 set rowData {}
 foreach row $rows {
@@ -252,14 +268,17 @@ foreach row $rows {
     foreach segment $segments {
         lassign $segment body tapnet items
         set well [expr {$body ne ""}]
+        set array [expr {$items eq $upRow || $items eq $dnRow || $items eq $offRow}]
         set start $x
         set full $items
         if {$tapnet ne ""} { set full [concat [list [list tap $tapnet $well]] $items [list [list tap $tapnet $well]]] }
         set lastTap $x
         foreach item $full {
             lassign [itemGeometry $item] pitch hh cell t
+            if {$array && [lindex $item 0] eq "mos"} { set pitch [expr {max($pitch, $arrayPitch)}] }
             if {$tapnet ne "" && $x - $lastTap > 3600 && [lindex $item 0] ne "tap"} {
                 lappend placed [list [list tap $tapnet $well] [expr {$x + 100}] 100 {} {}]
+                set lastTap $x
                 set x [expr {$x + 200}]
             }
             if {[lindex $item 0] eq "tap"} { set lastTap $x }
@@ -303,35 +322,71 @@ for {set c 0} {$c <= $nrows} {incr c} {
     lappend channelKeys $nets
     foreach k [dict keys $nets] { dict incr keyCount [lindex $k 1] }
 }
-# Columns and tracks are grouped as switching, supply and bias nets, with a
-# free pitch and the supply columns between the groups. Switching columns
-# and switching tracks alternate with grounded shields, because unshielded
-# couplings between them (21 fF from upx into the window input) bent the
-# pump's gain by 30 % across the phase sweep.
+# Tracks are grouped as switching, supply and bias nets, with a free pitch
+# and the supply tracks between the groups, and switching tracks are a free
+# pitch apart. Grounded shields between them, once needed against 21 fF
+# from upx into the window input, added 15 fF to every gate net after the
+# tracks were shortened.
 proc netClass {net} {
     if {$net eq "vdd" || $net eq "vss"} { return 1 }
     if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump)$} $net]} { return 2 }
     return 0
 }
 
-set column 0
-set spineX [dict create]
 set critical {window up dn upx dnx upn dnn}
 foreach k {4 3 2 1 0} { lappend critical gu$k gd$k go$k }
 set order $critical
 foreach net [lsort [dict keys $keyCount]] {
     if {[lsearch -exact $order $net] < 0} { lappend order $net }
 }
-set shields {}
+
+# Supply and bias nets join their channels by metal2 columns left of the
+# rows. A switching net joins its channels by a metal4 column among its own
+# devices instead, placed where its tracks need the least length: columns at
+# the left edge made every gate net 100 to 140 fF.
+proc columnPlace {net} {
+    global channelKeys
+    set spans {}
+    foreach nets $channelKeys {
+        dict for {k xs} $nets {
+            if {[lindex $k 1] eq $net} {
+                lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            }
+        }
+    }
+    set best {}
+    foreach span $spans {
+        foreach x $span {
+            set cost 0
+            foreach other $spans {
+                lassign $other lo hi
+                set cost [expr {$cost + max(0, $lo - $x) + max(0, $x - $hi)}]
+            }
+            if {$best eq "" || $cost < [lindex $best 1]} { set best [list $x $cost] }
+        }
+    }
+    return [lindex $best 0]
+}
+
+set column 0
+set spineX [dict create]
+set localX [dict create]
+set usedSlots {}
 foreach class {0 1 2} {
     foreach net $order {
-        if {[dict exists $keyCount $net] && [netClass $net] == $class && [dict get $keyCount $net] > 1} {
+        if {![dict exists $keyCount $net] || [netClass $net] != $class} { continue }
+        if {[dict get $keyCount $net] < 2} { continue }
+        if {$class == 0} {
+            set want [expr {int(round([columnPlace $net] / 320.0))}]
+            for {set d 0} {1} {incr d} {
+                if {[lsearch -exact $usedSlots [expr {$want + $d}]] < 0} { set slot [expr {$want + $d}]; break }
+                if {[lsearch -exact $usedSlots [expr {$want - $d}]] < 0} { set slot [expr {$want - $d}]; break }
+            }
+            lappend usedSlots $slot
+            dict set localX $net [expr {320 * $slot}]
+        } else {
             incr column
             dict set spineX $net [expr {-200 - 120 * $column}]
-            if {$class == 0} {
-                incr column
-                lappend shields [expr {-200 - 120 * $column}]
-            }
         }
     }
     incr column
@@ -354,18 +409,22 @@ proc packSlots {spans} {
 }
 
 proc packTracks {nets keys order} {
-    global spineX
+    global spineX localX
     set spans {}
     foreach k $keys {
         set xs [dict get $nets $k]
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
         if {[dict exists $spineX [lindex $k 1]]} { set x1 [dict get $spineX [lindex $k 1]] }
+        if {[dict exists $localX [lindex $k 1]]} {
+            set lx [dict get $localX [lindex $k 1]]
+            set x1 [expr {min($x1, $lx)}]
+            set x2 [expr {max($x2, $lx)}]
+        }
         lappend spans [list $x1 $x2 $k]
     }
     set used 0
     set assigned {}
-    set shieldSlots {}
     set last -1
     foreach class $order {
         set group {}
@@ -378,34 +437,29 @@ proc packTracks {nets keys order} {
         lassign [packSlots $group] count list
         set step [expr {$class == 0 ? 2 : 1}]
         foreach a $list { lappend assigned [list [lindex $a 0] [expr {$step * [lindex $a 1] + $used}]] }
-        if {$step == 2} {
-            for {set i 0} {$i < $count} {incr i} { lappend shieldSlots [expr {2 * $i + 1 + $used}] }
-        }
         set count [expr {$step * $count}]
         incr used $count
     }
-    return [list $used $assigned $shieldSlots]
+    return [list $used $assigned]
 }
 
 set y 0
 set rowY {}
 set tracks {}
-set shieldTracks {}
 for {set c 0} {$c <= $nrows} {incr c} {
     set nets [lindex $channelKeys $c]
     set keys [lsort [dict keys $nets]]
     set y [expr {$y - 200}]
+    # Slots count from the row that the group serves, switching nets first,
+    # so that the array's gate stubs stay short: parallel stubs of adjacent
+    # columns coupled 13 fF between the gate nets of legs 4 and 3.
     foreach group [list [lsearch -all -inline $keys "down *"] [lsearch -all -inline $keys "up *"]] \
-            order {{0 1 2} {2 1 0}} {
-        lassign [packTracks $nets $group $order] count assigned shieldSlots
+            order {{2 1 0} {0 1 2}} mirror {0 1} {
+        lassign [packTracks $nets $group $order] count assigned
         foreach a $assigned {
             lassign $a k slot
+            if {$mirror} { set slot [expr {$count - 1 - $slot}] }
             lappend tracks [list $c [lindex $k 1] [lindex $k 0] [expr {$y - 140 * ($slot + 1)}]]
-        }
-        set xmax 0
-        dict for {k xs} $nets { set xmax [expr {max($xmax, [tcl::mathfunc::max {*}$xs])}] }
-        foreach slot $shieldSlots {
-            lappend shieldTracks [list [expr {$y - 140 * ($slot + 1)}] $xmax]
         }
         set y [expr {$y - 140 * ($count + 1)}]
     }
@@ -526,32 +580,25 @@ foreach t $tracks {
         set x1 $xs
         rect via2 [expr {$xs - 28}] [expr {$ty - 28}] [expr {$xs + 28}] [expr {$ty + 28}]
     }
-    rect metal3 [expr {$x1 - 40}] [expr {$ty - 40}] [expr {$x2 + 40}] [expr {$ty + 40}]
-}
-set ys {}
-foreach t $tracks {
-    if {[lindex $t 1] eq "vss"} { lappend ys [lindex $t 3] }
-}
-set vssX [dict get $spineX vss]
-foreach shield $shieldTracks {
-    lassign $shield ty x2
-    rect metal3 [expr {$vssX - 40}] [expr {$ty - 40}] [expr {$x2 + 40}] [expr {$ty + 40}]
-    rect via2 [expr {$vssX - 28}] [expr {$ty - 28}] [expr {$vssX + 28}] [expr {$ty + 28}]
-    lappend ys $ty
-    dict lappend netChannels vss [list -1 shield $ty]
-}
-foreach xs $shields {
-    rect metal2 [expr {$xs - 28}] [expr {[tcl::mathfunc::min {*}$ys] - 37}] \
-        [expr {$xs + 28}] [expr {[tcl::mathfunc::max {*}$ys] + 37}]
-    foreach ty $ys {
-        rect via2 [expr {$xs - 28}] [expr {$ty - 28}] [expr {$xs + 28}] [expr {$ty + 28}]
+    if {[dict exists $localX $net]} {
+        set lx [dict get $localX $net]
+        set x1 [expr {min($x1, $lx)}]
+        set x2 [expr {max($x2, $lx)}]
+        rect via3 [expr {$lx - 32}] [expr {$ty - 32}] [expr {$lx + 32}] [expr {$ty + 32}]
     }
+    rect metal3 [expr {$x1 - 40}] [expr {$ty - 40}] [expr {$x2 + 40}] [expr {$ty + 40}]
 }
 dict for {net xs} $spineX {
     set ys {}
     foreach e [dict get $netChannels $net] { lappend ys [lindex $e 2] }
     rect metal2 [expr {$xs - 28}] [expr {[tcl::mathfunc::min {*}$ys] - 37}] \
         [expr {$xs + 28}] [expr {[tcl::mathfunc::max {*}$ys] + 37}]
+}
+dict for {net lx} $localX {
+    set ys {}
+    foreach e [dict get $netChannels $net] { lappend ys [lindex $e 2] }
+    rect metal4 [expr {$lx - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] \
+        [expr {$lx + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
 }
 
 # -----------------------------------------------------------------------------
