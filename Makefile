@@ -137,6 +137,16 @@ layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds $(BUILD)/layout/$(ce
 .PHONY: layout
 
 # -----------------------------------------------------------------------------
+# Flow
+# -----------------------------------------------------------------------------
+
+# grifo_ctrl through the stock OpenROAD flow, always from an empty build/flow
+flow:
+	tclsh flow/run_flow.tcl
+
+.PHONY: flow
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
