@@ -36,7 +36,7 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 export CORE_UTILIZATION   = 35
-export PLACE_DENSITY      = 0.60
+export PLACE_DENSITY      = 0.50
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.10
 export TNS_END_PERCENT    = 100
@@ -44,3 +44,6 @@ export TNS_END_PERCENT    = 100
 # Placement follows wire length only, because its timing passes cost most of
 # the flow's CPU time and the repairs after the clock tree close the paths
 export GPL_TIMING_DRIVEN = 0
+
+export FASTROUTE_TCL = $(GRIFO_ROOT)/flow/fastroute.tcl
+export POST_CTS_TCL  = $(GRIFO_ROOT)/flow/post_cts.tcl

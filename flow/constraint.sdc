@@ -8,7 +8,9 @@
 
 # PCLK at 100 MHz, a usual APB clock of the SoC. The reference runs at 50 MHz.
 # clk_div is the ring's fastest band plus 10 % over the lowest ratio of the
-# band search (3070 MHz at ff over 10), and that period is held at every corner.
+# band search. One SDC serves both corners, so the highest band (3070 MHz at
+# ff) sets the period at the slow corner too, where the ring itself stops near
+# 1446 MHz.
 set pclk_period    10.0
 set ref_period     20.0
 set div_period     3.25
