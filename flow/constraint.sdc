@@ -57,6 +57,12 @@ set_output_delay -min 0.0                         -clock ref_clk $ref_outputs
 set_output_delay -max [expr {$div_period - 3.0}] -clock clk_div [get_ports {div_n[*]}]
 set_output_delay -min -0.5                        -clock clk_div [get_ports {div_n[*]}]
 
+# div_n passes nint only while running is low, in the one cycle after reset,
+# and the handshake loads no new word before the third edge after reset. The
+# word register's path through that mux is therefore false. The paths from
+# running and from the ratio register stay timed.
+set_false_path -from [get_cells sync.divider_crossing.target_word*] -to [get_ports {div_n[*]}]
+
 # -----------------------------------------------------------------------------
 # Crossings
 # -----------------------------------------------------------------------------

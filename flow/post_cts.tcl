@@ -15,7 +15,7 @@ if {[llength $unfixable] == 0} {
 estimate_parasitics -placement
 set_false_path -to $unfixable
 repair_timing_helper
-reset_path -to $unfixable
+unset_path_exceptions -to $unfixable
 
 detailed_placement
 check_placement -verbose
