@@ -7,13 +7,17 @@
 # -----------------------------------------------------------------------------
 
 # PCLK at 100 MHz, a usual APB clock of the SoC. The reference runs at 50 MHz.
-# clk_div is the ring's fastest band plus 10 % over the lowest ratio of the
-# band search. One SDC serves both corners, so the highest band (3070 MHz at
-# ff) sets the period at the slow corner too, where the ring itself stops near
-# 1446 MHz.
+# clk_div is the corner's fastest band plus 10 % over the lowest ratio of the
+# band search: 1446 MHz at ss (6.92 ns) and 3070 MHz at ff (3.25 ns). The flow
+# optimises with the slow corner's period, and the timing report reads this
+# file once for each corner with that corner's period in grifo_div_period.
 set pclk_period    10.0
 set ref_period     20.0
-set div_period     3.25
+if {[info exists ::grifo_div_period]} {
+    set div_period $::grifo_div_period
+} else {
+    set div_period 6.92
+}
 
 create_clock -name PCLK    -period $pclk_period [get_ports PCLK]
 create_clock -name ref_clk -period $ref_period  [get_ports ref_clk]

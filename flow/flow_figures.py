@@ -16,6 +16,7 @@ ANTENNA = re.compile(r"antenna_nets (\d+)")
 CROSSINGS = re.compile(r"unbounded_crossings (\d+)")
 DESIGN = re.compile(r"design cells (\d+) area_um2 (\S+) core_um2 (\S+)")
 POWER = re.compile(r"power typical (\S+)")
+PERIOD = re.compile(r"period (\w+) clk_div (\S+)")
 
 
 class ReportError(Exception):
@@ -42,6 +43,7 @@ def read_report(text, name="report"):
     power = None
     unbounded = None
     design = None
+    periods = {}
 
     for index, line in enumerate(text.splitlines(), 1):
         where = f"{name}:{index}"
@@ -60,6 +62,14 @@ def read_report(text, name="report"):
             if value == "none":
                 raise ReportError(f"{where}: no {check} path for {group} at {corner}")
             slacks[key] = number(value, where)
+            continue
+
+        match = PERIOD.fullmatch(line)
+        if match:
+            corner, value = match.groups()
+            if corner not in CORNERS or corner in periods:
+                raise ReportError(f"{where}: unknown or repeated period in {line!r}")
+            periods[corner] = number(value, where)
             continue
 
         match = ANTENNA.fullmatch(line)
@@ -97,6 +107,9 @@ def read_report(text, name="report"):
             for group in GROUPS:
                 if (check, corner, group) not in slacks:
                     raise ReportError(f"{name}: no {check} slack for {group} at {corner}")
+    for corner in CORNERS:
+        if corner not in periods:
+            raise ReportError(f"{name}: no clk_div period at {corner}")
     if design is None:
         raise ReportError(f"{name}: no design size")
     if unbounded is None:
@@ -110,7 +123,7 @@ def read_report(text, name="report"):
     if power <= 0:
         raise ReportError(f"{name}: power {power} W is not positive")
 
-    return slacks, antenna, power, design
+    return slacks, antenna, power, design, periods
 
 
 def worst(slacks, check):
@@ -138,7 +151,7 @@ def count_drc(text, name="drc"):
 # -----------------------------------------------------------------------------
 
 def figures(report_text, drc_text):
-    slacks, antenna, power, design = read_report(report_text)
+    slacks, antenna, power, design, periods = read_report(report_text)
     drc = count_drc(drc_text)
     lines = [
         f"setup_slack_ns = {worst(slacks, 'setup'):.4f}",
@@ -148,6 +161,8 @@ def figures(report_text, drc_text):
     ]
     for (check, corner, group), value in sorted(slacks.items()):
         lines.append(f"note: {check} slack {corner} {group} {value:.4f} ns")
+    for corner in CORNERS:
+        lines.append(f"note: clk_div period {periods[corner]:.2f} ns at {corner}")
     lines.append(f"note: {drc} routing DRC violations, {antenna} antenna nets")
     lines.append(f"note: {design[0]} logic cells, {design[1]:.0f} um2 of {design[2]:.0f} um2 core")
     return lines

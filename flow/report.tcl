@@ -25,8 +25,6 @@ dict for {corner lib} $corners {
 }
 
 read_db $results/6_final.odb
-read_sdc $root/flow/constraint.sdc
-set_propagated_clock [all_clocks]
 
 # One extraction at nominal RC serves every corner
 foreach corner [dict keys $corners] {
@@ -68,7 +66,15 @@ proc worst_slack {corner delay args} {
     return [format %.4f [sta::time_sta_ui [[lindex $ends 0] slack]]]
 }
 
+# clk_div runs at each corner's own fastest band, so the constraints are read
+# again before each corner is timed
+set div_periods {slow 6.92 fast 3.25}
+
 foreach corner {slow fast} {
+    set ::grifo_div_period [dict get $div_periods $corner]
+    read_sdc $root/flow/constraint.sdc
+    set_propagated_clock [all_clocks]
+    puts $output "period $corner clk_div $::grifo_div_period"
     foreach {check delay} {setup max hold min} {
         puts $output "slack $check $corner all [worst_slack $corner $delay]"
         foreach clock {PCLK ref_clk clk_div} {

@@ -26,7 +26,7 @@ violation type: Metal Spacing
 
 def report(slow_setup=1.0, fast_setup=2.0, slow_hold=0.3, fast_hold=0.4,
            antenna=0, power="1.234e-03", unbounded=0, skip=None, extra=""):
-    lines = []
+    lines = ["period slow clk_div 6.92", "period fast clk_div 3.25"]
     worst = {("setup", "slow"): slow_setup, ("setup", "fast"): fast_setup,
              ("hold", "slow"): slow_hold, ("hold", "fast"): fast_hold}
     for corner in ("slow", "fast"):
@@ -109,6 +109,8 @@ def test_hold_takes_the_worse_corner(slow, fast, worst):
     report().replace("antenna_nets 0\n", ""),
     report().replace("design cells 2900 area_um2 30000.0 core_um2 90000.0\n", ""),
     report().replace("power typical 1.234e-03\n", ""),
+    report().replace("period fast clk_div 3.25\n", ""),
+    report(extra="period slow clk_div 5.0\n"),
     "",
 ])
 def test_bad_report_fails(text):
