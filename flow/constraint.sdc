@@ -45,6 +45,14 @@ set_input_delay  -min 0.0                          -clock PCLK $apb_inputs
 set_output_delay -max [expr {0.3 * $pclk_period}] -clock PCLK $apb_outputs
 set_output_delay -min 0.0                          -clock PCLK $apb_outputs
 
+# APB holds PSEL, PWRITE, PADDR and PWDATA from the setup phase through the
+# access phase, and the master samples PRDATA and PSLVERR at the end of the
+# access phase, so paths from those inputs to the read outputs have two PCLK
+# cycles. PENABLE reaches PSLVERR in one.
+set apb_held [get_ports {PSEL PWRITE PADDR[*] PWDATA[*]}]
+set_multicycle_path -setup 2 -from $apb_held -to [get_ports {PRDATA[*] PSLVERR}]
+set_multicycle_path -hold  1 -from $apb_held -to [get_ports {PRDATA[*] PSLVERR}]
+
 # -----------------------------------------------------------------------------
 # Analog controls
 # -----------------------------------------------------------------------------
