@@ -166,6 +166,16 @@ bringup: $(BRINGUP_DIR)/grifo_bringup_sim
 .PHONY: bringup
 
 # -----------------------------------------------------------------------------
+# Flow
+# -----------------------------------------------------------------------------
+
+# grifo_ctrl through the stock OpenROAD flow, always from an empty build/flow
+flow:
+	tclsh flow/run_flow.tcl
+
+.PHONY: flow
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
