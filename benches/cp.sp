@@ -101,7 +101,7 @@ cw16    en        vss   20f
 * 0.001 /rad, the gain deviations to 0.06 % and the fine shift to 0.3 mV.
 * Steps of 30 ps or more moved single points by up to 0.1 uA, which shows as
 * 1 to 2 % of gain deviation.
-.option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10
+.option method=trap klu reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 * -----------------------------------------------------------------------------
 * Runs and tables

@@ -112,12 +112,12 @@ set woe {0.84 0.84 1.68 3.36 6.72}
 set inP {}; set inN {}; set outN {}; set upP {}; set gdRow {}; set goRow {}
 foreach {p d} {u up d dn} {
     set i [expr {$p eq "u" ? 0 : 6}]
-    lappend inP [mos Mi[expr {$i+1}] pfet_01v8 0.84 0.15 vdd $d ${d}n_m]
-    lappend inP [mos Mi[expr {$i+2}] pfet_01v8 0.84 0.15 ${d}n_m cal_$d ${d}n]
-    lappend inP [mos Mi[expr {$i+5}] pfet_01v8 2 0.15 vdd ${d}n ${d}x]
-    lappend inN [mos Mi[expr {$i+3}] nfet_01v8 0.42 0.15 vss $d ${d}n]
-    lappend inN [mos Mi[expr {$i+4}] nfet_01v8 0.42 0.15 vss cal_$d ${d}n]
-    lappend inN [mos Mi[expr {$i+6}] nfet_01v8 1 0.15 vss ${d}n ${d}x]
+    lappend inP [mos Mi[expr {$i+1}] pfet_01v8 1.68 0.15 vdd $d ${d}n_m]
+    lappend inP [mos Mi[expr {$i+2}] pfet_01v8 1.68 0.15 ${d}n_m cal_$d ${d}n]
+    lappend inP [mos Mi[expr {$i+5}] pfet_01v8 8 0.15 vdd ${d}n ${d}x]
+    lappend inN [mos Mi[expr {$i+3}] nfet_01v8 0.84 0.15 vss $d ${d}n]
+    lappend inN [mos Mi[expr {$i+4}] nfet_01v8 0.84 0.15 vss cal_$d ${d}n]
+    lappend inN [mos Mi[expr {$i+6}] nfet_01v8 4 0.15 vss ${d}n ${d}x]
 }
 set offP {}; set offN {}
 foreach p {o d} input {window dnx} listP {offP inP} listN {offN inN} {
