@@ -137,6 +137,30 @@ layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds $(BUILD)/layout/$(ce
 .PHONY: layout
 
 # -----------------------------------------------------------------------------
+# Whole loop
+# -----------------------------------------------------------------------------
+
+# every block on transistors for 7 us at each corner, outside CI; the corners
+# run side by side, each in its own folder, and take about 8 hours
+WHOLE_CORNERS := tt ss ff
+WHOLE         := $(BUILD)/whole
+
+# WHOLE_STOP_NS=300 runs a short trial
+loop-full: build
+	mkdir -p $(WHOLE)
+	status=0; pids=""; \
+	for corner in $(WHOLE_CORNERS); do \
+	    signoff sim whole/grifo_whole.toml whole --corner $$corner --out $(WHOLE)/$$corner \
+	        $(if $(WHOLE_STOP_NS),-D stop_ns=$(WHOLE_STOP_NS)) > $(WHOLE)/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(WHOLE_CORNERS); do tail -n 2 $(WHOLE)/$$corner.log; done; \
+	exit $$status
+
+.PHONY: loop-full
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 

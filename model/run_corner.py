@@ -69,6 +69,7 @@ MODES = {
                  step=None, lock_cycles=200),
 }
 MODES["behavioural"] = MODES["loop"]
+MODES["whole"] = MODES["loop"]
 
 
 class RunError(Exception):
@@ -789,6 +790,11 @@ def slow_nodes(corner):
     return nodes
 
 
+# enables of a run that starts from the presets
+RING_ENABLE     = 1e-9
+DETECTOR_ENABLE = 41e-9
+
+
 def settling_run(corner, mode, band, fit, behavioural):
     """The loop with the ring and divider as models fitted at the corner, every other block on transistors."""
     vdd = corner.vdd
@@ -802,7 +808,8 @@ def settling_run(corner, mode, band, fit, behavioural):
     save = [f"v({node})" for node in (slow_nodes(corner) if behavioural == SETTLING else [])]
     control = ["write settle.raw", f"eprint xana.{EVENT_NET} > settle_ring.txt"]
     deck = loop_deck(corner, mode, top, behavioural, band, fit, mode["stop"], SETTLE_TMAX,
-                     enable=1e-9, detector=41e-9, changes=changes, save=save, control=control, marks=True)
+                     enable=RING_ENABLE, detector=DETECTOR_ENABLE, changes=changes, save=save, control=control,
+                     marks=True)
     if behavioural == SETTLING:
         check_settling([deck, top.read_text()])
     cpu = simulate(corner, "settle", deck, outputs=["settle.raw", "settle_ring.txt"])
@@ -827,14 +834,20 @@ def edge_trains(corner, mode, vectors, ring, stop):
     return ring, ref, div
 
 
+def lock_span(trains, cycles):
+    """First and last reference edge of the last cycles periods that every train covers."""
+    vco, ref, div = trains
+    usable = ref[ref <= min(div[-1], vco[-1])]
+    edges.need(usable, cycles + 1, "reference edges in the lock span")
+    return usable[-cycles - 1], usable[-1]
+
+
 def lock_figures(corner, mode, vectors, trains):
     """Lock and spur over the last lock_cycles reference periods."""
     vco, ref, div = trains
     cycles = mode["lock_cycles"]
     figures, notes = {}, []
-    usable = ref[ref <= min(div[-1], vco[-1])]
-    edges.need(usable, cycles + 1, "reference edges in the lock span")
-    begin, end = usable[-cycles - 1], usable[-1]
+    begin, end = lock_span(trains, cycles)
     if mode["frac"]:
         # The divider edges carry the modulator's own phase steps of up to two
         # oscillator periods, so the mean frequency is taken from the oscillator.
@@ -1172,6 +1185,82 @@ def model_figures(corner, mode, band, fit, vectors, trains, figures):
 
 
 # -----------------------------------------------------------------------------
+# Whole loop on transistors
+# -----------------------------------------------------------------------------
+
+# The edge trains need twelve reference cycles and the lock span eleven edges.
+WHOLE_SHORTEST = 300e-9
+
+
+def whole_mode(stop):
+    """The loop bench's settling mode stopped at stop, without its step if the step would come later."""
+    if stop < WHOLE_SHORTEST:
+        raise RunError(f"a whole run needs {WHOLE_SHORTEST * 1e9:.0f} ns at least, not {stop * 1e9:g} ns")
+    mode = dict(MODES["whole"], stop=stop)
+    if mode["step"] is not None and mode["step"] >= stop:
+        mode["step"] = None
+    return mode
+
+
+def supply_mw(vectors, begin, end, vdd):
+    """Mean power drawn from the analog supply between begin and end."""
+    time = vectors["time"]
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no time points between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    energy = -np.trapezoid(edges.vector(vectors, "i(vana)")[inside], time[inside]) * vdd
+    return energy / (time[inside][-1] - time[inside][0]) * 1e3
+
+
+def mosfet_counts(corner):
+    texts = [TOP.read_text(), (ROOT / "spice/mmd.spice").read_text(), Path(corner.netlist).read_text(),
+             (corner.folder / "kit.spice").read_text()]
+    return {"mosfets": count_mosfets(texts, "grifo_ana"), "mosfets_mmd": count_mosfets(texts, "mmd"),
+            "mosfets_pfd": count_mosfets(texts, "pfd")}
+
+
+def whole_run(corner, mode, band, fit):
+    """The settling run with the ring and divider on transistors too.
+
+    Controls, presets, enables, reference step and modulator are the
+    settling run's. The divider's modulus register starts loaded with N,
+    as the model divider does, so the first counts are whole ones.
+    """
+    changes = [(mode["step"], STEP_PHASE)] if mode["step"] else []
+    tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
+    deck = loop_deck(corner, mode, TOP, set(), band, fit, mode["stop"], tmax, RING_ENABLE, DETECTOR_ENABLE,
+                     changes=changes, initial=register_state(mode["nint"], corner.vdd),
+                     save=["v(xana.vco_clk)"], control=["write whole.raw"])
+    cpu = simulate(corner, "whole", deck, outputs=["whole.raw"])
+    check_modulator(corner, "whole")
+    vectors = edges.read(corner.folder / "whole.raw")
+    ring = edges.crossings(vectors["time"], edges.vector(vectors, "v(xana.vco_clk)"), corner.vdd / 2, "rise")
+    return vectors, ring, cpu
+
+
+def whole_loop(corner, mode, band, fit):
+    """Lock, step and power of the whole transistor loop, as the loop bench takes them from its settling run."""
+    vectors, ring, cpu = whole_run(corner, mode, band, fit)
+    trains = edge_trains(corner, mode, vectors, ring, mode["stop"])
+    figures, notes = lock_figures(corner, mode, vectors, trains)
+    if mode["step"]:
+        found, more = step_figures(trains, mode["step"])
+        figures |= found
+        notes += more
+    else:
+        notes.append(f"no reference step, because the run stops at {mode['stop'] * 1e6:.3f} us")
+    figures["analog_mw"] = supply_mw(vectors, *lock_span(trains, mode["lock_cycles"]), corner.vdd)
+    figures["cpu_s"] = cpu
+    figures["cpu_s_per_ns"] = cpu / (mode["stop"] * 1e9)
+    figures |= mosfet_counts(corner)
+    for text in notes:
+        note(f"whole run: {text}")
+    note(f"whole run from {source_words(corner)}, {len(vectors['time'])} time points")
+    note(f"whole run plot {plot(corner, 'whole', vectors, trains)}")
+    return figures
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
@@ -1202,8 +1291,13 @@ def plot(corner, name, vectors, trains):
 def main():
     parser = argparse.ArgumentParser(description="GRIFO closed loop at one corner")
     parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("--stop-ns", type=float, help="stop time of the whole mode's run (default 7000)")
     arguments = parser.parse_args()
+    if arguments.stop_ns is not None and arguments.mode != "whole":
+        parser.error("--stop-ns applies to the whole mode only")
     mode = MODES[arguments.mode]
+    if arguments.stop_ns is not None:
+        mode = whole_mode(arguments.stop_ns * 1e-9)
     corner = Corner(arguments.mode)
     figures = {}
 
@@ -1225,6 +1319,16 @@ def main():
              f"offset {fit['offset'] * 1e6:.1f} uA at code 16, trim code {fit['code']}, "
              f"coarse pump {fit['coarse_up'] * 1e6:.1f} uA up, {fit['coarse_offset'] * 1e6:.1f} uA offset, "
              f"divider delay {fit['divider_delay'] * 1e12:.0f} ps after the ring edge")
+
+    if arguments.mode == "whole":
+        figures |= whole_loop(corner, mode, band, fit)
+        used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["total_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
+        note("every block on transistors; lock_ppm, lock_ps, spur_rejection_db and analog_mw from the last "
+             f"{mode['lock_cycles']} reference cycles, cpu_s from the whole run alone")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
 
     vectors, ring, settle_cpu = settling_run(corner, mode, band, fit, behavioural)
     figures["settle_cpu_s"] = settle_cpu
@@ -1255,11 +1359,7 @@ def main():
         figures["cpu_s"] = cpu
         for text in notes:
             note(text)
-        texts = [TOP.read_text(), (ROOT / "spice/mmd.spice").read_text(), Path(corner.netlist).read_text(),
-                 (corner.folder / "kit.spice").read_text()]
-        figures["mosfets"] = count_mosfets(texts, "grifo_ana")
-        figures["mosfets_mmd"] = count_mosfets(texts, "mmd")
-        figures["mosfets_pfd"] = count_mosfets(texts, "pfd")
+        figures |= mosfet_counts(corner)
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["total_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
     note(f"cpu {figures['total_cpu_s']:.0f} s")
