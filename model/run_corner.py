@@ -1224,7 +1224,7 @@ def whole_run(corner, mode, band, fit):
 
     Controls, presets, enables, reference step and modulator are the
     settling run's. The divider's modulus register starts loaded with N,
-    as the model divider does, so the first counts are whole ones.
+    because its arbitrary power-up content can miscount for several cycles.
     """
     changes = [(mode["step"], STEP_PHASE)] if mode["step"] else []
     tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
