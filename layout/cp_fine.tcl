@@ -120,12 +120,16 @@ foreach {p d} {u up d dn} {
     lappend inN [mos Mi[expr {$i+6}] nfet_01v8 4 0.15 vss ${d}n ${d}x]
 }
 set offP {}; set offN {}
+# The offset NAND gates are wider than the DN ones, so that the offset turns
+# on as soon as UP does through the drawn ob wiring
+set wnand {o {0.84 0.84 0.84 0.84 1.68} d {0.42 0.42 0.42 0.42 0.42}}
 foreach p {o d} input {window dnx} listP {offP inP} listN {offN inN} {
     foreach k {4 3 2 1 0} {
-        lappend $listP [mos M$p${k}a pfet_01v8 0.42 0.15 vdd trim$k ${p}b$k]
-        lappend $listP [mos M$p${k}b pfet_01v8 0.42 0.15 vdd $input ${p}b$k]
-        lappend $listN [mos M$p${k}c nfet_01v8 0.42 0.15 n$p$k $input ${p}b$k]
-        lappend $listN [mos M$p${k}d nfet_01v8 0.42 0.15 vss trim$k n$p$k]
+        set w [lindex [dict get $wnand $p] $k]
+        lappend $listP [mos M$p${k}a pfet_01v8 $w 0.15 vdd trim$k ${p}b$k]
+        lappend $listP [mos M$p${k}b pfet_01v8 $w 0.15 vdd $input ${p}b$k]
+        lappend $listN [mos M$p${k}c nfet_01v8 $w 0.15 n$p$k $input ${p}b$k]
+        lappend $listN [mos M$p${k}d nfet_01v8 $w 0.15 vss trim$k n$p$k]
         lappend outN [mos M$p${k}f nfet_01v8 [lindex $wdf $k] 0.15 vss ${p}b$k g$p$k]
     }
 }
