@@ -163,8 +163,10 @@ table gives the outcome of each.
      - Row pump_linearity over ±3 ns at code 16 with five mismatch samples at
        every corner, the old row kept as pump_linearity_wide, and a
        configuration of kind analog for the drawn PFD and fine pump.
-     - cp bench rows pump_linearity and pump_linearity_wide on the schematic.
-       The layout and its configuration are not built yet.
+     - cp bench rows pump_linearity and pump_linearity_wide in
+       signoff/grifo.toml, which simulates the extracted PFD and fine pump, and
+       row pump_curvature of signoff/cp_fine.toml on the drawn pump. The
+       planted fault pfd_window_d_open fails LVS of the drawn PFD.
    * - C3
      - With the reference stopped, the lock detector on ref_clk freezes with
        LOCK high, and clearing ENABLE leaves the sequencer in a stale state.
@@ -188,8 +190,10 @@ table gives the outcome of each.
      - medium
      - The flow constrains div_n to settle within 3 ns of fdiv at the slow and
        fast corners with the derate.
-     - div bench drives div_n 3 ns after each fdiv edge. The flow constraint
-       is not built yet.
+     - div bench drives div_n 3 ns after each fdiv edge. The flow bench
+       constrains div_n at the ports of grifo_ctrl to settle within 3 ns of
+       clk_div and hold 0.5 ns, and its slack is part of rows flow_setup and
+       flow_hold.
 
 4 Review of the first loop
 ==========================
@@ -223,7 +227,7 @@ run of the first complete loop bench.
      - The UP on-level is the gate of a replica carrying a multiple of a V/R
        current on res_high_po, so Icp times Rb holds over the resistor corner.
      - pump bench figure icp_rb_mv (row icp_rb) at every corner and crossing.
-       Model rows bandwidth_min and bandwidth_max are not built yet.
+       Model rows bandwidth_min and bandwidth_max.
    * - R3
      - Equal UP and offset pulses left 14 to 31 fC a cycle on vcoarse from the
        coarse pump's own switches, moving the coarse null by 0.85 ns over the
