@@ -197,3 +197,14 @@ coarse null lies within what the settling run resolves at reltol 1e-3. A
 settling run at reltol 1e-4 would settle which of the two holds. The deck
 costs 24 to 35 CPU seconds at tt, depending on the machine's load, against
 30 s planned for it, 26.5 s at ss and 31.4 s at ff.
+
+4 With the drawn cells
+======================
+
+With the extracted PFD and fine pump in the loop bench, the first drawn pump
+had a fine dead band of 299 ps at tt, and the model step could not be taken
+(the detector's charge did not rise with the spacing at lock). After the input
+stage of the fine pump was widened, the loop bench gave settle_err_pct of
+26.7 % at tt (model 0.474 us against 0.374 us), 16.9 % at ss and 13.8 % at ff,
+and peak_err_pct of 2.5 %, 13.6 % and 1.0 % (single runs through signoff sim,
+one corner each). The row is now missed at tt and met at ss and ff.

@@ -51,6 +51,22 @@ The attempts are listed below. Every figure is from the schematic.
      - the shift fell, but the servo settled in 963 to 1015 ns against
        1 us and UP against offset moved to 4.3 %, so it was not kept
 
+   * - 4
+     - Fine pump drawn (layout/cp_fine.tcl), short gate nets and a 16 pF UP
+       on-level reservoir (cp bench of signoff/grifo.toml with the drawn PFD,
+       through signoff sim, without mismatch)
+     - 99.0, 89.5 and 100.02 mV at tt, ss and ff, against 60 to 63 mV on the
+       schematic
+   * - 5
+     - As attempt 4 with the input stage widened for the drawn gate nets
+       (same bench)
+     - 99.9, 92.9 and 101.1 mV at tt, ss and ff
+   * - 6
+     - As attempt 5 with the offset NAND gates doubled and the leg 4 gate
+       four times wider, so the offset turns on with UP (same bench)
+     - 93.4, 78.3 and 96.7 mV at tt, ss and ff, so pump_match_corners is met
+       and the ten mismatch samples of pump_match are expected above 100 mV
+
 3 Next steps
 ============
 
