@@ -60,3 +60,13 @@ The attempts are listed below. Every figure is from the schematic at tt.
 Over the last 100 and 300 reference cycles of attempt 3 the same run gives
 98.9 and 38.4 ppm, so the figure depends on where the span falls. The
 stretch row reference_spur_window (40 dB) is also missed.
+
+With the drawn cells
+====================
+
+With the extracted PFD and fine pump, and the pump's input stage widened so
+that reset-length pulses reach its switches, the frac bench gave lock_ppm of
+0.29 ppm and spur_rejection_db of 30.0 dB at tt (single run through signoff
+sim). The row lock_fractional_ppm is met. The wander of the earlier attempts
+is taken to have come from the slow input stage, which lost part of every
+short UP pulse, but no run isolated that cause.
