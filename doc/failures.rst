@@ -646,7 +646,14 @@ signoff/grifo.toml first simulated the extracted PFD and fine pump.
        through a kit inverter pair, code 16). Integer mode works only inside
        the PFD's reset pulse, so the drawn pump left the loop without a
        proportional path near lock.
-     - See the fine pump layout notes in section 11.
+     - The input stage of the fine pump is widened for the drawn gate nets:
+       NOR stage doubled and the buffers to the leg NAND gates 8/4 um. The
+       detector deck then gave a fine gain at lock of 1.47 times static and
+       no dead band at tt (detector deck alone, drawn PFD and pump).
+   * - The loop bench's ten-cycle transistor run at tt started 1.8 ns from
+       the settling run's lock delay and gave two correction errors.
+     - Not traced.
+     - None yet. lock_correction is listed as open.
 
 13 Bring-up code
 ================
@@ -728,3 +735,70 @@ against grifo_ctrl and the time-step plant.
 
 12 Drawn cells in the loop
 ===================
+14 Flow of the logic
+====================
+
+The failures below were met while grifo_ctrl was run through the OpenROAD
+flow by flow/run_flow.tcl (flow bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - SDC cell patterns with brackets matched nothing.
+     - OpenROAD and OpenSTA escape ``[0]`` differently.
+     - The SDC matches cell names in Tcl.
+   * - The report's crossing check found an unbounded path into PCLK.
+     - status_crossing.acknowledge_sync was missing from the crossing list.
+     - It was added.
+   * - The clk_div reset synchroniser missed its bound.
+     - PRESETn's 3 ns input delay counted against the 3.25 ns bound.
+     - Reset synchronisers are bounded by the PCLK period.
+   * - div_n gained 0.56 ns from its port buffer.
+     - The port buffering chose a delay cell.
+     - Port buffers are buf_2.
+   * - Global placement took about 950 CPU s.
+     - Timing-driven iterations on the modulator paths and idle OpenMP
+       threads spinning.
+     - Timing-driven placement off and OMP_WAIT_POLICY=PASSIVE.
+   * - div_n missed its 3 ns by 0.55 ns at slow after the repair.
+     - The repair spent its passes on the modulator's endpoints.
+     - A second repair after the clock tree with those endpoints set aside,
+       and the word register's path through the start-up mux declared false.
+   * - Setup slack was -3.38 ns at slow.
+     - clk_div was timed at 3.25 ns at both corners, where the slow corner's
+       own fastest band gives 6.92 ns.
+     - The report times each corner at its own fastest band, and the flow
+       optimises at the slow corner's period: +0.094 ns at slow.
+   * - PCLK setup slack was -0.006 ns at slow.
+     - The read outputs were timed in one PCLK cycle from PADDR.
+     - APB holds PSEL, PWRITE, PADDR and PWDATA from the setup phase, so those
+       paths to PRDATA and PSLVERR have two cycles: +0.84 ns.
+
+15 Whole transistor loop
+========================
+
+The failures below were met in the whole transistor loop of 7 us
+(make loop-full).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The loop did not settle at tt and ss (lock_ppm 315 and 2688 at 7 us),
+       with vcoarse swinging over about 2.2 us and vfine pinned near 0.9 V.
+     - The first drawn fine pump had a dead band of about 300 ps near lock,
+       so only the coarse path acted there.
+     - The wider input stage of section 12. The runs on the present design
+       are not yet recorded.
+   * - The fit at ff stopped with "fine pump gives up -0.2 uA".
+     - On the first drawn pump the bias settled into a railed state at ff
+       within the 2 ns of the pump-current deck.
+     - Not traced. The loop bench's fit at ff passes on the present design
+       (Icp 173.9 uA at code 16).
