@@ -26,14 +26,15 @@ fine path alone and holds over bands and corners.
 
 ## 2 Results
 
-Every transistor figure below comes from the schematic: xschem netlists of
-the leaf cells with junction areas and estimated wire loads, and no block
-drawn yet. Model figures come from the model fitted to those schematic blocks
-at the same corner. Each figure names its bench in `signoff run
-signoff/grifo.toml`, from one run of .ci/run in a clean clone of commit
-ebd70c3. A sample row gives the worst of its mismatch samples. Rows of the
-flow and the bring-up code are not built yet and stand in signoff/pending, as
-does every row that is missed.
+Two blocks are drawn, the PFD and the fine pump, and every bench simulates
+their extracted layouts (capacitance only). The other blocks are xschem
+netlists of the leaf cells with junction areas and estimated wire loads.
+Model figures come from the model fitted to those blocks at the same corner.
+Each figure names its bench in `signoff run signoff/grifo.toml`, from one run
+of .ci/run in a clean clone of commit 6b2b4a5. A sample row gives the worst of
+its mismatch samples. Every row that is missed stands in signoff/pending. The
+drawn cells, their area and wiring, and the rows before and after extraction
+are described in doc/layout.rst.
 
 The loop bench runs the specification's two runs, because the whole
 transistor loop costs hours of CPU a corner. The settling run keeps refbuf,
@@ -73,6 +74,19 @@ runs 19 self-checking cases, among them cold starts at 500, 750 and
 that cannot succeed, the reference absent and lost, ENABLE cleared in lock,
 a slip at the range end and a drift to a rail. An Icarus run of grifo_ctrl
 through reset counts the outputs left unknown.
+
+The bring-up code in sw/ reaches the registers only through read and write
+functions that the caller supplies. The model bench runs it in Verilator
+against grifo_ctrl closed around the plant with the parameters fitted at its
+corner: a cold start, a relock at a target in every band that a 500 to
+1000 MHz target uses, a frequency change in lock, a lost reference and a
+forced failed calibration, and bringup_missed counts the bands that did not
+relock in the band expected. The flow bench runs grifo_ctrl through the stock
+OpenROAD flow on sky130hd with the slow and fast corners and a 5 % derate, and
+times PCLK at 100 MHz, ref_clk at 50 MHz and clk_div at each corner's fastest
+band plus 10 % over ten (6.92 ns at slow, 3.25 ns at fast), with div_n held
+to settle within 3 ns of the clk_div edge and 0.5 ns past it. Its power is
+OpenSTA's report at the typical corner with every clock at 50 MHz.
 
 The table below gives every row of the specification and of the project at
 every corner. An empty cell is a corner at which the row is not judged.
@@ -239,9 +253,11 @@ make test
 ```
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the
-Icarus co-simulation library, xschem, Icarus Verilog, Verilator 5, gcc and g++,
-tclsh, Python 3.11 and the SKY130 kit under PDK_ROOT (sky130A). The Python packages are pinned in
-requirements.txt and installed into build/venv by make.
+Icarus co-simulation library, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+Verilator 5, gcc and g++, OpenROAD with Yosys and the OpenROAD flow scripts
+(FLOW_HOME, by default /opt/orfs/flow), tclsh, Python 3.11 and the SKY130 kit
+under PDK_ROOT (sky130A). The Python packages are pinned in requirements.txt
+and installed into build/venv by make.
 
 It also needs `signoff`, the sign-off command that judges the benches against
 the specification's limits (`signoff run signoff/grifo.toml`). Only its last
@@ -250,7 +266,10 @@ the list of open items, signoff/pending, which CI prints.
 
 `make bench-NAME` runs one bench at the typical corner, and `make crossings`
 runs every block bench at the crossings of the ranges (outside CI, recorded in
-doc/crossings.rst).
+doc/crossings.rst). `make layout` draws the PFD and the fine pump into
+build/layout, `make flow` runs grifo_ctrl through the OpenROAD flow into
+build/flow, and `make loop-full` runs the whole transistor loop for 7 us at
+tt, ss and ff side by side (outside CI, about two CPU hours a corner).
 
 ## 5 Layout of the repository
 
@@ -259,6 +278,10 @@ The table below says where each part lives.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics and symbols |
+| layout/ | Magic Tcl scripts of the drawn PFD and fine pump, and the KLayout picture script |
+| flow/ | OpenROAD flow script, constraints and report of grifo_ctrl |
+| sw/ | C bring-up code |
+| whole/ | configuration of the whole transistor loop for 7 us, outside CI |
 | spice/ | levels above the leaf cells (mmd, grifo_ana) and the modulator's co-simulation wrapper |
 | rtl/ | SystemVerilog logic (grifo_ctrl and its modules) |
 | benches/ | ngspice testbenches of the blocks |
