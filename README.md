@@ -31,7 +31,7 @@ their extracted layouts (capacitance only). The other blocks are xschem
 netlists of the leaf cells with junction areas and estimated wire loads.
 Model figures come from the model fitted to those blocks at the same corner.
 Each figure names its bench in `signoff run signoff/grifo.toml`, from one run
-of .ci/run in a clean clone of commit 6b2b4a5. A sample row gives the worst of
+of .ci/run in a clean clone of commit 2ed381f. A sample row gives the worst of
 its mismatch samples. Every row that is missed stands in signoff/pending. The
 drawn cells, their area and wiring, and the rows before and after extraction
 are described in doc/layout.rst.
@@ -96,32 +96,32 @@ every corner. An empty cell is a corner at which the row is not judged.
 | range_low | fmin_mhz | vco bench | 226.5 | 136.8 | 371.3 | at most 500 MHz |
 | range_high | fmax_mhz | vco bench | 1864 | 1315 | 2791 | at least 1000 MHz |
 | band_overlap | overlap_min_pct | vco bench | 28.81 | 27.74 | 32.39 | at least 10 % |
-| bandwidth_min | bw_min_mhz | model bench | 1.938 | 1.865 | 1.881 | at least 1.5 MHz |
-| bandwidth_max | bw_max_mhz | model bench | 2.058 | 1.921 | 2.007 | at most 2.5 MHz |
-| phase_margin | pm_min_deg | model bench | 61.04 | 57.22 | 65.03 | at least 55 deg |
-| cold_start | cold_start_us | model bench | 24.72 | 28.62 | 23.14 | at most 40 us |
-| jitter_integer | jitter_int_ps | model bench | 10.36 | 11.96 | 11.09 | at most 12 ps rms |
-| jitter_fractional | jitter_frac_ps | model bench | 80.79 | 63.23 | 98.63 | at most 50 ps rms (stretch) |
-| bringup_bands | bringup_missed | model bench | not built |  |  | at most 0 bands |
-| lock_typical_ppm | lock_ppm | loop, settling run | 1.593 |  |  | at most 100 ppm |
-| lock_typical_ps | lock_ps | loop, settling run | 1.439 |  |  | at most 100 ps |
-| lock_ppm | lock_ppm | loop, settling run | 1.593 | 3.878 | 1.639 | at most 100 ppm |
-| lock_ps | lock_ps | loop, settling run | 1.439 | 1.999 | 14.48 | at most 100 ps |
-| lock_fractional_ppm | lock_ppm | frac, settling run | 164.6 |  |  | at most 100 ppm |
-| model_peak | peak_err_pct | model against the loop's settling run | 3.331 | 2.663 | 2.23 | at most 20 % |
-| model_settling | settle_err_pct | model against the loop's settling run | 0.000664 | 38.9 | 13.81 | at most 20 % |
+| bandwidth_min | bw_min_mhz | model bench | 1.942 | 1.764 | 1.881 | at least 1.5 MHz |
+| bandwidth_max | bw_max_mhz | model bench | 2.064 | 1.938 | 2.009 | at most 2.5 MHz |
+| phase_margin | pm_min_deg | model bench | 60.8 | 56.55 | 64.68 | at least 55 deg |
+| cold_start | cold_start_us | model bench | 25.52 | 27.84 | 23.32 | at most 40 us |
+| jitter_integer | jitter_int_ps | model bench | 10.4 | 11.99 | 11.12 | at most 12 ps rms |
+| jitter_fractional | jitter_frac_ps | model bench | 81.21 | 59.6 | 99.85 | at most 50 ps rms (stretch) |
+| bringup_bands | bringup_missed | model bench | 0 | 0 | 0 | at most 0 bands |
+| lock_typical_ppm | lock_ppm | loop, settling run | 14.64 |  |  | at most 100 ppm |
+| lock_typical_ps | lock_ps | loop, settling run | 2.541 |  |  | at most 100 ps |
+| lock_ppm | lock_ppm | loop, settling run | 14.64 | 5.02 | 4.268 | at most 100 ppm |
+| lock_ps | lock_ps | loop, settling run | 2.541 | 1.307 | 1.497 | at most 100 ps |
+| lock_fractional_ppm | lock_ppm | frac, settling run | 0.289 |  |  | at most 100 ppm |
+| model_peak | peak_err_pct | model against the loop's settling run | 2.528 | 13.64 | 0.3123 | at most 20 % |
+| model_settling | settle_err_pct | model against the loop's settling run | 69.2 | 16.03 | 1.675 | at most 20 % |
 | lock_count | count_errors | loop, ten transistor cycles | 0 | 0 | 0 | at most 0 cycles |
-| lock_correction | correction_errors | loop, ten transistor cycles | 0 | 0 | 0 | at most 0 offsets |
-| reference_spur | spur_rejection_db | loop, settling run | 45.33 | 62.42 | 45.99 | at least 35 dB |
-| reference_spur_window | spur_rejection_db | frac, settling run | 31.32 |  |  | at least 40 dB (stretch) |
-| power_analog | analog_mw | loop, ten transistor cycles | 4.383 |  |  | at most 14 mW |
-| power_logic | power_mw | flow | not built |  |  | at most 14 mW |
-| pfd_reset | reset_ps | pfd bench | 322.5 | 442.5 | 262.5 | at least 150, at most 700 ps |
-| pump_curvature | beta_abs_per_rad | cp bench | 0.005782 | 0.00211 | 0.008343 | at most 0.01 1/rad |
-| pump_linearity | gain_dev_3ns_pct | cp bench | 0.588 (worst of 5) | 0.6284 (worst of 5) | 1.564 (worst of 5) | at most 3 % |
-| pump_linearity_wide | gain_dev_pct | cp bench | 0.6935 | 0.7404 | 1.066 | at most 5 % |
-| pump_match | fine_shift_mv | cp bench | 101 (worst of 10) |  |  | at most 100 mV |
-| pump_match_corners | fine_shift_mv | cp bench | 60.27 | 55.25 | 63.34 | at most 100 mV |
+| lock_correction | correction_errors | loop, ten transistor cycles | 1 | 1 | 1 | at most 0 offsets |
+| reference_spur | spur_rejection_db | loop, settling run | 40.04 | 54.77 | 42.21 | at least 35 dB |
+| reference_spur_window | spur_rejection_db | frac, settling run | 29.98 |  |  | at least 40 dB (stretch) |
+| power_analog | analog_mw | loop, ten transistor cycles | 4.453 |  |  | at most 14 mW |
+| power_logic | power_mw | flow | 3.445 |  |  | at most 14 mW |
+| pfd_reset | reset_ps | pfd bench | 502.5 | 675 | 382.5 | at least 150, at most 700 ps |
+| pump_curvature | beta_abs_per_rad | cp bench | 0.00225 | 0.008855 | 0.006801 | at most 0.01 1/rad |
+| pump_linearity | gain_dev_3ns_pct | cp bench | 0.4785 (worst of 5) | 2.18 (worst of 5) | 0.8317 (worst of 5) | at most 3 % |
+| pump_linearity_wide | gain_dev_pct | cp bench | 0.5506 | 3.628 | 0.9423 | at most 5 % |
+| pump_match | fine_shift_mv | cp bench | 135.4 (worst of 10) |  |  | at most 100 mV |
+| pump_match_corners | fine_shift_mv | cp bench | 93.42 | 78.3 | 96.71 | at most 100 mV |
 | divider_errors | errors | div bench | 0 | 0 | 0 | at most 0 cycles |
 | divider_headroom | div_headroom_pct | model bench | 10 | 25 | 0 | at least 10 % |
 | refbuf_duty | duty_pct | refbuf bench | 49.7 | 49.8 | 49.25 | at least 40, at most 60 % |
@@ -130,55 +130,62 @@ every corner. An empty cell is a corner at which the row is not judged.
 | outbuf_duty | duty_pct | outbuf bench | 47 | 47.3 | 46.1 | at least 40, at most 60 % |
 | logic_bench | failures | logic bench | 0 |  |  | at most 0 cases |
 | logic_reset | unknown_outputs | logic bench | 0 |  |  | at most 0 outputs |
-| flow_setup | setup_slack_ns | flow | not built |  |  | at least 0 ns |
-| flow_hold | hold_slack_ns | flow | not built |  |  | at least 0 ns |
-| flow_route | violations | flow | not built |  |  | at most 0 violations |
-| pfd_window | window_ns | pfd bench | 6.929 | 8.1 | 5.872 | at least 5, at most 11 ns |
+| flow_setup | setup_slack_ns | flow | 0.0914 |  |  | at least 0 ns |
+| flow_hold | hold_slack_ns | flow | 0.1566 |  |  | at least 0 ns |
+| flow_route | violations | flow | 0 |  |  | at most 0 violations |
+| pfd_window | window_ns | pfd bench | 7.302 | 8.624 | 6.123 | at least 5, at most 11 ns |
 | pfd_enable | en_low_pulses | pfd bench | 0 | 0 | 0 | at most 0 pulses |
-| lock_window_late | late_threshold_ns | pfd bench | 8.051 | 8.881 | 6.919 | at least 5 ns |
-| lock_window_early | early_threshold_ns | pfd bench | 8.456 | 9.904 | 7.115 | at least 5 ns |
-| icp_rb | icp_rb_mv | pump bench | 1253 | 1198 | 1311 | at least 882, at most 1638 mV |
-| icp_rb_cold | icp_rb_mv | pump bench |  | 1169 |  | at least 882, at most 1638 mV |
+| lock_window_late | late_threshold_ns | pfd bench | 8.874 | 9.796 | 7.672 | at least 5 ns |
+| lock_window_early | early_threshold_ns | pfd bench | 8.977 | 10.63 | 7.43 | at least 5 ns |
+| icp_rb | icp_rb_mv | pump bench | 1253 | 1199 | 1310 | at least 882, at most 1638 mV |
+| icp_rb_cold | icp_rb_mv | pump bench |  | 1170 |  | at least 882, at most 1638 mV |
 | icp_rb_hot | icp_rb_mv | pump bench |  |  | 1193 | at least 882, at most 1638 mV |
-| up_offset | up_offset_pct | pump bench | 0.2404 | 0.04869 | 0.2785 | at least -5, at most 5 % |
-| up_offset_cold | up_offset_pct | pump bench |  | 0.4999 |  | at least -5, at most 5 % |
-| up_offset_hot | up_offset_pct | pump bench |  |  | 0.1292 | at least -5, at most 5 % |
-| switching_dev | switching_dev_pct | pump bench | 0.6748 | 0.4192 | 0.8045 | at most 2 % |
-| pump_swing | gain_swing_pct | pump bench | 3.015 | 2.774 | 3.2 | at most 5 % |
+| up_offset | up_offset_pct | pump bench | 0.09273 | 0.9235 | 0.2661 | at least -5, at most 5 % |
+| up_offset_cold | up_offset_pct | pump bench |  | 1.484 |  | at least -5, at most 5 % |
+| up_offset_hot | up_offset_pct | pump bench |  |  | -0.0325 | at least -5, at most 5 % |
+| switching_dev | switching_dev_pct | pump bench | 0.8111 | 0.4699 | 0.9861 | at most 2 % |
+| pump_swing | gain_swing_pct | pump bench | 2.251 | 1.08 | 2.987 | at most 5 % |
 | coarse_charge | coarse_charge_fc | coarse bench | 1.642 | 1.295 | 2.31 | at most 5 fC |
 | coarse_on | coarse_on_ps | coarse bench | 84.1 | 108.5 | 55.2 | at most 150 ps |
 | band_overlap_cold | overlap_min_pct | vco bench |  | 16.64 |  | at least 10 % |
 | divider_fast | errors_fast | div bench | 1 | 0 | 10 | at most 0 cycles |
 
-Five rows are missed and stand in signoff/pending with their attempt records
-in doc/attempts/: pump_match (one mismatch sample of ten at 101.0 mV),
-lock_fractional_ppm (164.6 ppm, a low-frequency phase wander in window mode),
-model_settling at ss (38.9 %), divider_headroom at ff (0 %, a lower bound) and
-the project's divider_fast (1 wrong cycle at tt and 10 at ff at the ring's
-fastest band plus 10 %). The stretch rows reference_spur_window and
-jitter_fractional (63 to 99 ps against 50 ps, as the plan expects without a
-quantization-noise-cancelling DAC) are missed too. bringup_bands waits for the
-bring-up code.
+Six rows of grifo.toml are missed and stand in signoff/pending with their
+attempt records in doc/attempts/: pump_match (135.4 mV in one mismatch sample
+of ten, 93.4 mV without mismatch on the drawn pump), model_settling at tt
+(69.2 %), lock_correction (one offset at each corner), divider_headroom at ff
+(0 %, a lower bound) and the project's divider_fast (1 wrong cycle at tt and
+10 at ff at the ring's fastest band plus 10 %). The stretch rows
+reference_spur_window (30.0 dB) and jitter_fractional (60 to 100 ps against
+50 ps, as the plan expects without a quantization-noise-cancelling DAC) are
+missed too. The row of signoff/cp_fine.toml waits for the cells around the
+pump to be drawn.
 
-Near lock in integer mode the pumps act only within the PFD's reset pulse, and
-the loop bench's detector deck measures a fine-pump gain of 2.11, 0.46 and
-1.61 times its static current at tt, ss and ff. The bandwidth and margin rows
-use the static currents, which hold with the window on and for errors beyond
-the reset pulse. With the measured gains the small-signal loop near lock at tt
-has 3.8 MHz and 42 degrees. This is listed as an open item.
+This CI run is not green. Its CPU total was 248.6 minutes against the budget
+of 240, and the planted fault pfd_no_reset_delay was not caught, because the
+patch changes the PFD's schematic while every bench of grifo.toml now
+simulates the drawn PFD. Both are open.
 
-The loop bench took 702, 680 and 848 CPU s at tt, ss and ff in the CI run
-of 25ec394, whose figures the run above repeated (block fits 199, 186 and 229 s, settling run 258, 240 and 307 s,
-detector deck and model step about 48 s, ten transistor cycles 195, 213 and
-261 s), the model bench 210, 217 and 232 s, and the frac bench 540 s at tt.
-The whole transistor loop for 7 us is not run.
+Near lock in integer mode the pumps act within and just past the PFD's reset
+pulse. The first drawn fine pump turned on about 0.5 ns late and left a dead
+band of 299 ps at tt, which the wider input stage removed. The loop bench's
+detector deck now measures a fine-pump gain near lock of 1.45, 0.86 and 1.02
+times static at tt, ss and ff (single loop bench runs). The bandwidth and
+margin rows use the static currents.
 
-The plots below show the settling run at tt (loop bench, schematic) and the
-phase noise by source at 1000 MHz from the model fitted at tt (model bench,
-fitted to the schematic blocks), both from the CI run of 25ec394, and the ring's
-tuning curves at each corner (vco bench, schematic, drawn by
-model/plot_tuning.py; tt from an earlier CI run, ss and ff from single runs
-of the same bench on the same schematics).
+The loop bench took 62.4 CPU minutes over its three corners in this run (block
+fits about 270 s a corner, settling runs 500 to 720 s, ten transistor cycles
+320 to 380 s), the model bench 16.3 minutes, the frac bench 15.6 minutes and
+the cp bench 84.3 minutes for 23 runs. The whole transistor loop for 7 us is
+not yet recorded on the present design.
+
+The plots below show the settling run at tt (loop bench, drawn PFD and fine
+pump extracted, the other blocks from their schematics) and the phase noise by
+source at 1000 MHz from the model fitted at tt to the same blocks (model
+bench), both from the CI run above, the ring's tuning curves at each corner
+(vco bench, schematic, drawn by model/plot_tuning.py; tt from an earlier CI
+run, ss and ff from single runs of the same bench on the same schematics), and
+the two drawn cells rendered from their GDS by layout/render.py.
 
 ![Settling run at tt](doc/loop_settle_tt.png)
 
@@ -190,31 +197,40 @@ of the same bench on the same schematics).
 
 ![Tuning curves at ff](doc/vco_tuning_ff.png)
 
+![PFD layout](doc/pfd_layout.png)
+
+![Fine pump layout](doc/cp_fine_layout.png)
+
 ### CPU time
 
 CI must pass on two cores within 120 minutes, so it is held to 240 CPU minutes.
 .ci/run prints the CPU minutes of each bench and stage. The CI run above took
-the following, in about 32 minutes of wall time on 8 cores shared with other work.
+the following, in about 44 minutes of wall time on 8 cores, and went over the
+budget. The flow bench prints its CPU time as a note, which the bench table
+does not read, so its share (about 17 minutes in single runs) is counted only
+in the grifo stage.
 
 | Bench or stage | Runs | CPU minutes |
 |---|---|---|
-| bias | 3 | 0.1 |
-| coarse | 3 | 1.4 |
-| cp | 23 | 60.4 |
-| div | 3 | 10.3 |
-| frac | 1 | 10.2 |
-| logic | 1 | 0.2 |
-| loop | 3 | 43.4 |
-| model | 3 | 13.3 |
-| outbuf | 3 | 0.2 |
+| bias | 3 | 0.0 |
+| coarse | 3 | 1.1 |
+| cp | 23 | 84.3 |
+| div | 3 | 7.0 |
+| frac | 1 | 15.6 |
+| logic | 1 | 0.1 |
+| loop | 3 | 62.4 |
+| model | 3 | 16.3 |
+| outbuf | 3 | 0.1 |
 | pfd | 3 | 3.2 |
-| pump | 5 | 1.8 |
-| refbuf | 3 | 1.1 |
-| vco | 4 | 5.7 |
-| build (stage) | | 0.9 |
-| test (stage) | | 1.7 |
-| signoff-grifo (stage, with the three planted faults) | | 169.4 |
-| total | | 171.9 |
+| pump | 5 | 4.3 |
+| refbuf | 3 | 0.6 |
+| vco | 4 | 5.8 |
+| build (stage) | | 1.2 |
+| test (stage) | | 1.9 |
+| signoff-cp_fine (stage) | | 0.4 |
+| signoff-grifo (stage, with the flow and three planted faults) | | 241.3 |
+| signoff-pfd (stage, with the layout fault) | | 3.6 |
+| total | | 248.6 |
 
 ## 3 Registers
 
