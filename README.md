@@ -162,9 +162,12 @@ missed too. The row of signoff/cp_fine.toml waits for the cells around the
 pump to be drawn.
 
 This CI run is not green. Its CPU total was 248.6 minutes against the budget
-of 240, and the planted fault pfd_no_reset_delay was not caught, because the
-patch changes the PFD's schematic while every bench of grifo.toml now
-simulates the drawn PFD. Both are open.
+of 240, and the planted fault pfd_no_reset_delay was not caught, because its
+patch changed only the PFD's schematic while every bench of grifo.toml now
+simulates the drawn PFD. The patch now makes the same slip in the drawing as
+well: in a patched copy LVS of the drawn PFD passes and the pfd bench reads
+22.5 ps of reset at tt (signoff sim of grifo.toml), but no CI run has used it
+yet. The CPU budget is open.
 
 Near lock in integer mode the pumps act within and just past the PFD's reset
 pulse. The first drawn fine pump turned on about 0.5 ns late and left a dead
