@@ -51,10 +51,9 @@ run signoff/cp_fine.toml`` on the extracted layouts.
 
 The table below gives the rows that bear on the drawn cells. The schematic
 figures are from the CI run of commit ebd70c3, with the estimated wire loads of
-5 fF a net inside a cell. The extracted figures are from single runs of each
-bench through ``signoff sim signoff/grifo.toml BENCH --corner C``, one corner at
-a time, with the final drawings, except pfd_reset of the drawn PFD alone
-(``signoff run signoff/pfd.toml``).
+5 fF a net inside a cell. The extracted figures are from the CI run of commit
+2ed381f (signoff/grifo.toml), except pfd_reset of the drawn PFD alone, which is
+from ``signoff run signoff/pfd.toml`` in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +87,10 @@ a time, with the final drawings, except pfd_reset of the drawn PFD alone
      - at most 5 %
      - 0.69 / 0.74 / 1.07
      - 0.55 / 3.63 / 0.94
-   * - gain_dev_3ns without mismatch
+   * - pump_linearity (worst of 5 samples)
      - at most 3 %
-     - 0.59 / 0.63 / 1.56 (worst of 5 samples)
-     - 0.37 / 1.69 / 0.67
+     - 0.59 / 0.63 / 1.56
+     - 0.48 / 2.18 / 0.83
    * - pump_match_corners
      - at most 100 mV
      - 60.3 / 55.3 / 63.3
@@ -99,18 +98,17 @@ a time, with the final drawings, except pfd_reset of the drawn PFD alone
    * - lock_ps
      - at most 100 ps
      - 1.44 / 2.00 / 14.5
-     - 3.12 / 3.05 / 5.60
+     - 2.54 / 1.31 / 1.50
    * - reference_spur
      - at least 35 dB
      - 45.3 / 62.4 / 46.0
-     - 40.4 / 54.2 / 42.5
+     - 40.0 / 54.8 / 42.2
    * - lock_correction
      - at most 0
      - 0 / 0 / 0
-     - 2 / 1 / 1
+     - 1 / 1 / 1
 
-The loop figures were taken before the offset NAND gates of the fine pump were
-widened, which acts in window mode only. The PFD's reset pulse grows by
+The PFD's reset pulse grows by
 150 to 240 ps with its wiring, so the drawn PFD leaves 17.5 ps of margin at ss
 in its own configuration. The fine pump's shift of the fine node grows by about
 35 mV with the drawn offset wiring. signoff/pending lists the rows that are
