@@ -39,4 +39,5 @@ rm -f "$account"
 [ -n "$cpu" ] || fail "no CPU time from times"
 
 echo "$figures"
-echo "note: cpu $cpu s, wall $wall s, $(nproc) cores"
+echo "note: wall $wall s on $(nproc) cores"
+echo "note: cpu $cpu s"
