@@ -65,11 +65,11 @@ LOGIC_BENCH := tests/logic/grifo_bench.cpp
 LOGIC_DIR   := $(BUILD)/logic
 
 # Verilator builds inside $(LOGIC_DIR)/obj, so paths in its flags start there
-$(LOGIC_DIR)/grifo_bench: $(LOGIC_RTL) $(LOGIC_BENCH) $(PLANT) model/plant.h
+$(LOGIC_DIR)/grifo_bench: $(LOGIC_RTL) $(LOGIC_BENCH) tests/common/ctrl_harness.h $(PLANT) model/plant.h
 	mkdir -p $(LOGIC_DIR)
 	verilator --cc --exe --build -j 2 --x-assign unique --x-initial unique --public-flat-rw \
 	    --top-module grifo_ctrl -Mdir $(LOGIC_DIR)/obj -o ../grifo_bench \
-	    -CFLAGS "-O2 -I../../../model" -LDFLAGS "../../plant/libgrifo_plant.a -lm" \
+	    -CFLAGS "-O2 -I../../../model -I../../../tests/common" -LDFLAGS "../../plant/libgrifo_plant.a -lm" \
 	    $(LOGIC_RTL) $(LOGIC_BENCH)
 
 $(LOGIC_DIR)/reset_tb.vvp: tests/logic/reset_tb.sv $(LOGIC_RTL)
@@ -154,10 +154,11 @@ $(BRINGUP_LIB): $(BRINGUP_DIR)/grifo_bringup.o
 	ar rcs $@ $^
 
 # Verilator builds inside $(BRINGUP_DIR)/obj, so paths in its flags start there
-$(BRINGUP_DIR)/grifo_bringup_sim: $(LOGIC_RTL) $(BRINGUP_BENCH) $(BRINGUP_LIB) $(PLANT) model/plant.h sw/grifo.h
+$(BRINGUP_DIR)/grifo_bringup_sim: $(LOGIC_RTL) $(BRINGUP_BENCH) tests/common/ctrl_harness.h $(BRINGUP_LIB) $(PLANT) \
+                                   model/plant.h sw/grifo.h
 	verilator --cc --exe --build -j 2 --x-assign unique --x-initial unique \
 	    --top-module grifo_ctrl -Mdir $(BRINGUP_DIR)/obj -o ../grifo_bringup_sim \
-	    -CFLAGS "-O2 -I../../../model -I../../../sw" \
+	    -CFLAGS "-O2 -I../../../model -I../../../sw -I../../../tests/common" \
 	    -LDFLAGS "../libgrifo_bringup.a ../../plant/libgrifo_plant.a -lm" \
 	    $(LOGIC_RTL) $(BRINGUP_BENCH)
 

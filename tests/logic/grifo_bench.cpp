@@ -9,14 +9,11 @@
 #include <cstdlib>
 #include <cstring>
 #include <functional>
-#include <memory>
 #include <string>
 #include <vector>
 
-#include "Vgrifo_ctrl.h"
 #include "Vgrifo_ctrl___024root.h"
-#include "plant.h"
-#include "verilated.h"
+#include "ctrl_harness.h"
 
 namespace {
 
@@ -65,35 +62,15 @@ const char *state_name(int state)
 // Timing
 // -----------------------------------------------------------------------------
 
-// The plant step is 20 ps. PCLK runs at 23 ns, apart from the reference, and
-// every wait below is a count of PCLK cycles.
-constexpr double STEP            = 20e-12;
-constexpr int    PCLK_HALF_STEPS = 575;
-constexpr double PCLK_PERIOD     = 2 * PCLK_HALF_STEPS * STEP;
-constexpr int    POLL_CYCLES     = 8;
-constexpr double MODULUS         = 1048576.0;
-
-long cycles(double seconds) { return std::lround(seconds / PCLK_PERIOD); }
+// every wait below is a count of PCLK cycles
+constexpr int    POLL_CYCLES = 8;
+constexpr double MODULUS     = 1048576.0;
 
 // -----------------------------------------------------------------------------
 // Bench
 // -----------------------------------------------------------------------------
 
-struct Bench {
-    std::unique_ptr<VerilatedContext> context;
-    std::unique_ptr<Vgrifo_ctrl>      dut;
-    grifo_params                      params;
-    grifo_plant                       plant;
-    grifo_inputs                      inputs {};
-    grifo_outputs                     outputs {};
-    long long                         steps = 0;
-
-    // APB outputs just before the rising PCLK edge
-    uint32_t prdata_at_edge  = 0;
-    bool     pslverr_at_edge = false;
-    bool     pready_at_edge  = false;
-    long     bus_hangs       = 0;
-
+struct Bench : CtrlHarness {
     // monitors
     int       div_low        = 7;
     int       div_high       = 24;
@@ -118,79 +95,23 @@ struct Bench {
 
     uint32_t              status = 0;
     std::function<void()> ramp;
-    std::function<void()> watch;
 
-    explicit Bench(const grifo_params &file_params) : params(file_params)
-    {
-        // Verilator models an asynchronous reset by its edge, so every
-        // register starts at ones and PRESETn then falls. The domain resets
-        // (PRESETn and ENABLE) fall with it.
-        context = std::make_unique<VerilatedContext>();
-        context->randReset(1);
-        dut = std::make_unique<Vgrifo_ctrl>(context.get());
-        grifo_plant_start(&plant, &params);
-
-        dut->PCLK    = 1;
-        dut->PRESETn = 1;
-        dut->PSEL    = 0;
-        dut->PENABLE = 0;
-        dut->PWRITE  = 0;
-        dut->PADDR   = 0;
-        dut->PWDATA  = 0;
-        dut->ref_clk = 0;
-        dut->clk_div = 0;
-        dut->late    = 0;
-        dut->early   = 0;
-        dut->vc_low  = 0;
-        dut->vc_high = 0;
-        dut->eval();
-        dut->PRESETn = 0;
-        dut->eval();
-        idle(4);
-        dut->PRESETn = 1;
-        dut->eval();
-        idle(2);
-    }
+    explicit Bench(const grifo_params &file_params) : CtrlHarness(file_params) { reset(); }
 
     int sequencer_state() const { return dut->rootp->grifo_ctrl__DOT__sequencer__DOT__state; }
-    double time() const { return steps * STEP; }
 
-    // one plant step, and the logic evaluated when one of its inputs moved
-    void step()
+    // a forced flag holds late high from one reference edge to the next
+    int late_input(bool rising) override
     {
-        inputs.pll_en    = dut->pll_en;
-        inputs.ana_en    = dut->ana_en;
-        inputs.pfd_en    = dut->pfd_en;
-        inputs.pump_en   = dut->pump_en;
-        inputs.preset    = dut->preset;
-        inputs.window_en = dut->window_en;
-        inputs.cal_up    = dut->cal_up;
-        inputs.cal_dn    = dut->cal_dn;
-        inputs.band      = dut->band;
-        inputs.trim      = dut->trim;
-        inputs.div_n     = dut->div_n;
-        grifo_plant_step(&plant, &inputs, STEP, &outputs);
-        steps++;
-
-        // a forced flag holds late high from one reference edge to the next
-        bool rising = outputs.ref_clk && !dut->ref_clk;
         if (rising) ref_edges++;
         int late = outputs.late;
         if (force_late && force_late(ref_edges)) late = 1;
+        return late;
+    }
 
-        if (outputs.ref_clk != dut->ref_clk || outputs.clk_div != dut->clk_div
-            || late != dut->late || outputs.early != dut->early
-            || outputs.vc_low != dut->vc_low || outputs.vc_high != dut->vc_high) {
-            dut->ref_clk = outputs.ref_clk;
-            dut->clk_div = outputs.clk_div;
-            dut->late    = late;
-            dut->early   = outputs.early;
-            dut->vc_low  = outputs.vc_low;
-            dut->vc_high = outputs.vc_high;
-            dut->eval();
-        }
-
-        // LOCK may rise only after 256 clean reference cycles
+    // LOCK may rise only after 256 clean reference cycles
+    void after_step(bool rising) override
+    {
         if (rising) {
             since_flag = dut->late || dut->early ? 0 : since_flag + 1;
             int lock = dut->rootp->grifo_ctrl__DOT__lock;
@@ -198,7 +119,11 @@ struct Bench {
             last_lock = lock;
         }
         monitor();
-        if (watch) watch();
+    }
+
+    void after_cycle() override
+    {
+        if (ramp) ramp();
     }
 
     void monitor()
@@ -228,74 +153,9 @@ struct Bench {
         last_relock = relock;
     }
 
-    // one PCLK cycle, ending just after its rising edge
-    void cycle()
-    {
-        for (int i = 0; i < PCLK_HALF_STEPS; i++) step();
-        dut->PCLK = 0;
-        dut->eval();
-        for (int i = 0; i < PCLK_HALF_STEPS; i++) step();
-        prdata_at_edge  = dut->PRDATA;
-        pslverr_at_edge = dut->PSLVERR;
-        pready_at_edge  = dut->PREADY;
-        dut->PCLK = 1;
-        dut->eval();
-        if (ramp) ramp();
-    }
-
-    void idle(long count)
-    {
-        for (long i = 0; i < count; i++) cycle();
-    }
-
     // -------------------------------------------------------------------------
-    // APB driver
+    // Status polling
     // -------------------------------------------------------------------------
-
-    bool transfer(bool write, uint8_t address, uint32_t data, uint32_t &read_data, bool &error)
-    {
-        dut->PSEL    = 1;
-        dut->PENABLE = 0;
-        dut->PWRITE  = write;
-        dut->PADDR   = address;
-        dut->PWDATA  = write ? data : 0;
-        dut->eval();
-        cycle();
-
-        dut->PENABLE = 1;
-        dut->eval();
-        bool done = false;
-        for (int wait = 0; wait < 16 && !done; wait++) {
-            cycle();
-            done = pready_at_edge;
-        }
-        read_data = prdata_at_edge;
-        error     = pslverr_at_edge;
-
-        dut->PSEL    = 0;
-        dut->PENABLE = 0;
-        dut->PWRITE  = 0;
-        dut->eval();
-        if (!done) bus_hangs++;
-        return done;
-    }
-
-    uint32_t read(uint8_t address, bool *error = nullptr)
-    {
-        uint32_t value = 0;
-        bool     refused = false;
-        transfer(false, address, 0, value, refused);
-        if (error) *error = refused;
-        return value;
-    }
-
-    bool write(uint8_t address, uint32_t data)
-    {
-        uint32_t unused = 0;
-        bool     refused = false;
-        transfer(true, address, data, unused, refused);
-        return refused;
-    }
 
     uint32_t poll()
     {
@@ -1042,11 +902,7 @@ int main(int argc, char **argv)
     if (params_path.empty()) return usage("--params is required");
 
     grifo_params params;
-    char         error[512];
-    if (grifo_params_read(params_path.c_str(), &params, error, sizeof error) != 0) {
-        std::fprintf(stderr, "grifo_bench: %s\n", error);
-        return 2;
-    }
+    if (!read_plant_file(params_path, params, "grifo_bench")) return 2;
 
     if (start) {
         if (!names.empty()) return usage("--case and --start exclude each other");

@@ -9,14 +9,11 @@
 #include <cstring>
 #include <ctime>
 #include <functional>
-#include <memory>
 #include <string>
 #include <vector>
 
-#include "Vgrifo_ctrl.h"
+#include "ctrl_harness.h"
 #include "grifo.h"
-#include "plant.h"
-#include "verilated.h"
 
 namespace {
 
@@ -24,150 +21,18 @@ namespace {
 // Timing
 // -----------------------------------------------------------------------------
 
-// The plant step is 20 ps and PCLK runs at 23 ns, apart from the reference.
-// One STATUS read is an APB transfer of two PCLK cycles.
-constexpr double   STEP            = 20e-12;
-constexpr int      PCLK_HALF_STEPS = 575;
-constexpr double   PCLK_PERIOD     = 2 * PCLK_HALF_STEPS * STEP;
-constexpr uint32_t POLL_NS         = 46;
-
-long cycles(double seconds) { return std::lround(seconds / PCLK_PERIOD); }
+// one STATUS read is an APB transfer of two PCLK cycles
+constexpr uint32_t POLL_NS = 46;
 
 // -----------------------------------------------------------------------------
 // Logic and plant
 // -----------------------------------------------------------------------------
 
-struct Bench {
-    std::unique_ptr<VerilatedContext> context;
-    std::unique_ptr<Vgrifo_ctrl>      dut;
-    grifo_params                      params;
-    grifo_plant                       plant;
-    grifo_inputs                      inputs {};
-    grifo_outputs                     outputs {};
-    long long                         steps = 0;
+struct Bench : CtrlHarness {
+    long writes  = 0;
+    long refused = 0;
 
-    uint32_t prdata_at_edge  = 0;
-    bool     pslverr_at_edge = false;
-    bool     pready_at_edge  = false;
-    long     writes          = 0;
-    long     refused         = 0;
-    long     bus_hangs       = 0;
-
-    std::function<void()> watch;
-
-    explicit Bench(const grifo_params &file_params) : params(file_params)
-    {
-        // Verilator models an asynchronous reset by its edge, so every
-        // register starts at ones and PRESETn then falls.
-        context = std::make_unique<VerilatedContext>();
-        context->randReset(1);
-        dut = std::make_unique<Vgrifo_ctrl>(context.get());
-        grifo_plant_start(&plant, &params);
-
-        dut->PCLK    = 1;
-        dut->PRESETn = 1;
-        dut->PSEL    = 0;
-        dut->PENABLE = 0;
-        dut->PWRITE  = 0;
-        dut->PADDR   = 0;
-        dut->PWDATA  = 0;
-        dut->ref_clk = 0;
-        dut->clk_div = 0;
-        dut->late    = 0;
-        dut->early   = 0;
-        dut->vc_low  = 0;
-        dut->vc_high = 0;
-        dut->eval();
-        dut->PRESETn = 0;
-        dut->eval();
-        idle(4);
-        dut->PRESETn = 1;
-        dut->eval();
-        idle(2);
-    }
-
-    double time() const { return steps * STEP; }
-
-    void step()
-    {
-        inputs.pll_en    = dut->pll_en;
-        inputs.ana_en    = dut->ana_en;
-        inputs.pfd_en    = dut->pfd_en;
-        inputs.pump_en   = dut->pump_en;
-        inputs.preset    = dut->preset;
-        inputs.window_en = dut->window_en;
-        inputs.cal_up    = dut->cal_up;
-        inputs.cal_dn    = dut->cal_dn;
-        inputs.band      = dut->band;
-        inputs.trim      = dut->trim;
-        inputs.div_n     = dut->div_n;
-        grifo_plant_step(&plant, &inputs, STEP, &outputs);
-        steps++;
-
-        if (outputs.ref_clk != dut->ref_clk || outputs.clk_div != dut->clk_div
-            || outputs.late != dut->late || outputs.early != dut->early
-            || outputs.vc_low != dut->vc_low || outputs.vc_high != dut->vc_high) {
-            dut->ref_clk = outputs.ref_clk;
-            dut->clk_div = outputs.clk_div;
-            dut->late    = outputs.late;
-            dut->early   = outputs.early;
-            dut->vc_low  = outputs.vc_low;
-            dut->vc_high = outputs.vc_high;
-            dut->eval();
-        }
-        if (watch) watch();
-    }
-
-    // one PCLK cycle, ending just after its rising edge
-    void cycle()
-    {
-        for (int i = 0; i < PCLK_HALF_STEPS; i++) step();
-        dut->PCLK = 0;
-        dut->eval();
-        for (int i = 0; i < PCLK_HALF_STEPS; i++) step();
-        prdata_at_edge  = dut->PRDATA;
-        pslverr_at_edge = dut->PSLVERR;
-        pready_at_edge  = dut->PREADY;
-        dut->PCLK = 1;
-        dut->eval();
-    }
-
-    void idle(long count)
-    {
-        for (long i = 0; i < count; i++) cycle();
-    }
-
-    // -------------------------------------------------------------------------
-    // APB master
-    // -------------------------------------------------------------------------
-
-    uint32_t transfer(bool write, uintptr_t address, uint32_t data)
-    {
-        dut->PSEL    = 1;
-        dut->PENABLE = 0;
-        dut->PWRITE  = write;
-        dut->PADDR   = address & 0xFF;
-        dut->PWDATA  = write ? data : 0;
-        dut->eval();
-        cycle();
-
-        dut->PENABLE = 1;
-        dut->eval();
-        bool done = false;
-        for (int wait = 0; wait < 16 && !done; wait++) {
-            cycle();
-            done = pready_at_edge;
-        }
-        if (!done) bus_hangs++;
-        if (pslverr_at_edge && write) refused++;
-        uint32_t value = prdata_at_edge;
-
-        dut->PSEL    = 0;
-        dut->PENABLE = 0;
-        dut->PWRITE  = 0;
-        dut->eval();
-        return value;
-    }
+    explicit Bench(const grifo_params &file_params) : CtrlHarness(file_params) { reset(); }
 
     // mean ring frequency over a span, sampled at every step
     double mean_frequency(double seconds)
@@ -186,14 +51,14 @@ struct Bench {
 
 uint32_t bus_read(void *context, uintptr_t address)
 {
-    return static_cast<Bench *>(context)->transfer(false, address, 0);
+    return static_cast<Bench *>(context)->read(address & 0xFF);
 }
 
 void bus_write(void *context, uintptr_t address, uint32_t value)
 {
     Bench *bench = static_cast<Bench *>(context);
     bench->writes++;
-    bench->transfer(true, address, value);
+    if (bench->write(address & 0xFF, value)) bench->refused++;
 }
 
 // -----------------------------------------------------------------------------
@@ -522,11 +387,7 @@ int main(int argc, char **argv)
     if (params_path.empty()) return usage("--params is required");
 
     grifo_params params;
-    char         error[512];
-    if (grifo_params_read(params_path.c_str(), &params, error, sizeof error) != 0) {
-        std::fprintf(stderr, "grifo_bringup_sim: %s\n", error);
-        return 2;
-    }
+    if (!read_plant_file(params_path, params, "grifo_bringup_sim")) return 2;
 
     std::clock_t start = std::clock();
     Report       report;
