@@ -8,7 +8,7 @@
 .param twidth  = 2n
 .param dstep   = {tref / 20}
 .param nsettle = 8
-.param npoints = 11
+.param npoints = 13
 .param dlow    = 4n
 .param dhigh   = {dlow + (npoints - 1) * dstep}
 .param vset    = {vdd/2}
@@ -114,7 +114,7 @@ let tstart  = 2e-9
 let tstep   = 10e-12
 let dstep   = tref / 20
 let span    = 1.3
-let margin  = 0.27
+let margin  = 0.55
 let nsettle = 8
 
 * Values cross from one run's plot to the next as strings.
@@ -164,9 +164,8 @@ echo "swing $swing" >> cp_lpf.txt
 * Window width and sweep plan
 * -----------------------------------------------------------------------------
 
-* The coarse pump nulls its charge 0.33 to 1.19 ns before the window's end
-* over corners and mismatch samples, so the sweep is centred 0.75 ns before
-* it.
+* The coarse pump nulls its charge about 0.55 ns before the window's end, so
+* the sweep is centred there.
 tran $&tstep 18n 0 25p
 linearize v(window)
 let above = v(window) gt $vsup / 2
@@ -179,13 +178,12 @@ if above[length(above) - 1] gt 0
   quit 1
 end
 let wlength = vecmax(above * time) - tstart
-let dlock   = wlength - 0.75e-9
+let dlock   = wlength - 0.55e-9
 echo "note: window ends $&wlength s after the reference edge"
 
 * The points run from lock - reach to lock + reach, so that the fit has a
 * point at or beyond each end of +-1.3 rad wherever the lock lands within
-* the margin. A margin of 0.27 rad (0.86 ns) gives 11 points each way.
-* Near either end of the cycle the grid is moved inwards, and
+* the margin. Near either end of the cycle the grid is moved inwards, and
 * the fit then fails if it no longer covers the range.
 let reach   = (span + margin) * tref / (2 * pi)
 let npoints = 2 * ceil(reach / dstep) + 1

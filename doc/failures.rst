@@ -620,6 +620,78 @@ capacitance only, the cells around the pump from their schematics).
        offset drivers placed nearest the columns: 0.0206, 0.0301 and
        0.0332 /rad at tt, ss and ff. The row is still missed. Shorter gate
        nets, with each leg group's drivers at the array, are the next step.
+   * - pump_curvature read 0.0206 /rad at tt in the signoff sim of
+       cp_fine.toml at tt, with 104 to 121 fF on every switch gate net.
+     - Every switching net joined its channels through a metal2 column left
+       of the rows, so each track ran the width of the cell. The tap rule
+       placed a tap after every device past the first 18 um, and the three
+       array rows had different pitches.
+     - Switching nets are joined by metal4 columns among their own devices,
+       taps are 18 um apart, the array rows share one pitch, and the final
+       gate drivers lie above the array. Leg 4 gate nets fell to 64 to
+       67 fF and the curvature to 0.0102 /rad at tt (signoff sim of
+       cp_fine.toml at tt).
+   * - Grounded shields at minimum spacing added about 15 fF to each gate
+       net.
+     - The shields took the switch gate charge that the on-levels supply.
+     - Shields removed and one free pitch left between switching tracks:
+       0.0086 /rad at tt (signoff sim of cp_fine.toml at tt). With every
+       switch gate driver moved into the lower driver row, 0.0080 /rad at
+       tt and 0.0159 /rad at ff (signoff sim of cp_fine.toml at each).
+   * - The gate nets of legs 4 and 3 were coupled by 13 fF.
+     - The gate stubs of adjacent array columns ran in parallel up to the
+       farthest switching track.
+     - Tracks are counted from the row that they serve, switching nets
+       first. Leg 4 gate nets are 41 to 46 fF and the curvature
+       0.0141 /rad at ff (signoff sim of cp_fine.toml at ff).
+   * - pump_curvature stayed above 0.01 /rad at ff on the drawn cell with
+       the 10 pF UP on-level reservoir Cl.
+     - The gate charge of the UP switches and their wiring droops the UP
+       on-level during each pulse. With every switching wiring capacitor
+       removed from the extracted netlist the cp deck still gave
+       0.0091 /rad at ff, and 10 pF more on the UP on-level gave
+       0.0033 /rad (scratch runs of the cp deck at ff), so no layout of
+       these wires meets the row with 10 pF.
+     - Cl is 16 pF, in a fourth capacitor row: 0.0077 /rad at ff (signoff
+       sim of cp_fine.toml at ff).
+   * - fine_shift_mv read 93.6 mV at ff on the drawn cell against 63 mV on
+       the schematic.
+     - The wiring of the offset gates and their NAND outputs delays the
+       offset turn-on. Without it the shift was 47 mV (scratch run of the
+       cp deck at ff).
+     - The offset row lies next below the UP row, so its gate columns
+       cross one row: 91.0 mV at ff (signoff sim of cp_fine.toml at ff).
+       With Cl of 16 pF the shift is 95.6 mV at ff there.
+   * - With the drawn PFD, pump_match_corners read 108.9 mV at tt (signoff
+       sim of grifo.toml, cp bench, at tt).
+     - The offset NAND gates were split between the two ends of the upper
+       driver row, so window, ob4 and go4 carried 29.0, 28.0 and 42.9 fF.
+     - The offset NAND gates and drivers come first in their rows: 15.7,
+       16.7 and 38.4 fF. The shift is 99.0, 89.5 and 100.02 mV at tt, ss
+       and ff (signoff sim of grifo.toml, cp bench, at each), so the row is
+       still missed at ff by 0.02 mV.
+   * - pump_curvature failed in signoff/cp_fine.toml, because its cp deck
+       held the bias, cp_coarse and lpf cells, which are not drawn (CI run
+       of 9a6d1c5).
+     - A configuration of kind analog judges a row only on a deck whose
+       cells are all drawn.
+     - signoff/cp_fine.toml runs benches/cp_fine.sp, the drawn PFD and fine
+       pump alone, with the bias cell's replica output as a bench current at
+       the corner, vpump held at VDD/2 and the fit centred 0.75 ns before
+       the window's end. The cp deck stays in signoff/grifo.toml.
+   * - At ss the cp deck with its sweep grid 0.2 ns later read
+       pump_curvature 0.0164 /rad, gain_dev 5.33 % and gain_dev_3ns
+       2.96 % (cp_fine configuration of the CI run of 9a6d1c5), against
+       0.0089 /rad, 3.63 % and at most 2.18 % on the grid of the rows.
+     - The fine current per 1 ns step falls from 5.70 to 5.10 uA at the
+       low end of the range at ss (1.34 to 1.66 rad, lock at 2.81 rad), and
+       a 1 ns grid samples the fall coarsely. The fine pump alone gives
+       0.0064 /rad and 3.04 % at ss, so the cells around it take part.
+     - Not traced. The grid of the rows was kept and the fall is listed as
+       an open item.
+
+12 Drawn cells in the loop
+==========================
 
 The failures below were met when the loop bench and the model bench of
 signoff/grifo.toml first simulated the extracted PFD and fine pump.
@@ -681,60 +753,7 @@ against grifo_ctrl and the time-step plant.
    * - Status lines were read before the action that they report.
      - C++ evaluates call arguments in no fixed order.
      - The status is read in a statement after the action.
-=======
-   * - pump_curvature read 0.0206 /rad at tt in the signoff sim of
-       cp_fine.toml at tt, with 104 to 121 fF on every switch gate net.
-     - Every switching net joined its channels through a metal2 column left
-       of the rows, so each track ran the width of the cell. The tap rule
-       placed a tap after every device past the first 18 um, and the three
-       array rows had different pitches.
-     - Switching nets are joined by metal4 columns among their own devices,
-       taps are 18 um apart, the array rows share one pitch, and the final
-       gate drivers lie above the array. Leg 4 gate nets fell to 64 to
-       67 fF and the curvature to 0.0102 /rad at tt (signoff sim of
-       cp_fine.toml at tt).
-   * - Grounded shields at minimum spacing added about 15 fF to each gate
-       net.
-     - The shields took the switch gate charge that the on-levels supply.
-     - Shields removed and one free pitch left between switching tracks:
-       0.0086 /rad at tt (signoff sim of cp_fine.toml at tt). With every
-       switch gate driver moved into the lower driver row, 0.0080 /rad at
-       tt and 0.0159 /rad at ff (signoff sim of cp_fine.toml at each).
-   * - The gate nets of legs 4 and 3 were coupled by 13 fF.
-     - The gate stubs of adjacent array columns ran in parallel up to the
-       farthest switching track.
-     - Tracks are counted from the row that they serve, switching nets
-       first. Leg 4 gate nets are 41 to 46 fF and the curvature
-       0.0141 /rad at ff (signoff sim of cp_fine.toml at ff).
-   * - pump_curvature stayed above 0.01 /rad at ff on the drawn cell with
-       the 10 pF UP on-level reservoir Cl.
-     - The gate charge of the UP switches and their wiring droops the UP
-       on-level during each pulse. With every switching wiring capacitor
-       removed from the extracted netlist the cp deck still gave
-       0.0091 /rad at ff, and 10 pF more on the UP on-level gave
-       0.0033 /rad (scratch runs of the cp deck at ff), so no layout of
-       these wires meets the row with 10 pF.
-     - Cl is 16 pF, in a fourth capacitor row: 0.0077 /rad at ff (signoff
-       sim of cp_fine.toml at ff).
-   * - fine_shift_mv read 93.6 mV at ff on the drawn cell against 63 mV on
-       the schematic.
-     - The wiring of the offset gates and their NAND outputs delays the
-       offset turn-on. Without it the shift was 47 mV (scratch run of the
-       cp deck at ff).
-     - The offset row lies next below the UP row, so its gate columns
-       cross one row: 91.0 mV at ff (signoff sim of cp_fine.toml at ff).
-       With Cl of 16 pF the shift is 95.6 mV at ff there.
-   * - With the drawn PFD, pump_match_corners read 108.9 mV at tt (signoff
-       sim of grifo.toml, cp bench, at tt).
-     - The offset NAND gates were split between the two ends of the upper
-       driver row, so window, ob4 and go4 carried 29.0, 28.0 and 42.9 fF.
-     - The offset NAND gates and drivers come first in their rows: 15.7,
-       16.7 and 38.4 fF. The shift is 99.0, 89.5 and 100.02 mV at tt, ss
-       and ff (signoff sim of grifo.toml, cp bench, at each), so the row is
-       still missed at ff by 0.02 mV.
 
-12 Drawn cells in the loop
-===================
 14 Flow of the logic
 ====================
 

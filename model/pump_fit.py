@@ -31,6 +31,10 @@ SWING_TABLES = ("cp_phase_low.txt", "cp_phase_high.txt")
 LPF_TABLE = "cp_lpf.txt"
 COLUMNS = ["phase_rad", "fine_a", "coarse_a", "sweep"]
 
+ALONE_TABLE = "cp_fine_phase.txt"
+ALONE_COLUMNS = ["phase_rad", "fine_a", "sweep"]
+CENTRE_TABLE = "cp_fine_centre.txt"
+
 
 class FitError(Exception):
     pass
@@ -40,20 +44,20 @@ class FitError(Exception):
 # Table input
 # -----------------------------------------------------------------------------
 
-def read_phase_table(path):
-    """Return phase, fine, coarse and sweep columns in file order."""
+def read_phase_table(path, columns=COLUMNS):
+    """Return the table's columns in file order, the sweep column last."""
     if not os.path.isfile(path):
         raise FitError(f"missing table {path}")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if not lines:
         raise FitError(f"{path} is empty")
-    if lines[0] != COLUMNS:
-        raise FitError(f"{path}: header is not '{' '.join(COLUMNS)}'")
+    if lines[0] != columns:
+        raise FitError(f"{path}: header is not '{' '.join(columns)}'")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise FitError(f"{path} line {number}: expected {len(COLUMNS)} columns, "
+        if len(fields) != len(columns):
+            raise FitError(f"{path} line {number}: expected {len(columns)} columns, "
                            f"found {len(fields)}")
         try:
             values = [float(field) for field in fields]
@@ -61,11 +65,28 @@ def read_phase_table(path):
             raise FitError(f"{path} line {number}: not a number: {' '.join(fields)}") from None
         if not all(math.isfinite(value) for value in values):
             raise FitError(f"{path} line {number}: value is not finite")
-        if values[3] not in (1.0, -1.0):
+        if values[-1] not in (1.0, -1.0):
             raise FitError(f"{path} line {number}: sweep is neither 1 nor -1")
         rows.append(values)
-    data = np.array(rows).reshape(-1, len(COLUMNS))
-    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    data = np.array(rows).reshape(-1, len(columns))
+    return tuple(data[:, index] for index in range(len(columns)))
+
+
+def read_centre(path):
+    """Centre of the fit of the fine pump alone, in rad."""
+    if not os.path.isfile(path):
+        raise FitError(f"missing table {path}")
+    with open(path) as handle:
+        fields = handle.read().split()
+    if len(fields) != 2 or fields[0] != "centre_rad":
+        raise FitError(f"{path}: expected one line 'centre_rad VALUE'")
+    try:
+        centre = float(fields[1])
+    except ValueError:
+        raise FitError(f"{path}: not a number: {fields[1]}") from None
+    if not 0 < centre < 2 * math.pi:
+        raise FitError(f"{path}: centre {centre} rad is outside the cycle")
+    return centre
 
 
 def read_lpf(path):
@@ -208,27 +229,60 @@ def figures(folder):
     return result
 
 
+def figures_alone(folder):
+    """Curvature and gain deviation of the fine pump alone, about its given centre."""
+    phase, fine, sweep = read_phase_table(os.path.join(folder, ALONE_TABLE), ALONE_COLUMNS)
+    centre = read_centre(os.path.join(folder, CENTRE_TABLE))
+    phase, fine, _, split = merge_sweeps(phase, fine, np.zeros_like(fine), sweep)
+    check_cover(phase, centre, SPAN)
+    a, b, c = parabola(phase, fine, centre)
+    fine_centre, gain = local_quadratic(phase, fine, centre)
+    if gain <= 0:
+        raise FitError(f"the fine pump gain at the centre is not positive ({gain:.3e} A/rad)")
+    beta = 2 * c / b
+    return {
+        "centre_rad": centre,
+        "gain_a_per_rad": gain,
+        "beta_per_rad": beta,
+        "beta_abs_per_rad": abs(beta),
+        "gain_dev_pct": gain_deviation(phase, fine, centre, gain, SPAN),
+        "gain_dev_3ns_pct": gain_deviation(phase, fine, centre, gain, SPAN_3NS),
+        "fine_centre_a": fine_centre,
+        "sweep_lag_rad": float(np.mean(split)) / (2 * gain),
+    }
+
+
 # -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    arguments = argv[1:]
+    alone = "--alone" in arguments
+    arguments = [argument for argument in arguments if argument != "--alone"]
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("pump_fit: error: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        result = figures(folder)
+        result = figures_alone(folder) if alone else figures(folder)
     except FitError as error:
         print(f"pump_fit: error: {error}", file=sys.stderr)
         return 1
-    print(f"note: gain {result['gain_a_per_rad'] * 1e6:.3f} uA/rad "
-          f"(Icp {2 * math.pi * result['gain_a_per_rad'] * 1e6:.1f} uA), "
-          f"signed beta {result['beta_per_rad']:+.5f} /rad, "
-          f"fine current at lock {result['fine_lock_a'] * 1e6:+.3f} uA, "
-          f"Rb {result['rb_ohm']:.0f} ohm, "
-          f"sweep lag {result['sweep_lag_rad']:+.4f} rad")
-    for name in ("lock_phase_rad", "beta_abs_per_rad", "gain_dev_pct", "gain_dev_3ns_pct",
+    if alone:
+        print(f"note: fine pump alone, gain {result['gain_a_per_rad'] * 1e6:.3f} uA/rad "
+              f"(Icp {2 * math.pi * result['gain_a_per_rad'] * 1e6:.1f} uA), "
+              f"signed beta {result['beta_per_rad']:+.5f} /rad, "
+              f"fine current at the centre {result['fine_centre_a'] * 1e6:+.3f} uA, "
+              f"sweep lag {result['sweep_lag_rad']:+.4f} rad")
+    else:
+        print(f"note: gain {result['gain_a_per_rad'] * 1e6:.3f} uA/rad "
+              f"(Icp {2 * math.pi * result['gain_a_per_rad'] * 1e6:.1f} uA), "
+              f"signed beta {result['beta_per_rad']:+.5f} /rad, "
+              f"fine current at lock {result['fine_lock_a'] * 1e6:+.3f} uA, "
+              f"Rb {result['rb_ohm']:.0f} ohm, "
+              f"sweep lag {result['sweep_lag_rad']:+.4f} rad")
+    for name in ("lock_phase_rad", "centre_rad", "beta_abs_per_rad", "gain_dev_pct", "gain_dev_3ns_pct",
                  "fine_shift_mv", "gain_swing_dev_pct"):
         if name in result:
             print(f"{name} = {result[name]:.6g}")

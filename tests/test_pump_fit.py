@@ -240,3 +240,72 @@ def test_sweep_short_of_the_range_fails(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "does not cover" in done.stderr
+
+
+# -----------------------------------------------------------------------------
+# Fine pump alone
+# -----------------------------------------------------------------------------
+
+def write_alone(folder, current, centre=LOCK, lag=0.0, points=13, centre_text=None):
+    grid = LOCK + STEP * (np.arange(points) - (points - 1) / 2) + 0.031
+    phase = np.concatenate((grid, grid[::-1]))
+    sweep = np.concatenate((np.ones(points), -np.ones(points)))
+    seen = phase - sweep * lag - centre
+    with open(folder / "cp_fine_phase.txt", "w") as handle:
+        handle.write(" phase_rad       fine_a          sweep\n")
+        for row in zip(phase, current(seen), sweep):
+            handle.write(" " + " ".join(f"{value:.8e}" for value in row) + "\n")
+    (folder / "cp_fine_centre.txt").write_text(centre_text or f"centre_rad {centre}\n")
+    return folder
+
+
+@pytest.mark.parametrize("beta", [0.008, -0.008, 0.05, -0.05])
+def test_alone_beta_recovered_with_sign(tmp_path, beta):
+    result = pump_fit.figures_alone(write_alone(tmp_path, parabola(beta), lag=0.2))
+    assert result["beta_per_rad"] == pytest.approx(beta, rel=0.02)
+    assert result["centre_rad"] == pytest.approx(LOCK)
+    assert result["gain_a_per_rad"] == pytest.approx(GAIN, rel=0.001)
+    assert result["sweep_lag_rad"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_alone_fit_is_about_the_given_centre(tmp_path):
+    # the same parabola about a centre 0.3 rad higher has a lower slope there
+    beta = 0.05
+    shifted = pump_fit.figures_alone(write_alone(tmp_path, lambda x: parabola(beta)(x + 0.3),
+                                                 centre=LOCK))
+    assert shifted["gain_a_per_rad"] == pytest.approx(GAIN * (1 + beta * 0.3), rel=0.001)
+
+
+def test_alone_gain_deviation_of_a_kink(tmp_path):
+    kink = lambda x: GAIN * np.where(x < -0.5, x + 0.1 * (x + 0.5), x)
+    result = pump_fit.figures_alone(write_alone(tmp_path, kink))
+    assert result["gain_dev_pct"] == pytest.approx(10, abs=0.5)
+    assert result["gain_dev_3ns_pct"] > 3
+
+
+@pytest.mark.parametrize("text", ["", "centre 2.4\n", "centre_rad two\n", "centre_rad 7.0\n"])
+def test_alone_garbled_centre_fails(tmp_path, text):
+    write_alone(tmp_path, parabola(0.01), centre_text=text or " \n")
+    with pytest.raises(pump_fit.FitError):
+        pump_fit.figures_alone(tmp_path)
+
+
+def test_alone_missing_table_fails(tmp_path):
+    write_alone(tmp_path, parabola(0.01))
+    os.remove(tmp_path / "cp_fine_phase.txt")
+    with pytest.raises(pump_fit.FitError):
+        pump_fit.figures_alone(tmp_path)
+
+
+def test_alone_narrow_sweep_fails(tmp_path):
+    with pytest.raises(pump_fit.FitError):
+        pump_fit.figures_alone(write_alone(tmp_path, parabola(0.01), points=7))
+
+
+def test_alone_command_prints_figures(tmp_path):
+    write_alone(tmp_path, parabola(0.01))
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "model", "pump_fit.py"), "--alone",
+                           str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "beta_abs_per_rad = 0.01" in done.stdout
+    assert "fine_shift_mv" not in done.stdout
