@@ -1,0 +1,5 @@
+# =============================================================================
+# cp_fine.toml   drawn fine pump of the results table test
+# =============================================================================
+
+include = "signoff/cp_fine.limits.toml"

@@ -91,64 +91,68 @@ OpenSTA's report at the typical corner with every clock at 50 MHz.
 The table below gives every row of the specification and of the project at
 every corner. An empty cell is a corner at which the row is not judged.
 
-| Row | Figure | Run | tt | ss | ff | Limit |
-|---|---|---|---|---|---|---|
-| range_low | fmin_mhz | vco bench | 226.5 | 136.8 | 371.3 | at most 500 MHz |
-| range_high | fmax_mhz | vco bench | 1864 | 1315 | 2791 | at least 1000 MHz |
-| band_overlap | overlap_min_pct | vco bench | 28.81 | 27.74 | 32.39 | at least 10 % |
-| bandwidth_min | bw_min_mhz | model bench | 1.942 | 1.764 | 1.881 | at least 1.5 MHz |
-| bandwidth_max | bw_max_mhz | model bench | 2.064 | 1.938 | 2.009 | at most 2.5 MHz |
-| phase_margin | pm_min_deg | model bench | 60.8 | 56.55 | 64.68 | at least 55 deg |
-| cold_start | cold_start_us | model bench | 25.52 | 27.84 | 23.32 | at most 40 us |
-| jitter_integer | jitter_int_ps | model bench | 10.4 | 11.99 | 11.12 | at most 12 ps rms |
-| jitter_fractional | jitter_frac_ps | model bench | 81.21 | 59.6 | 99.85 | at most 50 ps rms (stretch) |
-| bringup_bands | bringup_missed | model bench | 0 | 0 | 0 | at most 0 bands |
-| lock_typical_ppm | lock_ppm | loop, settling run | 14.64 |  |  | at most 100 ppm |
-| lock_typical_ps | lock_ps | loop, settling run | 2.541 |  |  | at most 100 ps |
-| lock_ppm | lock_ppm | loop, settling run | 14.64 | 5.02 | 4.268 | at most 100 ppm |
-| lock_ps | lock_ps | loop, settling run | 2.541 | 1.307 | 1.497 | at most 100 ps |
-| lock_fractional_ppm | lock_ppm | frac, settling run | 0.289 |  |  | at most 100 ppm |
-| model_peak | peak_err_pct | model against the loop's settling run | 2.528 | 13.64 | 0.3123 | at most 20 % |
-| model_settling | settle_err_pct | model against the loop's settling run | 69.2 | 16.03 | 1.675 | at most 20 % |
-| lock_count | count_errors | loop, ten transistor cycles | 0 | 0 | 0 | at most 0 cycles |
-| lock_correction | correction_errors | loop, ten transistor cycles | 1 | 1 | 1 | at most 0 offsets |
-| reference_spur | spur_rejection_db | loop, settling run | 40.04 | 54.77 | 42.21 | at least 35 dB |
-| reference_spur_window | spur_rejection_db | frac, settling run | 29.98 |  |  | at least 40 dB (stretch) |
-| power_analog | analog_mw | loop, ten transistor cycles | 4.453 |  |  | at most 14 mW |
-| power_logic | power_mw | flow | 3.445 |  |  | at most 14 mW |
-| pfd_reset | reset_ps | pfd bench | 502.5 | 675 | 382.5 | at least 150, at most 700 ps |
-| pump_curvature | beta_abs_per_rad | cp bench | 0.00225 | 0.008855 | 0.006801 | at most 0.01 1/rad |
-| pump_linearity | gain_dev_3ns_pct | cp bench | 0.4785 (worst of 5) | 2.18 (worst of 5) | 0.8317 (worst of 5) | at most 3 % |
-| pump_linearity_wide | gain_dev_pct | cp bench | 0.5506 | 3.628 | 0.9423 | at most 5 % |
-| pump_match | fine_shift_mv | cp bench | 135.4 (worst of 10) |  |  | at most 100 mV |
-| pump_match_corners | fine_shift_mv | cp bench | 93.42 | 78.3 | 96.71 | at most 100 mV |
-| divider_errors | errors | div bench | 0 | 0 | 0 | at most 0 cycles |
-| divider_headroom | div_headroom_pct | model bench | 10 | 25 | 0 | at least 10 % |
-| refbuf_duty | duty_pct | refbuf bench | 49.7 | 49.8 | 49.25 | at least 40, at most 60 % |
-| bias_current | ibias_ua | bias bench | 10.49 | 10.62 | 10.84 | at least 5, at most 20 uA |
-| bias_start | start_ns | bias bench | 126.1 | 142.4 | 111.5 | at most 1000 ns |
-| outbuf_duty | duty_pct | outbuf bench | 47 | 47.3 | 46.1 | at least 40, at most 60 % |
-| logic_bench | failures | logic bench | 0 |  |  | at most 0 cases |
-| logic_reset | unknown_outputs | logic bench | 0 |  |  | at most 0 outputs |
-| flow_setup | setup_slack_ns | flow | 0.0914 |  |  | at least 0 ns |
-| flow_hold | hold_slack_ns | flow | 0.1566 |  |  | at least 0 ns |
-| flow_route | violations | flow | 0 |  |  | at most 0 violations |
-| pfd_window | window_ns | pfd bench | 7.302 | 8.624 | 6.123 | at least 5, at most 11 ns |
-| pfd_enable | en_low_pulses | pfd bench | 0 | 0 | 0 | at most 0 pulses |
-| lock_window_late | late_threshold_ns | pfd bench | 8.874 | 9.796 | 7.672 | at least 5 ns |
-| lock_window_early | early_threshold_ns | pfd bench | 8.977 | 10.63 | 7.43 | at least 5 ns |
-| icp_rb | icp_rb_mv | pump bench | 1253 | 1199 | 1310 | at least 882, at most 1638 mV |
-| icp_rb_cold | icp_rb_mv | pump bench |  | 1170 |  | at least 882, at most 1638 mV |
-| icp_rb_hot | icp_rb_mv | pump bench |  |  | 1193 | at least 882, at most 1638 mV |
-| up_offset | up_offset_pct | pump bench | 0.09273 | 0.9235 | 0.2661 | at least -5, at most 5 % |
-| up_offset_cold | up_offset_pct | pump bench |  | 1.484 |  | at least -5, at most 5 % |
-| up_offset_hot | up_offset_pct | pump bench |  |  | -0.0325 | at least -5, at most 5 % |
-| switching_dev | switching_dev_pct | pump bench | 0.8111 | 0.4699 | 0.9861 | at most 2 % |
-| pump_swing | gain_swing_pct | pump bench | 2.251 | 1.08 | 2.987 | at most 5 % |
-| coarse_charge | coarse_charge_fc | coarse bench | 1.642 | 1.295 | 2.31 | at most 5 fC |
-| coarse_on | coarse_on_ps | coarse bench | 84.1 | 108.5 | 55.2 | at most 150 ps |
-| band_overlap_cold | overlap_min_pct | vco bench |  | 16.64 |  | at least 10 % |
-| divider_fast | errors_fast | div bench | 1 | 0 | 10 | at most 0 cycles |
+<!-- begin results table, generated by scripts/results_table.py from the values of the CI run of 2ed381f, not edited by hand -->
+| Row                      | Figure             | Run                                   | Source                                 | tt                          | ss                        | ff                          | Limit                         | Status                            |
+|--------------------------|--------------------|---------------------------------------|----------------------------------------|-----------------------------|---------------------------|-----------------------------|-------------------------------|-----------------------------------|
+| range_low                | fmin_mhz           | vco bench                             | schematic, PFD and fine pump extracted | 226.5                       | 136.8                     | 371.3                       | at most 500 MHz               | met                               |
+| range_high               | fmax_mhz           | vco bench                             | schematic, PFD and fine pump extracted | 1864                        | 1315                      | 2791                        | at least 1000 MHz             | met                               |
+| band_overlap             | overlap_min_pct    | vco bench                             | schematic, PFD and fine pump extracted | 28.81                       | 27.74                     | 32.39                       | at least 10 %                 | met                               |
+| bandwidth_min            | bw_min_mhz         | model bench                           | model                                  | 1.942                       | 1.764                     | 1.881                       | at least 1.5 MHz              | met                               |
+| bandwidth_max            | bw_max_mhz         | model bench                           | model                                  | 2.064                       | 1.938                     | 2.009                       | at most 2.5 MHz               | met                               |
+| phase_margin             | pm_min_deg         | model bench                           | model                                  | 60.8                        | 56.55                     | 64.68                       | at least 55 deg               | met                               |
+| cold_start               | cold_start_us      | model bench                           | model                                  | 25.52                       | 27.84                     | 23.32                       | at most 40 us                 | met                               |
+| jitter_integer           | jitter_int_ps      | model bench                           | model                                  | 10.4                        | 11.99                     | 11.12                       | at most 12 ps rms             | met                               |
+| jitter_fractional        | jitter_frac_ps     | model bench                           | model                                  | 81.21                       | 59.6                      | 99.85                       | at most 50 ps rms             | stretch row, missed at tt, ss, ff |
+| bringup_bands            | bringup_missed     | model bench                           | model                                  | 0                           | 0                         | 0                           | at most 0 bands               | met                               |
+| lock_typical_ppm         | lock_ppm           | loop, settling run                    | schematic, PFD and fine pump extracted | 14.64                       |                           |                             | at most 100 ppm               | met                               |
+| lock_typical_ps          | lock_ps            | loop, settling run                    | schematic, PFD and fine pump extracted | 2.541                       |                           |                             | at most 100 ps                | met                               |
+| lock_ppm                 | lock_ppm           | loop, settling run                    | schematic, PFD and fine pump extracted | 14.64                       | 5.02                      | 4.268                       | at most 100 ppm               | met                               |
+| lock_ps                  | lock_ps            | loop, settling run                    | schematic, PFD and fine pump extracted | 2.541                       | 1.307                     | 1.497                       | at most 100 ps                | met                               |
+| lock_fractional_ppm      | lock_ppm           | frac, settling run                    | schematic, PFD and fine pump extracted | 0.289                       |                           |                             | at most 100 ppm               | met                               |
+| model_peak               | peak_err_pct       | model against the loop's settling run | schematic, PFD and fine pump extracted | 2.528                       | 13.64                     | 0.3123                      | at most 20 %                  | met                               |
+| model_settling           | settle_err_pct     | model against the loop's settling run | schematic, PFD and fine pump extracted | 69.2                        | 16.03                     | 1.675                       | at most 20 %                  | missed at tt                      |
+| lock_count               | count_errors       | loop, ten transistor cycles           | schematic, PFD and fine pump extracted | 0                           | 0                         | 0                           | at most 0 cycles              | met                               |
+| lock_correction          | correction_errors  | loop, ten transistor cycles           | schematic, PFD and fine pump extracted | 1                           | 1                         | 1                           | at most 0 offsets             | missed at tt, ss, ff              |
+| reference_spur           | spur_rejection_db  | loop, settling run                    | schematic, PFD and fine pump extracted | 40.04                       | 54.77                     | 42.21                       | at least 35 dB                | met                               |
+| reference_spur_window    | spur_rejection_db  | frac, settling run                    | schematic, PFD and fine pump extracted | 29.98                       |                           |                             | at least 40 dB                | stretch row, missed at tt         |
+| power_analog             | analog_mw          | loop, ten transistor cycles           | schematic, PFD and fine pump extracted | 4.453                       |                           |                             | at most 14 mW                 | met                               |
+| power_logic              | power_mw           | flow                                  | flow report                            | 3.445                       |                           |                             | at most 14 mW                 | met                               |
+| pfd_reset                | reset_ps           | pfd bench                             | schematic, PFD and fine pump extracted | 502.5                       | 675                       | 382.5                       | at least 150, at most 700 ps  | met                               |
+| pump_curvature           | beta_abs_per_rad   | cp bench                              | schematic, PFD and fine pump extracted | 0.00225                     | 0.008855                  | 0.006801                    | at most 0.01 1/rad            | met                               |
+| pump_linearity           | gain_dev_3ns_pct   | cp bench                              | schematic, PFD and fine pump extracted | 0.4785 (worst of 5 samples) | 2.18 (worst of 5 samples) | 0.8317 (worst of 5 samples) | at most 3 %                   | met                               |
+| pump_linearity_wide      | gain_dev_pct       | cp bench                              | schematic, PFD and fine pump extracted | 0.5506                      | 3.628                     | 0.9423                      | at most 5 %                   | met                               |
+| pump_match               | fine_shift_mv      | cp bench                              | schematic, PFD and fine pump extracted | 135.4 (worst of 10 samples) |                           |                             | at most 100 mV                | missed at tt                      |
+| pump_match_corners       | fine_shift_mv      | cp bench                              | schematic, PFD and fine pump extracted | 93.42                       | 78.3                      | 96.71                       | at most 100 mV                | met                               |
+| divider_errors           | errors             | div bench                             | schematic, PFD and fine pump extracted | 0                           | 0                         | 0                           | at most 0 cycles              | met                               |
+| divider_headroom         | div_headroom_pct   | model bench                           | model                                  | 10                          | 25                        | 0                           | at least 10 %                 | missed at ff                      |
+| refbuf_duty              | duty_pct           | refbuf bench                          | schematic, PFD and fine pump extracted | 49.7                        | 49.8                      | 49.25                       | at least 40, at most 60 %     | met                               |
+| bias_current             | ibias_ua           | bias bench                            | schematic, PFD and fine pump extracted | 10.49                       | 10.62                     | 10.84                       | at least 5, at most 20 uA     | met                               |
+| bias_start               | start_ns           | bias bench                            | schematic, PFD and fine pump extracted | 126.1                       | 142.4                     | 111.5                       | at most 1000 ns               | met                               |
+| outbuf_duty              | duty_pct           | outbuf bench                          | schematic, PFD and fine pump extracted | 47                          | 47.3                      | 46.1                        | at least 40, at most 60 %     | met                               |
+| logic_bench              | failures           | logic bench                           | RTL                                    | 0                           |                           |                             | at most 0 cases               | met                               |
+| logic_reset              | unknown_outputs    | logic bench                           | RTL                                    | 0                           |                           |                             | at most 0 outputs             | met                               |
+| flow_setup               | setup_slack_ns     | flow                                  | flow report                            | 0.0914                      |                           |                             | at least 0 ns                 | met                               |
+| flow_hold                | hold_slack_ns      | flow                                  | flow report                            | 0.1566                      |                           |                             | at least 0 ns                 | met                               |
+| flow_route               | violations         | flow                                  | flow report                            | 0                           |                           |                             | at most 0 violations          | met                               |
+| pfd_window               | window_ns          | pfd bench                             | schematic, PFD and fine pump extracted | 7.302                       | 8.624                     | 6.123                       | at least 5, at most 11 ns     | met                               |
+| pfd_enable               | en_low_pulses      | pfd bench                             | schematic, PFD and fine pump extracted | 0                           | 0                         | 0                           | at most 0 pulses              | met                               |
+| lock_window_late         | late_threshold_ns  | pfd bench                             | schematic, PFD and fine pump extracted | 8.874                       | 9.796                     | 7.672                       | at least 5 ns                 | met                               |
+| lock_window_early        | early_threshold_ns | pfd bench                             | schematic, PFD and fine pump extracted | 8.977                       | 10.63                     | 7.43                        | at least 5 ns                 | met                               |
+| icp_rb                   | icp_rb_mv          | pump bench                            | schematic, PFD and fine pump extracted | 1253                        | 1199                      | 1310                        | at least 882, at most 1638 mV | met                               |
+| icp_rb_cold              | icp_rb_mv          | pump bench                            | schematic, PFD and fine pump extracted |                             | 1170 (-40 C)              |                             | at least 882, at most 1638 mV | met                               |
+| icp_rb_hot               | icp_rb_mv          | pump bench                            | schematic, PFD and fine pump extracted |                             |                           | 1193 (125 C, 1.71 V)        | at least 882, at most 1638 mV | met                               |
+| up_offset                | up_offset_pct      | pump bench                            | schematic, PFD and fine pump extracted | 0.09273                     | 0.9235                    | 0.2661                      | at least -5, at most 5 %      | met                               |
+| up_offset_cold           | up_offset_pct      | pump bench                            | schematic, PFD and fine pump extracted |                             | 1.484 (-40 C)             |                             | at least -5, at most 5 %      | met                               |
+| up_offset_hot            | up_offset_pct      | pump bench                            | schematic, PFD and fine pump extracted |                             |                           | -0.0325 (125 C, 1.71 V)     | at least -5, at most 5 %      | met                               |
+| switching_dev            | switching_dev_pct  | pump bench                            | schematic, PFD and fine pump extracted | 0.8111                      | 0.4699                    | 0.9861                      | at most 2 %                   | met                               |
+| pump_swing               | gain_swing_pct     | pump bench                            | schematic, PFD and fine pump extracted | 2.251                       | 1.08                      | 2.987                       | at most 5 %                   | met                               |
+| coarse_charge            | coarse_charge_fc   | coarse bench                          | schematic, PFD and fine pump extracted | 1.642                       | 1.295                     | 2.31                        | at most 5 fC                  | met                               |
+| coarse_on                | coarse_on_ps       | coarse bench                          | schematic, PFD and fine pump extracted | 84.1                        | 108.5                     | 55.2                        | at most 150 ps                | met                               |
+| band_overlap_cold        | overlap_min_pct    | vco bench                             | schematic, PFD and fine pump extracted |                             | 16.64 (-40 C)             |                             | at least 10 %                 | met                               |
+| divider_fast             | errors_fast        | div bench                             | schematic, PFD and fine pump extracted | 1                           | 0                         | 10                          | at most 0 cycles              | missed at tt, ff                  |
+| pfd_reset (pfd)          | reset_ps           | pfd bench                             | extracted layout                       | 480                         | 682.5                     | 405                         | at least 150, at most 700 ps  | met                               |
+| pump_curvature (cp_fine) | beta_abs_per_rad   | cp bench                              | extracted layout                       | not measured                | not measured              | not measured                | at most 0.01 1/rad            | not measured, open item           |
+<!-- end results table -->
 
 Six rows of grifo.toml are missed and stand in signoff/pending with their
 attempt records in doc/attempts/: pump_match (135.4 mV in one mismatch sample
