@@ -380,7 +380,8 @@ def readme_with_table(path, rows, commit):
     if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
         raise ResultsError(f"{path}: needs one begin and one end results table marker, in order")
 
-    block = [f"<!-- begin results table, {generated_line(commit)} -->"] + markdown_table(rows)
+    # the blank line ends the table before the end marker
+    block = [f"<!-- begin results table, {generated_line(commit)} -->"] + markdown_table(rows) + [""]
     return "\n".join(lines[:begins[0]] + block + lines[ends[0]:])
 
 

@@ -152,6 +152,7 @@ every corner. An empty cell is a corner at which the row is not judged.
 | divider_fast             | errors_fast        | div bench                             | schematic, PFD and fine pump extracted | 1                           | 0                         | 10                          | at most 0 cycles              | missed at tt, ff                  |
 | pfd_reset (pfd)          | reset_ps           | pfd bench                             | extracted layout                       | 480                         | 682.5                     | 405                         | at least 150, at most 700 ps  | met                               |
 | pump_curvature (cp_fine) | beta_abs_per_rad   | cp bench                              | extracted layout                       | not measured                | not measured              | not measured                | at most 0.01 1/rad            | not measured, open item           |
+
 <!-- end results table -->
 
 Six rows of grifo.toml are missed and stand in signoff/pending with their
