@@ -60,7 +60,8 @@ the registers answer before the reference runs. The sequencer, band search,
 trim and lock detector run on the buffered reference ref_clk, and the
 modulator on the divider output clk_div.
 
-The nominal values of the loop are given below.
+The design values of the loop are given below. The figures measured on them
+are in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -444,9 +445,8 @@ BAND_FAIL.
 The trim sets code 4, a quarter of the nominal current, forces those legs up
 with cal_up and counts clk_div over 256 reference cycles, then forces them
 down with cal_dn and counts again. Each count starts 8 cycles after the
-force. The
-difference of the two counts is proportional to Kf·Icp·Rb. The code is
-round(16·TRIM_TARGET/difference). A difference of zero or less, or a code of
+force. The difference of the two counts is proportional to Kf·Icp·Rb, and the
+code is round(16·TRIM_TARGET/difference). A difference of zero or less, or a code of
 32 or more, sets TRIM_FAIL with code 31, and a code of 0 sets TRIM_FAIL with
 code 1.
 
