@@ -5,13 +5,14 @@
 """A deck run again with the same text and the same files reuses the first run.
 
 The model, loop and frac benches fit the same blocks at the same corner, and
-a planted fault changes one cell, so most decks repeat exactly. A run is
-keyed by the deck's text, the command, the ngspice version and the content
-of every file the deck names: its includes and libraries to any depth, and
-any other existing file that a word of the deck names. The entry holds every
-file that the run wrote or changed in its folder, and its log. Only a run
-that passed its checks is stored. A lock per key makes a second bench wait
-for the first run rather than repeat it.
+a planted fault changes one cell, so many decks repeat exactly. A run is
+keyed by the deck's text, the command, the ngspice version, the kit files it
+includes, and of the project's netlists that it includes, every statement
+outside a subcircuit and every subcircuit that the deck reaches through its
+instances. Any other existing file that a word of the deck names is keyed by
+its content. The entry holds every file that the run wrote or changed in its
+folder, and its log. Only a run that passed its checks is stored. A lock per
+key makes a second bench wait for the first run rather than repeat it.
 """
 
 import contextlib
@@ -27,8 +28,10 @@ ROOT   = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "simcache"
 LIMIT  = 20_000_000              # bytes of outputs kept for one run
 
-INCLUDE = re.compile(r'^[ \t]*\.(?:include|inc|lib)[ \t]+"?([^"\s]+)"?', re.I | re.M)
-WORD    = re.compile(r'[\w./+-]*[./][\w./+-]*')
+INCLUDE   = re.compile(r'^[ \t]*\.(?:include|inc|lib)[ \t]+"?([^"\s]+)"?', re.I | re.M)
+WORD      = re.compile(r'[\w./+-]*[./][\w./+-]*')
+PARAMETER = re.compile(r"""\w+\s*=\s*('[^']*'|"[^"]*"|\{[^}]*\}|\S+)""")
+KIT       = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
 
 _digests = {}
 _version = None
@@ -51,7 +54,7 @@ def version():
 
 
 def file_digest(path):
-    """Digest of a file and, for a netlist, of every file it includes."""
+    """Digest of a file and of every file it includes, to any depth."""
     path = Path(path).resolve()
     stat = path.stat()
     memo = (path, stat.st_size, stat.st_mtime_ns)
@@ -59,26 +62,108 @@ def file_digest(path):
         return _digests[memo]
     data = path.read_bytes()
     digest = hashlib.sha256(data)
-    text = data.decode("latin-1")
-    for name in INCLUDE.findall(text):
-        included = (path.parent / name) if not os.path.isabs(name) else Path(name)
-        if included.is_file():
-            digest.update(file_digest(included).encode())
-        else:
-            digest.update(f"missing {name}".encode())
+    for name in INCLUDE.findall(data.decode("latin-1")):
+        included = resolve(path.parent, name)
+        digest.update((file_digest(included) if included.is_file() else f"missing {name}").encode())
     _digests[memo] = digest.hexdigest()
     return _digests[memo]
 
 
+def resolve(folder, name):
+    return Path(name) if os.path.isabs(name) else folder / name
+
+
+def statements(text):
+    """Lines with continuations joined, comments and blank lines dropped."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:].strip()
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def instance_cells(lines):
+    """Cells named by the x lines, parameters left out."""
+    cells = set()
+    for line in lines:
+        if line[0] in "xX":
+            words = [word for word in PARAMETER.sub(" ", line).split()[1:] if word.lower() != "params:"]
+            if words:
+                cells.add(words[-1].lower())
+    return cells
+
+
+def netlist_parts(files):
+    """Subcircuits by name, and the statements outside them, of the project's netlists."""
+    cells, loose = {}, []
+    for path in files:
+        current = None
+        for line in statements(path.read_text(errors="replace")):
+            keyword = line.split()[0].lower()
+            if keyword == ".subckt":
+                current = [line]
+            elif current is not None:
+                current.append(line)
+                if keyword == ".ends":
+                    cells[current[0].split()[1].lower()] = current
+                    current = None
+            elif not INCLUDE.match(line):
+                loose.append(line)
+    return cells, loose
+
+
+def included_files(folder, text):
+    """Kit files and project netlists that a text includes, to any depth."""
+    kit, project, queue = set(), [], [(folder, text)]
+    seen = set()
+    while queue:
+        base, body = queue.pop()
+        for name in INCLUDE.findall(body):
+            path = resolve(base, name).resolve()
+            if path in seen or not path.is_file():
+                continue
+            seen.add(path)
+            if str(path).startswith(str(KIT)):
+                kit.add(path)
+            else:
+                project.append(path)
+                queue.append((path.parent, path.read_text(errors="replace")))
+    return sorted(kit), project
+
+
 def key(folder, deck, command):
-    """Key of a run of deck in folder, with every file it names replaced by its digest."""
+    """Key of a run of deck in folder."""
     digest = hashlib.sha256()
     digest.update(version().encode())
     digest.update("\0".join(command[:-1]).encode())
+
+    kit, project = included_files(folder, deck)
+    for path in kit:
+        digest.update(f"kit {path.name} {file_digest(path)}\n".encode())
+    cells, loose = netlist_parts(project)
+    reached, wanted = set(), instance_cells(statements(deck)) | instance_cells(loose)
+    while wanted:
+        name = wanted.pop()
+        if name in reached or name not in cells:
+            continue
+        reached.add(name)
+        wanted |= instance_cells(cells[name])
+    for line in loose:
+        digest.update(f"{line}\n".encode())
+    for name in sorted(reached):
+        digest.update("\n".join(cells[name]).encode())
+
     text = deck
+    for name in set(INCLUDE.findall(deck)):
+        text = text.replace(name, "<include>")
     named = {}
-    for word in set(WORD.findall(deck)) | set(INCLUDE.findall(deck)):
-        path = Path(word) if os.path.isabs(word) else folder / word
+    for word in set(WORD.findall(text)):
+        path = resolve(folder, word)
         if path.is_file():
             named[word] = file_digest(path)
     for word in sorted(named, key=len, reverse=True):

@@ -16,10 +16,13 @@ import simcache  # noqa: E402
 DECK = """* divider
 .include "cells.spice"
 v1 a 0 1
-r1 a b 1k
-r2 b 0 1k
+xtop a b 0 half
 .end
 """
+
+HALF  = ".subckt half in out gnd\nr1 in out 1k\nxlow out gnd leg\n.ends\n"
+LEG   = ".subckt leg a b\nr2 a b 1k\n.ends\n"
+OTHER = ".subckt other a b\nr3 a b 1k\n.ends\n"
 
 
 @pytest.fixture
@@ -29,12 +32,17 @@ def cache(tmp_path, monkeypatch):
     return tmp_path
 
 
-def folder_with(base, name, cells, nested="* empty\n"):
+def folder_with(base, name, cells=HALF + OTHER, nested=LEG):
     folder = base / name
     folder.mkdir()
-    (folder / "cells.spice").write_text(cells + '.include "nested.spice"\n')
+    (folder / "cells.spice").write_text("* cells\n" + cells + '.include "nested.spice"\n')
     (folder / "nested.spice").write_text(nested)
     return folder
+
+
+def keys(base, first, second, deck=DECK):
+    command = ["ngspice", "-b", "run.sp"]
+    return simcache.key(first, deck, command), simcache.key(second, deck, command)
 
 
 # -----------------------------------------------------------------------------
@@ -42,32 +50,54 @@ def folder_with(base, name, cells, nested="* empty\n"):
 # -----------------------------------------------------------------------------
 
 def test_same_files_in_two_folders_give_one_key(cache):
-    first = folder_with(cache, "a", "* cells\n")
-    second = folder_with(cache, "b", "* cells\n")
-    command = ["ngspice", "-b", "run.sp"]
-    assert simcache.key(first, DECK, command) == simcache.key(second, DECK, command)
+    one, two = keys(cache, folder_with(cache, "a"), folder_with(cache, "b", "* comment\n" + HALF + OTHER))
+    assert one == two
 
 
-def test_changed_include_changes_key(cache):
-    first = folder_with(cache, "a", "* cells\n")
-    second = folder_with(cache, "b", "* other cells\n")
-    command = ["ngspice", "-b", "run.sp"]
-    assert simcache.key(first, DECK, command) != simcache.key(second, DECK, command)
+def test_changed_cell_that_the_deck_uses_changes_key(cache):
+    one, two = keys(cache, folder_with(cache, "a"), folder_with(cache, "b", HALF.replace("1k", "2k") + OTHER))
+    assert one != two
 
 
-def test_changed_nested_include_changes_key(cache):
-    first = folder_with(cache, "a", "* cells\n", nested="r9 x 0 1k\n")
-    second = folder_with(cache, "b", "* cells\n", nested="r9 x 0 2k\n")
-    command = ["ngspice", "-b", "run.sp"]
-    assert simcache.key(first, DECK, command) != simcache.key(second, DECK, command)
+def test_changed_nested_cell_that_the_deck_reaches_changes_key(cache):
+    one, two = keys(cache, folder_with(cache, "a"), folder_with(cache, "b", nested=LEG.replace("1k", "2k")))
+    assert one != two
+
+
+def test_changed_cell_that_the_deck_never_reaches_keeps_key(cache):
+    one, two = keys(cache, folder_with(cache, "a"), folder_with(cache, "b", HALF + OTHER.replace("1k", "2k")))
+    assert one == two
+
+
+def test_changed_statement_outside_cells_changes_key(cache):
+    one, two = keys(cache, folder_with(cache, "a"), folder_with(cache, "b", ".param scale=2\n" + HALF + OTHER))
+    assert one != two
+
+
+def test_cell_named_with_parameters_is_followed(cache):
+    deck = DECK.replace("xtop a b 0 half", "xtop a b 0 half params: w=1 l=2")
+    one, two = keys(cache, folder_with(cache, "a"), folder_with(cache, "b", HALF.replace("1k", "2k") + OTHER),
+                    deck=deck)
+    assert one != two
 
 
 def test_changed_deck_or_output_changes_key(cache):
-    folder = folder_with(cache, "a", "* cells\n")
+    folder = folder_with(cache, "a")
     command = ["ngspice", "-b", "-r", "run.raw", "run.sp"]
     base = simcache.key(folder, DECK, command)
-    assert simcache.key(folder, DECK.replace("1k\nr2", "2k\nr2"), command) != base
+    assert simcache.key(folder, DECK.replace("v1 a 0 1", "v1 a 0 2"), command) != base
     assert simcache.key(folder, DECK, ["ngspice", "-b", "-r", "other.raw", "run.sp"]) != base
+
+
+def test_other_named_file_is_keyed_by_content(cache):
+    folder = folder_with(cache, "a")
+    deck = DECK.replace(".end", ".control\nload start.txt\n.endc\n.end")
+    (folder / "start.txt").write_text("1\n")
+    command = ["ngspice", "-b", "run.sp"]
+    base = simcache.key(folder, deck, command)
+    (folder / "start.txt").write_text("2\n")
+    simcache._digests.clear()
+    assert simcache.key(folder, deck, command) != base
 
 
 # -----------------------------------------------------------------------------
@@ -75,8 +105,8 @@ def test_changed_deck_or_output_changes_key(cache):
 # -----------------------------------------------------------------------------
 
 def test_stored_run_is_restored_elsewhere(cache):
-    first = folder_with(cache, "a", "* cells\n")
-    second = folder_with(cache, "b", "* cells\n")
+    first = folder_with(cache, "a")
+    second = folder_with(cache, "b")
     command = ["ngspice", "-b", "run.sp"]
     deck_file, log = first / "run.sp", first / "run.log"
     deck_file.write_text(DECK)
@@ -97,7 +127,7 @@ def test_stored_run_is_restored_elsewhere(cache):
 
 def test_large_outputs_are_not_stored(cache, monkeypatch):
     monkeypatch.setattr(simcache, "LIMIT", 10)
-    folder = folder_with(cache, "a", "* cells\n")
+    folder = folder_with(cache, "a")
     command = ["ngspice", "-b", "run.sp"]
     deck_file, log = folder / "run.sp", folder / "run.log"
     with simcache.claim(folder, "run", DECK, command) as entry:
