@@ -211,6 +211,6 @@ signoff: build
 	signoff run $(SIGNOFF)
 
 clean:
-	rm -rf $(BUILD)/xschem $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/runs $(BUILD)/simcache
+	rm -rf $(BUILD)/xschem $(BUILD)/rtl $(BUILD)/signoff $(BUILD)/runs
 
 .PHONY: venv netlist rtl build layout loop behavioural crossings test signoff clean

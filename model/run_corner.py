@@ -16,7 +16,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import edges  # noqa: E402
-import simcache  # noqa: E402
 import loop  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 
@@ -321,8 +320,7 @@ def simulate(corner, name, deck, outputs=None):
     """Run one deck in batch mode and return its CPU seconds.
 
     Without outputs the deck's analysis goes to name.raw. A deck with its own
-    control section names the files that it writes. A deck that ran before
-    with the same inputs is not run again (simcache), and costs nothing.
+    control section names the files that it writes.
     """
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
@@ -334,27 +332,19 @@ def simulate(corner, name, deck, outputs=None):
         command = ["ngspice", "-b", path.name]
     for output in outputs:
         (corner.folder / output).unlink(missing_ok=True)
-    with simcache.claim(corner.folder, name, deck, command) as entry:
-        reused = entry.restore(log)
-        cpu = 0.0
-        if not reused:
-            entry.watch()
-            before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            with open(log, "w") as handle:
-                done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=corner.folder)
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            text = log.read_text(errors="replace")
-            found = ERRORS.search(text)
-            if done.returncode or found:
-                cause = found[0].strip() if found else f"exit code {done.returncode}"
-                raise RunError(f"ngspice failed on {path.name} ({cause}); see {log}")
-            cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        for output in outputs:
-            if not (corner.folder / output).is_file():
-                raise RunError(f"ngspice wrote no {output}; see {log}")
-        if not reused:
-            entry.store(path, log)
-    return cpu
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=corner.folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    found = ERRORS.search(text)
+    if done.returncode or found:
+        cause = found[0].strip() if found else f"exit code {done.returncode}"
+        raise RunError(f"ngspice failed on {path.name} ({cause}); see {log}")
+    for output in outputs:
+        if not (corner.folder / output).is_file():
+            raise RunError(f"ngspice wrote no {output}; see {log}")
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 def bits(value, width):
@@ -1372,9 +1362,6 @@ def main():
         figures |= mosfet_counts(corner)
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["total_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
-    if simcache.reused:
-        note("decks not run again, their outputs reused from an earlier run with the same inputs: "
-             + ", ".join(simcache.reused))
     note(f"cpu {figures['total_cpu_s']:.0f} s")
 
     settled = [name for name in ("lock_ppm", "lock_ps", "spur_rejection_db", "step_peak_mhz", "step_settle_us")

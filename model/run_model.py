@@ -179,9 +179,6 @@ def main():
     note(f"crystal noise is a stated input, not fitted: {reference['dbc_hz']} dBc/Hz at "
          f"{reference['offset_hz'] / 1e3:g} kHz, floor {reference['floor_dbc_hz']} dBc/Hz")
     note("deck CPU (s) " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items()))
-    if loop.simcache.reused:
-        note("decks not run again, their outputs reused from an earlier run with the same inputs: "
-             + ", ".join(loop.simcache.reused))
 
     loop_figures(corner, params, details)
     bringup_figures(corner)
