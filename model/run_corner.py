@@ -4,6 +4,7 @@
 # =============================================================================
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -55,7 +56,14 @@ OPTIONS = ".option method=trap klu bypass=1"
 OFFSET_RAD     = 0.1
 OFFSET_PLAN    = (0, 0, 1, 1, 1, -1, -1, -1, 0, 0)
 SHORT_CYCLES   = len(OFFSET_PLAN)
+SHORT_ENABLE   = 1e-9
 DETECTOR_LEAD  = 6e-9
+
+# The pumps keep the fine ladder above its resting level in lock, and they
+# are idle from the start of the transistor run to its first aligned edge.
+FINE_NODES     = ("xana.vpump", "xana.xlpf.vlad", "xana.vfine")
+EDGE_LEAD      = 0.2e-9          # pre-edge level read this far ahead of a reference edge
+DECAY_BEGIN    = 5e-9            # the ladder's fast modes have died by then
 
 BLOCKS     = ("refbuf", "bias", "pfd", "cp_fine", "cp_coarse", "lpf", "vco", "mmd", "outbuf")
 SETTLING   = {"vco", "mmd"}
@@ -912,6 +920,10 @@ class EndState:
                 self.slow[match[1]] = float(values[last].mean())
         _, delay = edges.delays(ref, div)
         self.lock_delay = float(delay[-10:].mean())
+        edges.need(ref, 12, "reference edges of the settling run")
+        self.before_edge = {node: float(np.interp(ref[-10:] - EDGE_LEAD, time, vectors[f"v({node})"]).mean())
+                            for node in FINE_NODES if f"v({node})" in vectors}
+        self.lock_steps = edges.fine_steps(time, edges.vector(vectors, "v(xana.vfine)"), ref[-11:-1])
         self.end_phase = 2 * np.pi * F_REF * time[-1] + (STEP_PHASE if mode["step"] else 0.0)
         # the buffer's delay from the sine's rising zero crossing, after the step
         shift = (STEP_PHASE if mode["step"] else 0.0) / (2 * np.pi * F_REF)
@@ -930,6 +942,44 @@ class EndState:
 # -----------------------------------------------------------------------------
 # Ten reference cycles on transistors
 # -----------------------------------------------------------------------------
+
+def idle_decay(time, value, begin=DECAY_BEGIN):
+    """Resting level and time constant of a node that decays on its own after begin.
+
+    The node is fitted with level + amplitude exp(-t / tau), level and
+    amplitude by least squares at each tau of a search over 1 ns to 10 us.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = time >= begin
+    if inside.sum() < 20 or time[-1] - begin < 10e-9:
+        raise MeasurementError("too short a record to fit the fine node's idle decay")
+    span, level_values = time[inside] - begin, value[inside]
+
+    def fit(tau):
+        design = np.column_stack([np.ones_like(span), np.exp(-span / tau)])
+        solution = np.linalg.lstsq(design, level_values, rcond=None)[0]
+        return float(np.sqrt(np.mean((design @ solution - level_values) ** 2))), solution
+
+    taus = np.geomspace(1e-9, 10e-6, 400)
+    best = int(np.argmin([fit(tau)[0] for tau in taus]))
+    if best in (0, len(taus) - 1):
+        raise MeasurementError("the fine node's idle decay has no time constant inside 1 ns to 10 us")
+    taus = np.geomspace(taus[best - 1], taus[best + 1], 200)
+    errors = [fit(tau)[0] for tau in taus]
+    tau = float(taus[int(np.argmin(errors))])
+    residual, (level, amplitude) = fit(tau)
+    if residual > 0.05 * abs(amplitude) + 50e-6:
+        raise MeasurementError(f"the fine node's idle decay is not one exponential "
+                               f"({residual * 1e3:.2f} mV rms off the fit)")
+    return float(level), tau
+
+
+def precharge(target, level, tau, idle):
+    """Fine ladder levels that decay onto target after idle seconds towards level."""
+    if not (tau > 0 and idle >= 0):
+        raise MeasurementError("precharge needs a positive time constant and idle time")
+    return {node: level + (value - level) * math.exp(idle / tau) for node, value in target.items()}
 
 # Node names inside the kit's dfxtp_1: master pair, then slave pair (Q follows
 # the slave's first node).
@@ -990,6 +1040,49 @@ def offset_changes(edge, reference_delay):
     return changes
 
 
+def start_run(corner, mode, band, fit, initial, name, stop):
+    """The transistor deck with the detector held off, and its first whole divider count."""
+    tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
+    deck = loop_deck(corner, mode, TOP, set(), band, fit, stop, tmax, SHORT_ENABLE, 1.0, initial=initial,
+                     save=["v(xana.vco_clk)"], use_mash=False, control=[f"write {name}.raw"])
+    cpu = simulate(corner, name, deck, outputs=[f"{name}.raw"])
+    vectors = edges.read(corner.folder / f"{name}.raw")
+    time = vectors["time"]
+    ring = edges.crossings(time, edges.vector(vectors, "v(xana.vco_clk)"), corner.vdd / 2, "rise")
+    divider = edges.crossings(time, edges.vector(vectors, "v(clk_div)"), corner.vdd / 2, "rise")
+    first, previous = first_whole_count(ring, divider, mode["nint"])
+    return vectors, first, previous, cpu
+
+
+def short_figures(vectors, mode, vdd, first, end):
+    """Count, correction and power of the ten cycles from first, with each cycle's delay and fine step.
+
+    Each reference edge is paired with the divider edge of its own cycle, so
+    a divider edge that trails its reference edge is kept.
+    """
+    period = 1 / F_REF
+    time = vectors["time"]
+    ring = edges.crossings(time, edges.vector(vectors, "v(xana.vco_clk)"), vdd / 2, "rise")
+    ref = edges.crossings(time, edges.vector(vectors, "v(xana.ref)"), vdd / 2, "rise")
+    div = edges.crossings(time, edges.vector(vectors, "v(clk_div)"), vdd / 2, "rise")
+    ref = ref[ref > first - end.lock_delay - 0.5 * period]
+    edges.need(ref, SHORT_CYCLES, "reference edges of the transistor run")
+    cycles = ref[:SHORT_CYCLES]
+    div = div[div > first - 0.5 / mode["target"]]
+    edges.need(div, SHORT_CYCLES + 1, "divider edges of the transistor run")
+    fine = edges.vector(vectors, "v(xana.vfine)")
+
+    figures = {"count_errors": edges.count_errors(ring, div[: SHORT_CYCLES + 1], mode["nint"]),
+               "correction_errors": edges.correction_errors(time, fine, cycles, OFFSET_PLAN)}
+    inside = (time >= cycles[0]) & (time <= cycles[-1] + period)
+    energy = -np.trapezoid(edges.vector(vectors, "i(vana)")[inside], time[inside]) * vdd
+    figures["analog_mw"] = energy / (time[inside][-1] - time[inside][0]) * 1e3
+    cycle = {"delays": div[:SHORT_CYCLES] - cycles,
+             "steps": edges.fine_steps(time, fine, cycles),
+             "start_error": float(np.interp(cycles[0] - EDGE_LEAD, time, fine) - end.before_edge["xana.vfine"])}
+    return figures, cycle
+
+
 def short_run(corner, mode, band, fit, end):
     """The whole transistor deck started in lock, with reference offsets of each sign.
 
@@ -999,56 +1092,50 @@ def short_run(corner, mode, band, fit, end):
     detector's start the two runs are the same circuit from the same state.
     div_n is held at NINT by tie cells, the modulator's output in integer
     mode.
+
+    The pumps are idle until the first aligned reference edge, more than a
+    reference period after the start, and the fine ladder decays towards
+    its resting level meanwhile. A first start run measures that decay, and
+    the ladder then starts high enough to reach its pre-edge lock level at
+    that edge. A second start run finds the first whole count from there.
     """
     period = 1 / F_REF
-    enable = 1e-9
-    tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
-    guess = enable + fit["ring_start"] + (fit["divider_cycles"] + 3 * mode["nint"] + 10) / mode["target"]
-    deck = loop_deck(corner, mode, TOP, set(), band, fit, guess, tmax, enable, 1.0, initial=end.at_phase(0.0),
-                     save=["v(xana.vco_clk)"], use_mash=False, control=["write start.raw"])
-    start_cpu = simulate(corner, "start", deck, outputs=["start.raw"])
-    vectors = edges.read(corner.folder / "start.raw")
-    time = vectors["time"]
-    ring = edges.crossings(time, edges.vector(vectors, "v(xana.vco_clk)"), corner.vdd / 2, "rise")
-    divider = edges.crossings(time, edges.vector(vectors, "v(clk_div)"), corner.vdd / 2, "rise")
-    first, previous = first_whole_count(ring, divider, mode["nint"])
-
+    guess = SHORT_ENABLE + fit["ring_start"] + (fit["divider_cycles"] + 3 * mode["nint"] + 10) / mode["target"]
     lock_delay = end.lock_delay
+
+    vectors, first, _, start_cpu = start_run(corner, mode, band, fit, end.at_phase(0.0), "start", guess)
+    idle = first - lock_delay
+    level, tau = idle_decay(vectors["time"], edges.vector(vectors, "v(xana.vfine)"))
+    fine = precharge(end.before_edge, level, tau, idle)
+    vectors, first, previous, cpu = start_run(corner, mode, band, fit, end.at_phase(0.0) | fine, "precharged",
+                                              guess)
+    start_cpu += cpu
+
     detector, phase = alignment(first, previous, lock_delay, end.reference_delay)
     changes = offset_changes(first - lock_delay, end.reference_delay)
     stop = first + (SHORT_CYCLES + 0.3) * period
+    tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
     deck = loop_deck(corner, mode, TOP, set(), band, fit, stop, tmax,
-                     enable, detector, changes=[(0.0, phase), *changes], initial=end.at_phase(phase),
+                     SHORT_ENABLE, detector, changes=[(0.0, phase), *changes], initial=end.at_phase(phase) | fine,
                      save=["v(xana.vco_clk)"], use_mash=False)
     cpu = simulate(corner, "loop", deck, outputs=["loop.raw"])
     vectors = edges.read(corner.folder / "loop.raw")
     time = vectors["time"]
     if time[-1] < stop * 0.999:
         raise MeasurementError(f"the transistor run stopped at {time[-1] * 1e9:.1f} ns")
-    vdd = corner.vdd
-    ring = edges.crossings(time, edges.vector(vectors, "v(xana.vco_clk)"), vdd / 2, "rise")
-    ref = edges.crossings(time, edges.vector(vectors, "v(xana.ref)"), vdd / 2, "rise")
-    div = edges.crossings(time, edges.vector(vectors, "v(clk_div)"), vdd / 2, "rise")
-    ref = ref[ref > first - lock_delay - 0.5 * period]
-    edges.need(ref, SHORT_CYCLES, "reference edges of the transistor run")
-    cycles = ref[:SHORT_CYCLES]
-    div = div[div > first - 0.5 / mode["target"]]
-    edges.need(div, SHORT_CYCLES + 1, "divider edges of the transistor run")
-
-    figures = {"count_errors": edges.count_errors(ring, div[: SHORT_CYCLES + 1], mode["nint"]),
-               "correction_errors": edges.correction_errors(
-                   time, edges.vector(vectors, "v(xana.vfine)"), cycles, OFFSET_PLAN)}
-    inside = (time >= cycles[0]) & (time <= cycles[-1] + period)
-    energy = -np.trapezoid(edges.vector(vectors, "i(vana)")[inside], time[inside]) * vdd
-    figures["analog_mw"] = energy / (time[inside][-1] - time[inside][0]) * 1e3
-    _, delay = edges.delays(cycles, div)
-    notes = [f"transistor run from {enable * 1e9:.2f} ns to {stop * 1e9:.1f} ns, reference offsets "
+    figures, cycle = short_figures(vectors, mode, corner.vdd, first, end)
+    notes = [f"transistor run from {SHORT_ENABLE * 1e9:.2f} ns to {stop * 1e9:.1f} ns, reference offsets "
              f"{OFFSET_RAD} rad in the plan {OFFSET_PLAN}",
+             f"fine ladder idle for {idle * 1e9:.1f} ns before the first aligned edge, decaying towards "
+             f"{level:.4f} V with {tau * 1e9:.1f} ns, so vfine starts at {fine['xana.vfine']:.4f} V for its "
+             f"pre-edge lock level {end.before_edge['xana.vfine']:.4f} V",
+             f"fine node {cycle['start_error'] * 1e3:+.2f} mV from its pre-edge lock level at the first aligned edge",
+             f"settling run in lock: delay {lock_delay * 1e9:.3f} ns, fine-node step "
+             f"{end.lock_steps.mean() * 1e3:.1f} mV",
              "reference-to-divider delays on transistors (ns) "
-             + " ".join(f"{value * 1e9:.3f}" for value in delay[:SHORT_CYCLES]),
+             + " ".join(f"{value * 1e9:.3f}" for value in cycle["delays"]),
              "fine-node steps at the reference edges (mV) "
-             + " ".join(f"{value * 1e3:.1f}" for value in edges.fine_steps(
-                 time, edges.vector(vectors, "v(xana.vfine)"), cycles))]
+             + " ".join(f"{value * 1e3:.1f}" for value in cycle["steps"])]
     return figures, notes, cpu + start_cpu
 
 

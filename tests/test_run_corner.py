@@ -254,6 +254,113 @@ def test_end_state_takes_the_buffer_at_the_starting_phase(step, phase):
     assert end.reference_delay == pytest.approx(0.6e-9, abs=1e-15)
 
 
+def test_end_state_takes_the_fine_ladder_ahead_of_the_edges():
+    mode, vectors, trains = _settled(None)
+    time = vectors["time"]
+    since = (time - 0.6e-9) % 20e-9
+    # a ladder kicked at each reference edge and decaying until the next
+    vectors["v(xana.vfine)"] = 0.9158 + 0.012 * np.exp(-since / 5e-9) - 0.012 * math.exp(-4)
+    vectors["v(xana.vpump)"] = vectors["v(xana.vfine)"] - 1e-3
+    end = run_corner.EndState(mode, vectors, trains)
+    assert end.before_edge["xana.vfine"] == pytest.approx(0.9158 + 0.012 * (math.exp(-3.96) - math.exp(-4)),
+                                                          abs=2e-5)
+    assert end.before_edge["xana.vpump"] == pytest.approx(end.before_edge["xana.vfine"] - 1e-3, abs=1e-6)
+    assert "xana.xlpf.vlad" not in end.before_edge
+    # mean over the 10 ns after each edge less the level 0.5 ns ahead of it
+    step = 0.012 * (0.5 * (1 - math.exp(-2)) - math.exp(-3.9))
+    assert end.lock_steps == pytest.approx(np.full(10, step), abs=2e-5)
+
+
+# -----------------------------------------------------------------------------
+# Fine ladder ahead of the first aligned edge
+# -----------------------------------------------------------------------------
+
+def _decay(level, start, tau, fast=0.0):
+    time = np.linspace(0, 80e-9, 4001)
+    return time, level + (start - level) * np.exp(-time / tau) + fast * np.exp(-time / 0.5e-9)
+
+
+@pytest.mark.parametrize("start", [0.918, 0.884])
+def test_idle_decay_finds_the_level_and_time_constant(start):
+    time, value = _decay(0.8999, start, 27.4e-9, fast=4e-3)
+    level, tau = run_corner.idle_decay(time, value)
+    assert level == pytest.approx(0.8999, abs=2e-5)
+    assert tau == pytest.approx(27.4e-9, rel=5e-3)
+
+
+def test_idle_decay_of_a_short_or_odd_record_fails():
+    time, value = _decay(0.9, 0.918, 27.4e-9)
+    with pytest.raises(MeasurementError, match="too short"):
+        run_corner.idle_decay(time[:100], value[:100])
+    with pytest.raises(MeasurementError, match="not one exponential"):
+        run_corner.idle_decay(time, 0.9 + 0.01 * np.sin(2 * np.pi * time / 20e-9))
+
+
+def test_precharge_decays_onto_the_pre_edge_levels():
+    target = {"xana.vpump": 0.9145, "xana.vfine": 0.9157}
+    state = run_corner.precharge(target, 0.8999, 27.4e-9, 26.6e-9)
+    assert state["xana.vfine"] == pytest.approx(0.8999 + 0.0158 * math.exp(26.6 / 27.4))
+    # decayed for the idle time, each node lands on its own target
+    for node, value in state.items():
+        assert 0.8999 + (value - 0.8999) * math.exp(-26.6 / 27.4) == pytest.approx(target[node])
+    below = run_corner.precharge({"xana.vfine": 0.89}, 0.9, 27.4e-9, 26.6e-9)
+    assert below["xana.vfine"] < 0.89
+    with pytest.raises(MeasurementError):
+        run_corner.precharge(target, 0.9, 0.0, 26.6e-9)
+
+
+def _short_vectors(plan_answer=1.0, lock_delay=0.09e-9):
+    """Ten cycles in lock: ring at 1 GHz, divider every 20 ring edges, offsets and their fine-node answers."""
+    time = np.arange(0, 260e-9, 10e-12)
+    first = 26.735e-9
+    ring = 4.745e-9 + np.arange(260) * 1e-9
+    div = first + np.arange(12) * 20e-9
+    offsets = np.array(run_corner.OFFSET_PLAN + (0, 0)) * run_corner.OFFSET_RAD / (2 * math.pi * 50e6)
+    ref = div - lock_delay - offsets
+
+    def square(rises, width):
+        inside = np.zeros_like(time, dtype=bool)
+        for rise in rises:
+            inside |= (time >= rise) & (time < rise + width)
+        return np.where(inside, 1.8, 0.0)
+
+    fine = np.full_like(time, 0.9158)
+    for cycle, sign in enumerate(run_corner.OFFSET_PLAN):
+        fine[(time >= ref[cycle]) & (time < ref[cycle] + 10e-9)] += 7e-3 + plan_answer * 9e-3 * sign
+    vectors = {"time": time, "v(xana.vco_clk)": square(ring - 0.06e-9, 0.5e-9),
+               "v(xana.ref)": square(ref, 10e-9), "v(clk_div)": square(div, 1e-9),
+               "v(xana.vfine)": fine, "i(vana)": np.full_like(time, -2.5e-3)}
+    end = type("End", (), {"lock_delay": lock_delay, "before_edge": {"xana.vfine": 0.9150}})()
+    return vectors, first, end, ref, div
+
+
+def test_short_figures_pair_each_reference_edge_with_its_own_divider_edge():
+    vectors, first, end, ref, div = _short_vectors()
+    figures, cycle = run_corner.short_figures(vectors, run_corner.MODES["loop"], 1.8, first, end)
+    assert figures["count_errors"] == 0 and figures["correction_errors"] == 0
+    assert figures["analog_mw"] == pytest.approx(4.5)
+    # the first reference edge leads its divider edge and is kept, with the divider's lag positive
+    assert len(cycle["delays"]) == run_corner.SHORT_CYCLES
+    assert cycle["delays"] == pytest.approx((div - ref)[:run_corner.SHORT_CYCLES], abs=2e-12)
+    assert cycle["delays"][0] == pytest.approx(0.09e-9, abs=2e-12)
+    assert cycle["delays"][2] == pytest.approx(0.09e-9 + 0.1 / (2 * math.pi * 50e6), abs=2e-12)
+    assert cycle["start_error"] == pytest.approx(0.8e-3, abs=1e-6)
+    assert cycle["steps"][2] - cycle["steps"][1] == pytest.approx(9e-3, abs=0.2e-3)
+
+
+def test_short_figures_count_answers_of_the_wrong_sign():
+    vectors, first, end, _, _ = _short_vectors(plan_answer=-1.0)
+    figures, _ = run_corner.short_figures(vectors, run_corner.MODES["loop"], 1.8, first, end)
+    assert figures["correction_errors"] == 3
+
+
+def test_short_figures_without_the_fine_node_fail():
+    vectors, first, end, _, _ = _short_vectors()
+    del vectors["v(xana.vfine)"]
+    with pytest.raises(MeasurementError, match="vfine"):
+        run_corner.short_figures(vectors, run_corner.MODES["loop"], 1.8, first, end)
+
+
 # -----------------------------------------------------------------------------
 # Reference crossings and breakpoints
 # -----------------------------------------------------------------------------
