@@ -1054,6 +1054,13 @@ def start_run(corner, mode, band, fit, initial, name, stop):
     return vectors, first, previous, cpu
 
 
+def buffer_delay(time, reference, vdd, settled=10e-9):
+    """Median delay of the reference buffer's edges after the rising zero crossings of a sine at phase 0."""
+    rises = edges.crossings(time, reference, vdd / 2, "rise")
+    rises = edges.need(rises[rises > settled], 2, "reference edges of the start run")
+    return float(np.median(rises % (1 / F_REF)))
+
+
 def short_figures(vectors, mode, vdd, first, end):
     """Count, correction and power of the ten cycles from first, with each cycle's delay and fine step.
 
@@ -1111,8 +1118,10 @@ def short_run(corner, mode, band, fit, end):
                                               guess)
     start_cpu += cpu
 
-    detector, phase = alignment(first, previous, lock_delay, end.reference_delay)
-    changes = offset_changes(first - lock_delay, end.reference_delay)
+    # The buffer's delay on the run's own time step, which the settling run's longer steps miss by tens of ps
+    reference_delay = buffer_delay(vectors["time"], edges.vector(vectors, "v(xana.ref)"), corner.vdd)
+    detector, phase = alignment(first, previous, lock_delay, reference_delay)
+    changes = offset_changes(first - lock_delay, reference_delay)
     stop = first + (SHORT_CYCLES + 0.3) * period
     tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
     deck = loop_deck(corner, mode, TOP, set(), band, fit, stop, tmax,
@@ -1130,6 +1139,8 @@ def short_run(corner, mode, band, fit, end):
              f"{level:.4f} V with {tau * 1e9:.1f} ns, so vfine starts at {fine['xana.vfine']:.4f} V for its "
              f"pre-edge lock level {end.before_edge['xana.vfine']:.4f} V",
              f"fine node {cycle['start_error'] * 1e3:+.2f} mV from its pre-edge lock level at the first aligned edge",
+             f"reference buffer delay {reference_delay * 1e9:.4f} ns in the start run, "
+             f"{end.reference_delay * 1e9:.4f} ns in the settling run",
              f"settling run in lock: delay {lock_delay * 1e9:.3f} ns, fine-node step "
              f"{end.lock_steps.mean() * 1e3:.1f} mV",
              "reference-to-divider delays on transistors (ns) "
