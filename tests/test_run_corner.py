@@ -309,14 +309,15 @@ def test_precharge_decays_onto_the_pre_edge_levels():
         run_corner.precharge(target, 0.9, 0.0, 26.6e-9)
 
 
-def test_buffer_delay_is_taken_after_the_first_edges():
-    time = np.arange(0, 100e-9, 10e-12)
-    rises = [0.60e-9] + [cycle * 20e-9 + 0.735e-9 for cycle in range(1, 5)]
+@pytest.mark.parametrize("delay", [0.735e-9, 12.4e-9])
+def test_buffer_delay_is_taken_after_the_first_edges(delay):
+    time = np.arange(0, 120e-9, 10e-12)
+    rises = [0.60e-9] + [cycle * 20e-9 + delay for cycle in range(1, 5)]
     inside = np.zeros_like(time, dtype=bool)
     for rise in rises:
-        inside |= (time >= rise) & (time < rise + 10e-9)
+        inside |= (time >= rise) & (time < rise + 5e-9)
     reference = np.where(inside, 1.8, 0.0)
-    assert run_corner.buffer_delay(time, reference, 1.8) == pytest.approx(0.735e-9, abs=1e-12)
+    assert run_corner.buffer_delay(time, reference, 1.8) == pytest.approx(delay, abs=1e-12)
     with pytest.raises(MeasurementError, match="reference edges"):
         run_corner.buffer_delay(time[time < 30e-9], reference[time < 30e-9], 1.8)
 
