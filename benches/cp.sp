@@ -8,7 +8,7 @@
 .param twidth  = 2n
 .param dstep   = {tref / 20}
 .param nsettle = 8
-.param npoints = 11
+.param npoints = 13
 .param dlow    = 4n
 .param dhigh   = {dlow + (npoints - 1) * dstep}
 .param vset    = {vdd/2}
@@ -26,6 +26,7 @@ vss     vss     0       0
 vhold   vpump   0       {vset}
 vchold  vcoarse 0       {vdd/2}
 vswing  swing_flag 0    {swing}
+vmm     mm_flag    0    {MC_MM_SWITCH}
 
 * -----------------------------------------------------------------------------
 * Reference and divider edges
@@ -114,7 +115,7 @@ let tstart  = 2e-9
 let tstep   = 10e-12
 let dstep   = tref / 20
 let span    = 1.3
-let margin  = 0.27
+let margin  = 0.55
 let nsettle = 8
 
 * Values cross from one run's plot to the next as strings.
@@ -126,10 +127,12 @@ let nsettle = 8
 op
 let vsup  = v(vdd)
 let swing = v(swing_flag)
+let sample = v(mm_flag)
 let vlow  = vsup / 2 - 0.35
 let vhigh = vsup / 2 + 0.35
 set vsup  = "$&vsup"
 set swing = "$&swing"
+set sample = "$&sample"
 set vlow  = "$&vlow"
 set vhigh = "$&vhigh"
 dc vhold $vlow $vhigh 0.7
@@ -164,9 +167,8 @@ echo "swing $swing" >> cp_lpf.txt
 * Window width and sweep plan
 * -----------------------------------------------------------------------------
 
-* The coarse pump nulls its charge 0.33 to 1.19 ns before the window's end
-* over corners and mismatch samples, so the sweep is centred 0.75 ns before
-* it.
+* The coarse pump nulls its charge about 0.55 ns before the window's end, so
+* the sweep is centred there.
 tran $&tstep 18n 0 25p
 linearize v(window)
 let above = v(window) gt $vsup / 2
@@ -179,15 +181,20 @@ if above[length(above) - 1] gt 0
   quit 1
 end
 let wlength = vecmax(above * time) - tstart
-let dlock   = wlength - 0.75e-9
+let dlock   = wlength - 0.55e-9
 echo "note: window ends $&wlength s after the reference edge"
 
 * The points run from lock - reach to lock + reach, so that the fit has a
 * point at or beyond each end of +-1.3 rad wherever the lock lands within
-* the margin. A margin of 0.27 rad (0.86 ns) gives 11 points each way.
-* Near either end of the cycle the grid is moved inwards, and
+* the margin. Near either end of the cycle the grid is moved inwards, and
 * the fit then fails if it no longer covers the range.
 let reach   = (span + margin) * tref / (2 * pi)
+
+* A mismatch sample is judged only within 3 ns of lock and at lock, so it
+* leaves out the outermost point at each end of the same grid.
+if $sample > 0.5
+  let reach = reach - dstep
+end
 let npoints = 2 * ceil(reach / dstep) + 1
 let dmin    = 0.3e-9
 let dmax    = tref - 1.5e-9 - 2e-9 - 0.3e-9
