@@ -1449,9 +1449,9 @@ def main():
 
     if arguments.mode == "loop":
         end = EndState(mode, vectors, trains)
-        note(f"transistor run starts at vcoarse {end.slow['xana.vcoarse']:.4f} V, "
-             f"vfine {end.slow['xana.vfine']:.4f} V, lock delay {end.lock_delay * 1e9:.3f} ns, "
-             f"{len(end.slow) + len(end.buffer)} nodes set")
+        note(f"transistor run starts from the settling run's end, vcoarse {end.slow['xana.vcoarse']:.4f} V, "
+             f"lock delay {end.lock_delay * 1e9:.3f} ns, {len(end.slow) + len(end.buffer)} nodes set, "
+             "the fine ladder precharged for its idle start")
         found, notes, cpu = short_run(corner, mode, band, fit, end)
         figures |= found
         figures["cpu_s"] = cpu
