@@ -722,10 +722,19 @@ signoff/grifo.toml first simulated the extracted PFD and fine pump.
        NOR stage doubled and the buffers to the leg NAND gates 8/4 um. The
        detector deck then gave a fine gain at lock of 1.47 times static and
        no dead band at tt (detector deck alone, drawn PFD and pump).
-   * - The loop bench's ten-cycle transistor run at tt started 1.8 ns from
-       the settling run's lock delay and gave two correction errors.
-     - Not traced.
-     - None yet. lock_correction is listed as open.
+   * - The loop bench's ten-cycle transistor run gave one correction error at
+       tt, ss and ff, and started with the fine node 8.9 mV below its lock
+       level at tt.
+     - The pumps are idle for 16 to 27 ns before the first aligned edge, and
+       the fine ladder decays meanwhile. The error itself comes from the drawn
+       fine pump, whose DN switches hardly conduct: the leg 4 DN gate reaches
+       0.16 V in a 506 ps DN pulse, and the charge per cycle stays at +21 to
+       +29 fC from -100 to -500 ps of spacing (detector deck at tt, both cells
+       drawn).
+     - The fine ladder is precharged so that it meets its lock level at the
+       first aligned edge (within 0.7 mV at every corner). The DN gate drive of
+       the drawn pump is not yet mended, so lock_correction is listed as open
+       (doc/attempts/lock_correction.rst).
 
 13 Bring-up code
 ================
