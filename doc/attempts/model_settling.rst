@@ -208,3 +208,42 @@ stage of the fine pump was widened, the loop bench gave settle_err_pct of
 26.7 % at tt (model 0.474 us against 0.374 us), 16.9 % at ss and 13.8 % at ff,
 and peak_err_pct of 2.5 %, 13.6 % and 1.0 % (single runs through signoff sim,
 one corner each). The row is now missed at tt and met at ss and ff.
+
+The later attempts, all with the PFD and fine pump extracted, are given in
+the following table. Attempts 6 and 7 were loop bench runs through signoff
+sim, one corner each, and attempt 8 a single loop bench run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - Attempt
+     - What was run
+     - settle_err_pct
+   * - 6
+     - Settling run with the reference step solved at reltol 1e-4, as the
+       detector deck is, so that its coarse node is resolved near lock
+     - met at tt; the settling run settles in 0.354 us against 1.99 us at
+       reltol 1e-3
+   * - 7
+     - As attempt 6, with detector spacings of 600, 1200 and 2000 ps added so
+       that the model's first cycles after the step follow measured charges
+     - 5.6 % at tt, 14.5 % at ss and 3.5 % at ff (tt and ss from the model
+       alone on the settling runs of attempt 6); model_peak 1.3, 0.2 and
+       0.5 %
+   * - 8
+     - Solver as in CI (reltol 1e-3), with the drawn fine pump's DN gate
+       drive widened (DN NAND gates and pass pMOS as wide as the offset
+       side's, DN rail capacitor 5 pF)
+     - 15.7 % at tt, model_peak 2.3 %; the ten-cycle run of the same bench
+       started 9.9 ns from its lock delay, not yet traced
+
+The settling run at reltol 1e-4 costs 901 to 937 CPU seconds a corner
+against 488 to 718 s at reltol 1e-3, about 20 CPU minutes over the three
+corners, which the CI budget of 240 minutes does not hold, so attempts 6 and
+7 are not kept. Attempt 8 mends the cause that the other attempts work
+around: with the DN switches of the drawn pump conducting, the fine charge
+per cycle falls through zero for a leading divider edge (+14.5 fC at 0 ps,
+-5.7 fC at -100 ps at tt, detector deck with both cells drawn). Its cell and
+the loop bench's start are to be checked at every corner before they are
+kept.
