@@ -805,6 +805,16 @@ flow by flow/run_flow.tcl (flow bench).
      - The read outputs were timed in one PCLK cycle from PADDR.
      - APB holds PSEL, PWRITE, PADDR and PWDATA from the setup phase, so those
        paths to PRDATA and PSLVERR have two cycles: +0.84 ns.
+   * - The flow bench took about 20 CPU minutes, of which pin access about
+       12 (three runs of about 210 s).
+     - Detailed routing found two antenna violations that global routing's
+       check had not, so two diodes were added and the whole detailed route
+       ran again with its own pin access.
+     - Global routing cuts capacity by layer (met1 0.70, met2 0.45, met3 to
+       met5 0.15), which moves wires off the cell pins. The antenna repair
+       after global routing then leaves none for detailed routing, and the
+       bench takes about 13 CPU minutes (setup slack 0.053 ns at slow, hold
+       0.142 ns, no violation, flow bench runs made close together).
 
 15 Whole transistor loop
 ========================
