@@ -611,94 +611,9 @@ section 3.
 9 Open items
 ============
 
-The open items below are a copy of signoff/pending at commit 2ed381f, the
-commit of the CI run above. No release is cut while one stands. In that run
-signoff/pfd.toml passed, signoff/cp_fine.toml was open on its one row, and
-signoff/grifo.toml failed, because its planted fault pfd_no_reset_delay
-changed only the PFD's schematic and so did not reach the drawn PFD. The run
-also took 248.6 CPU minutes against the budget of 240.
+The open items below are signoff/pending at the commit of the CI run of
+section 6. No release is cut while one stands. In that run
+signoff/pfd.toml and signoff/cp_fine.toml passed, and signoff/grifo.toml was
+open on the rows listed here.
 
-The rows missed are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 26 74
-
-   * - Row
-     - Reason
-   * - grifo:spec:pump_match
-     - missed: the drawn fine pump shifts the fine node by 93.4 mV at tt
-       without mismatch (cp bench, extracted PFD and pump), against 60.3 mV on
-       the schematic, so mismatch samples of about +-55 mV exceed 100 mV; the
-       offset switches turn on later than UP at the window's start, and their
-       drawn gate wiring adds to it (attempts in doc/attempts/pump_match.rst)
-   * - grifo:spec:model_settling
-     - missed at tt: 26.7 % (model 0.474 us against the settling run's
-       0.374 us) with the drawn PFD and fine pump, met at ss (16.9 %) and ff
-       (13.8 %), single loop bench runs; the settling run's charges per cycle
-       sit later in spacing than the detector deck's, not yet traced
-       (attempts in doc/attempts/model_settling.rst)
-   * - grifo:spec:divider_headroom
-     - missed at ff: 0 % (lower bound) in the CI run, from the model bench's
-       divider search, which counts static moduli right at the fastest band
-       (about 2750 MHz) and miscounts at 1.10 times it; 10 % at tt and 25 % at
-       ss; the same limit of the TSPC first cell as divider_fast (attempts in
-       doc/attempts/divider_speed.rst)
-   * - grifo:spec:divider_fast
-     - missed at tt and ff: 1 wrong cycle at 2050 MHz (tt) and 10 at 3070 MHz
-       (ff) for static moduli 10 to 20 at the rebuilt ring's fastest band plus
-       10 %; ss counts right at 1446 MHz (doc/attempts/divider_speed.rst)
-   * - grifo:spec:lock_correction
-     - missed with the drawn PFD and fine pump: 2, 1 and 1 offsets of the
-       ten-cycle transistor run answered with too small a step at tt, ss and
-       ff (single loop bench runs); at tt the transistor run starts 1.8 ns
-       from its lock delay and is still pulling in, and at ss the return from
-       -0.1 rad to zero moved the fine node by 0.1 mV against the 1 mV floor
-       (attempts in doc/attempts/lock_correction.rst)
-   * - cp_fine:spec:pump_curvature
-     - not judged on drawn cells alone: the cp deck also holds bias,
-       cp_coarse and lpf, which are not drawn yet, so this configuration runs
-       no bench until they are; the same deck on the same netlists, the cp
-       bench of grifo.toml, reads 0.0023, 0.0089 and 0.0068 /rad at tt, ss and
-       ff against 0.01 (single runs through signoff sim)
-
-The parts of the specification not built are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 26 74
-
-   * - Part
-     - Reason
-   * - datasheet
-     - the datasheet of the IP
-   * - loop_full
-     - the whole transistor loop for 7 us at each corner (make loop-full,
-       outside CI) is not yet recorded: the runs at tt and ss on the first
-       drawn fine pump did not settle (lock_ppm 315 and 2688, its fine path
-       dead near lock) and ff stopped in its fit; runs on the present design
-       were started and stopped after about 25 minutes, before any figure, to
-       leave the machine to the CI run
-   * - div_ss_cold
-     - at ss, -40 C and 1.71 V the divider miscounts the step from 9 to 16 at
-       1200 MHz (1 wrong cycle, crossings record); it counts right at
-       1000 MHz, the modulator's highest rate
-   * - div_ff_hot
-     - at ff, 125 C and 1.71 V the divider miscounts static moduli at
-       2882 MHz (12 wrong cycles, crossings record), where the ring reaches
-       only 1965 MHz
-   * - integer_gain
-     - in integer mode, window off, the pumps act only within and just past
-       the PFD's reset pulse, so their charge near lock does not follow the
-       static current that the trim measures. With the drawn cells the fine
-       pump's incremental gain at lock is 1.45 (tt), 0.86 (ss) and 1.02 (ff)
-       times static, with no dead band, and its charge per cycle at the
-       coarse null is about +45 fC at tt (detector deck of the loop bench).
-       The model rows bandwidth_min, bandwidth_max and phase_margin use the
-       static currents. The first drawn pump had a dead band of 299 ps at tt,
-       which the wider input stage removed (doc/failures.rst, section 12)
-   * - frac_spur
-     - the stretch row reference_spur_window reads 30.0 dB at tt against
-       40 dB (single frac bench run with the drawn PFD and fine pump; 31.3 dB
-       on the schematic in the CI run of ebd70c3)
-       (doc/attempts/lock_fractional_ppm.rst)
+.. include:: open_items.rst
