@@ -26,7 +26,6 @@ vss     vss     0       0
 vhold   vpump   0       {vset}
 vchold  vcoarse 0       {vdd/2}
 vswing  swing_flag 0    {swing}
-vmm     mm_flag    0    {MC_MM_SWITCH}
 
 * -----------------------------------------------------------------------------
 * Reference and divider edges
@@ -127,12 +126,10 @@ let nsettle = 8
 op
 let vsup  = v(vdd)
 let swing = v(swing_flag)
-let sample = v(mm_flag)
 let vlow  = vsup / 2 - 0.35
 let vhigh = vsup / 2 + 0.35
 set vsup  = "$&vsup"
 set swing = "$&swing"
-set sample = "$&sample"
 set vlow  = "$&vlow"
 set vhigh = "$&vhigh"
 dc vhold $vlow $vhigh 0.7
@@ -189,12 +186,6 @@ echo "note: window ends $&wlength s after the reference edge"
 * the margin. Near either end of the cycle the grid is moved inwards, and
 * the fit then fails if it no longer covers the range.
 let reach   = (span + margin) * tref / (2 * pi)
-
-* A mismatch sample is judged only within 3 ns of lock and at lock, so it
-* leaves out the outermost point at each end of the same grid.
-if $sample > 0.5
-  let reach = reach - dstep
-end
 let npoints = 2 * ceil(reach / dstep) + 1
 let dmin    = 0.3e-9
 let dmax    = tref - 1.5e-9 - 2e-9 - 0.3e-9
