@@ -534,7 +534,7 @@ are estimates. Power is given at the typical corner and 1000 MHz.
 =======
 
 The settling run of the loop bench at tt is shown below, from the CI run of
-2ed381f. It starts from the preset band, trim and vcoarse at N = 20 in
+04b558f. It starts from the preset band, trim and vcoarse at N = 20 in
 integer mode, takes a 0.5 rad reference step at 3 µs and runs to 7 µs. The
 PFD and fine pump are extracted layout, the other transistor blocks are
 schematic, and the ring and the divider are the event-driven models fitted at
@@ -542,21 +542,21 @@ tt.
 
 .. figure:: loop_settle_tt.png
 
-   Settling run at tt (loop bench, CI run of 2ed381f, PFD and fine pump
+   Settling run at tt (loop bench, CI run of 04b558f, PFD and fine pump
    extracted, other blocks schematic)
 
 The phase noise by source at 1000 MHz is shown below, in integer mode with the
 window off and in fractional mode with the window on. It comes from the model
-fitted at tt to the blocks of the CI run of 2ed381f (model bench), with ring
+fitted at tt to the blocks of the CI run of 04b558f (model bench), with ring
 and pump noise as estimates.
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise by source at 1000 MHz and tt (model, CI run of 2ed381f)
+   Phase noise by source at 1000 MHz and tt (model, CI run of 04b558f)
 
 The ring's tuning curves at tt are shown below. They were drawn by
 model/plot_tuning.py from a vco bench run on the ring's schematic at commit
-985f915, before the CI run of 2ed381f. The ring's schematic has changed since
+985f915, before the CI run of 04b558f. The ring's schematic has changed since
 only in its notes.
 
 .. figure:: vco_tuning_tt.png
@@ -566,16 +566,16 @@ only in its notes.
 The two drawn cells are shown below, rendered by layout/render.py from the
 GDS that layout/pfd.tcl and layout/cp_fine.tcl draw. The pictures were made
 at commits 335d556 and cc8d7a0, and both drawings are the ones that the CI
-run of 2ed381f extracted.
+run of 04b558f extracted.
 
 .. figure:: pfd_layout.png
 
-   PFD layout (drawn layout, extracted and simulated in the CI run of 2ed381f)
+   PFD layout (drawn layout, extracted and simulated in the CI run of 04b558f)
 
 .. figure:: cp_fine_layout.png
 
    Fine pump layout (drawn layout, extracted and simulated in the CI run of
-   2ed381f)
+   04b558f)
 
 8 Layout
 ========
@@ -584,7 +584,7 @@ The PFD and the fine pump are drawn by Magic Tcl scripts with the kit's
 device generators and standard cells. The other blocks are not drawn yet.
 Area and wiring capacitance of the two drawn cells are given below, from the
 reports of ``signoff run signoff/pfd.toml`` and ``signoff run
-signoff/cp_fine.toml`` in the CI run of 2ed381f. Both cells pass DRC with no
+signoff/cp_fine.toml`` in the CI run of 04b558f. Both cells pass DRC with no
 violation and match their schematics in LVS there.
 
 .. list-table::
@@ -611,9 +611,9 @@ section 3.
 9 Open items
 ============
 
-The open items below are signoff/pending at the commit of the CI run of
-section 6. No release is cut while one stands. In that run
-signoff/pfd.toml and signoff/cp_fine.toml passed, and signoff/grifo.toml was
-open on the rows listed here.
+The open items below are signoff/pending as committed with this datasheet.
+Its rows of the specification are the ones that the CI run of 04b558f found
+missed. No release is cut while one stands. In that run signoff/pfd.toml and
+signoff/cp_fine.toml passed, and signoff/grifo.toml was open on those rows.
 
 .. include:: open_items.rst

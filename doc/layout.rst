@@ -52,8 +52,9 @@ run signoff/cp_fine.toml`` on the extracted layouts.
 The table below gives the rows that bear on the drawn cells. The schematic
 figures are from the CI run of commit ebd70c3, with the estimated wire loads of
 5 fF a net inside a cell. The extracted figures are from the CI run of commit
-2ed381f (signoff/grifo.toml), except pfd_reset of the drawn PFD alone, which is
-from ``signoff run signoff/pfd.toml`` in the same run.
+04b558f (signoff/grifo.toml), except pfd_reset of the drawn PFD alone and
+pump_curvature of the drawn fine pump alone, which are from ``signoff run
+signoff/pfd.toml`` and ``signoff run signoff/cp_fine.toml`` in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +84,10 @@ from ``signoff run signoff/pfd.toml`` in the same run.
      - at most 0.01 /rad
      - 0.0058 / 0.0021 / 0.0083
      - 0.0023 / 0.0089 / 0.0068
+   * - pump_curvature (cp_fine.toml, pump alone)
+     - at most 0.01 /rad
+     - not run
+     - 0.0029 / 0.0064 / 0.0079
    * - pump_linearity_wide
      - at most 5 %
      - 0.69 / 0.74 / 1.07
