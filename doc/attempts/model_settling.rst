@@ -247,3 +247,10 @@ per cycle falls through zero for a leading divider edge (+14.5 fC at 0 ps,
 -5.7 fC at -100 ps at tt, detector deck with both cells drawn). Its cell and
 the loop bench's start are to be checked at every corner before they are
 kept.
+
+The settling runs of attempt 6, at reltol 1e-4, also give the lock figures
+of the settling run with less solver error: lock_ppm 0.49, 0.16 and 0.38,
+lock_ps 0.81, 0.24 and 0.34, and spur_rejection_db 40.7, 52.4 and 42.8 dB at
+tt, ss and ff, against 14.6, 5.0 and 4.3 ppm, 2.54, 1.31 and 1.50 ps, and
+40.0, 54.8 and 42.2 dB at reltol 1e-3 in the CI run of 04b558f. The rows
+lock_ppm and lock_ps are met either way.
