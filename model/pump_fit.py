@@ -202,30 +202,33 @@ def swing_deviation(folder, centre, gain):
     return 100 * max(deviations)
 
 
-def figures(folder):
-    rb, swing = read_lpf(os.path.join(folder, LPF_TABLE))
-    phase, fine, coarse, split = merged_table(os.path.join(folder, PHASE_TABLE))
-    centre = lock_phase(phase, coarse)
+def curve_figures(phase, fine, split, centre):
+    """Gain, curvature and gain deviations of the merged fine current about centre."""
     check_cover(phase, centre, SPAN)
     a, b, c = parabola(phase, fine, centre)
-    fine_lock, gain = local_quadratic(phase, fine, centre)
+    fine_centre, gain = local_quadratic(phase, fine, centre)
     if gain <= 0:
-        raise FitError(f"the fine pump gain at the lock point is not positive ({gain:.3e} A/rad)")
+        raise FitError(f"the fine pump gain at {centre:.3f} rad is not positive ({gain:.3e} A/rad)")
     beta = 2 * c / b
-    result = {
-        "lock_phase_rad": centre,
+    return fine_centre, {
         "gain_a_per_rad": gain,
         "beta_per_rad": beta,
         "beta_abs_per_rad": abs(beta),
         "gain_dev_pct": gain_deviation(phase, fine, centre, gain, SPAN),
         "gain_dev_3ns_pct": gain_deviation(phase, fine, centre, gain, SPAN_3NS),
-        "fine_lock_a": fine_lock,
-        "fine_shift_mv": abs(fine_lock) * rb * 1e3,
-        "rb_ohm": rb,
         "sweep_lag_rad": float(np.mean(split)) / (2 * gain),
     }
+
+
+def figures(folder):
+    rb, swing = read_lpf(os.path.join(folder, LPF_TABLE))
+    phase, fine, coarse, split = merged_table(os.path.join(folder, PHASE_TABLE))
+    centre = lock_phase(phase, coarse)
+    fine_lock, curve = curve_figures(phase, fine, split, centre)
+    result = {"lock_phase_rad": centre, **curve, "fine_lock_a": fine_lock,
+              "fine_shift_mv": abs(fine_lock) * rb * 1e3, "rb_ohm": rb}
     if swing:
-        result["gain_swing_dev_pct"] = swing_deviation(folder, centre, gain)
+        result["gain_swing_dev_pct"] = swing_deviation(folder, centre, curve["gain_a_per_rad"])
     return result
 
 
@@ -234,22 +237,8 @@ def figures_alone(folder):
     phase, fine, sweep = read_phase_table(os.path.join(folder, ALONE_TABLE), ALONE_COLUMNS)
     centre = read_centre(os.path.join(folder, CENTRE_TABLE))
     phase, fine, _, split = merge_sweeps(phase, fine, np.zeros_like(fine), sweep)
-    check_cover(phase, centre, SPAN)
-    a, b, c = parabola(phase, fine, centre)
-    fine_centre, gain = local_quadratic(phase, fine, centre)
-    if gain <= 0:
-        raise FitError(f"the fine pump gain at the centre is not positive ({gain:.3e} A/rad)")
-    beta = 2 * c / b
-    return {
-        "centre_rad": centre,
-        "gain_a_per_rad": gain,
-        "beta_per_rad": beta,
-        "beta_abs_per_rad": abs(beta),
-        "gain_dev_pct": gain_deviation(phase, fine, centre, gain, SPAN),
-        "gain_dev_3ns_pct": gain_deviation(phase, fine, centre, gain, SPAN_3NS),
-        "fine_centre_a": fine_centre,
-        "sweep_lag_rad": float(np.mean(split)) / (2 * gain),
-    }
+    fine_centre, curve = curve_figures(phase, fine, split, centre)
+    return {"centre_rad": centre, **curve, "fine_centre_a": fine_centre}
 
 
 # -----------------------------------------------------------------------------
