@@ -1,4 +1,4 @@
-* GRIFO pump bench: fine pump DC currents, switching current and on-level settling
+* GRIFO pump bench: fine pump DC currents, switching current, pulse charge and on-level settling
 * =============================================================================
 * pump.sp   fine pump currents at code 16, static and switching
 * =============================================================================
@@ -6,6 +6,7 @@
 .param wa    = 4n
 .param wb    = 6n
 .param tsw   = 2.6u
+.param tpul  = 3.45u
 
 * -----------------------------------------------------------------------------
 * Supply, bias and enable
@@ -38,18 +39,31 @@ vsense  ibias_rep ibias     0
 vcu     cu_s    0       pwl(0 0 1.1u 0 1.1001u {vdd} 1.9u {vdd} 1.9001u 0)
 xcua    cu_s    vss vss vdd vdd cu_b    sky130_fd_sc_hd__inv_1
 xcub    cu_b    vss vss vdd vdd cal_up  sky130_fd_sc_hd__inv_1
-vwin    win_s   0       pwl(0 0 1.95u 0 1.9501u {vdd} 2.35u {vdd} 2.3501u 0)
+vwin    win_s   win_p1  pwl(0 0 1.95u 0 1.9501u {vdd} 2.35u {vdd} 2.3501u 0)
+vwinp1  win_p1  win_p2  pulse(0 {vdd} {tpul + 482n} 50p 50p 300p 20n 4)
+vwinp2  win_p2  win_p3  pulse(0 {vdd} {tpul + 562n} 50p 50p 500p 20n 4)
+vwinp3  win_p3  0       pulse(0 {vdd} {tpul + 642n} 50p 50p 1n 20n 4)
 xwina   win_s   vss vss vdd vdd win_b   sky130_fd_sc_hd__inv_1
 xwinb   win_b   vss vss vdd vdd window  sky130_fd_sc_hd__inv_2
 vcd     cd_s    0       pwl(0 0 2.35u 0 2.3501u {vdd} 2.55u {vdd} 2.5501u 0)
 xcda    cd_s    vss vss vdd vdd cd_b    sky130_fd_sc_hd__inv_1
 xcdb    cd_b    vss vss vdd vdd cal_dn  sky130_fd_sc_hd__inv_1
-xdn     vdd     vss vss vdd vdd dn      sky130_fd_sc_hd__inv_2
+vdnp1   dn_s    dn_p1   pulse(0 {vdd} {tpul + 242n} 50p 50p 300p 20n 4)
+vdnp2   dn_p1   dn_p2   pulse(0 {vdd} {tpul + 322n} 50p 50p 500p 20n 4)
+vdnp3   dn_p2   0       pulse(0 {vdd} {tpul + 402n} 50p 50p 1n 20n 4)
+xdna    dn_s    vss vss vdd vdd dn_b    sky130_fd_sc_hd__inv_1
+xdnb    dn_b    vss vss vdd vdd dn      sky130_fd_sc_hd__inv_2
 
 * UP then runs two trains of 20 pulses at 50 MHz, first wa wide, then wb
-* wide. The two sources in series add, and the trains never overlap.
+* wide. The sources in series add, and no two trains overlap.
 vupa    up_s    up_m    pulse(0 {vdd} {tsw} 50p 50p {wa} 20n 20)
-vupb    up_m    0       pulse(0 {vdd} {tsw + 0.4u} 50p 50p {wb} 20n 20)
+vupb    up_m    up_p1   pulse(0 {vdd} {tsw + 0.4u} 50p 50p {wb} 20n 20)
+
+* Pulse trains from tpul: four pulses at 50 MHz of 300, 500 and 1000 ps,
+* UP first, then DN, then the window.
+vupp1   up_p1   up_p2   pulse(0 {vdd} {tpul + 2n} 50p 50p 300p 20n 4)
+vupp2   up_p2   up_p3   pulse(0 {vdd} {tpul + 82n} 50p 50p 500p 20n 4)
+vupp3   up_p3   0       pulse(0 {vdd} {tpul + 162n} 50p 50p 1n 20n 4)
 xupa    up_s    vss vss vdd vdd up_b    sky130_fd_sc_hd__inv_1
 xupb    up_b    vss vss vdd vdd up      sky130_fd_sc_hd__inv_2
 
@@ -95,7 +109,7 @@ vlpb    lpb     0       {vdd/2 + 0.1}
 
 .control
 set num_threads=1
-tran 20p 3.42u 0 0.5n
+tran 20p 4.17u 0 0.5n
 
 * -----------------------------------------------------------------------------
 * Measurements
@@ -103,7 +117,7 @@ tran 20p 3.42u 0 0.5n
 
 * Every figure comes from vector arithmetic on a uniform 20 ps grid, because
 * meas prints its own name = value lines.
-linearize v(vdd) v(en) v(up) v(xfine.vgu) v(xfine.vgn) i(vhold) i(vsense) i(vlpa) i(vlpb) i(vfine)
+linearize v(vdd) v(en) v(up) v(dn) v(window) v(xfine.vgu) v(xfine.vgn) i(vhold) i(vsense) i(vlpa) i(vlpb) i(vfine)
 let dt = time[1] - time[0]
 let n_pts = length(time)
 let v_half = mean(v(vdd)) / 2
@@ -152,6 +166,39 @@ let w_pb = (time ge 3.38u) * (time lt 3.4u)
 let wa_in = mean((v(up) gt v_half) * w_pa) * n_pts * dt
 let wb_in = mean((v(up) gt v_half) * w_pb) * n_pts * dt
 
+* Pulse charge: the last three cycles of each train, less the idle current
+* just before the trains, against the static current times the width at the
+* pump input
+let w_idle = (time ge 3.43u) * (time lt 3.45u)
+let i_idle = mean(i(vhold) * w_idle) / mean(w_idle)
+let w_q = (time ge 3.47u) * (time lt 3.53u)
+let q_up_300 = mean((i(vhold) - i_idle) * w_q) * n_pts * dt / 3
+let t_up_300 = mean((v(up) gt v_half) * w_q) * n_pts * dt / 3
+let w_q = (time ge 3.55u) * (time lt 3.61u)
+let q_up_500 = mean((i(vhold) - i_idle) * w_q) * n_pts * dt / 3
+let t_up_500 = mean((v(up) gt v_half) * w_q) * n_pts * dt / 3
+let w_q = (time ge 3.63u) * (time lt 3.69u)
+let q_up_1000 = mean((i(vhold) - i_idle) * w_q) * n_pts * dt / 3
+let t_up_1000 = mean((v(up) gt v_half) * w_q) * n_pts * dt / 3
+let w_q = (time ge 3.71u) * (time lt 3.77u)
+let q_dn_300 = -mean((i(vhold) - i_idle) * w_q) * n_pts * dt / 3
+let t_dn_300 = mean((v(dn) gt v_half) * w_q) * n_pts * dt / 3
+let w_q = (time ge 3.79u) * (time lt 3.85u)
+let q_dn_500 = -mean((i(vhold) - i_idle) * w_q) * n_pts * dt / 3
+let t_dn_500 = mean((v(dn) gt v_half) * w_q) * n_pts * dt / 3
+let w_q = (time ge 3.87u) * (time lt 3.93u)
+let q_dn_1000 = -mean((i(vhold) - i_idle) * w_q) * n_pts * dt / 3
+let t_dn_1000 = mean((v(dn) gt v_half) * w_q) * n_pts * dt / 3
+let w_q = (time ge 3.95u) * (time lt 4.01u)
+let q_os_300 = -mean((i(vhold) - i_idle) * w_q) * n_pts * dt / 3
+let t_os_300 = mean((v(window) gt v_half) * w_q) * n_pts * dt / 3
+let w_q = (time ge 4.03u) * (time lt 4.09u)
+let q_os_500 = -mean((i(vhold) - i_idle) * w_q) * n_pts * dt / 3
+let t_os_500 = mean((v(window) gt v_half) * w_q) * n_pts * dt / 3
+let w_q = (time ge 4.11u) * (time lt 4.17u)
+let q_os_1000 = -mean((i(vhold) - i_idle) * w_q) * n_pts * dt / 3
+let t_os_1000 = mean((v(window) gt v_half) * w_q) * n_pts * dt / 3
+
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
@@ -174,15 +221,44 @@ let icp_ua = i_up * 1e6
 let isw_ua = i_switch * 1e6
 let rb_kohm = rb * 1e-3
 let supply_ua = i_supply * 1e6
+let pulse_up_300_pct  = q_up_300 / (i_up * t_up_300) * 100
+let pulse_up_500_pct  = q_up_500 / (i_up * t_up_500) * 100
+let pulse_up_1000_pct = q_up_1000 / (i_up * t_up_1000) * 100
+let pulse_dn_300_pct  = q_dn_300 / (i_dn * t_dn_300) * 100
+let pulse_dn_500_pct  = q_dn_500 / (i_dn * t_dn_500) * 100
+let pulse_dn_1000_pct = q_dn_1000 / (i_dn * t_dn_1000) * 100
+let pulse_os_300_pct  = q_os_300 / (i_os * t_os_300) * 100
+let pulse_os_500_pct  = q_os_500 / (i_os * t_os_500) * 100
+let pulse_os_1000_pct = q_os_1000 / (i_os * t_os_1000) * 100
+let pulse_min_pct = pulse_up_500_pct
+if pulse_up_1000_pct < pulse_min_pct
+  let pulse_min_pct = pulse_up_1000_pct
+end
+if pulse_dn_500_pct < pulse_min_pct
+  let pulse_min_pct = pulse_dn_500_pct
+end
+if pulse_dn_1000_pct < pulse_min_pct
+  let pulse_min_pct = pulse_dn_1000_pct
+end
+if pulse_os_500_pct < pulse_min_pct
+  let pulse_min_pct = pulse_os_500_pct
+end
+if pulse_os_1000_pct < pulse_min_pct
+  let pulse_min_pct = pulse_os_1000_pct
+end
 echo "note: UP $&icp_ua uA static, $&isw_ua uA switching, Rb $&rb_kohm kohm"
 echo "note: pump bias current from its supply $&supply_ua uA, legs off"
+echo "note: count 1 transient to 4.17 us, $&n_pts points on the 20 ps grid, 9 pulse trains of 4 pulses"
 
 * -----------------------------------------------------------------------------
 * Checks
 * -----------------------------------------------------------------------------
 
 * A failed measure leaves a vector missing, so every test below is false.
-if i_up > 1u and i_os > 1u and i_dn > 1u and rb > 1k and wb_in > wa_in and qb > qa and t_off > t_en and i_rep > 1u
+* A pulse shorter than 200 ps or longer than 1.2 ns at the pump input means a
+* train was lost.
+let pulses_ok = (t_up_300 gt 200p) * (t_dn_300 gt 200p) * (t_os_300 gt 200p) * (t_up_1000 lt 1.2n) * (t_dn_1000 lt 1.2n) * (t_os_1000 lt 1.2n) * (t_up_500 gt t_up_300) * (t_dn_500 gt t_dn_300) * (t_os_500 gt t_os_300) * (t_up_1000 gt t_up_500) * (t_dn_1000 gt t_dn_500) * (t_os_1000 gt t_os_500)
+if i_up > 1u and i_os > 1u and i_dn > 1u and rb > 1k and wb_in > wa_in and qb > qa and t_off > t_en and i_rep > 1u and pulses_ok > 0
   print icp_rb_mv
   print up_offset_pct
   print dn_offset_pct
@@ -190,11 +266,21 @@ if i_up > 1u and i_os > 1u and i_dn > 1u and rb > 1k and wb_in > wa_in and qb > 
   print gain_swing_pct
   print settle_ns
   print irep_ua
+  print pulse_min_pct
+  print pulse_up_300_pct
+  print pulse_up_500_pct
+  print pulse_up_1000_pct
+  print pulse_dn_300_pct
+  print pulse_dn_500_pct
+  print pulse_dn_1000_pct
+  print pulse_os_300_pct
+  print pulse_os_500_pct
+  print pulse_os_1000_pct
   * CPU time of this run, read by the CI report
   shell sh $ROOT/scripts/cpu_note.sh
   quit 0
 end
-echo "error: a current, Rb, a pulse width or the settling time is out of range"
+echo "error: a current, Rb, a pulse width, a pulse train or the settling time is out of range"
 quit 1
 .endc
 .end
