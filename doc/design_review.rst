@@ -328,3 +328,116 @@ that follows from it, with a small linear loop model.
      - The fault lpf_c2_10p draws C2 as 10 pF in the lpf cell. The model
        bench measures the ladder on the cell, so its entry fails
        phase_margin.
+
+6 Review of the built design
+============================
+
+The landed design was read by three reviewers (netlists, logic and flow,
+integration), and each finding was shown by a reading or a run. The table
+below gives each finding with the test or run that covers it. A finding that
+is not mended yet says so and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The fine pump's DN and offset gate drivers were inverters whose pMOS
+       ran from the on-level rail, so they conducted only once their input
+       fell below about 0.45 V, while the nMOS pull-down still held the gate.
+       DN pulses of 300, 500 and 1000 ps delivered 0.1, 14 and 75 fC against
+       42, 70 and 140 fC on the schematic at tt.
+     - high
+     - Every switch gate is driven from its rail by a pass with full overdrive
+       (lvt nMOS for UP, a transmission gate for DN and offset) and pulled to
+       its off rail by a device that an OAI or AOI releases before the pass
+       turns on and restores after it turns off. The logic scales with the
+       leg, and the window reaches the offset legs through a stage matched to
+       UP's.
+     - pump bench figure pulse_min_pct, the least charge of UP, DN and offset
+       pulses of 500 and 1000 ps against static current times width (rows
+       pulse_charge at every corner, pulse_charge_cold and pulse_charge_hot at
+       the two crossings, at least 90 %), with the 300 ps figures printed.
+       Loop rows lock_correction and cp rows pump_match on the drawn pump.
+   * - E2
+     - The model bench took the fine slope as the static current, while the
+       detector deck read 1.45 times that near lock at tt.
+     - high
+     - The model bench measures the incremental charge gain near lock in each
+       mode and judges the loop on it.
+     - Model rows bandwidth_min, bandwidth_max and phase_margin.
+   * - E3
+     - lock_ppm at tt read 14.6 at reltol 1e-3 and 0.49 at 1e-4, and
+       model_settling 69.2 % and 5.6 %.
+     - medium
+     - The settling runs at the tolerance at which the figures no longer move
+       when tightened tenfold.
+     - Loop bench rows lock_ppm, lock_ps, model_peak and model_settling.
+   * - E4
+     - The cp bench's linearity figures depended on where its phase grid fell.
+     - medium
+     - One swept-phase run across the range in steps of 0.1 ns or less.
+     - cp bench rows pump_linearity, pump_linearity_wide and pump_curvature.
+   * - E5
+     - With the reference lost the sequencer stays LOCKED, so pfd_en and
+       pump_en stay high and the ring runs to a rail.
+     - high
+     - pfd_en and pump_en fall from the PCLK-domain REF_OK.
+     - Not built yet (signoff/pending, ref_lost_enables).
+   * - E6
+     - Clearing ENABLE after a cleared LOST raises LOST and irq again.
+     - medium
+     - Events gated by ENABLE.
+     - Not built yet (signoff/pending, enable_false_lost).
+   * - E7
+     - The flow was not timed at ss_n40C_1v60, where setup reads -0.840 ns.
+     - high
+     - Time three libraries and retime.
+     - Not built yet (signoff/pending, flow_cold_library).
+   * - E8
+     - Bring-up counts a band as relocked on LOCK alone.
+     - medium
+     - Judge each relock on the plant's frequency after LOCK.
+     - Not built yet (signoff/pending, bringup_frequency).
+   * - E9
+     - The output runs free before lock, and the IP has no top level.
+     - high
+     - Output enable in LOCKED, runt-free gate, lock pin, grifo_top and a
+       behavioural model of grifo_ana.
+     - Not built yet (signoff/pending, output_enable_top).
+   * - E10
+     - The ring's range is eight to one, so the divider must count 2.8 GHz.
+     - high
+     - Bands sized to the product, divider mended where needed.
+     - Not built yet (signoff/pending, ring_range).
+   * - E11
+     - The ring's noise estimate sums correlated bias flicker as uncorrelated.
+     - medium
+     - Coherent sum of the bias chain, longer and wider mirrors.
+     - Not built yet (signoff/pending, ring_bias_noise).
+   * - E12
+     - Supply ripple reaches the ring's tuning directly.
+     - medium
+     - Tuning paths from the bias or a filtered level.
+     - Not built yet (signoff/pending, supply_pushing).
+   * - E13
+     - A CI gate on CPU seconds refused a landing on a loaded machine.
+     - medium
+     - CPU minutes are printed, and cost is held by count in each deck.
+     - Each bench prints its count beside its CPU line.
+   * - E14
+     - Fractional lock held at N = 14.3 only; at a ratio between 17 and 18
+       the output ended 813 ppm low.
+     - high
+     - Analysis of the modulator's swing against the window at each ratio.
+     - Not built yet (signoff/pending, frac_any_ratio).
+   * - E15
+     - A stopped whole-loop run leaves nothing.
+     - medium
+     - Stream the raw file or run in segments.
+     - Not built yet (signoff/pending, loop_full).
