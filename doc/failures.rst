@@ -815,6 +815,24 @@ flow by flow/run_flow.tcl (flow bench).
        after global routing then leaves none for detailed routing, and the
        bench takes about 13 CPU minutes (setup slack 0.053 ns at slow, hold
        0.142 ns, no violation, flow bench runs made close together).
+   * - The drawn fine pump's DN and offset switches hardly answered short
+       pulses: 500 ps pulses gave 60 % (UP), 0.06 % (DN) and 3.8 % (offset)
+       of static current times width, 1000 ps pulses 80, 4.7 and 46 % (pump
+       bench at tt, first drawn pump extracted).
+     - Each DN and offset gate was driven by an inverter whose lvt pMOS ran
+       from the on-level rail, so it conducted only once its input fell below
+       about 0.45 V, while the nMOS pull-down on the same gate still held it
+       low. The DN NAND gates stayed minimum width in every leg, and UP's pass
+       to vgu was an nMOS stack behind an 8/4 buffer with slow edges.
+     - Every switch gate is driven from its rail by a pass with full overdrive
+       (lvt nMOS for UP, lvt nMOS and lvt pMOS in its own well for DN and
+       offset) and pulled to its off rail by a device that an OAI or AOI
+       releases before the pass turns on and restores after it turns off.
+       The DN rail follower got a 40 uA tail and an 8 pF reservoir, because a
+       DN edge at code 16 dipped vgd by 6 mV and DN pulses then gave 86 to
+       90 % of static. On the schematic the least charge at 500 and 1000 ps
+       is 100.2 % at tt, 103.2 % at ss and 99.4 % at ff (pump bench, figure
+       pulse_min_pct).
 
 15 Whole transistor loop
 ========================
