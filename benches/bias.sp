@@ -38,7 +38,14 @@ Xload_rep  load_rep load_rep 0 0  sky130_fd_pr__nfet_01v8  W=2 L=2 nf=1 m=2
 
 .control
 set num_threads=1
+
+* work done, made before the analysis so that it outlives it
+let transients = 0
+let tran_ns    = 0
+
 tran 0.1n 3u 0 1n
+let transients = transients + 1
+let tran_ns    = floor(vecmax(time)*1e9 + 0.5)
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -83,7 +90,8 @@ if t_en > 190n and t_en < 300n and i_cp > 1n and i_rep > 1n and t_settle > t_en 
   print ibias_ua
   print start_ns
   print irep_ua
-  * CPU time of this run, read by the CI report
+  * CPU time and work of this run, read by the CI report
+  echo "note: count $&transients transient of $&tran_ns ns"
   shell sh $ROOT/scripts/cpu_note.sh
   quit 0
 end

@@ -201,12 +201,20 @@ let coarse_dev_pct       = 0
 let coarse_leak_na       = 0
 let coarse_low_flag_v    = 0
 let coarse_high_flag_v   = 0
+let transients           = 0
+let tran_ns              = 0
+let sweeps               = 0
+let sweep_points         = 0
+let flag_points          = 0
+let preset_points        = 0
 
 * -----------------------------------------------------------------------------
 * Pulse run
 * -----------------------------------------------------------------------------
 
 tran 10p 180n 0 200p
+let transients = transients + 1
+let tran_ns    = floor(vecmax(time)*1e9 + 0.5)
 let vsup  = mean(v(vdd))
 let vhalf = vsup / 2
 
@@ -285,20 +293,28 @@ let vtop  = vsup - 0.45
 let vstep = (vtop - vlow) / 2
 
 dc vhold2 $&vlow $&vtop $&vstep
+let sweeps = sweeps + 1
+let sweep_points = sweep_points + length(i(vhold2))
 let iidle_dc = i(vhold2)
 
 alter vup dc = $&vsup
 dc vhold2 $&vlow $&vtop $&vstep
+let sweeps = sweeps + 1
+let sweep_points = sweep_points + length(i(vhold2))
 let iup_dc = i(vhold2) - iidle_dc
 alter vup dc = 0
 
 alter vwin dc = $&vsup
 dc vhold2 $&vlow $&vtop $&vstep
+let sweeps = sweeps + 1
+let sweep_points = sweep_points + length(i(vhold2))
 let ios_dc = iidle_dc - i(vhold2)
 alter vwin dc = 0
 
 alter vdn dc = $&vsup
 dc vhold2 $&vlow $&vtop $&vstep
+let sweeps = sweeps + 1
+let sweep_points = sweep_points + length(i(vhold2))
 let idn_dc = iidle_dc - i(vhold2)
 alter vdn dc = 0
 
@@ -326,11 +342,15 @@ let coarse_dev_pct = max(up_dev, os_dev)
 * hold: en low, with the pulse inputs low and then high
 alter ven dc = 0
 dc vhold2 $&vlow $&vtop $&vstep
+let sweeps = sweeps + 1
+let sweep_points = sweep_points + length(i(vhold2))
 let leak_idle = i(vhold2)
 alter vup dc = $&vsup
 alter vdn dc = $&vsup
 alter vwin dc = $&vsup
 dc vhold2 $&vlow $&vtop $&vstep
+let sweeps = sweeps + 1
+let sweep_points = sweep_points + length(i(vhold2))
 let leak_on = i(vhold2)
 alter vup dc = 0
 alter vdn dc = 0
@@ -353,12 +373,14 @@ dowhile step < 7
   let vtry = (low_lo + low_hi) / 2
   alter vhold2 dc = $&vtry
   op
+  let flag_points = flag_points + 1
   let above = v(low2) gt vhalf
   let low_lo = above * vtry + (1 - above) * low_lo
   let low_hi = (1 - above) * vtry + above * low_hi
   let vtry = (high_lo + high_hi) / 2
   alter vhold2 dc = $&vtry
   op
+  let flag_points = flag_points + 1
   let above = v(high2) gt vhalf
   let high_lo = (1 - above) * vtry + above * high_lo
   let high_hi = above * vtry + (1 - above) * high_hi
@@ -383,10 +405,12 @@ alter vpreset dc = $&vsup
 let vfrom = vhalf - 0.05
 alter vhold2 dc = $&vfrom
 op
+let preset_points = preset_points + 1
 let ipre_lo = i(vhold2)
 let vto = vhalf + 0.05
 alter vhold2 dc = $&vto
 op
+let preset_points = preset_points + 1
 let ipre_hi = i(vhold2)
 alter vpreset dc = 0
 alter vhold2 dc = 0.9
@@ -409,7 +433,8 @@ if failures > 0
 end
 print coarse_charge_fc coarse_charge_int_fc coarse_on_ps coarse_up_ua coarse_dev_pct coarse_leak_na
 print coarse_low_flag_v coarse_high_flag_v
-* CPU time of this run, read by the CI report
+* CPU time and work of this run, read by the CI report
+echo "note: count $&transients transient of $&tran_ns ns, $&sweeps dc sweeps with $&sweep_points points, $&flag_points operating points for the flags and $&preset_points for the preset"
 shell sh $ROOT/scripts/cpu_note.sh
 quit 0
 .endc

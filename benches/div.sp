@@ -163,12 +163,20 @@ vp_ng p_ng 0 {ngrid}
 .control
 set num_threads=1
 
+* work done, made before the first analysis so that it outlives both
+let transients   = 0
+let first_ns     = 0
+let input_cycles = 0
+let stretches    = 0
+
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
 * Edge 6 starts table entry 4, and 523 cycles of steps follow. The change
 * to the fastest band goes 15 cycles into the run of 10 after them.
 tran 20p 60n 0 50p
+let transients = transients + 1
+let first_ns = floor(vecmax(time)*1e9 + 0.5)
 let supply = vecmax(v(vdd))
 let half = 0.5 * supply
 set level = $&half
@@ -194,6 +202,8 @@ let firsts[2] = firsts[1] + fast
 let starts[1] = starts[0] + firsts[1] / freqs[0]
 let starts[2] = starts[1] + fast / freqs[1]
 let starts[3] = starts[2] + grid / freqs[2]
+let input_cycles = firsts[2] + grid
+let stretches = length(freqs)
 
 let cycles = firsts[1]
 let begin = starts[0]
@@ -233,6 +243,7 @@ set start0 = $&value
 * Transient
 * ----------------------------------------------------------------------------
 tran 20p $start3 0 50p
+let transients = transients + 1
 
 let half = $level
 let starts = vector(4)
@@ -403,7 +414,8 @@ echo "note: mmd draws $&current uA on average over the run"
 echo "errors = $&errors"
 echo "errors_fast = $&errors_fast"
 echo "fmax_mhz = $&fmax_mhz"
-* CPU time of this run, read by the CI report
+* CPU time and work of this run, read by the CI report
+echo "note: count $&transients transients, $&first_ns ns to place the schedule and $&input_cycles input cycles in $&stretches stretches, $&count fdiv edges measured"
 shell sh $ROOT/scripts/cpu_note.sh
 .endc
 

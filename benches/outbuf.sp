@@ -34,7 +34,14 @@ Cwire    out       0    20f
 
 .control
 set num_threads=1
+
+* work done, made before the analysis so that it outlives it
+let transients = 0
+let tran_ns    = 0
+
 tran 1p 40n 0 2p
+let transients = transients + 1
+let tran_ns    = floor(vecmax(time)*1e9 + 0.5)
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -68,7 +75,8 @@ echo "note: $&rises rising edges in the window, swing $&swing_low to $&swing_hig
 if rises > 9.5 and rises < 10.5 and swing_low < 0.1 * half and swing_high > 1.9 * half and out_off < 0.1 * half
   print duty_pct
   print power_mw
-  * CPU time of this run, read by the CI report
+  * CPU time and work of this run, read by the CI report
+  echo "note: count $&transients transient of $&tran_ns ns, $&rises output periods measured"
   shell sh $ROOT/scripts/cpu_note.sh
   quit 0
 end

@@ -78,6 +78,9 @@ let late_win  = 0
 let early_win = 0
 let late_int  = 0
 let early_int = 0
+let flag_runs  = 0
+let thresholds = 0
+let transients = 0
 
 * -----------------------------------------------------------------------------
 * Enable low with the window on, then reset pulse at zero phase error
@@ -90,6 +93,7 @@ alterparam ten   = 45n
 alterparam twoff = 45n
 reset
 tran 10p 95n 0 20p
+let transients = transients + 1
 let vhalf = mean(v(vdd)) / 2
 
 let held = time lt 45n
@@ -150,6 +154,7 @@ alterparam twoff = 1u
 alterparam tdiv  = 18n
 reset
 tran 10p 72n 0 20p
+let transients = transients + 1
 let win_rise  = -1
 let win_fall  = -1
 let flags_top = -1
@@ -195,6 +200,8 @@ foreach windowed 1 0
       alterparam tdiv = $&delay
       reset
       tran 20p $&stop 0 50p
+      let transients = transients + 1
+      let flag_runs  = flag_runs + 1
       let late_end  = -1
       let early_end = -1
       let read = stop - 0.1n
@@ -240,6 +247,7 @@ foreach windowed 1 0
       end
     end
     echo "note: window_en $windowed side $side flags between $&near and $&far s"
+    let thresholds = thresholds + 1
     let late_win  = late_win + near * ($side gt 0) * $windowed
     let early_win = early_win + near * ($side lt 0) * $windowed
     let late_int  = late_int + near * ($side gt 0) * (1 - $windowed)
@@ -265,7 +273,9 @@ let late_threshold_int_ns  = late_int * 1e9
 let early_threshold_int_ns = early_int * 1e9
 print reset_ps window_ns en_low_pulses late_threshold_ns early_threshold_ns
 print late_threshold_int_ns early_threshold_int_ns
-* CPU time of this run, read by the CI report
+* CPU time and work of this run, read by the CI report
+let single_runs = transients - flag_runs
+echo "note: count $&transients transients, $&single_runs for the reset pulse and window, $&flag_runs to bisect $&thresholds flag thresholds"
 shell sh $ROOT/scripts/cpu_note.sh
 .endc
 

@@ -45,7 +45,14 @@ Cclk_large  clk_large  0   70f
 
 .control
 set num_threads=1
+
+* work done, made before the analysis so that it outlives it
+let transients = 0
+let tran_ns    = 0
+
 tran 10p 1.2u 0 40p
+let transients = transients + 1
+let tran_ns    = floor(vecmax(time)*1e9 + 0.5)
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -97,7 +104,8 @@ end
 * A missing vector makes the condition false, so only a full pass exits 0.
 if rises_small > 9.5 and rises_small < 10.5 and rises_large > 9.5 and rises_large < 10.5 and off_out < 0.1 * half and off_ua < 1
   print duty_pct
-  * CPU time of this run, read by the CI report
+  * CPU time and work of this run, read by the CI report
+  echo "note: count $&transients transient of $&tran_ns ns, $&rises_small and $&rises_large reference periods measured at 0.2 and 0.9 V"
   shell sh $ROOT/scripts/cpu_note.sh
   quit 0
 end

@@ -99,6 +99,12 @@ let period   = 0
 let fnow     = 0
 let pnow     = 0
 
+* work done, for the count line
+let transients = 0
+let bands_run  = 0
+let gain_runs  = 0
+let periods    = 0
+
 * Every run is planned from a guess that is not shorter than its period.
 * Bands are swept from slowest to fastest and vcoarse upwards, so the last
 * period measured bounds the next one from above. The ring leaves its held
@@ -132,6 +138,8 @@ while band >= 0
     let tend   = -1
     let iavg   = 1
     tran $&tstep $&tstop 0 $&tstep
+    let transients = transients + 1
+    let periods = (tstop - 3n)/guess
     meas tran tstart when v(clk)=$&half rise=1 td=$&settle > /dev/null
     meas tran tend when v(clk)=$&half rise=5 td=$&settle > /dev/null
     meas tran iavg avg i(Vring) from=$&tstart to=$&tend > /dev/null
@@ -154,6 +162,7 @@ while band >= 0
   if freq[band*points] > 0
     let guess = 1.25e-6/freq[band*points]
   end
+  let bands_run = bands_run + 1
   let band = band - 1
 end
 
@@ -268,6 +277,8 @@ while trial < 5
   let tend   = -1
   let iavg   = 1
   tran $&tstep $&tstop 0 $&tstep
+  let transients = transients + 1
+  let gain_runs = gain_runs + 1
   meas tran tstart when v(clk)=$&half rise=1 td=$&settle > /dev/null
   meas tran tend when v(clk)=$&half rise=5 td=$&settle > /dev/null
   meas tran iavg avg i(Vring) from=$&tstart to=$&tend > /dev/null
@@ -327,7 +338,8 @@ echo "kc_min_per_v = $&kc_min"
 echo "kf_per_v = $&kf"
 echo "kc_per_v = $&kc"
 echo "power_mw = $&pnow"
-* CPU time of this run, read by the CI report
+* CPU time and work of this run, read by the CI report
+echo "note: count $&transients transients of 3 ns and $&periods periods, $&bands_run bands x $&points coarse points and $&gain_runs gain runs"
 shell sh $ROOT/scripts/cpu_note.sh
 quit 0
 .endc

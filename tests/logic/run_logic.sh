@@ -30,6 +30,9 @@ reset_log="$(vvp -n "$reset")" || fail "the reset test exited with code $?"
 unknown="$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' <<<"$reset_log")"
 [ "$(wc -l <<<"$unknown")" -eq 1 ] && [ -n "$unknown" ] \
     || fail "the reset test printed no single unknown_outputs line"
+reset_checks="$(sed -n 's/^note: \([0-9][0-9]*\) checks of \([0-9][0-9]*\) outputs$/\1 checks of \2 outputs/p' <<<"$reset_log")"
+[ "$(wc -l <<<"$reset_checks")" -eq 1 ] && [ -n "$reset_checks" ] \
+    || fail "the reset test printed no single count of its checks"
 
 # -----------------------------------------------------------------------------
 # Cases with each plant
@@ -37,6 +40,8 @@ unknown="$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' <<<"$reset_log")"
 
 total=0
 notes=()
+cases_run=0
+per_plant=()
 for plant in "${plants[@]}"; do
     name="$(basename "$plant" .txt)"
     log="$("$bench" --params "$plant")" || fail "$bench exited with code $? on $plant"
@@ -50,6 +55,8 @@ for plant in "${plants[@]}"; do
     [ "$failed" -eq "$failures" ] || fail "$failed failed cases but failures = $failures with $plant"
 
     total=$((total + failures))
+    cases_run=$((cases_run + cases))
+    per_plant+=("$cases")
     while IFS= read -r line; do
         notes+=("note: $name ${line#case }")
     done < <(grep '^case [a-z0-9_]*: FAIL' <<<"$log")
@@ -72,6 +79,7 @@ rm -f "$account"
 echo "failures = $total"
 echo "unknown_outputs = $unknown"
 echo "note: cpu $cpu s"
+echo "note: count $cases_run cases over ${#per_plant[@]} plants (${per_plant[*]}), reset test with $reset_checks"
 for note in "${notes[@]}"; do
     echo "$note"
 done
