@@ -328,3 +328,25 @@ that follows from it, with a small linear loop model.
      - The fault lpf_c2_10p draws C2 as 10 pF in the lpf cell. The model
        bench measures the ladder on the cell, so its entry fails
        phase_margin.
+
+6 Review of the built design
+============================
+
+The built design was read once more, by its netlists, its logic and flow, and
+a run of the whole project from a clean clone. Each finding below names the
+run or test that covers it.
+
+E13 CPU seconds as a CI gate
+----------------------------
+
+.ci/run failed when the total CPU time passed 240 minutes, but the same benches
+read 119, 183 and 249 CPU minutes on a shared machine, and a clean-clone run of
+537c21b on a loaded 8-core machine read 417 minutes and failed on that check
+alone. The total is now printed against the budget for information, and no
+check in CI depends on CPU seconds. The cost of each bench is held by its
+count instead. Every deck and command bench prints a ``note: count`` line
+beside its ``note: cpu`` line, with the transients, sweep points, bisection
+steps, cases or flow steps of the run taken from the deck's own loops as it
+runs. scripts/cpu_report.tcl prints the count of each bench with its runs and
+CPU minutes, notes runs of one bench whose counts differ, and fails on a run
+log without a count line, which tests/test_cpu_report.py covers.

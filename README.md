@@ -208,13 +208,23 @@ the two drawn cells rendered from their GDS by layout/render.py.
 
 ### CPU time
 
-CI must pass on two cores within 120 minutes, so it is held to 240 CPU minutes.
-.ci/run prints the CPU minutes of each bench and stage. The CI run above took
-the following, 119.4 CPU minutes in about 28 minutes of wall time on 8
-cores with no other job on the machine. The machine's speed varies from run
-to run: the CI run of 73c6cfe, whose benches differ only in the cp bench's
-sweep of mismatch samples, took 183.1 CPU minutes, and one of 6866021 with
-two other simulations beside it took 249.1.
+CI must pass on two cores within 120 minutes, which gives a budget of about
+240 CPU minutes. The cost of a bench is held by what it simulates, not by the
+seconds it takes. Every deck and command bench prints a `note: count` line
+beside its `note: cpu` line, giving the analyses of the run in numbers
+(transients and their length, sweep and bisection points, cases, flow steps),
+taken from the deck's own loops as it runs. A change that adds work shows up
+there on any machine.
+
+.ci/run prints the CPU minutes of each stage and the total against the budget,
+and scripts/cpu_report.tcl prints the runs, CPU minutes and count of each
+bench. A run log without a CPU or count line fails the report, but no check
+depends on CPU seconds, because they vary too much on a shared machine. The
+CI run of 73c6cfe, whose benches differ only in the cp bench's sweep of
+mismatch samples, took 183.1 CPU minutes, and one of 6866021 with two other
+simulations beside it took 249.1. The CI run above, made before the count
+lines, took the following, 119.4 CPU minutes in about 28 minutes of wall time
+on 8 cores with no other job on the machine.
 
 | Bench or stage | Runs | CPU minutes |
 |---|---|---|
