@@ -10,7 +10,8 @@ specification and the plan. Each fault below was shown with a concrete failing
 case, and the plan was fixed before circuits were drawn. A second reading of the
 plan against the specification added the cases of section 3. The first loop on
 transistors was then reviewed by reading its netlists, benches and loop script
-(section 4), and the revised plan once more (section 5). Where a covering test
+(section 4), the revised plan once more (section 5), and the built design
+(section 6). Where a covering test
 or run is not built yet, the table says so and signoff/pending lists it.
 
 2 Findings of the first review
@@ -428,8 +429,14 @@ is not mended yet says so and stands in signoff/pending.
    * - E13
      - A CI gate on CPU seconds refused a landing on a loaded machine.
      - medium
-     - CPU minutes are printed, and cost is held by count in each deck.
-     - Each bench prints its count beside its CPU line.
+     - .ci/run prints the total CPU minutes against the budget for
+       information, and no check in CI depends on seconds. The cost of each
+       bench is held by the count of its analyses, steps or cases.
+     - Every deck and command bench prints a ``note: count`` line, taken from
+       its own loops as it runs, beside its ``note: cpu`` line.
+       scripts/cpu_report.tcl prints each bench's count with its runs and CPU
+       minutes and fails on a run log without a count line
+       (tests/test_cpu_report.py).
    * - E14
      - Fractional lock held at N = 14.3 only; at a ratio between 17 and 18
        the output ended 813 ppm low.
