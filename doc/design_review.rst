@@ -11,8 +11,8 @@ case, and the plan was fixed before circuits were drawn. A second reading of the
 plan against the specification added the cases of section 3. The first loop on
 transistors was then reviewed by reading its netlists, benches and loop script
 (section 4), the revised plan once more (section 5), and the built design
-(section 6). Where a covering test
-or run is not built yet, the table says so and signoff/pending lists it.
+(section 6). Where a covering test or run is not built yet, the table says so
+and signoff/pending lists it.
 
 2 Findings of the first review
 ==============================
