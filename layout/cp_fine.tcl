@@ -28,26 +28,38 @@ proc rect {layer x1 y1 x2 y2} {
 
 set defs [dict create]
 
-proc devdef {model w l} {
+# Every transistor has its gate contact on one side only, the side of its
+# gate stub: the unused pad added about 0.2 fF to each switch gate. A cell's
+# entry holds its half width, the half height of the device with both
+# contacts and the cell's lower edge from the channel's centre.
+proc devdef {model w l {contact both}} {
     global defs
-    set key "$model $w $l"
+    set key "$model $w $l $contact"
     if {[dict exists $defs $key]} { return [dict get $defs $key] }
+    set options [dict get {both {} top {botc 0} bottom {topc 0}} $contact]
     box position -400000 -400000
     set before [cellname list allcells]
     switch -glob $model {
         *res_high_po* { magic::gencell sky130::$model tmpcell l $l guard 0 }
         *cap_mim*     { magic::gencell sky130::$model tmpcell w $w l $l }
-        default       { magic::gencell sky130::$model tmpcell w $w l $l nf 1 m 1 guard 0 }
+        default       { magic::gencell sky130::$model tmpcell w $w l $l nf 1 m 1 guard 0 {*}$options }
     }
     select cell tmpcell
     set bb [box values]
+    set name ""
     foreach child [cellname list allcells] {
         if {[lsearch -exact $before $child] < 0} { set name $child }
     }
     delete
     set hw [expr {([lindex $bb 2] - [lindex $bb 0]) / 2}]
-    set hh [expr {([lindex $bb 3] - [lindex $bb 1]) / 2}]
-    dict set defs $key [list $name $hw $hh]
+    set height [expr {[lindex $bb 3] - [lindex $bb 1]}]
+    if {$contact eq "both"} {
+        set hh [expr {$height / 2}]
+    } else {
+        set hh [lindex [devdef $model $w $l both] 2]
+    }
+    set low [expr {$contact eq "top" ? $hh - $height : -$hh}]
+    dict set defs $key [list $name $hw $hh $low]
     return [dict get $defs $key]
 }
 
@@ -91,56 +103,113 @@ foreach c $columns {
         }
     }
 }
+set center [expr {[llength $half] + 1}]
 foreach k {3 4} {
     lappend upRow  [mos du$k pfet_01v8 1 0.5 vdd vdd vdd]
     lappend dnRow  [mos dd$k nfet_01v8 0.5 0.5 vss vss vss]
     lappend offRow [mos do$k nfet_01v8 0.5 0.5 vss vss vss]
 }
 
-# leg gate drivers and input stage
-set wu {0.42 0.42 0.84 1.68 3.36}
-set wde {0.42 0.42 0.84 1.68 3.36}
-set wdf {0.42 0.42 0.42 0.84 1.68}
-set woe {0.84 0.84 1.68 3.36 6.72}
-# The upper driver row holds the input stage and the offset and DN NAND
-# gates, pMOS and nMOS side by side, so that their outputs stay in the
-# channel below it. The offset NAND gates and drivers come first and close
-# together, because their wiring delays the offset turn-on and shifted the
-# fine node by up to 46 mV at ff. The lower driver row holds every stage that drives a
-# switch gate, so that these nets start in the channel above the array:
-# gate nets that crossed both driver rows were 55 to 67 fF.
-set inP {}; set inN {}; set outN {}; set upP {}; set gdRow {}; set goRow {}
-foreach {p d} {u up d dn} {
-    set i [expr {$p eq "u" ? 0 : 6}]
-    lappend inP [mos Mi[expr {$i+1}] pfet_01v8 1.68 0.15 vdd $d ${d}n_m]
-    lappend inP [mos Mi[expr {$i+2}] pfet_01v8 1.68 0.15 ${d}n_m cal_$d ${d}n]
-    lappend inP [mos Mi[expr {$i+5}] pfet_01v8 8 0.15 vdd ${d}n ${d}x]
-    lappend inN [mos Mi[expr {$i+3}] nfet_01v8 0.84 0.15 vss $d ${d}n]
-    lappend inN [mos Mi[expr {$i+4}] nfet_01v8 0.84 0.15 vss cal_$d ${d}n]
-    lappend inN [mos Mi[expr {$i+6}] nfet_01v8 4 0.15 vss ${d}n ${d}x]
+# leg logic widths by leg, and the final stages on the switch gates
+set unit  {0.42 0.42 0.42 0.84 1.68}
+set pass  {0.42 0.84 1.68 3.36 6.72}
+set hold  {0.42 0.42 0.84 1.68 3.36}
+proc w {list k {scale 1}} { return [expr {$scale * [lindex $list $k]}] }
+
+# input stages: NAND with the calibration input (grounded for the window),
+# then a 4/2 buffer
+proc inputStage {name base in cal mid out} {
+    lassign [lmap i {1 2 3 4 5 6} {string cat M $name [expr {$base + $i}]}] m1 m2 m3 m4 m5 m6
+    return [list \
+        [list \
+            [mos $m1 pfet_01v8 1.68 0.15 vdd $in ${mid}_m] \
+            [mos $m2 pfet_01v8 1.68 0.15 ${mid}_m $cal $mid] \
+            [mos $m5 pfet_01v8 4 0.15 vdd $mid $out]] \
+        [list \
+            [mos $m3 nfet_01v8 0.84 0.15 vss $in $mid] \
+            [mos $m4 nfet_01v8 0.84 0.15 vss $cal $mid] \
+            [mos $m6 nfet_01v8 2 0.15 vss $mid $out]]]
 }
-set offP {}; set offN {}
-# The offset NAND gates are wider than the DN ones, so that the offset turns
-# on as soon as UP does through the drawn ob wiring
-set wnand {o {0.84 0.84 0.84 0.84 1.68} d {0.42 0.42 0.42 0.42 0.42}}
-foreach p {o d} input {window dnx} listP {offP inP} listN {offN inN} {
-    foreach k {4 3 2 1 0} {
-        set w [lindex [dict get $wnand $p] $k]
-        lappend $listP [mos M$p${k}a pfet_01v8 $w 0.15 vdd trim$k ${p}b$k]
-        lappend $listP [mos M$p${k}b pfet_01v8 $w 0.15 vdd $input ${p}b$k]
-        lappend $listN [mos M$p${k}c nfet_01v8 $w 0.15 n$p$k $input ${p}b$k]
-        lappend $listN [mos M$p${k}d nfet_01v8 $w 0.15 vss trim$k n$p$k]
-        lappend outN [mos M$p${k}f nfet_01v8 [lindex $wdf $k] 0.15 vss ${p}b$k g$p$k]
+
+# UP leg: trim inverter, NAND, inverter and OAI21
+proc upLogic {k} {
+    global unit
+    set u [w $unit $k]
+    set v [w $unit $k 2]
+    return [list \
+        [list \
+            [mos Mt${k}a pfet_01v8 0.42 0.15 vdd trim$k tb$k] \
+            [mos Mu${k}a pfet_01v8 $u 0.15 vdd upx ua$k] \
+            [mos Mu${k}b pfet_01v8 $u 0.15 vdd trim$k ua$k] \
+            [mos Mu${k}e pfet_01v8 $v 0.15 vdd ua$k ub$k] \
+            [mos Mu${k}j pfet_01v8 $v 0.15 vdd tb$k uoa$k] \
+            [mos Mu${k}i pfet_01v8 $v 0.15 uoa$k upn uq$k] \
+            [mos Mu${k}k pfet_01v8 $u 0.15 vdd ua$k uq$k]] \
+        [list \
+            [mos Mt${k}b nfet_01v8 0.42 0.15 vss trim$k tb$k] \
+            [mos Mu${k}d nfet_01v8 $u 0.15 vss trim$k una$k] \
+            [mos Mu${k}c nfet_01v8 $u 0.15 una$k upx ua$k] \
+            [mos Mu${k}f nfet_01v8 $u 0.15 vss ua$k ub$k] \
+            [mos Mu${k}n nfet_01v8 $u 0.15 vss ua$k uob$k] \
+            [mos Mu${k}l nfet_01v8 $u 0.15 uob$k upn uq$k] \
+            [mos Mu${k}m nfet_01v8 $u 0.15 uob$k tb$k uq$k]]]
+}
+
+# DN and offset leg: NAND, inverter and AOI21
+proc dnLogic {t k in} {
+    global unit
+    set u [w $unit $k]
+    set v [w $unit $k 2]
+    return [list \
+        [list \
+            [mos M$t${k}a pfet_01v8 $u 0.15 vdd $in ${t}a$k] \
+            [mos M$t${k}b pfet_01v8 $u 0.15 vdd trim$k ${t}a$k] \
+            [mos M$t${k}e pfet_01v8 $v 0.15 vdd ${t}a$k ${t}b$k] \
+            [mos M$t${k}i pfet_01v8 $v 0.15 vdd ${t}b$k ${t}pa$k] \
+            [mos M$t${k}g pfet_01v8 $v 0.15 ${t}pa$k $in ${t}q$k] \
+            [mos M$t${k}h pfet_01v8 $v 0.15 ${t}pa$k trim$k ${t}q$k]] \
+        [list \
+            [mos M$t${k}d nfet_01v8 $u 0.15 vss trim$k ${t}na$k] \
+            [mos M$t${k}c nfet_01v8 $u 0.15 ${t}na$k $in ${t}a$k] \
+            [mos M$t${k}f nfet_01v8 $u 0.15 vss ${t}a$k ${t}b$k] \
+            [mos M$t${k}l nfet_01v8 $u 0.15 vss ${t}b$k ${t}q$k] \
+            [mos M$t${k}j nfet_01v8 $u 0.15 ${t}nb$k $in ${t}q$k] \
+            [mos M$t${k}k nfet_01v8 $u 0.15 vss trim$k ${t}nb$k]]]
+}
+
+# The logic of leg 0 lies at the array's centre and the wider legs
+# alternate outwards, so that no leg's logic is far from its final stage.
+set logicOrder {4 2 0 1 3}
+foreach group {u d o} stage {{i 0 up cal_up upn upx} {i 6 dn cal_dn dnn dnx} {w 0 window vss wn wx}} {
+    lassign [inputStage {*}$stage] logicP($group) logicN($group)
+    foreach k $logicOrder {
+        if {$group eq "u"} {
+            lassign [upLogic $k] p n
+        } else {
+            lassign [dnLogic $group $k [lindex $stage 5]] p n
+        }
+        set logicP($group) [concat $logicP($group) $p]
+        set logicN($group) [concat $logicN($group) $n]
     }
 }
+
+# Final stages: the pass from the on-level, the pMOS pass of DN and offset
+# in its own well at the on-level, and the pull-up or pull-down. Leg 0 lies
+# at the array's centre.
+set passU {}; set holdU {}
+set passD {}; set wellD {}
+set passO {}; set wellO {}
 foreach k {4 3 2 1 0} {
-    set w [lindex $wu $k]
-    lappend upP [mos Mu${k}a pfet_01v8 $w 0.15 vdd trim$k gu$k]
-    lappend upP [mos Mu${k}b pfet_01v8 $w 0.15 vdd upx gu$k]
-    lappend outN [mos Mu${k}c nfet_01v8 $w 0.15 nu$k upx gu$k]
-    lappend outN [mos Mu${k}d nfet_01v8 $w 0.15 vgu trim$k nu$k]
-    lappend gdRow [mos Md${k}e pfet_01v8_lvt [lindex $wde $k] 0.35 vgd db$k gd$k]
-    lappend goRow [mos Mo${k}e pfet_01v8_lvt [lindex $woe $k] 0.35 vgn ob$k go$k]
+    lappend passU [mos Mu${k}p nfet_01v8_lvt [w $pass $k] 0.15 vgu ub$k gu$k]
+    set holdU [concat [list [mos Mu${k}r pfet_01v8 [w $hold $k] 0.15 vdd uq$k gu$k]] $holdU]
+    foreach t {d o} rail {vgd vgn} {
+        lappend pass[string toupper $t] \
+            [mos M$t${k}p nfet_01v8_lvt [w $pass $k] 0.15 $rail ${t}b$k g$t$k] \
+            [mos M$t${k}r nfet_01v8 [w $hold $k] 0.15 vss ${t}q$k g$t$k]
+        set well[string toupper $t] [concat \
+            [list [mos M$t${k}t pfet_01v8_lvt [w $pass $k] 0.35 $rail ${t}a$k g$t$k]] \
+            [set well[string toupper $t]]]
+    }
 }
 
 # replica bias, servo amplifier and on-level buffers
@@ -149,31 +218,29 @@ proc units {name model w l s g d m} {
     for {set i 1} {$i <= $m} {incr i} { lappend list [mos ${name}_$i $model $w $l $s $g $d] }
     return $list
 }
-set biasP1 [concat \
+set biasP [concat \
     [units Mr6 pfet_01v8 2 2 vdd vbp vgu 16] \
-    [units Mb3 pfet_01v8 2 2 vdd vbp vbp 4]]
-set biasP2 [concat \
+    [units Mb3 pfet_01v8 2 2 vdd vbp vbp 4] \
     [units Mr4 pfet_01v8 2 2 vdd vbp z 7] \
     [units Ma3 pfet_01v8 4 1 vdd oa oa 1] \
     [units Ma4 pfet_01v8 4 1 vdd oa vgn 1] \
     [list [list gap 300]] \
-    [units Mf3 pfet_01v8_lvt 4 2 vdd fa fa 1] \
-    [units Mf4 pfet_01v8_lvt 4 2 vdd fa vgd 1]]
-set biasN1 [concat \
+    [units Mf3 pfet_01v8_lvt 8 2 vdd fa fa 1] \
+    [units Mf4 pfet_01v8_lvt 8 2 vdd fa vgd 1]]
+set biasN [concat \
     [units Mb1 nfet_01v8 2 2 vss ibias ibias 2] \
     [units Mb2 nfet_01v8 2 2 vss ibias vbp 2] \
     [units Mr2 nfet_01v8 2 2 vss y y 4] \
     [units Mr3 nfet_01v8 2 2 vss y z 4] \
-    [units Mr5 nfet_01v8 4 0.5 vss z vgu 1]]
-set biasN2 [concat \
+    [units Mr5 nfet_01v8 4 0.5 vss z vgu 1] \
     [units Ma5 nfet_01v8 2 2 vss ibias ta 5] \
     [units Ma6 nfet_01v8 2 2 vss ibias tb 5] \
-    [units Mf5 nfet_01v8 2 2 vss ibias ft 2] \
+    [units Mf5 nfet_01v8 2 2 vss ibias ft 8] \
     [list [list gap 300]] \
     [units Ma1 nfet_01v8_lvt 2 1 ta mid oa 1] \
     [units Ma2 nfet_01v8_lvt 2 1 tb vpump vgn 1] \
-    [units Mf1 nfet_01v8_lvt 4 2 ft vgn fa 1] \
-    [units Mf2 nfet_01v8_lvt 4 2 ft vgd vgd 1]]
+    [units Mf1 nfet_01v8_lvt 8 2 ft vgn fa 1] \
+    [units Mf2 nfet_01v8_lvt 8 2 ft vgd vgd 1]]
 
 # resistors lie on their side
 set resRow [list \
@@ -193,24 +260,38 @@ proc mims {name w top bottom first last} {
 }
 set capRow1 [mims Cl 22.21 vdd vgu 1 7]
 set capRow2 [mims Cl 22.21 vdd vgu 8 14]
-set capRow3 [concat [mims Cl 22.21 vdd vgu 15 16] [mims Cm 22.21 zm vgu 1 4]]
-set capRow4 [concat [mims Cc 27.2 vgn zc 1 1] [mims Cl2 22.21 vgn vss 1 2] \
-    [mims Cd 22.21 vgd vss 1 2]]
+set capRow3 [concat [mims Cl 22.21 vdd vgu 15 16] [mims Cm 22.21 zm vgu 1 4] [mims Cc 27.2 vgn zc 1 1]]
+set capRow4 [concat [mims Cl2 22.21 vgn vss 1 2] [mims Cd 22.21 vgd vss 1 5]]
+set capRow5 [mims Cd 22.21 vgd vss 6 8]
 
-# rows of segments: well body (empty: substrate), tap net, items
+# Rows: name, flipped (gates down, sources and drains up), the device that
+# lines up with the array's centre column, and segments of well body (empty:
+# substrate), tap net, items and array flag. Each group's logic and final
+# stage lie on the side of its array away from the other arrays, and rows
+# alternate in direction so that each stage's outputs meet the next stage's
+# gates in one channel. The UP and DN arrays share their source and drain
+# channel.
 set rows [list \
-    [list drvp [list [list vdd vdd $offP] [list {} vss $offN] [list vdd vdd $inP] \
-                     [list {} vss $inN] [list vdd vdd $biasP2]]] \
-    [list drvn [list [list vgn vgn $goRow] [list {} vss $outN] [list vgd vgd $gdRow] \
-                     [list vdd vdd $upP]]] \
-    [list up   [list [list vdd vdd $upRow] [list vdd vdd $biasP1]]] \
-    [list off  [list [list {} vss $offRow] [list {} vss $biasN2]]] \
-    [list dn   [list [list {} vss $dnRow] [list {} vss $biasN1]]] \
-    [list res  [list [list {} {} $resRow]]] \
-    [list cap1 [list [list {} {} $capRow1]]] \
-    [list cap2 [list [list {} {} $capRow2]]] \
-    [list cap3 [list [list {} {} $capRow3]]] \
-    [list cap4 [list [list {} {} $capRow4]]]]
+    [list logicUp   0 Mt0a [list [list vdd vdd $logicP(u) 0]]] \
+    [list logicUn   1 Mt0b [list [list {} vss $logicN(u) 0]]] \
+    [list finalU    0 Mu0p [list [list {} vss $passU 0] [list vdd vdd $holdU 0]]] \
+    [list up        0 Mu0s_$center [list [list vdd vdd $upRow 1]]] \
+    [list dn        1 Md0s_$center [list [list {} vss $dnRow 1]]] \
+    [list finalD    1 Md0r [list [list {} vss $passD 0] [list vgd vgd $wellD 0]]] \
+    [list logicDn   0 Md0d [list [list {} vss $logicN(d) 0]]] \
+    [list logicDp   1 Md0a [list [list vdd vdd $logicP(d) 0]]] \
+    [list logicOp   0 Mo0a [list [list vdd vdd $logicP(o) 0]]] \
+    [list logicOn   1 Mo0d [list [list {} vss $logicN(o) 0]]] \
+    [list finalO    0 Mo0r [list [list {} vss $passO 0] [list vgn vgn $wellO 0]]] \
+    [list off       0 Mo0s_$center [list [list {} vss $offRow 1]]] \
+    [list biasP     0 {} [list [list vdd vdd $biasP 0]]] \
+    [list biasN     0 {} [list [list {} vss $biasN 0]]] \
+    [list res       0 {} [list [list {} {} $resRow 0]]] \
+    [list cap1      0 {} [list [list {} {} $capRow1 0]]] \
+    [list cap2      0 {} [list [list {} {} $capRow2 0]]] \
+    [list cap3      0 {} [list [list {} {} $capRow3 0]]] \
+    [list cap4      0 {} [list [list {} {} $capRow4 0]]] \
+    [list cap5      0 {} [list [list {} {} $capRow5 0]]]]
 
 # -----------------------------------------------------------------------------
 # Placement
@@ -218,40 +299,56 @@ set rows [list \
 
 set nrows [llength $rows]
 
+# A switch gate net is driven through a metal4 stub from its final stage to
+# the track of the array's gate stubs, so that the net has one track.
+proc gateNet {net} { return [regexp {^g[udo][0-4]$} $net] }
+
 # pitch, half height, cell and terminals (net, side, dx, dy, stub kind)
-proc itemGeometry {item} {
+proc itemGeometry {item {flip 0}} {
+    set up   [expr {$flip ? "down" : "up"}]
+    set down [expr {$flip ? "up" : "down"}]
+    set sign [expr {$flip ? -1 : 1}]
     set kind [lindex $item 0]
     switch $kind {
         gap { return [list [lindex $item 1] 0 {} {}] }
-        tap { return [list 200 100 {} {}] }
+        tap { return [list 200 100 {} [list [list [lindex $item 1] $down 0 0 m1]]] }
         mos {
             lassign $item kind name model w l s g d
-            lassign [devdef $model $w $l] cell hw hh
+            lassign [devdef $model $w $l [expr {$flip ? "bottom" : "top"}]] cell hw hh
             set lh [expr {[um $l] / 2}]
             set pitch [expr {max(2 * $hw, 2 * ($lh + 78)) + 40}]
-            set t [list \
-                [list $g up 0 [expr {[um $w] / 2 + 77}] m1] \
-                [list $s down [expr {-($lh + 42)}] 0 m1] \
-                [list $d down [expr {$lh + 42}] 0 m1]]
+            set t [list [list $g $up 0 [expr {$sign * ([um $w] / 2 + 77)}] m1]]
+            foreach net [list $s $d] dx [list [expr {-($lh + 42)}] [expr {$lh + 42}]] {
+                lappend t [list $net $down $dx 0 [expr {[gateNet $net] ? "reach" : "m1"}]]
+            }
             return [list $pitch $hh $cell $t]
         }
         res {
             lassign $item kind name model w l top bottom
             lassign [devdef $model $w $l] cell hw hh
             set t [list \
-                [list $top down [expr {216 - $hh}] 0 m1] \
-                [list $bottom down [expr {$hh - 216}] 0 m1]]
+                [list $top $down [expr {216 - $hh}] 0 m1] \
+                [list $bottom $down [expr {$hh - 216}] 0 m1]]
             return [list [expr {2 * $hh + 200}] $hw $cell $t]
         }
         mim {
             lassign $item kind name model w l top bottom
             lassign [devdef $model $w $l] cell hw hh
             set t [list \
-                [list $top up -146 [expr {$hh - 300}] m4] \
-                [list $bottom up [expr {$hw - 52}] [expr {$hh - 160}] m4]]
+                [list $top $up -146 [expr {$hh - 300}] m4] \
+                [list $bottom $up [expr {$hw - 52}] [expr {$hh - 160}] m4]]
             return [list [expr {2 * $hw + 240}] $hh $cell $t]
         }
     }
+}
+
+# channel and track group of a terminal of row r: group down is fed from the
+# row above the channel, group up from the row below
+proc terminalChannel {r side kind} {
+    set c [expr {$side eq "up" ? $r : $r + 1}]
+    set group $side
+    if {$kind eq "reach"} { set group [expr {$side eq "up" ? "down" : "up"}] }
+    return [list $c $group]
 }
 
 # The three array rows share one pitch, so that the UP, DN and offset units
@@ -261,32 +358,35 @@ foreach row [list $upRow $dnRow $offRow] {
     set arrayPitch [expr {max($arrayPitch, [lindex [itemGeometry [lindex $row 0]] 0])}]
 }
 
-# rows are placed top down, then channels sized and the rows shifted
+# rows are placed left to right, lined up on the array's centre column, then
+# channels sized and the rows shifted down
 set rowData {}
 foreach row $rows {
-    lassign $row rname segments
+    lassign $row rname flip anchor segments
     set x 0
     set hmax 0
     set placed {}
     set wells {}
+    set anchorX 0
     foreach segment $segments {
-        lassign $segment body tapnet items
+        lassign $segment body tapnet items array
         set well [expr {$body ne ""}]
-        set array [expr {$items eq $upRow || $items eq $dnRow || $items eq $offRow}]
         set start $x
         set full $items
-        if {$tapnet ne ""} { set full [concat [list [list tap $tapnet $well]] $items [list [list tap $tapnet $well]]] }
+        set tap [list tap $tapnet $well]
+        if {$tapnet ne ""} { set full [concat [list $tap] $items [list $tap]] }
         set lastTap $x
         foreach item $full {
-            lassign [itemGeometry $item] pitch hh cell t
+            lassign [itemGeometry $item $flip] pitch hh cell t
             if {$array && [lindex $item 0] eq "mos"} { set pitch [expr {max($pitch, $arrayPitch)}] }
             if {$tapnet ne "" && $x - $lastTap > 3600 && [lindex $item 0] ne "tap"} {
-                lappend placed [list [list tap $tapnet $well] [expr {$x + 100}] 100 {} {}]
+                lappend placed [list $tap [expr {$x + 100}] 100 {} [lindex [itemGeometry $tap $flip] 3]]
                 set lastTap $x
                 set x [expr {$x + 200}]
             }
             if {[lindex $item 0] eq "tap"} { set lastTap $x }
             set cx [expr {$x + $pitch / 2}]
+            if {[lindex $item 0] eq "mos" && [lindex $item 1] eq $anchor} { set anchorX $cx }
             lappend placed [list $item $cx $hh $cell $t]
             set hmax [expr {max($hmax, $hh)}]
             set x [expr {$x + $pitch}]
@@ -294,24 +394,39 @@ foreach row $rows {
         if {$well} { lappend wells [list $start $x] }
         set x [expr {$x + 600}]
     }
-    lappend rowData [list $rname $wells {} $placed $x $hmax]
+    lappend rowData [list $rname $wells $flip $placed $x $hmax $anchorX]
 }
+
+# line up the anchored rows, then move the whole cell right of the spines
+set reference [lindex [lsearch -inline -index 0 $rowData up] 6]
+set shifts {}
+foreach data $rowData row $rows {
+    lappend shifts [expr {[lindex $row 2] eq "" ? 0 : $reference - [lindex $data 6]}]
+}
+set offset [expr {-min(0, [tcl::mathfunc::min {*}$shifts])}]
+set shifted {}
+foreach data $rowData shift $shifts {
+    lassign $data rname wells flip placed width hmax
+    set shift [expr {$shift + $offset}]
+    set newWells {}
+    foreach well $wells { lappend newWells [list [expr {[lindex $well 0] + $shift}] [expr {[lindex $well 1] + $shift}]] }
+    set newPlaced {}
+    foreach p $placed { lappend newPlaced [lreplace $p 1 1 [expr {[lindex $p 1] + $shift}]] }
+    lappend shifted [list $rname $newWells $flip $newPlaced [expr {$width + $shift}] $hmax]
+}
+set rowData $shifted
 
 # channel c lies above row c; channel nrows lies below the last row
 proc channelNets {rowData c} {
     set nets [dict create]
-    foreach {r side} [list [expr {$c - 1}] down $c up] {
+    foreach r [list [expr {$c - 1}] $c] {
         if {$r < 0 || $r >= [llength $rowData]} { continue }
-        lassign [lindex $rowData $r] rname body tapnet placed
-        foreach p $placed {
+        foreach p [lindex $rowData $r 3] {
             lassign $p item cx hh cell t
-            if {[lindex $item 0] eq "tap"} {
-                if {$side eq "down"} { dict lappend nets "$side [lindex $item 1]" $cx }
-                continue
-            }
             foreach term $t {
-                lassign $term net tside dx
-                if {$tside eq $side} { dict lappend nets "$side $net" [expr {$cx + $dx}] }
+                lassign $term net side dx dy kind
+                lassign [terminalChannel $r $side $kind] tc group
+                if {$tc == $c} { dict lappend nets "$group $net" [expr {$cx + $dx}] }
             }
         }
     }
@@ -326,19 +441,22 @@ for {set c 0} {$c <= $nrows} {incr c} {
     lappend channelKeys $nets
     foreach k [dict keys $nets] { dict incr keyCount [lindex $k 1] }
 }
-# Tracks are grouped as switching, supply and bias nets, with a free pitch
-# and the supply tracks between the groups, and switching tracks are a free
-# pitch apart. Grounded shields between them, once needed against 21 fF
-# from upx into the window input, added 15 fF to every gate net after the
-# tracks were shortened.
+# Tracks are grouped as switch gate, other switching, supply and bias nets,
+# with a free pitch between the groups, and the switch gate tracks a free
+# pitch apart. Grounded shields between them, once needed against 21 fF from
+# upx into the window input, added 15 fF to every gate net after the tracks
+# were shortened. Trim and calibration inputs are static and go with the
+# bias nets.
 proc netClass {net} {
+    if {[regexp {^g[udo][0-4]$} $net]} { return 0 }
     if {$net eq "vdd" || $net eq "vss"} { return 1 }
-    if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump)$} $net]} { return 2 }
-    return 0
+    if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump|cal_up|cal_dn|trim[0-4])$} $net]} { return 2 }
+    return 3
 }
+proc localNet {net} { return [expr {[netClass $net] in {0 3}}] }
 
-set critical {window up dn upx dnx upn dnn}
-foreach k {4 3 2 1 0} { lappend critical gu$k gd$k go$k }
+set critical {window up dn wx upx dnx wn upn dnn}
+foreach k {4 3 2 1 0} { lappend critical ub$k uq$k db$k da$k dq$k ob$k oa$k oq$k ua$k }
 set order $critical
 foreach net [lsort [dict keys $keyCount]] {
     if {[lsearch -exact $order $net] < 0} { lappend order $net }
@@ -376,11 +494,11 @@ set column 0
 set spineX [dict create]
 set localX [dict create]
 set usedSlots {}
-foreach class {0 1 2} {
+foreach class {0 3 1 2} {
     foreach net $order {
         if {![dict exists $keyCount $net] || [netClass $net] != $class} { continue }
         if {[dict get $keyCount $net] < 2} { continue }
-        if {$class == 0} {
+        if {[localNet $net]} {
             set want [expr {int(round([columnPlace $net] / 320.0))}]
             for {set d 0} {1} {incr d} {
                 if {[lsearch -exact $usedSlots [expr {$want + $d}]] < 0} { set slot [expr {$want + $d}]; break }
@@ -436,7 +554,7 @@ proc packTracks {nets keys order} {
             if {[netClass [lindex $span 2 1]] == $class} { lappend group $span }
         }
         if {$group eq ""} { continue }
-        if {$last >= 0} { incr used [expr {abs($class - $last) == 2 ? 3 : 1}] }
+        if {$last >= 0} { incr used }
         set last $class
         lassign [packSlots $group] count list
         set step [expr {$class == 0 ? 2 : 1}]
@@ -453,13 +571,12 @@ set tracks {}
 for {set c 0} {$c <= $nrows} {incr c} {
     set nets [lindex $channelKeys $c]
     set keys [lsort [dict keys $nets]]
-    set y [expr {$y - 200}]
     # Slots count from the row that the group serves, switching nets first,
     # so that the array's gate stubs stay short: parallel stubs of adjacent
     # columns coupled 13 fF between the gate nets of legs 4 and 3.
     foreach group [list [lsearch -all -inline $keys "down *"] [lsearch -all -inline $keys "up *"]] \
-            order {{2 1 0} {0 1 2}} mirror {0 1} {
-        lassign [packTracks $nets $group $order] count assigned
+            mirror {0 1} {
+        lassign [packTracks $nets $group {0 3 1 2}] count assigned
         foreach a $assigned {
             lassign $a k slot
             if {$mirror} { set slot [expr {$count - 1 - $slot}] }
@@ -467,16 +584,18 @@ for {set c 0} {$c <= $nrows} {incr c} {
         }
         set y [expr {$y - 140 * ($count + 1)}]
     }
-    set y [expr {$y - 260}]
     if {$c < $nrows} {
-        set hmax [lindex [lindex $rowData $c] 5]
-        set extra [expr {$hmax + 200}]
+        # MIM rows keep their plates 1.5 um from the tracks (capm.11)
+        lassign [lindex $rowData $c] rname wells flip placed width hmax
+        set mim [expr {[lsearch -index {0 0} $placed mim] >= 0}]
+        set extra [expr {$hmax + ($mim ? 300 : 60)}]
         set rowCenter [expr {$y - $extra}]
         lappend rowY $rowCenter
         set y [expr {$rowCenter - $extra}]
     }
 }
 
+foreach t $tracks { puts "TRACK $t" }
 proc trackY {c net side} {
     global tracks
     foreach t $tracks {
@@ -501,6 +620,17 @@ proc via4Stub {x y ty} {
     rect via3 [expr {$x - 32}] [expr {$ty - 32}] [expr {$x + 32}] [expr {$ty + 32}]
 }
 
+# source or drain to metal4, which runs past the other tracks of the channel
+proc reachStub {x y ty} {
+    rect metal1 [expr {$x - 36}] [expr {$y - 36}] [expr {$x + 36}] [expr {$y + 36}]
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    rect metal2 [expr {$x - 28}] [expr {$y - 37}] [expr {$x + 28}] [expr {$y + 37}]
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    rect metal3 [expr {$x - 40}] [expr {$y - 75}] [expr {$x + 40}] [expr {$y + 75}]
+    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    via4Stub $x $y $ty
+}
+
 set netSpan [dict create]
 proc span {c net side x} {
     global netSpan
@@ -515,7 +645,7 @@ proc span {c net side x} {
 
 set count 0
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rowData $r] rname wells unused placed width hmax
+    lassign [lindex $rowData $r] rname wells flip placed width hmax
     set cy [lindex $rowY $r]
     foreach well $wells {
         rect nwell [expr {[lindex $well 0] - 100}] [expr {$cy - $hmax - 60}] \
@@ -533,33 +663,35 @@ for {set r 0} {$r < $nrows} {incr r} {
                 rect $cont [expr {$cx - 17}] [expr {$cy - 17}] [expr {$cx + 17}] [expr {$cy + 17}]
                 rect locali [expr {$cx - 17}] [expr {$cy - 40}] [expr {$cx + 17}] [expr {$cy + 40}]
                 rect viali [expr {$cx - 17}] [expr {$cy - 17}] [expr {$cx + 17}] [expr {$cy + 17}]
-                set ty [trackY [expr {$r + 1}] $tapnet down]
-                via1Stub $cx $cy $ty
-                span [expr {$r + 1}] $tapnet down $cx
+                lassign [lindex $t 0] net side
+                lassign [terminalChannel $r $side m1] c group
+                via1Stub $cx $cy [trackY $c $net $group]
+                span $c $net $group $cx
             }
             default {
-                lassign [devdef [lindex $item 2] [lindex $item 3] [lindex $item 4]] cell hw hh
+                set contact [expr {[lindex $item 0] ne "mos" ? "both" : $flip ? "bottom" : "top"}]
+                lassign [devdef {*}[lrange $item 2 4] $contact] cell hw hh low
                 if {[lindex $item 0] eq "res"} {
                     box position [expr {$cx - $hh}] [expr {$cy - $hw}]
                     getcell $cell 90
                 } else {
-                    box position [expr {$cx - $hw}] [expr {$cy - $hh}]
+                    box position [expr {$cx - $hw}] [expr {$cy + $low}]
                     getcell $cell
                 }
                 identify [lindex $item 1]
                 incr count
-                if {[lindex $item 0] eq "mos"} {
-                    set gy [expr {[um [lindex $item 3]] / 2}]
-                    rect metal1 [expr {$cx - 36}] [expr {$cy - $gy - 113}] [expr {$cx + 36}] [expr {$cy - $gy - 41}]
-                }
                 foreach term $t {
                     lassign $term net side dx dy kind
                     set x [expr {$cx + $dx}]
                     set yy [expr {$cy + $dy}]
-                    set c [expr {$side eq "up" ? $r : $r + 1}]
-                    set ty [trackY $c $net $side]
-                    if {$kind eq "m4"} { via4Stub $x $yy $ty } else { via1Stub $x $yy $ty }
-                    span $c $net $side $x
+                    lassign [terminalChannel $r $side $kind] c group
+                    set ty [trackY $c $net $group]
+                    switch $kind {
+                        m4      { via4Stub $x $yy $ty }
+                        reach   { reachStub $x $yy $ty }
+                        default { via1Stub $x $yy $ty }
+                    }
+                    span $c $net $group $x
                 }
             }
         }
@@ -590,6 +722,7 @@ foreach t $tracks {
         set x2 [expr {max($x2, $lx)}]
         rect via3 [expr {$lx - 32}] [expr {$ty - 32}] [expr {$lx + 32}] [expr {$ty + 32}]
     }
+    set x2 [expr {max($x2, $x1 + 80)}]
     rect metal3 [expr {$x1 - 40}] [expr {$ty - 40}] [expr {$x2 + 40}] [expr {$ty + 40}]
 }
 dict for {net xs} $spineX {
