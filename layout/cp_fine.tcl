@@ -2,12 +2,13 @@
 # cp_fine.tcl   fine charge pump layout, kit generators
 # =============================================================================
 
-# Rows of generated devices, top to bottom. Every device lifts its gate (and a
-# capacitor both plates) into the channel above its row and drops source and
-# drain into the channel below. Nets share a channel's metal3 tracks where
-# their spans allow, and a net in several channels is joined by a column,
-# metal2 left of the rows for supply and bias nets, metal4 among the devices
-# for switching nets.
+# Rows of generated devices, top to bottom. A device lifts its gate into the
+# channel on one side of its row and drops source and drain into the channel
+# on the other, and a flipped row does the reverse. Nets share a channel's
+# metal3 tracks where their spans allow, and a net in several channels is
+# joined by a column, metal2 left of the rows for supply and bias nets, metal4
+# among the devices for switching nets. The MIM capacitors form a block of
+# their own right of the rows.
 # Coordinates are Magic internal units of 5 nm.
 
 set out $env(LAYOUT_GDS)
@@ -31,7 +32,7 @@ set defs [dict create]
 # Every transistor has its gate contact on one side only, the side of its
 # gate stub: the unused pad added about 0.2 fF to each switch gate. A cell's
 # entry holds its half width, the half height of the device with both
-# contacts and the cell's lower edge from the channel's centre.
+# contacts and the cell's lower edge from the device's centre.
 proc devdef {model w l {contact both}} {
     global defs
     set key "$model $w $l $contact"
@@ -116,7 +117,7 @@ set pass  {0.42 0.84 1.68 3.36 6.72}
 set hold  {0.42 0.42 0.84 1.68 3.36}
 proc w {list k {scale 1}} { return [expr {$scale * [lindex $list $k]}] }
 
-# input stages: NAND with the calibration input (grounded for the window),
+# input stages: NOR with the calibration input (grounded for the window),
 # then a 4/2 buffer
 proc inputStage {name base in cal mid out} {
     lassign [lmap i {1 2 3 4 5 6} {string cat M $name [expr {$base + $i}]}] m1 m2 m3 m4 m5 m6
@@ -193,17 +194,17 @@ foreach group {u d o} stage {{i 0 up cal_up upn upx} {i 6 dn cal_dn dnn dnx} {w 
     }
 }
 
-# Final stages: the pass from the on-level, the pMOS pass of DN and offset
-# in its own well at the on-level, and the pull-up or pull-down. Leg 0 lies
-# at the array's centre.
-set passU {}; set holdU {}
-set passD {}; set wellD {}
-set passO {}; set wellO {}
+# Final stages: the lvt nMOS pass from the on-level, the pull-up or
+# pull-down, and for DN and offset the lvt pMOS pass in a well of its own at
+# the on-level. Leg 0 lies at the array's centre.
+set substrateU {}; set wellU {}
+set substrateD {}; set wellD {}
+set substrateO {}; set wellO {}
 foreach k {4 3 2 1 0} {
-    lappend passU [mos Mu${k}p nfet_01v8_lvt [w $pass $k] 0.15 vgu ub$k gu$k]
-    set holdU [concat [list [mos Mu${k}r pfet_01v8 [w $hold $k] 0.15 vdd uq$k gu$k]] $holdU]
+    lappend substrateU [mos Mu${k}p nfet_01v8_lvt [w $pass $k] 0.15 vgu ub$k gu$k]
+    set wellU [concat [list [mos Mu${k}r pfet_01v8 [w $hold $k] 0.15 vdd uq$k gu$k]] $wellU]
     foreach t {d o} rail {vgd vgn} {
-        lappend pass[string toupper $t] \
+        lappend substrate[string toupper $t] \
             [mos M$t${k}p nfet_01v8_lvt [w $pass $k] 0.15 $rail ${t}b$k g$t$k] \
             [mos M$t${k}r nfet_01v8 [w $hold $k] 0.15 vss ${t}q$k g$t$k]
         set well[string toupper $t] [concat \
@@ -218,22 +219,24 @@ proc units {name model w l s g d m} {
     for {set i 1} {$i <= $m} {incr i} { lappend list [mos ${name}_$i $model $w $l $s $g $d] }
     return $list
 }
-set biasP [concat \
+set biasP1 [concat \
     [units Mr6 pfet_01v8 2 2 vdd vbp vgu 16] \
-    [units Mb3 pfet_01v8 2 2 vdd vbp vbp 4] \
+    [units Mb3 pfet_01v8 2 2 vdd vbp vbp 4]]
+set biasP2 [concat \
     [units Mr4 pfet_01v8 2 2 vdd vbp z 7] \
     [units Ma3 pfet_01v8 4 1 vdd oa oa 1] \
     [units Ma4 pfet_01v8 4 1 vdd oa vgn 1] \
     [list [list gap 300]] \
     [units Mf3 pfet_01v8_lvt 8 2 vdd fa fa 1] \
     [units Mf4 pfet_01v8_lvt 8 2 vdd fa vgd 1]]
-set biasN [concat \
+set biasN1 [concat \
     [units Mb1 nfet_01v8 2 2 vss ibias ibias 2] \
     [units Mb2 nfet_01v8 2 2 vss ibias vbp 2] \
     [units Mr2 nfet_01v8 2 2 vss y y 4] \
     [units Mr3 nfet_01v8 2 2 vss y z 4] \
     [units Mr5 nfet_01v8 4 0.5 vss z vgu 1] \
-    [units Ma5 nfet_01v8 2 2 vss ibias ta 5] \
+    [units Ma5 nfet_01v8 2 2 vss ibias ta 5]]
+set biasN2 [concat \
     [units Ma6 nfet_01v8 2 2 vss ibias tb 5] \
     [units Mf5 nfet_01v8 2 2 vss ibias ft 8] \
     [list [list gap 300]] \
@@ -243,12 +246,11 @@ set biasN [concat \
     [units Mf2 nfet_01v8_lvt 8 2 ft vgd vgd 1]]
 
 # resistors lie on their side
-set resRow [list \
+set resShort [list \
     [list res Rm sky130_fd_pr__res_high_po_0p35 0.35 10 zm z] \
     [list gap 400] \
-    [list res Rz sky130_fd_pr__res_high_po_0p35 0.35 10 mid zc] \
-    [list gap 400] \
-    [list res Rd sky130_fd_pr__res_high_po_0p35 0.35 50 tb ta]]
+    [list res Rz sky130_fd_pr__res_high_po_0p35 0.35 10 mid zc]]
+set resLong [list [list res Rd sky130_fd_pr__res_high_po_0p35 0.35 50 tb ta]]
 
 # MIM capacitors: top plate, bottom plate
 proc mims {name w top bottom first last} {
@@ -258,11 +260,9 @@ proc mims {name w top bottom first last} {
     }
     return $list
 }
-set capRow1 [mims Cl 22.21 vdd vgu 1 7]
-set capRow2 [mims Cl 22.21 vdd vgu 8 14]
-set capRow3 [concat [mims Cl 22.21 vdd vgu 15 16] [mims Cm 22.21 zm vgu 1 4] [mims Cc 27.2 vgn zc 1 1]]
-set capRow4 [concat [mims Cl2 22.21 vgn vss 1 2] [mims Cd 22.21 vgd vss 1 5]]
-set capRow5 [mims Cd 22.21 vgd vss 6 8]
+set caps [concat \
+    [mims Cl 22.21 vdd vgu 1 16] [mims Cm 22.21 zm vgu 1 4] [mims Cl2 22.21 vgn vss 1 2] \
+    [mims Cd 22.21 vgd vss 1 8] [mims Cc 27.2 vgn zc 1 1]]
 
 # Rows: name, flipped (gates down, sources and drains up), the device that
 # lines up with the array's centre column, and segments of well body (empty:
@@ -274,24 +274,21 @@ set capRow5 [mims Cd 22.21 vgd vss 6 8]
 set rows [list \
     [list logicUp   0 Mt0a [list [list vdd vdd $logicP(u) 0]]] \
     [list logicUn   1 Mt0b [list [list {} vss $logicN(u) 0]]] \
-    [list finalU    0 Mu0p [list [list {} vss $passU 0] [list vdd vdd $holdU 0]]] \
+    [list finalU    0 Mu0p [list [list {} vss $substrateU 0] [list vdd vdd $wellU 0]]] \
     [list up        0 Mu0s_$center [list [list vdd vdd $upRow 1]]] \
     [list dn        1 Md0s_$center [list [list {} vss $dnRow 1]]] \
-    [list finalD    1 Md0r [list [list {} vss $passD 0] [list vgd vgd $wellD 0]]] \
+    [list finalD    1 Md0r [list [list {} vss $substrateD 0] [list vgd vgd $wellD 0]]] \
     [list logicDn   0 Md0d [list [list {} vss $logicN(d) 0]]] \
     [list logicDp   1 Md0a [list [list vdd vdd $logicP(d) 0]]] \
     [list logicOp   0 Mo0a [list [list vdd vdd $logicP(o) 0]]] \
     [list logicOn   1 Mo0d [list [list {} vss $logicN(o) 0]]] \
-    [list finalO    0 Mo0r [list [list {} vss $passO 0] [list vgn vgn $wellO 0]]] \
+    [list finalO    0 Mo0r [list [list {} vss $substrateO 0] [list vgn vgn $wellO 0]]] \
     [list off       0 Mo0s_$center [list [list {} vss $offRow 1]]] \
-    [list biasP     0 {} [list [list vdd vdd $biasP 0]]] \
-    [list biasN     0 {} [list [list {} vss $biasN 0]]] \
-    [list res       0 {} [list [list {} {} $resRow 0]]] \
-    [list cap1      0 {} [list [list {} {} $capRow1 0]]] \
-    [list cap2      0 {} [list [list {} {} $capRow2 0]]] \
-    [list cap3      0 {} [list [list {} {} $capRow3 0]]] \
-    [list cap4      0 {} [list [list {} {} $capRow4 0]]] \
-    [list cap5      0 {} [list [list {} {} $capRow5 0]]]]
+    [list biasP1    0 {} [list [list vdd vdd $biasP1 0]]] \
+    [list biasP2    0 {} [list [list vdd vdd $biasP2 0] [list {} {} $resShort 0]]] \
+    [list biasN1    0 {} [list [list {} vss $biasN1 0]]] \
+    [list biasN2    0 {} [list [list {} vss $biasN2 0]]] \
+    [list res       0 {} [list [list {} {} $resLong 0]]]]
 
 # -----------------------------------------------------------------------------
 # Placement
@@ -317,9 +314,11 @@ proc itemGeometry {item {flip 0}} {
             lassign [devdef $model $w $l [expr {$flip ? "bottom" : "top"}]] cell hw hh
             set lh [expr {[um $l] / 2}]
             set pitch [expr {max(2 * $hw, 2 * ($lh + 78)) + 40}]
+            # source and drain stubs leave from the strip's end nearest their channel
             set t [list [list $g $up 0 [expr {$sign * ([um $w] / 2 + 77)}] m1]]
+            set dy [expr {-$sign * max(0, [um $w] / 2 - 26)}]
             foreach net [list $s $d] dx [list [expr {-($lh + 42)}] [expr {$lh + 42}]] {
-                lappend t [list $net $down $dx 0 [expr {[gateNet $net] ? "reach" : "m1"}]]
+                lappend t [list $net $down $dx $dy [expr {[gateNet $net] ? "reach" : "m1"}]]
             }
             return [list $pitch $hh $cell $t]
         }
@@ -416,9 +415,26 @@ foreach data $rowData shift $shifts {
 }
 set rowData $shifted
 
+# The MIM capacitors form a block right of the rows, with their own tracks
+# and metal2 columns, which join the cell's columns through the channel below
+# the last row.
+set joinChannel $nrows
+set blockNets {vdd vss vgu vgd vgn zm zc}
+set rowsRight 0
+foreach data $rowData { set rowsRight [expr {max($rowsRight, [lindex $data 4])}] }
+set blockSpine [dict create]
+foreach net $blockNets {
+    dict set blockSpine $net [expr {$rowsRight + 200 + 120 * [dict size $blockSpine]}]
+}
+set blockLeft [expr {$rowsRight + 200 + 120 * [llength $blockNets] + 400}]
+
 # channel c lies above row c; channel nrows lies below the last row
 proc channelNets {rowData c} {
+    global joinChannel blockSpine
     set nets [dict create]
+    if {$c == $joinChannel} {
+        dict for {net x} $blockSpine { dict lappend nets "down $net" $x }
+    }
     foreach r [list [expr {$c - 1}] $c] {
         if {$r < 0 || $r >= [llength $rowData]} { continue }
         foreach p [lindex $rowData $r 3] {
@@ -441,12 +457,12 @@ for {set c 0} {$c <= $nrows} {incr c} {
     lappend channelKeys $nets
     foreach k [dict keys $nets] { dict incr keyCount [lindex $k 1] }
 }
+
 # Tracks are grouped as switch gate, other switching, supply and bias nets,
 # with a free pitch between the groups, and the switch gate tracks a free
-# pitch apart. Grounded shields between them, once needed against 21 fF from
-# upx into the window input, added 15 fF to every gate net after the tracks
-# were shortened. Trim and calibration inputs are static and go with the
-# bias nets.
+# pitch apart. Grounded shields between them added 15 fF to every gate net
+# of the first drawn pump. Trim and calibration inputs are static and go
+# with the bias nets.
 proc netClass {net} {
     if {[regexp {^g[udo][0-4]$} $net]} { return 0 }
     if {$net eq "vdd" || $net eq "vss"} { return 1 }
@@ -490,22 +506,43 @@ proc columnPlace {net} {
     return [lindex $best 0]
 }
 
+# Columns share a slot where their channels do not meet, and stay among
+# the rows.
+set usedSlots {}
+proc channelRange {net} {
+    global channelKeys
+    set cs {}
+    for {set c 0} {$c < [llength $channelKeys]} {incr c} {
+        if {[lsearch -index 1 [dict keys [lindex $channelKeys $c]] $net] >= 0} { lappend cs $c }
+    }
+    return [list [tcl::mathfunc::min {*}$cs] [tcl::mathfunc::max {*}$cs]]
+}
+proc freeSlot {slot range} {
+    global usedSlots rowsRight
+    if {$slot < 1 || 160 * $slot > $rowsRight - 600} { return 0 }
+    lassign $range lo hi
+    foreach used $usedSlots {
+        lassign $used s a b
+        if {$s == $slot && $a <= $hi && $lo <= $b} { return 0 }
+    }
+    return 1
+}
 set column 0
 set spineX [dict create]
 set localX [dict create]
-set usedSlots {}
 foreach class {0 3 1 2} {
     foreach net $order {
         if {![dict exists $keyCount $net] || [netClass $net] != $class} { continue }
         if {[dict get $keyCount $net] < 2} { continue }
         if {[localNet $net]} {
-            set want [expr {int(round([columnPlace $net] / 320.0))}]
+            set want [expr {int(round([columnPlace $net] / 160.0))}]
+            set range [channelRange $net]
             for {set d 0} {1} {incr d} {
-                if {[lsearch -exact $usedSlots [expr {$want + $d}]] < 0} { set slot [expr {$want + $d}]; break }
-                if {[lsearch -exact $usedSlots [expr {$want - $d}]] < 0} { set slot [expr {$want - $d}]; break }
+                if {[freeSlot [expr {$want + $d}] $range]} { set slot [expr {$want + $d}]; break }
+                if {[freeSlot [expr {$want - $d}] $range]} { set slot [expr {$want - $d}]; break }
             }
-            lappend usedSlots $slot
-            dict set localX $net [expr {320 * $slot}]
+            lappend usedSlots [list $slot {*}$range]
+            dict set localX $net [expr {160 * $slot}]
         } else {
             incr column
             dict set spineX $net [expr {-200 - 120 * $column}]
@@ -585,17 +622,13 @@ for {set c 0} {$c <= $nrows} {incr c} {
         set y [expr {$y - 140 * ($count + 1)}]
     }
     if {$c < $nrows} {
-        # MIM rows keep their plates 1.5 um from the tracks (capm.11)
-        lassign [lindex $rowData $c] rname wells flip placed width hmax
-        set mim [expr {[lsearch -index {0 0} $placed mim] >= 0}]
-        set extra [expr {$hmax + ($mim ? 300 : 60)}]
+        set extra [expr {[lindex $rowData $c 5] + 60}]
         set rowCenter [expr {$y - $extra}]
         lappend rowY $rowCenter
         set y [expr {$rowCenter - $extra}]
     }
 }
 
-foreach t $tracks { puts "TRACK $t" }
 proc trackY {c net side} {
     global tracks
     foreach t $tracks {
@@ -696,6 +729,73 @@ for {set r 0} {$r < $nrows} {incr r} {
             }
         }
     }
+}
+
+dict for {net x} $blockSpine {
+    set ty [trackY $joinChannel $net down]
+    rect via2 [expr {$x - 28}] [expr {$ty - 28}] [expr {$x + 28}] [expr {$ty + 28}]
+    span $joinChannel $net down $x
+}
+
+# -----------------------------------------------------------------------------
+# Capacitor block
+# -----------------------------------------------------------------------------
+
+# the fewest columns that keep the block above the channel below the last row
+set blockBottom [expr {[lindex $rowY [expr {$joinChannel - 1}]] - [lindex $rowData [expr {$joinChannel - 1}] 5] - 60}]
+for {set columns 3} {1} {incr columns} {
+    set y 0
+    set blockRows {}
+    for {set i 0} {$i < [llength $caps]} {incr i $columns} {
+        set items [lrange $caps $i [expr {$i + $columns - 1}]]
+        set nets {}
+        set hmax 0
+        foreach item $items {
+            lassign [itemGeometry $item] pitch hh
+            set hmax [expr {max($hmax, $hh)}]
+            foreach net [lrange $item 5 6] { if {$net ni $nets} { lappend nets $net } }
+        }
+        set trackYs {}
+        foreach net $nets { lappend trackYs $net [expr {$y - 140 * ([llength $trackYs] / 2 + 1)}] }
+        set y [expr {$y - 140 * ([llength $nets] + 1) - 300 - $hmax}]
+        lappend blockRows [list $items $trackYs $y]
+        set y [expr {$y - $hmax - 300}]
+    }
+    if {$y > $blockBottom} { break }
+}
+
+set blockTracks [dict create]
+foreach blockRow $blockRows {
+    lassign $blockRow items trackYs cy
+    set x $blockLeft
+    set reach [dict create]
+    foreach item $items {
+        lassign [itemGeometry $item] pitch hh cell t
+        lassign [devdef {*}[lrange $item 2 4]] cell hw hh low
+        set cx [expr {$x + $pitch / 2}]
+        box position [expr {$cx - $hw}] [expr {$cy - $hh}]
+        getcell $cell
+        identify [lindex $item 1]
+        incr count
+        foreach term $t {
+            lassign $term net side dx dy
+            set tx [expr {$cx + $dx}]
+            via4Stub $tx [expr {$cy + $dy}] [dict get $trackYs $net]
+            if {![dict exists $reach $net] || $tx > [dict get $reach $net]} { dict set reach $net $tx }
+        }
+        set x [expr {$x + $pitch}]
+    }
+    dict for {net ty} $trackYs {
+        set xs [dict get $blockSpine $net]
+        rect metal3 [expr {$xs - 40}] [expr {$ty - 40}] [expr {[dict get $reach $net] + 40}] [expr {$ty + 40}]
+        rect via2 [expr {$xs - 28}] [expr {$ty - 28}] [expr {$xs + 28}] [expr {$ty + 28}]
+        dict lappend blockTracks $net $ty
+    }
+}
+dict for {net ys} $blockTracks {
+    set xs [dict get $blockSpine $net]
+    rect metal2 [expr {$xs - 28}] [expr {[trackY $joinChannel $net down] - 37}] \
+        [expr {$xs + 28}] [expr {[tcl::mathfunc::max {*}$ys] + 37}]
 }
 
 # -----------------------------------------------------------------------------
