@@ -689,6 +689,33 @@ capacitance only, the cells around the pump from their schematics).
        0.0064 /rad and 3.04 % at ss, so the cells around it take part.
      - Not traced. The grid of the rows was kept and the fall is listed as
        an open item.
+   * - On the first layout for the gate drivers of commit a123c09, the switch
+       gate nets of legs 3 and 4 carried 29 to 33 fF against an aim of 10 fF.
+     - Every gate had a second, unused contact pad, source and drain stubs
+       left from the device's centre, and 2.7 um lay between a row and its
+       first track. Tracks 2.4 um apart instead of 1.0 um moved no total by
+       more than 0.5 fF, and legs placed side by side cut the coupling of
+       legs 3 and 4 from 6.8 to 4.0 fF, so the stubs of one leg crossing the
+       next leg's track set most of it.
+     - Gate contacts on the stub's side only, source and drain stubs from the
+       strip's end, tracks 1 um from their row: 22.8 to 24.4 fF on the leg 4
+       gate nets and 5.8 to 6.4 fF on leg 0. The centroid order was kept.
+   * - LVS merged vdd with vgu, vgd, zm and zc, with capm.7 and met3.3d
+       errors, once the MIM capacitors moved to a block right of the rows.
+     - A switching net's metal4 column found no free slot near its devices
+       and went to the next free one, inside the capacitor block, where its
+       track crossed the plates.
+     - Columns share a slot where their channels do not meet, at a 0.8 um
+       pitch, and stay among the rows.
+   * - ``signoff run signoff/cp_fine.toml`` gave no pump_curvature on the
+       redrawn pump.
+     - The cp deck now holds 285 MOSFETs and about 1,500 extracted
+       capacitors, against 129 MOSFETs before, and needs 420 s of CPU at tt
+       alone. The three corners ran together on a shared machine and each
+       passed the bench's 10 minutes. At ss the deck stops at 582 ns with a
+       time step too small at the bench's divider source.
+     - Not resolved. The decks of that run, run alone, give the figures of
+       doc/layout.rst, section 4.
 
 12 Drawn cells in the loop
 ==========================

@@ -17,21 +17,37 @@ every bench, the loop and model benches included, and the other blocks from
 their schematics.
 
 The PFD is drawn in function blocks in signal order, with the reset loop and
-the timer nets on the top tracks. The fine pump holds one column for each unit
-of a leg, with its UP, DN and offset devices one above the other so that they
-follow the same gradient, in a centroid order with dummies at both ends. Every
-switch gate driver lies in the row above the array, and the switching nets are
-joined by metal4 columns among their own devices.
+the timer nets on the top tracks.
+
+The fine pump holds one column for each switch unit of a leg, with its UP, DN
+and offset devices in the same column, in a centroid order with dummies at
+both ends. Each of the three switch rows has the final stages of its legs in
+the row beside it, on the side away from the other switch rows, and the leg
+logic with its input stage beyond them in an nMOS and a pMOS row. The final
+stages of leg 0 lie at the centre column, and the logic of the wider legs
+alternates outwards from it. The lvt pMOS passes of the DN and offset final
+stages sit in an n-well of their own, tied to vgd or vgn. Every switch gate
+net is a single metal3 track beside its switch row, which its final stages
+reach by metal4 across the channel, and every transistor has its gate
+contact on the side of its gate stub only. Rows alternate in direction, so
+that the outputs of a stage share a channel with the gates of the next. The
+UP and DN switch rows share their source and drain channel and lie 9.6 um
+apart. The offset row lies below the offset logic, 125 um below the DN row.
+The MIM capacitors form a block right of the rows, whose nets join the
+cell's columns in the channel below the last row.
 
 2 Area and wiring
 =================
 
-The figures below come from ``signoff run signoff/pfd.toml`` and ``signoff
-run signoff/cp_fine.toml`` on the extracted layouts.
+The PFD figures come from ``signoff run signoff/pfd.toml`` in the CI run of
+commit 04b558f. The fine pump figures come from ``signoff run
+signoff/cp_fine.toml`` on the layout of commit adfb1c8, extracted with
+capacitance only, where DRC and LVS are clean. The fine pump measures
+200.4 um by 275.1 um.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 16 14 14 56
 
    * - Cell
      - Area (um2)
@@ -42,17 +58,156 @@ run signoff/cp_fine.toml`` on the extracted layouts.
      - 324.5
      - 146 MOSFETs, kit cells and two snaked res_high_po resistors
    * - cp_fine
-     - 60928
-     - 3555
-     - legs, replica bias, servo amplifiers and 26 MIM units
+     - 55131
+     - 3893
+     - 285 MOSFETs of the schematic drawn as 431 units (18 of them dummies),
+       three res_high_po resistors and 31 MIM units
 
-3 Rows before and after extraction
-==================================
+3 Switch gate nets
+==================
 
-The table below gives the rows that bear on the drawn cells. The schematic
-figures are from the CI run of commit ebd70c3, with the estimated wire loads of
-5 fF a net inside a cell. The extracted figures are from the CI run of commit
-04b558f (signoff/grifo.toml), except pfd_reset of the drawn PFD alone and
+Every switch gate net is aimed at under 10 fF of wiring. Legs 0 and 1 meet
+the aim, while on legs 2 to 4 the track runs the width of the array past 4 to
+16 units. Between a third and two thirds of each figure couples to the gate
+nets of the other legs, mostly where the stubs of one leg cross the track of
+the next, and that part moves with the net whenever those legs are on as
+well. The first drawn pump carried 41 to 46 fF on each gate net of leg 4.
+
+The table below gives the sum of every extracted capacitor on each switch
+gate net, from the same run of signoff/cp_fine.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - Leg
+     - Units
+     - gu (fF)
+     - gd (fF)
+     - go (fF)
+   * - 4
+     - 16
+     - 22.8
+     - 24.0
+     - 24.4
+   * - 3
+     - 8
+     - 20.2
+     - 20.6
+     - 21.1
+   * - 2
+     - 4
+     - 15.6
+     - 15.7
+     - 16.3
+   * - 1
+     - 2
+     - 8.9
+     - 8.9
+     - 9.5
+   * - 0
+     - 1
+     - 5.8
+     - 5.9
+     - 6.4
+
+4 Redrawn pump on the benches
+=============================
+
+The redrawn pump, extracted, has been simulated in the pump bench and in the
+cp deck of its own configuration. ``signoff sim signoff/grifo.toml pump
+--corner tt`` on the layout of commit
+adfb1c8 ran the pump bench with the fine pump extracted and the bias and filter
+cells from their schematics. The table below gives its figures at tt and at
+the two tt crossings of the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 16 16 16
+
+   * - Figure
+     - Limit of its row
+     - tt
+     - tt, -40 C
+     - tt, 125 C, 1.71 V
+   * - icp_rb_mv
+     - 882 to 1638 mV
+     - 1252.5
+     - 1240.8
+     - 1196.7
+   * - up_offset_pct
+     - -5 to 5 %
+     - 0.097
+     - 0.323
+     - -0.243
+   * - dn_offset_pct
+     - none
+     - -0.242
+     - -0.775
+     - -0.115
+   * - switching_dev_pct
+     - at most 2 % (tt)
+     - 0.662
+     - 0.727
+     - 0.626
+   * - gain_swing_pct
+     - at most 5 % (tt)
+     - 1.785
+     - 2.125
+     - 1.469
+   * - settle_ns
+     - none
+     - 605
+     - 625
+     - 804
+   * - irep_ua
+     - none
+     - 10.26
+     - 10.55
+     - 9.19
+
+``signoff run signoff/cp_fine.toml`` on the same layout passed DRC, LVS and
+extraction but gave no pump_curvature. Its three corners ran together on a
+shared machine and each ran past the cp deck's 10 minutes. The decks of that
+run, run alone and fitted by ``model/pump_fit.py --alone``, gave the figures
+in the table below, against at most 0.01 /rad for pump_curvature. At ss the
+transient stopped at 582 ns with a time step too small at the bench's divider
+source, so there is no figure at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 20 20 20
+
+   * - Corner
+     - pump_curvature (1/rad)
+     - Gain (uA/rad)
+     - gain_dev (%)
+     - CPU (s)
+   * - tt
+     - 0.00317
+     - 22.19
+     - 0.49
+     - 420
+   * - ss
+     - none
+     - none
+     - none
+     - 361
+   * - ff
+     - 0.00626
+     - 27.39
+     - 1.02
+     - 399
+
+5 Rows of the first drawn pump
+==============================
+
+The table below gives the rows that bear on the drawn cells, for the first
+drawn fine pump, before the gate drivers of commit a123c09. The rows on the
+fine pump have not been rerun on the redrawn pump. The schematic figures are
+from the CI run of commit ebd70c3, with the estimated wire loads of 5 fF a net
+inside a cell. The extracted figures are from the CI run of commit 04b558f
+(signoff/grifo.toml), except pfd_reset of the drawn PFD alone and
 pump_curvature of the drawn fine pump alone, which are from ``signoff run
 signoff/pfd.toml`` and ``signoff run signoff/cp_fine.toml`` in the same run.
 
@@ -115,22 +270,24 @@ signoff/pfd.toml`` and ``signoff run signoff/cp_fine.toml`` in the same run.
 
 The PFD's reset pulse grows by
 150 to 240 ps with its wiring, so the drawn PFD leaves 17.5 ps of margin at ss
-in its own configuration. The fine pump's shift of the fine node grows by about
-35 mV with the drawn offset wiring. signoff/pending lists the rows that are
+in its own configuration. The first drawn pump's shift of the fine node grew
+by about 35 mV with its drawn offset wiring. signoff/pending lists the rows that are
 missed and doc/failures.rst (sections 10 to 12) the failures met on the way.
 
-4 Planted fault
+6 Planted fault
 ===============
 
 tests/faults/pfd_window_d_open.patch clears the contact flag of the D pin in
 the pin table of layout/pfd.tcl, so the window flip-flop's D is left floating.
 The [[fault]] entry of signoff/pfd.toml expects LVS of the drawn PFD to fail.
 
-5 Pictures
+7 Pictures
 ==========
 
 The pictures are rendered from the built GDS by layout/render.py (``make
-doc/pfd_layout.png doc/cp_fine_layout.png``).
+doc/pfd_layout.png doc/cp_fine_layout.png``), the fine pump from the layout of
+commit adfb1c8. Metal4, which carries the final stages' stubs and the
+switching columns, is not drawn.
 
 .. image:: pfd_layout.png
 
