@@ -118,17 +118,18 @@ set hold  {0.42 0.42 0.84 1.68 3.36}
 proc w {list k {scale 1}} { return [expr {$scale * [lindex $list $k]}] }
 
 # input stages: NOR with the calibration input (grounded for the window),
-# then a 4/2 buffer
-proc inputStage {name base in cal mid out} {
+# then a 4/2 buffer. UP's NOR is doubled, because it also drives the OAI
+# gates of every leg.
+proc inputStage {name base in cal mid out {nor 1}} {
     lassign [lmap i {1 2 3 4 5 6} {string cat M $name [expr {$base + $i}]}] m1 m2 m3 m4 m5 m6
     return [list \
         [list \
-            [mos $m1 pfet_01v8 1.68 0.15 vdd $in ${mid}_m] \
-            [mos $m2 pfet_01v8 1.68 0.15 ${mid}_m $cal $mid] \
+            [mos $m1 pfet_01v8 [expr {1.68 * $nor}] 0.15 vdd $in ${mid}_m] \
+            [mos $m2 pfet_01v8 [expr {1.68 * $nor}] 0.15 ${mid}_m $cal $mid] \
             [mos $m5 pfet_01v8 4 0.15 vdd $mid $out]] \
         [list \
-            [mos $m3 nfet_01v8 0.84 0.15 vss $in $mid] \
-            [mos $m4 nfet_01v8 0.84 0.15 vss $cal $mid] \
+            [mos $m3 nfet_01v8 [expr {0.84 * $nor}] 0.15 vss $in $mid] \
+            [mos $m4 nfet_01v8 [expr {0.84 * $nor}] 0.15 vss $cal $mid] \
             [mos $m6 nfet_01v8 2 0.15 vss $mid $out]]]
 }
 
@@ -181,7 +182,7 @@ proc dnLogic {t k in} {
 # The logic of leg 0 lies at the array's centre and the wider legs
 # alternate outwards, so that no leg's logic is far from its final stage.
 set logicOrder {4 2 0 1 3}
-foreach group {u d o} stage {{i 0 up cal_up upn upx} {i 6 dn cal_dn dnn dnx} {w 0 window vss wn wx}} {
+foreach group {u d o} stage {{i 0 up cal_up upn upx 2} {i 6 dn cal_dn dnn dnx} {w 0 window vss wn wx}} {
     lassign [inputStage {*}$stage] logicP($group) logicN($group)
     foreach k $logicOrder {
         if {$group eq "u"} {
