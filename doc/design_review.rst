@@ -328,3 +328,55 @@ that follows from it, with a small linear loop model.
      - The fault lpf_c2_10p draws C2 as 10 pF in the lpf cell. The model
        bench measures the ladder on the cell, so its entry fails
        phase_margin.
+
+6 Review of the built design
+============================
+
+The landed design was read once more by one reader of netlists, one of logic
+and flow and one integrator (findings E1 to E15 of the shared review). The
+table gives the findings that the project answers so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E2
+     - The model bench's loop took the fine pump's slope as its static
+       current, while the detector deck of the loop bench read 1.45 (tt),
+       0.86 (ss) and 1.02 (ff) times that near lock in integer mode, so rows
+       bandwidth_min, bandwidth_max and phase_margin were judged on the wrong
+       gain.
+     - high
+     - The model bench measures both pumps' incremental charge gain near
+       lock on transistors at its corner, in each mode, and judges the rows
+       on it.
+     - Rows bandwidth_min, bandwidth_max and phase_margin from the model
+       bench, the worst over bands and both modes, with figures
+       bw_min_int_mhz, bw_max_int_mhz, pm_min_int_deg, bw_min_window_mhz,
+       bw_max_window_mhz and pm_min_window_deg.
+
+E2 is tested by the model bench (model/run_model.py, bench model). At each
+corner it runs one near-lock deck with the window off (integer mode) and one
+with it on (window mode): the PFD with its own fine and coarse pumps, and
+further pumps fed with copies of UP, DN and window at the other trim codes
+that the logic chose and the coarse levels at which the bands' rings reach
+their targets. A servo moves the divider edge to the coarse null and sets
+each fine node to the filter's DC level plus Rb times its pump's mean
+current, then holds, and the divider edge steps ±50 ps about the null in
+25 ps steps, up and back down. Each band's loop is judged on the straight-line
+slopes over ±50 ps at its own code and level. In single model bench runs at
+tt, ss and ff on the extracted PFD and fine pump of 537c21b, integer mode read
+1.93 to 2.25 MHz and 58.6° at tt, 0.49 to 1.80 MHz and 18.8° at ss (codes 13
+and 15 give 0.09 to 0.10 of their static current near lock) and 1.90 to
+2.04 MHz and 63.8° at ff, against 1.94 to 2.06 MHz and 60.8°, 1.76 to
+1.94 MHz and 56.5°, and 1.88 to 2.01 MHz and 64.7° on the static currents.
+Window mode gave no figure at any corner: once the fine node followed its
+DC level, the fine pump's charge at lock climbed from 135 to 200 fC a cycle
+to 290 to 440 fC with the node at 0.98 to 1.11 V, and its readings of one
+spacing up and down differed by 23 to 82 fC, more than one 25 ps step moves,
+so rows bandwidth_min, bandwidth_max and phase_margin are not given.

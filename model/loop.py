@@ -35,7 +35,8 @@ PEAK_BEFORE  = 0.5e-6                # s of locked frequency ahead of the step
 WARM_UP      = 6e-6                  # s of lock before a run from another run's state
 F_LOW        = 1e3                   # Hz, bottom of the crossover search
 F_HIGH       = 1e9                   # Hz, top of the crossover search
-SLOPE_SPAN   = 30e-12                # s either side of the lock for the detector's small-signal gain
+SLOPE_SPAN   = 30e-12                # s either side of the lock for the detector's small-signal gain,
+                                     # unless the parameters give detector_span
 DETECTOR     = ("detector_spacing", "detector_fine", "detector_coarse")
 
 
@@ -148,7 +149,8 @@ def detector_table(params):
 
     detector_spacing is the divider edge minus the reference edge at the
     PFD, detector_fine and detector_coarse the net charge per reference
-    cycle that each pump delivers there, window off.
+    cycle that each pump delivers there, window off (the sampled-data run
+    follows it only then; the linear loop takes its slopes in either mode).
     """
     present = [key for key in DETECTOR if key in params]
     if not present:
@@ -217,9 +219,10 @@ class Loop:
         self.fine_slope, self.coarse_slope = self.icp, self.icoarse
         if self.detector is not None:
             spacing, fine, coarse = self.detector
+            span = positive(params, "detector_span") if "detector_span" in params else SLOPE_SPAN
             self.lock_spacing = table_zero(spacing, coarse)
-            self.fine_slope = table_slope(spacing, fine, self.lock_spacing)
-            self.coarse_slope = table_slope(spacing, coarse, self.lock_spacing)
+            self.fine_slope = table_slope(spacing, fine, self.lock_spacing, span)
+            self.coarse_slope = table_slope(spacing, coarse, self.lock_spacing, span)
             if self.fine_slope <= 0 or self.coarse_slope <= 0:
                 raise ModelError("the detector's charge falls with the spacing at lock")
 

@@ -11,9 +11,11 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import detector  # noqa: E402
 import fit  # noqa: E402
 import loop as model_loop  # noqa: E402
 import noise  # noqa: E402
@@ -27,6 +29,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "build/logic/grifo_bench"
 
 F_REF         = fit.F_REF
+LEVEL_STEP    = 0.05             # V, coarse lock levels closer than this share one coarse probe
 TARGET_LOW    = 500e6
 TARGET_HIGH   = 1000e6
 TARGET_STEP   = 2.5e6
@@ -180,9 +183,17 @@ def main():
          f"{reference['offset_hz'] / 1e3:g} kHz, floor {reference['floor_dbc_hz']} dBc/Hz")
     note("deck CPU (s) " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items()))
 
-    loop_figures(corner, params, details)
+    near = loop_figures(corner, params, details)
     bringup_figures(corner)
 
+    near = {mode: run for mode, run in (near or {}).items() if "counts" in run}
+    if near:
+        note("near-lock decks, counts that hold their cost: " + "; ".join(
+            f"{mode} {run['counts']['cycles']} cycles ({run['counts']['lock_cycles']} to lock, then "
+            f"{run['counts']['spacings']} spacings read {run['counts']['readings']} times), "
+            f"{run['counts']['fine_probes']} fine and {run['counts']['coarse_probes']} coarse probes, "
+            f"{run['cpu']:.1f} CPU s"
+            for mode, run in near.items()))
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     note(f"cpu {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s")
 
@@ -234,20 +245,44 @@ def loop_figures(corner, params, details):
                                                            for band, (bw, pm) in untrimmed.items()))
         return
 
-    margins = {band: checked("loop", model_loop.bandwidth_phase_margin, params, band, int(values["trim"]),
-                             values["n"])
-               for band, (target, values) in good.items()}
-    bandwidths = [bw for bw, _ in margins.values()]
-    figure("bw_min_mhz", min(bandwidths) / 1e6)
-    figure("bw_max_mhz", max(bandwidths) / 1e6)
-    figure("pm_min_deg", min(pm for _, pm in margins.values()))
-    note("bandwidth and margin by band: " + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg"
-                                                     for band, (bw, pm) in margins.items()))
+    static = {band: checked("loop", model_loop.bandwidth_phase_margin, params, band, int(values["trim"]),
+                            values["n"])
+              for band, (target, values) in good.items()}
+    near = near_lock(corner, params, details, good)
+    extremes = {}
+    for mode, run in near.items():
+        if "failed" in run:
+            continue
+        margins = run["margins"]
+        bandwidths = [bw for bw, _ in margins.values()]
+        extremes[mode] = (min(bandwidths), max(bandwidths), min(pm for _, pm in margins.values()))
+    if len(extremes) == len(near):
+        figure("bw_min_mhz", min(low for low, _, _ in extremes.values()) / 1e6)
+        figure("bw_max_mhz", max(high for _, high, _ in extremes.values()) / 1e6)
+        figure("pm_min_deg", min(pm for _, _, pm in extremes.values()))
+    else:
+        note("bw_min_mhz, bw_max_mhz and pm_min_deg not given: they are the worst over both modes, and "
+             + ", ".join(mode for mode in near if mode not in extremes) + " mode gave no figures")
+    for mode, (low, high, pm) in extremes.items():
+        short = SHORT[mode]
+        figure(f"bw_min_{short}_mhz", low / 1e6)
+        figure(f"bw_max_{short}_mhz", high / 1e6)
+        figure(f"pm_min_{short}_deg", pm)
+    for mode, run in near.items():
+        if "failed" in run:
+            continue
+        note(f"bandwidth and margin by band, {mode} mode, on the measured near-lock slopes: "
+             + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg" for band, (bw, pm) in run["margins"].items()))
+    bandwidths = [bw for bw, _ in static.values()]
+    note(f"for comparison, on the static currents (Icp {params['icp'] * 1e6:.1f} uA times code/16, Icoarse "
+         f"{params['icoarse'] * 1e6:.2f} uA): bandwidth {min(bandwidths) / 1e6:.3f} to {max(bandwidths) / 1e6:.3f} MHz, "
+         f"margin {min(pm for _, pm in static.values()):.1f} deg; by band "
+         + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg" for band, (bw, pm) in static.items()))
 
     values, _ = cold_start(plant, JITTER_TARGET, corner.folder)
     if values["band_fail"] or values["trim_fail"]:
         note(f"jitter left out: the band search or trim failed at {JITTER_TARGET / 1e6:.0f} MHz")
-        return
+        return near
     jitter = checked("noise", noise.jitter, params, int(values["band"]), int(values["trim"]), values["n"],
                      fractional=False)
     figure("jitter_int_ps", jitter * 1e12)
@@ -262,6 +297,171 @@ def loop_figures(corner, params, details):
     figure("jitter_frac_ps", max(fractional.values()) * 1e12)
     note("jitter_int_ps and jitter_frac_ps are estimates: ring and pump noise come from the impulse sensitivity "
          "and .noise, not from a periodic noise analysis")
+    return near
+
+
+# -----------------------------------------------------------------------------
+# Detector near lock, measured at the loop's operating points
+# -----------------------------------------------------------------------------
+
+SHORT = {"integer": "int", "window": "window"}
+
+
+def lock_level(table, target, vdd):
+    """vcoarse at which a band's curve (at the ring tables' vfine) reaches target, within the tables' span."""
+    low, high = fit.TABLE_MARGIN, vdd - fit.TABLE_MARGIN
+    miss = lambda level: fit.band_frequency(table, level) - target  # noqa: E731
+    if miss(low) >= 0:
+        return low
+    if miss(high) <= 0:
+        return high
+    return float(brentq(miss, low, high, xtol=1e-4))
+
+
+def probe_plan(points, step=LEVEL_STEP):
+    """Trim codes and coarse levels of the probes, and each band's probe pair.
+
+    points maps each band to its trim code and coarse lock level. Levels
+    within step of one another share the probe at their mean. The code and
+    the level that most bands use come first, as the probes that load the
+    PFD.
+    """
+    if not points:
+        raise RunError("no band to measure the detector at")
+    codes = sorted({code for code, _ in points.values()},
+                   key=lambda code: (-sum(1 for used, _ in points.values() if used == code), code))
+    groups = []
+    for level in sorted(level for _, level in points.values()):
+        if groups and level - groups[-1][0] <= step:
+            groups[-1].append(level)
+        else:
+            groups.append([level])
+    share = {level: float(np.mean(group)) for group in groups for level in group}
+    levels = sorted({share[level] for _, level in points.values()},
+                    key=lambda level: (-sum(1 for _, used in points.values() if share[used] == level), level))
+    pairs = {band: (code, share[level]) for band, (code, level) in points.items()}
+    return codes, levels, pairs
+
+
+def null_guess(params, coarse_table, vdd, window):
+    """Spacing at which the coarse pump's static currents null its charge: a start for the deck's servo.
+
+    UP lasts the spacing plus the reset, DN the reset, and the offset the
+    window when it is on.
+    """
+    level = min(coarse_table, key=lambda value: abs(value - vdd / 2))
+    currents = coarse_table[level]
+    span = params["window"] if window else 0.0
+    return (currents["dn"] * params["pfd_reset"] + currents["offset"] * span) / currents["up"] - params["pfd_reset"]
+
+
+def near_lock(corner, params, details, good):
+    """Incremental gains of both pumps near lock in each mode, and each band's bandwidth and margin on them.
+
+    Each band is measured at the trim code that the logic chose and the
+    coarse level at which its ring reaches the target; the deck finds the
+    coarse null and the fine node's level itself.
+    """
+    vdd = corner.vdd
+    points = {band: (int(values["trim"]), lock_level(details["tables"][band], target, vdd))
+              for band, (target, values) in good.items()}
+    codes, levels, pairs = probe_plan(points)
+    runs = {}
+    for mode, window in detector.MODES.items():
+        guess = null_guess(params, details["coarse"], vdd, window)
+        try:
+            result, cpu = detector.probe_run(corner, f"near_{mode}", window, codes, levels, params["vpump_dc"],
+                                             params["rb"], params["icoarse"], guess)
+        except (getattr(detector, "RunError", RunError), MeasurementError) as error:
+            # the other mode's figures still stand; this mode's and the worst over both are left out
+            runs[mode] = dict(failed=f"near-lock deck, {mode} mode: {error}", tables={}, margins={})
+            note(f"bandwidth and margin in {mode} mode left out: {runs[mode]['failed']}")
+            continue
+        run = dict(result=result, cpu=cpu, counts=result["counts"], guess=guess, tables={}, margins={})
+        runs[mode] = run
+        failures = []
+        for band, (code, level) in pairs.items():
+            _, values = good[band]
+            try:
+                run["tables"][band] = gains(result, code, level, params)
+                keys = detector.model_keys(run["tables"][band]) | {"detector_span": detector.NEAR_SPAN}
+                run["margins"][band] = checked("loop", model_loop.bandwidth_phase_margin, params | keys, band,
+                                               code, values["n"])
+            except (MeasurementError, RunError) as error:
+                failures.append(f"band {band}: {error}")
+        if failures:
+            # the other mode's figures still stand; this mode's and the worst over both are left out
+            run["failed"] = "; ".join(failures)
+        note_near(mode, result, run, pairs, guess, params)
+    return runs
+
+
+def spreads(spacing, charge):
+    """Largest difference between the readings of one spacing."""
+    spacing, charge = np.asarray(spacing, dtype=float), np.asarray(charge, dtype=float)
+    if spacing.shape != charge.shape:
+        raise MeasurementError("near-lock readings and spacings differ in length")
+    return max((float(np.ptp(charge[spacing == value])) for value in np.unique(spacing)), default=0.0)
+
+
+def gains(result, code, level, params):
+    """The characteristic of one fine probe against one coarse probe, its slopes taken over NEAR_SPAN.
+
+    The slopes must come from measured points on both sides of the coarse
+    null, so the null must lie half of NEAR_SPAN inside the sweep's ends. The up and
+    down readings of one spacing must agree to better than the charge that
+    the static current moves in one offset step, or the pumps were still
+    drifting and no slope is read.
+    """
+    spacing = np.asarray(result["spacing"], dtype=float)
+    where = f"near-lock deck, code {code}, vcoarse {level:.3f} V"
+    icp = params["icp"] * code / 16
+    try:
+        table = detector.characteristic(spacing, result["fine"][code], result["coarse"][level], icp,
+                                        params["icoarse"], detector.NEAR_SPAN, rising=False)
+        step = float(np.min(np.diff(np.unique(spacing))))
+        for name, charge, static in (("fine", result["fine"][code], icp),
+                                     ("coarse", result["coarse"][level], params["icoarse"])):
+            spread = spreads(spacing, charge)
+            if spread > static * step:
+                raise MeasurementError(f"the {name} probe's up and down readings of one spacing differ by "
+                                       f"{spread * 1e15:.2f} fC, more than the {static * step * 1e15:.2f} fC that "
+                                       "its static current moves in one offset step, so it had not settled")
+    except MeasurementError as error:
+        raise MeasurementError(f"{where}: {error}") from None
+    lock = table["lock_offset"]
+    inside = detector.NEAR_SPAN / 2
+    if lock - inside < spacing.min() - 1e-12 or lock + inside > spacing.max() + 1e-12:
+        raise MeasurementError(f"{where}: the coarse null at {lock * 1e12:+.1f} ps lies less than "
+                               f"{inside * 1e12:.0f} ps inside the swept spacings "
+                               f"{spacing.min() * 1e12:+.1f} to {spacing.max() * 1e12:+.1f} ps")
+    return table
+
+
+def note_near(mode, result, run, pairs, guess, params):
+    spacing = result["spacing"]
+    note(f"near-lock deck, {mode} mode: servo started at {guess * 1e12:+.0f} ps and held "
+         f"{result['servo'] * 1e12:+.1f} ps after {result['counts']['lock_cycles']} cycles (first coarse probe's "
+         "charge in those cycles " + ", ".join(f"{charge * 1e15:+.2f}" for charge in result["lock_charge"])
+         + " fC, first fine probe's " + ", ".join(f"{charge * 1e15:+.1f}" for charge in result["lock_fine"])
+         + f" fC); spacings {spacing.min() * 1e12:+.1f} to {spacing.max() * 1e12:+.1f} ps; fine node levels held "
+         + ", ".join(f"{result['vpump'][code]:.4f} V at code {code}" for code in result["fine"]))
+    if "failed" in run:
+        note(f"bandwidth and margin in {mode} mode left out: {run['failed']}")
+    seen = set()
+    for band, (code, level) in pairs.items():
+        if (code, level) in seen or band not in run["tables"]:
+            continue
+        seen.add((code, level))
+        table = run["tables"][band]
+        asks = params["vpump_dc"] + table["fine_lock"] * params["f_ref"] * params["rb"]
+        users = [str(other) for other, pair in pairs.items() if pair == (code, level)]
+        note(f"near-lock {mode} mode, code {code}, vcoarse {level:.3f} V (band {', '.join(users)}): coarse null "
+             f"{table['lock_offset'] * 1e12:+.1f} ps, fine charge there {table['fine_lock'] * 1e15:+.2f} fC a cycle "
+             f"(whose DC level is {asks:.4f} V), gain against static over +-{detector.NEAR_SPAN * 1e12:.0f} ps: "
+             f"fine {table['fine_gain_lock']:.3f}, coarse {table['coarse_gain_lock']:.3f}; dead band fine "
+             f"{table['fine_dead_band'] * 1e12:.0f} ps, coarse {table['coarse_dead_band'] * 1e12:.0f} ps; up and "
+             f"down readings of one spacing differ by {table['scatter'] * 1e15:.2f} fC at most")
 
 
 BRINGUP = ROOT / "build/sw/grifo_bringup_sim"

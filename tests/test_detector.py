@@ -221,3 +221,123 @@ def test_dead_band_ending_just_short_of_lock_counts():
     result = detector.characteristic(spacing, fine, coarse, ICP, ICOARSE)
     assert result["fine_dead_band"] == pytest.approx(225e-12, rel=1e-9)
     assert result["coarse_dead_band"] == 0
+
+
+# -----------------------------------------------------------------------------
+# Near-lock deck of the model bench: servo, offsets and probes
+# -----------------------------------------------------------------------------
+
+def test_servo_schedule_locks_then_sweeps_up_and_down():
+    plan, kept = detector.servo_schedule((-2.0, -1.0, 0.0, 1.0, 2.0), lock=3)
+    assert plan == [None] * 3 + [-2.0, -1.0, 0.0, 1.0, 2.0, 1.0, 0.0, -1.0, -2.0]
+    assert kept == list(range(3, 12))
+
+
+@pytest.mark.parametrize("offsets, lock", [((0.0, 1.0, 2.0, 3.0), 5), ((0.0, 1.0, 2.0, 3.0, 4.0), 1),
+                                           ((0.0, 2.0, 1.0, 3.0, 4.0), 5)])
+def test_servo_schedule_refuses_a_short_or_unordered_plan(offsets, lock):
+    with pytest.raises(MeasurementError):
+        detector.servo_schedule(offsets, lock)
+
+
+def _servo_run(plan, centre, lock_spacings, fine_gain=1.2, coarse_gain=1.1, step=1e-12, jitter=None):
+    """Pins and held-node currents of a near-lock run: lock cycles at given spacings, then centre + offset."""
+    spacings = list(lock_spacings) + [centre + offset for offset in plan[len(lock_spacings):]]
+    if jitter:
+        for cycle, shift in jitter.items():
+            spacings[cycle] += shift
+    rises = [detector.FIRST_EDGE + cycle * detector.PERIOD for cycle in range(len(plan) + 1)]
+    count = int(round(rises[-1] / step))
+    time = np.arange(count) * step
+    vectors = {name: np.zeros(count) for name in ("v(ref)", "v(div)", "i(vhold0)", "i(vhold1)", "i(vchold0)")}
+
+    def span(start, length):
+        first = int(round(start / step))
+        return slice(first, first + int(round(length / step)))
+
+    for cycle, rise in enumerate(rises[:-1]):
+        vectors["v(ref)"][span(rise, 10e-9)] = 1.8
+        vectors["v(div)"][span(rise + spacings[cycle], 1e-9)] = 1.8
+        pulse = span(rise + 0.5e-9, 0.3e-9)
+        length = (pulse.stop - pulse.start) * step
+        error = spacings[cycle] - LOCK
+        vectors["i(vhold0)"][pulse] = (20e-15 + fine_gain * ICP * error) / length
+        vectors["i(vhold1)"][pulse] = (10e-15 + 0.5 * fine_gain * ICP * error) / length
+        vectors["i(vchold0)"][pulse] = coarse_gain * ICOARSE * error / length
+    vectors["time"] = time
+    return vectors
+
+
+def test_servo_spacings_read_each_kept_cycle_at_the_pins():
+    plan, kept = detector.servo_schedule(detector.OFFSETS, lock=3)
+    vectors = _servo_run(plan, LOCK, [-100e-12, 20e-12, 40e-12])
+    pin, starts, centre = detector.servo_spacings(vectors, plan, kept, 1.8)
+    assert centre == pytest.approx(LOCK, abs=0.1e-12)
+    assert pin[kept] == pytest.approx(LOCK + np.array(plan[3:]), abs=0.1e-12)
+    assert pin[:3] == pytest.approx([-100e-12, 20e-12, 40e-12], abs=0.1e-12)
+    assert starts == pytest.approx(detector.FIRST_EDGE + np.array(kept) * detector.PERIOD - detector.WINDOW_LEAD,
+                                   abs=10e-12)
+
+
+def test_servo_spacings_take_the_window_modes_lag():
+    plan, kept = detector.servo_schedule(detector.OFFSETS, lock=3)
+    vectors = _servo_run(plan, 7.5e-9, [7.2e-9, 7.45e-9, 7.5e-9])
+    _, _, centre = detector.servo_spacings(vectors, plan, kept, 1.8)
+    assert centre == pytest.approx(7.5e-9, abs=0.1e-12)
+
+
+def test_servo_spacings_refuse_an_edge_off_its_offset():
+    plan, kept = detector.servo_schedule(detector.OFFSETS, lock=3)
+    vectors = _servo_run(plan, LOCK, [0.0, 30e-12, 40e-12], jitter={5: 20e-12})
+    with pytest.raises(MeasurementError, match="off its offset"):
+        detector.servo_spacings(vectors, plan, kept, 1.8)
+
+
+def test_servo_spacings_refuse_a_missing_divider_edge():
+    plan, kept = detector.servo_schedule(detector.OFFSETS, lock=3)
+    vectors = _servo_run(plan, LOCK, [0.0, 30e-12, 40e-12])
+    vectors["v(div)"][vectors["time"] > vectors["time"][-1] - 1.5 * detector.PERIOD] = 0.0
+    with pytest.raises(MeasurementError, match="divider edge is missing"):
+        detector.servo_spacings(vectors, plan, kept, 1.8)
+
+
+def test_near_lock_characteristic_of_a_known_run():
+    plan, kept = detector.servo_schedule(detector.OFFSETS, lock=3)
+    vectors = _servo_run(plan, LOCK, [0.0, 30e-12, 40e-12])
+    pin, starts, _ = detector.servo_spacings(vectors, plan, kept, 1.8)
+    fine = detector.cycle_charges(vectors["time"], vectors["i(vhold0)"], starts)
+    coarse = detector.cycle_charges(vectors["time"], vectors["i(vchold0)"], starts)
+    result = detector.characteristic(pin[kept], fine, coarse, ICP, ICOARSE, detector.NEAR_SPAN)
+    assert result["lock_offset"] == pytest.approx(LOCK, abs=0.1e-12)
+    assert result["fine_gain_lock"] == pytest.approx(1.2, rel=1e-3)
+    assert result["coarse_gain_lock"] == pytest.approx(1.1, rel=1e-3)
+    assert result["fine_lock"] == pytest.approx(20e-15, rel=1e-3)
+
+
+def test_characteristic_span_sets_the_points_of_the_slope():
+    # the fine slope doubles beyond 30 ps from lock, which a 50 ps span takes in and a 30 ps span does not
+    spacing = LOCK + np.arange(-3, 4) * 25e-12
+    error = spacing - LOCK
+    fine = 20e-15 + ICP * error + ICP * np.sign(error) * np.maximum(np.abs(error) - 30e-12, 0)
+    coarse = ICOARSE * error
+    narrow = detector.characteristic(spacing, fine, coarse, ICP, ICOARSE)
+    wide = detector.characteristic(spacing, fine, coarse, ICP, ICOARSE, span=50e-12)
+    assert narrow["fine_gain_lock"] == pytest.approx(1.0, rel=1e-6)
+    assert wide["fine_gain_lock"] > 1.2
+
+
+def test_up_and_down_readings_of_one_offset_take_one_spacing_and_cancel_a_steady_drift():
+    plan, kept = detector.servo_schedule(detector.OFFSETS, lock=3)
+    vectors = _servo_run(plan, LOCK, [0.0, 30e-12, 40e-12], jitter={4: 3e-12, 10: -3e-12})
+    # the fine pump's charge drifts by 0.5 fC a cycle, which the up and down readings cancel
+    rises = detector.FIRST_EDGE + np.arange(len(plan)) * detector.PERIOD
+    for cycle, rise in enumerate(rises):
+        pulse = (vectors["time"] >= rise + 0.5e-9) & (vectors["time"] < rise + 0.8e-9)
+        vectors["i(vhold0)"][pulse] += 0.5e-15 * cycle / 0.3e-9
+    pin, starts, _ = detector.servo_spacings(vectors, plan, kept, 1.8)
+    assert pin[4] == pin[10]
+    fine = detector.cycle_charges(vectors["time"], vectors["i(vhold0)"], starts)
+    coarse = detector.cycle_charges(vectors["time"], vectors["i(vchold0)"], starts)
+    result = detector.characteristic(pin[kept], fine, coarse, ICP, ICOARSE, detector.NEAR_SPAN)
+    assert result["fine_gain_lock"] == pytest.approx(1.2, rel=2e-3)
+    assert result["scatter"] == pytest.approx(0.5e-15 * (len(kept) - 1), rel=0.02)

@@ -327,3 +327,18 @@ def test_garbled_detector_table_fails(nominal, change, message):
         table["detector_fine"] = ["1f"] * len(table["detector_spacing"])
     with pytest.raises(ModelError, match=message):
         loop.bandwidth_phase_margin(params | table, band, 16, 20)
+
+
+def test_detector_span_sets_the_points_of_the_small_signal_slope(nominal):
+    # the fine charge bends beyond 30 ps from lock: a 30 ps span sees the static slope, a 100 ps span more
+    params, band = nominal
+    spacing = np.linspace(-200e-12, 200e-12, 41)
+    bend = np.sign(spacing) * np.maximum(np.abs(spacing) - 30e-12, 0.0)
+    table = dict(detector_spacing=spacing, detector_fine=params["icp"] * (spacing + bend),
+                 detector_coarse=params["icoarse"] * spacing)
+    narrow = loop.Loop(params | table, band, 16, 20)
+    wide = loop.Loop(params | table | {"detector_span": 100e-12}, band, 16, 20)
+    assert narrow.fine_slope == pytest.approx(params["icp"], rel=0.05)
+    assert wide.fine_slope > 1.3 * params["icp"]
+    with pytest.raises(ModelError, match="positive"):
+        loop.Loop(params | table | {"detector_span": 0.0}, band, 16, 20)

@@ -1,0 +1,133 @@
+# =============================================================================
+# test_run_model.py   Model bench: probes, lock levels and near-lock gains
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import detector  # noqa: E402
+import loop  # noqa: E402
+import run_model  # noqa: E402
+from edges import MeasurementError  # noqa: E402
+from run_corner import RunError  # noqa: E402
+
+ICP     = 140e-6
+ICOARSE = 20e-6
+
+
+def _table(centre=800e6):
+    return dict(curve=np.polynomial.Polynomial([centre * (1 - 0.45 * 0.9), centre * 0.45]))
+
+
+# -----------------------------------------------------------------------------
+# Operating points
+# -----------------------------------------------------------------------------
+
+def test_lock_level_finds_the_target_on_the_curve():
+    assert run_model.lock_level(_table(), 800e6, 1.8) == pytest.approx(0.9, abs=1e-3)
+    assert run_model.lock_level(_table(), 800e6 * (1 + 0.45 * 0.2), 1.8) == pytest.approx(1.1, abs=1e-3)
+
+
+def test_lock_level_stays_inside_the_tables():
+    assert run_model.lock_level(_table(), 2000e6, 1.8) == pytest.approx(1.8 - run_model.fit.TABLE_MARGIN)
+    assert run_model.lock_level(_table(), 100e6, 1.8) == pytest.approx(run_model.fit.TABLE_MARGIN)
+
+
+def test_probe_plan_shares_near_levels_and_puts_the_common_code_first():
+    points = {4: (16, 0.90), 5: (16, 0.92), 6: (15, 0.91), 7: (14, 1.20), 8: (16, 1.22)}
+    codes, levels, pairs = run_model.probe_plan(points)
+    assert codes == [16, 14, 15]
+    assert levels == [pytest.approx(0.91), pytest.approx(1.21)]
+    assert pairs[4] == (16, pytest.approx(0.91)) and pairs[7] == (14, pytest.approx(1.21))
+    assert pairs[6][1] == pairs[5][1]
+
+
+def test_probe_plan_without_bands_fails():
+    with pytest.raises(RunError):
+        run_model.probe_plan({})
+
+
+def test_null_guess_from_the_static_coarse_currents():
+    params = dict(pfd_reset=0.5e-9, window=7e-9)
+    coarse = {0.4: dict(up=20e-6, dn=20e-6, offset=20e-6), 0.9: dict(up=20e-6, dn=22e-6, offset=21e-6)}
+    assert run_model.null_guess(params, coarse, 1.8, False) == pytest.approx(0.5e-9 * 0.1, rel=1e-6)
+    assert run_model.null_guess(params, coarse, 1.8, True) == pytest.approx(
+        (22e-6 * 0.5e-9 + 21e-6 * 7e-9) / 20e-6 - 0.5e-9, rel=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Gains from a near-lock result
+# -----------------------------------------------------------------------------
+
+def _result(lock=40e-12, centre=40e-12, fine_gain=1.2, coarse_gain=1.1, codes=(16, 14)):
+    spacing = centre + np.array(detector.OFFSETS)
+    fine = {code: 20e-15 + fine_gain * ICP * code / 16 * (spacing - lock) for code in codes}
+    return dict(spacing=spacing, fine=fine, coarse={0.9: coarse_gain * ICOARSE * (spacing - lock)})
+
+
+def test_gains_of_each_code_against_its_static_current():
+    params = dict(icp=ICP, icoarse=ICOARSE)
+    for code in (16, 14):
+        table = run_model.gains(_result(), code, 0.9, params)
+        assert table["fine_gain_lock"] == pytest.approx(1.2, rel=1e-6)
+        assert table["coarse_gain_lock"] == pytest.approx(1.1, rel=1e-6)
+        assert table["lock_offset"] == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_gains_refuse_a_null_near_the_sweeps_end():
+    with pytest.raises(MeasurementError, match="inside the swept spacings"):
+        run_model.gains(_result(lock=80e-12), 16, 0.9, dict(icp=ICP, icoarse=ICOARSE))
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "text"])
+def test_gains_refuse_a_garbled_result(change):
+    result = _result()
+    if change == "nan":
+        result["fine"][16][2] = np.nan
+    elif change == "short":
+        result["coarse"][0.9] = result["coarse"][0.9][:-1]
+    else:
+        result["fine"][16] = ["1f"] * len(result["spacing"])
+    with pytest.raises(MeasurementError):
+        run_model.gains(result, 16, 0.9, dict(icp=ICP, icoarse=ICOARSE))
+
+
+def test_measured_slope_sets_the_bandwidth():
+    params = loop.nominal()
+    band = loop.nominal_band(params, 1000e6)
+    static = loop.bandwidth_phase_margin(params, band, 16, 20)
+    result = _result(fine_gain=1.0, coarse_gain=1.0, codes=(16,))
+    result["fine"][16] = 20e-15 + params["icp"] * (result["spacing"] - 40e-12)
+    result["coarse"][0.9] = params["icoarse"] * (result["spacing"] - 40e-12)
+    same = run_model.gains(result, 16, 0.9, params)
+    keys = detector.model_keys(same) | {"detector_span": detector.NEAR_SPAN}
+    assert loop.bandwidth_phase_margin(params | keys, band, 16, 20) == pytest.approx(static, rel=1e-6)
+    result["fine"][16] = 20e-15 + 1.5 * params["icp"] * (result["spacing"] - 40e-12)
+    faster = run_model.gains(result, 16, 0.9, params)
+    keys = detector.model_keys(faster) | {"detector_span": detector.NEAR_SPAN}
+    bandwidth, margin = loop.bandwidth_phase_margin(params | keys, band, 16, 20)
+    assert bandwidth > 1.3 * static[0] and margin != pytest.approx(static[1], abs=0.5)
+
+
+def test_gains_refuse_readings_that_drift_between_up_and_down():
+    result = _result()
+    spacing = np.concatenate([result["spacing"], result["spacing"][-2::-1]])
+    drift = 1e-15 * np.arange(len(spacing))
+    result = dict(spacing=spacing, fine={16: 20e-15 + 1.2 * ICP * (spacing - 40e-12) + 3 * drift},
+                  coarse={0.9: 1.1 * ICOARSE * (spacing - 40e-12)})
+    with pytest.raises(MeasurementError, match="had not settled"):
+        run_model.gains(result, 16, 0.9, dict(icp=ICP, icoarse=ICOARSE))
+    result["fine"][16] = 20e-15 + 1.2 * ICP * (spacing - 40e-12) + 0.1 * drift
+    table = run_model.gains(result, 16, 0.9, dict(icp=ICP, icoarse=ICOARSE))
+    assert table["fine_gain_lock"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_spreads_of_repeated_readings():
+    assert run_model.spreads([1.0, 2.0, 1.0, 2.0], [0.0, 5.0, 3.0, 4.0]) == pytest.approx(3.0)
+    with pytest.raises(MeasurementError):
+        run_model.spreads([1.0, 2.0], [0.0])
