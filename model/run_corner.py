@@ -51,6 +51,16 @@ REFERENCE_MARKS = (-0.3e-9, 0.0, 0.3e-9, 0.6e-9, 0.9e-9)
 # the default sparse solver, at the default tolerances.
 OPTIONS = ".option method=trap klu bypass=1"
 
+# The settling runs' lock figures and slow tail move with reltol. At 1e-3
+# lock_ppm read 14.6 at tt against 0.49 at 1e-4, so the settling runs use
+# the tolerance at which the figures stay put when it is tightened tenfold.
+SETTLE_RELTOL   = 1e-4
+
+# Override of SETTLE_RELTOL for recording a run at another tolerance; CI
+# refuses it.
+RELTOL_VARIABLE = "GRIFO_SETTLE_RELTOL"
+RELTOL_RANGE    = (1e-7, 1e-2)
+
 # ten reference cycles on transistors, with the reference offset at some
 OFFSET_RAD     = 0.1
 OFFSET_PLAN    = (0, 0, 1, 1, 1, -1, -1, -1, 0, 0)
@@ -82,6 +92,29 @@ MODES["whole"] = MODES["loop"]
 
 class RunError(Exception):
     pass
+
+
+def settle_reltol(environment=os.environ):
+    """The settling runs' reltol and whether it is the bench's own."""
+    given = environment.get(RELTOL_VARIABLE)
+    if given is None or given.strip() == "":
+        return SETTLE_RELTOL, True
+    if environment.get("CI") == "true":
+        raise RunError(f"{RELTOL_VARIABLE} is for recording runs only, never in CI")
+    try:
+        value = float(given)
+    except ValueError:
+        raise RunError(f"{RELTOL_VARIABLE}={given!r} is not a number") from None
+    low, high = RELTOL_RANGE
+    if not (math.isfinite(value) and low <= value <= high):
+        raise RunError(f"{RELTOL_VARIABLE}={given!r} is outside {low:g} to {high:g}")
+    return value, value == SETTLE_RELTOL
+
+
+def tolerance_words(value):
+    """A tolerance as 1e-4 rather than 0.0001."""
+    mantissa, exponent = f"{value:e}".split("e")
+    return f"{mantissa.rstrip('0').rstrip('.')}e{int(exponent)}"
 
 
 def note(text):
@@ -693,7 +726,7 @@ def reference_phase(changes):
 
 
 def loop_deck(corner, mode, top, behavioural, band, fit, stop, tmax, enable, detector,
-              changes=(), initial=None, save=(), control=None, use_mash=True, marks=False):
+              changes=(), initial=None, save=(), control=None, use_mash=True, marks=False, options=OPTIONS):
     vdd = corner.vdd
     lines = [f"* GRIFO closed loop at {corner.name}", *includes(corner, behavioural, top)]
     mash = ROOT / MASH_FILE
@@ -749,7 +782,7 @@ def loop_deck(corner, mode, top, behavioural, band, fit, stop, tmax, enable, det
     # cells. xtrtol keeps the default that every block bench runs with.
     control = control or ["write loop.raw"]
     tran = "\n".join([".control", "set xtrtol=7", f"tran 10p {stop:.6g} 0 {tmax:.4g}", *control, ".endc"])
-    return finish(lines, corner, f"{OPTIONS}\n{tran}")
+    return finish(lines, corner, f"{options}\n{tran}")
 
 
 def mash_lines(corner, mode):
@@ -803,7 +836,22 @@ RING_ENABLE     = 1e-9
 DETECTOR_ENABLE = 41e-9
 
 
-def settling_run(corner, mode, band, fit, behavioural):
+SOLVER_COUNTS = {"points": "Transient timepoints", "rejected": "Rejected timepoints",
+                 "iterations": "Transient iterations"}
+
+
+def solver_counts(text):
+    """Time points, rejected points and Newton iterations that rusage printed after a transient."""
+    counts = {}
+    for name, label in SOLVER_COUNTS.items():
+        found = re.findall(rf"^\s*{label}\s*=\s*(\d+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise RunError(f"the settling run's log gives {len(found)} lines of {label!r}, not one")
+        counts[name] = int(found[0])
+    return counts
+
+
+def settling_run(corner, mode, band, fit, behavioural, reltol=SETTLE_RELTOL):
     """The loop with the ring and divider as models fitted at the corner, every other block on transistors."""
     vdd = corner.vdd
     parameters = {"vco": f"fcentre={mode['target']:.6g} vcentre={fit['preset']:.5f} "
@@ -814,17 +862,19 @@ def settling_run(corner, mode, band, fit, behavioural):
     top = top_netlist(corner, behavioural, parameters, "grifo_ana_settling.spice")
     changes = [(mode["step"], STEP_PHASE)] if mode["step"] else []
     save = [f"v({node})" for node in (slow_nodes(corner) if behavioural == SETTLING else [])]
-    control = ["write settle.raw", f"eprint xana.{EVENT_NET} > settle_ring.txt"]
+    control = ["rusage tranpoints rejected traniter", "write settle.raw",
+               f"eprint xana.{EVENT_NET} > settle_ring.txt"]
     deck = loop_deck(corner, mode, top, behavioural, band, fit, mode["stop"], SETTLE_TMAX,
                      enable=RING_ENABLE, detector=DETECTOR_ENABLE, changes=changes, save=save, control=control,
-                     marks=True)
+                     marks=True, options=f"{OPTIONS} reltol={reltol:g}")
     if behavioural == SETTLING:
         check_settling([deck, top.read_text()])
     cpu = simulate(corner, "settle", deck, outputs=["settle.raw", "settle_ring.txt"])
     check_modulator(corner, "settle")
+    counts = solver_counts((corner.folder / "settle.log").read_text(errors="replace"))
     vectors = edges.read(corner.folder / "settle.raw")
     ring = edges.read_events(corner.folder / "settle_ring.txt")
-    return vectors, ring, cpu
+    return vectors, ring, cpu, counts
 
 
 def edge_trains(corner, mode, vectors, ring, stop):
@@ -1428,9 +1478,15 @@ def main():
             print(f"{name} = {value:.6g}")
         return
 
-    vectors, ring, settle_cpu = settling_run(corner, mode, band, fit, behavioural)
+    reltol, own = settle_reltol()
+    vectors, ring, settle_cpu, counts = settling_run(corner, mode, band, fit, behavioural, reltol)
     figures["settle_cpu_s"] = settle_cpu
     trains = edge_trains(corner, mode, vectors, ring, mode["stop"])
+    setting = "" if own else f" ({RELTOL_VARIABLE}, not the bench setting {tolerance_words(SETTLE_RELTOL)})"
+    settle_counts = (f"settling run at reltol {tolerance_words(reltol)}{setting}: "
+                     f"{counts['points']} time points, {counts['rejected']} rejected, "
+                     f"{counts['iterations']} Newton iterations, {len(trains[1])} reference cycles "
+                     f"over {mode['stop'] * 1e6:g} us, {settle_cpu:.0f} s CPU")
     found, notes = lock_figures(corner, mode, vectors, trains)
     figures |= found
     if mode["step"]:
@@ -1461,6 +1517,7 @@ def main():
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["total_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
     note(f"cpu {figures['total_cpu_s']:.0f} s")
+    note(settle_counts)
 
     settled = [name for name in ("lock_ppm", "lock_ps", "spur_rejection_db", "step_peak_mhz", "step_settle_us")
                if name in figures]
