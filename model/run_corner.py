@@ -56,8 +56,8 @@ OPTIONS = ".option method=trap klu bypass=1"
 # the tolerance at which the figures stay put when it is tightened tenfold.
 SETTLE_RELTOL   = 1e-4
 
-# Override of SETTLE_RELTOL for recording a run at another tolerance; CI
-# refuses it.
+# Override of SETTLE_RELTOL for a recording run at another tolerance. It is
+# refused when CI is set.
 RELTOL_VARIABLE = "GRIFO_SETTLE_RELTOL"
 RELTOL_RANGE    = (1e-7, 1e-2)
 

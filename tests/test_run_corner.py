@@ -170,6 +170,74 @@ def test_failed_simulation_is_an_error(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Solver tolerance of the settling run
+# -----------------------------------------------------------------------------
+
+def test_settling_runs_keep_a_tolerance_that_holds_the_lock_figures():
+    # At 1e-3 lock_ppm and the slow tail of the step moved tenfold against 1e-4.
+    assert run_corner.SETTLE_RELTOL <= 1e-4
+    assert run_corner.settle_reltol({}) == (run_corner.SETTLE_RELTOL, True)
+    assert run_corner.settle_reltol({"GRIFO_SETTLE_RELTOL": " "}) == (run_corner.SETTLE_RELTOL, True)
+
+
+def test_tolerance_override_is_read_and_named():
+    assert run_corner.settle_reltol({"GRIFO_SETTLE_RELTOL": "1e-5"}) == (1e-5, run_corner.SETTLE_RELTOL == 1e-5)
+    assert run_corner.tolerance_words(1e-5) == "1e-5"
+    assert run_corner.tolerance_words(2.5e-4) == "2.5e-4"
+
+
+@pytest.mark.parametrize("given, message", [("tight", "not a number"), ("1e-1", "outside"),
+                                            ("0", "outside"), ("nan", "outside")])
+def test_bad_tolerance_override_is_refused(given, message):
+    with pytest.raises(RunError, match=message):
+        run_corner.settle_reltol({"GRIFO_SETTLE_RELTOL": given})
+
+
+def test_tolerance_override_is_refused_in_ci():
+    with pytest.raises(RunError, match="never in CI"):
+        run_corner.settle_reltol({"GRIFO_SETTLE_RELTOL": "1e-5", "CI": "true"})
+
+
+def test_settling_deck_takes_the_tolerance(tmp_path, monkeypatch):
+    class Corner:
+        folder = tmp_path
+        netlist = None
+        vdd = 1.8
+
+    class Captured(Exception):
+        pass
+
+    def capture(*arguments, **keywords):
+        raise Captured(keywords["options"])
+
+    monkeypatch.setattr(run_corner, "loop_deck", capture)
+    fit = dict(preset=0.9, kc=4e8, kf=2e8, divider_delay=300e-12)
+    with pytest.raises(Captured) as caught:
+        run_corner.settling_run(Corner, run_corner.MODES["loop"], 4, fit, run_corner.SETTLING, 2e-5)
+    assert str(caught.value) == f"{run_corner.OPTIONS} reltol=2e-05"
+
+
+RUSAGE = """
+Transient timepoints = 412339
+
+Rejected timepoints = 2211
+
+Transient iterations = 1290455
+"""
+
+
+def test_solver_counts_are_read_from_the_log():
+    assert run_corner.solver_counts("No. of Data Rows : 412339\n" + RUSAGE) == {
+        "points": 412339, "rejected": 2211, "iterations": 1290455}
+
+
+@pytest.mark.parametrize("text", [RUSAGE.replace("Rejected", "Refused"), RUSAGE + RUSAGE])
+def test_solver_counts_missing_or_doubled_fail(text):
+    with pytest.raises(RunError, match="not one"):
+        run_corner.solver_counts(text)
+
+
+# -----------------------------------------------------------------------------
 # Start of the transistor run
 # -----------------------------------------------------------------------------
 
