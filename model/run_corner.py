@@ -836,12 +836,12 @@ RING_ENABLE     = 1e-9
 DETECTOR_ENABLE = 41e-9
 
 
-SOLVER_COUNTS = {"points": "Transient timepoints", "rejected": "Rejected timepoints",
+SOLVER_COUNTS = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
                  "iterations": "Transient iterations"}
 
 
 def solver_counts(text):
-    """Time points, rejected points and Newton iterations that rusage printed after a transient."""
+    """Accepted and rejected time steps and Newton iterations that rusage printed after a transient."""
     counts = {}
     for name, label in SOLVER_COUNTS.items():
         found = re.findall(rf"^\s*{label}\s*=\s*(\d+)\s*$", text, re.MULTILINE)
@@ -862,7 +862,7 @@ def settling_run(corner, mode, band, fit, behavioural, reltol=SETTLE_RELTOL):
     top = top_netlist(corner, behavioural, parameters, "grifo_ana_settling.spice")
     changes = [(mode["step"], STEP_PHASE)] if mode["step"] else []
     save = [f"v({node})" for node in (slow_nodes(corner) if behavioural == SETTLING else [])]
-    control = ["rusage tranpoints rejected traniter", "write settle.raw",
+    control = ["rusage accept rejected traniter", "write settle.raw",
                f"eprint xana.{EVENT_NET} > settle_ring.txt"]
     deck = loop_deck(corner, mode, top, behavioural, band, fit, mode["stop"], SETTLE_TMAX,
                      enable=RING_ENABLE, detector=DETECTOR_ENABLE, changes=changes, save=save, control=control,
@@ -1484,7 +1484,7 @@ def main():
     trains = edge_trains(corner, mode, vectors, ring, mode["stop"])
     setting = "" if own else f" ({RELTOL_VARIABLE}, not the bench setting {tolerance_words(SETTLE_RELTOL)})"
     settle_counts = (f"settling run at reltol {tolerance_words(reltol)}{setting}: "
-                     f"{counts['points']} time points, {counts['rejected']} rejected, "
+                     f"{counts['accepted']} time steps and {counts['rejected']} rejected, "
                      f"{counts['iterations']} Newton iterations, {len(trains[1])} reference cycles "
                      f"over {mode['stop'] * 1e6:g} us, {settle_cpu:.0f} s CPU")
     found, notes = lock_figures(corner, mode, vectors, trains)

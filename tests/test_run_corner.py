@@ -218,7 +218,7 @@ def test_settling_deck_takes_the_tolerance(tmp_path, monkeypatch):
 
 
 RUSAGE = """
-Transient timepoints = 412339
+Accepted timepoints = 412339
 
 Rejected timepoints = 2211
 
@@ -228,7 +228,7 @@ Transient iterations = 1290455
 
 def test_solver_counts_are_read_from_the_log():
     assert run_corner.solver_counts("No. of Data Rows : 412339\n" + RUSAGE) == {
-        "points": 412339, "rejected": 2211, "iterations": 1290455}
+        "accepted": 412339, "rejected": 2211, "iterations": 1290455}
 
 
 @pytest.mark.parametrize("text", [RUSAGE.replace("Rejected", "Refused"), RUSAGE + RUSAGE])
