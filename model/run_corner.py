@@ -1517,7 +1517,7 @@ def main():
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["total_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
     note(f"cpu {figures['total_cpu_s']:.0f} s")
-    note(settle_counts)
+    note("count " + settle_counts)
 
     settled = [name for name in ("lock_ppm", "lock_ps", "spur_rejection_db", "step_peak_mhz", "step_settle_us")
                if name in figures]

@@ -187,8 +187,10 @@ def main():
     bringup_figures(corner)
 
     near = {mode: run for mode, run in (near or {}).items() if "counts" in run}
-    if near:
-        note("near-lock decks, counts that hold their cost: " + "; ".join(
+    if not near:
+        note("count no near-lock deck ran")
+    else:
+        note("count near-lock decks: " + "; ".join(
             f"{mode} {run['counts']['cycles']} cycles ({run['counts']['lock_cycles']} to lock, then "
             f"{run['counts']['spacings']} spacings read {run['counts']['readings']} times), "
             f"{run['counts']['fine_probes']} fine and {run['counts']['coarse_probes']} coarse probes, "
