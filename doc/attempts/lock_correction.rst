@@ -124,6 +124,11 @@ from their layouts and the other blocks from their schematics.
    * - 8
      - As attempt 6, ff
      - 1 at ff (ninth edge, -1.1 mV)
+   * - 9
+     - Fine pump with the new gate drivers (mid-rail trip, full overdrive,
+       break-before-make), its schematic with wire-load estimates in place of
+       the drawn cell, tt, reltol 1e-3
+     - 0 at tt (fine gain near lock 1.057 times static)
 
 The delays from each reference edge to the divider edge of its own cycle
 and the fine-node steps of these runs follow. A step is the mean of vfine
@@ -238,3 +243,14 @@ at ss (trim code 21) gives +1.4, +0.5, +0.9 and +0.6 fC at 0, -100, -300 and
 DN side is dead at every corner. The schematic pair also loses
 charge monotony between -50 and -150 ps (+5.6 to +10.3 fC), which is smaller
 than the 0.1 rad offsets of the plan.
+
+4 Redesigned gate drive
+=======================
+
+The fine pump's switch gates are now driven from their rails by passes with
+full overdrive and released and restored in break-before-make order (design
+review, section 6, E1). Attempt 9 ran the loop bench at tt with that pump's
+schematic in place of the drawn cell (a local configuration without the
+cp_fine layout key, not committed) and met the row, with the detector deck's
+fine gain near lock at 1.057 times static against 1.45 on the first drawn
+pump. The CI run of the redrawn pump gives the figures at every corner.
