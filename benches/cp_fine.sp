@@ -34,11 +34,11 @@ iref    vdd     ibias   {irep}
 * reference edge, held at dlow while settling, then stepped up by dstep a
 * cycle to dhigh and back down.
 vref    ref_src    0    pulse(0 {vdd} {tstart} 50p 50p {tref/2} {tref})
-vflat   train_flat 0    pulse(0 {vdd} {tstart + dlow} 50p 50p {twidth} {tref})
-vup     train_up   0    pulse(0 {vdd} {tstart + nsettle * tref + dlow} 50p 50p {twidth} {tref + dstep})
-vdown   train_down 0    pulse(0 {vdd} {tstart + (nsettle + npoints) * tref + dhigh} 50p 50p {twidth} {tref - dstep})
-bdiv    div_src    0    v = time < {tstart + nsettle * tref - 1.5n} ? v(train_flat) :
-+                           time < {tstart + (nsettle + npoints) * tref - 1.5n} ? v(train_up) : v(train_down)
+* Three trains of counted pulses in series, which never overlap. A switch
+* between them in a B source stopped the run at ss with a time step too small.
+vflat   div_src    train_a  pulse(0 {vdd} {tstart + dlow} 50p 50p {twidth} {tref} {nsettle})
+vup     train_a    train_b  pulse(0 {vdd} {tstart + nsettle * tref + dlow} 50p 50p {twidth} {tref + dstep} {npoints})
+vdown   train_b    0        pulse(0 {vdd} {tstart + (nsettle + npoints) * tref + dhigh} 50p 50p {twidth} {tref - dstep} {npoints})
 
 xrefa   ref_src vss vss vdd vdd ref_b   sky130_fd_sc_hd__inv_2
 xrefb   ref_b   vss vss vdd vdd ref     sky130_fd_sc_hd__inv_2
