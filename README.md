@@ -7,6 +7,9 @@ ships with an APB register interface and C bring-up code.
 Its loop uses dual-loop tuning. The fine pump is one pMOS and one nMOS switch a
 leg with a switched offset sink, each switch gate driven to an on-level from a
 replica bias, and its node is held at VDD/2 by a res_high_po divider (R4/R5).
+Every switch gate is driven from its on-level by a pass with full overdrive and
+pulled to its off rail in break-before-make order, so that pulses of the PFD's
+reset length deliver their full charge.
 Only the UP pulse answers phase error, so the detector stays linear in
 fractional mode. Beside it a slow cascode coarse pump integrates on a 60 pF MIM
 node and tracks band, supply and temperature, so the bandwidth is set by the
@@ -167,16 +170,20 @@ missed too. signoff/pfd.toml and signoff/cp_fine.toml pass. The row of
 cp_fine.toml is judged on the drawn PFD and fine pump alone (benches/cp_fine.sp),
 because an analog configuration judges only decks whose cells are all drawn.
 
-Two of the missed rows come from the drawn fine pump's DN side. Its DN
-switches hardly conduct for the loop's pulses, so near lock in integer mode
-the pump gives +21 to +29 fC a cycle from -100 to -500 ps of spacing at tt,
-where the schematic pump falls through zero. The ten-cycle run therefore does
-not answer the return to zero at its ninth edge, and the settling run's slow
-tail at tt (1.99 us at the solver's reltol of 1e-3, 0.35 us at 1e-4) leaves
-model_settling missed there. Wider DN drivers with a 5 pF DN rail capacitor
-make the charge fall through zero between 0 and -100 ps and pass
-signoff/cp_fine.toml, but are not yet checked in the loop at every corner
-(doc/attempts/lock_correction.rst and model_settling.rst).
+The fine pump has since been redrawn with new gate drivers (design review,
+section 6, E1), so the table above, from the CI run of 04b558f, predates it.
+On the redrawn pump the pump bench reads the least charge of UP, DN and offset
+pulses of 500 and 1000 ps at 101.7 % of static current times width at tt,
+102.5 % at ss and 99.4 % at ff, and 102.5 % and 101.4 % at the slow-cold and
+fast-hot crossings (rows pulse_charge, pulse_charge_cold and
+pulse_charge_hot, single pump bench runs, extracted pump), against 0.06 % for
+DN at 500 ps on the first drawn pump. 300 ps pulses still lose their charge
+at ss on the drawn pump (UP 0 %, DN 38 %), below the PFD's reset pulse of
+675 ps there. The model bench now measures the pumps' gain near lock on
+transistors, and in integer mode it reads 2.25 to 2.42 MHz and 56.9 deg at tt
+and 2.19 to 2.60 MHz and 48.4 deg at ss, so the rows bandwidth_max and
+phase_margin stay on the static currents and the measured figures are an open
+item (integer_gain).
 
 The loop bench took 25.5 CPU minutes over its three corners in this run
 (block fits, a settling run and the ten transistor cycles with two start runs
