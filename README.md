@@ -174,10 +174,11 @@ The fine pump has since been redrawn with new gate drivers (design review,
 section 6, E1), so the table above, from the CI run of 04b558f, predates it.
 On the redrawn pump the pump bench reads the least charge of UP, DN and offset
 pulses of 500 and 1000 ps at 101.7 % of static current times width at tt,
-102.5 % at ss and 99.4 % at ff, and 102.5 % and 101.4 % at the slow-cold and
+102.5 % at ss and 99.4 % at ff, and 102.5 % and 102.0 % at the slow-cold and
 fast-hot crossings (rows pulse_charge, pulse_charge_cold and
-pulse_charge_hot, single pump bench runs, extracted pump), against 0.06 % for
-DN at 500 ps on the first drawn pump. 300 ps pulses still lose their charge
+pulse_charge_hot, single pump bench runs on the extracted pump, the ff
+figures from its layout before the UP input NOR was doubled), against 0.06 %
+for DN at 500 ps on the first drawn pump. 300 ps pulses still lose their charge
 at ss on the drawn pump (UP 0 %, DN 38 %), below the PFD's reset pulse of
 675 ps there. The model bench now measures the pumps' gain near lock on
 transistors, and in integer mode it reads 2.25 to 2.42 MHz and 56.9 deg at tt
