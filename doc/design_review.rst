@@ -370,20 +370,28 @@ is not mended yet says so and stands in signoff/pending.
        detector deck read 1.45 times that near lock at tt.
      - high
      - The model bench measures the incremental charge gain near lock in each
-       mode and judges the loop on it.
-     - Model rows bandwidth_min, bandwidth_max and phase_margin.
+       mode on transistors at its corner and gives the loop's bandwidth and
+       margin on it.
+     - Model bench figures bw_min_int_mhz, bw_max_int_mhz and pm_min_int_deg
+       (integer mode) and the same for window mode, printed beside the rows
+       bandwidth_min, bandwidth_max and phase_margin, which stay on the static
+       currents. Integer mode misses at ss and window mode gives no figure, so
+       the finding is open (signoff/pending, integer_gain).
    * - E3
      - lock_ppm at tt read 14.6 at reltol 1e-3 and 0.49 at 1e-4, and
        model_settling 69.2 % and 5.6 %.
      - medium
      - The settling runs at the tolerance at which the figures no longer move
        when tightened tenfold.
-     - Loop bench rows lock_ppm, lock_ps, model_peak and model_settling.
+     - The loop and frac benches' settling runs use one named tolerance,
+       reltol 1e-4, and print their solver counts. The record of both
+       tolerances on the redrawn pump is not made yet.
    * - E4
      - The cp bench's linearity figures depended on where its phase grid fell.
      - medium
      - One swept-phase run across the range in steps of 0.1 ns or less.
-     - cp bench rows pump_linearity, pump_linearity_wide and pump_curvature.
+     - Not built yet (signoff/pending, pump_ss_droop). The cp decks still
+       read a grid of 13 phases.
    * - E5
      - With the reference lost the sequencer stays LOCKED, so pfd_en and
        pump_en stay high and the ring runs to a rail.
