@@ -193,6 +193,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata cp_fine_phase.txt fine_a sweep
 echo "note: wrote cp_fine_phase.txt, $npoints phases each way"
+echo "note: count 2 transients, 1 of 18 ns for the window and 1 of $ncycles cycles ($nsettle settling, $npoints points each way) on a 25 ps step limit"
 * CPU time of this run, read by the CI report
 shell sh $ROOT/scripts/cpu_note.sh
 .endc

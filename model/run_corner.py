@@ -1043,9 +1043,14 @@ def register_state(ratio, vdd, divider="xana.xmmd"):
 
 
 def first_whole_count(ring, divider, ratio):
-    """The first divider edge that starts a count of exactly ratio ring edges, and the edge before it."""
+    """The first divider edge that starts a count of exactly ratio ring edges, and the edge before it.
+
+    A divider edge ahead of the ring's first edge (the divider's output
+    settling at its enable) has no ring edge to count from, so it never
+    starts a count.
+    """
     place = np.searchsorted(ring, divider) - 1
-    whole = np.nonzero(np.diff(place) == ratio)[0]
+    whole = np.nonzero((np.diff(place) == ratio) & (place[:-1] >= 0))[0]
     if not len(whole):
         raise RunError(f"the divider never counts {ratio} ring edges")
     index = whole[0]

@@ -271,6 +271,15 @@ def test_first_whole_count_skips_the_start_up_cycles():
         run_corner.first_whole_count(ring, divider[:5], 20)
 
 
+def test_first_whole_count_ignores_a_divider_edge_ahead_of_the_ring():
+    # case of the CI run at tt: an edge at the divider's enable, 3 ns before
+    # the ring's first edge, then the next edge 20 ring edges on
+    ring = 4.74e-9 + np.arange(80) * 1.04e-9
+    divider = np.array([1.78e-9, ring[19] + 0.76e-9, ring[39] + 0.76e-9, ring[59] + 0.76e-9])
+    first, previous = run_corner.first_whole_count(ring, divider, 20)
+    assert first == pytest.approx(divider[1]) and previous == pytest.approx(divider[0])
+
+
 def test_offsets_change_on_the_crest_ahead_of_their_edges():
     changes = run_corner.offset_changes(50e-9, 0.65e-9)
     plan = run_corner.OFFSET_PLAN
