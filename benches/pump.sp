@@ -104,6 +104,11 @@ xlpfb   lpb lfb lcb vdd vss lpf
 vlpa    lpa     0       {vdd/2}
 vlpb    lpb     0       {vdd/2 + 0.1}
 
+* The coarse capacitor has no DC path of its own, so each copy's vcoarse is
+* held where the coarse pump keeps it in lock.
+vlca    lca     0       {vdd/2}
+vlcb    lcb     0       {vdd/2}
+
 * Damp trapezoidal ringing in the held-node currents.
 .option method=trap xmu=0.45 reltol=1e-4
 
