@@ -125,6 +125,9 @@ let nsettle = 8
 * -----------------------------------------------------------------------------
 
 op
+
+* the transients keep only what the tables read
+save vhold#branch vchold#branch window
 let vsup  = v(vdd)
 let swing = v(swing_flag)
 let vlow  = vsup / 2 - 0.35

@@ -91,6 +91,9 @@ let margin  = 0.55
 let nsettle = 8
 
 op
+
+* the transients keep only what the tables read
+save vhold#branch window
 let vsup = v(vdd)
 set vsup = "$&vsup"
 

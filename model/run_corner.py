@@ -81,13 +81,13 @@ SLOW_CELLS = ("refbuf", "bias", "cp_fine", "cp_coarse", "lpf")
 # The step lands a quarter period after the reference edge at 3 us, on the
 # crest of the sine, so the source jumps by 60 mV and no edge is doubled.
 MODES = {
-    "loop": dict(target=1000e6, nint=20, nfrac=0, frac=False, stop=7e-6,
+    "loop": dict(target=1000e6, nint=20, nfrac=0, frac=False, stop=5e-6,
                  step=3e-6 + 0.25 / F_REF, lock_cycles=10),
     "frac": dict(target=715e6, nint=14, nfrac=round(0.3 * 2**FRAC_BITS), frac=True, stop=8e-6,
                  step=None, lock_cycles=200),
 }
 MODES["behavioural"] = MODES["loop"]
-MODES["whole"] = MODES["loop"]
+MODES["whole"] = dict(MODES["loop"], stop=7e-6)
 
 
 class RunError(Exception):
@@ -1085,6 +1085,30 @@ def offset_changes(edge, reference_delay):
     return changes
 
 
+def alignment_crest(detector, settled):
+    """Latest crest of the phase-0 reference at least 1 ns ahead of the detector's start.
+
+    The reference takes its aligned phase in a jump on that crest, so the
+    run up to the jump is the start run's own circuit and state, and the
+    divider starts up the same way. The crest must come after settled, by
+    which the divider has left its start-up.
+    """
+    period = 1 / F_REF
+    crest = (np.floor((detector - 1e-9) / period - 0.25) + 0.25) * period
+    if crest < settled:
+        raise RunError(f"no reference crest between {settled * 1e9:.2f} ns and the detector's start "
+                       f"at {detector * 1e9:.2f} ns")
+    return float(crest)
+
+
+def next_edge(divider, first):
+    """The divider edge that follows first."""
+    later = divider[divider > first + 1e-12]
+    if not len(later):
+        raise RunError("the start run ends before the divider edge after its first whole count")
+    return float(later[0])
+
+
 def start_run(corner, mode, band, fit, initial, name, stop):
     """The transistor deck with the detector held off, and its first whole divider count."""
     tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
@@ -1096,7 +1120,7 @@ def start_run(corner, mode, band, fit, initial, name, stop):
     ring = edges.crossings(time, edges.vector(vectors, "v(xana.vco_clk)"), corner.vdd / 2, "rise")
     divider = edges.crossings(time, edges.vector(vectors, "v(clk_div)"), corner.vdd / 2, "rise")
     first, previous = first_whole_count(ring, divider, mode["nint"])
-    return vectors, first, previous, cpu
+    return vectors, first, previous, divider, cpu
 
 
 def buffer_delay(time, reference, vdd, settled=10e-9):
@@ -1149,28 +1173,37 @@ def short_run(corner, mode, band, fit, end):
     reference period after the start, and the fine ladder decays towards
     its resting level meanwhile. A first start run measures that decay, and
     the ladder then starts high enough to reach its pre-edge lock level at
-    that edge. A second start run finds the first whole count from there.
+    that edge. A second start run finds the first whole count from there,
+    and the aligned edge is the divider edge one period after it.
     """
     period = 1 / F_REF
     guess = SHORT_ENABLE + fit["ring_start"] + (fit["divider_cycles"] + 3 * mode["nint"] + 10) / mode["target"]
     lock_delay = end.lock_delay
 
-    vectors, first, _, start_cpu = start_run(corner, mode, band, fit, end.at_phase(0.0), "start", guess)
+    vectors, whole, _, divider, start_cpu = start_run(corner, mode, band, fit, end.at_phase(0.0), "start", guess)
+    first = next_edge(divider, whole)
     idle = first - lock_delay
     level, tau = idle_decay(vectors["time"], edges.vector(vectors, "v(xana.vfine)"))
     fine = precharge(end.before_edge, level, tau, idle)
-    vectors, first, previous, cpu = start_run(corner, mode, band, fit, end.at_phase(0.0) | fine, "precharged",
-                                              guess)
+
+    # The divider's start-up after its enable turns on the operating point,
+    # which any other starting state can change, so the transistor run keeps
+    # the precharged run's state and sources, and its reference takes the
+    # aligned phase in a jump once the divider counts whole periods.
+    vectors, whole, _, divider, cpu = start_run(corner, mode, band, fit, end.at_phase(0.0) | fine, "precharged",
+                                                guess)
     start_cpu += cpu
+    first, previous = next_edge(divider, whole), whole
 
     # The buffer's delay on the run's own time step, which the settling run's longer steps miss by tens of ps
     reference_delay = buffer_delay(vectors["time"], edges.vector(vectors, "v(xana.ref)"), corner.vdd)
     detector, phase = alignment(first, previous, lock_delay, reference_delay)
+    crest = alignment_crest(detector, whole - 0.5 * period)
     changes = offset_changes(first - lock_delay, reference_delay)
     stop = first + (SHORT_CYCLES + 0.3) * period
     tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
     deck = loop_deck(corner, mode, TOP, set(), band, fit, stop, tmax,
-                     SHORT_ENABLE, detector, changes=[(0.0, phase), *changes], initial=end.at_phase(phase) | fine,
+                     SHORT_ENABLE, detector, changes=[(crest, phase), *changes], initial=end.at_phase(0.0) | fine,
                      save=["v(xana.vco_clk)"], use_mash=False)
     cpu = simulate(corner, "loop", deck, outputs=["loop.raw"])
     vectors = edges.read(corner.folder / "loop.raw")

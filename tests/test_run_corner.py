@@ -280,6 +280,25 @@ def test_first_whole_count_ignores_a_divider_edge_ahead_of_the_ring():
     assert first == pytest.approx(divider[1]) and previous == pytest.approx(divider[0])
 
 
+def test_alignment_crest_is_the_last_crest_a_nanosecond_ahead_of_the_detector():
+    crest = run_corner.alignment_crest(38.6e-9, 14.7e-9)
+    assert crest == pytest.approx(25e-9)
+    assert run_corner.alignment_crest(45.9e-9, 14.7e-9) == pytest.approx(25e-9)
+    assert run_corner.alignment_crest(46.1e-9, 14.7e-9) == pytest.approx(45e-9)
+
+
+def test_alignment_crest_before_the_divider_settles_fails():
+    with pytest.raises(RunError, match="no reference crest"):
+        run_corner.alignment_crest(38.6e-9, 30e-9)
+
+
+def test_next_edge_follows_the_first_whole_count():
+    divider = np.array([1.78e-9, 24.68e-9, 44.71e-9, 64.75e-9])
+    assert run_corner.next_edge(divider, 24.68e-9) == pytest.approx(44.71e-9)
+    with pytest.raises(RunError, match="ends before"):
+        run_corner.next_edge(divider, 64.75e-9)
+
+
 def test_offsets_change_on_the_crest_ahead_of_their_edges():
     changes = run_corner.offset_changes(50e-9, 0.65e-9)
     plan = run_corner.OFFSET_PLAN
@@ -578,7 +597,7 @@ def compared(monkeypatch):
     monkeypatch.setattr(run_corner, "lock_levels", lambda *arguments: dict(vpump=0.91, vcoarse=0.82))
     mode = run_corner.MODES["loop"]
     params = run_corner.model_parameters(_Corner, mode, 9, FIT, LADDER, TIMING)
-    reference = run_corner.loop.step_response(params, 9, FIT["code"], 20, step_time=mode["step"])
+    reference = run_corner.loop.step_response(params, 9, FIT["code"], 20, step_time=mode["step"], stop=mode["stop"])
     start = dict(time=20e-9, vpump=0.0, middle=0.0, vfine=0.0, frequency=0.0, lag=0.0)
     monkeypatch.setattr(run_corner, "model_start", lambda *arguments: start)
     monkeypatch.setattr(run_corner.edges, "step_peak", lambda *arguments: 1.25 * reference["peak_hz"])

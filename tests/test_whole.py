@@ -24,7 +24,8 @@ SCRIPT = Path(run_corner.__file__)
 
 def test_full_stop_keeps_the_settling_run_and_its_step():
     mode = run_corner.whole_mode(7e-6)
-    assert mode == run_corner.MODES["loop"]
+    assert mode == run_corner.MODES["whole"]
+    assert mode == dict(run_corner.MODES["loop"], stop=7e-6)
     assert mode["step"] == pytest.approx(3e-6 + 0.25 / run_corner.F_REF)
     assert (mode["nint"], mode["nfrac"], mode["frac"], mode["target"]) == (20, 0, False, 1000e6)
 
@@ -33,7 +34,8 @@ def test_short_stop_drops_the_step_and_leaves_the_loop_mode_alone():
     mode = run_corner.whole_mode(300e-9)
     assert mode["stop"] == pytest.approx(300e-9)
     assert mode["step"] is None
-    assert run_corner.MODES["loop"]["stop"] == pytest.approx(7e-6)
+    assert run_corner.MODES["whole"]["stop"] == pytest.approx(7e-6)
+    assert run_corner.MODES["loop"]["stop"] == pytest.approx(5e-6)
     assert run_corner.MODES["loop"]["step"] is not None
 
 
