@@ -763,6 +763,22 @@ signoff/grifo.toml first simulated the extracted PFD and fine pump.
        the drawn pump is not yet mended, so lock_correction is listed as open
        (doc/attempts/lock_correction.rst).
 
+   * - With the redrawn fine pump, the ten-cycle run at tt stopped with
+       "clock edges do not cover the divided intervals", and after that was
+       mended, with "10 edges where 11 are needed" (loop bench at tt).
+     - The precharged start run counted from a divider edge at 1.78 ns,
+       ahead of the ring's first edge, so its first whole count began there.
+       Then the divider's start-up after its enable followed the operating
+       point, which changed with the reference buffer's starting nodes: the
+       transistor run, started at its aligned phase, counted from 20.68 ns
+       where the precharged run counted from 24.68 ns.
+     - A divider edge ahead of the ring's first edge starts no count. The
+       transistor run starts from the precharged run's own state and sources
+       and takes its aligned reference phase in a jump on a crest before the
+       detector starts, one divider period after the first whole count. The
+       row lock_correction was then met at tt (loop bench, settling run at
+       reltol 1e-3 and 1e-4).
+
 13 Bring-up code
 ================
 

@@ -254,3 +254,30 @@ schematic in place of the drawn cell (a local configuration without the
 cp_fine layout key, not committed) and met the row, with the detector deck's
 fine gain near lock at 1.057 times static against 1.45 on the first drawn
 pump. The CI run of the redrawn pump gives the figures at every corner.
+
+Attempt 10 ran the loop bench on the redrawn pump, drawn and extracted. The
+CI run of 73b98c1 met the row at ss and ff (no offset answered with the wrong
+sign) and stopped at tt in its ten-cycle run, because the precharged start
+run took a divider edge from before the ring's first edge as its first whole
+count. With that edge left out, and with the transistor run keeping the
+precharged run's starting state (section 5), the loop bench met the row at
+tt with the settling run at reltol 1e-3 (build/signoff/loop_tt3) and at
+reltol 1e-4 (settling run of build/signoff/loop_tt4, transistor runs repeated
+from it). The delays of the ten cycles at reltol 1e-4 were 0.039, 0.072,
+0.426, 0.388, 0.319, -0.422, -0.407, -0.340, 0.076 and 0.114 ns, and the fine
+node stepped by 1.9, 3.2, 14.1, 11.4, 9.0, -14.1, -10.3, -7.4, 6.3 and
+5.9 mV.
+
+5 Divider start-up in the transistor run
+========================================
+
+The divider leaves its enable in a state that the operating point decides,
+and that state changed with the reference buffer's starting nodes, which
+depend on the reference phase. At tt the precharged start run counted its
+first whole period from 24.68 ns, while the transistor run, started at its
+aligned phase, gave divider edges at 8.66 and 20.68 ns, so only 10 of the 11
+divider edges fell inside the run. The transistor run now starts from the
+precharged run's own state and sources, and its reference takes the aligned
+phase in a jump on a crest of the sine before the detector starts, one
+divider period after the first whole count. Up to the jump the two runs are
+the same circuit.

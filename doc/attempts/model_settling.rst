@@ -254,3 +254,19 @@ lock_ps 0.81, 0.24 and 0.34, and spur_rejection_db 40.7, 52.4 and 42.8 dB at
 tt, ss and ff, against 14.6, 5.0 and 4.3 ppm, 2.54, 1.31 and 1.50 ps, and
 40.0, 54.8 and 42.2 dB at reltol 1e-3 in the CI run of 04b558f. The rows
 lock_ppm and lock_ps are met either way.
+
+Attempt 9 ran the loop bench on the redrawn pump, drawn and extracted, at tt.
+The transistor settling run settles in 0.294 us and the model in 0.454 us,
+so settle_err_pct reads 54.4 % at reltol 1e-4 (build/signoff/loop_tt4) and
+50.3 % at reltol 1e-3 (build/signoff/loop_tt3, 0.914 us against 0.454 us).
+model_peak reads 2.4 and 5.1 %. The detector deck of the same runs gives a
+fine gain near lock of 1.13 times static and a coarse gain of 1.16. The CI
+run of 73b98c1 met the row at ss (0.0006 %) and ff (3.2 %) at reltol 1e-4.
+At tt the model's own step settles in 1.11 us from its own lock and in
+0.45 us from the settling run's offsets, so the figure is set by the slow
+coarse tail in the model, which the transistor run does not show after its
+step. The cause is not traced yet.
+
+The loop bench's settling run now stops at 5 us, two microseconds after the
+step, which cuts its cost by about 30 %. The whole transistor loop still runs
+for 7 us.

@@ -45,9 +45,9 @@ bias, PFD, both pumps and the filter on transistors, while the ring and the
 divider are event-driven models fitted at the corner to the transistor ring's
 tuning line and the transistor divider's delay. It runs in integer mode with
 the offset window off, N = 20 at 1000 MHz and the MASH in the loop, takes a
-0.5 rad reference step at 3 us and runs to 7 us. Lock, phase spread and spur
+0.5 rad reference step at 3 us and runs to 5 us. Lock, phase spread and spur
 come from its last ten reference cycles. Ten reference cycles of the whole
-transistor deck (939 MOSFETs, of which the divider has 359 and the PFD
+transistor deck (1119 MOSFETs, of which the divider has 359 and the PFD
 146) then start in lock from its end state, with reference offsets of 0.1 rad
 of each sign, and give the count, the sign of the correction and the power.
 The frac bench is a settling run at N = 14 + 0.3 with the window on.
