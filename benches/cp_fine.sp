@@ -7,7 +7,7 @@
 .param tstart  = 2n
 .param twidth  = 2n
 .param dstep   = {tref / 20}
-.param nsettle = 16
+.param nsettle = 12
 .param npoints = 13
 .param dlow    = 4n
 .param dhigh   = {dlow + (npoints - 1) * dstep}
@@ -88,10 +88,11 @@ let tstep   = 10e-12
 let dstep   = tref / 20
 let span    = 1.3
 let margin  = 0.55
-* The fine pump settles over about 25 cycles at ss. After 8 settling
-* cycles it still moved 0.85 uA a cycle there, which bent the up sweep and
-* read beta 0.0100 /rad, against 0.0029 /rad after 16 cycles.
-let nsettle = 16
+* After 8 settling cycles the fine pump still moved 0.85 uA a cycle at ss,
+* which bent the up sweep and read beta 0.0100 /rad. After 12 it moved
+* 0.10 uA and read 0.0007 /rad, after 16 it moved 0.07 uA and read
+* 0.0029 /rad.
+let nsettle = 12
 
 op
 
