@@ -365,6 +365,8 @@ is not mended yet says so and stands in signoff/pending.
        pulse_charge at every corner, pulse_charge_cold and pulse_charge_hot at
        the two crossings, at least 90 %), with the 300 ps figures printed.
        Loop rows lock_correction and cp rows pump_match on the drawn pump.
+       The pump bench holds each loop filter copy's coarse node, so its
+       operating point converges without ngspice's transient fallback.
    * - E2
      - The model bench took the fine slope as the static current, while the
        detector deck read 1.45 times that near lock at tt.
@@ -384,14 +386,18 @@ is not mended yet says so and stands in signoff/pending.
      - The settling runs at the tolerance at which the figures no longer move
        when tightened tenfold.
      - The loop and frac benches' settling runs use one named tolerance,
-       reltol 1e-4, and print their solver counts. The record of both
-       tolerances on the redrawn pump is not made yet.
+       reltol 1e-4, and print their solver counts. On the redrawn pump at tt
+       the lock figures still moved from 1e-3 to 1e-4 (lock_ppm 20.8 and
+       3.1), and the record at 1e-5 is not made yet (signoff/pending,
+       settle_tolerance).
    * - E4
      - The cp bench's linearity figures depended on where its phase grid fell.
      - medium
      - One swept-phase run across the range in steps of 0.1 ns or less.
      - Not built yet (signoff/pending, pump_ss_droop). The cp decks still
-       read a grid of 13 phases.
+       read a grid of 13 phases, now after 12 settling cycles, because after
+       8 the fine pump's drift at ss alone read beta 0.0100 /rad against
+       0.0007 /rad.
    * - E5
      - With the reference lost the sequencer stays LOCKED, so pfd_en and
        pump_en stay high and the ring runs to a rail.
