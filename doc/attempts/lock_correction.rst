@@ -266,7 +266,9 @@ reltol 1e-4 (settling run of build/signoff/loop_tt4, transistor runs repeated
 from it). The delays of the ten cycles at reltol 1e-4 were 0.039, 0.072,
 0.426, 0.388, 0.319, -0.422, -0.407, -0.340, 0.076 and 0.114 ns, and the fine
 node stepped by 1.9, 3.2, 14.1, 11.4, 9.0, -14.1, -10.3, -7.4, 6.3 and
-5.9 mV.
+5.9 mV. With the settling run to 5 us the loop bench met the row at tt, ss
+and ff (build/signoff/loop5_tt, loop5_ss and loop5_ff), with no count error
+at any corner.
 
 5 Divider start-up in the transistor run
 ========================================

@@ -269,4 +269,10 @@ step. The cause is not traced yet.
 
 The loop bench's settling run now stops at 5 us, two microseconds after the
 step, which cuts its cost by about 30 %. The whole transistor loop still runs
-for 7 us.
+for 7 us. With the run to 5 us at reltol 1e-4 the loop bench read
+settle_err_pct 14.6 % at tt, 30.4 % at ss and 4.6 % at ff
+(build/signoff/loop5_tt, loop5_ss and loop5_ff), and model_peak 2.4, 0.1 and
+1.1 %. The transistor steps settle in 0.274, 0.394 and 0.874 us and the
+model's in 0.314, 0.274 and 0.914 us. The row thus moved from tt to ss with
+the length of the run, which sets the final lock that both settling times
+are read against.
