@@ -250,48 +250,35 @@ def loop_figures(corner, params, details):
     static = {band: checked("loop", model_loop.bandwidth_phase_margin, params, band, int(values["trim"]),
                             values["n"])
               for band, (target, values) in good.items()}
-    near = near_lock(corner, params, details, good)
-    extremes = {}
-    for mode, run in near.items():
-        if "failed" in run:
-            continue
-        margins = run["margins"]
-        bandwidths = [bw for bw, _ in margins.values()]
-        extremes[mode] = (min(bandwidths), max(bandwidths), min(pm for _, pm in margins.values()))
-    # The rows stay on the static currents until the measured slopes give a
-    # figure in both modes and meet the limits; the measured figures are
-    # printed beside them and the difference is an open item.
+    start, _ = cold_start(plant, JITTER_TARGET, corner.folder)
+    usable = not (start["band_fail"] or start["trim_fail"])
+    point = (int(start["band"]), int(start["trim"]), JITTER_TARGET) if usable else None
+    near = near_lock(corner, params, details, good, point)
+    rows, words = loop_rows(near)
+    for name, value in rows.items():
+        figure(name, value)
+    for text in words:
+        note(text)
     bandwidths = [bw for bw, _ in static.values()]
-    figure("bw_min_mhz", min(bandwidths) / 1e6)
-    figure("bw_max_mhz", max(bandwidths) / 1e6)
-    figure("pm_min_deg", min(pm for _, pm in static.values()))
-    if len(extremes) != len(near):
-        note("measured near-lock figures missing in "
-             + ", ".join(mode for mode in near if mode not in extremes) + " mode")
-    for mode, (low, high, pm) in extremes.items():
-        short = SHORT[mode]
-        figure(f"bw_min_{short}_mhz", low / 1e6)
-        figure(f"bw_max_{short}_mhz", high / 1e6)
-        figure(f"pm_min_{short}_deg", pm)
-    for mode, run in near.items():
-        if "failed" in run:
-            continue
-        note(f"bandwidth and margin by band, {mode} mode, on the measured near-lock slopes: "
-             + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg" for band, (bw, pm) in run["margins"].items()))
-    bandwidths = [bw for bw, _ in static.values()]
-    note(f"for comparison, on the static currents (Icp {params['icp'] * 1e6:.1f} uA times code/16, Icoarse "
+    note(f"for comparison only, on the static currents (Icp {params['icp'] * 1e6:.1f} uA times code/16, Icoarse "
          f"{params['icoarse'] * 1e6:.2f} uA): bandwidth {min(bandwidths) / 1e6:.3f} to {max(bandwidths) / 1e6:.3f} MHz, "
          f"margin {min(pm for _, pm in static.values()):.1f} deg; by band "
          + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg" for band, (bw, pm) in static.items()))
 
-    values, _ = cold_start(plant, JITTER_TARGET, corner.folder)
-    if values["band_fail"] or values["trim_fail"]:
+    values = start
+    if not usable:
         note(f"jitter left out: the band search or trim failed at {JITTER_TARGET / 1e6:.0f} MHz")
         return near
-    jitter = checked("noise", noise.jitter, params, int(values["band"]), int(values["trim"]), values["n"],
-                     fractional=False)
-    figure("jitter_int_ps", jitter * 1e12)
     band, code = int(values["band"]), int(values["trim"])
+    static_jitter = checked("noise", noise.jitter, params, band, code, values["n"], fractional=False)
+    keys = integer_keys(near)
+    if isinstance(keys, str):
+        note(f"jitter_int_ps not given: {keys}")
+    else:
+        jitter = checked("noise", noise.jitter, params | keys, band, code, values["n"], fractional=False)
+        figure("jitter_int_ps", jitter * 1e12)
+        note(f"jitter_int_ps is taken on the integer-mode near-lock slopes of band {band} at code {code}; "
+             f"on the static currents it would read {static_jitter * 1e12:.2f} ps")
     path = corner.folder / f"phase_noise_{corner.name}.png"
     title = (f"GRIFO output phase noise at 1000 MHz, model fitted at {corner.name} to {loop.source_words(corner)} "
              f"(model bench)\nband {band}, trim {code}, N = {values['n']:g}, ring and pump noise are estimates")
@@ -300,6 +287,8 @@ def loop_figures(corner, params, details):
     fractional = {band: checked("noise", noise.jitter, params, band, int(values["trim"]), values["n"], fractional=True)
                   for band, (_, values) in good.items()}
     figure("jitter_frac_ps", max(fractional.values()) * 1e12)
+    note("jitter_frac_ps is still taken on the static currents, because the window-mode near-lock slopes "
+         "are not yet given in every band")
     note("jitter_int_ps and jitter_frac_ps are estimates: ring and pump noise come from the impulse sensitivity "
          "and .noise, not from a periodic noise analysis")
     return near
@@ -309,7 +298,66 @@ def loop_figures(corner, params, details):
 # Detector near lock, measured at the loop's operating points
 # -----------------------------------------------------------------------------
 
-SHORT = {"integer": "int", "window": "window"}
+SHORT  = {"integer": "int", "window": "window"}
+JITTER = "jitter"
+
+
+def loop_rows(near):
+    """Row figures from the measured near-lock slopes, and notes.
+
+    bw_min_mhz, bw_max_mhz and pm_min_deg are the worst over every band and
+    both modes. A mode that failed, or that gives no figure in some band,
+    leaves the three rows without a figure, so that they error rather than
+    pass on the other mode alone. Each mode's own extremes are printed
+    whenever that mode gave every band.
+    """
+    rows, words, extremes, missing = {}, [], {}, []
+    for mode in detector.MODES:
+        run = near.get(mode)
+        if run is None:
+            missing.append(f"no near-lock deck ran in {mode} mode")
+            continue
+        if "failed" in run:
+            reasons = run["failed"].split("; ")
+            more = f" (and {len(reasons) - 1} more bands)" if len(reasons) > 1 else ""
+            missing.append(f"{mode} mode gave no figure, {reasons[0]}{more}")
+            continue
+        margins = run.get("margins") or {}
+        if not margins or set(margins) != set(run.get("bands", margins)):
+            missing.append(f"{mode} mode gave no figure in some band")
+            continue
+        bandwidths = [bw for bw, _ in margins.values()]
+        margin = [pm for _, pm in margins.values()]
+        if not all(math.isfinite(value) and value > 0 for value in bandwidths) \
+                or not all(math.isfinite(value) for value in margin):
+            missing.append(f"{mode} mode gave a figure that is not finite")
+            continue
+        extremes[mode] = (min(bandwidths), max(bandwidths), min(margin))
+        words.append(f"bandwidth and margin by band, {mode} mode, on the measured near-lock slopes: "
+                     + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg" for band, (bw, pm) in margins.items()))
+    for mode, (low, high, margin) in extremes.items():
+        rows[f"bw_min_{SHORT[mode]}_mhz"] = low / 1e6
+        rows[f"bw_max_{SHORT[mode]}_mhz"] = high / 1e6
+        rows[f"pm_min_{SHORT[mode]}_deg"] = margin
+    if missing:
+        words.insert(0, "bw_min_mhz, bw_max_mhz and pm_min_deg not given: they are the worst over every band "
+                     "and both modes of the measured near-lock slopes, and " + "; ".join(missing))
+        return rows, words
+    rows["bw_min_mhz"] = min(low for low, _, _ in extremes.values()) / 1e6
+    rows["bw_max_mhz"] = max(high for _, high, _ in extremes.values()) / 1e6
+    rows["pm_min_deg"] = min(margin for _, _, margin in extremes.values())
+    return rows, words
+
+
+def integer_keys(near):
+    """The model's detector entries at the jitter's operating point in integer mode, or why there are none."""
+    run = (near or {}).get("integer")
+    if run is None:
+        return "no integer-mode near-lock deck ran"
+    if JITTER not in run["tables"]:
+        return ("the integer-mode near-lock deck gave no slopes at the jitter's operating point: "
+                + run.get("jitter_failed", run.get("failed", "not measured")))
+    return detector.model_keys(run["tables"][JITTER]) | {"detector_span": detector.NEAR_SPAN}
 
 
 def lock_level(table, target, vdd):
@@ -360,16 +408,21 @@ def null_guess(params, coarse_table, vdd, window):
     return (currents["dn"] * params["pfd_reset"] + currents["offset"] * span) / currents["up"] - params["pfd_reset"]
 
 
-def near_lock(corner, params, details, good):
+def near_lock(corner, params, details, good, jitter=None):
     """Incremental gains of both pumps near lock in each mode, and each band's bandwidth and margin on them.
 
     Each band is measured at the trim code that the logic chose and the
     coarse level at which its ring reaches the target; the deck finds the
-    coarse null and the fine node's level itself.
+    coarse null and the fine node's level itself. jitter (band, code,
+    target) adds the jitter's operating point, whose table is kept under
+    the key JITTER and takes no part in the bandwidth rows.
     """
     vdd = corner.vdd
     points = {band: (int(values["trim"]), lock_level(details["tables"][band], target, vdd))
               for band, (target, values) in good.items()}
+    if jitter is not None:
+        band, code, target = jitter
+        points[JITTER] = (code, lock_level(details["tables"][band], target, vdd))
     codes, levels, pairs = probe_plan(points)
     runs = {}
     for mode, window in detector.MODES.items():
@@ -382,18 +435,24 @@ def near_lock(corner, params, details, good):
             runs[mode] = dict(failed=f"near-lock deck, {mode} mode: {error}", tables={}, margins={})
             note(f"bandwidth and margin in {mode} mode left out: {runs[mode]['failed']}")
             continue
-        run = dict(result=result, cpu=cpu, counts=result["counts"], guess=guess, tables={}, margins={})
+        run = dict(result=result, cpu=cpu, counts=result["counts"], guess=guess, tables={}, margins={},
+                   bands=set(good))
         runs[mode] = run
         failures = []
         for band, (code, level) in pairs.items():
-            _, values = good[band]
             try:
                 run["tables"][band] = gains(result, code, level, params)
+                if band == JITTER:
+                    continue
+                _, values = good[band]
                 keys = detector.model_keys(run["tables"][band]) | {"detector_span": detector.NEAR_SPAN}
                 run["margins"][band] = checked("loop", model_loop.bandwidth_phase_margin, params | keys, band,
                                                code, values["n"])
             except (MeasurementError, RunError) as error:
-                failures.append(f"band {band}: {error}")
+                if band == JITTER:
+                    run["jitter_failed"] = str(error)
+                else:
+                    failures.append(f"band {band}: {error}")
         if failures:
             # the other mode's figures still stand; this mode's and the worst over both are left out
             run["failed"] = "; ".join(failures)
@@ -460,8 +519,9 @@ def note_near(mode, result, run, pairs, guess, params):
         seen.add((code, level))
         table = run["tables"][band]
         asks = params["vpump_dc"] + table["fine_lock"] * params["f_ref"] * params["rb"]
-        users = [str(other) for other, pair in pairs.items() if pair == (code, level)]
-        note(f"near-lock {mode} mode, code {code}, vcoarse {level:.3f} V (band {', '.join(users)}): coarse null "
+        users = [f"{JITTER_TARGET / 1e6:.0f} MHz" if other == JITTER else f"band {other}"
+                 for other, pair in pairs.items() if pair == (code, level)]
+        note(f"near-lock {mode} mode, code {code}, vcoarse {level:.3f} V ({', '.join(users)}): coarse null "
              f"{table['lock_offset'] * 1e12:+.1f} ps, fine charge there {table['fine_lock'] * 1e15:+.2f} fC a cycle "
              f"(whose DC level is {asks:.4f} V), gain against static over +-{detector.NEAR_SPAN * 1e12:.0f} ps: "
              f"fine {table['fine_gain_lock']:.3f}, coarse {table['coarse_gain_lock']:.3f}; dead band fine "

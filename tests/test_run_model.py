@@ -131,3 +131,50 @@ def test_spreads_of_repeated_readings():
     assert run_model.spreads([1.0, 2.0, 1.0, 2.0], [0.0, 5.0, 3.0, 4.0]) == pytest.approx(3.0)
     with pytest.raises(MeasurementError):
         run_model.spreads([1.0, 2.0], [0.0])
+
+
+# -----------------------------------------------------------------------------
+# Rows from both modes
+# -----------------------------------------------------------------------------
+
+def _run(margins):
+    return dict(margins=margins, tables={}, bands=set(margins))
+
+
+def test_rows_are_the_worst_over_bands_and_modes():
+    near = {"integer": _run({4: (2.25e6, 58.8), 5: (2.29e6, 58.3), 8: (2.42e6, 56.9)}),
+            "window": _run({4: (1.80e6, 61.0), 5: (2.10e6, 54.2), 8: (2.00e6, 60.0)})}
+    rows, _ = run_model.loop_rows(near)
+    assert rows["bw_min_mhz"] == pytest.approx(1.80, abs=1e-9)
+    assert rows["bw_max_mhz"] == pytest.approx(2.42, abs=1e-9)
+    assert rows["pm_min_deg"] == pytest.approx(54.2, abs=1e-9)
+    assert rows["bw_min_int_mhz"] == pytest.approx(2.25, abs=1e-9)
+    assert rows["pm_min_window_deg"] == pytest.approx(54.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["failed", "absent", "band", "nan"])
+def test_rows_are_left_out_without_both_modes(damage):
+    near = {"integer": _run({4: (2.25e6, 58.8), 5: (2.29e6, 58.3)}),
+            "window": _run({4: (2.0e6, 60.0), 5: (2.1e6, 59.0)})}
+    if damage == "failed":
+        near["window"] = dict(failed="band 4: had not settled; band 5: had not settled", tables={}, margins={})
+    elif damage == "absent":
+        del near["window"]
+    elif damage == "band":
+        del near["window"]["margins"][5]
+    else:
+        near["window"]["margins"][5] = (float("nan"), 59.0)
+    rows, words = run_model.loop_rows(near)
+    assert not {"bw_min_mhz", "bw_max_mhz", "pm_min_deg"} & set(rows)
+    assert rows["bw_max_int_mhz"] == pytest.approx(2.29, abs=1e-9)
+    assert "not given" in words[0] and "window mode" in words[0]
+
+
+def test_jitter_takes_the_integer_table_at_its_own_point():
+    table = run_model.gains(_result(fine_gain=1.4), 16, 0.9, dict(icp=ICP, icoarse=ICOARSE))
+    near = {"integer": dict(tables={run_model.JITTER: table}, margins={})}
+    keys = run_model.integer_keys(near)
+    slope = np.polyfit(keys["detector_spacing"], keys["detector_fine"], 1)[0]
+    assert slope == pytest.approx(1.4 * ICP, rel=1e-6)
+    assert isinstance(run_model.integer_keys({"integer": dict(tables={}, margins={}, jitter_failed="drift")}), str)
+    assert isinstance(run_model.integer_keys({}), str)
