@@ -116,9 +116,9 @@ r4    vdd    vpump   18k
 r5    vpump  vss     18k
 c2    vpump  vss     1p
 r3    vpump  mid     1k
-c3    mid    vss     1p
+c3    mid    vss     0.5p
 r6    mid    vfine   1k
-c4    vfine  vss     0.5p
+c4    vfine  vss     0.25p
 ccrs  vcoarse vss    60p
 .ends lpf_behavioural
 

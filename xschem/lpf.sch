@@ -30,19 +30,19 @@ C {devices/lab_pin.sym} 0 570 0 0 {name=l9 lab=vpump}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l10 lab=vlad}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l11 lab=vss}
 T {R3 1 kohm} 50 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C2 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l12 lab=vlad}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l13 lab=vss}
-T {C3 1 pF} 50 760 0 0 0.2 0.2 {}
+T {C3 0.5 pF, halved with C4 for 55 deg at ss on the near-lock gain} 50 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 1000 0 0 {name=R4 L=1.01 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l14 lab=vlad}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l15 lab=vfine}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l16 lab=vss}
 T {R6 1 kohm} 50 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C3 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C3 model=cap_mim_m3_1 W=11.07 L=11.07 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l17 lab=vfine}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l18 lab=vss}
-T {C4 0.5 pF} 50 1160 0 0 0.2 0.2 {}
+T {C4 0.25 pF, halved with C3: less ladder capacitance raises the fine pole} 50 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C4 model=cap_mim_m3_1 W=22.21 L=22.21 MF=60 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l19 lab=vcoarse}
 C {devices/lab_pin.sym} 0 1430 0 0 {name=l20 lab=vss}
