@@ -74,7 +74,7 @@ are in section 6.
    * - Ring gain of the fine and coarse inputs
      - 0.2 /V and 0.45 /V of the frequency
    * - Fine ladder
-     - R4 = R5 = 18 kΩ (Rb = 9 kΩ), C2 = 1 pF, R3 = 1 kΩ, C3 = 1 pF, R6 = 1 kΩ, C4 = 0.5 pF
+     - R4 = R5 = 18 kΩ (Rb = 9 kΩ), C2 = 1 pF, R3 = 1 kΩ, C3 = 0.5 pF, R6 = 1 kΩ, C4 = 0.25 pF
    * - Coarse pump and capacitor
      - 20 µA, 60 pF
    * - Offset window
@@ -319,9 +319,13 @@ Writes that follow each other closely merge into one relock.
 
 NINT[4:0] holds the integer ratio and NFRAC[19:0] the fraction in steps of
 2^−20. TRIM_TARGET[7:0] is the count difference that trim code 16 gives at the
-nominal fine gain. Its reset value is 32, from 2 × 256 × 35 µA × 9 kΩ ×
-0.2 /V = 32.3 for trim code 4 forced each way over 256 reference cycles. COUNT[10:0] is the last window count of the
-band search or trim. ID reads the ASCII characters GRIF.
+nominal fine gain. Trim code 4 forced each way over 256 reference cycles
+gives 2 × 256 × 35 µA × 9 kΩ × 0.2 /V = 32.3 at the static current. The
+reset value is 27, because near lock the fine pump moves 1.16 to 1.43 times
+the charge of its static current in integer mode (model bench, CI run of
+73b98c1, extracted fine pump and PFD), which the forced legs do not see.
+COUNT[10:0] is the last window count of the band search or trim. ID reads
+the ASCII characters GRIF.
 
 The STATUS fields are listed below. STATE reads OFF 0, BAND 1, CLOSE 2,
 TRIM 3, RECLOSE 4, LOCKED 5 and FAIL 6.

@@ -108,7 +108,7 @@ module grifo_ctrl (
     // Crossings
     // -------------------------------------------------------------------------
 
-    localparam logic [CONTROL_WIDTH-1:0] CONTROL_RESET = {TARGET_WIDTH'(32), 5'd16, 9'd0};
+    localparam logic [CONTROL_WIDTH-1:0] CONTROL_RESET = {TARGET_WIDTH'(27), 5'd16, 9'd0};
     localparam logic [DIVIDER_WIDTH-1:0] DIVIDER_RESET = {22'd0, 5'd15};
 
     logic [CONTROL_WIDTH-1:0] control_word, ref_control;

@@ -76,7 +76,7 @@ extern "C" {
 #define GRIFO_TRIM_TARGET_MASK      0xFFu
 #define GRIFO_TRIM_TARGET_MIN       1u
 #define GRIFO_TRIM_TARGET_MAX       255u
-#define GRIFO_TRIM_TARGET_RESET     32u
+#define GRIFO_TRIM_TARGET_RESET     27u
 
 /* COUNT */
 #define GRIFO_COUNT_MASK            0x7FFu

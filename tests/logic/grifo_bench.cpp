@@ -30,6 +30,8 @@ constexpr uint8_t ADDR_TRIM_TARGET = 0x14;
 constexpr uint8_t ADDR_COUNT       = 0x18;
 constexpr uint8_t ADDR_ID          = 0x1C;
 
+constexpr uint32_t TRIM_TARGET_RESET = 27;
+
 constexpr uint32_t ENABLE      = 1u << 0;
 constexpr uint32_t START       = 1u << 1;
 constexpr uint32_t FRAC_MODE   = 1u << 2;
@@ -301,7 +303,7 @@ void check_calibration(Bench &bench, Result &result, double target)
 
     double step       = params.icp * 4 / 16 * params.rb * params.band_kf[band];
     double difference = 2 * 256 * step / target;
-    double expected   = 16 * 32 / difference;
+    double expected   = 16 * TRIM_TARGET_RESET / difference;
     int    trim       = bench.dut->trim;
     if (std::fabs(trim - expected) > 2)
         result.fail(format("trim %d, %.1f expected from the plant's gain", trim, expected));
@@ -535,7 +537,7 @@ Result ref_absent(const grifo_params &params)
             bench.read(address);
             accesses++;
         }
-        bench.write(ADDR_TRIM_TARGET, 32);
+        bench.write(ADDR_TRIM_TARGET, TRIM_TARGET_RESET);
         accesses++;
     }
     uint32_t status = bench.poll();
@@ -746,7 +748,8 @@ Result bad_bus(const grifo_params &params)
 
     if (!bench.write(ADDR_TRIM_TARGET, 0)) result.fail("TRIM_TARGET 0 accepted");
     if (!bench.write(ADDR_TRIM_TARGET, 256)) result.fail("TRIM_TARGET 256 accepted");
-    if (bench.read(ADDR_TRIM_TARGET) != 32) result.fail("TRIM_TARGET lost its reset value 32");
+    if (bench.read(ADDR_TRIM_TARGET) != TRIM_TARGET_RESET)
+        result.fail(format("TRIM_TARGET lost its reset value %u", TRIM_TARGET_RESET));
     if (!bench.write(ADDR_CAL, 0x203)) result.fail("CAL with TRIM 0 accepted");
     if (!bench.write(ADDR_NFRAC, 1u << 20)) result.fail("NFRAC 2^20 accepted");
     if (!bench.write(ADDR_ID, 0)) result.fail("write to ID accepted");

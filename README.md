@@ -271,7 +271,7 @@ value.
 | 0x08 | NFRAC | NFRAC [19:0] | 0 | 2^20 or more |
 | 0x0C | STATUS | LOCK [0], BUSY [1], BAND_FAIL [2], TRIM_FAIL [3], LOST [4], DRIFT [5], REF_OK [6], STATE [11:8], BAND [19:16], TRIM [28:24] | | LOST and DRIFT are sticky and cleared by writing 1 |
 | 0x10 | CAL | BAND [3:0], TRIM [8:4], OVERRIDE [9] | TRIM 16, others 0 | TRIM of 0 |
-| 0x14 | TRIM_TARGET | count difference that code 16 gives at nominal gain [7:0] | 32 | 0 or above 255 |
+| 0x14 | TRIM_TARGET | count difference that code 16 gives at nominal gain [7:0] | 27 | 0 or above 255 |
 | 0x18 | COUNT | last window count [10:0] | 0 | every write |
 | 0x1C | ID | 0x47524946 | | every write |
 

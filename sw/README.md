@@ -27,7 +27,7 @@ The functions below make up the interface in grifo.h.
 | Function | Action |
 |---|---|
 | `grifo_init` | Fills the device structure and sets the poll limits from the time of one STATUS read on the platform |
-| `grifo_setup_default` | Target with TRIM_TARGET 32 and no mode bits |
+| `grifo_setup_default` | Target with TRIM_TARGET 27 and no mode bits |
 | `grifo_ratio` | NINT and NFRAC for a target, or `GRIFO_ERROR_RANGE` |
 | `grifo_start` | Cold start: ENABLE low, NINT, NFRAC, TRIM_TARGET and CAL written and read back, sticky flags cleared, ENABLE and START set, then waits for LOCK |
 | `grifo_retune` | New target while running: NINT and NFRAC written back to back (and FRAC_MODE when it changes), which relocks from the band search, then waits for LOCK |
