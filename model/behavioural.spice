@@ -112,8 +112,8 @@ bhigh vc_high vss v = v(vdd,vss)*0.5*(1+tanh((v(vcoarse,vss)-v(vdd,vss)+0.5)/5m)
 * -----------------------------------------------------------------------------
 
 .subckt lpf_behavioural vpump vfine vcoarse vdd vss
-r4    vdd    vpump   18k
-r5    vpump  vss     18k
+r4    vdd    vpump   15.3k
+r5    vpump  vss     15.3k
 c2    vpump  vss     1p
 r3    vpump  mid     1k
 c3    mid    vss     0.5p

@@ -69,11 +69,8 @@ module grifo_regs #(
     localparam logic [4:0] NINT_MAX   = 5'd20;
 
     // Four legs forced each way for 256 cycles change the count by
-    // 2 * 256 * (Icp / 4) * Rb * kf / f = 2 * 256 * 35 uA * 9 kOhm * 0.2 /V
-    // = 32.3 at the nominal gain (Icp 140 uA, Rb 9 kOhm, kf 0.2 of f per volt).
-    // The reset is 27, not 32, because near lock the fine pump moves 1.16 to
-    // 1.43 times the charge of its static current, which the forced legs do
-    // not see. 27 keeps the loop under 2.5 MHz at ss.
+    // 2 * 256 * (Icp / 4) * Rb * kf / f = 2 * 256 * 35 uA * 7.65 kOhm * 0.2 /V
+    // = 27.4 at the nominal gain (Icp 140 uA, Rb 7.65 kOhm, kf 0.2 of f per volt).
     localparam logic [TARGET_WIDTH-1:0] TRIM_TARGET_RESET = TARGET_WIDTH'(27);
 
     // -------------------------------------------------------------------------

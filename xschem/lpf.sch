@@ -11,16 +11,16 @@ C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vss}
 T {lpf.sch   fine ladder, bias divider and coarse capacitor} -400 -200 0 0 0.4 0.4 {}
 T {Fine ladder and coarse capacitor} -60 -140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=R1 L=37.1 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=R1 L=31.37 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=vpump}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {R5 18 kohm (head 0.53 kohm included)} 50 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 200 0 0 {name=R2 L=37.1 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {R5 15.3 kohm (head 0.53 kohm included)} 50 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 200 0 0 {name=R2 L=31.37 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l4 lab=vpump}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=vss}
-T {R4 18 kohm} 50 160 0 0 0.2 0.2 {}
+T {R4 15.3 kohm, was 18: at ss the near-lock charge ignores the trim code, so Rb sets the gain} 50 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l7 lab=vpump}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l8 lab=vss}
