@@ -42,6 +42,11 @@ within 50 mV of the ends of its range.
 The fine loop gain is Icp·Rb·Kf/N. Kf/N is nearly constant, because the ring's
 gain scales with its frequency. The spread that remains is removed by a
 five-bit trim of the fine pump legs, measured by the logic at the lock point.
+The trim counts with the legs forced on, so it sees the pump's static
+current. Near lock the tri-state pump moves 1.1 to 1.6 times more charge per
+unit of phase, and at ss about the same charge at every code from 12 to 16.
+Rb and the trim target are therefore set for the measured near-lock charge,
+on which the bandwidth and phase margin are judged.
 
 Integer mode is the default. The offset window is off, and the pumps work as
 an ordinary tri-state pair with the PFD's reset pulse. In fractional mode the
@@ -74,7 +79,7 @@ are in section 6.
    * - Ring gain of the fine and coarse inputs
      - 0.2 /V and 0.45 /V of the frequency
    * - Fine ladder
-     - R4 = R5 = 18 kΩ (Rb = 9 kΩ), C2 = 1 pF, R3 = 1 kΩ, C3 = 0.5 pF, R6 = 1 kΩ, C4 = 0.25 pF
+     - R4 = R5 = 15.3 kΩ (Rb = 7.65 kΩ), C2 = 1 pF, R3 = 1 kΩ, C3 = 0.5 pF, R6 = 1 kΩ, C4 = 0.25 pF
    * - Coarse pump and capacitor
      - 20 µA, 60 pF
    * - Offset window
@@ -319,11 +324,8 @@ Writes that follow each other closely merge into one relock.
 
 NINT[4:0] holds the integer ratio and NFRAC[19:0] the fraction in steps of
 2^−20. TRIM_TARGET[7:0] is the count difference that trim code 16 gives at the
-nominal fine gain. Trim code 4 forced each way over 256 reference cycles
-gives 2 × 256 × 35 µA × 9 kΩ × 0.2 /V = 32.3 at the static current. The
-reset value is 27, because near lock the fine pump moves 1.16 to 1.43 times
-the charge of its static current in integer mode (model bench, CI run of
-73b98c1, extracted fine pump and PFD), which the forced legs do not see.
+nominal fine gain. Its reset value is 27, from 2 × 256 × 35 µA × 7.65 kΩ ×
+0.2 /V = 27.4 for trim code 4 forced each way over 256 reference cycles.
 COUNT[10:0] is the last window count of the band search or trim. ID reads
 the ASCII characters GRIF.
 

@@ -373,10 +373,11 @@ is not mended yet says so and stands in signoff/pending.
        mode on transistors at its corner and gives the loop's bandwidth and
        margin on it.
      - Model bench figures bw_min_int_mhz, bw_max_int_mhz and pm_min_int_deg
-       (integer mode) and the same for window mode, printed beside the rows
-       bandwidth_min, bandwidth_max and phase_margin, which stay on the static
-       currents. Integer mode misses at ss and window mode gives no figure, so
-       the finding is open (signoff/pending, integer_gain).
+       (integer mode) and the same for window mode. The rows bandwidth_min,
+       bandwidth_max and phase_margin take the worst of both modes and print
+       no figure while window mode gives none, so the finding is open.
+       Integer mode meets them at every corner with the filter and trim
+       target of f4cdb39.
    * - E3
      - lock_ppm at tt read 14.6 at reltol 1e-3 and 0.49 at 1e-4, and
        model_settling 69.2 % and 5.6 %.

@@ -547,6 +547,19 @@ compared with the loop bench.
        spacing near lock (model/detector.py) and the model's step takes that
        table. The near-lock gain itself is not mended and stands in the open
        items.
+   * - On the measured near-lock slopes, integer mode read 2.19 to 2.60 MHz
+       and 48.4 deg at ss against 2.5 MHz and 55 deg, while the rows printed
+       1.88 to 1.94 MHz and 56.9 deg from the static currents (model bench,
+       CI run of 73b98c1, extracted fine pump and PFD).
+     - The trim holds the static Icp·Rb·Kf/N, but near lock the fine pump
+       moves 1.14 to 1.6 times that charge per unit of spacing, and at ss
+       about 140 µA worth whatever the trim code. The higher crossover then
+       meets the ladder's pole and the loop delay.
+     - The rows take the worst of the measured slopes over every band and
+       both modes. C3 and C4 are halved, Rb is lowered from 9 to 7.65 kΩ and
+       TRIM_TARGET from 32 to 27, which gives 2.04 to 2.30 MHz and 61.8 deg
+       at ss in integer mode (run gain_ss2). Window mode gives no slope yet
+       (attempts record Loop bandwidth and phase margin).
    * - The detector deck gave a staircase in spacing, with the coarse gain
        near lock running from 0.5 to 1.9 between neighbouring points.
      - At reltol 1e-3 and 0.5 ns steps the solver resolves only about 1 fC a

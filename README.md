@@ -63,7 +63,8 @@ estimates, from the ring's impulse sensitivity to 20 charge kicks and from
 the time-step plant (model/plant.c), and runs the control logic in Verilator
 closed around the plant for the band search, trim and cold start of every
 band that a 500 to 1000 MHz target uses. Bandwidth and margin come from the
-linear loop with the trim code that the logic chose, and the jitter sums the
+linear loop with the trim code that the logic chose and the pumps' charge near
+lock measured on transistors at that code, and the jitter sums the
 seven noise sources of Herzel, Osmany and Scheytt, Analytical Phase Noise
 Modeling and Charge Pump Optimization for Fractional-N PLLs, Section IV. The
 loop bench runs the model's sampled-data step from the settling run's state,
@@ -180,11 +181,13 @@ pulse_charge_hot, single pump bench runs on the extracted pump, the ff
 figures from its layout before the UP input NOR was doubled), against 0.06 %
 for DN at 500 ps on the first drawn pump. 300 ps pulses still lose their charge
 at ss on the drawn pump (UP 0 %, DN 38 %), below the PFD's reset pulse of
-675 ps there. The model bench now measures the pumps' gain near lock on
-transistors, and in integer mode it reads 2.25 to 2.42 MHz and 56.9 deg at tt
-and 2.19 to 2.60 MHz and 48.4 deg at ss, so the rows bandwidth_max and
-phase_margin stay on the static currents and the measured figures are an open
-item (integer_gain).
+675 ps there. The model bench now takes bandwidth_min, bandwidth_max and
+phase_margin on the pumps' charge near lock measured on transistors, the worst
+over every band and both modes. With C3 and C4 halved, Rb at 7.65 kΩ and
+TRIM_TARGET at 27, integer mode reads 1.97 to 2.09 MHz and 66.9 deg at tt,
+2.04 to 2.30 MHz and 61.8 deg at ss and 1.91 to 2.01 MHz and 69.5 deg at ff
+(single model bench runs of f4cdb39). Window mode gives no figure yet, so the
+three rows print none and stay open.
 
 The loop bench took 25.5 CPU minutes over its three corners in this run
 (block fits, a settling run and the ten transistor cycles with two start runs
