@@ -44,7 +44,9 @@ gain scales with its frequency. The spread that remains is removed by a
 five-bit trim of the fine pump legs, measured by the logic at the lock point.
 The trim counts with the legs forced on, so it sees the pump's static
 current. Near lock the tri-state pump moves 1.1 to 1.6 times more charge per
-unit of phase, and at ss about the same charge at every code from 12 to 16.
+unit of phase, and at ss about the same charge at every code from 12 to 16
+(model bench runs of 3bfa54b and f4cdb39, schematic blocks with the fine
+pump and PFD extracted).
 Rb and the trim target are therefore set for the measured near-lock charge,
 on which the bandwidth and phase margin are judged.
 

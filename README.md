@@ -186,7 +186,8 @@ phase_margin on the pumps' charge near lock measured on transistors, the worst
 over every band and both modes. With C3 and C4 halved, Rb at 7.65 kΩ and
 TRIM_TARGET at 27, integer mode reads 1.97 to 2.09 MHz and 66.9 deg at tt,
 2.04 to 2.30 MHz and 61.8 deg at ss and 1.91 to 2.01 MHz and 69.5 deg at ff
-(single model bench runs of f4cdb39). Window mode gives no figure yet, so the
+(model fitted to the schematic blocks with the fine pump and PFD extracted,
+single model bench runs of f4cdb39). Window mode gives no figure yet, so the
 three rows print none and stay open.
 
 The loop bench took 25.5 CPU minutes over its three corners in this run
