@@ -15,7 +15,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=R1 L=31.37 model=res_high_po
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=vpump}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {R5 15.3 kohm (head 0.53 kohm included)} 50 -40 0 0 0.2 0.2 {}
+T {R5 15.3 kohm as R4 (head 0.53 kohm included)} 50 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 200 0 0 {name=R2 L=31.37 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l4 lab=vpump}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l5 lab=vss}
