@@ -161,6 +161,47 @@ Window mode still gives no figure at any corner, so the three rows print
 no figure and are not met. The fine probe's up and down readings of one
 spacing differ by 43 to 69 fC at tt, 58 to 86 fC at ss and 6 to 17 fC at ff
 (runs gain_tt2, gain_ss2, gain_ff2), against 2 to 4 fC allowed. The window
-mode's figure is missing, which is not a pass. The halved C3 and C4 raise the ripple at vfine near 50 MHz by
-about 3.5 dB in the model, and the reference spur rows have not been run on
-transistors with the new filter.
+mode's figure is missing, which is not a pass.
+
+The loop bench was run at tt and ss on the design of attempt 4 (runs
+gain_loop_tt and gain_loop_ss of f4cdb39, settling run with the ring and
+divider as models and the rest on transistors, fine pump and PFD extracted).
+Its figures against the CI run of 73b98c1 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt, CI
+     - tt, attempt 4
+     - ss, CI
+     - ss, attempt 4
+   * - Reference spur, integer mode
+     - 44.5 dB
+     - 44.2 dB
+     - 54.2 dB
+     - 41.3 dB
+   * - settle_err_pct (model_settling, at most 20 %)
+     - 0.0 %
+     - 3.9 %
+     - 3.2 %
+     - 23.6 %
+   * - peak_err_pct (model_peak, at most 20 %)
+     - 0.04 %
+     - 0.8 %
+     - 1.0 %
+     - 2.0 %
+   * - lock_ppm, lock_ps
+     - 1.9, 1.2
+     - 3.3, 0.7
+     - 1.9, 0.2
+     - 4.0, 1.0
+
+The loop bench sets its own trim code to hold Icp·kf at the nominal product,
+without Rb or TRIM_TARGET, so at ss it runs at code 21 where the logic
+chooses 17 at the same 1000 MHz. Its own model puts that point at 3.68 MHz
+and 49.1 deg on the near-lock slopes, outside the loop that the logic sets
+up. The ss figures above are therefore taken at a loop gain about 1.25 times
+the trimmed one, and model_settling misses there. The bench's trim should
+follow the logic's (open item loop_trim) before the ss figures are judged.
