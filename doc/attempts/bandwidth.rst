@@ -166,7 +166,8 @@ mode's figure is missing, which is not a pass.
 The loop bench was run at tt and ss on the design of attempt 4 (runs
 gain_loop_tt and gain_loop_ss of f4cdb39, settling run with the ring and
 divider as models and the rest on transistors, fine pump and PFD extracted).
-Its figures against the CI run of 73b98c1 are given below.
+Its figures against the CI run of 73b98c1, which gave none at tt, are given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -178,24 +179,24 @@ Its figures against the CI run of 73b98c1 are given below.
      - ss, CI
      - ss, attempt 4
    * - Reference spur, integer mode
-     - 44.5 dB
+     - no figure
      - 44.2 dB
-     - 54.2 dB
+     - 44.5 dB
      - 41.3 dB
    * - settle_err_pct (model_settling, at most 20 %)
-     - 0.0 %
+     - no figure
      - 3.9 %
-     - 3.2 %
+     - 0.0 %
      - 23.6 %
    * - peak_err_pct (model_peak, at most 20 %)
-     - 0.04 %
+     - no figure
      - 0.8 %
-     - 1.0 %
+     - 0.04 %
      - 2.0 %
    * - lock_ppm, lock_ps
-     - 1.9, 1.2
+     - no figure
      - 3.3, 0.7
-     - 1.9, 0.2
+     - 1.9, 1.2
      - 4.0, 1.0
 
 The loop bench sets its own trim code to hold Icp·kf at the nominal product,
