@@ -112,13 +112,13 @@ bhigh vc_high vss v = v(vdd,vss)*0.5*(1+tanh((v(vcoarse,vss)-v(vdd,vss)+0.5)/5m)
 * -----------------------------------------------------------------------------
 
 .subckt lpf_behavioural vpump vfine vcoarse vdd vss
-r4    vdd    vpump   18k
-r5    vpump  vss     18k
+r4    vdd    vpump   15.3k
+r5    vpump  vss     15.3k
 c2    vpump  vss     1p
 r3    vpump  mid     1k
-c3    mid    vss     1p
+c3    mid    vss     0.5p
 r6    mid    vfine   1k
-c4    vfine  vss     0.5p
+c4    vfine  vss     0.25p
 ccrs  vcoarse vss    60p
 .ends lpf_behavioural
 

@@ -69,9 +69,9 @@ module grifo_regs #(
     localparam logic [4:0] NINT_MAX   = 5'd20;
 
     // Four legs forced each way for 256 cycles change the count by
-    // 2 * 256 * (Icp / 4) * Rb * kf / f = 2 * 256 * 35 uA * 9 kOhm * 0.2 /V
-    // = 32.3 at the nominal gain (Icp 140 uA, Rb 9 kOhm, kf 0.2 of f per volt).
-    localparam logic [TARGET_WIDTH-1:0] TRIM_TARGET_RESET = TARGET_WIDTH'(32);
+    // 2 * 256 * (Icp / 4) * Rb * kf / f = 2 * 256 * 35 uA * 7.65 kOhm * 0.2 /V
+    // = 27.4 at the nominal gain (Icp 140 uA, Rb 7.65 kOhm, kf 0.2 of f per volt).
+    localparam logic [TARGET_WIDTH-1:0] TRIM_TARGET_RESET = TARGET_WIDTH'(27);
 
     // -------------------------------------------------------------------------
     // Access decoding
