@@ -328,9 +328,9 @@ that follows from it, with a small linear loop model.
        as C2 drawn as 10 pF.
      - The fault lpf_c2_10p draws C2 as 10 pF in the lpf cell. The model
        bench measures the ladder on the cell, so its entry fails
-       phase_margin_typical, the phase margin at tt alone, because a fault
-       reruns its row at every corner of the row and the model bench is
-       among the longest.
+       phase_margin_integer, the integer-mode phase margin at tt alone,
+       because a fault reruns its row at every corner of the row and the
+       model bench is among the longest.
 
 6 Review of the built design
 ============================
