@@ -236,9 +236,10 @@ if $swing > 0.5
 end
 set table = cp_phase.txt
 set next  = cp_phase_low.txt
-let sweeps = 0
+set sweeps = 0
 foreach hold $holds
-  let sweeps = sweeps + 1
+  let counted = $sweeps + 1
+  set sweeps = "$&counted"
   alterparam vset = $hold
   reset
   tran $&tstep $tstop 0 25p
@@ -291,8 +292,8 @@ foreach hold $holds
   set table = $next
   set next  = cp_phase_high.txt
 end
-let transients = sweeps + 1
-echo "note: count $&transients transients, 1 of 18 ns for the window and $&sweeps of $ncycles cycles ($nsettle settling, $npoints points each way) on a 25 ps step limit"
+let transients = $sweeps + 1
+echo "note: count $&transients transients, 1 of 18 ns for the window and $sweeps of $ncycles cycles ($nsettle settling, $npoints points each way) on a 25 ps step limit"
 * CPU time of this run, read by the CI report
 shell sh $ROOT/scripts/cpu_note.sh
 .endc
