@@ -41,7 +41,7 @@ proc devdef {model w l {contact both}} {
     box position -400000 -400000
     set before [cellname list allcells]
     switch -glob $model {
-        *res_high_po* { magic::gencell sky130::$model tmpcell l $l guard 0 }
+        *res_*high_po* { magic::gencell sky130::$model tmpcell l $l guard 0 }
         *cap_mim*     { magic::gencell sky130::$model tmpcell w $w l $l }
         default       { magic::gencell sky130::$model tmpcell w $w l $l nf 1 m 1 guard 0 {*}$options }
     }
@@ -242,7 +242,7 @@ set biasN2 [concat \
     [units Mf5 nfet_01v8 2 2 vss ibias ft 8] \
     [list [list gap 300]] \
     [units Ma1 nfet_01v8_lvt 2 1 ta mid oa 1] \
-    [units Ma2 nfet_01v8_lvt 2 1 tb vpump vgn 1] \
+    [units Ma2 nfet_01v8_lvt 2 1 tb vpump_mean vgn 1] \
     [units Mf1 nfet_01v8_lvt 8 2 ft vgn fa 1] \
     [units Mf2 nfet_01v8_lvt 8 2 ft vgd vgd 1]]
 
@@ -251,7 +251,10 @@ set resShort [list \
     [list res Rm sky130_fd_pr__res_high_po_0p35 0.35 10 zm z] \
     [list gap 400] \
     [list res Rz sky130_fd_pr__res_high_po_0p35 0.35 10 mid zc]]
-set resLong [list [list res Rd sky130_fd_pr__res_high_po_0p35 0.35 50 tb ta]]
+set resLong [list \
+    [list res Rd sky130_fd_pr__res_high_po_0p35 0.35 50 tb ta] \
+    [list gap 400] \
+    [list res Rf sky130_fd_pr__res_xhigh_po_0p35 0.35 50 vpump_mean vpump]]
 
 # MIM capacitors: top plate, bottom plate
 proc mims {name w top bottom first last} {
@@ -263,7 +266,7 @@ proc mims {name w top bottom first last} {
 }
 set caps [concat \
     [mims Cl 22.21 vdd vgu 1 16] [mims Cm 22.21 zm vgu 1 4] [mims Cl2 22.21 vgn vss 1 2] \
-    [mims Cd 22.21 vgd vss 1 8] [mims Cc 27.2 vgn zc 1 1]]
+    [mims Cd 22.21 vgd vss 1 8] [mims Cc 27.2 vgn zc 1 1] [mims Cf 22.21 vpump_mean vss 1 3]]
 
 # Rows: name, flipped (gates down, sources and drains up), the device that
 # lines up with the array's centre column, and segments of well body (empty:
@@ -420,7 +423,7 @@ set rowData $shifted
 # and metal2 columns, which join the cell's columns through the channel below
 # the last row.
 set joinChannel $nrows
-set blockNets {vdd vss vgu vgd vgn zm zc}
+set blockNets {vdd vss vgu vgd vgn zm zc vpump_mean}
 set rowsRight 0
 foreach data $rowData { set rowsRight [expr {max($rowsRight, [lindex $data 4])}] }
 set blockSpine [dict create]
@@ -467,7 +470,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
 proc netClass {net} {
     if {[regexp {^g[udo][0-4]$} $net]} { return 0 }
     if {$net eq "vdd" || $net eq "vss"} { return 1 }
-    if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump|cal_up|cal_dn|trim[0-4])$} $net]} { return 2 }
+    if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump|vpump_mean|cal_up|cal_dn|trim[0-4])$} $net]} { return 2 }
     return 3
 }
 proc localNet {net} { return [expr {[netClass $net] in {0 3}}] }
