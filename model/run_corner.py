@@ -56,6 +56,9 @@ OPTIONS = ".option method=trap klu bypass=1"
 # the tolerance at which the figures stay put when it is tightened tenfold.
 SETTLE_RELTOL   = 1e-4
 
+# static pump currents, averaged over the second half of the run
+PUMP_STOP       = 20e-9
+
 # Override of SETTLE_RELTOL for a recording run at another tolerance. It is
 # refused when CI is set.
 RELTOL_VARIABLE = "GRIFO_SETTLE_RELTOL"
@@ -647,11 +650,23 @@ def pump_currents(corner, mode, coarse):
                               "vc_high": f"high_{name}", "vdd": "vdd", "vss": "0"})]
     names = ("vp_up", "vp_offset", "vp_idle", "vq_up", "vq_offset", "vq_idle")
     lines.append(".save time " + " ".join(f"i({name})" for name in names))
-    deck = finish(lines, corner, f"{OPTIONS}\n.tran 10p 2n")
+    deck = finish(lines, corner, f"{OPTIONS} xmu=0.45\n.tran 10p {PUMP_STOP:g}")
     cpu = simulate(corner, "pumps", deck)
     vectors = edges.read(corner.folder / "pumps.raw")
+
+    # Plain trap rings on the holding sources from one time point to the
+    # next, by 4.4 uA on the fine pump at tt, so the currents are damped
+    # (xmu) and averaged over the second half of the run, not read at its
+    # last point.
+    time = vectors["time"]
+    span = time >= PUMP_STOP / 2
+    if np.count_nonzero(span) < 2:
+        raise RunError("the pump currents deck gave too few time points to average")
     # current that the pump drives into the held node enters the source's + end
-    current = {name: float(edges.vector(vectors, f"i({name})")[-1]) for name in names}
+    current = {}
+    for name in names:
+        value = edges.vector(vectors, f"i({name})")
+        current[name] = float(np.trapezoid(value[span], time[span]) / (time[span][-1] - time[span][0]))
     icp = current["vp_up"] - current["vp_idle"]
     offset = current["vp_idle"] - current["vp_offset"]
     if icp <= 0 or offset <= 0:
