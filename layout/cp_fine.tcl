@@ -33,15 +33,21 @@ set defs [dict create]
 # gate stub: the unused pad added about 0.2 fF to each switch gate. A cell's
 # entry holds its half width, the half height of the device with both
 # contacts and the cell's lower edge from the device's centre.
-proc devdef {model w l {contact both}} {
+proc devdef {model w l {contact both} {legs 1}} {
     global defs
-    set key "$model $w $l $contact"
+    set key "$model $w $l $contact $legs"
     if {[dict exists $defs $key]} { return [dict get $defs $key] }
     set options [dict get {both {} top {botc 0} bottom {topc 0}} $contact]
     box position -400000 -400000
     set before [cellname list allcells]
     switch -glob $model {
-        *res_*high_po* { magic::gencell sky130::$model tmpcell l $l guard 0 }
+        *res_high_po* {
+            if {$legs > 1} {
+                magic::gencell sky130::$model tmpcell l $l nx $legs snake 1 guard 0
+            } else {
+                magic::gencell sky130::$model tmpcell l $l guard 0
+            }
+        }
         *cap_mim*     { magic::gencell sky130::$model tmpcell w $w l $l }
         default       { magic::gencell sky130::$model tmpcell w $w l $l nf 1 m 1 guard 0 {*}$options }
     }
@@ -57,7 +63,7 @@ proc devdef {model w l {contact both}} {
     if {$contact eq "both"} {
         set hh [expr {$height / 2}]
     } else {
-        set hh [lindex [devdef $model $w $l both] 2]
+        set hh [lindex [devdef $model $w $l both $legs] 2]
     }
     set low [expr {$contact eq "top" ? $hh - $height : -$hh}]
     dict set defs $key [list $name $hw $hh $low]
@@ -251,10 +257,12 @@ set resShort [list \
     [list res Rm sky130_fd_pr__res_high_po_0p35 0.35 10 zm z] \
     [list gap 400] \
     [list res Rz sky130_fd_pr__res_high_po_0p35 0.35 10 mid zc]]
+# Rf snakes in seven legs, each drawn 0.48 um over its share, because Magic
+# extracts every bend about 0.56 um short.
 set resLong [list \
     [list res Rd sky130_fd_pr__res_high_po_0p35 0.35 50 tb ta] \
     [list gap 400] \
-    [list res Rf sky130_fd_pr__res_xhigh_po_0p35 0.35 50 vpump_mean vpump]]
+    [list res Rf sky130_fd_pr__res_high_po_0p35 0.35 50.48 vpump_mean vpump 7]]
 
 # MIM capacitors: top plate, bottom plate
 proc mims {name w top bottom first last} {
@@ -304,6 +312,12 @@ set nrows [llength $rows]
 # the track of the array's gate stubs, so that the net has one track.
 proc gateNet {net} { return [regexp {^g[udo][0-4]$} $net] }
 
+# legs of a snaked resistor, the item's last field
+proc itemLegs {item} {
+    if {[lindex $item 0] eq "res" && [llength $item] > 7} { return [lindex $item 7] }
+    return 1
+}
+
 # pitch, half height, cell and terminals (net, side, dx, dy, stub kind)
 proc itemGeometry {item {flip 0}} {
     set up   [expr {$flip ? "down" : "up"}]
@@ -328,10 +342,13 @@ proc itemGeometry {item {flip 0}} {
         }
         res {
             lassign $item kind name model w l top bottom
-            lassign [devdef $model $w $l] cell hw hh
+            set legs [itemLegs $item]
+            lassign [devdef $model $w $l both $legs] cell hw hh
+            # a snake of odd legs ends on its outer legs, at opposite ends
+            set side [expr {$hw - [lindex [devdef $model $w $l] 1]}]
             set t [list \
-                [list $top $down [expr {216 - $hh}] 0 m1] \
-                [list $bottom $down [expr {$hh - 216}] 0 m1]]
+                [list $top $down [expr {216 - $hh}] $side m1] \
+                [list $bottom $down [expr {$hh - 216}] [expr {-$side}] m1]]
             return [list [expr {2 * $hh + 200}] $hw $cell $t]
         }
         mim {
@@ -707,7 +724,7 @@ for {set r 0} {$r < $nrows} {incr r} {
             }
             default {
                 set contact [expr {[lindex $item 0] ne "mos" ? "both" : $flip ? "bottom" : "top"}]
-                lassign [devdef {*}[lrange $item 2 4] $contact] cell hw hh low
+                lassign [devdef {*}[lrange $item 2 4] $contact [itemLegs $item]] cell hw hh low
                 if {[lindex $item 0] eq "res"} {
                     box position [expr {$cx - $hh}] [expr {$cy - $hw}]
                     getcell $cell 90
@@ -723,6 +740,10 @@ for {set r 0} {$r < $nrows} {incr r} {
                     set yy [expr {$cy + $dy}]
                     lassign [terminalChannel $r $side $kind] c group
                     set ty [trackY $c $net $group]
+                    # the snake generator leaves its ends on local interconnect
+                    if {[itemLegs $item] > 1} {
+                        rect mcon [expr {$x - 17}] [expr {$yy - 17}] [expr {$x + 17}] [expr {$yy + 17}]
+                    }
                     switch $kind {
                         m4      { via4Stub $x $yy $ty }
                         reach   { reachStub $x $yy $ty }
