@@ -322,6 +322,32 @@ symptom, cause and fix, grouped by block.
      - A moving phase ramp with small steps, and a PFD of 465 MOSFETs.
      - Thirteen phases up and thirteen down, averaged, checked once against
        a run at 10 ps and reltol of 1e-4, and the lean PFD.
+   * - After the fine pump was redrawn with mid-rail gate drivers, the frac
+       bench read 1482.6 ppm at tt (CI run of commit 73b98c1, PFD and fine
+       pump extracted). The fine node swung 0.49 to 1.35 V in a growing
+       limit cycle of about 3.5 MHz.
+     - The offset servo held its replica node at vpump itself. To follow a
+       rise of vpump it first pulled the offset on-level down, through the
+       1.5 pF Miller capacitor on that node, so the offset charge fell as
+       vpump rose. In window mode this returned about 840 fC for a 0.1 V
+       step over a few hundred nanoseconds (servo deck on the extracted
+       pump), positive feedback on the fine node. The nulls of the two pumps
+       part by only about 0.5 ns.
+     - The servo follows the mean of vpump through a 1.1 us RC (a
+       res_high_po snake of about 355 kohm and a 3 pF MIM capacitor), and
+       the frac bench reads 15.3 ppm at tt (single run frac_fix2, extracted). The
+       attempts are in Fractional lock with the redrawn fine pump,
+       section 3.
+   * - The static deck of the loop and model benches read the fine offset
+       current as 134.8 uA in the frac bench and 139.0 uA in the loop bench
+       of the CI run of commit 73b98c1, on the same extracted pump, and the
+       coarse UP current as 19.7 or 24.3 uA (that run and single run
+       frac_fix1).
+     - Plain trap rang on the holding sources by up to 4.4 uA from one time
+       point to the next, and each current was read at the last point of a
+       2 ns run.
+     - The deck runs 20 ns with ``xmu=0.45`` and averages each current over
+       its last 10 ns.
 
 6 Multi-modulus divider
 =======================
