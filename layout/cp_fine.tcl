@@ -33,15 +33,21 @@ set defs [dict create]
 # gate stub: the unused pad added about 0.2 fF to each switch gate. A cell's
 # entry holds its half width, the half height of the device with both
 # contacts and the cell's lower edge from the device's centre.
-proc devdef {model w l {contact both}} {
+proc devdef {model w l {contact both} {legs 1}} {
     global defs
-    set key "$model $w $l $contact"
+    set key "$model $w $l $contact $legs"
     if {[dict exists $defs $key]} { return [dict get $defs $key] }
     set options [dict get {both {} top {botc 0} bottom {topc 0}} $contact]
     box position -400000 -400000
     set before [cellname list allcells]
     switch -glob $model {
-        *res_high_po* { magic::gencell sky130::$model tmpcell l $l guard 0 }
+        *res_high_po* {
+            if {$legs > 1} {
+                magic::gencell sky130::$model tmpcell l $l nx $legs snake 1 guard 0
+            } else {
+                magic::gencell sky130::$model tmpcell l $l guard 0
+            }
+        }
         *cap_mim*     { magic::gencell sky130::$model tmpcell w $w l $l }
         default       { magic::gencell sky130::$model tmpcell w $w l $l nf 1 m 1 guard 0 {*}$options }
     }
@@ -57,7 +63,7 @@ proc devdef {model w l {contact both}} {
     if {$contact eq "both"} {
         set hh [expr {$height / 2}]
     } else {
-        set hh [lindex [devdef $model $w $l both] 2]
+        set hh [lindex [devdef $model $w $l both $legs] 2]
     }
     set low [expr {$contact eq "top" ? $hh - $height : -$hh}]
     dict set defs $key [list $name $hw $hh $low]
@@ -242,7 +248,7 @@ set biasN2 [concat \
     [units Mf5 nfet_01v8 2 2 vss ibias ft 8] \
     [list [list gap 300]] \
     [units Ma1 nfet_01v8_lvt 2 1 ta mid oa 1] \
-    [units Ma2 nfet_01v8_lvt 2 1 tb vpump vgn 1] \
+    [units Ma2 nfet_01v8_lvt 2 1 tb vpump_mean vgn 1] \
     [units Mf1 nfet_01v8_lvt 8 2 ft vgn fa 1] \
     [units Mf2 nfet_01v8_lvt 8 2 ft vgd vgd 1]]
 
@@ -251,7 +257,12 @@ set resShort [list \
     [list res Rm sky130_fd_pr__res_high_po_0p35 0.35 10 zm z] \
     [list gap 400] \
     [list res Rz sky130_fd_pr__res_high_po_0p35 0.35 10 mid zc]]
-set resLong [list [list res Rd sky130_fd_pr__res_high_po_0p35 0.35 50 tb ta]]
+# Rf snakes in seven legs, each drawn 0.48 um over its share, because Magic
+# extracts every bend about 0.56 um short.
+set resLong [list \
+    [list res Rd sky130_fd_pr__res_high_po_0p35 0.35 50 tb ta] \
+    [list gap 400] \
+    [list res Rf sky130_fd_pr__res_high_po_0p35 0.35 50.48 vpump_mean vpump 7]]
 
 # MIM capacitors: top plate, bottom plate
 proc mims {name w top bottom first last} {
@@ -263,7 +274,7 @@ proc mims {name w top bottom first last} {
 }
 set caps [concat \
     [mims Cl 22.21 vdd vgu 1 16] [mims Cm 22.21 zm vgu 1 4] [mims Cl2 22.21 vgn vss 1 2] \
-    [mims Cd 22.21 vgd vss 1 8] [mims Cc 27.2 vgn zc 1 1]]
+    [mims Cd 22.21 vgd vss 1 8] [mims Cc 27.2 vgn zc 1 1] [mims Cf 22.21 vpump_mean vss 1 3]]
 
 # Rows: name, flipped (gates down, sources and drains up), the device that
 # lines up with the array's centre column, and segments of well body (empty:
@@ -301,6 +312,12 @@ set nrows [llength $rows]
 # the track of the array's gate stubs, so that the net has one track.
 proc gateNet {net} { return [regexp {^g[udo][0-4]$} $net] }
 
+# legs of a snaked resistor, the item's last field
+proc itemLegs {item} {
+    if {[lindex $item 0] eq "res" && [llength $item] > 7} { return [lindex $item 7] }
+    return 1
+}
+
 # pitch, half height, cell and terminals (net, side, dx, dy, stub kind)
 proc itemGeometry {item {flip 0}} {
     set up   [expr {$flip ? "down" : "up"}]
@@ -325,10 +342,13 @@ proc itemGeometry {item {flip 0}} {
         }
         res {
             lassign $item kind name model w l top bottom
-            lassign [devdef $model $w $l] cell hw hh
+            set legs [itemLegs $item]
+            lassign [devdef $model $w $l both $legs] cell hw hh
+            # a snake of odd legs ends on its outer legs, at opposite ends
+            set side [expr {$hw - [lindex [devdef $model $w $l] 1]}]
             set t [list \
-                [list $top $down [expr {216 - $hh}] 0 m1] \
-                [list $bottom $down [expr {$hh - 216}] 0 m1]]
+                [list $top $down [expr {216 - $hh}] $side m1] \
+                [list $bottom $down [expr {$hh - 216}] [expr {-$side}] m1]]
             return [list [expr {2 * $hh + 200}] $hw $cell $t]
         }
         mim {
@@ -420,7 +440,7 @@ set rowData $shifted
 # and metal2 columns, which join the cell's columns through the channel below
 # the last row.
 set joinChannel $nrows
-set blockNets {vdd vss vgu vgd vgn zm zc}
+set blockNets {vdd vss vgu vgd vgn zm zc vpump_mean}
 set rowsRight 0
 foreach data $rowData { set rowsRight [expr {max($rowsRight, [lindex $data 4])}] }
 set blockSpine [dict create]
@@ -467,7 +487,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
 proc netClass {net} {
     if {[regexp {^g[udo][0-4]$} $net]} { return 0 }
     if {$net eq "vdd" || $net eq "vss"} { return 1 }
-    if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump|cal_up|cal_dn|trim[0-4])$} $net]} { return 2 }
+    if {[regexp {^(vg[udn]|y|z|zm|zc|mid|oa|fa|ta|tb|ft|ibias|vbp|vpump|vpump_mean|cal_up|cal_dn|trim[0-4])$} $net]} { return 2 }
     return 3
 }
 proc localNet {net} { return [expr {[netClass $net] in {0 3}}] }
@@ -704,7 +724,7 @@ for {set r 0} {$r < $nrows} {incr r} {
             }
             default {
                 set contact [expr {[lindex $item 0] ne "mos" ? "both" : $flip ? "bottom" : "top"}]
-                lassign [devdef {*}[lrange $item 2 4] $contact] cell hw hh low
+                lassign [devdef {*}[lrange $item 2 4] $contact [itemLegs $item]] cell hw hh low
                 if {[lindex $item 0] eq "res"} {
                     box position [expr {$cx - $hh}] [expr {$cy - $hw}]
                     getcell $cell 90
@@ -720,6 +740,10 @@ for {set r 0} {$r < $nrows} {incr r} {
                     set yy [expr {$cy + $dy}]
                     lassign [terminalChannel $r $side $kind] c group
                     set ty [trackY $c $net $group]
+                    # the snake generator leaves its ends on local interconnect
+                    if {[itemLegs $item] > 1} {
+                        rect mcon [expr {$x - 17}] [expr {$yy - 17}] [expr {$x + 17}] [expr {$yy + 17}]
+                    }
                     switch $kind {
                         m4      { via4Stub $x $yy $ty }
                         reach   { reachStub $x $yy $ty }
