@@ -73,3 +73,15 @@ The attempts are listed below. Every figure is from the schematic.
 The offset drivers must bring the offset switches on as fast as the UP
 switches, with the on-level held by its buffer rather than by a larger
 capacitor.
+
+4 Redrawn gate drive and offset servo
+=====================================
+
+The fine pump was redrawn with mid-rail gate drivers (design review, section
+6, E1), its offset servo now follows the mean of vpump through a 1.1 us RC,
+and R4 and R5 are 15.3 kohm (Rb 7.65 kohm). The cp bench reads the fine node
+shift without mismatch at 33.4, 32.1 and 33.0 mV at tt, ss and ff, and over
+the ten mismatch samples at tt from 0.9 to 64.0 mV, so pump_match and
+pump_match_corners are met (cp bench in the CI run of e7eda22, with 12
+settling cycles). In the CI run of 73b98c1, on the redrawn pump before the
+servo and filter changes, the samples at tt read up to 129.7 mV.
