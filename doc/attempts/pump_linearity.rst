@@ -14,8 +14,8 @@ gain_dev_3ns 3.31 %. This record covers a swept run built to replace the grid
 and the attempts to hold its cost. The swept decks and their fit were not
 merged into the cp bench, because of the cost of section 5, and the bench
 still reads its 13-point grid, now after 12 settling cycles (signoff/pending,
-pump_ss_droop). The deck, fit and tests of the swept run are kept only in
-the history of the branch cpsweep (commit 90086f5), which is not on main.
+pump_ss_droop). The deck, fit and tests of the swept run are not in the
+project, so this record is what remains of them.
 
 1 Swept run
 ===========
