@@ -612,10 +612,7 @@ def gains(corner, mode, band, coarse):
     divider = edges.crossings(time, edges.vector(vectors, "v(fdiv4)"), vdd / 2, "rise")
     ring = edges.need(rings[4], 20, "ring with the divider in the gain run")
     divider = edges.need(divider[divider > ring[0]], 2, "divider in the gain run")
-    place = np.searchsorted(ring, divider) - 1
-    whole = np.nonzero(np.diff(place) == mode["nint"])[0]
-    if not len(whole):
-        raise RunError(f"the divider never counts {mode['nint']} in the gain run")
+    place, whole = whole_counts(ring, divider, mode["nint"])
     steady = divider[whole[0]]
     fit = dict(preset=preset, kf=kf, kc=(high - low) / (2 * delta),
                divider_delay=edges.divider_delay(ring, divider[whole]),
@@ -1057,8 +1054,8 @@ def register_state(ratio, vdd, divider="xana.xmmd"):
     return state
 
 
-def first_whole_count(ring, divider, ratio):
-    """The first divider edge that starts a count of exactly ratio ring edges, and the edge before it.
+def whole_counts(ring, divider, ratio):
+    """Each divider edge's place in ring edges, and the edges that start a count of exactly ratio.
 
     A divider edge ahead of the ring's first edge (the divider's output
     settling at its enable) has no ring edge to count from, so it never
@@ -1068,6 +1065,12 @@ def first_whole_count(ring, divider, ratio):
     whole = np.nonzero((np.diff(place) == ratio) & (place[:-1] >= 0))[0]
     if not len(whole):
         raise RunError(f"the divider never counts {ratio} ring edges")
+    return place, whole
+
+
+def first_whole_count(ring, divider, ratio):
+    """The first divider edge that starts a count of exactly ratio ring edges, and the edge before it."""
+    _, whole = whole_counts(ring, divider, ratio)
     index = whole[0]
     return float(divider[index]), (float(divider[index - 1]) if index else None)
 
@@ -1134,8 +1137,8 @@ def start_run(corner, mode, band, fit, initial, name, stop):
     time = vectors["time"]
     ring = edges.crossings(time, edges.vector(vectors, "v(xana.vco_clk)"), corner.vdd / 2, "rise")
     divider = edges.crossings(time, edges.vector(vectors, "v(clk_div)"), corner.vdd / 2, "rise")
-    first, previous = first_whole_count(ring, divider, mode["nint"])
-    return vectors, first, previous, divider, cpu
+    first, _ = first_whole_count(ring, divider, mode["nint"])
+    return vectors, first, divider, cpu
 
 
 def buffer_delay(time, reference, vdd, settled=10e-9):
@@ -1195,7 +1198,7 @@ def short_run(corner, mode, band, fit, end):
     guess = SHORT_ENABLE + fit["ring_start"] + (fit["divider_cycles"] + 3 * mode["nint"] + 10) / mode["target"]
     lock_delay = end.lock_delay
 
-    vectors, whole, _, divider, start_cpu = start_run(corner, mode, band, fit, end.at_phase(0.0), "start", guess)
+    vectors, whole, divider, start_cpu = start_run(corner, mode, band, fit, end.at_phase(0.0), "start", guess)
     first = next_edge(divider, whole)
     idle = first - lock_delay
     level, tau = idle_decay(vectors["time"], edges.vector(vectors, "v(xana.vfine)"))
@@ -1205,7 +1208,7 @@ def short_run(corner, mode, band, fit, end):
     # which any other starting state can change, so the transistor run keeps
     # the precharged run's state and sources, and its reference takes the
     # aligned phase in a jump once the divider counts whole periods.
-    vectors, whole, _, divider, cpu = start_run(corner, mode, band, fit, end.at_phase(0.0) | fine, "precharged",
+    vectors, whole, divider, cpu = start_run(corner, mode, band, fit, end.at_phase(0.0) | fine, "precharged",
                                                 guess)
     start_cpu += cpu
     first, previous = next_edge(divider, whole), whole
