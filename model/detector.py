@@ -336,16 +336,25 @@ def describe(result):
 # corner, and the mean of the two readings of a spacing holds neither a
 # steady drift of the pumps nor a lag of their on-levels (R6).
 #
-# With the window on, the drawn fine pump of 537c21b takes about eight
-# cycles to settle at a fixed node level once the offset legs run each
-# cycle, and its charge at lock then rises with the node's level (at tt about
-# 0.15 fC a cycle for each mV up to 1.0 V and 2 fC above it), so the fine
-# node is held at the filter's DC level until LEVEL_FROM and the window mode
-# locks longer. Integer mode settles in a few cycles. gains in run_model.py
-# refuses a slope read while the pumps still drift.
-LOCK_CYCLES   = {"integer": 6, "window": 14}
+# With the window on, the offset legs draw their gate charge from vgn and
+# vgd every cycle, and both on-levels then settle over about 20 cycles at ss
+# (vgn from 878 to 901 mV), so the fine probe's charge at one spacing crept
+# by 8 fC over the readings after 14 lock cycles. Its charge at lock also
+# rises with the node's level (at tt about 0.15 fC a cycle for each mV up to
+# 1.0 V and 2 fC above it), so the fine node is held at the filter's DC level
+# until LEVEL_FROM. The window mode sweeps 75 ps either side, because its
+# coarse null moves by about 25 ps while the on-levels settle. Integer mode
+# settles in a few cycles. gains in run_model.py refuses a slope read while
+# the pumps still drift.
+LOCK_CYCLES   = {"integer": 6, "window": 24}
 LEVEL_FROM    = {"integer": 1, "window": 8}
+
+# The fine charge of a cycle carries some of the cycle before, so the first
+# reading after the jump from lock to the lowest offset read 3.6 fC off its
+# return at tt in window mode. One cycle at that offset goes unread first.
+LEAD_CYCLES   = {"integer": 0, "window": 1}
 OFFSETS       = tuple(step * 25e-12 for step in range(-2, 3))
+MODE_OFFSETS  = {"integer": OFFSETS, "window": tuple(step * 25e-12 for step in range(-3, 4))}
 NEAR_SPAN     = 50e-12           # s either side of the coarse null for the incremental gains
 SERVO_GAIN    = 0.7              # share of a cycle's coarse charge over the static current taken out
 SAW_LEAD      = 5e-9             # s, the divider edge may lead its reference edge by this much at most
@@ -385,18 +394,21 @@ PULSES_AFTER  = 12e-9
 MODES         = {"integer": False, "window": True}
 
 
-def servo_schedule(offsets=OFFSETS, lock=LOCK_CYCLES["integer"]):
+def servo_schedule(offsets=OFFSETS, lock=LOCK_CYCLES["integer"], lead=0):
     """Offset from the servo's spacing of every cycle (None while it locks), and the kept cycles.
 
-    The offsets are taken upward and then back down, the top one once.
+    The offsets are taken upward and then back down, the top one once,
+    after lead unread cycles at the lowest.
     """
     offsets = [float(offset) for offset in offsets]
     if lock < 2 or len(offsets) < 5:
         raise MeasurementError("the near-lock deck needs two lock cycles and five offsets at least")
     if any(later <= earlier for earlier, later in zip(offsets, offsets[1:])):
         raise MeasurementError("the near-lock offsets must rise")
-    plan = [None] * lock + offsets + offsets[-2::-1]
-    return plan, list(range(lock, len(plan)))
+    if lead < 0:
+        raise MeasurementError("the near-lock deck's lead cycles cannot be negative")
+    plan = [None] * lock + offsets[:1] * lead + offsets + offsets[-2::-1]
+    return plan, list(range(lock + lead, len(plan)))
 
 
 def switch_points(times, vdd, width=SAMPLE_WIDTH):
@@ -576,7 +588,7 @@ def servo_spacings(vectors, plan, kept, vdd):
     return measured, ref[kept] - WINDOW_LEAD, centre
 
 
-def probe_run(corner, name, window, codes, levels, vpump_dc, rb, icoarse, centre, offsets=OFFSETS,
+def probe_run(corner, name, window, codes, levels, vpump_dc, rb, icoarse, centre, offsets=None,
               lock=None, level_from=None):
     """Charge per cycle of every probe about the lock point that the deck finds, with the spacings at the pins.
 
@@ -595,9 +607,10 @@ def probe_run(corner, name, window, codes, levels, vpump_dc, rb, icoarse, centre
     if not all(1 <= code <= 31 for code in codes):
         raise MeasurementError("a fine probe's trim code is not 1 to 31")
     mode = "window" if window else "integer"
+    offsets = MODE_OFFSETS[mode] if offsets is None else offsets
     lock = LOCK_CYCLES[mode] if lock is None else lock
     level_from = LEVEL_FROM[mode] if level_from is None else level_from
-    plan, kept = servo_schedule(offsets, lock)
+    plan, kept = servo_schedule(offsets, lock, LEAD_CYCLES[mode])
     servo, ref_rises = servo_lines(corner, plan, centre, icoarse, level_from)
     stop = ref_rises[-1] - 1e-9
     saves = ["v(ref)", "v(div)"]
@@ -625,7 +638,7 @@ def probe_run(corner, name, window, codes, levels, vpump_dc, rb, icoarse, centre
     locking = np.array(ref_rises[:lock]) - WINDOW_LEAD
     lock_charge = cycle_charges(time, edges.vector(vectors, "i(vchold0)"), locking)
     lock_fine = cycle_charges(time, edges.vector(vectors, "i(vhold0)"), locking)
-    counts = dict(cycles=len(plan), lock_cycles=lock, spacings=len(set(plan[lock:])), readings=len(kept),
+    counts = dict(cycles=len(plan), lock_cycles=lock, lead_cycles=LEAD_CYCLES[mode], spacings=len(set(plan[lock:])), readings=len(kept),
                   fine_probes=len(codes), coarse_probes=len(levels))
     return dict(spacing=pin[kept], fine=fine, vpump=node, coarse=coarse, servo=servo_spacing,
                 lock_spacing=pin[:lock], lock_charge=lock_charge, lock_fine=lock_fine, counts=counts), cpu

@@ -191,7 +191,8 @@ def main():
         note("count no near-lock deck ran")
     else:
         note("count near-lock decks: " + "; ".join(
-            f"{mode} {run['counts']['cycles']} cycles ({run['counts']['lock_cycles']} to lock, then "
+            f"{mode} {run['counts']['cycles']} cycles ({run['counts']['lock_cycles']} to lock, "
+            f"{run['counts'].get('lead_cycles', 0)} unread, then "
             f"{run['counts']['spacings']} spacings read {run['counts']['readings']} times), "
             f"{run['counts']['fine_probes']} fine and {run['counts']['coarse_probes']} coarse probes, "
             f"{run['cpu']:.1f} CPU s"
@@ -284,11 +285,21 @@ def loop_figures(corner, params, details):
              f"(model bench)\nband {band}, trim {code}, N = {values['n']:g}, ring and pump noise are estimates")
     checked("plot_noise", plot_noise.plot, path, params, title, band=band, code=code, ratio=values["n"])
     note(f"phase noise by source plotted in {path}")
-    fractional = {band: checked("noise", noise.jitter, params, band, int(values["trim"]), values["n"], fractional=True)
-                  for band, (_, values) in good.items()}
+    window = (near or {}).get("window", {})
+    measured = "failed" not in window and all(band in window.get("tables", {}) for band in good)
+    fractional = {}
+    for band, (_, values) in good.items():
+        keys = {}
+        if measured:
+            keys = detector.model_keys(window["tables"][band]) | {"detector_span": detector.NEAR_SPAN}
+        fractional[band] = checked("noise", noise.jitter, params | keys, band, int(values["trim"]), values["n"],
+                                   fractional=True)
     figure("jitter_frac_ps", max(fractional.values()) * 1e12)
-    note("jitter_frac_ps is still taken on the static currents, because the window-mode near-lock slopes "
-         "are not yet given in every band")
+    if measured:
+        note("jitter_frac_ps is taken on the window-mode near-lock slopes of every band")
+    else:
+        note("jitter_frac_ps is taken on the static currents, because the window-mode near-lock slopes "
+             "are not given in every band")
     note("jitter_int_ps and jitter_frac_ps are estimates: ring and pump noise come from the impulse sensitivity "
          "and .noise, not from a periodic noise analysis")
     return near

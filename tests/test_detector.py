@@ -233,6 +233,14 @@ def test_servo_schedule_locks_then_sweeps_up_and_down():
     assert kept == list(range(3, 12))
 
 
+def test_servo_schedule_leaves_the_lead_cycles_unread():
+    plan, kept = detector.servo_schedule((-2.0, -1.0, 0.0, 1.0, 2.0), lock=3, lead=2)
+    assert plan == [None] * 3 + [-2.0, -2.0] + [-2.0, -1.0, 0.0, 1.0, 2.0, 1.0, 0.0, -1.0, -2.0]
+    assert kept == list(range(5, 14))
+    with pytest.raises(MeasurementError):
+        detector.servo_schedule((-2.0, -1.0, 0.0, 1.0, 2.0), lock=3, lead=-1)
+
+
 @pytest.mark.parametrize("offsets, lock", [((0.0, 1.0, 2.0, 3.0), 5), ((0.0, 1.0, 2.0, 3.0, 4.0), 1),
                                            ((0.0, 2.0, 1.0, 3.0, 4.0), 5)])
 def test_servo_schedule_refuses_a_short_or_unordered_plan(offsets, lock):
