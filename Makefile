@@ -181,24 +181,33 @@ flow:
 # -----------------------------------------------------------------------------
 
 # every block on transistors for 7 us at each corner, outside CI; the corners
-# run side by side, each in its own folder, for about two hours each
+# run side by side, each in its own folder, for about three hours each
 WHOLE_CORNERS := tt ss ff
 WHOLE         := $(BUILD)/whole
 
-# WHOLE_STOP_NS=300 runs a short trial
+# WHOLE_STOP_NS=300 WHOLE_SEGMENT_NS=100 runs a short trial
 loop-full: build
 	mkdir -p $(WHOLE)
 	status=0; pids=""; \
 	for corner in $(WHOLE_CORNERS); do \
 	    signoff sim whole/grifo_whole.toml whole --corner $$corner --out $(WHOLE)/$$corner \
-	        $(if $(WHOLE_STOP_NS),-D stop_ns=$(WHOLE_STOP_NS)) > $(WHOLE)/$$corner.log 2>&1 & \
+	        $(if $(WHOLE_STOP_NS),-D stop_ns=$(WHOLE_STOP_NS)) \
+	        $(if $(WHOLE_SEGMENT_NS),-D segment_ns=$(WHOLE_SEGMENT_NS)) > $(WHOLE)/$$corner.log 2>&1 & \
 	    pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(WHOLE_CORNERS); do tail -n 2 $(WHOLE)/$$corner.log; done; \
 	exit $$status
 
-.PHONY: loop-full
+# figures from each corner's record so far, of a run finished or not
+loop-full-record: $(VENV)/ok
+	status=0; \
+	for corner in $(WHOLE_CORNERS); do \
+	    $(PYTHON) model/whole_record.py $(WHOLE)/$$corner/spec/whole/$$corner || status=1; \
+	done; \
+	exit $$status
+
+.PHONY: loop-full loop-full-record
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1392,6 +1392,17 @@ def model_figures(corner, mode, band, fit, vectors, trains, figures):
 # The edge trains need twelve reference cycles and the lock span eleven edges.
 WHOLE_SHORTEST = 300e-9
 
+# The run pauses every segment of loop time to write its record, so a run
+# stopped at any time loses at most one segment. Each write holds the record
+# from time zero, and the writes' cost grows with the square of their count,
+# so segments are no shorter than 50 ns (140 writes in 7 us).
+WHOLE_SEGMENT          = 500e-9
+WHOLE_SEGMENT_SHORTEST = 50e-9
+WHOLE_RECORD           = "whole.raw"
+WHOLE_PART             = "whole_part.raw"
+WHOLE_CPU              = "whole_cpu.txt"
+CPU_MARK               = ROOT / "model/ngspice_cpu.py"
+
 
 def whole_mode(stop):
     """The loop bench's settling mode stopped at stop, without its step if the step would come later."""
@@ -1401,6 +1412,47 @@ def whole_mode(stop):
     if mode["step"] is not None and mode["step"] >= stop:
         mode["step"] = None
     return mode
+
+
+def whole_segments(stop, segment=WHOLE_SEGMENT):
+    """Loop times at which the run pauses to write its record, one every segment before stop."""
+    for name, value in (("stop", stop), ("segment", segment)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RunError(f"the whole run's {name} time {value!r} is not a finite number")
+    if segment < WHOLE_SEGMENT_SHORTEST:
+        raise RunError(f"a whole run's segment must be {WHOLE_SEGMENT_SHORTEST * 1e9:.0f} ns at least, "
+                       f"not {segment * 1e9:g} ns")
+    if stop <= 0:
+        raise RunError(f"the whole run's stop time must be positive, not {stop * 1e9:g} ns")
+    # rounded first, so 7000 ns in 500 ns segments is 14 and not 14.000000000000002
+    count = math.ceil(round(stop / segment, 6))
+    return [index * segment for index in range(1, count)]
+
+
+def record_control(plan, stop):
+    """Control lines that write the record and the CPU time so far at every pause and at the end.
+
+    Each write goes to a spare file that is then renamed, so a run killed
+    while writing still leaves the previous segment's record whole. ngspice's
+    own analysis time is wall time, so the CPU time is read from /proc by a
+    helper. The helper's command is quoted, so that its redirection goes to
+    the shell and not to ngspice.
+    """
+    lines = []
+    for time in [*plan, stop]:
+        lines += [f"write {WHOLE_PART}", f"shell mv -f {WHOLE_PART} {WHOLE_RECORD}",
+                  f"shell '{sys.executable} {CPU_MARK} {time:.6g} >> {WHOLE_CPU}'", "resume"]
+    return lines[:-1]
+
+
+def with_pauses(deck, plan):
+    """The deck with a stop ahead of its transient for every time in plan."""
+    lines = deck.split("\n")
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+    if len(found) != 1:
+        raise RunError(f"the whole deck holds {len(found)} tran lines, not one")
+    pauses = [f"stop when time = {time:.6g}" for time in plan]
+    return "\n".join(lines[: found[0]] + pauses + lines[found[0]:])
 
 
 def supply_mw(vectors, begin, end, vdd):
@@ -1420,7 +1472,14 @@ def mosfet_counts(corner):
             "mosfets_pfd": count_mosfets(texts, "pfd")}
 
 
-def whole_run(corner, mode, band, fit):
+def read_record(path, vdd):
+    """A whole run's vectors and its ring's rising edges."""
+    vectors = edges.read(path)
+    ring = edges.crossings(vectors["time"], edges.vector(vectors, "v(xana.vco_clk)"), vdd / 2, "rise")
+    return vectors, ring
+
+
+def whole_run(corner, mode, band, fit, segment=WHOLE_SEGMENT):
     """The settling run with the ring and divider on transistors too.
 
     Controls, presets, enables, reference step and modulator are the
@@ -1429,19 +1488,20 @@ def whole_run(corner, mode, band, fit):
     """
     changes = [(mode["step"], STEP_PHASE)] if mode["step"] else []
     tmax = 1 / (STEPS_PER_CYCLE * mode["target"])
+    plan = whole_segments(mode["stop"], segment)
     deck = loop_deck(corner, mode, TOP, set(), band, fit, mode["stop"], tmax, RING_ENABLE, DETECTOR_ENABLE,
                      changes=changes, initial=register_state(mode["nint"], corner.vdd),
-                     save=["v(xana.vco_clk)"], control=["write whole.raw"])
-    cpu = simulate(corner, "whole", deck, outputs=["whole.raw"])
+                     save=["v(xana.vco_clk)"], control=record_control(plan, mode["stop"]))
+    note(f"whole run writes {WHOLE_RECORD} every {segment * 1e9:g} ns of loop time, "
+         f"{len(plan)} times ahead of its end")
+    cpu = simulate(corner, "whole", with_pauses(deck, plan), outputs=[WHOLE_RECORD, WHOLE_CPU])
     check_modulator(corner, "whole")
-    vectors = edges.read(corner.folder / "whole.raw")
-    ring = edges.crossings(vectors["time"], edges.vector(vectors, "v(xana.vco_clk)"), corner.vdd / 2, "rise")
+    vectors, ring = read_record(corner.folder / WHOLE_RECORD, corner.vdd)
     return vectors, ring, cpu
 
 
-def whole_loop(corner, mode, band, fit):
-    """Lock, step and power of the whole transistor loop, as the loop bench takes them from its settling run."""
-    vectors, ring, cpu = whole_run(corner, mode, band, fit)
+def whole_figures(corner, mode, vectors, ring):
+    """Lock, step and power up to mode's stop, as the loop bench takes them from its settling run."""
     trains = edge_trains(corner, mode, vectors, ring, mode["stop"])
     figures, notes = lock_figures(corner, mode, vectors, trains)
     if mode["step"]:
@@ -1451,6 +1511,13 @@ def whole_loop(corner, mode, band, fit):
     else:
         notes.append(f"no reference step, because the run stops at {mode['stop'] * 1e6:.3f} us")
     figures["analog_mw"] = supply_mw(vectors, *lock_span(trains, mode["lock_cycles"]), corner.vdd)
+    return figures, notes, trains
+
+
+def whole_loop(corner, mode, band, fit, segment=WHOLE_SEGMENT):
+    """Lock, step and power of the whole transistor loop, as the loop bench takes them from its settling run."""
+    vectors, ring, cpu = whole_run(corner, mode, band, fit, segment)
+    figures, notes, trains = whole_figures(corner, mode, vectors, ring)
     figures["cpu_s"] = cpu
     figures["cpu_s_per_ns"] = cpu / (mode["stop"] * 1e9)
     figures |= mosfet_counts(corner)
@@ -1459,6 +1526,76 @@ def whole_loop(corner, mode, band, fit):
     note(f"whole run from {source_words(corner)}, {len(vectors['time'])} time points")
     note(f"whole run plot {plot(corner, 'whole', vectors, trains)}")
     return figures
+
+
+# -----------------------------------------------------------------------------
+# Whole run record, finished or stopped
+# -----------------------------------------------------------------------------
+
+class Record:
+    """Corner, supply and stop time of a whole run, read back from its deck."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder).resolve()
+        deck = self.folder / "whole.sp"
+        if not deck.is_file():
+            raise RunError(f"{deck}: no such file")
+        text = deck.read_text(errors="replace")
+        title = re.match(r"\* GRIFO closed loop at (\S+)\n", text)
+        supply = re.findall(r"^vana vdd_ana 0 (\S+)$", text, re.M)
+        tran = re.findall(r"^tran \S+ (\S+) ", text, re.M)
+        if not title or len(supply) != 1 or len(tran) != 1:
+            raise RunError(f"{deck}: no title, supply line or single tran line to read the run from")
+        try:
+            self.vdd, self.stop = float(supply[0]), float(tran[0])
+        except ValueError:
+            raise RunError(f"{deck}: supply {supply[0]!r} or stop {tran[0]!r} is not a number") from None
+        self.name = title[1]
+
+
+def record_cpu(path):
+    """Loop time and ngspice's CPU seconds at its last write, or None before any."""
+    if not path.is_file():
+        return None
+    marks = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        try:
+            loop_time, cpu = (float(word) for word in line.split())
+        except ValueError:
+            raise RunError(f"{path}, line {number}: {line!r} is not a loop time and CPU seconds") from None
+        if not (loop_time > 0 and cpu >= 0):
+            raise RunError(f"{path}, line {number}: {line!r} holds no positive loop time")
+        marks.append((loop_time, cpu))
+    return marks[-1] if marks else None
+
+
+def whole_record(folder):
+    """Figures from whatever the record in folder holds, with notes that say how far the run got."""
+    record = Record(folder)
+    vectors, ring = read_record(record.folder / WHOLE_RECORD, record.vdd)
+    reached = float(vectors["time"][-1])
+    finished = reached >= record.stop * 0.999
+    state = (f"finished at {record.stop * 1e6:.3f} us" if finished
+             else f"stopped at {reached * 1e6:.3f} us of {record.stop * 1e6:.3f} us")
+    if reached < WHOLE_SHORTEST:
+        raise RunError(f"the run {state}, and figures need {WHOLE_SHORTEST * 1e9:.0f} ns of record at least")
+    notes = [f"the run {state} at {record.name}"]
+    mode = whole_mode(min(reached, record.stop))
+    if mode["step"] is not None and reached - mode["step"] < mode["lock_cycles"] / F_REF:
+        notes.append(f"the step at {mode['step'] * 1e6:.3f} us is left out, because fewer than "
+                     f"{mode['lock_cycles']} reference cycles follow it")
+        mode["step"] = None
+    figures, more, trains = whole_figures(record, mode, vectors, ring)
+    notes += more
+    mark = record_cpu(record.folder / WHOLE_CPU)
+    if mark is None:
+        notes.append(f"cpu_s not measured: {WHOLE_CPU} holds no CPU time yet")
+    else:
+        figures["cpu_s"] = mark[1]
+        figures["cpu_s_per_ns"] = mark[1] / (mark[0] * 1e9)
+        notes.append(f"cpu_s is ngspice's own CPU time at its write at {mark[0] * 1e6:.3f} us")
+    notes.append(f"{len(vectors['time'])} time points, plot {plot(record, 'whole_record', vectors, trains)}")
+    return figures, notes
 
 
 # -----------------------------------------------------------------------------
@@ -1493,12 +1630,18 @@ def main():
     parser = argparse.ArgumentParser(description="GRIFO closed loop at one corner")
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("--stop-ns", type=float, help="stop time of the whole mode's run (default 7000)")
+    parser.add_argument("--segment-ns", type=float,
+                        help=f"loop time between the whole run's record writes (default {WHOLE_SEGMENT * 1e9:g})")
     arguments = parser.parse_args()
-    if arguments.stop_ns is not None and arguments.mode != "whole":
-        parser.error("--stop-ns applies to the whole mode only")
+    for option in ("stop_ns", "segment_ns"):
+        if getattr(arguments, option) is not None and arguments.mode != "whole":
+            parser.error(f"--{option.replace('_', '-')} applies to the whole mode only")
     mode = MODES[arguments.mode]
     if arguments.stop_ns is not None:
         mode = whole_mode(arguments.stop_ns * 1e-9)
+    segment = WHOLE_SEGMENT if arguments.segment_ns is None else arguments.segment_ns * 1e-9
+    if arguments.mode == "whole":
+        whole_segments(mode["stop"], segment)
     corner = Corner(arguments.mode)
     figures = {}
 
@@ -1522,7 +1665,7 @@ def main():
              f"divider delay {fit['divider_delay'] * 1e12:.0f} ps after the ring edge")
 
     if arguments.mode == "whole":
-        figures |= whole_loop(corner, mode, band, fit)
+        figures |= whole_loop(corner, mode, band, fit, segment)
         used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
         figures["total_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
         note("every block on transistors; lock_ppm, lock_ps, spur_rejection_db and analog_mw from the last "
