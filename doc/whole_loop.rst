@@ -21,6 +21,9 @@ The run is set by the make variables below.
    * - Variable
      - Default
      - Use
+   * - WHOLE
+     - build/whole
+     - Folder of the runs, in place of build/whole above
    * - WHOLE_CORNERS
      - tt ss ff
      - Corners, each in its own folder
