@@ -378,10 +378,11 @@ is not mended yet says so and stands in signoff/pending.
        margin on it.
      - Model bench figures bw_min_int_mhz, bw_max_int_mhz and pm_min_int_deg
        (integer mode) and the same for window mode. The rows bandwidth_min,
-       bandwidth_max and phase_margin take the worst of both modes and print
-       no figure while window mode gives none, so the finding is open.
-       Integer mode meets them at every corner with the filter and trim
-       target of f4cdb39.
+       bandwidth_max and phase_margin take the worst of both modes, and
+       print no figure while either mode gives none. Window mode gives its
+       slopes since its deck locks for 24 cycles, and both modes meet the
+       three rows at every corner (Loop bandwidth and phase margin, section
+       5).
    * - E3
      - lock_ppm at tt read 14.6 at reltol 1e-3 and 0.49 at 1e-4, and
        model_settling 69.2 % and 5.6 %.
@@ -464,4 +465,7 @@ is not mended yet says so and stands in signoff/pending.
      - A stopped whole-loop run leaves nothing.
      - medium
      - Stream the raw file or run in segments.
-     - Not built yet (signoff/pending, loop_full).
+     - The whole run writes its record every 500 ns of loop time, and
+       ``make loop-full-record`` reads the figures of a stopped run from it
+       (tests/test_whole.py, GRIFO whole transistor loop record). The run to
+       7 us at each corner is not recorded yet (signoff/pending, loop_full).

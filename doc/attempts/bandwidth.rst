@@ -147,21 +147,71 @@ The other rows of the model bench after attempt 4 are given below.
 jitter_integer is now taken on the integer-mode near-lock slopes measured at
 its own operating point (1000 MHz, with the band and code that the logic
 chose there), like the bandwidth. On the static currents it would read
-10.8, 12.1 and 11.3 ps at tt, ss and ff. jitter_fractional stays on the static
-currents until window mode gives its slopes. It was already missed and rose
+10.8, 12.1 and 11.3 ps at tt, ss and ff. jitter_fractional stayed on the static
+currents until window mode gave its slopes (section 5). It was already missed and rose
 from 80.4, 64.2 and 99.6 ps (CI run of 73b98c1), because the halved C3 and C4
 pass more of the modulator's quantization noise above the loop bandwidth (a
 rise of about 28 % in that source alone, study on the loop model at tt and
 ss).
 
-5 Open
-======
+5 Window mode
+=============
 
-Window mode still gives no figure at any corner, so the three rows print
-no figure and are not met. The fine probe's up and down readings of one
-spacing differ by 43 to 69 fC at tt, 58 to 86 fC at ss and 6 to 17 fC at ff
-(runs gain_tt2, gain_ss2, gain_ff2), against 2 to 4 fC allowed. The window
-mode's figure is missing, which is not a pass.
+Window mode gave no figure at first, because the fine probe's up and down
+readings of one spacing differed by more than the static current moves in
+one offset step (43 to 69 fC at tt and 58 to 86 fC at ss in runs gain_tt2
+and gain_ss2, 6.8 fC against 2.8 fC at ss in the CI run of e7eda22), and at
+tt the coarse null lay at the edge of the swept spacings. Scratch runs of the
+ss deck of that CI run, cut to one fine probe, found the cause. With the
+window on, the offset legs draw their gate charge from the on-levels vgn and
+vgd every cycle, and both settle over about 20 cycles (vgn from 878 to
+901 mV). Held at one spacing after 14 lock cycles, the fine charge crept
+from 43.3 to 51.1 fC over eight cycles while the coarse charge stayed within
+0.04 fC. Holding the offset servo's mean node at the fine node's level made
+it worse, because vgn then had to follow a 56 mV step.
+
+The deck was changed in three ways (commit 13db6d4). Window mode locks for 24
+cycles instead of 14, sweeps 75 ps either side of the held spacing in seven
+steps instead of five, and reads its first offset only after one unread
+cycle there, since the first reading after the jump from lock read 3.6 fC
+off its return at tt. The window deck then costs 38 cycles against 23. The
+figures are given in the table below (model bench runs win2_tt, win_ss and
+win2_ff, extracted fine pump and PFD). The ss run was made before the unread
+cycle was added. Every difference of up and down readings lies below the
+charge that the probe's static current moves in one 25 ps step (3.46 fC at
+code 16 at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Window mode, measured
+     - Fine and coarse gain against static
+     - Largest difference of up and down readings
+   * - tt
+     - 1.66 to 1.80 MHz, 69.2 deg
+     - 1.015 to 1.025, 1.026
+     - 2.72 fC (code 16)
+   * - ss
+     - 1.59 to 1.71 MHz, 66.9 deg
+     - 0.960 to 1.014, 0.975
+     - 0.72 fC (code 17)
+   * - ff
+     - 1.64 to 1.74 MHz, 70.7 deg
+     - 0.984 to 0.990, 1.017
+     - 0.95 fC (code 14)
+
+Over both modes the rows then read 1.66 to 2.09 MHz and 67.0 deg at tt, 1.59
+to 2.35 MHz and 61.4 deg at ss, and 1.64 to 2.00 MHz and 69.7 deg at ff, so
+bandwidth_min, bandwidth_max and phase_margin are met at every corner. The
+window mode's near-lock gains stay close to the static currents, because its
+pulses are several nanoseconds long and the switches' edges are a small part
+of them. jitter_fractional is now taken on the window-mode slopes too, and
+reads 95.9 ps at tt and 108.5 ps at ff (runs win2_tt and win2_ff).
+
+6 Loop bench
+============
 
 The loop bench was run at tt and ss on the design of attempt 4 (runs
 gain_loop_tt and gain_loop_ss of f4cdb39, settling run with the ring and

@@ -168,10 +168,8 @@ attempt record in doc/attempts/. model_settling misses at tt (62.3 %, met at ss
 and ff), divider_headroom at ff (0 %, a lower bound) and the project's
 divider_fast at tt and ff. The rows bandwidth_min, bandwidth_max and
 phase_margin are judged on the pumps' measured near-lock slopes, the worst
-over every band and both modes, and window mode gives no slope at tt and ss,
-so they have no figure there. Integer mode alone reads 1.93 to 2.09 MHz and
-67.0 deg at tt and 1.96 to 2.35 MHz and 61.4 deg at ss, and ff reads 1.63 to
-2.00 MHz and 69.7 deg over both modes (model bench). The stretch rows
+over every band and both modes (integer mode with the window off, window mode
+with it on), not on the static currents. The stretch rows
 reference_spur_window (34.9 dB) and jitter_fractional (77 to 110 ps against
 50 ps, as the plan expects without a quantization-noise-cancelling DAC) are
 missed too. signoff/pfd.toml and signoff/cp_fine.toml pass. The row of
