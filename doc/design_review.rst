@@ -390,10 +390,10 @@ is not mended yet says so and stands in signoff/pending.
      - The settling runs at the tolerance at which the figures no longer move
        when tightened tenfold.
      - The loop and frac benches' settling runs use one named tolerance,
-       reltol 1e-4, and print their solver counts. On the redrawn pump at tt
-       the lock figures still moved from 1e-3 to 1e-4 (lock_ppm 20.8 and
-       3.1), and the record at 1e-5 is not made yet (signoff/pending,
-       settle_tolerance).
+       reltol 1e-4, and print their solver counts. A loop bench run at tt at
+       reltol 1e-5 read lock_ppm 13.8, lock_ps 2.48 and settle_err_pct
+       61.1 % against 14.8, 2.48 and 62.3 % at 1e-4 in the CI run of e7eda22
+       (Model against transistors, step settling, section 5).
    * - E4
      - The cp bench's linearity figures depended on where its phase grid fell.
      - medium

@@ -276,3 +276,42 @@ settle_err_pct 14.6 % at tt, 30.4 % at ss and 4.6 % at ff
 model's in 0.314, 0.274 and 0.914 us. The row thus moved from tt to ss with
 the length of the run, which sets the final lock that both settling times
 are read against.
+
+5 Solver tolerance
+==================
+
+The settling run uses reltol 1e-4. To show that its figures no longer move
+when the tolerance is tightened tenfold, the loop bench was run once at tt
+at reltol 1e-5 (run loop_tt_1e5 through signoff sim, GRIFO_SETTLE_RELTOL set,
+design of 6a7b098, which is that of e7eda22). It is compared in the table
+below with the loop bench at tt in the CI run of e7eda22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - reltol 1e-4 (CI run of e7eda22)
+     - reltol 1e-5 (loop_tt_1e5)
+   * - lock_ppm
+     - 14.8
+     - 13.8
+   * - lock_ps
+     - 2.48
+     - 2.48
+   * - spur_rejection_db
+     - 45.1 dB
+     - 44.8 dB
+   * - settle_err_pct (model_settling)
+     - 62.3 %
+     - 61.1 %
+   * - peak_err_pct (model_peak)
+     - 1.7 %
+     - 1.5 %
+   * - Settling run
+     - 66,215 steps, 1654 CPU s
+     - 138,943 steps, 3253 CPU s
+
+The figures move by 1 ppm, 0.3 dB and 1.2 points of settle_err_pct, so reltol
+1e-4 is kept. The miss of model_settling at tt is not a solver effect.
+
