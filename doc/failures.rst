@@ -818,6 +818,17 @@ signoff/grifo.toml first simulated the extracted PFD and fine pump.
        row lock_correction was then met at tt (loop bench, settling run at
        reltol 1e-3 and 1e-4).
 
+   * - The model bench gave no bandwidth or margin in window mode at tt and
+       ss: the fine probe's up and down readings of one spacing differed by
+       6.8 fC at ss, and at tt the coarse null lay 24 ps from the end of the
+       swept spacings.
+     - With the window on, the offset legs draw their gate charge from vgn
+       and vgd every cycle, and both settle over about 20 cycles, so the fine
+       charge at one spacing still crept by 8 fC after the 14 lock cycles.
+     - Window mode locks for 24 cycles, sweeps 75 ps either side, and leaves
+       its first cycle at the lowest offset unread. The three rows are then
+       met at every corner (model bench runs win2_tt, win_ss and win2_ff).
+
 13 Bring-up code
 ================
 
