@@ -827,7 +827,7 @@ signoff/grifo.toml first simulated the extracted PFD and fine pump.
        charge at one spacing still crept by 8 fC after the 14 lock cycles.
      - Window mode locks for 24 cycles, sweeps 75 ps either side, and leaves
        its first cycle at the lowest offset unread. The three rows are then
-       met at every corner (model bench runs win2_tt, win_ss and win2_ff).
+       met at every corner (model bench runs win2_tt, win2_ss and win2_ff).
 
 13 Bring-up code
 ================

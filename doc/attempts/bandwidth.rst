@@ -175,9 +175,8 @@ cycles instead of 14, sweeps 75 ps either side of the held spacing in seven
 steps instead of five, and reads its first offset only after one unread
 cycle there, since the first reading after the jump from lock read 3.6 fC
 off its return at tt. The window deck then costs 38 cycles against 23. The
-figures are given in the table below (model bench runs win2_tt, win_ss and
-win2_ff, extracted fine pump and PFD). The ss run was made before the unread
-cycle was added. Every difference of up and down readings lies below the
+figures are given in the table below (model bench runs win2_tt, win2_ss and
+win2_ff, extracted fine pump and PFD). Every difference of up and down readings lies below the
 charge that the probe's static current moves in one 25 ps step (3.46 fC at
 code 16 at tt).
 
@@ -194,21 +193,22 @@ code 16 at tt).
      - 1.015 to 1.025, 1.026
      - 2.72 fC (code 16)
    * - ss
-     - 1.59 to 1.71 MHz, 66.9 deg
-     - 0.960 to 1.014, 0.975
-     - 0.72 fC (code 17)
+     - 1.61 to 1.72 MHz, 67.0 deg
+     - 0.963 to 1.023, 0.950
+     - 0.73 fC (code 17)
    * - ff
      - 1.64 to 1.74 MHz, 70.7 deg
      - 0.984 to 0.990, 1.017
      - 0.95 fC (code 14)
 
-Over both modes the rows then read 1.66 to 2.09 MHz and 67.0 deg at tt, 1.59
+Over both modes the rows then read 1.66 to 2.09 MHz and 67.0 deg at tt, 1.61
 to 2.35 MHz and 61.4 deg at ss, and 1.64 to 2.00 MHz and 69.7 deg at ff, so
 bandwidth_min, bandwidth_max and phase_margin are met at every corner. The
 window mode's near-lock gains stay close to the static currents, because its
 pulses are several nanoseconds long and the switches' edges are a small part
 of them. jitter_fractional is now taken on the window-mode slopes too, and
-reads 95.9 ps at tt and 108.5 ps at ff (runs win2_tt and win2_ff).
+reads 95.9, 78.7 and 108.5 ps at tt, ss and ff (runs win2_tt, win2_ss and
+win2_ff).
 
 6 Loop bench
 ============
