@@ -64,6 +64,11 @@ PUMP_STOP       = 20e-9
 RELTOL_VARIABLE = "GRIFO_SETTLE_RELTOL"
 RELTOL_RANGE    = (1e-7, 1e-2)
 
+# Override of the frac mode's ratio for a recording run at another ratio,
+# refused when CI is set. The target and so the band follow from the ratio.
+RATIO_VARIABLE  = "GRIFO_FRAC_RATIO"
+RATIO_RANGE     = (10.0, 20.0)
+
 # ten reference cycles on transistors, with the reference offset at some
 OFFSET_RAD     = 0.1
 OFFSET_PLAN    = (0, 0, 1, 1, 1, -1, -1, -1, 0, 0)
@@ -112,6 +117,28 @@ def settle_reltol(environment=os.environ):
     if not (math.isfinite(value) and low <= value <= high):
         raise RunError(f"{RELTOL_VARIABLE}={given!r} is outside {low:g} to {high:g}")
     return value, value == SETTLE_RELTOL
+
+
+def frac_mode(environment=os.environ):
+    """The frac mode at the ratio of the override, and whether it is the bench's own."""
+    given = environment.get(RATIO_VARIABLE)
+    if given is None or given.strip() == "":
+        return MODES["frac"], True
+    if environment.get("CI") == "true":
+        raise RunError(f"{RATIO_VARIABLE} is for recording runs only, never in CI")
+    try:
+        value = float(given)
+    except ValueError:
+        raise RunError(f"{RATIO_VARIABLE}={given!r} is not a number") from None
+    low, high = RATIO_RANGE
+    if not (math.isfinite(value) and low <= value <= high):
+        raise RunError(f"{RATIO_VARIABLE}={given!r} is outside {low:g} to {high:g}")
+    nint = math.floor(value)
+    nfrac = round((value - nint) * 2**FRAC_BITS)
+    if nfrac == 2**FRAC_BITS:
+        nint, nfrac = nint + 1, 0
+    ratio = nint + nfrac / 2**FRAC_BITS
+    return dict(MODES["frac"], target=ratio * F_REF, nint=nint, nfrac=nfrac), False
 
 
 def tolerance_words(value):
@@ -1499,6 +1526,11 @@ def main():
     mode = MODES[arguments.mode]
     if arguments.stop_ns is not None:
         mode = whole_mode(arguments.stop_ns * 1e-9)
+    if arguments.mode == "frac":
+        mode, own = frac_mode()
+        if not own:
+            note(f"{RATIO_VARIABLE}: ratio {mode['nint']} + {mode['nfrac']}/2^{FRAC_BITS}, "
+                 f"target {mode['target'] / 1e6:.4f} MHz, not the bench ratio")
     corner = Corner(arguments.mode)
     figures = {}
 

@@ -217,6 +217,44 @@ def test_settling_deck_takes_the_tolerance(tmp_path, monkeypatch):
     assert str(caught.value) == f"{run_corner.OPTIONS} reltol=2e-05"
 
 
+
+# -----------------------------------------------------------------------------
+# Ratio of the frac mode
+# -----------------------------------------------------------------------------
+
+def test_frac_mode_keeps_the_bench_ratio_without_the_override():
+    mode, own = run_corner.frac_mode({})
+    assert own and mode is run_corner.MODES["frac"]
+    assert mode["nint"] == 14 and mode["nfrac"] == round(0.3 * 2**20) and mode["target"] == 715e6
+    assert run_corner.frac_mode({"GRIFO_FRAC_RATIO": ""})[1]
+
+
+def test_frac_ratio_override_sets_the_divider_and_target():
+    mode, own = run_corner.frac_mode({"GRIFO_FRAC_RATIO": "17.25"})
+    assert not own
+    assert (mode["nint"], mode["nfrac"]) == (17, 2**18)
+    assert mode["target"] == pytest.approx(862.5e6, rel=1e-12)
+    assert mode["frac"] and mode["stop"] == 8e-6 and mode["lock_cycles"] == 200
+    assert run_corner.MODES["frac"]["nint"] == 14
+
+
+def test_frac_ratio_just_below_a_whole_number_rounds_up():
+    mode, _ = run_corner.frac_mode({"GRIFO_FRAC_RATIO": "12.9999999999"})
+    assert (mode["nint"], mode["nfrac"]) == (13, 0)
+    assert mode["target"] == pytest.approx(650e6)
+
+
+@pytest.mark.parametrize("given, message", [("seventeen", "not a number"), ("9.5", "outside"),
+                                            ("20.01", "outside"), ("inf", "outside"), ("nan", "outside")])
+def test_bad_frac_ratio_override_is_refused(given, message):
+    with pytest.raises(RunError, match=message):
+        run_corner.frac_mode({"GRIFO_FRAC_RATIO": given})
+
+
+def test_frac_ratio_override_is_refused_in_ci():
+    with pytest.raises(RunError, match="never in CI"):
+        run_corner.frac_mode({"GRIFO_FRAC_RATIO": "17.25", "CI": "true"})
+
 RUSAGE = """
 Accepted timepoints = 412339
 
