@@ -148,9 +148,9 @@ as long as both pumps stay linear across it.
 The swing does add ripple. Each cycle's charge less the mean lands on the
 fine node's own capacitance (about 2.5 pF) and drains through Rb in about
 19 ns, one reference period. Its peak follows Icp times the phase excursion
-in seconds, which falls as 1/N, while the trim code holds Icp near 140 uA at
-every band. The last column of the table in section 1 gives the peaks at
-140 uA, with the 27 mV of the parting included. They reach +0.235 V at
+in seconds, which falls as 1/N, while the trim code holds Icp between
+about 120 and 140 uA (section 3). The last column of the table in section 1
+gives the peaks at 140 uA, with the 27 mV of the parting included. They reach +0.235 V at
 N = 10 and +0.138 V at N = 19, inside the fine pump's range of
 VDD/2 +- 0.35 V. The parting could grow by 2.2 ns at N = 10 and by 4.0 ns
 at N = 19 before the peaks reach that range.
