@@ -211,10 +211,10 @@ operating points chosen by the bench are given below.
      - 14 (122 uA)
    * - ratio_16p501546
      - 16 + 525909/2^20 (825.077 MHz)
-     - not finished
-     -
-     -
-     -
+     - 6
+     - 0.916 V
+     - 169.9 MHz/V
+     - 16 (139 uA)
 
 At both finished ratios the coarse pump read 20.9 uA UP against 21.0 and
 20.9 uA offset, and the fine pump 139.1 uA UP against 138.8 and 138.7 uA
@@ -378,8 +378,9 @@ two ring periods of the coarse null.
 6 Not run
 =========
 
-The run at 16 + 525909/2^20 (run folder ratio_16p501546) had not finished
-when this record was written. No run was made at 14.3 on this commit, and
+The settling run at 16 + 525909/2^20 (run folder ratio_16p501546) had not
+finished when this record was written, so it gives its operating point
+only. No run was made at 14.3 on this commit, and
 none at ss or ff. The servo's levels were read at tt only, on the extracted
 pump. The model of sections 1 and 2 takes the static pump currents and one
 lumped capacitance on the fine node, so it gives no figure for the
