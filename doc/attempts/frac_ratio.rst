@@ -378,11 +378,10 @@ two ring periods of the coarse null.
 6 Not run
 =========
 
-The settling run at 16 + 525909/2^20 (run folder ratio_16p501546) had not
-finished when this record was written, so it gives its operating point
-only. No run was made at 14.3 on this commit, and
-none at ss or ff. The servo's levels were read at tt only, on the extracted
+The settling run at 16 + 525909/2^20 (run folder ratio_16p501546) was
+stopped before it finished, so it gives its operating point only. No run was
+made at 14.3 on this commit, and none at ss or ff. The servo's levels were read at tt only, on the extracted
 pump. The model of sections 1 and 2 takes the static pump currents and one
 lumped capacitance on the fine node, so it gives no figure for the
 pumps' near-lock charge, which the near-lock deck of the model bench reads
-in integer mode only.
+in both modes.
