@@ -460,7 +460,12 @@ is not mended yet says so and stands in signoff/pending.
        the output ended 813 ppm low.
      - high
      - Analysis of the modulator's swing against the window at each ratio.
-     - Not built yet (signoff/pending, frac_any_ratio).
+     - The swing against the window at every ratio from 10 to 20 (model)
+       and recording runs of the frac bench at tt at 11.706 and 17.147,
+       which lock at 2.98 and 20.1 ppm (Fractional lock across the ratio
+       range). The bench at several ratios, a row on the fine node's range
+       and the offset servo's range above 1.1 V are not built yet
+       (signoff/pending, frac_any_ratio).
    * - E15
      - A stopped whole-loop run leaves nothing.
      - medium
