@@ -57,9 +57,11 @@ over corners), during which both pumps sink an offset current equal to their
 UP current. The coarse integrator nulls its own net charge, so in lock the
 divider edge settles one window after the reference edge. There the UP pulse
 always outlasts the DN pulse and only its trailing edge answers phase error.
-The modulator moves the divider edge by at most two ring periods, which stays
-inside the window, so the detector stays linear and folds little modulator
-noise into the loop band (Section IV-G of the paper).
+The modulator moves the divider edge by at most two ring periods about that
+point (3.8 to 11.2 ns after the reference edge at N = 10, model), so the edge
+never reaches the reference edge and UP alone answers it. The detector thus
+stays linear and folds little modulator noise into the loop band (Section
+IV-G of the paper).
 
 The control logic, grifo_ctrl, is synthesisable SystemVerilog on the sky130hd
 cells in three clock domains. The register block runs on the SoC's PCLK, so
