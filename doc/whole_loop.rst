@@ -57,6 +57,15 @@ analysis time is wall time and its standard output is held back until it
 exits. The log (whole.log) shows each pause as it comes, as a line
 ``condition met: stop when time = ...``.
 
+ngspice reports the first pause as ``doAnalyses: Too many iterations without
+convergence`` and ``tran simulation interrupted``. The message is left over
+from the gmin stepping of the operating point, and later pauses read
+``doAnalyses: pause requested``. Neither is a failure. After every write the
+shell puts a line of its own in the log, for example ``whole record written
+at 5e-07 s of loop time, run resumes``, and the last one ends in ``run
+finished``. A run that is still going has no further output until its next
+write, so the log of a live run ends with such a line.
+
 3 Reading a record
 ==================
 
@@ -82,7 +91,7 @@ reference cycles.
 4 Trials
 ========
 
-Two short runs at tt checked the record, from the extracted PFD and fine pump
+Three short runs at tt checked the record, from the extracted PFD and fine pump
 and the other blocks' schematics. Their lock figures are of a loop that has
 not settled and are not results.
 
@@ -103,3 +112,8 @@ not settled and are not results.
      - At 200 ns refused (300 ns at least). After the kill read as stopped
        at 0.300 us of 0.500 us, with the same four figures as the finished
        300 ns run, and cpu_s 488.2 at 300 ns (1.63 s per ns).
+   * - The 7 us deck at tt run by ngspice with one pause at 500 ns and its
+       end moved to 600 ns
+     - Written at 500 and 600 ns
+     - The first pause logged the leftover message of section 2 and the run
+       went on to 600 ns. CPU 788.7 s at 500 ns and 960.0 s at 600 ns.

@@ -1404,6 +1404,7 @@ WHOLE_SEGMENT_SHORTEST = 50e-9
 WHOLE_RECORD           = "whole.raw"
 WHOLE_PART             = "whole_part.raw"
 WHOLE_CPU              = "whole_cpu.txt"
+WHOLE_MARK             = "whole record written at"
 CPU_MARK               = ROOT / "model/ngspice_cpu.py"
 
 
@@ -1440,12 +1441,24 @@ def record_control(plan, stop):
     own analysis time is wall time, so the CPU time is read from /proc by a
     helper. The helper's command is quoted, so that its redirection goes to
     the shell and not to ngspice.
+
+    Each write then puts a line of its own in the log. ngspice reports the
+    first pause with the operating point's leftover message (doAnalyses: Too
+    many iterations without convergence), which reads as a failure, and holds
+    its own standard output back, so the shell prints the line at once.
     """
     lines = []
     for time in [*plan, stop]:
         lines += [f"write {WHOLE_PART}", f"shell mv -f {WHOLE_PART} {WHOLE_RECORD}",
-                  f"shell '{sys.executable} {CPU_MARK} {time:.6g} >> {WHOLE_CPU}'", "resume"]
+                  f"shell '{sys.executable} {CPU_MARK} {time:.6g} >> {WHOLE_CPU}'",
+                  f"shell 'echo {record_mark(time, stop)}'", "resume"]
     return lines[:-1]
+
+
+def record_mark(time, stop):
+    """The log line of the record's write at time."""
+    state = "run finished" if time >= stop else "run resumes"
+    return f"{WHOLE_MARK} {time:.6g} s of loop time, {state}"
 
 
 def with_pauses(deck, plan):

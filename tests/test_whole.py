@@ -159,15 +159,22 @@ def test_garbled_plan_is_refused(stop, segment, words):
         run_corner.whole_segments(stop, segment)
 
 
-def _write(time):
+def _write(time, state="run resumes"):
     return ["write whole_part.raw", "shell mv -f whole_part.raw whole.raw",
-            f"shell '{sys.executable} {run_corner.CPU_MARK} {time} >> whole_cpu.txt'"]
+            f"shell '{sys.executable} {run_corner.CPU_MARK} {time} >> whole_cpu.txt'",
+            f"shell 'echo whole record written at {time} s of loop time, {state}'"]
 
 
 def test_every_pause_writes_the_record_and_resumes():
     lines = run_corner.record_control([1e-7, 2e-7], 3e-7)
-    assert lines == _write("1e-07") + ["resume"] + _write("2e-07") + ["resume"] + _write("3e-07")
-    assert run_corner.record_control([], 3e-7) == _write("3e-07")
+    assert lines == (_write("1e-07") + ["resume"] + _write("2e-07") + ["resume"]
+                     + _write("3e-07", "run finished"))
+    assert run_corner.record_control([], 3e-7) == _write("3e-07", "run finished")
+
+
+def test_log_mark_says_whether_the_run_goes_on():
+    assert run_corner.record_mark(5e-7, 7e-6) == "whole record written at 5e-07 s of loop time, run resumes"
+    assert run_corner.record_mark(7e-6, 7e-6) == "whole record written at 7e-06 s of loop time, run finished"
 
 
 def test_pauses_go_ahead_of_the_transient():
@@ -210,6 +217,8 @@ def test_ngspice_writes_the_record_at_every_pause(tmp_path):
     text = _ngspice(tmp_path, run_corner.record_control(plan, 300e-9), plan)
     assert text.count("condition met") == 2
     assert "error" not in text.lower()
+    marks = [line for line in text.splitlines() if line.startswith(run_corner.WHOLE_MARK)]
+    assert marks == [run_corner.record_mark(time, 300e-9) for time in (1e-7, 2e-7, 3e-7)]
     marks = [line.split() for line in (tmp_path / "whole_cpu.txt").read_text().splitlines()]
     assert [mark[0] for mark in marks] == ["1e-07", "2e-07", "3e-07"]
     cpu = [float(mark[1]) for mark in marks]
