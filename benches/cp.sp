@@ -97,12 +97,19 @@ cw14    ibias_vco vss   20f
 cw15    ibias_rep vss   20f
 cw16    en        vss   20f
 
-* The runs use a 25 ps step limit with these tolerances. Against a run with
-* 10 ps, reltol = 1e-4 and ten settling cycles at tt, beta agreed to
-* 0.001 /rad, the gain deviations to 0.06 % and the fine shift to 0.3 mV.
-* Steps of 30 ps or more moved single points by up to 0.1 uA, which shows as
-* 1 to 2 % of gain deviation.
-.option method=trap klu reltol=1e-3 vntol=1e-5 abstol=1e-10
+* The runs use a 25 ps step limit. Against a run with 10 ps, reltol = 1e-4
+* and ten settling cycles at tt, the 25 ps run with abstol = 1e-10 agreed to
+* 0.001 /rad in beta, 0.06 % in the gain deviations and 0.3 mV in the fine
+* shift.
+* Longer limits moved single points by up to 0.14 uA. At 30 ps the 3 ns gain
+* deviation moved by 0.11 % at tt, at 40 ps by 0.21 % at ff. With no limit
+* and reltol = 1e-4 the pump current after the end of the window came up to
+* 25 ps early and the gain deviation moved by 2.5 %.
+* abstol = 1e-9 loosens the Newton test on device currents to 1 nA. Against
+* 1e-10 it saved 11 % of the Newton iterations at tt. Over tt, ss and ff and
+* sample 1 at tt and ss, beta moved by at most 0.0002 /rad, the gain
+* deviations by 0.02 % and the fine shift by 0.02 mV.
+.option method=trap klu reltol=1e-3 vntol=1e-5 abstol=1e-9
 
 * -----------------------------------------------------------------------------
 * Runs and tables
@@ -120,6 +127,10 @@ let margin  = 0.55
 * which bent the up sweep and read beta 0.0100 /rad. After 12 it moved
 * 0.10 uA and read 0.0007 /rad, after 16 it moved 0.07 uA and read
 * 0.0029 /rad.
+* The slowest nodes are those between the stacked switches of each trim bit.
+* They start at 0 V or VDD in the operating point and still creep by 3 to
+* 4 mV a cycle at cycle 12. Starting them at the end of a 10-cycle run on
+* 1 ns steps left them up to 13 mV off and moved beta by 0.0019 /rad at tt.
 let nsettle = 12
 
 * Values cross from one run's plot to the next as strings.
