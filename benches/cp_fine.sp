@@ -73,7 +73,8 @@ cw5     en      vss   20f
 cw6     late    vss   20f
 cw7     early   vss   20f
 
-* step limit and tolerances of the cp bench
+* Step limit, reltol and vntol of the cp bench. abstol = 1e-9, as there,
+* saved only 0.2 % of the iterations on this deck, so it stays at 1e-10.
 .option method=trap klu reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 * -----------------------------------------------------------------------------
