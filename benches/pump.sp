@@ -110,7 +110,7 @@ vlca    lca     0       {vdd/2}
 vlcb    lcb     0       {vdd/2}
 
 * Damp trapezoidal ringing in the held-node currents. KLU took 20 % less
-* CPU than the default solver at tt and left every figure within 1e-6 of it.
+* CPU than the default solver at tt and left every figure within 1e-3 of it.
 .option method=trap klu xmu=0.45 reltol=1e-4
 
 .control
