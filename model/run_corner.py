@@ -56,6 +56,14 @@ OPTIONS = ".option method=trap klu bypass=1"
 # the tolerance at which the figures stay put when it is tightened tenfold.
 SETTLE_RELTOL   = 1e-4
 
+# The frac mode's figures are means over 200 reference cycles, and its
+# settling run takes ten times the default charge tolerance. Against the
+# default at tt it gave lock_ppm 24.20 against 23.25 and spur_rejection_db
+# 34.57 against 34.87 with 59166 time steps against 125974. The loop mode's
+# figures come from 10 cycles and moved at that tolerance (lock_ppm 11.3
+# against 14.8, lock_ps 7.7 against 2.5), so it keeps the default.
+FRAC_CHGTOL     = 1e-13
+
 # static pump currents, averaged over the second half of the run
 PUMP_STOP       = 20e-9
 
@@ -92,7 +100,7 @@ MODES = {
     "loop": dict(target=1000e6, nint=20, nfrac=0, frac=False, stop=5e-6,
                  step=3e-6 + 0.25 / F_REF, lock_cycles=10),
     "frac": dict(target=715e6, nint=14, nfrac=round(0.3 * 2**FRAC_BITS), frac=True, stop=8e-6,
-                 step=None, lock_cycles=200),
+                 step=None, lock_cycles=200, chgtol=FRAC_CHGTOL),
 }
 MODES["behavioural"] = MODES["loop"]
 MODES["whole"] = dict(MODES["loop"], stop=7e-6)
@@ -521,8 +529,19 @@ def vco_line(ports, index, coarse, fine, levels, clk):
                                                "ibias": f"ibvco{index}", "clk": clk, "vdd": "vdd", "vss": "0"})
 
 
-def tuning_curves(corner, mode):
-    """Frequency against vcoarse for every band, one loaded ring swept band by band.
+# The band code slows the ring at every vcoarse, so the band chosen is one
+# of the two whose frequencies at VDD/2 straddle the target. These bands
+# are swept first and then only the bands between the pair of them that
+# straddles it, 8 of the 16. Swept bands out of order bring the sweep back
+# to all sixteen. A band's run does not depend on the bands run before it
+# (its raw file matched byte for byte at tt), so the chosen band and its
+# curve are those of the full sweep.
+FIRST_BANDS = (0, 5, 10, 15)
+BANDS       = 16
+
+
+def tuning_curves(corner, mode, bands=range(BANDS), name="tuning"):
+    """Frequency against vcoarse for the given bands, one loaded ring swept band by band.
 
     The rings are run one at a time. Sixteen free-running rings in one deck
     would put an edge somewhere at almost every instant and keep the time
@@ -541,14 +560,14 @@ def tuning_curves(corner, mode):
              *load_lines(ports, 0, "clk", mode, output="0"),
              ".save time v(clk)", OPTIONS, ".control"]
     step = 1 / (STEPS_PER_CYCLE * 1.8e9)
-    for band in range(16):
+    for band in bands:
         lines += [f"alter vband{3 - index} dc={vdd if bit else 0}" for index, bit in enumerate(bits(band, 4))]
         lines += [f"tran 10p {ramp_stop:.4g} 0 {step:.4g}", f"write tuning_band{band}.raw v(clk)"]
     lines.append(".endc")
     deck = finish(lines, corner, "")
-    cpu = simulate(corner, "tuning", deck, outputs=[f"tuning_band{band}.raw" for band in range(16)])
+    cpu = simulate(corner, name, deck, outputs=[f"tuning_band{band}.raw" for band in bands])
     curves = {}
-    for band in range(16):
+    for band in bands:
         vectors = edges.read(corner.folder / f"tuning_band{band}.raw")
         rise = edges.crossings(vectors["time"], edges.vector(vectors, "v(clk)"), vdd / 2, "rise")
         rise = rise[rise > ramp_start]
@@ -559,6 +578,48 @@ def tuning_curves(corner, mode):
         frequency = 1 / np.diff(rise)
         coarse = low + (high - low) * (centre - ramp_start) / (ramp_stop - ramp_start)
         curves[band] = (coarse, frequency)
+    return curves, cpu
+
+
+def middle_frequencies(curves, vdd):
+    """Each band's frequency at VDD/2 on its coarse input."""
+    middle = {}
+    for band, (coarse, frequency) in sorted(curves.items()):
+        order = np.argsort(coarse)
+        middle[band] = float(np.interp(vdd / 2, coarse[order], frequency[order]))
+    return middle
+
+
+def bands_between(curves, swept, target, vdd, bands=BANDS):
+    """Bands still to sweep: those between the swept bands that straddle target at VDD/2.
+
+    A band that does not oscillate counts as the slowest. Every band left is
+    wanted when the swept bands do not slow down in the order of their code.
+    """
+    left = [band for band in range(bands) if band not in swept]
+    middle = {band: 0.0 for band in swept} | middle_frequencies(curves, vdd)
+    order = sorted(middle)
+    if not all(middle[low] > middle[high] or middle[low] == middle[high] == 0 for low, high in zip(order, order[1:])):
+        return left
+    faster = [band for band in order if middle[band] >= target]
+    slower = [band for band in order if middle[band] < target]
+    low = faster[-1] if faster else -1
+    high = slower[0] if slower else bands
+    return [band for band in left if low < band < high]
+
+
+def band_curves(corner, mode):
+    """Tuning curves of the bands that the band choice can pick, and their CPU seconds."""
+    curves, cpu = tuning_curves(corner, mode, FIRST_BANDS)
+    swept = set(FIRST_BANDS)
+    for name in ("tuning_more", "tuning_rest"):
+        more = bands_between(curves, swept, mode["target"], corner.vdd)
+        if not more:
+            break
+        found, more_cpu = tuning_curves(corner, mode, more, name)
+        curves |= found
+        swept |= set(more)
+        cpu += more_cpu
     return curves, cpu
 
 
@@ -890,6 +951,14 @@ def solver_counts(text):
     return counts
 
 
+def settle_options(mode, reltol):
+    """Tolerances of a mode's settling run as option words."""
+    words = f"reltol={reltol:g}"
+    if mode.get("chgtol"):
+        words += f" chgtol={mode['chgtol']:g}"
+    return words
+
+
 def settling_run(corner, mode, band, fit, behavioural, reltol=SETTLE_RELTOL):
     """The loop with the ring and divider as models fitted at the corner, every other block on transistors."""
     vdd = corner.vdd
@@ -905,7 +974,7 @@ def settling_run(corner, mode, band, fit, behavioural, reltol=SETTLE_RELTOL):
                f"eprint xana.{EVENT_NET} > settle_ring.txt"]
     deck = loop_deck(corner, mode, top, behavioural, band, fit, mode["stop"], SETTLE_TMAX,
                      enable=RING_ENABLE, detector=DETECTOR_ENABLE, changes=changes, save=save, control=control,
-                     marks=True, options=f"{OPTIONS} reltol={reltol:g}")
+                     marks=True, options=f"{OPTIONS} {settle_options(mode, reltol)}")
     if behavioural == SETTLING:
         check_settling([deck, top.read_text()])
     cpu = simulate(corner, "settle", deck, outputs=["settle.raw", "settle_ring.txt"])
@@ -1699,8 +1768,9 @@ def main():
         note("every block behavioural, for debugging the loop only")
     else:
         behavioural = SETTLING
-        curves, tuning_cpu = tuning_curves(corner, mode)
+        curves, tuning_cpu = band_curves(corner, mode)
         band, coarse = choose_band(curves, mode["target"], corner.vdd)
+        note(f"tuning curves of {len(curves)} of {BANDS} bands ({' '.join(str(band) for band in sorted(curves))})")
         fit, gain_cpu = gains(corner, mode, band, coarse)
         currents, pump_cpu = pump_currents(corner, mode, fit["preset"])
         fit |= currents
@@ -1727,7 +1797,8 @@ def main():
     figures["settle_cpu_s"] = settle_cpu
     trains = edge_trains(corner, mode, vectors, ring, mode["stop"])
     setting = "" if own else f" ({RELTOL_VARIABLE}, not the bench setting {tolerance_words(SETTLE_RELTOL)})"
-    settle_counts = (f"settling run at reltol {tolerance_words(reltol)}{setting}: "
+    charge = f", chgtol {tolerance_words(mode['chgtol'])}" if mode.get("chgtol") else ""
+    settle_counts = (f"settling run at reltol {tolerance_words(reltol)}{setting}{charge}: "
                      f"{counts['accepted']} time steps and {counts['rejected']} rejected, "
                      f"{counts['iterations']} Newton iterations, {len(trains[1])} reference cycles "
                      f"over {mode['stop'] * 1e6:g} us, {settle_cpu:.0f} s CPU")

@@ -39,6 +39,88 @@ def test_band_outside_the_coarse_range_is_skipped():
         run_corner.choose_band(curves, 1000e6, 1.8)
 
 
+def _table():
+    return {band: _curve(1600 * (330 / 1600) ** (band / 15)) for band in range(16)}
+
+
+def _search(table, target, vdd=1.8):
+    curves = {band: table[band] for band in run_corner.FIRST_BANDS}
+    swept = set(curves)
+    for _ in range(2):
+        more = run_corner.bands_between(curves, swept, target, vdd)
+        if not more:
+            break
+        curves |= {band: table[band] for band in more if band in table}
+        swept |= set(more)
+    return curves
+
+
+def _choice(curves, target):
+    try:
+        return run_corner.choose_band(curves, target, 1.8)
+    except RunError as error:
+        return str(error).split(" (")[0]
+
+
+@pytest.mark.parametrize("target", np.linspace(250e6, 1900e6, 67))
+def test_band_search_picks_the_band_of_a_full_sweep(target):
+    table = _table()
+    curves = _search(table, target)
+    assert len(curves) <= 8
+    assert _choice(curves, target) == _choice(table, target)
+
+
+def test_band_search_sweeps_the_gap_that_straddles_the_target():
+    table = _table()
+    middle = run_corner.middle_frequencies(table, 1.8)
+    target = 0.5 * (middle[7] + middle[8])
+    assert sorted(_search(table, target)) == [0, 5, 6, 7, 8, 9, 10, 15]
+
+
+def test_bands_out_of_order_bring_back_the_full_sweep():
+    table = _table()
+    table[5], table[10] = table[10], table[5]
+    curves = {band: table[band] for band in run_corner.FIRST_BANDS}
+    more = run_corner.bands_between(curves, set(curves), 1000e6, 1.8)
+    assert more == [band for band in range(16) if band not in run_corner.FIRST_BANDS]
+
+
+def test_slowest_bands_that_do_not_oscillate_count_as_slowest():
+    table = _table()
+    middle = run_corner.middle_frequencies(table, 1.8)
+    curves = {band: table[band] for band in run_corner.FIRST_BANDS if band != 15}
+    target = 0.5 * (middle[1] + middle[2])
+    assert run_corner.bands_between(curves, set(run_corner.FIRST_BANDS), target, 1.8) == [1, 2, 3, 4]
+    target = 0.5 * middle[10]
+    assert run_corner.bands_between(curves, set(run_corner.FIRST_BANDS), target, 1.8) == [11, 12, 13, 14]
+
+
+def test_band_that_does_not_oscillate_amid_faster_bands_brings_back_the_full_sweep():
+    table = _table()
+    curves = {band: table[band] for band in run_corner.FIRST_BANDS if band != 5}
+    more = run_corner.bands_between(curves, set(run_corner.FIRST_BANDS), 1000e6, 1.8)
+    assert more == [band for band in range(16) if band not in run_corner.FIRST_BANDS]
+
+
+def test_band_curves_sum_the_cpu_of_both_sweeps(monkeypatch):
+    table = _table()
+    middle = run_corner.middle_frequencies(table, 1.8)
+    calls = []
+
+    def sweep(corner, mode, bands, name="tuning"):
+        calls.append((name, list(bands)))
+        return {band: table[band] for band in bands}, 10.0
+
+    class Corner:
+        vdd = 1.8
+
+    monkeypatch.setattr(run_corner, "tuning_curves", sweep)
+    mode = dict(run_corner.MODES["loop"], target=0.5 * (middle[2] + middle[3]))
+    curves, cpu = run_corner.band_curves(Corner, mode)
+    assert calls == [("tuning", [0, 5, 10, 15]), ("tuning_more", [1, 2, 3, 4])]
+    assert cpu == 20.0 and sorted(curves) == [0, 1, 2, 3, 4, 5, 10, 15]
+
+
 # -----------------------------------------------------------------------------
 # Deck pieces
 # -----------------------------------------------------------------------------
@@ -215,6 +297,9 @@ def test_settling_deck_takes_the_tolerance(tmp_path, monkeypatch):
     with pytest.raises(Captured) as caught:
         run_corner.settling_run(Corner, run_corner.MODES["loop"], 4, fit, run_corner.SETTLING, 2e-5)
     assert str(caught.value) == f"{run_corner.OPTIONS} reltol=2e-05"
+    with pytest.raises(Captured) as caught:
+        run_corner.settling_run(Corner, run_corner.MODES["frac"], 7, fit, run_corner.SETTLING)
+    assert str(caught.value) == f"{run_corner.OPTIONS} reltol=0.0001 chgtol=1e-13"
 
 
 
