@@ -531,11 +531,11 @@ def vco_line(ports, index, coarse, fine, levels, clk):
 
 # The band code slows the ring at every vcoarse, so the band chosen is one
 # of the two whose frequencies at VDD/2 straddle the target. These bands
-# are swept first and then only the bands between the pair of them that
-# straddles it, 8 of the 16. Swept bands out of order bring the sweep back
-# to all sixteen. A band's run does not depend on the bands run before it
-# (its raw file matched byte for byte at tt), so the chosen band and its
-# curve are those of the full sweep.
+# are swept first and then the bands between the pair of them that
+# straddles it, 8 of the 16 unless the swept bands are out of order, when
+# every band is swept. A band's run does not depend on the bands run
+# before it (its raw file matched byte for byte at tt), so the chosen band
+# and its curve are those of the full sweep.
 FIRST_BANDS = (0, 5, 10, 15)
 BANDS       = 16
 
