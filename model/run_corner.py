@@ -51,9 +51,11 @@ REFERENCE_MARKS = (-0.3e-9, 0.0, 0.3e-9, 0.6e-9, 0.9e-9)
 # the default sparse solver, at the default tolerances.
 OPTIONS = ".option method=trap klu bypass=1"
 
-# The settling runs' lock figures and slow tail move with reltol. At 1e-3
-# lock_ppm read 14.6 at tt against 0.49 at 1e-4, so the settling runs use
-# the tolerance at which the figures stay put when it is tightened tenfold.
+# The settling runs' lock figures and slow tail move with reltol. On the
+# first drawn fine pump lock_ppm read 14.6 at tt at 1e-3 against 0.49 at
+# 1e-4. On the present pump it reads 14.8 at 1e-4 and 13.8 at 1e-5, so the
+# settling runs use the tolerance at which the figures stay put when it is
+# tightened tenfold.
 SETTLE_RELTOL   = 1e-4
 
 # The frac mode's figures are means over 200 reference cycles, and its
