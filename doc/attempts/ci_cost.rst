@@ -1,0 +1,138 @@
+==========================================
+Simulation cost of the sign-off benches
+==========================================
+
+CI must finish on a shared machine within 120 minutes. The benches of
+signoff/grifo.toml hold their cost by count, and their CPU seconds are given
+here for information only. The runs below were made at tt with one ngspice
+thread on a machine shared with up to six other simulations, so CPU seconds
+of the same deck moved by about 10 % between runs. Newton iteration and time
+step counts are the steadier measure, and are given where they were read.
+
+1 Cost before the cut
+=====================
+
+The table below gives one run of each of the costly benches at tt on the
+design of commit 999e7aa (signoff sim runs build/base).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 52
+
+   * - Bench
+     - Runs in CI
+     - CPU s a run
+     - Where the time goes
+   * - cp
+     - 23
+     - 143
+     - 38 reference cycles on a 25 ps step limit, 31,370 time steps
+   * - loop
+     - 3
+     - 824
+     - fits 117, settling run 438, transistor run 207
+   * - model
+     - 4
+     - 569
+     - near-lock decks 94 (integer) and 295 (window), fits 176
+   * - frac
+     - 1
+     - 1034
+     - fits 112, settling run 921 (125,974 steps, 46,453 rejected)
+   * - pump
+     - 5
+     - 77 to 154
+     - 4.17 us on a 0.5 ns step limit at reltol 1e-4
+   * - flow
+     - 1
+     - 479
+     - the OpenROAD flow, one thread for most of its steps
+
+2 Changes kept
+==============
+
+The changes below were kept because every figure of the bench stayed within
+the stated agreement at every corner that was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Bench
+     - Change
+     - Effect
+   * - cp
+     - abstol 1e-9 in place of 1e-10
+     - 83,642 Newton iterations against 93,631 at tt, figures at tt, ss, ff
+       and sample 1 at tt and ss within 0.0002 /rad of beta, 0.02 % of gain
+       deviation and 0.02 mV of fine shift
+   * - pump
+     - KLU in place of the default solver
+     - 80 to 110 CPU s against 107 to 154 s over ss, ff and their
+       crossings, every figure within 1e-3 of itself
+   * - loop and frac
+     - tuning bands 0, 5, 10 and 15 first, then only the bands between the
+       pair that straddles the target (8 of 16)
+     - the same band at every corner and for eight targets at each, 25 s
+       against 46 to 60 s of tuning
+   * - frac
+     - settling run at chgtol 1e-13
+     - 59,166 steps against 125,974, 555 CPU s against 1034 s a run,
+       lock_ppm 24.20 against 23.25 and spur_rejection_db 34.57 against
+       34.87
+
+3 Changes tried and dropped
+===========================
+
+Every change below moved a figure past its agreement, or saved too little.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Bench
+     - Change
+     - Result
+   * - cp
+     - step limit 30, 40 and 50 ps
+     - gain_dev_3ns moved by 0.11 % at tt (30 ps) and 0.21 % at ff (40 ps)
+   * - cp
+     - no step limit, reltol 1e-4
+     - 1.4 times cheaper, the window's end came 25 ps early and the gain
+       deviation moved by 2.5 %
+   * - cp
+     - device bypass
+     - 25 % cheaper, beta read -0.00210 /rad against +0.00497 and gain_dev
+       1.81 % against 0.60 % at tt
+   * - cp
+     - the trim legs' slow nodes started from a 10-cycle run on 1 ns steps
+     - nodes up to 13 mV off, beta moved by 0.0019 /rad at tt
+   * - loop
+     - chgtol 1e-13, xtrtol 20 and 50, no reference breakpoints
+     - lock_ppm 11.3, 2.8 and 17.9 against 14.8 at tt
+   * - loop
+     - 40 ps step limit in the transistor run
+     - 1.23 times cheaper, reference-to-divider delays moved by up to
+       350 ps at tt
+   * - model
+     - trtol 20, reltol 1e-3 and 3e-3, gear, a looser start-up solve in the
+       near-lock decks
+     - the window-mode gains moved by up to 25 % with a 0.1 ps change of
+       the servo's start alone, so no change could be shown to hold them
+       (signoff/pending, near_lock_noise)
+   * - model
+     - near-lock decks without device bypass, with 50 ps offset steps, or at
+       reltol 1e-5
+     - bypass off and 50 ps steps left the window-mode gains as scattered
+       (0.71 to 1.15 and 0.80 to 1.26 over the three starts), reltol 1e-5
+       held them within 0.2 % at 1.6 to 1.8 times the CPU
+   * - vco
+     - KLU
+     - 92 CPU s against 95 s, not kept
+
+The loop bench's lock figures come from a drift of about 3 ps over its last
+ten cycles, so any change to the settling run's numerics moved them, while the
+frac bench's figures are means over 200 cycles. The cp bench's time goes into
+its 25 ps step limit over every cycle, because the charge of each point must
+be right to about 0.01 uA, and the 12 settling cycles are set by the floating
+nodes of the disabled trim legs (signoff/pending, trim_leg_float).
