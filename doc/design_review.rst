@@ -327,10 +327,12 @@ that follows from it, with a small linear loop model.
      - The model's circuit fault is a slip that the trim cannot absorb, such
        as C2 drawn as 10 pF.
      - The fault lpf_c2_10p draws C2 as 10 pF in the lpf cell. The model
-       bench measures the ladder on the cell, so its entry fails
+       measures the ladder on the cell, so its entry fails
        phase_margin_integer, the integer-mode phase margin at tt alone,
-       because a fault reruns its row at every corner of the row and the
-       model bench is among the longest.
+       because a fault reruns its row at every corner of the row. The row
+       is read from the margin bench, the model bench's fits with the
+       integer-mode near-lock deck alone, so that the fault's rerun leaves
+       out the window-mode deck.
 
 6 Review of the built design
 ============================

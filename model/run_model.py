@@ -3,6 +3,7 @@
 # run_model.py   GRIFO model bench at one corner
 # =============================================================================
 
+import argparse
 import math
 import re
 import resource
@@ -201,21 +202,22 @@ def main():
     note(f"cpu {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s")
 
 
-def loop_figures(corner, params, details):
-    """Plant file, the logic's band search, trim and cold start, then bandwidth, margin and jitter."""
+def plant_file(corner, params):
     plant = corner.folder / "plant.txt"
     try:
         plant_params.write(plant, params)
     except Exception as error:
         raise RunError(f"the plant parameter file could not be written: {error}") from None
-
     if not LOGIC.is_file():
         raise RunError(f"the logic binary {LOGIC.relative_to(ROOT)} is missing; run make first")
+    return plant
 
-    targets, worst, presets = target_plan(details["tables"], corner.vdd)
+
+def band_trims(plant, targets, folder):
+    """The logic's band and trim for each band's target, and the bands it missed."""
     runs, failed = {}, []
     for band, target in targets.items():
-        values, _ = cold_start(plant, target, corner.folder)
+        values, _ = cold_start(plant, target, folder)
         runs[band] = (target, values)
         if values["band_fail"] or values["trim_fail"] or int(values["band"]) != band:
             failed.append(band)
@@ -223,6 +225,50 @@ def loop_figures(corner, params, details):
         f"{target / 1e6:.1f} MHz band {int(values['band'])} trim {int(values['trim'])}"
         + (" band_fail" if values["band_fail"] else "") + (" trim_fail" if values["trim_fail"] else "")
         for target, values in runs.values()))
+    return runs, failed
+
+
+def integer_margin():
+    """Integer-mode phase margin alone, the worst over every band after trim.
+
+    The row phase_margin_integer and its planted filter fault read this
+    figure, which needs the integer-mode near-lock deck only, so the fault's
+    rerun leaves out the window-mode deck, the cold start and the jitter.
+    """
+    corner = loop.Corner("margin")
+    params, details, cpu = fit.measure(corner)
+    plant = plant_file(corner, params)
+    targets, _, _ = target_plan(details["tables"], corner.vdd)
+    runs, failed = band_trims(plant, targets, corner.folder)
+    if failed:
+        raise RunError("the band search or trim missed the band expected from the ring tables for the targets "
+                       "of band " + ", ".join(str(band) for band in failed))
+    near = near_lock(corner, params, details, runs, modes=("integer",))
+    run = near["integer"]
+    if "failed" in run:
+        raise RunError(run["failed"])
+    margins = run["margins"]
+    if set(margins) != set(runs) or not all(math.isfinite(pm) for _, pm in margins.values()):
+        raise RunError("the integer-mode near-lock deck gave no finite margin in some band")
+    figure("pm_min_int_deg", min(pm for _, pm in margins.values()))
+    note("pm_min_int_deg is the worst integer-mode phase margin over every band after trim, on the measured "
+         "near-lock slopes: " + ", ".join(f"{band} {bw / 1e6:.2f} MHz {pm:.1f} deg"
+                                         for band, (bw, pm) in margins.items()))
+    note("deck CPU (s) " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items()))
+    counts = run["counts"]
+    note(f"count near-lock decks: integer {counts['cycles']} cycles ({counts['lock_cycles']} to lock, "
+         f"{counts.get('lead_cycles', 0)} unread, then {counts['spacings']} spacings read {counts['readings']} "
+         f"times), {counts['fine_probes']} fine and {counts['coarse_probes']} coarse probes, {run['cpu']:.1f} CPU s")
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    note(f"cpu {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s")
+
+
+def loop_figures(corner, params, details):
+    """Plant file, the logic's band search, trim and cold start, then bandwidth, margin and jitter."""
+    plant = plant_file(corner, params)
+
+    targets, worst, presets = target_plan(details["tables"], corner.vdd)
+    runs, failed = band_trims(plant, targets, corner.folder)
     if failed:
         note("the band search or trim missed the band expected from the ring tables for the targets of band "
              + ", ".join(str(band) for band in failed) + ", so the bandwidth, margin and jitter are left out")
@@ -419,7 +465,7 @@ def null_guess(params, coarse_table, vdd, window):
     return (currents["dn"] * params["pfd_reset"] + currents["offset"] * span) / currents["up"] - params["pfd_reset"]
 
 
-def near_lock(corner, params, details, good, jitter=None):
+def near_lock(corner, params, details, good, jitter=None, modes=tuple(detector.MODES)):
     """Incremental gains of both pumps near lock in each mode, and each band's bandwidth and margin on them.
 
     Each band is measured at the trim code that the logic chose and the
@@ -436,7 +482,8 @@ def near_lock(corner, params, details, good, jitter=None):
         points[JITTER] = (code, lock_level(details["tables"][band], target, vdd))
     codes, levels, pairs = probe_plan(points)
     runs = {}
-    for mode, window in detector.MODES.items():
+    for mode in modes:
+        window = detector.MODES[mode]
         guess = null_guess(params, details["coarse"], vdd, window)
         try:
             result, cpu = detector.probe_run(corner, f"near_{mode}", window, codes, levels, params["vpump_dc"],
@@ -569,8 +616,15 @@ def bringup_figures(corner):
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="GRIFO model bench at one corner")
+    parser.add_argument("--integer-margin", action="store_true",
+                        help="the integer-mode phase margin over every band alone")
+    arguments = parser.parse_args()
     try:
-        main()
+        if arguments.integer_margin:
+            integer_margin()
+        else:
+            main()
     except (RunError, MeasurementError) as error:
         print(f"failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

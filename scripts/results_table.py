@@ -47,11 +47,12 @@ RUNS = {
     },
     "frac":  "frac, settling run",
     "model": "model bench",
+    "margin": "margin bench (model, integer mode alone)",
     "logic": "logic bench",
     "flow":  "flow",
 }
 
-SOURCES = {"model": "model", "logic": "RTL", "flow": "flow report"}
+SOURCES = {"model": "model", "margin": "model", "logic": "RTL", "flow": "flow report"}
 
 HEADER = ("row", "where", "value", "unit", "netlist")
 COLUMNS = ("Row", "Figure", "Run", "Source", "tt", "ss", "ff", "Limit", "Status")

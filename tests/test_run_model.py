@@ -178,3 +178,71 @@ def test_jitter_takes_the_integer_table_at_its_own_point():
     assert slope == pytest.approx(1.4 * ICP, rel=1e-6)
     assert isinstance(run_model.integer_keys({"integer": dict(tables={}, margins={}, jitter_failed="drift")}), str)
     assert isinstance(run_model.integer_keys({}), str)
+
+
+# -----------------------------------------------------------------------------
+# Integer-mode margin alone
+# -----------------------------------------------------------------------------
+
+class _Corner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = 1.8
+        self.name = "tt"
+
+
+def _margin_bench(monkeypatch, tmp_path, margins, failed=(), run_failed=None):
+    seen = {}
+    runs = {band: (500e6 + 50e6 * band, {"trim": 16, "n": 10 + band}) for band in margins}
+
+    def near_lock(corner, params, details, good, jitter=None, modes=()):
+        seen["modes"] = tuple(modes)
+        seen["bands"] = sorted(good)
+        run = {"margins": dict(margins), "cpu": 1.0,
+               "counts": {"cycles": 15, "lock_cycles": 6, "spacings": 5, "readings": 9,
+                          "fine_probes": 3, "coarse_probes": 1}}
+        if run_failed:
+            run["failed"] = run_failed
+        return {"integer": run}
+
+    monkeypatch.setattr(run_model.loop, "Corner", lambda mode: _Corner(tmp_path))
+    monkeypatch.setattr(run_model.fit, "measure", lambda corner: ({}, {"tables": {}}, {"rings": 1.0}))
+    monkeypatch.setattr(run_model, "plant_file", lambda corner, params: tmp_path / "plant.txt")
+    monkeypatch.setattr(run_model, "target_plan", lambda tables, vdd: ({}, None, {}))
+    monkeypatch.setattr(run_model, "band_trims", lambda plant, targets, folder: (runs, list(failed)))
+    monkeypatch.setattr(run_model, "near_lock", near_lock)
+    return seen
+
+
+@pytest.mark.parametrize("margins", [{3: (1.7e6, 61.0), 5: (1.9e6, 58.5)},
+                                     {3: (1.9e6, 58.5), 5: (1.7e6, 61.0)}])
+def test_integer_margin_is_the_worst_band_in_integer_mode_alone(monkeypatch, tmp_path, capsys, margins):
+    seen = _margin_bench(monkeypatch, tmp_path, margins)
+    run_model.integer_margin()
+    printed = capsys.readouterr().out
+    assert "pm_min_int_deg = 58.5" in printed
+    assert seen["modes"] == ("integer",)
+    assert seen["bands"] == [3, 5]
+    assert "note: count near-lock decks: integer 15 cycles" in printed
+
+
+def test_integer_margin_fails_on_a_missed_band(monkeypatch, tmp_path):
+    _margin_bench(monkeypatch, tmp_path, {3: (1.7e6, 61.0)}, failed=[3])
+    with pytest.raises(RunError):
+        run_model.integer_margin()
+
+
+@pytest.mark.parametrize("margins", [{3: (1.7e6, float("nan"))}, {}])
+def test_integer_margin_fails_without_a_finite_margin_in_every_band(monkeypatch, tmp_path, margins):
+    _margin_bench(monkeypatch, tmp_path, margins or {3: (1.7e6, 60.0)})
+    if not margins:
+        monkeypatch.setattr(run_model, "band_trims",
+                            lambda plant, targets, folder: ({3: (5e8, {}), 4: (6e8, {})}, []))
+    with pytest.raises(RunError):
+        run_model.integer_margin()
+
+
+def test_integer_margin_fails_when_the_deck_failed(monkeypatch, tmp_path):
+    _margin_bench(monkeypatch, tmp_path, {3: (1.7e6, 61.0)}, run_failed="band 3: drift")
+    with pytest.raises(RunError):
+        run_model.integer_margin()
