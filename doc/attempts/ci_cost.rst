@@ -81,6 +81,19 @@ the stated agreement at every corner that was run.
        lock_ppm 24.20 against 23.25 and spur_rejection_db 34.57 against
        34.87
 
+The row phase_margin_integer, which the planted filter fault reruns after the
+spec stage, moved from the model bench to the margin bench. It runs the model
+bench's fits, the logic's band search and trim and the integer-mode near-lock
+deck alone, and read 67.11 deg at tt in 277 CPU s (model bench 67.05 deg in
+717 s, with the jitter's operating point as one more probe), and 37.01 deg
+with the fault applied.
+
+The whole of .ci/run took 219.8 CPU minutes and about 43 minutes on eight
+cores in the CI run of 7438615, and 246.7 CPU minutes and about 44 minutes in
+that of d369869, which adds the margin bench. The same cp deck took 63.4 and
+78.5 CPU minutes for its 23 runs in those two runs, so the load of the machine
+moves these figures by more than the changes above.
+
 3 Changes tried and dropped
 ===========================
 
