@@ -48,7 +48,11 @@ unit of phase, and at ss about the same charge at every code from 12 to 16
 (model bench runs of 3bfa54b and f4cdb39, schematic blocks with the fine
 pump and PFD extracted).
 Rb and the trim target are therefore set for the measured near-lock charge,
-on which the bandwidth and phase margin are judged.
+on which the bandwidth and phase margin are judged. In window mode those
+readings move by up to 25 % with a 0.1 ps change of the near-lock deck's
+servo start at reltol 1e-4, and hold within 0.2 % at 1e-5 (window deck of the
+model bench at tt, run alone), so the bandwidth and margin rows rest on
+readings that are not yet robust (Section 9, near_lock_noise).
 
 Integer mode is the default. The offset window is off, and the pumps work as
 an ordinary tri-state pair with the PFD's reset pulse. In fractional mode the
