@@ -94,6 +94,11 @@ that of d369869, which adds the margin bench. The same cp deck took 63.4 and
 78.5 CPU minutes for its 23 runs in those two runs, so the load of the machine
 moves these figures by more than the changes above.
 
+A further change placed the row phase_margin_integer first among the project's
+own rows of the sign-off configuration, so that the margin bench could start
+ahead of the block benches of those rows. Its CI run was stopped before the
+end, so the change is not in the project and its effect was not measured.
+
 3 Changes tried and dropped
 ===========================
 

@@ -171,7 +171,8 @@ phase_margin are judged on the pumps' measured near-lock slopes, the worst
 over every band and both modes (integer mode with the window off, window mode
 with it on), not on the static currents. The window-mode readings move by up
 to 25 % with a 0.1 ps change of the near-lock deck's servo start at reltol
-1e-4 and hold within 0.2 % at 1e-5, which costs about 1.7 times as much, so
+1e-4 and hold within 0.2 % at 1e-5 (the model bench's window-mode deck at tt,
+run alone), which costs about 1.7 times as much, so
 these three rows rest on readings that are not yet robust (open item
 near_lock_noise). The stretch rows
 reference_spur_window (34.6 dB) and jitter_fractional (79 to 109 ps against
